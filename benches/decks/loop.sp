@@ -1,0 +1,111 @@
+PLL closed loop on transistors, preset band and control voltage
+* ============================================================================
+* loop.sp  Whole transistor loop from a preset band
+* ============================================================================
+
+.include header.spice
+.include cells.spice
+.include top.spice
+
+.param b4=1        $ set by the bench
+.param b3=0        $ set by the bench
+.param b2=0        $ set by the bench
+.param b1=0        $ set by the bench
+.param b0=0        $ set by the bench
+.param l3=1        $ set by the bench
+.param l2=0        $ set by the bench
+.param l1=0        $ set by the bench
+.param l0=0        $ set by the bench
+.param vpreset=0.3 $ set by the bench
+.param tref=1n     $ set by the bench
+.param trelease=8n $ set by the bench
+.param tstop=20n   $ set by the bench
+.param tmax=5p     $ set by the bench
+
+.param tring=1n
+.param edge=20p
+
+* ----------------------------------------------------------------------------
+* Bench inverter
+* ----------------------------------------------------------------------------
+.subckt bench_inv vdd vss a y
+Nbp y a vdd vdd pmos_lvt l=20n nfin=4
+Nbn y a vss vss nmos_lvt l=20n nfin=3
+.ends bench_inv
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* The IP draws from vdd alone; bench drivers use vbench, so power reads the
+* IP only.
+Vdd    vdd    0 {vdd}
+Vbench vbench 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Reference input
+* ----------------------------------------------------------------------------
+Vref   refsrc 0 pulse(0 {vdd} {tref} {edge} {edge} {2n-edge} 4n)
+Rref   refsrc refa 100
+xrefa  vbench 0 refa refb bench_inv
+xrefb  vbench 0 refb ref  bench_inv
+
+* ----------------------------------------------------------------------------
+* Control levels
+* ----------------------------------------------------------------------------
+* Each input is driven by an inverter from the opposite level.
+.subckt bench_level vbench y bit=0
+Vlevel a 0 {vdd*(1-bit)}
+xinv   vbench 0 a y bench_inv
+.ends bench_level
+
+xlb4  vbench band4     bench_level bit={b4}
+xlb3  vbench band3     bench_level bit={b3}
+xlb2  vbench band2     bench_level bit={b2}
+xlb1  vbench band1     bench_level bit={b1}
+xlb0  vbench band0     bench_level bit={b0}
+xlt4  vbench trim4     bench_level bit=1
+xlt3  vbench trim3     bench_level bit=0
+xlt2  vbench trim2     bench_level bit=0
+xlt1  vbench trim1     bench_level bit=0
+xlt0  vbench trim0     bench_level bit=0
+xll3  vbench load3     bench_level bit={l3}
+xll2  vbench load2     bench_level bit={l2}
+xll1  vbench load1     bench_level bit={l1}
+xll0  vbench load0     bench_level bit={l0}
+xlen  vbench bias_en   bench_level bit=1
+xlhd  vbench hold      bench_level bit=0
+xlflo vbench force_lo  bench_level bit=0
+xlfmi vbench force_mid bench_level bit=0
+xlfhi vbench force_hi  bench_level bit=0
+xlgat vbench gate_en   bench_level bit=1
+
+* Ring reset and PFD reset fall at tring and trelease.
+Vring  ringsrc 0 pulse(0 {vdd} {tring} {edge} {edge} 1 2)
+xring  vbench 0 ringsrc ring_reset bench_inv
+Vprst  prstsrc 0 pulse(0 {vdd} {trelease} {edge} {edge} 1 2)
+xprst  vbench 0 prstsrc pfd_rst bench_inv
+
+* ----------------------------------------------------------------------------
+* PLL
+* ----------------------------------------------------------------------------
+xpll vdd 0 ref ring_reset bias_en
++ band4 band3 band2 band1 band0
++ trim4 trim3 trim2 trim1 trim0
++ load3 load2 load1 load0
++ hold force_lo force_mid force_hi pfd_rst gate_en
++ vctrl clk_out up dn div div_mid pll
+Cout clk_out 0 {10f*cscale}
+
+.ic v(vctrl)={vpreset} v(xpll.xlf.zero)={vpreset}
+
+.options method=trap reltol=1e-4
+.tran 1p {tstop} 0 {tmax} uic
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) i(vdd)
+rusage time
+.endc
+.end

@@ -1,0 +1,305 @@
+* ============================================================================
+* cp.sp  Trimmable current-steering charge pump with replica bias
+* ============================================================================
+.subckt cp vdd vss up upb dn dnb trim4 trim3 trim2 trim1 trim0 hold
++ force_lo force_mid force_hi vctrl
+
+* ----------------------------------------------------------------------------
+* Unit current reference
+* ----------------------------------------------------------------------------
+* A quarter of vdd is forced across Rset, so Icp follows vdd and rscale
+* in the same way as the calibration step and the filter resistor.
+Rdt    vdd       quarter   {300k*rscale}                 $ divider top, 1.75 uA
+Rdb    quarter   vss       {100k*rscale}                 $ divider bottom, 0.25 vdd
+Rset   setpoint  vss       {70k*rscale}                  $ 0.25 vdd / 70k = 2.5 uA
+Nm0a   master    vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ unit source, top of stack
+Nm0b   setpoint  vbp       master    vdd   pmos_lvt  l=20n nfin=1   $ unit source, bottom of stack
+
+* reference amplifier
+Rat    vdd       amp_tail  {100k*rscale}                 $ tail near 2.5 uA, starts unaided
+Nama   amp_left  setpoint  amp_tail  vdd   pmos_slvt l=20n nfin=2   $ input pair at 0.18 V common mode
+Namb   vbp       quarter   amp_tail  vdd   pmos_slvt l=20n nfin=2   $ input pair at 0.18 V common mode
+Namc   amp_left  amp_left  amp_lm    vss   nmos_lvt  l=20n nfin=1   $ mirror load, stacked for gain
+Name   amp_lm    amp_left  vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load, stacked for gain
+Namd   vbp       amp_left  amp_rm    vss   nmos_lvt  l=20n nfin=1   $ mirror load, stacked for gain
+Namf   amp_rm    amp_left  vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load, stacked for gain
+Cvbp   vbp       vdd       {1p*cscale}                   $ dominant pole of the current loop
+
+* tail bias for the amplifiers
+Nt0a   tail_mid  vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ unit copy
+Nt0b   vbn_tail  vbp       tail_mid  vdd   pmos_lvt  l=20n nfin=1   $ unit copy
+Nt1a   vbn_tail  vbn_tail  tail_low  vss   nmos_lvt  l=20n nfin=1   $ diode, stacked like the tails
+Nt1b   tail_low  vbn_tail  vss       vss   nmos_lvt  l=20n nfin=1   $ diode, stacked like the tails
+
+* ----------------------------------------------------------------------------
+* Replica leg and matching amplifier
+* ----------------------------------------------------------------------------
+* The amplifier sets the sink gate so that the replica's midpoint sits at
+* vctrl, so the UP and DN unit currents are equal at every vctrl.
+Nrpa   rep_pm    vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ unit source
+Nrpb   rep_p     vbp       rep_pm    vdd   pmos_lvt  l=20n nfin=1   $ unit source
+Nrps   replica   vss       rep_p     vdd   pmos_slvt l=20n nfin=1   $ closed switch
+Nrns   replica   vdd       rep_n     vss   nmos_slvt l=20n nfin=1   $ closed switch
+Nrna   rep_n     vbn       rep_nm    vss   nmos_lvt  l=20n nfin=1   $ unit sink
+Nrnb   rep_nm    vbn       vss       vss   nmos_lvt  l=20n nfin=1   $ unit sink
+
+* n input half
+Nmt1   match_nt1 vbn_tail  vss       vss   nmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
+Nmt2   match_nt  vbn_tail  match_nt1 vss   nmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
+Nmn1   match_nl  replica   match_nt  vss   nmos_slvt l=20n nfin=2   $ input pair, upper common mode
+Nmn2   vbn       vctrl     match_nt  vss   nmos_slvt l=20n nfin=2   $ input pair, upper common mode
+Nmp3   match_nl  match_nl  vdd       vdd   pmos_lvt  l=20n nfin=1   $ mirror load
+Nmp4   vbn       match_nl  vdd       vdd   pmos_lvt  l=20n nfin=1   $ mirror load
+
+* p input half
+Nmt3   match_pt1 vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
+Nmt4   match_pt  vbp       match_pt1 vdd   pmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
+Nmp1   match_pl  replica   match_pt  vdd   pmos_slvt l=20n nfin=2   $ input pair, lower common mode
+Nmp2   vbn       vctrl     match_pt  vdd   pmos_slvt l=20n nfin=2   $ input pair, lower common mode
+Nmn3   match_pl  match_pl  vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load
+Nmn4   vbn       match_pl  vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load
+Cvbn   vbn       vss       {1p*cscale}                   $ dominant pole of the matching loop
+
+* ----------------------------------------------------------------------------
+* Dump buffer
+* ----------------------------------------------------------------------------
+* n input half
+Nbt1   buf_nt1   vbn_tail  vss       vss   nmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
+Nbt2   buf_nt    vbn_tail  buf_nt1   vss   nmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
+Nbn1   buf_nl    vctrl     buf_nt    vss   nmos_slvt l=20n nfin=2   $ input pair, upper common mode
+Nbn2   dump      dump      buf_nt    vss   nmos_slvt l=20n nfin=2   $ input pair, upper common mode
+Nbp3   buf_nl    buf_nl    vdd       vdd   pmos_lvt  l=20n nfin=1   $ mirror load
+Nbp4   dump      buf_nl    vdd       vdd   pmos_lvt  l=20n nfin=1   $ mirror load
+
+* p input half
+Nbt3   buf_pt1   vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
+Nbt4   buf_pt    vbp       buf_pt1   vdd   pmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
+Nbp1   buf_pl    vctrl     buf_pt    vdd   pmos_slvt l=20n nfin=2   $ input pair, lower common mode
+Nbp2   dump      dump      buf_pt    vdd   pmos_slvt l=20n nfin=2   $ input pair, lower common mode
+Nbn3   buf_pl    buf_pl    vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load
+Nbn4   dump      buf_pl    vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load
+Cdump  dump      vss       {0.2p*cscale}                 $ absorbs the charge of one pulse
+
+* ----------------------------------------------------------------------------
+* Trim gate switches
+* ----------------------------------------------------------------------------
+* A cleared bit ties its source gates to the rails, so no series switch
+* takes headroom from the output.
+Ni4p   trim4_n   trim4     vdd       vdd   pmos_lvt  l=20n nfin=1   $ trim inverter
+Ni4n   trim4_n   trim4     vss       vss   nmos_lvt  l=20n nfin=1   $ trim inverter
+Ng4p   gp4       trim4_n   vbp       vdd   pmos_lvt  l=20n nfin=1   $ static pass to vbp
+Ng4u   gp4       trim4     vdd       vdd   pmos_lvt  l=20n nfin=1   $ bit off, gate to vdd
+Ng4n   gn4       trim4     vbn       vss   nmos_lvt  l=20n nfin=1   $ static pass to vbn
+Ng4d   gn4       trim4_n   vss       vss   nmos_lvt  l=20n nfin=1   $ bit off, gate to vss
+
+Ni3p   trim3_n   trim3     vdd       vdd   pmos_lvt  l=20n nfin=1   $ trim inverter
+Ni3n   trim3_n   trim3     vss       vss   nmos_lvt  l=20n nfin=1   $ trim inverter
+Ng3p   gp3       trim3_n   vbp       vdd   pmos_lvt  l=20n nfin=1   $ static pass to vbp
+Ng3u   gp3       trim3     vdd       vdd   pmos_lvt  l=20n nfin=1   $ bit off, gate to vdd
+Ng3n   gn3       trim3     vbn       vss   nmos_lvt  l=20n nfin=1   $ static pass to vbn
+Ng3d   gn3       trim3_n   vss       vss   nmos_lvt  l=20n nfin=1   $ bit off, gate to vss
+
+Ni2p   trim2_n   trim2     vdd       vdd   pmos_lvt  l=20n nfin=1   $ trim inverter
+Ni2n   trim2_n   trim2     vss       vss   nmos_lvt  l=20n nfin=1   $ trim inverter
+Ng2p   gp2       trim2_n   vbp       vdd   pmos_lvt  l=20n nfin=1   $ static pass to vbp
+Ng2u   gp2       trim2     vdd       vdd   pmos_lvt  l=20n nfin=1   $ bit off, gate to vdd
+Ng2n   gn2       trim2     vbn       vss   nmos_lvt  l=20n nfin=1   $ static pass to vbn
+Ng2d   gn2       trim2_n   vss       vss   nmos_lvt  l=20n nfin=1   $ bit off, gate to vss
+
+Ni1p   trim1_n   trim1     vdd       vdd   pmos_lvt  l=20n nfin=1   $ trim inverter
+Ni1n   trim1_n   trim1     vss       vss   nmos_lvt  l=20n nfin=1   $ trim inverter
+Ng1p   gp1       trim1_n   vbp       vdd   pmos_lvt  l=20n nfin=1   $ static pass to vbp
+Ng1u   gp1       trim1     vdd       vdd   pmos_lvt  l=20n nfin=1   $ bit off, gate to vdd
+Ng1n   gn1       trim1     vbn       vss   nmos_lvt  l=20n nfin=1   $ static pass to vbn
+Ng1d   gn1       trim1_n   vss       vss   nmos_lvt  l=20n nfin=1   $ bit off, gate to vss
+
+Ni0p   trim0_n   trim0     vdd       vdd   pmos_lvt  l=20n nfin=1   $ trim inverter
+Ni0n   trim0_n   trim0     vss       vss   nmos_lvt  l=20n nfin=1   $ trim inverter
+Ng0p   gp0       trim0_n   vbp       vdd   pmos_lvt  l=20n nfin=1   $ static pass to vbp
+Ng0u   gp0       trim0     vdd       vdd   pmos_lvt  l=20n nfin=1   $ bit off, gate to vdd
+Ng0n   gn0       trim0     vbn       vss   nmos_lvt  l=20n nfin=1   $ static pass to vbn
+Ng0d   gn0       trim0_n   vss       vss   nmos_lvt  l=20n nfin=1   $ bit off, gate to vss
+
+* ----------------------------------------------------------------------------
+* Binary-weighted sources and sinks
+* ----------------------------------------------------------------------------
+* Only the device next to the switches is gated by its trim bit. The rail-side
+* device stays biased, so a cleared bit's midpoint sits at the rail and not
+* on leakage, which the DC solution needs at ff.
+Ns4a   src4      vbp       vdd       vdd   pmos_lvt  l=20n nfin=16  $ 16 units
+Ns4b   source    gp4       src4      vdd   pmos_lvt  l=20n nfin=16  $ 16 units
+Ns3a   src3      vbp       vdd       vdd   pmos_lvt  l=20n nfin=8   $ 8 units
+Ns3b   source    gp3       src3      vdd   pmos_lvt  l=20n nfin=8   $ 8 units
+Ns2a   src2      vbp       vdd       vdd   pmos_lvt  l=20n nfin=4   $ 4 units
+Ns2b   source    gp2       src2      vdd   pmos_lvt  l=20n nfin=4   $ 4 units
+Ns1a   src1      vbp       vdd       vdd   pmos_lvt  l=20n nfin=2   $ 2 units
+Ns1b   source    gp1       src1      vdd   pmos_lvt  l=20n nfin=2   $ 2 units
+Ns0a   src0      vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ 1 unit
+Ns0b   source    gp0       src0      vdd   pmos_lvt  l=20n nfin=1   $ 1 unit
+
+Nk4a   snk4      vbn       vss       vss   nmos_lvt  l=20n nfin=16  $ 16 units
+Nk4b   sink      gn4       snk4      vss   nmos_lvt  l=20n nfin=16  $ 16 units
+Nk3a   snk3      vbn       vss       vss   nmos_lvt  l=20n nfin=8   $ 8 units
+Nk3b   sink      gn3       snk3      vss   nmos_lvt  l=20n nfin=8   $ 8 units
+Nk2a   snk2      vbn       vss       vss   nmos_lvt  l=20n nfin=4   $ 4 units
+Nk2b   sink      gn2       snk2      vss   nmos_lvt  l=20n nfin=4   $ 4 units
+Nk1a   snk1      vbn       vss       vss   nmos_lvt  l=20n nfin=2   $ 2 units
+Nk1b   sink      gn1       snk1      vss   nmos_lvt  l=20n nfin=2   $ 2 units
+Nk0a   snk0      vbn       vss       vss   nmos_lvt  l=20n nfin=1   $ 1 unit
+Nk0b   sink      gn0       snk0      vss   nmos_lvt  l=20n nfin=1   $ 1 unit
+
+* ----------------------------------------------------------------------------
+* Switch gating
+* ----------------------------------------------------------------------------
+* hold steers both currents to the dump node through the same gates that
+* the PFD drives, so the switch pairs keep one gate delay in every mode.
+Nhip   hold_n    hold      vdd       vdd   pmos_lvt  l=20n nfin=1   $ hold inverter
+Nhin   hold_n    hold      vss       vss   nmos_lvt  l=20n nfin=1   $ hold inverter
+
+* UP to vctrl, low active: NAND(up, hold_n)
+Nga1   up_on_n   up        vdd       vdd   pmos_lvt  l=20n nfin=2   $ NAND pull-up
+Nga2   up_on_n   hold_n    vdd       vdd   pmos_lvt  l=20n nfin=2   $ NAND pull-up
+Nga3   up_on_n   up        up_on_m   vss   nmos_lvt  l=20n nfin=3   $ NAND stack
+Nga4   up_on_m   hold_n    vss       vss   nmos_lvt  l=20n nfin=3   $ NAND stack
+
+* UP to dump, low active: NOR(upb, hold)
+Ngb1   up_off_m  hold      vdd       vdd   pmos_lvt  l=20n nfin=3   $ NOR stack
+Ngb2   up_off_n  upb       up_off_m  vdd   pmos_lvt  l=20n nfin=3   $ NOR stack
+Ngb3   up_off_n  upb       vss       vss   nmos_lvt  l=20n nfin=2   $ NOR pull-down
+Ngb4   up_off_n  hold      vss       vss   nmos_lvt  l=20n nfin=2   $ NOR pull-down
+
+* DN to vctrl, high active: NOR(dnb, hold)
+Ngc1   dn_on_m   hold      vdd       vdd   pmos_lvt  l=20n nfin=3   $ NOR stack
+Ngc2   dn_on     dnb       dn_on_m   vdd   pmos_lvt  l=20n nfin=3   $ NOR stack
+Ngc3   dn_on     dnb       vss       vss   nmos_lvt  l=20n nfin=2   $ NOR pull-down
+Ngc4   dn_on     hold      vss       vss   nmos_lvt  l=20n nfin=2   $ NOR pull-down
+
+* DN to dump, high active: NAND(dn, hold_n)
+Ngd1   dn_off    dn        vdd       vdd   pmos_lvt  l=20n nfin=2   $ NAND pull-up
+Ngd2   dn_off    hold_n    vdd       vdd   pmos_lvt  l=20n nfin=2   $ NAND pull-up
+Ngd3   dn_off    dn        dn_off_m  vss   nmos_lvt  l=20n nfin=3   $ NAND stack
+Ngd4   dn_off_m  hold_n    vss       vss   nmos_lvt  l=20n nfin=3   $ NAND stack
+
+* ----------------------------------------------------------------------------
+* Steering switches
+* ----------------------------------------------------------------------------
+Nsu1   vctrl     up_on_n   source    vdd   pmos_slvt l=20n nfin=24  $ replica drop per fin near code 24
+Nsu2   dump      up_off_n  source    vdd   pmos_slvt l=20n nfin=24  $ same as its pair
+Nsd1   vctrl     dn_on     sink      vss   nmos_slvt l=20n nfin=24  $ replica drop per fin near code 24
+Nsd2   dump      dn_off    sink      vss   nmos_slvt l=20n nfin=24  $ same as its pair
+
+* ----------------------------------------------------------------------------
+* Force ladder
+* ----------------------------------------------------------------------------
+* The ladder stays on. A switch at its foot would need hundreds of fins to
+* keep the taps within 0.5% of their ratios against an 8k ladder.
+Rl3    vdd       tap_hi    {3.2k*rscale}                 $ top to 0.60 vdd, 87 uA at tt
+Rl2    tap_hi    tap_mid   {0.8k*rscale}                 $ 0.60 to 0.50 vdd
+Rl1    tap_mid   tap_lo    {0.8k*rscale}                 $ 0.50 to 0.40 vdd
+Rl0    tap_lo    vss       {3.2k*rscale}                 $ 0.40 vdd to vss, taps near 2k
+
+Nfli   force_lo_n  force_lo  vdd     vdd   pmos_lvt  l=20n nfin=1   $ select inverter
+Nflj   force_lo_n  force_lo  vss     vss   nmos_lvt  l=20n nfin=1   $ select inverter
+Nfln   vctrl     force_lo    tap_lo  vss   nmos_lvt  l=20n nfin=6   $ gate, near 600 ohm on
+Nflp   vctrl     force_lo_n  tap_lo  vdd   pmos_lvt  l=20n nfin=6   $ gate, near 600 ohm on
+
+Nfmi   force_mid_n force_mid vdd     vdd   pmos_lvt  l=20n nfin=1   $ select inverter
+Nfmj   force_mid_n force_mid vss     vss   nmos_lvt  l=20n nfin=1   $ select inverter
+Nfmn   vctrl     force_mid   tap_mid vss   nmos_lvt  l=20n nfin=6   $ gate, near 600 ohm on
+Nfmp   vctrl     force_mid_n tap_mid vdd   pmos_lvt  l=20n nfin=6   $ gate, near 600 ohm on
+
+Nfhi   force_hi_n  force_hi  vdd     vdd   pmos_lvt  l=20n nfin=1   $ select inverter
+Nfhj   force_hi_n  force_hi  vss     vss   nmos_lvt  l=20n nfin=1   $ select inverter
+Nfhn   vctrl     force_hi    tap_hi  vss   nmos_lvt  l=20n nfin=6   $ gate, near 600 ohm on
+Nfhp   vctrl     force_hi_n  tap_hi  vdd   pmos_lvt  l=20n nfin=6   $ gate, near 600 ohm on
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw01   quarter      vss  {cwire}
+Cw02   setpoint     vss  {cwire}
+Cw03   master       vss  {cwire}
+Cw04   vbp          vss  {cwire}
+Cw05   amp_tail     vss  {cwire}
+Cw06   amp_left     vss  {cwire}
+Cw07   tail_mid     vss  {cwire}
+Cw08   vbn_tail     vss  {cwire}
+Cw09   tail_low     vss  {cwire}
+Cw10   rep_pm       vss  {cwire}
+Cw11   rep_p        vss  {cwire}
+Cw12   replica      vss  {cwire}
+Cw13   rep_n        vss  {cwire}
+Cw14   vbn          vss  {cwire}
+Cw15   rep_nm       vss  {cwire}
+Cw16   match_nt1    vss  {cwire}
+Cw17   match_nt     vss  {cwire}
+Cw18   match_nl     vss  {cwire}
+Cw19   vctrl        vss  {cwire}
+Cw20   match_pt1    vss  {cwire}
+Cw21   match_pt     vss  {cwire}
+Cw22   match_pl     vss  {cwire}
+Cw23   buf_nt1      vss  {cwire}
+Cw24   buf_nt       vss  {cwire}
+Cw25   buf_nl       vss  {cwire}
+Cw26   dump         vss  {cwire}
+Cw27   buf_pt1      vss  {cwire}
+Cw28   buf_pt       vss  {cwire}
+Cw29   buf_pl       vss  {cwire}
+Cw30   trim4_n      vss  {cwire}
+Cw31   trim4        vss  {cwire}
+Cw32   gp4          vss  {cwire}
+Cw33   gn4          vss  {cwire}
+Cw34   trim3_n      vss  {cwire}
+Cw35   trim3        vss  {cwire}
+Cw36   gp3          vss  {cwire}
+Cw37   gn3          vss  {cwire}
+Cw38   trim2_n      vss  {cwire}
+Cw39   trim2        vss  {cwire}
+Cw40   gp2          vss  {cwire}
+Cw41   gn2          vss  {cwire}
+Cw42   trim1_n      vss  {cwire}
+Cw43   trim1        vss  {cwire}
+Cw44   gp1          vss  {cwire}
+Cw45   gn1          vss  {cwire}
+Cw46   trim0_n      vss  {cwire}
+Cw47   trim0        vss  {cwire}
+Cw48   gp0          vss  {cwire}
+Cw49   gn0          vss  {cwire}
+Cw50   src4         vss  {cwire}
+Cw51   source       vss  {cwire}
+Cw52   src3         vss  {cwire}
+Cw53   src2         vss  {cwire}
+Cw54   src1         vss  {cwire}
+Cw55   src0         vss  {cwire}
+Cw56   snk4         vss  {cwire}
+Cw57   sink         vss  {cwire}
+Cw58   snk3         vss  {cwire}
+Cw59   snk2         vss  {cwire}
+Cw60   snk1         vss  {cwire}
+Cw61   snk0         vss  {cwire}
+Cw62   hold_n       vss  {cwire}
+Cw63   hold         vss  {cwire}
+Cw64   up_on_n      vss  {cwire}
+Cw65   up           vss  {cwire}
+Cw66   up_on_m      vss  {cwire}
+Cw67   up_off_m     vss  {cwire}
+Cw68   up_off_n     vss  {cwire}
+Cw69   upb          vss  {cwire}
+Cw70   dn_on_m      vss  {cwire}
+Cw71   dn_on        vss  {cwire}
+Cw72   dnb          vss  {cwire}
+Cw73   dn_off       vss  {cwire}
+Cw74   dn           vss  {cwire}
+Cw75   dn_off_m     vss  {cwire}
+Cw77   tap_hi       vss  {cwire}
+Cw78   tap_mid      vss  {cwire}
+Cw79   tap_lo       vss  {cwire}
+Cw81   force_lo_n   vss  {cwire}
+Cw82   force_lo     vss  {cwire}
+Cw83   force_mid_n  vss  {cwire}
+Cw84   force_mid    vss  {cwire}
+Cw85   force_hi_n   vss  {cwire}
+Cw86   force_hi     vss  {cwire}
+Cw87   amp_lm       vss  {cwire}
+Cw88   amp_rm       vss  {cwire}
+.ends cp

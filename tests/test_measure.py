@@ -1,0 +1,381 @@
+# ============================================================================
+# test_measure.py  Known answers and failures of the bench measurements
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from measure import (  # noqa: E402
+    MeasureError,
+    _log_faults,
+    band_figures,
+    check_end,
+    crossings,
+    differential,
+    figure,
+    frequency,
+    lock_error_ps,
+    mean_power_mw,
+    parse_figures,
+    phase_errors,
+    read_wrdata,
+    run_ngspice,
+    settle_time,
+    spur_dbc,
+)
+
+CASES = Path(__file__).resolve().parent / "cases"
+REFERENCE_PERIOD = 4e-9
+CLOCK_PERIOD = 250e-12
+
+
+def write_wrdata(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(str(value) for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def clock_edges(count, start=13e-12, time_amplitude=0.0, phase=0.7):
+    """4 GHz edges with sinusoidal time modulation at 250 MHz."""
+    ideal = start + CLOCK_PERIOD * np.arange(count)
+    return ideal + time_amplitude * np.sin(2 * np.pi * ideal / REFERENCE_PERIOD + phase)
+
+
+# ----------------------------------------------------------------------------
+# wrdata files
+# ----------------------------------------------------------------------------
+
+def test_read_wrdata_case():
+    data = read_wrdata(CASES / "measure_wrdata.txt")
+    assert list(data) == ["time", "v(ref)", "v(div)", "i(vdd)"]
+    assert data["time"][-1] == pytest.approx(5e-12)
+    assert data["V(REF)"][2] == pytest.approx(0.7)
+    assert "I(VDD)" in data
+
+
+def test_read_wrdata_unknown_vector():
+    data = read_wrdata(CASES / "measure_wrdata.txt")
+    with pytest.raises(MeasureError):
+        data["v(out)"]
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        " time v(a)\n",
+        " time v(a)\n 0 1\n",
+        " 0 1\n 1 2\n 2 3\n",
+        " time v(a)\n 0 1\n 1e-12 x\n 2e-12 3\n",
+        " time v(a)\n 0 1\n 1e-12 2 5\n 2e-12 3\n",
+        " time v(a)\n 0 1\n 1e-12 nan\n 2e-12 3\n",
+        " time v(a)\n 0 1\n 2e-12 2\n 1e-12 3\n",
+        " time v(a) time v(b)\n 0 1 0 1\n 1e-12 2 1e-12 2\n",
+    ],
+    ids=[
+        "empty",
+        "header only",
+        "one row",
+        "no header",
+        "garbled field",
+        "ragged row",
+        "nan",
+        "time backwards",
+        "not single scale",
+    ],
+)
+def test_read_wrdata_rejects(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_wrdata(path)
+
+
+def test_check_end():
+    data = {"time": np.linspace(0, 20e-9, 201)}
+    check_end(data, 20e-9)
+    with pytest.raises(MeasureError):
+        check_end({"time": np.linspace(0, 12.3e-9, 124)}, 20e-9)
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs and logs
+# ----------------------------------------------------------------------------
+
+RC_DECK = """rc step
+V1 in 0 PULSE(0 0.7 0 20p 20p 1n 2n)
+R1 in out 1k
+C1 out 0 100f
+.options method=trap
+.tran 1p 5n
+{measure}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata out.txt v(in) v(out)
+.endc
+.end
+"""
+
+
+def test_run_ngspice_passes(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.format(measure=".meas tran t_half WHEN v(out)=0.35 RISE=1"))
+    text = run_ngspice("rc.sp", tmp_path, t_stop=5e-9, outputs=["out.txt"])
+    assert (tmp_path / "rc.sp.log").is_file()
+
+    # RC response to a 20 ps ramp, after the ramp has ended
+    tau, ramp = 100e-12, 20e-12
+    t_half = -tau * math.log(0.5 * ramp / (tau * (math.exp(ramp / tau) - 1)))
+    assert figure(text, "t_half") == pytest.approx(t_half, rel=1e-3)
+
+
+def test_run_ngspice_failed_measure(tmp_path):
+    measure = ".meas tran t_never WHEN v(out)=2 RISE=1"
+    (tmp_path / "rc.sp").write_text(RC_DECK.format(measure=measure))
+    with pytest.raises(MeasureError):
+        run_ngspice("rc.sp", tmp_path)
+
+
+def test_run_ngspice_truncated(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK.format(measure=""))
+    with pytest.raises(MeasureError):
+        run_ngspice("rc.sp", tmp_path, t_stop=10e-9, outputs=["out.txt"])
+
+
+def test_run_ngspice_missing_output(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK.format(measure=""))
+    with pytest.raises(MeasureError):
+        run_ngspice("rc.sp", tmp_path, outputs=["other.txt"])
+
+    # a file left from an earlier run must not pass
+    write_wrdata(tmp_path / "stale.txt", ["time", "v(out)"], [(0, 0), (5e-9, 0.7)])
+    with pytest.raises(MeasureError):
+        run_ngspice("rc.sp", tmp_path, t_stop=5e-9, outputs=["stale.txt"])
+
+
+@pytest.mark.parametrize(
+    "line, fault",
+    [
+        ("Error: measure  t_lock  trig(TRIG) : out of interval", True),
+        ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09", True),
+        ("run simulation(s) aborted", True),
+        ("Warning: singular matrix:  check node vctrl", True),
+        ("Note: no error in netlist", False),
+        ("lock_error          =  3.100000e-12", False),
+        ("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", False),
+    ],
+)
+def test_log_faults(line, fault):
+    assert bool(_log_faults("Circuit: bench\n" + line + "\n")) == fault
+
+
+def test_run_ngspice_missing_deck(tmp_path):
+    with pytest.raises(MeasureError):
+        run_ngspice("absent.sp", tmp_path)
+
+
+def test_parse_figures_case():
+    figures = parse_figures((CASES / "measure_tran.log").read_text())
+    assert figures["reset_width"] == pytest.approx(4.213375e-11)
+    assert figures["vctrl_max"] == pytest.approx(0.4502587)
+    assert figures["t_lock"] == pytest.approx(2.07948e-09)
+    assert "Stack" not in figures
+
+
+def test_figure_missing_or_not_a_number():
+    text = (CASES / "measure_tran.log").read_text()
+    assert figure(text, "lock_error") == pytest.approx(3.1e-12)
+    with pytest.raises(MeasureError):
+        figure(text, "f_band")
+    with pytest.raises(MeasureError):
+        figure(text, "band_count")
+    with pytest.raises(MeasureError):
+        parse_figures("Total elapsed time (seconds) = 0.553\n")
+    with pytest.raises(MeasureError):
+        parse_figures("f_vco = 4.0e9\nf_vco = 3.9e9\n")
+    assert parse_figures("f_vco = 4.000000e+09\nf_vco = 4e9\n") == {"f_vco": 4e9}
+
+
+# ----------------------------------------------------------------------------
+# Edges and frequency
+# ----------------------------------------------------------------------------
+
+def test_crossings_of_ramp():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.linspace(0, 1.0, 11)
+    assert crossings(t, v, 0.35, "rise") == pytest.approx([0.35e-9])
+    assert crossings(t, v, 0.35, "fall").size == 0
+    assert crossings(t, v[::-1], 0.35, "fall") == pytest.approx([0.65e-9])
+    with pytest.raises(MeasureError):
+        crossings(t, v, 0.35, "both")
+
+
+def test_differential():
+    data = read_wrdata(CASES / "measure_wrdata.txt")
+    assert differential(data, "ref", "div") == pytest.approx([-0.7, -0.35, 0.35, 0.7, 0.35, -0.35])
+    with pytest.raises(MeasureError):
+        differential(data, "ref", "out")
+
+
+def test_frequency_of_sine():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * 3.7e9 * t + 0.4)
+    assert frequency(t, v, 0.35, 2e-9, 18e-9) == pytest.approx(3.7e9, rel=1e-3)
+
+
+def test_frequency_failures():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = 0.35 + 0.3 * np.sin(2 * np.pi * 0.1e9 * t)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.35, 0, 20e-9 - 1e-12)
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.35, 1e-9, 25e-9)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        frequency(t, v, 0.35, 0, 10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Phase error, lock and settling
+# ----------------------------------------------------------------------------
+
+def test_phase_errors_lag_and_lead():
+    reference = 1e-9 + REFERENCE_PERIOD * np.arange(30)
+
+    times, errors = phase_errors(reference, reference + 37e-12)
+    assert times.size == 29
+    assert errors == pytest.approx(np.full(29, 37e-12), abs=1e-16)
+
+    times, errors = phase_errors(reference, reference - 53e-12)
+    assert times.size == 29
+    assert errors == pytest.approx(np.full(29, -53e-12), abs=1e-16)
+
+
+def test_phase_errors_slip():
+    reference = REFERENCE_PERIOD * np.arange(30)
+    divider = np.delete(reference + 10e-12, 12)
+    with pytest.raises(MeasureError):
+        phase_errors(reference, divider)
+    times, errors = phase_errors(reference, divider, allow_slip=True)
+    assert np.all(np.abs(errors) <= REFERENCE_PERIOD / 2)
+
+
+def test_lock_error_picks_worst_in_both_orders():
+    early = [400e-12, -300e-12]
+    settled = [2e-12] * 18
+    for last_two in ([30e-12, -45e-12], [-45e-12, 30e-12]):
+        assert lock_error_ps(early + settled + last_two) == pytest.approx(45.0)
+    with pytest.raises(MeasureError):
+        lock_error_ps(settled)
+
+
+def test_settle_time():
+    times = np.arange(10) * REFERENCE_PERIOD
+    errors = np.array([100, -60, 30, -12, 4, 6, -3, 2, 1, 1]) * 1e-12
+    assert settle_time(times, errors, 10e-12) == pytest.approx(4 * REFERENCE_PERIOD)
+    assert settle_time(times, errors, 5e-12) == pytest.approx(6 * REFERENCE_PERIOD)
+    with pytest.raises(MeasureError):
+        settle_time(times, errors, 0.5e-12)
+
+
+# ----------------------------------------------------------------------------
+# Reference spur
+# ----------------------------------------------------------------------------
+
+def test_spur_of_modulated_clock():
+    amplitude_time = 1e-12
+    phase_amplitude = 2 * np.pi * (1 / CLOCK_PERIOD) * amplitude_time
+    expected = 20 * math.log10(phase_amplitude / 2)
+
+    edges = clock_edges(400, time_amplitude=amplitude_time)
+    spur = spur_dbc(edges, 250e6, 10e-9, 90e-9)
+    assert spur == pytest.approx(expected, abs=0.2)
+
+    doubled = spur_dbc(clock_edges(400, time_amplitude=2 * amplitude_time), 250e6, 10e-9, 90e-9)
+    assert doubled - spur == pytest.approx(20 * math.log10(2), abs=0.02)
+
+
+def test_spur_failures():
+    edges = clock_edges(400, time_amplitude=1e-12)
+    with pytest.raises(MeasureError):
+        spur_dbc(edges, 250e6, 10e-9, 25e-9)
+    with pytest.raises(MeasureError):
+        spur_dbc(edges, 250e6, 10e-9, 150e-9)
+    with pytest.raises(MeasureError):
+        spur_dbc(np.delete(edges, 200), 250e6, 10e-9, 90e-9)
+
+
+# ----------------------------------------------------------------------------
+# Power
+# ----------------------------------------------------------------------------
+
+def test_mean_power_of_ramp():
+    generator = np.random.default_rng(1)
+    t = np.sort(np.concatenate(([0.0, 10e-9], generator.uniform(0, 10e-9, 500))))
+    current = -(1e-3 + 2e-3 * t / 10e-9)
+
+    assert mean_power_mw(t, current, 0.7, 0, 10e-9) == pytest.approx(1.4, rel=1e-9)
+    assert mean_power_mw(t, current, 0.7, 0, 5e-9) == pytest.approx(1.05, rel=1e-9)
+
+
+def test_mean_power_sign_and_window():
+    t = np.linspace(0, 10e-9, 101)
+    current = np.full(t.size, 2e-3)
+    with pytest.raises(MeasureError):
+        mean_power_mw(t, current, 0.7, 0, 10e-9)
+    with pytest.raises(MeasureError):
+        mean_power_mw(t, -current, 0.7, 5e-9, 15e-9)
+
+
+# ----------------------------------------------------------------------------
+# Tuning bands
+# ----------------------------------------------------------------------------
+
+# Bands 0-1 and 5-6 lie outside 3.0-4.5 GHz, so their small overlaps must not count.
+BANDS = [
+    (0, 1.80, 2.40),
+    (1, 2.30, 2.90),
+    (2, 2.70, 3.50),
+    (3, 3.30, 4.10),
+    (4, 3.80, 4.80),
+    (5, 4.60, 5.80),
+    (6, 5.70, 7.00),
+]
+
+
+def test_band_figures_increasing_and_decreasing():
+    for table in (BANDS, [(band, high, low) for band, low, high in BANDS]):
+        figures = band_figures(table)
+        assert figures["f_low_ghz"] == pytest.approx(1.80)
+        assert figures["f_high_ghz"] == pytest.approx(7.00)
+        assert figures["band_overlap_pct"] == pytest.approx(20.0)
+
+
+def test_band_figures_gap():
+    table = list(BANDS)
+    table[3] = (3, 3.55, 4.10)
+    assert band_figures(table)["band_overlap_pct"] == pytest.approx(-0.05 / 0.55 * 100)
+
+
+def test_band_figures_failures():
+    with pytest.raises(MeasureError):
+        band_figures(BANDS[:1])
+    with pytest.raises(MeasureError):
+        band_figures(BANDS[:3] + BANDS[4:])
+    with pytest.raises(MeasureError):
+        band_figures([BANDS[1], BANDS[0]] + BANDS[2:])
+    with pytest.raises(MeasureError):
+        band_figures(BANDS[:2])
