@@ -51,7 +51,7 @@ pending:
 	@cat signoff/pending
 
 plots:
-	$(PYTHON) benches/plots.py $(BUILD)/loop/$(CORNER) doc/plots
+	$(PYTHON) benches/plots.py $(BUILD)/loop/$(CORNER) doc/plots $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -121,7 +121,15 @@ FAULT_PATTERNS = ("timestep too small", "aborted", "singular matrix")
 
 def _log_faults(text):
     faults = []
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        # Gmin or source stepping meets singular matrices on its way and
+        # recovers. Such a warning stands only where no stepping completed
+        # after it.
+        if "singular matrix" in line.lower() and any(
+            "stepping completed" in later.lower() for later in lines[index + 1:]
+        ):
+            continue
         # A printed figure may carry "error" in its name (lock_error = ...).
         figure_line = _figure_line(line)
         if figure_line and isinstance(figure_line[1], float):

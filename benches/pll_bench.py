@@ -214,7 +214,7 @@ def loop_params(band, vpreset, tref, trelease, tstop):
         "tref": f"{tref * 1e12:.2f}p",
         "trelease": f"{trelease * 1e12:.2f}p",
         "tstop": f"{tstop * 1e9:.3f}n",
-        "tmax": "5p",
+        "tmax": "2p",
     }
 
 
@@ -222,27 +222,35 @@ def edges(data, name, level):
     return measure.crossings(data["time"], data[name], level, "rise")
 
 
-def align(corner, band, vpreset):
-    """Reference timing that leads the divider by the phase step.
-
-    A short run with the PFD held gives the divider's edges and the delay of
-    the reference driver, both of which the loop run repeats exactly up to
-    the release."""
-    trial = 1.0e-9
-    folder, _ = run_deck(corner, "align", "loop.sp", loop_params(band, vpreset, trial, ALIGN_STOP, ALIGN_STOP),
+def align_run(corner, name, band, vstart, trial):
+    folder, _ = run_deck(corner, name, "loop.sp", loop_params(band, vstart, trial, ALIGN_STOP, ALIGN_STOP),
                          t_stop=ALIGN_STOP, outputs=["loop.dat"])
-    data = measure.read_wrdata(folder / "loop.dat")
+    return measure.read_wrdata(folder / "loop.dat")
+
+
+def align(corner, band, vpreset):
+    """Start voltage and reference timing for a pure phase step.
+
+    The ring's start-up couples charge into the filter, so a first run with
+    the PFD held finds the offset that vctrl keeps, and a second run started
+    that much lower gives the divider's edges and the reference driver's
+    delay, which the loop run repeats exactly up to the release."""
+    trial = 1.0e-9
+    data = align_run(corner, "align_offset", band, vpreset, trial)
+    offset = float(data["v(vctrl)"][-1]) - vpreset
+    vstart = vpreset - offset
+    data = align_run(corner, "align", band, vstart, trial)
     level = 0.5 * corner.vdd
     divider = edges(data, "v(div)", level)
     reference = edges(data, "v(ref)", level)
     if len(divider) < 3 or len(reference) < 1:
         raise BenchError("alignment run gave too few edges")
-    period = (divider[-1] - divider[-3]) / 2
+    period = divider[-1] - divider[-2]
     driver_delay = reference[0] - trial
     release = divider[-1] + 0.25 * period
     next_divider = divider[-1] + period
     first_reference = next_divider - PHASE_STEP
-    return first_reference - driver_delay, release, period
+    return first_reference - driver_delay, release, vstart
 
 
 def loop_figures(corner, data, release, t_stop):
@@ -252,14 +260,15 @@ def loop_figures(corner, data, release, t_stop):
     reference = reference[reference > release]
     divider = divider[divider > release - 0.5 / F_REF]
     times, errors = measure.phase_errors(reference, divider)
-    figures = {"lock_error_ps": measure.lock_error_ps(errors, last=20)}
+    figures = {"step_ps": errors[0] * 1e12, "lock_error_ps": measure.lock_error_ps(errors, last=20)}
     settle = measure.settle_time(times, errors, LOCK_TOLERANCE)
     figures["settle_ns"] = (settle - release) * 1e9
     window_start = t_stop - SPUR_WINDOW
     if settle <= window_start:
         out_edges = edges(data, "v(clk_out)", level)
         figures["spur_dbc"] = measure.spur_dbc(out_edges, F_REF, window_start, t_stop)
-        figures["power_mw"] = measure.mean_power_mw(data["time"], data["i(vdd)"], corner.vdd, window_start, t_stop)
+        if not corner.stand_ins:
+            figures["power_mw"] = measure.mean_power_mw(data["time"], data["i(vdd)"], corner.vdd, window_start, t_stop)
     return figures, times, errors
 
 
@@ -273,9 +282,10 @@ def run_loop(corner, t_stop, timing_only=False):
     print(f"kvco_ghz_per_v = {kvco:.4f}")
     write_curve(corner, band, voltages, frequencies)
 
-    tref, release, period = align(corner, band, vpreset)
+    tref, release, vstart = align(corner, band, vpreset)
+    print(f"start_vctrl_v = {vstart:.4f}")
     started = time.monotonic()
-    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(band, vpreset, tref, release, t_stop),
+    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(band, vstart, tref, release, t_stop),
                            t_stop=t_stop, outputs=["loop.dat"])
     seconds = time.monotonic() - started
     print(f"loop_cpu_s_per_ns = {seconds / (t_stop * 1e9):.3f}")

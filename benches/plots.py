@@ -4,7 +4,7 @@
 # ============================================================================
 """Draws doc/plots/*.png from a loop run folder.
 
-    python3 benches/plots.py build/loop/tt doc/plots
+    python3 benches/plots.py build/loop/tt doc/plots tt
 """
 
 import sys
@@ -58,11 +58,10 @@ def lock_plot(run, out, corner):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: plots.py RUN_FOLDER OUT_FOLDER")
-    run, out = Path(argv[1]), Path(argv[2])
+    if len(argv) != 4:
+        raise SystemExit("usage: plots.py RUN_FOLDER OUT_FOLDER CORNER")
+    run, out, corner = Path(argv[1]), Path(argv[2]), argv[3]
     out.mkdir(parents=True, exist_ok=True)
-    corner = run.name
     tuning_plot(run, out, corner)
     lock_plot(run, out, corner)
 

@@ -182,6 +182,20 @@ def test_log_faults(line, fault):
     assert bool(_log_faults("Circuit: bench\n" + line + "\n")) == fault
 
 
+def test_log_faults_stepping():
+    recovered = (
+        "Note: Starting dynamic gmin stepping\n"
+        "Warning: singular matrix:  check node n.x1.ncap#t\n"
+        "Note: Dynamic gmin stepping completed\n"
+    )
+    assert _log_faults(recovered) == []
+    stuck = (
+        "Note: Dynamic gmin stepping completed\n"
+        "Warning: singular matrix:  check node n.x1.ncap#t\n"
+    )
+    assert len(_log_faults(stuck)) == 1
+
+
 def test_run_ngspice_missing_deck(tmp_path):
     with pytest.raises(MeasureError):
         run_ngspice("absent.sp", tmp_path)

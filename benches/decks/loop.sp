@@ -44,8 +44,11 @@ Vbench vbench 0 {vdd}
 * ----------------------------------------------------------------------------
 * Reference input
 * ----------------------------------------------------------------------------
+* The source's 1 kohm and 10 fF give 10 ps edges at the driver. A bare
+* 100 ohm into one gate made a sub-picosecond node that stalled the time step.
 Vref   refsrc 0 pulse(0 {vdd} {tref} {edge} {edge} {2n-edge} 4n)
-Rref   refsrc refa 100
+Rref   refsrc refa 1k
+Cref   refa   0 10f
 xrefa  vbench 0 refa refb bench_inv
 xrefb  vbench 0 refb ref  bench_inv
 
@@ -98,7 +101,7 @@ Cout clk_out 0 {10f*cscale}
 
 .ic v(vctrl)={vpreset} v(xpll.xlf.zero)={vpreset}
 
-.options method=trap reltol=1e-4
+.options method=trap
 .tran 1p {tstop} 0 {tmax} uic
 
 .control

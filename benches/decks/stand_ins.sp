@@ -17,9 +17,10 @@ Bvbp vbp vss v = v(vdd) - {0.35}*v(en)/{vdd}
 * Ring
 * ----------------------------------------------------------------------------
 * First-order tanh stages whose time constant follows the wanted tuning law,
-* f = (1.9 GHz + band * 0.18 GHz) * (1 + 0.6 * (vctrl - 0.325)).
+* f = (1.9 GHz + band * 0.18 GHz) * (1 - 0.85 * (vctrl - 0.325)), falling
+* with vctrl as the transistor ring does.
 .subckt vco_behav_stage vdd vss inp inn outp outn rate reset sign=1
-.param swing=0.3 gain=12 cap=1f
+.param swing=0.3 gain=12 cap=10f
 Bp vss outp i = {cap}*v(rate)*(0.35 + (1-v(reset))*{swing}*tanh({gain}*(v(inp)-v(inn))) + v(reset)*{sign}*{swing} - v(outp))
 Bn vss outn i = {cap}*v(rate)*(0.35 - (1-v(reset))*{swing}*tanh({gain}*(v(inp)-v(inn))) - v(reset)*{sign}*{swing} - v(outn))
 Cp outp vss {cap}
@@ -32,7 +33,7 @@ Rn outn vss 1g
 + ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n
 .param calibration=1.29
 Bcode code vss v = (16*v(band4) + 8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))/{vdd}
-Brate rate vss v = {calibration}*6.2832e9*(1.9 + 0.18*v(code))*(1 + 0.6*(v(vctrl) - 0.325))
+Brate rate vss v = {calibration}*6.2832e9*(1.9 + 0.18*v(code))*(1 - 0.85*(v(vctrl) - 0.325))
 Breset reset vss v = v(ring_reset)/{vdd}
 x0 vdd vss ph3n ph3p ph0p ph0n rate reset vco_behav_stage sign=1
 x1 vdd vss ph0p ph0n ph1p ph1n rate reset vco_behav_stage sign=-1

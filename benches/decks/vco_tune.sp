@@ -85,7 +85,9 @@ Cw3n    ph3n   0      {4*cwire}
 * at least 11 cycles down to 1.4 GHz. ph1_lag is the delay from ph0 to ph1 in
 * cycles, 0.125 in the wanted mode and 0.375 in the unwanted one.
 .options method=trap
-.tran 1p 12n 4n 1p
+* The run starts from zero because the buffers' self-biased inputs have no
+* operating point at ff and -40 C.
+.tran 1p 12n 4n 1p uic
 .control
 run
 let tend = time[length(time)-1]
