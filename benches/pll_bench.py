@@ -42,11 +42,12 @@ PHASE_STEP = 100e-12
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 LOCK_TOLERANCE = 20e-12
 SPUR_WINDOW = 80e-9
-ALIGN_STOP = 14e-9
-LOOP_STOP = 350e-9
+ALIGN_STOP = 54e-9
+LOOP_STOP = 300e-9
 TIMING_STOP = 20e-9
 TUNE_POINTS = 6
 TUNE_STOP = 12e-9
+MAX_STEP = "2p"
 
 
 class BenchError(Exception):
@@ -80,12 +81,34 @@ def stand_in_text(names):
     return "\n".join(parts) + "\n"
 
 
+IDEAL_ELEMENTS = "abefghisvw"
+
+
+def check_transistor_netlist(text, cells):
+    """Raise unless text defines every cell and holds only devices, R and C.
+
+    Ideal sources, controlled sources, switches and XSPICE models have no
+    place in or between the blocks, so any such element line fails."""
+    defined = split_subcircuits(text)
+    missing = [cell for cell in cells if cell not in defined]
+    if missing:
+        raise BenchError(f"netlist lacks the cells {missing}")
+    for line in text.splitlines():
+        word = line.strip().split(maxsplit=1)[0].lower() if line.strip() else ""
+        if not word or word[0] in "*.+$":
+            continue
+        if word[0] in IDEAL_ELEMENTS:
+            raise BenchError(f"ideal element in the blocks: {line.strip()}")
+
+
 class Corner:
     """Header and cells of one corner, from signoff or from rundir.py."""
 
     def __init__(self, args):
         self.stand_ins = [name for name in (args.stand_in or "").split(",") if name]
         if os.environ.get("SIGNOFF_DIR"):
+            if self.stand_ins:
+                raise BenchError("stand-ins are for bring-up outside signoff")
             self.work = Path(os.environ["SIGNOFF_DIR"])
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             self.cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -100,6 +123,7 @@ class Corner:
             self.vdd = float(table[args.corner]["vdd"])
         self.work.mkdir(parents=True, exist_ok=True)
         self.top = rundir.top_text()
+        check_transistor_netlist(self.cells + "\n" + self.top, CELLS + ["vco", "pll"])
         if self.stand_ins:
             blocks = split_subcircuits(self.cells)
             for name in self.stand_ins:
@@ -214,7 +238,7 @@ def loop_params(band, vpreset, tref, trelease, tstop):
         "tref": f"{tref * 1e12:.2f}p",
         "trelease": f"{trelease * 1e12:.2f}p",
         "tstop": f"{tstop * 1e9:.3f}n",
-        "tmax": "2p",
+        "tmax": MAX_STEP,
     }
 
 
@@ -229,16 +253,15 @@ def align_run(corner, name, band, vstart, trial):
 
 
 def align(corner, band, vpreset):
-    """Start voltage and reference timing for a pure phase step.
+    """Reference timing for a pure phase step.
 
-    The ring's start-up couples charge into the filter, so a first run with
-    the PFD held finds the offset that vctrl keeps, and a second run started
-    that much lower gives the divider's edges and the reference driver's
-    delay, which the loop run repeats exactly up to the release."""
+    A run with the PFD held gives the divider's edges and the reference
+    driver's delay, which the loop run repeats exactly up to the release.
+    The release comes after the pump's bias and the charge that the ring's
+    start couples into the filter have settled, because a pump released
+    earlier first pulls the ring away from the preset frequency."""
     trial = 1.0e-9
-    data = align_run(corner, "align_offset", band, vpreset, trial)
-    offset = float(data["v(vctrl)"][-1]) - vpreset
-    vstart = vpreset - offset
+    vstart = vpreset
     data = align_run(corner, "align", band, vstart, trial)
     level = 0.5 * corner.vdd
     divider = edges(data, "v(div)", level)
@@ -336,7 +359,11 @@ def main(argv=None):
     parser.add_argument("--dir")
     parser.add_argument("--stand-in", help="blocks replaced by behavioural stand-ins (bring-up only)")
     parser.add_argument("--stop-ns", type=float)
+    parser.add_argument("--max-step", help="loop deck's largest time step, for step-size studies")
     args = parser.parse_args(argv)
+    global MAX_STEP
+    if args.max_step:
+        MAX_STEP = args.max_step
     try:
         corner = Corner(args)
         if args.mode == "blocks":

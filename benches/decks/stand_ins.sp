@@ -20,7 +20,7 @@ Bvbp vbp vss v = v(vdd) - {0.35}*v(en)/{vdd}
 * f = (1.9 GHz + band * 0.18 GHz) * (1 - 0.85 * (vctrl - 0.325)), falling
 * with vctrl as the transistor ring does.
 .subckt vco_behav_stage vdd vss inp inn outp outn rate reset sign=1
-.param swing=0.3 gain=12 cap=10f
+.param swing=0.3 gain=12 cap=1f
 Bp vss outp i = {cap}*v(rate)*(0.35 + (1-v(reset))*{swing}*tanh({gain}*(v(inp)-v(inn))) + v(reset)*{sign}*{swing} - v(outp))
 Bn vss outn i = {cap}*v(rate)*(0.35 - (1-v(reset))*{swing}*tanh({gain}*(v(inp)-v(inn))) - v(reset)*{sign}*{swing} - v(outn))
 Cp outp vss {cap}

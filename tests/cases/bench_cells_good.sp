@@ -1,0 +1,12 @@
+* two small cells written for the bench's netlist checks
+.subckt inv vdd vss a y
+Nmp y a vdd vdd pmos_lvt l=20n nfin=2 $ pull-up
+Nmn y a vss vss nmos_lvt l=20n nfin=1 $ pull-down
+Cy y vss {cwire}
+.ends inv
+
+.subckt pair vdd vss a y
+xfirst vdd vss a mid inv
+xsecond vdd vss mid y inv
+Rmid mid vss {1meg*rscale}
+.ends pair

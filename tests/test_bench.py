@@ -1,0 +1,63 @@
+# ============================================================================
+# test_bench.py  Tests of the loop bench's own checks
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from pll_bench import BenchError, check_transistor_netlist, render, split_subcircuits, voltage_for  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_split_subcircuits():
+    blocks = split_subcircuits((CASES / "bench_cells_good.sp").read_text())
+    assert sorted(blocks) == ["inv", "pair"]
+    assert blocks["inv"].rstrip().endswith(".ends inv")
+
+
+def test_transistor_netlist_passes():
+    check_transistor_netlist((CASES / "bench_cells_good.sp").read_text(), ["inv", "pair"])
+
+
+@pytest.mark.parametrize("line", ["Bx y 0 v = 0.3", "Vsrc a 0 0.7", "Gamp a 0 b 0 1m", "aadc [a] [b] adc"])
+def test_transistor_netlist_refuses_ideal(line):
+    text = (CASES / "bench_cells_good.sp").read_text().replace("Cy y vss {cwire}", line)
+    with pytest.raises(BenchError):
+        check_transistor_netlist(text, ["inv", "pair"])
+
+
+def test_transistor_netlist_missing_cell():
+    with pytest.raises(BenchError):
+        check_transistor_netlist((CASES / "bench_cells_good.sp").read_text(), ["inv", "pair", "vco_stage"])
+
+
+def test_render_sets_marked_parameters():
+    text = render("loop.sp", {
+        "b4": 1, "b3": 0, "b2": 0, "b1": 1, "b0": 1, "l3": 1, "l2": 0, "l1": 0, "l0": 0,
+        "vpreset": "0.31", "tref": "13p", "trelease": "8n", "tstop": "20n", "tmax": "2p",
+    })
+    assert ".param b1=1" in text and ".param vpreset=0.31" in text
+
+
+def test_render_refuses_unknown_or_missing():
+    with pytest.raises(BenchError):
+        render("loop.sp", {"b4": 1})
+    with pytest.raises(BenchError):
+        render("vco_tune.sp", {"b4": 1, "b3": 0, "b2": 0, "b1": 0, "b0": 0, "vtune": 0.3, "bogus": 1})
+
+
+def test_voltage_for_falling_curve():
+    voltages = [0.20, 0.25, 0.30, 0.35]
+    frequencies = [4.6, 4.4, 4.2, 4.0]
+    assert voltage_for(voltages, frequencies, 4.3) == pytest.approx(0.275)
+    assert voltage_for(list(reversed(voltages)), list(reversed(frequencies)), 4.3) == pytest.approx(0.275)
+
+
+def test_voltage_for_outside_curve():
+    with pytest.raises(BenchError):
+        voltage_for([0.2, 0.3], [4.2, 4.1], 4.0)
