@@ -2,55 +2,66 @@
 # Makefile  Build, test and bench targets of the PLL
 # ============================================================================
 
-PYTHON  ?= python3
 CORNER  ?= tt
 BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
 
 .PHONY: all build test loop timing blocks standin signoff pending plots clean
 
 all: build test
 
 # ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# The Debian interpreter is used so that nothing depends on HOME.
+$(VENV)/ready: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-# Elaborates the whole top at the corner and solves its operating point, so
-# every block file parses and every port is joined.
-build:
+# Runs the whole top for 0.2 ns at the corner, so every block file parses and
+# every port is joined.
+build: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py elaborate --corner $(CORNER) --dir $(BUILD)/elaborate/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
-test:
+test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
-loop:
+loop: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
 
-timing:
+timing: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py timing --corner $(CORNER) --dir $(BUILD)/timing/$(CORNER)
 
-blocks:
+blocks: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py blocks --corner $(CORNER) --dir $(BUILD)/blocks/$(CORNER)
 
 # Bring-up only: the loop with the listed blocks as behavioural stand-ins.
 STANDIN ?= bias,vco,d2s,prescaler,counter,pfd,cp,clock_gate
-standin:
+standin: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --stand-in $(STANDIN) --dir $(BUILD)/standin/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
-signoff:
-	signoff run signoff/pll.toml
+signoff: $(VENV)/ready
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/pll.toml
 
 pending:
 	@cat signoff/pending
 
-plots:
+plots: $(VENV)/ready
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) benches/plots.py $(BUILD)/loop/$(CORNER) doc/plots $(CORNER)
 
 clean:

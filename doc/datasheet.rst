@@ -149,7 +149,7 @@ The loop bench starts the loop as the logic would leave it after
 calibration. It picks the band the way the sequencer's search does, walking
 up at the middle force level until the count passes 4.0 GHz and keeping the
 nearer of the last two bands. It measures that band's tuning curve, presets
-vctrl to the 4.0 GHz point, holds the PFD for 54 ns while the ring and the
+vctrl to the 4.0 GHz point, holds the PFD for about 50 ns while the ring and the
 pump's bias settle, and then releases it with the reference leading the
 divider by 100 ps.
 
@@ -162,7 +162,149 @@ with the corner and the run that made it. Runs named ``make loop`` and
 ``benches/pll_bench.py`` at the named corner, on the schematic. A pending row
 stands in ``signoff/pending`` with its reason.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corners
+     - Source
+     - Run
+   * - range_low
+     - at most 3.0 GHz
+     - 2.40 GHz (tt 2.36, ss 2.40, ff 2.24)
+     - tt, ss, ff
+     - schematic
+     - make blocks
+   * - range_high
+     - at least 4.5 GHz
+     - 4.83 GHz (tt 5.61, ss 4.83, ff 6.10)
+     - tt, ss, ff
+     - schematic
+     - make blocks
+   * - band_overlap
+     - at least 30%
+     - 66.3% (tt 67.9, ss 79.8, ff 66.3)
+     - tt, ss, ff
+     - schematic
+     - make blocks
+   * - bandwidth_low, bandwidth_high
+     - 6 to 15 MHz
+     - pending
+     -
+     - model
+     - not built
+   * - phase_margin
+     - at least 50°
+     - pending
+     -
+     - model
+     - not built
+   * - jitter
+     - at most 5 ps rms (stretch 4)
+     - pending
+     -
+     - model
+     - not built
+   * - relock
+     - at most 2 µs
+     - pending
+     -
+     - model
+     - not built
+   * - lock_typical
+     - at most 20 ps
+     - 5.75 ps
+     - tt
+     - schematic
+     - make loop
+   * - lock
+     - at most 20 ps
+     - 7.22 ps (tt 5.75, ss 1.72, ff 7.22)
+     - tt, ss, ff
+     - schematic
+     - make loop
+   * - spur
+     - at most -35 dBc (stretch -40)
+     - -63.0 dBc (tt -96.8, ss -63.0, ff -79.1)
+     - tt, ss, ff
+     - schematic, noiseless
+     - make loop
+   * - power
+     - at most 12 mW
+     - 0.91 mW
+     - tt
+     - schematic
+     - make loop
+   * - model_agreement
+     - at most 20%
+     - pending
+     -
+     - model
+     - not built
+   * - gate_pulse
+     - at least 100 ps
+     - pending (block deck: 109.5 ps at ss, 4.5 GHz)
+     - tt, ss, ff
+     - schematic
+     - gate bench not built
+   * - logic_bench, reset_test
+     - 0
+     - pending
+     -
+     - model, RTL
+     - not built
+   * - setup_slack, hold_slack, route_violations
+     - 0 or more, 0
+     - pending
+     -
+     - layout
+     - not built
+
+Further loop figures, from the same runs, are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Searched band
+     - 19
+     - 28
+     - 15
+   * - Preset vctrl (V)
+     - 0.345
+     - 0.335
+     - 0.377
+   * - Ring gain near 4.0 GHz (GHz/V)
+     - -3.83
+     - -4.33
+     - -1.98
+   * - Phase step at the first comparison (ps)
+     - 100.3
+     - 100.5
+     - 100.3
+   * - Settling within 20 ps after release (ns)
+     - 47
+     - 63
+     - 43
+   * - Supply power of the analog blocks (mW)
+     - 0.91
+     - 0.68
+     - 1.24
+   * - Loop simulation cost (CPU s per simulated ns)
+     - 1.15
+     - 1.08
+     - 1.20
+
+The block decks' own figures are recorded in ``doc/notes/``. At tt the pump
+gives 39.7 µA at code 16 with UP and DN within 0.61% over the window
+(within 2.82% at ss), the PFD's reset pulse is 33.7 ps (45.4 ps at ss), and
+the divider divides exactly from 3.0 to 5.0 GHz at every corner for every
+load.
 
 6 Corners
 =========

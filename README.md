@@ -34,12 +34,42 @@ Each block is one hand-written ngspice subcircuit in `spice/`, and
 
 ## Results
 
-Every row of the specification is listed in the table below with its limit,
-its present figure, the corner, the source (schematic or model) and the run
-that made it. A row marked pending stands in `signoff/pending` with its
-reason.
+The rows of the specification are listed in the table below. A figure is
+the worst over the corners it names. "Schematic" means the transistor
+netlists of `spice/` with estimated wire loads, and no figure comes from the
+model yet.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corners | Source | Run |
+|---|---|---|---|---|---|
+| range_low | at most 3.0 GHz | 2.40 GHz (tt 2.36, ss 2.40, ff 2.24) | tt, ss, ff | schematic | `make blocks` at each corner |
+| range_high | at least 4.5 GHz | 4.83 GHz (tt 5.61, ss 4.83, ff 6.10) | tt, ss, ff | schematic | `make blocks` at each corner |
+| band_overlap | at least 30% | 66.3% (tt 67.9, ss 79.8, ff 66.3) | tt, ss, ff | schematic | `make blocks` at each corner |
+| bandwidth_low | at least 6 MHz | pending | | model | not built |
+| bandwidth_high | at most 15 MHz | pending | | model | not built |
+| phase_margin | at least 50° | pending | | model | not built |
+| jitter | at most 5 ps rms | pending | | model | not built |
+| jitter_stretch | at most 4 ps rms (stretch) | pending | | model | not built |
+| relock | at most 2 µs | pending | | model | not built |
+| lock_typical | at most 20 ps | 5.75 ps | tt | schematic | `make loop CORNER=tt` |
+| lock | at most 20 ps | 7.22 ps (tt 5.75, ss 1.72, ff 7.22) | tt, ss, ff | schematic | `make loop` at each corner |
+| spur | at most -35 dBc | -63.0 dBc (tt -96.8, ss -63.0, ff -79.1) | tt, ss, ff | schematic, noiseless, no mismatch | `make loop` at each corner |
+| spur_stretch | at most -40 dBc (stretch) | -63.0 dBc | tt, ss, ff | schematic, noiseless, no mismatch | `make loop` at each corner |
+| power | at most 12 mW | 0.91 mW | tt | schematic | `make loop CORNER=tt` |
+| model_agreement | at most 20% | pending | | model and schematic | not built |
+| gate_pulse | at least 100 ps | pending | | schematic | gate bench not built |
+| logic_bench | 0 failures | pending | | model | not built |
+| reset_test | 0 unknown outputs | pending | | RTL | not built |
+| setup_slack | at least 0 ns | pending | | layout | not built |
+| hold_slack | at least 0 ns | pending | | layout | not built |
+| route_violations | 0 | pending | | layout | not built |
+
+The loop figures come from the whole transistor loop at divide ratio 16,
+started from the searched band (19 at tt, 28 at ss, 15 at ff) with vctrl
+preset to the 4.0 GHz point of its tuning curve and a 100 ps reference phase
+step. The loop settled within 20 ps in 47 ns at tt, 63 ns at ss and 43 ns at
+ff after the release, and each run went on to 0.30 µs.
+
+A row marked pending stands in `signoff/pending` with its reason.
 
 ## Use
 
