@@ -9,4 +9,5 @@ Cy y vss {cwire}
 xfirst vdd vss a mid inv
 xsecond vdd vss mid y inv
 Rmid mid vss {1meg*rscale}
+Cmid mid vss {cwire}
 .ends pair

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ============================================================================
+# netrules.py  Netlist rules of the block subcircuits
+# ============================================================================
+"""Lists the breaches of the project's netlist rules in SPICE text.
+
+Every net inside a subcircuit carries a {cwire} capacitor, every resistor
+scales with rscale and every other capacitor with cscale, devices are named
+with N, and no subcircuit instance carries m=.
+
+    python3 benches/netrules.py spice/*.sp
+"""
+
+import sys
+from pathlib import Path
+
+SUPPLIES = {"0", "vss", "vdd"}
+
+
+def logical_lines(text):
+    """Lines with comments cut and continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def breaches(text, name="netlist"):
+    found = []
+    subcircuit = None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+
+        if keyword == ".subckt":
+            subcircuit = words[1]
+            ports = {word for word in words[2:] if "=" not in word}
+            nets, capped = set(), set()
+            continue
+        if keyword.startswith(".ends"):
+            if subcircuit is None:
+                found.append(f"{name}: .ends without .subckt")
+                continue
+            for net in sorted(nets - ports - SUPPLIES - capped):
+                found.append(f"{name}: {subcircuit}: net {net} has no cwire capacitor")
+            subcircuit = None
+            continue
+        if subcircuit is None or keyword.startswith("."):
+            continue
+
+        kind = keyword[0]
+        value = " ".join(words[3:])
+        if kind == "n":
+            nets.update(words[1:5])
+        elif kind == "x":
+            nets.update(word for word in words[1:-1] if "=" not in word)
+            if any(word.lower().startswith("m=") for word in words):
+                found.append(f"{name}: {subcircuit}: {words[0]} carries m=")
+        elif kind == "c":
+            nets.update(words[1:3])
+            if "cwire" in value:
+                capped.update(words[1:3])
+            elif "cscale" not in value:
+                found.append(f"{name}: {subcircuit}: {words[0]} does not scale with cscale")
+        elif kind == "r":
+            nets.update(words[1:3])
+            if "rscale" not in value:
+                found.append(f"{name}: {subcircuit}: {words[0]} does not scale with rscale")
+        else:
+            found.append(f"{name}: {subcircuit}: {words[0]} is neither a device, R, C nor a subcircuit")
+    if subcircuit is not None:
+        found.append(f"{name}: {subcircuit} has no .ends")
+    return found
+
+
+def main(paths):
+    if not paths:
+        raise SystemExit("usage: netrules.py FILE ...")
+    found = []
+    for path in paths:
+        found += breaches(Path(path).read_text(), Path(path).name)
+    for line in found:
+        print(line)
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
