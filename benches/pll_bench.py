@@ -46,7 +46,7 @@ ALIGN_STOP = 54e-9
 LOOP_STOP = 300e-9
 TIMING_STOP = 20e-9
 TUNE_POINTS = 6
-TUNE_STOP = 12e-9
+TUNE_STOP = 8e-9
 MAX_STEP = "2p"
 
 
@@ -202,12 +202,14 @@ def search_band(corner):
     force level until the count passes the target, keep the nearer band."""
     middle = 0.5 * corner.vdd
     target = F_TARGET / 1e9
-    frequencies = sweep(corner, [(band, middle) for band in range(32)])
-    for band, frequency in enumerate(frequencies):
-        if frequency >= target:
-            if band > 0 and abs(frequencies[band - 1] - target) < abs(frequency - target):
-                return band - 1
-            return band
+    frequencies = []
+    for first in range(0, 32, WORKERS):
+        frequencies += sweep(corner, [(band, middle) for band in range(first, min(first + WORKERS, 32))])
+        for band, frequency in enumerate(frequencies):
+            if frequency >= target:
+                if band > 0 and abs(frequencies[band - 1] - target) < abs(frequency - target):
+                    return band - 1
+                return band
     raise BenchError("no band reaches the target at the middle force level")
 
 

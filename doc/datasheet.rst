@@ -179,13 +179,13 @@ stands in ``signoff/pending`` with its reason.
      - make blocks
    * - range_high
      - at least 4.5 GHz
-     - 4.83 GHz (tt 5.61, ss 4.83, ff 6.10)
+     - 4.83 GHz (tt 5.61, ss 4.83, ff 6.09)
      - tt, ss, ff
      - schematic
      - make blocks
    * - band_overlap
      - at least 30%
-     - 66.3% (tt 67.9, ss 79.8, ff 66.3)
+     - 66.2% (tt 67.9, ss 79.8, ff 66.2)
      - tt, ss, ff
      - schematic
      - make blocks
@@ -215,19 +215,19 @@ stands in ``signoff/pending`` with its reason.
      - not built
    * - lock_typical
      - at most 20 ps
-     - 5.75 ps
+     - 5.93 ps
      - tt
      - schematic
      - make loop
    * - lock
      - at most 20 ps
-     - 7.22 ps (tt 5.75, ss 1.72, ff 7.22)
+     - 7.26 ps (tt 5.93, ss 1.33, ff 7.26)
      - tt, ss, ff
      - schematic
      - make loop
    * - spur
      - at most -35 dBc (stretch -40)
-     - -63.0 dBc (tt -96.8, ss -63.0, ff -79.1)
+     - -63.4 dBc (tt -91.9, ss -63.4, ff -79.1)
      - tt, ss, ff
      - schematic, noiseless
      - make loop
@@ -281,12 +281,12 @@ Further loop figures, from the same runs, are listed in the table below.
      - 0.377
    * - Ring gain near 4.0 GHz (GHz/V)
      - -3.83
-     - -4.33
-     - -1.98
+     - -4.32
+     - -1.97
    * - Phase step at the first comparison (ps)
      - 100.3
      - 100.5
-     - 100.3
+     - 100.4
    * - Settling within 20 ps after release (ns)
      - 47
      - 63
@@ -295,10 +295,10 @@ Further loop figures, from the same runs, are listed in the table below.
      - 0.91
      - 0.68
      - 1.24
-   * - Loop simulation cost (CPU s per simulated ns)
-     - 1.15
-     - 1.08
-     - 1.20
+   * - Loop simulation cost on the session build (s per simulated ns)
+     - 1.09
+     - 1.01
+     - 1.14
 
 The block decks' own figures are recorded in ``doc/notes/``. At tt the pump
 gives 39.7 µA at code 16 with UP and DN within 0.61% over the window

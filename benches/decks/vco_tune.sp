@@ -80,14 +80,14 @@ Cw3n    ph3n   0      {4*cwire}
 * ============================================================================
 * Analysis
 * ============================================================================
-* Data is kept from 4 ns on, after bias start-up and the reset release at
+* Data is kept from 3 ns on, after bias start-up and the reset release at
 * 0.3 ns. The frequency is taken over every ph0 rising crossing kept, which is
-* at least 11 cycles down to 1.4 GHz. ph1_lag is the delay from ph0 to ph1 in
+* at least 11 cycles down to 2.2 GHz. ph1_lag is the delay from ph0 to ph1 in
 * cycles, 0.125 in the wanted mode and 0.375 in the unwanted one.
 .options method=trap
 * The run starts from zero because the buffers' self-biased inputs have no
 * operating point at ff and -40 C.
-.tran 1p 12n 4n 1p uic
+.tran 1p 8n 3n 2p uic
 .control
 run
 let tend = time[length(time)-1]
@@ -100,7 +100,7 @@ let before = above[0,npts-2]
 let edges = after gt before
 let rises = mean(edges)*length(edges)
 echo "rises = $&rises"
-meas tran idd_a avg i(Vddv) from=4n to=12n
+meas tran idd_a avg i(Vddv) from=3n to=8n
 let idd_ma = -1e3*idd_a
 echo "idd_ma = $&idd_ma"
 if rises ge 3

@@ -42,18 +42,18 @@ model yet.
 | Row | Limit | Figure | Corners | Source | Run |
 |---|---|---|---|---|---|
 | range_low | at most 3.0 GHz | 2.40 GHz (tt 2.36, ss 2.40, ff 2.24) | tt, ss, ff | schematic | `make blocks` at each corner |
-| range_high | at least 4.5 GHz | 4.83 GHz (tt 5.61, ss 4.83, ff 6.10) | tt, ss, ff | schematic | `make blocks` at each corner |
-| band_overlap | at least 30% | 66.3% (tt 67.9, ss 79.8, ff 66.3) | tt, ss, ff | schematic | `make blocks` at each corner |
+| range_high | at least 4.5 GHz | 4.83 GHz (tt 5.61, ss 4.83, ff 6.09) | tt, ss, ff | schematic | `make blocks` at each corner |
+| band_overlap | at least 30% | 66.2% (tt 67.9, ss 79.8, ff 66.2) | tt, ss, ff | schematic | `make blocks` at each corner |
 | bandwidth_low | at least 6 MHz | pending | | model | not built |
 | bandwidth_high | at most 15 MHz | pending | | model | not built |
 | phase_margin | at least 50° | pending | | model | not built |
 | jitter | at most 5 ps rms | pending | | model | not built |
 | jitter_stretch | at most 4 ps rms (stretch) | pending | | model | not built |
 | relock | at most 2 µs | pending | | model | not built |
-| lock_typical | at most 20 ps | 5.75 ps | tt | schematic | `make loop CORNER=tt` |
-| lock | at most 20 ps | 7.22 ps (tt 5.75, ss 1.72, ff 7.22) | tt, ss, ff | schematic | `make loop` at each corner |
-| spur | at most -35 dBc | -63.0 dBc (tt -96.8, ss -63.0, ff -79.1) | tt, ss, ff | schematic, noiseless, no mismatch | `make loop` at each corner |
-| spur_stretch | at most -40 dBc (stretch) | -63.0 dBc | tt, ss, ff | schematic, noiseless, no mismatch | `make loop` at each corner |
+| lock_typical | at most 20 ps | 5.93 ps | tt | schematic | `make loop CORNER=tt` |
+| lock | at most 20 ps | 7.26 ps (tt 5.93, ss 1.33, ff 7.26) | tt, ss, ff | schematic | `make loop` at each corner |
+| spur | at most -35 dBc | -63.4 dBc (tt -91.9, ss -63.4, ff -79.1) | tt, ss, ff | schematic, noiseless, no mismatch | `make loop` at each corner |
+| spur_stretch | at most -40 dBc (stretch) | -63.4 dBc | tt, ss, ff | schematic, noiseless, no mismatch | `make loop` at each corner |
 | power | at most 12 mW | 0.91 mW | tt | schematic | `make loop CORNER=tt` |
 | model_agreement | at most 20% | pending | | model and schematic | not built |
 | gate_pulse | at least 100 ps | pending | | schematic | gate bench not built |

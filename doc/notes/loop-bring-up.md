@@ -11,6 +11,6 @@ The loop was first closed at tt on the behavioural stand-ins of benches/decks/st
 | 4 | + prescaler | TSPC divide-by-2 | yes | 6.8 | 99 |
 | 5 | + buffers | four differential-to-single-ended buffers | yes | 7.6 | 95 |
 | 6 | + bias and ring | beta multiplier and (4,2,+) ring, band search on the ring deck | yes | 6.9 | 91 |
-| 7 | + clock gate | no behavioural block left, PFD held for about 50 ns | yes | 5.8 | 47 |
+| 7 | + clock gate | no behavioural block left, PFD held for about 50 ns | yes | 5.9 | 47 |
 
 Steps 1 to 4 and 6 ran with the first form of the loop deck (5 ps step, PFD released 11 ns into the run). Steps 0 and 5 also corrected the preset for the start's charge on vctrl, step 5 at a 2 ps step, and step 7 ran the final deck (2 ps step, PFD held for about 50 ns). The behavioural ring had to be made to fall in frequency as vctrl rises, like the transistor ring, once the pump's inputs were crossed in the top. Step 5 ran with the behavioural stage's node capacitance raised from 1 fF to 10 fF (its currents scale with it, so its dynamics stay the same), because at 1 fF the real buffers' coupling capacitors on the behavioural nodes stalled the time step at 316 ns. The committed stand-in keeps 1 fF, the value of steps 0 to 4.
