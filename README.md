@@ -83,7 +83,9 @@ make test
 ```
 
 `.ci/run` installs what the project uses, elaborates the top, runs the tests
-and then `signoff run signoff/pll.toml` over every corner.
+and then `signoff run signoff/pll.toml` over every corner. A whole CI run
+took about 40 minutes on eight cores with the stock ngspice 45 build, and its
+sign-off run gave the same figures as the `make` runs in the results table.
 
 ## Tools
 
