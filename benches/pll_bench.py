@@ -25,6 +25,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
+import netrules  # noqa: E402
 import rundir  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,24 +82,18 @@ def stand_in_text(names):
     return "\n".join(parts) + "\n"
 
 
-IDEAL_ELEMENTS = "abefghisvw"
-
-
 def check_transistor_netlist(text, cells):
-    """Raise unless text defines every cell and holds only devices, R and C.
+    """Raise unless text defines every cell and keeps the netlist rules.
 
-    Ideal sources, controlled sources, switches and XSPICE models have no
-    place in or between the blocks, so any such element line fails."""
+    The rules of netrules.py (devices, R and C only, wire loads, scaled
+    passives, no m=) are applied to the very netlist that is simulated."""
     defined = split_subcircuits(text)
     missing = [cell for cell in cells if cell not in defined]
     if missing:
         raise BenchError(f"netlist lacks the cells {missing}")
-    for line in text.splitlines():
-        word = line.strip().split(maxsplit=1)[0].lower() if line.strip() else ""
-        if not word or word[0] in "*.+$":
-            continue
-        if word[0] in IDEAL_ELEMENTS:
-            raise BenchError(f"ideal element in the blocks: {line.strip()}")
+    found = netrules.breaches(text, "simulated netlist")
+    if found:
+        raise BenchError(found[0])
 
 
 class Corner:
@@ -106,6 +101,7 @@ class Corner:
 
     def __init__(self, args):
         self.stand_ins = [name for name in (args.stand_in or "").split(",") if name]
+        self.max_step = args.max_step or MAX_STEP
         if os.environ.get("SIGNOFF_DIR"):
             if self.stand_ins:
                 raise BenchError("stand-ins are for bring-up outside signoff")
@@ -233,25 +229,19 @@ def voltage_for(voltages, frequencies, target_ghz):
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-def loop_params(band, vpreset, tref, trelease, tstop):
+def loop_params(corner, band, vpreset, tref, trelease, tstop):
     return band_params(band) | {
         "l3": 1, "l2": 0, "l1": 0, "l0": 0,
         "vpreset": f"{vpreset:.5f}",
         "tref": f"{tref * 1e12:.2f}p",
         "trelease": f"{trelease * 1e12:.2f}p",
         "tstop": f"{tstop * 1e9:.3f}n",
-        "tmax": MAX_STEP,
+        "tmax": corner.max_step,
     }
 
 
 def edges(data, name, level):
     return measure.crossings(data["time"], data[name], level, "rise")
-
-
-def align_run(corner, name, band, vstart, trial):
-    folder, _ = run_deck(corner, name, "loop.sp", loop_params(band, vstart, trial, ALIGN_STOP, ALIGN_STOP),
-                         t_stop=ALIGN_STOP, outputs=["loop.dat"])
-    return measure.read_wrdata(folder / "loop.dat")
 
 
 def align(corner, band, vpreset):
@@ -263,8 +253,9 @@ def align(corner, band, vpreset):
     start couples into the filter have settled, because a pump released
     earlier first pulls the ring away from the preset frequency."""
     trial = 1.0e-9
-    vstart = vpreset
-    data = align_run(corner, "align", band, vstart, trial)
+    folder, _ = run_deck(corner, "align", "loop.sp", loop_params(corner, band, vpreset, trial, ALIGN_STOP, ALIGN_STOP),
+                         t_stop=ALIGN_STOP, outputs=["loop.dat"])
+    data = measure.read_wrdata(folder / "loop.dat")
     level = 0.5 * corner.vdd
     divider = edges(data, "v(div)", level)
     reference = edges(data, "v(ref)", level)
@@ -275,7 +266,7 @@ def align(corner, band, vpreset):
     release = divider[-1] + 0.25 * period
     next_divider = divider[-1] + period
     first_reference = next_divider - PHASE_STEP
-    return first_reference - driver_delay, release, vstart
+    return first_reference - driver_delay, release
 
 
 def loop_figures(corner, data, release, t_stop):
@@ -307,10 +298,9 @@ def run_loop(corner, t_stop, timing_only=False):
     print(f"kvco_ghz_per_v = {kvco:.4f}")
     write_curve(corner, band, voltages, frequencies)
 
-    tref, release, vstart = align(corner, band, vpreset)
-    print(f"start_vctrl_v = {vstart:.4f}")
+    tref, release = align(corner, band, vpreset)
     started = time.monotonic()
-    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(band, vstart, tref, release, t_stop),
+    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, tref, release, t_stop),
                            t_stop=t_stop, outputs=["loop.dat"])
     seconds = time.monotonic() - started
     print(f"loop_cpu_s_per_ns = {seconds / (t_stop * 1e9):.3f}")
@@ -349,7 +339,7 @@ def run_blocks(corner):
 def run_elaborate(corner):
     """A 0.2 ns run of the whole top, so that every block parses and joins."""
     t_stop = 0.2e-9
-    run_deck(corner, "elaborate", "loop.sp", loop_params(16, 0.3, 1e-9, 1e-9, t_stop),
+    run_deck(corner, "elaborate", "loop.sp", loop_params(corner, 16, 0.3, 1e-9, 1e-9, t_stop),
              t_stop=t_stop, outputs=["loop.dat"])
     print("elaborated = 1")
 
@@ -363,9 +353,6 @@ def main(argv=None):
     parser.add_argument("--stop-ns", type=float)
     parser.add_argument("--max-step", help="loop deck's largest time step, for step-size studies")
     args = parser.parse_args(argv)
-    global MAX_STEP
-    if args.max_step:
-        MAX_STEP = args.max_step
     try:
         corner = Corner(args)
         if args.mode == "blocks":
