@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from pll_bench import BenchError, check_transistor_netlist, render, split_subcircuits, voltage_for  # noqa: E402
+from bench_common import BenchError, check_transistor_netlist, render, split_subcircuits  # noqa: E402
+from ring import voltage_for  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
