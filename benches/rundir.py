@@ -2,13 +2,8 @@
 # ============================================================================
 # rundir.py  Run folder for one corner outside signoff
 # ============================================================================
-"""Writes header.spice, cells.spice, top.spice and .spiceinit into a folder.
-
-The header follows what signoff hands a command bench, so a deck that runs in
-such a folder runs unchanged under `signoff sim` too.
-
-    python3 benches/rundir.py --corner tt --out /tmp/run cell [cell ...]
-"""
+# The header follows what signoff hands a command bench, so a deck that runs
+# in such a folder runs unchanged under `signoff sim` too.
 
 import argparse
 import os

@@ -1,0 +1,88 @@
+# ============================================================================
+# model_fit.py  Model parameters from block runs, and the model rows
+# ============================================================================
+
+import json
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench_common import BenchError  # noqa: E402
+
+F_REF = 250e6
+RATIOS = (12, 14, 16, 18)
+RELOCK_RATIO = 16
+TRIM_CODES = 32
+BANDS = 32
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+# Nominal values of spice/filter.sp, before the corner's scale factors.
+FILTER_R = 6.0e3
+FILTER_C1 = 16e-12
+FILTER_C2 = 0.9e-12
+FORCE_R = 2.6e3
+LEAKAGE = 1e-9
+
+
+def corner_scales(header):
+    """rscale and cscale from the corner's header text."""
+    scales = {}
+    for line in header.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0].lower() == ".param" and words[1] in ("rscale", "cscale"):
+            scales[words[1]] = float(words[2])
+    for name in ("rscale", "cscale"):
+        if name not in scales or not scales[name] > 0:
+            raise BenchError(f"corner header gives no positive {name}")
+    return scales["rscale"], scales["cscale"]
+
+
+# ----------------------------------------------------------------------------
+# Parameter set
+# ----------------------------------------------------------------------------
+def parameters(corner_name, vdd, header, ring_table, unwanted, pump, pfd, divider):
+    """The model's parameter set from the block figures of one corner."""
+    vctrl, freq = ring_table
+    bands, ratios = unwanted
+    rscale, cscale = corner_scales(header)
+    if len(freq) != BANDS or any(len(row) != len(vctrl) for row in freq):
+        raise BenchError(f"ring table is not {BANDS} bands by {len(vctrl)} voltages")
+    if any(b <= a for a, b in zip(vctrl, vctrl[1:])):
+        raise BenchError("ring table voltages are not increasing")
+    for key in ("icp_up_a", "icp_dn_a"):
+        if len(pump[key]) != TRIM_CODES:
+            raise BenchError(f"pump figures hold {len(pump[key])} codes in {key}")
+    params = {
+        "corner": corner_name,
+        "vdd": vdd,
+        "f_ref_hz": F_REF,
+        "vctrl_v": list(vctrl),
+        "freq_hz": [list(row) for row in freq],
+        "unwanted_bands": list(bands),
+        "unwanted_ratio": list(ratios),
+        "icp_up_a": list(pump["icp_up_a"]),
+        "icp_dn_a": list(pump["icp_dn_a"]),
+        "pump_mismatch": pump["mismatch_worst"],
+        "compliance_v": list(pump["compliance_v"]),
+        "pfd_reset_s": pfd["pfd_reset_s"],
+        "divider_max_hz": divider["divider_max_hz"],
+        "r_ohm": FILTER_R * rscale,
+        "c1_f": FILTER_C1 * cscale,
+        "c2_f": FILTER_C2 * cscale,
+        "force_v": [0.40 * vdd, 0.50 * vdd, 0.60 * vdd],
+        "force_r_ohm": FORCE_R * rscale,
+        "leak_a": LEAKAGE,
+    }
+    for key, value in params.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise BenchError(f"model parameter {key} is {value}")
+    return params
+
+
+def write_parameters(params, path):
+    Path(path).write_text(json.dumps(params, indent=1) + "\n")
