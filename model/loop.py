@@ -74,7 +74,8 @@ def open_loop_phase_deg(loop, f):
 
 def _grid(loop):
     natural = math.sqrt(loop.icp * loop.kvco / (loop.ratio * (loop.c1 + loop.c2))) / (2 * math.pi)
-    return np.logspace(math.log10(natural) - DECADES, math.log10(natural) + DECADES, 2 * DECADES * POINTS_PER_DECADE + 1)
+    centre = math.log10(natural)
+    return np.logspace(centre - DECADES, centre + DECADES, 2 * DECADES * POINTS_PER_DECADE + 1)
 
 
 def _fall_below(grid, magnitude, level, start=0):

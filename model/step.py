@@ -76,7 +76,8 @@ def step_response(loop, f_ref, reset_s, step_s=PHASE_STEP, cycles=CYCLES, mismat
         raise ModelError(f"reference frequency {f_ref:g} Hz must be positive")
     period = 1.0 / f_ref
     if not (abs(step_s) < period / 2 and reset_s >= 0 and cycles >= 1 and abs(mismatch) < 2):
-        raise ModelError(f"step {step_s:g} s, reset {reset_s:g} s, {cycles} cycles or mismatch {mismatch:g} out of range")
+        raise ModelError(f"step {step_s:g} s, reset {reset_s:g} s, {cycles} cycles "
+                         f"or mismatch {mismatch:g} out of range")
     up_current = loop.icp * (1 + mismatch / 2)
     down_current = loop.icp * (1 - mismatch / 2)
     f0 = loop.ratio * f_ref

@@ -75,7 +75,8 @@ def test_third_order_phase_at_crossover():
     fc = crossover_hz(loop)
     zero = loop.r * loop.c1
     pole = zero * loop.c2 / (loop.c1 + loop.c2)
-    margin = math.degrees(math.atan(2 * math.pi * fc * zero) - math.atan(2 * math.pi * fc * pole)) - 360 * fc * loop.delay
+    w = 2 * math.pi * fc
+    margin = math.degrees(math.atan(w * zero) - math.atan(w * pole)) - 360 * fc * loop.delay
     assert abs(open_loop(loop, fc)) == pytest.approx(1.0, rel=1e-6)
     assert phase_margin_deg(loop) == pytest.approx(margin, rel=1e-4)
 
