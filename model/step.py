@@ -182,7 +182,7 @@ def model_agreement(t_model, e_model, t_meas, e_meas, step):
     half_measured = _half_time(t_meas, measured, "measured")
     half_time_pct = 100.0 * abs(half_measured - half_model) / (half_model - t_model[0])
 
-    return Agreement(max(rms_pct, half_time_pct), rms_pct, float(half_time_pct), float(half_model),
+    return Agreement(float(max(rms_pct, half_time_pct)), rms_pct, float(half_time_pct), float(half_model),
                      float(half_measured), float(t_model[crossed[0] - 1]))
 
 
