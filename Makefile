@@ -66,3 +66,29 @@ plots: $(VENV)/ready
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+# Verilator lints the top and each module as its own top. Yosys then reads
+# the synthesis view, whose delay chain needs the kit's buffer cells.
+FLOW_HOME  ?= /opt/orfs/flow
+RTL        := $(sort $(wildcard rtl/*.sv))
+RTL_TOPS   := $(basename $(notdir $(RTL)))
+INVBUF_LIB := $(FLOW_HOME)/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz
+
+.PHONY: lint reset-test
+
+lint:
+	@for top in $(RTL_TOPS); do \
+		echo "verilator lint $$top"; \
+		verilator --lint-only -Wall --timing --quiet -Irtl --top-module $$top $(RTL) || exit 1; \
+	done
+	mkdir -p $(BUILD)/rtl
+	zcat $(INVBUF_LIB) > $(BUILD)/rtl/invbuf_tt.lib
+	cd rtl && yosys -q -l ../$(BUILD)/rtl/yosys.log \
+		-p "read_liberty -lib ../$(BUILD)/rtl/invbuf_tt.lib; read_slang -DSYNTHESIS $(notdir $(RTL)); synth -top pll_ctrl; tee -o ../$(BUILD)/rtl/cells.txt stat"
+	@grep -E "^ +[0-9]+ +cells$$" $(BUILD)/rtl/cells.txt
+
+reset-test: $(VENV)/ready
+	$(PYTHON) tests/rtl/run_reset_test.py --dir $(BUILD)/reset_test

@@ -1,0 +1,248 @@
+// ============================================================================
+// tb_smoke.sv  Directed run of the logic around an idealised loop
+// ============================================================================
+`timescale 1ps / 1fs
+
+module tb_smoke;
+
+    // ------------------------------------------------------------------------
+    // Loop figures
+    // ------------------------------------------------------------------------
+    localparam real STEP_PS    = 5.0;
+    localparam real VDD        = 0.7;
+    localparam real KVCO_GHZ   = -2.5;
+    localparam real V_CENTRE   = 0.35;
+    localparam real UNIT_AMP   = 2.5e-6;
+    localparam real R_FILTER   = 6.0e3;
+    localparam real C1         = 16.0e-12;
+    localparam real C2         = 0.9e-12;
+    localparam int  PFD_RESET  = 6;
+
+    logic       ref_clk = 1'b0;
+    logic       div = 1'b0;
+    logic       div_mid = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       up = 1'b0;
+    logic       dn = 1'b0;
+    logic [3:0] addr = 4'h4;
+    logic [7:0] wdata = 8'd0;
+    logic       we = 1'b0;
+
+    logic [7:0] rdata;
+    logic [4:0] band;
+    logic [4:0] trim;
+    logic [3:0] load;
+    logic       ring_reset;
+    logic       bias_en;
+    logic       hold;
+    logic       force_lo;
+    logic       force_mid;
+    logic       force_hi;
+    logic       pfd_rst;
+    logic       gate_en;
+    logic       lock;
+    logic       lor;
+    logic       fault;
+
+    pll_ctrl dut (.*);
+
+    real    ring_scale = 1.0;
+    real    v_c1 = 0.0;
+    real    v_ctrl = 0.0;
+    real    phase = 0.0;
+    real    f_ghz = 0.0;
+    real    highest_div_mhz = 0.0;
+    int     ref_steps = 0;
+    int     reset_count = 0;
+    bit     ref_running = 1'b1;
+    logic   ref_previous = 1'b0;
+    logic   div_previous = 1'b0;
+
+    // ------------------------------------------------------------------------
+    // Reference, ring, divider, PFD, pump and filter in fixed steps
+    // ------------------------------------------------------------------------
+    initial begin
+        forever begin
+            real ratio;
+            real i_pump;
+            real i_r;
+
+            #(STEP_PS);
+
+            // Reference
+            ref_steps = ref_steps + 1;
+            if (ref_steps == 400) begin
+                ref_steps = 0;
+                if (ref_running)
+                    ref_clk = !ref_clk;
+            end
+
+            // Ring and divider
+            ratio = 2.0 * real'(load);
+            f_ghz = ring_scale * (2.3 + 0.115 * real'(band)) + KVCO_GHZ * (v_ctrl - V_CENTRE);
+            if (f_ghz < 0.1)
+                f_ghz = 0.1;
+            if (ring_reset) begin
+                phase   = 0.0;
+                div     = 1'b0;
+                div_mid = 1'b0;
+            end else begin
+                phase = phase + f_ghz * STEP_PS * 1.0e-3;
+                if (phase >= ratio) begin
+                    phase   = phase - ratio;
+                    div     = 1'b1;
+                    div_mid = 1'b0;
+                end else if (div && phase >= ratio / 2.0) begin
+                    div     = 1'b0;
+                    div_mid = 1'b1;
+                end
+                if (ratio > 0.0 && 1.0e3 * f_ghz / ratio > highest_div_mhz)
+                    highest_div_mhz = 1.0e3 * f_ghz / ratio;
+            end
+
+            // PFD with a reset delay
+            if (pfd_rst) begin
+                up = 1'b0;
+                dn = 1'b0;
+                reset_count = 0;
+            end else begin
+                if (ref_clk && !ref_previous)
+                    up = 1'b1;
+                if (div && !div_previous)
+                    dn = 1'b1;
+                if (up && dn) begin
+                    reset_count = reset_count + 1;
+                    if (reset_count == PFD_RESET) begin
+                        up = 1'b0;
+                        dn = 1'b0;
+                        reset_count = 0;
+                    end
+                end
+            end
+            ref_previous = ref_clk;
+            div_previous = div;
+
+            // Pump, wired for the ring's negative gain, and filter
+            i_pump = hold ? 0.0 : UNIT_AMP * real'(trim) * ((dn ? 1.0 : 0.0) - (up ? 1.0 : 0.0));
+            if (force_lo || force_mid || force_hi) begin
+                v_ctrl = force_lo ? 0.40 * VDD : force_mid ? 0.50 * VDD : 0.60 * VDD;
+                v_c1   = v_ctrl;
+            end else begin
+                i_r    = (v_ctrl - v_c1) / R_FILTER;
+                v_c1   = v_c1 + i_r / C1 * STEP_PS * 1.0e-12;
+                v_ctrl = v_ctrl + (i_pump - i_r) / C2 * STEP_PS * 1.0e-12;
+            end
+
+            if (int'(force_lo) + int'(force_mid) + int'(force_hi) > 1)
+                $fatal(1, "smoke: two force switches closed at %0t ps", $time);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+    logic [3:0] state_previous;
+
+    initial state_previous = 4'hF;
+    realtime    hold_time;
+    realtime    lost_time;
+    realtime    lor_time;
+
+    always @(rdata) begin
+        if (addr == 4'h4 && rdata[7:4] != state_previous) begin
+            $display("smoke: %9.3f us  state %0d  band %0d  trim %0d", $realtime / 1.0e6, rdata[7:4], band, trim);
+            state_previous = rdata[7:4];
+        end
+    end
+
+    task automatic write_register(input logic [3:0] address, input logic [7:0] value);
+        @(negedge ref_clk);
+        addr  = address;
+        wdata = value;
+        we    = 1'b1;
+        @(negedge ref_clk);
+        we    = 1'b0;
+        addr  = 4'h4;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [7:0] value);
+        @(negedge ref_clk);
+        addr  = address;
+        #1;
+        value = rdata;
+        addr  = 4'h4;
+    endtask
+
+    task automatic expect_lock(input string what, input realtime limit_us);
+        realtime start;
+        start = $realtime;
+        while (!lock && !fault && $realtime - start < limit_us * 1.0e6)
+            @(posedge ref_clk);
+        if (!lock)
+            $fatal(1, "smoke: no lock for %s (fault %0b)", what, fault);
+        $display("smoke: %s locked after %.3f us, band %0d trim %0d vctrl %.3f V",
+                 what, ($realtime - start) / 1.0e6, band, trim, v_ctrl);
+    endtask
+
+    initial begin
+        logic [7:0] low;
+        logic [7:0] high;
+
+        #20000;
+        rst_n = 1'b1;
+
+        // Cold start at N = 16
+        expect_lock("cold start", 60.0);
+        repeat (2) @(posedge ref_clk);
+        if (!gate_en || fault || band != 5'd15 || trim != 5'd16)
+            $fatal(1, "smoke: cold start ended with gate %0b fault %0b band %0d trim %0d", gate_en, fault, band, trim);
+        read_register(4'h7, low);
+        read_register(4'h8, high);
+        $display("smoke: count_lo %0d", {high[3:0], low});
+        read_register(4'h9, low);
+        read_register(4'hA, high);
+        $display("smoke: count_hi %0d", {high[3:0], low});
+        repeat (500) @(posedge ref_clk);
+        if (!lock || !gate_en)
+            $fatal(1, "smoke: lock not held");
+
+        // Reference stops for 200 ns
+        @(posedge ref_clk);
+        #1000;
+        ref_running = 1'b0;
+        lost_time = $realtime;
+        wait (hold);
+        hold_time = $realtime;
+        wait (lor);
+        lor_time = $realtime;
+        $display("smoke: hold %.2f ns after the last edge", (hold_time - lost_time + 1000.0) / 1.0e3);
+        $display("smoke: lor %.2f ns after the last edge, hold %0b gate %0b force_mid %0b", (lor_time - lost_time + 1000.0) / 1.0e3, hold, gate_en, force_mid);
+        if (!hold || gate_en || !force_mid || band != 5'd15 || lor_time - lost_time + 1000.0 > 16000.0)
+            $fatal(1, "smoke: loss of reference not handled");
+        #200000;
+        ref_running = 1'b1;
+        expect_lock("relock", 2.0);
+
+        // Ratio write to 12
+        write_register(4'h1, 8'd12);
+        @(posedge ref_clk);
+        #1;
+        if (gate_en)
+            $fatal(1, "smoke: gate open after a ratio write");
+        repeat (8) @(posedge ref_clk);
+        expect_lock("ratio 12", 60.0);
+        if (load != 4'd6)
+            $fatal(1, "smoke: load %0d after a ratio write", load);
+
+        // Bad ratio
+        write_register(4'h1, 8'd13);
+        read_register(4'h4, low);
+        if (!low[3] || load != 4'd6 || !lock)
+            $fatal(1, "smoke: ratio 13 accepted");
+
+        $display("smoke: highest div_mid %.1f MHz", highest_div_mhz);
+        $display("smoke: PASS");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,175 @@
+# Calibration and supervision logic
+
+The logic runs from two clocks. The 250 MHz reference (`ref_clk`) clocks the
+sequencer, the band search, the pump trim, the lock detector and the
+registers. The divider's `div_mid` clocks the counting side of the frequency
+counter, the edge counter of the lock detector and the loss-of-reference
+detector. `rst_n` is asserted asynchronously and released through a
+two-flop synchroniser in each domain. The top is `pll_ctrl.sv`, and each
+module is one file in this folder.
+
+## 1 Start-up sequence
+
+After reset the bias is enabled and the ring held in reset for 1 µs. The
+band search then releases the ring on band 0 with `force_mid` closed, waits
+64 reference cycles for `vctrl` to settle, and counts `div_mid` over 128
+reference cycles. The target is 128 counts at every divide ratio. A count
+outside the band's expected range resets the ring and counts the same band
+again, and the third such failure in a row raises `fault`. Otherwise the
+search steps up one band at a time until the count reaches the target, and
+keeps the nearer of the last two bands.
+
+The pump trim then counts over 1024 reference cycles at `force_lo` (0.40 of
+vdd) and at `force_hi` (0.60 of vdd), each after 64 cycles of settling. The
+ring's gain is negative, so the gain in counts is count_lo minus count_hi.
+A gain below 20 or above 1500 counts raises `fault`. The trim code is
+round(1434 / gain) limited to 1..31, which gives code 16 at 90 counts.
+
+The lock point is extrapolated linearly from the two counts. When it lies
+below 0.30 of vdd the band is too slow and is moved one step up, when above
+0.60 of vdd it is moved one step down, and the trim is calibrated again once. A band that
+still does not reach raises `fault`. The force level nearest the predicted
+lock point is closed for 64 cycles, then the force switches open, `pfd_rst`
+falls one cycle later and `hold` one cycle after that. Lock is declared after
+64 consecutive clean reference cycles, and `gate_en` rises one cycle later.
+
+A write of a valid divide ratio or of the restart bit closes `gate_en` and
+starts again from the band search, four cycles later. So does a lock that is
+not found within 500 reference cycles (2 µs) of the release or of its loss,
+and eight cycle slips after a loss of lock. The third search in a row that
+ends without lock raises `fault`. `fault` stays until a ratio write or a
+restart.
+
+The steps of a cold start at ÷16 on the directed Verilator bench
+(`tests/rtl/tb_smoke.sv`, an idealised ring of 2.3 + 0.115·band GHz with
+-2.5 GHz/V) took the times listed in the table below.
+
+| Step | Reference cycles | Time |
+|---|---|---|
+| Bias wait | 250 | 1.0 µs |
+| Band search, bands 0 to 15 (8 + 64 + 136, then 16 + 136 a band) | 2505 | 10.0 µs |
+| Pump trim (2 × (64 + 1024 + 6), then the trim code) | 2212 | 8.8 µs |
+| Prediction, preset and release | 68 | 0.27 µs |
+| Acquisition, including 64 clean cycles | 108 | 0.43 µs |
+| Reset release to lock | 5150 | 20.6 µs |
+
+On the same bench the loss of reference raised `hold` 2 ns after the first
+missing edge and `lor` 10.2 ns after the last edge, relock took 0.53 µs after
+the reference returned, and a write of ÷12 relocked on band 6 with trim 12
+after 13.9 µs.
+
+## 2 Supervision
+
+A reference cycle is clean when the divider has made exactly one `div_mid`
+edge in it and neither `up` nor `dn` was still high about 200 ps after it
+rose. Each pulse is sampled by a flop clocked from its own copy delayed in
+`pulse_delay.sv`, and a wide pulse toggles that flop. The first unclean
+cycle clears `lock`, so a loop that slips is never declared locked.
+
+The loss-of-reference detector samples a flop toggled by every reference
+edge on each `div_mid` edge. It is armed when lock is first declared, stays
+armed through relock and is disarmed from the restart until the next lock.
+While lock is declared, a sample without a toggle raises `hold`, and the next
+toggle clears it. A second sample in a row without a toggle raises `lor`,
+which holds the pump, closes `force_mid` and drops `gate_en` straight from
+the divider domain. Band and trim do not change while `lor` is set. Once the
+sequencer has seen four reference edges again, it releases `lor`, opens
+`force_mid`, releases the PFD and the pump, and waits for lock.
+
+## 3 Clock-domain crossings
+
+The crossings are listed in the table below.
+
+| Signal | From | To | Method |
+|---|---|---|---|
+| run flag of the counter | ref_clk | div_mid | two-flop synchroniser |
+| busy flag of the counter | div_mid | ref_clk | two-flop synchroniser |
+| divider count (12 bits) | div_mid | ref_clk | read only after the synchronised busy flag has fallen |
+| edge count (3-bit Gray) | div_mid | ref_clk | two-flop synchroniser per bit |
+| wide-pulse toggles | up, dn delayed | ref_clk | two-flop synchroniser |
+| lock, recover | ref_clk | div_mid | two-flop synchroniser |
+| reference toggle | ref_clk | div_mid | one flop, see below |
+| lor | div_mid | ref_clk | two-flop synchroniser |
+
+The reference toggle is used a single flop after its source so that `hold`
+rises on the first `div_mid` edge after a missing reference edge. In lock
+each reference edge lies half a divider period from that sample. The counter
+side is reset while `ring_reset` is high, and the loss-of-reference detector
+while it is disarmed, so neither waits for a `div_mid` edge to clear.
+
+## 4 Registers
+
+The registers are written on `ref_clk` while `we` is high, and `rdata` is
+decoded from `addr` without a clock. They are listed in the table below.
+Unlisted addresses read 0.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | W | 0 | Restart from the band search (reads 0) |
+| 0x0 | CONTROL | 1 | RW | 0 | Manual band and trim |
+| 0x1 | RATIO | 4:0 | RW | 16 | Divide ratio N, only 12, 14, 16 or 18 are taken, and a write restarts the sequence |
+| 0x2 | MANUAL_BAND | 4:0 | RW | 0 | Band used in manual mode |
+| 0x3 | MANUAL_TRIM | 4:0 | RW | 16 | Trim used in manual mode |
+| 0x4 | STATUS | 0 | R | 0 | lock |
+| 0x4 | STATUS | 1 | R | 0 | lor |
+| 0x4 | STATUS | 2 | R | 0 | fault |
+| 0x4 | STATUS | 3 | R, W1C | 0 | Error, set by a ratio write of another value |
+| 0x4 | STATUS | 7:4 | R | 0 | Sequencer state |
+| 0x5 | BAND | 4:0 | R | 0 | Band in use |
+| 0x6 | TRIM | 4:0 | R | 16 | Trim in use |
+| 0x7 | COUNT_LO_L | 7:0 | R | 0 | Count at force_lo, low byte |
+| 0x8 | COUNT_LO_H | 3:0 | R | 0 | Count at force_lo, high bits |
+| 0x9 | COUNT_HI_L | 7:0 | R | 0 | Count at force_hi, low byte |
+| 0xA | COUNT_HI_H | 3:0 | R | 0 | Count at force_hi, high bits |
+| 0xB | FAULT_CAUSE | 2:0 | R | 0 | 1 band count, 2 gain, 3 reach, 4 no lock |
+
+In manual mode the band and trim outputs follow MANUAL_BAND and MANUAL_TRIM
+at once. The mode is taken by the sequence at its next start, which then
+skips the search and the trim and releases the loop from `force_mid`.
+
+The sequencer states read in STATUS are listed in the table below.
+
+| Code | State | Code | State |
+|---|---|---|---|
+| 0 | Bias wait | 7 | Acquisition |
+| 1 | Start | 8 | Locked |
+| 2 | Band search | 9 | Relock |
+| 3 | Pump trim | 10 | Loss of reference |
+| 4 | Lock-point prediction | 11 | Release after loss of reference |
+| 5 | Preset | 12 | Restart |
+| 6 | Release | 13 | Fault |
+
+## 5 Band table
+
+`band_limits.svh` is generated by `band_limits.py` from `band_table.txt`,
+which holds one line per band with the lowest and highest frequency of the
+wanted mode at `force_mid` over the corners. The count range of each band is
+128·f/(N·0.25 GHz) over that span, widened by 5%. The present table is
+provisional and written by `python3 rtl/band_limits.py table` from the first
+ring's figures (2.3 + 0.115·band GHz at tt, 0.8 times that at ss and 1.15
+times at ff). After a new table is written, `python3 rtl/band_limits.py
+header` regenerates the include file.
+
+## 6 Checks
+
+`make lint` runs Verilator's lint with all warnings on the top and on every
+module as a top of its own, then reads the synthesis view into Yosys and
+synthesises it, which gave 2217 cells. The delay chain of `pulse_delay.sv`
+under `SYNTHESIS` instantiates four `HB4xp67_ASAP7_75t_R` hold buffers, so
+Yosys reads the kit's INVBUF library as blackboxes first, and the flow must
+keep the chain from being removed or resized. `make reset-test` compiles the
+top with Icarus, runs 4 µs after reset with both clocks and the PFD pulses
+running, reads every register, and prints `unknown_outputs = N`, the number
+of output bits that were X or Z at any sample.
+
+The directed bench is built and run with
+
+```
+verilator --binary --timing -Irtl -Mdir build/smoke --top-module tb_smoke tests/rtl/tb_smoke.sv rtl/*.sv -o tb_smoke
+build/smoke/tb_smoke
+```
+
+It covers a cold start at ÷16, a loss of reference of 200 ns, a ratio write
+to ÷12 and a rejected ratio of 13. The wrong-mode start, a search that cannot
+succeed and the remaining supervision cases belong to the logic bench around
+the real-number model.
