@@ -55,6 +55,10 @@ module tb_smoke;
     int     ref_steps = 0;
     int     reset_count = 0;
     bit     ref_running = 1'b1;
+    bit     pinned = 1'b0;
+    bit     wrong_mode = 1'b0;
+    int     wrong_starts = 0;
+    logic   ring_reset_previous = 1'b1;
     logic   ref_previous = 1'b0;
     logic   div_previous = 1'b0;
 
@@ -77,9 +81,26 @@ module tb_smoke;
                     ref_clk = !ref_clk;
             end
 
+            // Force switches
+            if (force_lo || force_mid || force_hi) begin
+                v_ctrl = force_lo ? 0.40 * VDD : force_mid ? 0.50 * VDD : 0.60 * VDD;
+                v_c1   = v_ctrl;
+            end
+
             // Ring and divider
             ratio = 2.0 * real'(load);
+            if (ring_reset_previous && !ring_reset) begin
+                wrong_mode = wrong_starts > 0;
+                if (wrong_mode)
+                    wrong_starts = wrong_starts - 1;
+            end
+            ring_reset_previous = ring_reset;
+
             f_ghz = ring_scale * (2.3 + 0.115 * real'(band)) + KVCO_GHZ * (v_ctrl - V_CENTRE);
+            if (wrong_mode)
+                f_ghz = 1.9 * f_ghz;
+            if (pinned && !force_lo && !force_mid && !force_hi && f_ghz > 0.995 * 0.25 * ratio)
+                f_ghz = 0.995 * 0.25 * ratio;
             if (f_ghz < 0.1)
                 f_ghz = 0.1;
             if (ring_reset) begin
@@ -96,7 +117,7 @@ module tb_smoke;
                     div     = 1'b0;
                     div_mid = 1'b1;
                 end
-                if (ratio > 0.0 && 1.0e3 * f_ghz / ratio > highest_div_mhz)
+                if (1.0e3 * f_ghz / ratio > highest_div_mhz)
                     highest_div_mhz = 1.0e3 * f_ghz / ratio;
             end
 
@@ -124,13 +145,14 @@ module tb_smoke;
 
             // Pump, wired for the ring's negative gain, and filter
             i_pump = hold ? 0.0 : UNIT_AMP * real'(trim) * ((dn ? 1.0 : 0.0) - (up ? 1.0 : 0.0));
-            if (force_lo || force_mid || force_hi) begin
-                v_ctrl = force_lo ? 0.40 * VDD : force_mid ? 0.50 * VDD : 0.60 * VDD;
-                v_c1   = v_ctrl;
-            end else begin
+            if (!force_lo && !force_mid && !force_hi) begin
                 i_r    = (v_ctrl - v_c1) / R_FILTER;
                 v_c1   = v_c1 + i_r / C1 * STEP_PS * 1.0e-12;
                 v_ctrl = v_ctrl + (i_pump - i_r) / C2 * STEP_PS * 1.0e-12;
+                if (v_ctrl < 0.0)
+                    v_ctrl = 0.0;
+                if (v_ctrl > VDD)
+                    v_ctrl = VDD;
             end
 
             if (int'(force_lo) + int'(force_mid) + int'(force_hi) > 1)
@@ -184,14 +206,38 @@ module tb_smoke;
                  what, ($realtime - start) / 1.0e6, band, trim, v_ctrl);
     endtask
 
+    bit lock_seen;
+    bit lor_seen;
+
     initial begin
+        lock_seen = 1'b0;
+        lor_seen  = 1'b0;
+        forever begin
+            @(posedge lock or posedge lor);
+            if (lock)
+                lock_seen = 1'b1;
+            if (lor)
+                lor_seen = 1'b1;
+        end
+    end
+
+    task automatic expect_fault(input logic [2:0] cause, input realtime limit_us);
+        logic [7:0] value;
+        while (!fault && $realtime < limit_us * 1.0e6)
+            @(posedge ref_clk);
+        read_register(4'hB, value);
+        if (!fault || value[2:0] != cause || gate_en)
+            $fatal(1, "smoke: fault %0b cause %0d gate %0b, cause %0d expected", fault, value[2:0], gate_en, cause);
+        $display("smoke: fault cause %0d at %.3f us", value[2:0], $realtime / 1.0e6);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+    task automatic cold_start();
         logic [7:0] low;
         logic [7:0] high;
 
-        #20000;
-        rst_n = 1'b1;
-
-        // Cold start at N = 16
         expect_lock("cold start", 60.0);
         repeat (2) @(posedge ref_clk);
         if (!gate_en || fault || band != 5'd15 || trim != 5'd16)
@@ -205,8 +251,30 @@ module tb_smoke;
         repeat (500) @(posedge ref_clk);
         if (!lock || !gate_en)
             $fatal(1, "smoke: lock not held");
+    endtask
 
-        // Reference stops for 200 ns
+    task automatic missing_edge();
+        realtime edge_time;
+
+        @(posedge ref_clk);
+        #1000;
+        ref_running = 1'b0;
+        #4000;
+        ref_running = 1'b1;
+        edge_time = $realtime - 1000.0;
+        wait (hold);
+        $display("smoke: hold %.2f ns after the missing edge", ($realtime - edge_time) / 1.0e3);
+        wait (!hold);
+        $display("smoke: hold released %.2f ns after the missing edge", ($realtime - edge_time) / 1.0e3);
+        repeat (8) @(posedge ref_clk);
+        if (lock)
+            $fatal(1, "smoke: lock kept through a missing edge");
+        expect_lock("missing edge", 2.0);
+        if (lor_seen || band != 5'd15 || !gate_en)
+            $fatal(1, "smoke: one missing edge raised lor %0b or moved band %0d", lor_seen, band);
+    endtask
+
+    task automatic reference_loss();
         @(posedge ref_clk);
         #1000;
         ref_running = 1'b0;
@@ -216,14 +284,18 @@ module tb_smoke;
         wait (lor);
         lor_time = $realtime;
         $display("smoke: hold %.2f ns after the last edge", (hold_time - lost_time + 1000.0) / 1.0e3);
-        $display("smoke: lor %.2f ns after the last edge, hold %0b gate %0b force_mid %0b", (lor_time - lost_time + 1000.0) / 1.0e3, hold, gate_en, force_mid);
+        $display("smoke: lor %.2f ns after the last edge, hold %0b gate %0b force_mid %0b",
+                 (lor_time - lost_time + 1000.0) / 1.0e3, hold, gate_en, force_mid);
         if (!hold || gate_en || !force_mid || band != 5'd15 || lor_time - lost_time + 1000.0 > 16000.0)
             $fatal(1, "smoke: loss of reference not handled");
         #200000;
         ref_running = 1'b1;
         expect_lock("relock", 2.0);
+    endtask
 
-        // Ratio write to 12
+    task automatic ratio_writes();
+        logic [7:0] status;
+
         write_register(4'h1, 8'd12);
         @(posedge ref_clk);
         #1;
@@ -234,11 +306,56 @@ module tb_smoke;
         if (load != 4'd6)
             $fatal(1, "smoke: load %0d after a ratio write", load);
 
-        // Bad ratio
         write_register(4'h1, 8'd13);
-        read_register(4'h4, low);
-        if (!low[3] || load != 4'd6 || !lock)
+        read_register(4'h4, status);
+        if (!status[3] || load != 4'd6 || !lock)
             $fatal(1, "smoke: ratio 13 accepted");
+    endtask
+
+    initial begin
+        string name;
+
+        if (!$value$plusargs("case=%s", name))
+            name = "cold";
+        $display("smoke: case %s", name);
+
+        case (name)
+            "dead":   ring_scale = 0.5;
+            "wrong":  wrong_starts = 2;
+            "pinned": pinned = 1'b1;
+            default:  ;
+        endcase
+
+        #20000;
+        rst_n = 1'b1;
+
+        case (name)
+            "cold": begin
+                cold_start();
+                reference_loss();
+                ratio_writes();
+            end
+            "edge": begin
+                cold_start();
+                missing_edge();
+            end
+            "wrong": begin
+                cold_start();
+                if (wrong_starts != 0)
+                    $fatal(1, "smoke: the wrong-mode starts were not all taken");
+            end
+            "dead": begin
+                expect_fault(3'd1, 40.0);
+                if (lock_seen || lor_seen)
+                    $fatal(1, "smoke: lock or lor during a failed search");
+            end
+            "pinned": begin
+                expect_fault(3'd4, 120.0);
+                if (lock_seen)
+                    $fatal(1, "smoke: a pinned loop was declared locked");
+            end
+            default: $fatal(1, "smoke: unknown case %s", name);
+        endcase
 
         $display("smoke: highest div_mid %.1f MHz", highest_div_mhz);
         $display("smoke: PASS");

@@ -166,10 +166,18 @@ The directed bench is built and run with
 
 ```
 verilator --binary --timing -Irtl -Mdir build/smoke --top-module tb_smoke tests/rtl/tb_smoke.sv rtl/*.sv -o tb_smoke
-build/smoke/tb_smoke
+build/smoke/tb_smoke +case=NAME
 ```
 
-It covers a cold start at ÷16, a loss of reference of 200 ns, a ratio write
-to ÷12 and a rejected ratio of 13. The wrong-mode start, a search that cannot
-succeed and the remaining supervision cases belong to the logic bench around
-the real-number model.
+Its cases are listed in the table below, and each ended with `smoke: PASS`.
+
+| Case | Run | Result |
+|---|---|---|
+| cold | Cold start at ÷16, 200 ns loss of reference, ratio write to ÷12, ratio 13 | Figures of section 1 |
+| edge | One missing reference edge in lock | `hold` for 4.1 ns, lock lost and found again after 0.45 µs, no `lor` |
+| wrong | The ring starts twice in a mode 1.9 times too fast | Two retries on band 0, lock on band 15 |
+| dead | Ring at half speed, below every band's range | `fault` with cause 1 after 3.6 µs |
+| pinned | Ring limited 0.5% below the target while the loop is closed | Never locked, `fault` with cause 4 after three searches (64.5 µs) |
+
+The idealised ring and pump of this bench stand in for the real-number model,
+whose logic bench carries the full set of cases.
