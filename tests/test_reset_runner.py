@@ -62,3 +62,12 @@ def test_empty_log_fails():
 def test_missing_compiler_fails(tmp_path, capsys):
     assert main(["--dir", str(tmp_path), "--iverilog", str(tmp_path / "absent" / "iverilog")]) != 0
     assert "not found" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Whole run
+# ----------------------------------------------------------------------------
+
+def test_logic_has_no_unknown_outputs(tmp_path, capsys):
+    assert main(["--dir", str(tmp_path)]) == 0
+    assert capsys.readouterr().out.strip() == "unknown_outputs = 0"
