@@ -27,8 +27,8 @@ round(1434 / gain) limited to 1..31, which gives code 16 at 90 counts.
 
 The lock point is extrapolated linearly from the two counts. When it lies
 below 0.30 of vdd the band is too slow and is moved one step up, when above
-0.60 of vdd it is moved one step down, and the trim is calibrated again once. A band that
-still does not reach raises `fault`. The force level nearest the predicted
+0.60 of vdd it is moved one step down, and the trim is calibrated again
+once. A band that still does not reach raises `fault`. The force level nearest the predicted
 lock point is closed for 64 cycles, then the force switches open, `pfd_rst`
 falls one cycle later and `hold` one cycle after that. Lock is declared after
 64 consecutive clean reference cycles, and `gate_en` rises one cycle later.
