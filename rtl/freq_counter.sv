@@ -13,6 +13,7 @@ module freq_counter #(
     input  logic             ref_rst_n,
     input  logic             div_mid,
     input  logic             div_rst_n,
+    input  logic             enable,
     input  logic             start,
     input  logic             long_window,
     output logic             done,
@@ -72,7 +73,9 @@ module freq_counter #(
     // div_count crosses as a bus without synchronisers. It is read only once
     // the synchronised busy flag has fallen, and it cannot change again until
     // a new window starts. A ring that never answers, or stops inside the
-    // window, gives a count of zero after TIMEOUT reference cycles.
+    // window, gives a count of zero after TIMEOUT reference cycles. Dropping
+    // enable abandons a window, and the next one waits for the old busy flag
+    // to clear.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             state <= IDLE;
@@ -81,6 +84,10 @@ module freq_counter #(
             seen  <= 1'b0;
             done  <= 1'b0;
             count <= '0;
+        end else if (!enable) begin
+            state <= IDLE;
+            run   <= 1'b0;
+            done  <= 1'b0;
         end else begin
             done <= 1'b0;
 

@@ -145,6 +145,7 @@ module pll_ctrl (
         .ref_rst_n   (ref_rst_n),
         .div_mid     (div_mid),
         .div_rst_n   (count_rst_n),
+        .enable      (search_enable || trim_enable),
         .start       (count_start),
         .long_window (trim_enable),
         .done        (count_done),

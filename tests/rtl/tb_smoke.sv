@@ -117,7 +117,7 @@ module tb_smoke;
                     div     = 1'b0;
                     div_mid = 1'b1;
                 end
-                if (1.0e3 * f_ghz / ratio > highest_div_mhz)
+                if (ratio > 0.0 && 1.0e3 * f_ghz / ratio > highest_div_mhz)
                     highest_div_mhz = 1.0e3 * f_ghz / ratio;
             end
 
@@ -338,6 +338,11 @@ module tb_smoke;
             "edge": begin
                 cold_start();
                 missing_edge();
+            end
+            "restart": begin
+                #5000000;
+                write_register(4'h0, 8'h01);
+                cold_start();
             end
             "wrong": begin
                 cold_start();

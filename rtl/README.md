@@ -154,7 +154,7 @@ header` regenerates the include file.
 
 `make lint` runs Verilator's lint with all warnings on the top and on every
 module as a top of its own, then reads the synthesis view into Yosys and
-synthesises it, which gave 2217 cells. The delay chain of `pulse_delay.sv`
+synthesises it, which gave 2211 cells. The delay chain of `pulse_delay.sv`
 under `SYNTHESIS` instantiates four `HB4xp67_ASAP7_75t_R` hold buffers, so
 Yosys reads the kit's INVBUF library as blackboxes first, and the flow must
 keep the chain from being removed or resized. `make reset-test` compiles the
@@ -175,6 +175,7 @@ Its cases are listed in the table below, and each ended with `smoke: PASS`.
 |---|---|---|
 | cold | Cold start at ÷16, 200 ns loss of reference, ratio write to ÷12, ratio 13 | Figures of section 1 |
 | edge | One missing reference edge in lock | `hold` for 4.1 ns, lock lost and found again after 0.45 µs, no `lor` |
+| restart | Restart bit written 5 µs into the band search, inside a count | Search started again, lock on band 15 |
 | wrong | The ring starts twice in a mode 1.9 times too fast | Two retries on band 0, lock on band 15 |
 | dead | Ring at half speed, below every band's range | `fault` with cause 1 after 3.6 µs |
 | pinned | Ring limited 0.5% below the target while the loop is closed | Never locked, `fault` with cause 4 after three searches (64.5 µs) |
