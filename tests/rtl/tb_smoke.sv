@@ -16,7 +16,6 @@ module tb_smoke;
     localparam real R_FILTER   = 6.0e3;
     localparam real C1         = 16.0e-12;
     localparam real C2         = 0.9e-12;
-    localparam int  PFD_RESET  = 6;
 
     logic       ref_clk = 1'b0;
     logic       div = 1'b0;
@@ -56,6 +55,7 @@ module tb_smoke;
     int     reset_count = 0;
     bit     ref_running = 1'b1;
     bit     pinned = 1'b0;
+    int     pfd_reset = 6;
     bit     wrong_mode = 1'b0;
     int     wrong_starts = 0;
     logic   ring_reset_previous = 1'b1;
@@ -133,7 +133,7 @@ module tb_smoke;
                     dn = 1'b1;
                 if (up && dn) begin
                     reset_count = reset_count + 1;
-                    if (reset_count == PFD_RESET) begin
+                    if (reset_count == pfd_reset) begin
                         up = 1'b0;
                         dn = 1'b0;
                         reset_count = 0;
@@ -323,6 +323,8 @@ module tb_smoke;
             "dead":   ring_scale = 0.5;
             "wrong":  wrong_starts = 2;
             "pinned": pinned = 1'b1;
+            "pulse150": pfd_reset = 30;
+            "pulse250": pfd_reset = 50;
             default:  ;
         endcase
 
@@ -354,10 +356,12 @@ module tb_smoke;
                 if (lock_seen || lor_seen)
                     $fatal(1, "smoke: lock or lor during a failed search");
             end
+            "pulse150": cold_start();
+            "pulse250",
             "pinned": begin
                 expect_fault(3'd4, 120.0);
                 if (lock_seen)
-                    $fatal(1, "smoke: a pinned loop was declared locked");
+                    $fatal(1, "smoke: %s was declared locked", name);
             end
             default: $fatal(1, "smoke: unknown case %s", name);
         endcase

@@ -178,6 +178,8 @@ Its cases are listed in the table below, and each ended with `smoke: PASS`.
 | restart | Restart bit written 5 µs into the band search, inside a count | Search started again, lock on band 15 |
 | wrong | The ring starts twice in a mode 1.9 times too fast | Two retries on band 0, lock on band 15 |
 | dead | Ring at half speed, below every band's range | `fault` with cause 1 after 3.6 µs |
+| pulse150 | PFD reset pulse widened to 150 ps | Lock as in the cold start |
+| pulse250 | PFD reset pulse widened to 250 ps | Never locked, `fault` with cause 4 after three searches |
 | pinned | Ring limited 0.5% below the target while the loop is closed | Never locked, `fault` with cause 4 after three searches (64.5 µs) |
 
 The idealised ring and pump of this bench stand in for the real-number model,
