@@ -43,7 +43,6 @@ module pump_trim #(
     logic [16:0] product;
     logic [4:0]  code;
 
-    // count_hi above count_lo wraps the difference past GAIN_MAX
     assign gain    = count_lo - count_hi;
     assign gain_ok = count_lo >= count_hi && gain >= 12'(GAIN_MIN) && gain <= 12'(GAIN_MAX);
 
