@@ -255,14 +255,15 @@ def cases(params):
                            ratio=18, ring_scale=round(scale, 6)))
 
     # loss of reference
-    for k in range(STOP_PHASES):
-        phase = k / STOP_PHASES
-        listed.append(Case(f"lor_n16_phase{k}", check_loss(params), runner="relock",
-                           stop_phase=phase))
-    for ratio in (12, 18):
-        for phase in (0.25, 0.75):
-            listed.append(Case(f"lor_n{ratio}_phase{int(phase * STOP_PHASES)}", check_loss(params), ratio=ratio,
-                               runner="relock", stop_phase=phase))
+    # In lock the stop phase moves only the last, cut reference pulse, so the
+    # reference also returns moved by the same share of a period, which sets
+    # the phase error that the loop pulls in.
+    t_ref_ps = period(params) * 1e12
+    for ratio, steps in ((16, range(STOP_PHASES)), (12, (2, 6)), (18, (2, 6))):
+        for k in steps:
+            phase = k / STOP_PHASES
+            listed.append(Case(f"lor_n{ratio}_phase{k}", check_loss(params), ratio=ratio, runner="relock",
+                               stop_phase=phase, return_ps=round(phase * t_ref_ps, 3)))
     listed.append(Case("lor_return_small_error", check_loss(params), runner="relock", stop_phase=0.5,
                        return_ps=100.0))
     listed.append(Case("lor_return_leading", check_loss(params), runner="relock", stop_phase=0.5,
@@ -296,6 +297,9 @@ def run_case(case, params, work, rtl_dir):
         return case, None, f"model error: {error}", 0, None
     figures = result["figures"]
     passed, detail = case.check(figures)
+    if "stop_phase" in case.plusargs:
+        detail = (f"stop at {case.plusargs['stop_phase']:.3f} of a period, return moved "
+                  f"{case.plusargs.get('return_ps', 0.0):.0f} ps; {detail}")
     asserts = 0
     named = []
     for key in run_model.ASSERTIONS:

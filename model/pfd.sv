@@ -28,6 +28,8 @@ module pfd
   localparam real SLACK_PS    = 1.0e-3;
 
   longint wakes = 0;
+  longint timer = 0;
+  longint fired = 0;
 
   logic ref_last;
   logic div_last;
@@ -46,6 +48,23 @@ module pfd
     return at >= 0.0 && $realtime >= at - SLACK_PS;
   endfunction
 
+  // The main loop wakes on its inputs or on a timer. A timer is a forked
+  // delay that counts fired only if no later timer replaced it, so a stale one
+  // wakes nothing. A fork of a delay and an event wait, ended by disable fork,
+  // piled up its waiting branches in Verilator, and delayed assignments there
+  // drop or keep earlier pending ones by rules of their own.
+  task automatic arm(real delay);
+    longint number;
+    timer++;
+    number = timer;
+    fork
+      begin
+        #(delay);
+        if (timer == number) fired++;
+      end
+    join_none
+  endtask
+
   initial begin
     up       = 1'b0;
     dn       = 1'b0;
@@ -59,11 +78,8 @@ module pfd
       if (next_at < 0.0)
         @(ref_clk or div or pfd_rst);
       else begin
-        fork
-          #(next_at > $realtime ? next_at - $realtime : 0.0);
-          @(ref_clk or div or pfd_rst);
-        join_any
-        disable fork;
+        arm(next_at > $realtime ? next_at - $realtime : 0.0);
+        @(fired or ref_clk or div or pfd_rst);
       end
       wakes++;
 

@@ -27,6 +27,8 @@ module pump_filter
   localparam real IDLE_PS = 4000.0;
 
   longint wakes = 0;
+  longint timer = 0;
+  longint fired = 0;
   real v;
   real c;
   real current;
@@ -127,6 +129,23 @@ module pump_filter
   // --------------------------------------------------------------------------
   // Event loop
   // --------------------------------------------------------------------------
+  // The main loop wakes on its inputs or on a timer. A timer is a forked
+  // delay that counts fired only if no later timer replaced it, so a stale one
+  // wakes nothing. A fork of a delay and an event wait, ended by disable fork,
+  // piled up its waiting branches in Verilator, and delayed assignments there
+  // drop or keep earlier pending ones by rules of their own.
+  task automatic arm(real delay);
+    longint number;
+    timer++;
+    number = timer;
+    fork
+      begin
+        #(delay);
+        if (timer == number) fired++;
+      end
+    join_none
+  endtask
+
   initial begin
     vctrl_tick = 1'b0;
     #0.5;
@@ -145,11 +164,8 @@ module pump_filter
           wait_ps = STEP_PS;
       end else if (distance(current, 0.0) > 1.0e-7 || distance(v, c) > 1.0e-5)
         wait_ps = STEP_PS;
-      fork
-        #(wait_ps);
-        @(up or dn or hold or force_lo or force_mid or force_hi or trim or posedge ref_clk);
-      join_any
-      disable fork;
+      arm(wait_ps);
+      @(fired or up or dn or hold or force_lo or force_mid or force_hi or trim or posedge ref_clk);
       wakes++;
       advance(($realtime - last_ps) * 1.0e-12);
       last_ps    = $realtime;

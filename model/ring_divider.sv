@@ -24,13 +24,18 @@ module ring_divider
   // half cycles. Between wake-ups the rate is constant, and the next edge is
   // scheduled at the time the phase reaches it.
 
+  // Delays land on the femtosecond grid, so an edge is due within a
+  // millionth of a cycle of its phase.
+  localparam real PHASE_SLACK = 1.0e-6;
+
   longint wakes = 0;
+  longint timer = 0;
+  longint fired = 0;
   real phase;
   real target;
   real rate;
   real last_ps;
   real wait_ps;
-  bit  timer_fired;
   bit  running;
 
   // --------------------------------------------------------------------------
@@ -58,6 +63,23 @@ module ring_divider
   // --------------------------------------------------------------------------
   // Integrator
   // --------------------------------------------------------------------------
+  // The main loop wakes on its inputs or on a timer. A timer is a forked
+  // delay that counts fired only if no later timer replaced it, so a stale one
+  // wakes nothing. A fork of a delay and an event wait, ended by disable fork,
+  // piled up its waiting branches in Verilator, and delayed assignments there
+  // drop or keep earlier pending ones by rules of their own.
+  task automatic arm(real delay);
+    longint number;
+    timer++;
+    number = timer;
+    fork
+      begin
+        #(delay);
+        if (timer == number) fired++;
+      end
+    join_none
+  endtask
+
   initial begin
     div       = 1'b0;
     div_mid   = 1'b0;
@@ -73,21 +95,16 @@ module ring_divider
     forever begin
       f_ring_hz = ring_hz();
       rate      = divider_hz(f_ring_hz);
-      wait_ps   = 1.0e6;
+      wait_ps   = 1.0e5;
       if (rate > 0.0)
         wait_ps = (target - phase) / rate * 1.0e12;
       if (wait_ps < 0.0) wait_ps = 0.0;
-      timer_fired = 1'b0;
-      fork
-        begin #(wait_ps); timer_fired = 1'b1; end
-        @(vctrl_tick or band or load or ring_reset or bias_en or forced);
-      join_any
-      disable fork;
+      arm(wait_ps);
+      @(fired or vctrl_tick or band or load or ring_reset or bias_en or forced);
 
       wakes++;
       phase = phase + rate * ($realtime - last_ps) * 1.0e-12;
       last_ps = $realtime;
-      if (timer_fired) phase = target;
 
       // start and reset
       if (ring_reset || !bias_en) begin
@@ -106,7 +123,7 @@ module ring_divider
       end
 
       // edges
-      if (running && phase >= target - 1.0e-9) begin
+      if (running && phase >= target - PHASE_SLACK) begin
         if (target >= 1.0) begin
           div     = 1'b1;
           div_mid = 1'b0;

@@ -15,7 +15,6 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -235,6 +234,7 @@ def build(work, rtl_dir=RTL):
 # ----------------------------------------------------------------------------
 END = re.compile(r"^model end reason=(\S+) time_s=(\S+) events=(\d+)\s*$")
 FIGURE = re.compile(r"^figure (\w+) (\S+)\s*$")
+CPU = re.compile(r"Verilator: cpu ([0-9.]+) s")
 
 
 def parse_log(text):
@@ -289,15 +289,16 @@ def run(params, work, name, plusargs, rtl_dir=RTL):
     args = [str(binary), "+params=params.txt"] + [f"+{key}={value}" for key, value in settings.items()]
     (folder / "command").write_text(" ".join(args) + "\n")
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(args, cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = result.stdout + result.stderr
     (folder / "model.log").write_text(text)
     if result.returncode != 0:
         raise ModelError(f"model run {name} exited with {result.returncode}")
     figures = parse_log(text)
-    figures["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # Verilator's own report, since runs in parallel threads share the
+    # children's resource counts
+    match = CPU.search(text)
+    figures["cpu_s"] = float(match.group(1)) if match else float("nan")
     return figures
 
 
