@@ -44,6 +44,10 @@ LONG_LOSS_NS = 20000.0
 LONG_LOSS_LEAK_A = 100e-9
 
 
+# fault causes in the logic's register
+CAUSES = {0: "no cause", 1: "count out of range three times", 2: "gain", 3: "reach", 4: "no lock"}
+
+
 class Case:
     def __init__(self, name, check, ratio=16, runner="calibrate", exempt=(), **plusargs):
         self.name = name
@@ -118,7 +122,8 @@ def check_fault(expect):
             misses.append("no fault")
         if f["lor_rises"]:
             misses.append("lor rose")
-        detail = (f"{expect}; fault at {us(f['fault_time_s'])} on band {int(f['band'])}, "
+        cause = CAUSES.get(int(f["fault_cause"]), f"code {int(f['fault_cause'])}")
+        detail = (f"{expect}; fault ({cause}) at {us(f['fault_time_s'])} on band {int(f['band'])}, "
                   f"ring starts {int(f['ring_starts'])}")
         return not misses, "; ".join(misses + [detail])
     return check

@@ -144,6 +144,7 @@ module pll_model;
   real    gate_grace_ns = 2100.0;
   int     ratio_addr    = 0;
   int     count_addr    = -1;
+  int     cause_addr    = -1;
   int     ratio_data    = -1;
   int     ratio2_data   = -1;
   longint max_events    = 50000000;
@@ -181,6 +182,7 @@ module pll_model;
   int     count_lo        = -1;
   int     logic_lo        = -1;
   int     logic_hi        = -1;
+  int     logic_cause     = -1;
   int     count_hi        = -1;
   longint div_count       = 0;
   longint ref_count       = 0;
@@ -225,6 +227,10 @@ module pll_model;
       addr = 4'(count_addr + 3);
       #1 logic_hi = logic_hi + 256 * int'(rdata);
     end
+    if (cause_addr >= 0) begin
+      addr = 4'(cause_addr);
+      #1 logic_cause = int'(rdata);
+    end
     mean_v = -1.0;
     n = (lock_samples < 64) ? lock_samples : 64;
     if (n > 0) begin
@@ -236,6 +242,7 @@ module pll_model;
     $display("figure lock_seen %0d", lock_ps >= 0.0);
     $display("figure fault %0d", fault);
     $display("figure fault_seen %0d", fault_ps >= 0.0);
+    $display("figure fault_cause %0d", logic_cause);
     $display("figure lor %0d", lor);
     $display("figure lor_rises %0d", lor_rises);
     $display("figure lor_before_lock %0d", lor_before_lock);
@@ -331,6 +338,7 @@ module pll_model;
     void'($value$plusargs("gate_grace_ns=%g", gate_grace_ns));
     void'($value$plusargs("ratio_addr=%d", ratio_addr));
     void'($value$plusargs("count_addr=%d", count_addr));
+    void'($value$plusargs("cause_addr=%d", cause_addr));
     void'($value$plusargs("ratio_data=%d", ratio_data));
     void'($value$plusargs("ratio2_data=%d", ratio2_data));
     void'($value$plusargs("max_events=%d", max_events));

@@ -36,6 +36,7 @@ MODEL_FILES = ["model_params.sv", "ref_source.sv", "ring_divider.sv", "pfd.sv", 
 # ----------------------------------------------------------------------------
 RATIO_ADDR = 1
 COUNT_ADDR = 7
+CAUSE_ADDR = 11
 RATIOS = (12, 14, 16, 18)
 
 # ----------------------------------------------------------------------------
@@ -46,7 +47,7 @@ MAX_EVENTS = 20_000_000
 REASONS_DONE = ("done", "stop_time")
 
 FIGURES = (
-    "lock", "lock_seen", "fault", "fault_seen", "lor", "lor_rises", "lor_before_lock", "lock_rises",
+    "lock", "lock_seen", "fault", "fault_seen", "fault_cause", "lor", "lor_rises", "lor_before_lock", "lock_rises",
     "lock_falls", "lock_time_s", "fault_time_s", "band", "trim", "load", "gate_en", "band_lock", "trim_lock",
     "count_lo", "count_hi", "model_count_lo", "model_count_hi", "vctrl_lock_v", "vctrl_min_v", "vctrl_max_v", "probe_max_hz", "ring_max_hz",
     "ring_starts", "unwanted", "lock_at_return", "action_time_s", "first_missing_s", "first_return_s", "dropped_s", "lor_time_s",
@@ -284,7 +285,8 @@ def run(params, work, name, plusargs, rtl_dir=RTL):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "params.txt").write_text(params_text(params))
-    settings = {"stop_us": STOP_US, "max_events": MAX_EVENTS, "ratio_addr": RATIO_ADDR, "count_addr": COUNT_ADDR}
+    settings = {"stop_us": STOP_US, "max_events": MAX_EVENTS, "ratio_addr": RATIO_ADDR, "count_addr": COUNT_ADDR,
+                "cause_addr": CAUSE_ADDR}
     settings.update(plusargs)
     args = [str(binary), "+params=params.txt"] + [f"+{key}={value}" for key, value in settings.items()]
     (folder / "command").write_text(" ".join(args) + "\n")
