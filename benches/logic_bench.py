@@ -162,6 +162,8 @@ def check_loss(params, long_loss=False):
             misses.append("band or trim moved")
         if f["gate_low_time_s"] < 0 or (latency >= 0 and f["gate_low_time_s"] - f["lor_time_s"] > GATE_LOR_S):
             misses.append("gate_en not low in lor")
+        if f["lock_at_return"]:
+            misses.append("lock shown without reference")
         if f["relock_time_s"] < 0 or f["lock_rises_action"] < 1:
             misses.append("no relock")
         elif f["relock_time_s"] > RELOCK_S:

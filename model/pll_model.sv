@@ -152,48 +152,48 @@ module pll_model;
   // --------------------------------------------------------------------------
   // Records
   // --------------------------------------------------------------------------
-  real    release_ps      = -1.0;
-  real    lock_ps         = -1.0;
-  real    fault_ps        = -1.0;
-  real    action_ps       = -1.0;
-  real    relock_ps       = -1.0;
-  real    lor_ps          = -1.0;
-  real    hold_ps         = -1.0;
-  real    gate_low_ps     = -1.0;
-  real    probe_max_hz    = 0.0;
-  real    ring_max_hz     = 0.0;
-  real    loss_min_v      = 10.0;
-  real    loss_max_v      = -10.0;
-  real    run_min_v       = 10.0;
-  real    run_max_v       = -10.0;
-  int     band_lock       = -1;
-  int     trim_lock       = -1;
-  int     band_action     = -1;
-  int     trim_action     = -1;
-  int     band_lor_changes = 0;
-  int     trim_lor_changes = 0;
-  int     gate_in_lor     = 0;
-  int     lock_rises      = 0;
-  int     lock_falls      = 0;
-  int     lor_rises       = 0;
-  int     lor_rises_action = 0;
+  real    release_ps        = -1.0;
+  real    lock_ps           = -1.0;
+  real    fault_ps          = -1.0;
+  real    action_ps         = -1.0;
+  real    relock_ps         = -1.0;
+  real    lor_ps            = -1.0;
+  real    hold_ps           = -1.0;
+  real    gate_low_ps       = -1.0;
+  real    probe_max_hz      = 0.0;
+  real    ring_max_hz       = 0.0;
+  real    loss_min_v        = 10.0;
+  real    loss_max_v        = -10.0;
+  real    run_min_v         = 10.0;
+  real    run_max_v         = -10.0;
+  int     band_lock         = -1;
+  int     trim_lock         = -1;
+  int     band_action       = -1;
+  int     trim_action       = -1;
+  int     band_lor_changes  = 0;
+  int     trim_lor_changes  = 0;
+  int     gate_in_lor       = 0;
+  int     lock_rises        = 0;
+  int     lock_falls        = 0;
+  int     lor_rises         = 0;
+  int     lor_rises_action  = 0;
   int     lock_rises_action = 0;
-  int     lor_before_lock = 0;
-  int     count_lo        = -1;
-  int     logic_lo        = -1;
-  int     logic_hi        = -1;
-  int     logic_cause     = -1;
-  int     count_hi        = -1;
-  longint div_count       = 0;
-  longint ref_count       = 0;
-  longint events          = 0;
+  int     lor_before_lock   = 0;
+  int     model_lo          = -1;
+  int     logic_lo          = -1;
+  int     logic_hi          = -1;
+  int     logic_cause       = -1;
+  int     model_hi          = -1;
+  longint div_count         = 0;
+  longint ref_count         = 0;
+  longint events            = 0;
   longint div_history [1024];
   real    lock_v [64];
-  int     lock_samples    = 0;
-  int     lock_at_return  = 0;
-  real    return_v        = -1.0;
-  bit     trace           = 1'b0;
-  bit     finished        = 1'b0;
+  int     lock_samples      = 0;
+  int     lock_at_return    = 0;
+  real    return_v          = -1.0;
+  bit     trace             = 1'b0;
+  bit     finished          = 1'b0;
 
   // assertion counts
   int     fail_band_in_lock = 0;
@@ -201,7 +201,7 @@ module pll_model;
   int     fail_hold_force   = 0;
   int     fail_compliance   = 0;
   int     fail_outputs      = 0;
-  int     hold_force_reset = 0;
+  int     hold_force_reset  = 0;
 
   // --------------------------------------------------------------------------
   // End of run
@@ -258,8 +258,8 @@ module pll_model;
     $display("figure trim_lock %0d", trim_lock);
     $display("figure count_lo %0d", logic_lo);
     $display("figure count_hi %0d", logic_hi);
-    $display("figure model_count_lo %0d", count_lo);
-    $display("figure model_count_hi %0d", count_hi);
+    $display("figure model_count_lo %0d", model_lo);
+    $display("figure model_count_hi %0d", model_hi);
     $display("figure vctrl_lock_v %.6f", mean_v);
     $display("figure vctrl_min_v %.6f", run_min_v);
     $display("figure vctrl_max_v %.6f", run_max_v);
@@ -393,8 +393,9 @@ module pll_model;
       action_ps  = $realtime;
       drop_at_ps = $realtime + 1.5 * period_ps;
       wait (dropped_ps >= 0.0);
-      // lock falls on the first reference cycle that is not clean
-      #(4.0 * period_ps);
+      // lock falls on the first reference cycle that is not clean, seen
+      // through the logic's synchronisers
+      #(16.0 * period_ps);
       if (!lock) begin
         wait (lock);
       end
@@ -486,10 +487,10 @@ module pll_model;
   end
 
   always @(negedge force_lo)
-    if (ref_count >= 1024) count_lo = int'(div_count - div_history[10'(ref_count % 1024)]);
+    if (ref_count >= 1024) model_lo = int'(div_count - div_history[10'(ref_count % 1024)]);
 
   always @(negedge force_hi)
-    if (ref_count >= 1024) count_hi = int'(div_count - div_history[10'(ref_count % 1024)]);
+    if (ref_count >= 1024) model_hi = int'(div_count - div_history[10'(ref_count % 1024)]);
 
   always @(posedge div_mid or negedge div_mid) begin
     events++;

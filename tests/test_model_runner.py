@@ -159,6 +159,7 @@ def test_loss_check_passes_and_fails():
     assert not check(loss_figures(band=24))[0]
     assert not check(loss_figures(relock_time_s=2.1e-6))[0]
     assert not check(loss_figures(gate_low_time_s=-1.0))[0]
+    assert not check(loss_figures(lock_at_return=1))[0]
 
 
 def test_long_loss_needs_force_mid():
