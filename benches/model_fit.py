@@ -5,11 +5,14 @@
 import json
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
 
+import loop  # noqa: E402
+import run_model  # noqa: E402
 from bench_common import BenchError  # noqa: E402
 
 F_REF = 250e6
@@ -86,3 +89,63 @@ def parameters(corner_name, vdd, header, ring_table, unwanted, pump, pfd, divide
 
 def write_parameters(params, path):
     Path(path).write_text(json.dumps(params, indent=1) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Model rows
+# ----------------------------------------------------------------------------
+def calibrated_loop(params, ratio, work):
+    """Cold start of the real logic in the model at the ratio, and the loop
+    figures at the band, trim code and lock point that it reached."""
+    try:
+        start = run_model.calibrate(params, ratio, work)
+    except run_model.ModelError as error:
+        raise BenchError(f"model cold start at N = {ratio}: {error}") from None
+    if not start["lock"] or start["fault"]:
+        raise BenchError(f"model cold start at N = {ratio} did not lock (band {start['band']}, "
+                         f"trim {start['trim']}, fault {start['fault']})")
+    try:
+        figures = loop.bandwidth_figures(params, start["band"], start["vctrl_lock_v"], start["trim"], ratio)
+    except loop.ModelError as error:
+        raise BenchError(f"loop figures at N = {ratio}: {error}") from None
+    return start, figures
+
+
+def model_rows(params, work, workers=2):
+    """Bandwidth and phase margin over the four ratios, and relock at N = 16.
+
+    Returns (figures, lines): figures holds the rows' values, lines one line
+    of detail per ratio."""
+    # one build before the parallel runs, which would otherwise each start one
+    try:
+        run_model.build(work)
+    except run_model.ModelError as error:
+        raise BenchError(f"model build: {error}") from None
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda ratio: calibrated_loop(params, ratio, work), RATIOS))
+    lines = []
+    bandwidths, margins = [], []
+    for ratio, (start, figures) in zip(RATIOS, results):
+        bandwidths.append(figures.bandwidth_hz)
+        margins.append(figures.phase_margin_deg)
+        lines.append(f"model N={ratio}: band {start['band']} trim {start['trim']} "
+                     f"counts {start['count_lo']}/{start['count_hi']} vctrl {start['vctrl_lock_v']:.4f} V "
+                     f"kvco {figures.kvco_hz_per_v / 1e9:.3f} GHz/V bandwidth {figures.bandwidth_hz / 1e6:.3f} MHz "
+                     f"margin {figures.phase_margin_deg:.2f} deg lock {start['lock_time_s'] * 1e6:.2f} us")
+
+    try:
+        again = run_model.relock(params, RELOCK_RATIO, work)
+    except run_model.ModelError as error:
+        raise BenchError(f"model relock: {error}") from None
+    if not again["relock_s"] > 0 or again["fault"]:
+        raise BenchError(f"model relock at N = {RELOCK_RATIO} did not relock (fault {again['fault']})")
+    lines.append(f"model relock N={RELOCK_RATIO}: {again['relock_s'] * 1e6:.3f} us, "
+                 f"lowest vctrl in the loss {again['vctrl_min_loss_v']:.4f} V")
+
+    rows = {
+        "bandwidth_min_mhz": min(bandwidths) / 1e6,
+        "bandwidth_max_mhz": max(bandwidths) / 1e6,
+        "phase_margin_deg": min(margins),
+        "relock_us": again["relock_s"] * 1e6,
+    }
+    return rows, lines
