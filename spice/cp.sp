@@ -16,13 +16,17 @@ Nm0a   master    vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ unit sourc
 Nm0b   setpoint  vbp       master    vdd   pmos_lvt  l=20n nfin=1   $ unit source, bottom of stack
 
 * reference amplifier
+* The load is a stack of three so that its diode level sits within a few mV
+* of vbp. With a stack of two the 20 mV between them gave 22 mV of offset at ss.
 Rat    vdd       amp_tail  {100k*rscale}                 $ tail near 2.5 uA, starts unaided
 Nama   amp_left  setpoint  amp_tail  vdd   pmos_slvt l=20n nfin=2   $ input pair at 0.18 V common mode
 Namb   vbp       quarter   amp_tail  vdd   pmos_slvt l=20n nfin=2   $ input pair at 0.18 V common mode
-Namc   amp_left  amp_left  amp_lm    vss   nmos_lvt  l=20n nfin=1   $ mirror load, stacked for gain
-Name   amp_lm    amp_left  vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load, stacked for gain
-Namd   vbp       amp_left  amp_rm    vss   nmos_lvt  l=20n nfin=1   $ mirror load, stacked for gain
-Namf   amp_rm    amp_left  vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load, stacked for gain
+Namc   amp_left  amp_left  amp_lm    vss   nmos_lvt  l=20n nfin=1   $ load of three, diode level near vbp
+Name   amp_lm    amp_left  amp_ln    vss   nmos_lvt  l=20n nfin=1   $ load of three, diode level near vbp
+Nami   amp_ln    amp_left  vss       vss   nmos_lvt  l=20n nfin=1   $ load of three, diode level near vbp
+Namd   vbp       amp_left  amp_rm    vss   nmos_lvt  l=20n nfin=1   $ load of three, diode level near vbp
+Namf   amp_rm    amp_left  amp_rn    vss   nmos_lvt  l=20n nfin=1   $ load of three, diode level near vbp
+Namj   amp_rn    amp_left  vss       vss   nmos_lvt  l=20n nfin=1   $ load of three, diode level near vbp
 Cvbp   vbp       vdd       {1p*cscale}                   $ dominant pole of the current loop
 
 * tail bias for the amplifiers
@@ -35,7 +39,9 @@ Nt1b   tail_low  vbn_tail  vss       vss   nmos_lvt  l=20n nfin=1   $ diode, sta
 * Replica leg and matching amplifier
 * ----------------------------------------------------------------------------
 * The amplifier sets the sink gate so that the replica's midpoint sits at
-* vctrl, so the UP and DN unit currents are equal at every vctrl.
+* vctrl, so the UP and DN unit currents are equal at every vctrl. Each half
+* carries 2.5 uA a side into a load drawn like a unit source or sink, so its
+* diode level is the level vbn needs and the halves add no systematic offset.
 Nrpa   rep_pm    vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ unit source
 Nrpb   rep_p     vbp       rep_pm    vdd   pmos_lvt  l=20n nfin=1   $ unit source
 Nrps   replica   vss       rep_p     vdd   pmos_slvt l=20n nfin=1   $ closed switch
@@ -44,20 +50,24 @@ Nrna   rep_n     vbn       rep_nm    vss   nmos_lvt  l=20n nfin=1   $ unit sink
 Nrnb   rep_nm    vbn       vss       vss   nmos_lvt  l=20n nfin=1   $ unit sink
 
 * n input half
-Nmt1   match_nt1 vbn_tail  vss       vss   nmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
-Nmt2   match_nt  vbn_tail  match_nt1 vss   nmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
-Nmn1   match_nl  replica   match_nt  vss   nmos_slvt l=20n nfin=2   $ input pair, upper common mode
-Nmn2   vbn       vctrl     match_nt  vss   nmos_slvt l=20n nfin=2   $ input pair, upper common mode
-Nmp3   match_nl  match_nl  vdd       vdd   pmos_lvt  l=20n nfin=1   $ mirror load
-Nmp4   vbn       match_nl  vdd       vdd   pmos_lvt  l=20n nfin=1   $ mirror load
+Nmt1   match_nt1 vbn_tail  vss       vss   nmos_lvt  l=20n nfin=2   $ tail, 5 uA
+Nmt2   match_nt  vbn_tail  match_nt1 vss   nmos_lvt  l=20n nfin=2   $ tail, 5 uA
+Nmn1   match_nl  replica   match_nt  vss   nmos_slvt l=20n nfin=4   $ input pair, upper common mode
+Nmn2   vbn       vctrl     match_nt  vss   nmos_slvt l=20n nfin=4   $ input pair, upper common mode
+Nmp3   match_nl  match_nl  match_ml  vdd   pmos_lvt  l=20n nfin=1   $ load, a unit source
+Nmp5   match_ml  match_nl  vdd       vdd   pmos_lvt  l=20n nfin=1   $ load, a unit source
+Nmp4   vbn       match_nl  match_mr  vdd   pmos_lvt  l=20n nfin=1   $ load, a unit source
+Nmp6   match_mr  match_nl  vdd       vdd   pmos_lvt  l=20n nfin=1   $ load, a unit source
 
 * p input half
-Nmt3   match_pt1 vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
-Nmt4   match_pt  vbp       match_pt1 vdd   pmos_lvt  l=20n nfin=1   $ tail, 2.5 uA
-Nmp1   match_pl  replica   match_pt  vdd   pmos_slvt l=20n nfin=2   $ input pair, lower common mode
-Nmp2   vbn       vctrl     match_pt  vdd   pmos_slvt l=20n nfin=2   $ input pair, lower common mode
-Nmn3   match_pl  match_pl  vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load
-Nmn4   vbn       match_pl  vss       vss   nmos_lvt  l=20n nfin=1   $ mirror load
+Nmt3   match_pt1 vbp       vdd       vdd   pmos_lvt  l=20n nfin=2   $ tail, 5 uA
+Nmt4   match_pt  vbp       match_pt1 vdd   pmos_lvt  l=20n nfin=2   $ tail, 5 uA
+Nmp1   match_pl  replica   match_pt  vdd   pmos_slvt l=20n nfin=4   $ input pair, lower common mode
+Nmp2   vbn       vctrl     match_pt  vdd   pmos_slvt l=20n nfin=4   $ input pair, lower common mode
+Nmn3   match_pl  match_pl  match_sl  vss   nmos_lvt  l=20n nfin=1   $ load, a unit sink
+Nmn7   match_sl  match_pl  vss       vss   nmos_lvt  l=20n nfin=1   $ load, a unit sink
+Nmn4   vbn       match_pl  match_sr  vss   nmos_lvt  l=20n nfin=1   $ load, a unit sink
+Nmn8   match_sr  match_pl  vss       vss   nmos_lvt  l=20n nfin=1   $ load, a unit sink
 Cvbn   vbn       vss       {1p*cscale}                   $ dominant pole of the matching loop
 
 * ----------------------------------------------------------------------------
@@ -127,26 +137,26 @@ Ng0d   gn0       trim0_n   vss       vss   nmos_lvt  l=20n nfin=1   $ bit off, g
 * device stays biased, so a cleared bit's midpoint sits at the rail and not
 * on leakage, which the DC solution needs at ff.
 Ns4a   src4      vbp       vdd       vdd   pmos_lvt  l=20n nfin=16  $ 16 units
-Ns4b   source    gp4       src4      vdd   pmos_lvt  l=20n nfin=16  $ 16 units
+Ns4b   src4b     gp4       src4      vdd   pmos_lvt  l=20n nfin=16  $ 16 units
 Ns3a   src3      vbp       vdd       vdd   pmos_lvt  l=20n nfin=8   $ 8 units
-Ns3b   source    gp3       src3      vdd   pmos_lvt  l=20n nfin=8   $ 8 units
+Ns3b   src3b     gp3       src3      vdd   pmos_lvt  l=20n nfin=8   $ 8 units
 Ns2a   src2      vbp       vdd       vdd   pmos_lvt  l=20n nfin=4   $ 4 units
-Ns2b   source    gp2       src2      vdd   pmos_lvt  l=20n nfin=4   $ 4 units
+Ns2b   src2b     gp2       src2      vdd   pmos_lvt  l=20n nfin=4   $ 4 units
 Ns1a   src1      vbp       vdd       vdd   pmos_lvt  l=20n nfin=2   $ 2 units
-Ns1b   source    gp1       src1      vdd   pmos_lvt  l=20n nfin=2   $ 2 units
+Ns1b   src1b     gp1       src1      vdd   pmos_lvt  l=20n nfin=2   $ 2 units
 Ns0a   src0      vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ 1 unit
-Ns0b   source    gp0       src0      vdd   pmos_lvt  l=20n nfin=1   $ 1 unit
+Ns0b   src0b     gp0       src0      vdd   pmos_lvt  l=20n nfin=1   $ 1 unit
 
 Nk4a   snk4      vbn       vss       vss   nmos_lvt  l=20n nfin=16  $ 16 units
-Nk4b   sink      gn4       snk4      vss   nmos_lvt  l=20n nfin=16  $ 16 units
+Nk4b   snk4b     gn4       snk4      vss   nmos_lvt  l=20n nfin=16  $ 16 units
 Nk3a   snk3      vbn       vss       vss   nmos_lvt  l=20n nfin=8   $ 8 units
-Nk3b   sink      gn3       snk3      vss   nmos_lvt  l=20n nfin=8   $ 8 units
+Nk3b   snk3b     gn3       snk3      vss   nmos_lvt  l=20n nfin=8   $ 8 units
 Nk2a   snk2      vbn       vss       vss   nmos_lvt  l=20n nfin=4   $ 4 units
-Nk2b   sink      gn2       snk2      vss   nmos_lvt  l=20n nfin=4   $ 4 units
+Nk2b   snk2b     gn2       snk2      vss   nmos_lvt  l=20n nfin=4   $ 4 units
 Nk1a   snk1      vbn       vss       vss   nmos_lvt  l=20n nfin=2   $ 2 units
-Nk1b   sink      gn1       snk1      vss   nmos_lvt  l=20n nfin=2   $ 2 units
+Nk1b   snk1b     gn1       snk1      vss   nmos_lvt  l=20n nfin=2   $ 2 units
 Nk0a   snk0      vbn       vss       vss   nmos_lvt  l=20n nfin=1   $ 1 unit
-Nk0b   sink      gn0       snk0      vss   nmos_lvt  l=20n nfin=1   $ 1 unit
+Nk0b   snk0b     gn0       snk0      vss   nmos_lvt  l=20n nfin=1   $ 1 unit
 
 * ----------------------------------------------------------------------------
 * Switch gating
@@ -183,10 +193,28 @@ Ngd4   dn_off_m  hold_n    vss       vss   nmos_lvt  l=20n nfin=3   $ NAND stack
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-Nsu1   vctrl     up_on_n   source    vdd   pmos_slvt l=20n nfin=24  $ replica drop per fin near code 24
-Nsu2   dump      up_off_n  source    vdd   pmos_slvt l=20n nfin=24  $ same as its pair
-Nsd1   vctrl     dn_on     sink      vss   nmos_slvt l=20n nfin=24  $ replica drop per fin near code 24
-Nsd2   dump      dn_off    sink      vss   nmos_slvt l=20n nfin=24  $ same as its pair
+* Each bit steers through its own pair with one fin per unit, as the replica
+* does, so the switch drop per unit is the replica's at every code.
+Nsu4a  vctrl     up_on_n   src4b     vdd   pmos_slvt l=20n nfin=16  $ one fin per unit
+Nsu4b  dump      up_off_n  src4b     vdd   pmos_slvt l=20n nfin=16  $ one fin per unit
+Nsd4a  vctrl     dn_on     snk4b     vss   nmos_slvt l=20n nfin=16  $ one fin per unit
+Nsd4b  dump      dn_off    snk4b     vss   nmos_slvt l=20n nfin=16  $ one fin per unit
+Nsu3a  vctrl     up_on_n   src3b     vdd   pmos_slvt l=20n nfin=8   $ one fin per unit
+Nsu3b  dump      up_off_n  src3b     vdd   pmos_slvt l=20n nfin=8   $ one fin per unit
+Nsd3a  vctrl     dn_on     snk3b     vss   nmos_slvt l=20n nfin=8   $ one fin per unit
+Nsd3b  dump      dn_off    snk3b     vss   nmos_slvt l=20n nfin=8   $ one fin per unit
+Nsu2a  vctrl     up_on_n   src2b     vdd   pmos_slvt l=20n nfin=4   $ one fin per unit
+Nsu2b  dump      up_off_n  src2b     vdd   pmos_slvt l=20n nfin=4   $ one fin per unit
+Nsd2a  vctrl     dn_on     snk2b     vss   nmos_slvt l=20n nfin=4   $ one fin per unit
+Nsd2b  dump      dn_off    snk2b     vss   nmos_slvt l=20n nfin=4   $ one fin per unit
+Nsu1a  vctrl     up_on_n   src1b     vdd   pmos_slvt l=20n nfin=2   $ one fin per unit
+Nsu1b  dump      up_off_n  src1b     vdd   pmos_slvt l=20n nfin=2   $ one fin per unit
+Nsd1a  vctrl     dn_on     snk1b     vss   nmos_slvt l=20n nfin=2   $ one fin per unit
+Nsd1b  dump      dn_off    snk1b     vss   nmos_slvt l=20n nfin=2   $ one fin per unit
+Nsu0a  vctrl     up_on_n   src0b     vdd   pmos_slvt l=20n nfin=1   $ one fin per unit
+Nsu0b  dump      up_off_n  src0b     vdd   pmos_slvt l=20n nfin=1   $ one fin per unit
+Nsd0a  vctrl     dn_on     snk0b     vss   nmos_slvt l=20n nfin=1   $ one fin per unit
+Nsd0b  dump      dn_off    snk0b     vss   nmos_slvt l=20n nfin=1   $ one fin per unit
 
 * ----------------------------------------------------------------------------
 * Force ladder
@@ -266,13 +294,21 @@ Cw47   trim0        vss  {cwire}
 Cw48   gp0          vss  {cwire}
 Cw49   gn0          vss  {cwire}
 Cw50   src4         vss  {cwire}
-Cw51   source       vss  {cwire}
+Cws4   src4b        vss  {cwire}
+Cws3   src3b        vss  {cwire}
+Cws2   src2b        vss  {cwire}
+Cws1   src1b        vss  {cwire}
+Cws0   src0b        vss  {cwire}
 Cw52   src3         vss  {cwire}
 Cw53   src2         vss  {cwire}
 Cw54   src1         vss  {cwire}
 Cw55   src0         vss  {cwire}
 Cw56   snk4         vss  {cwire}
-Cw57   sink         vss  {cwire}
+Cwk4   snk4b        vss  {cwire}
+Cwk3   snk3b        vss  {cwire}
+Cwk2   snk2b        vss  {cwire}
+Cwk1   snk1b        vss  {cwire}
+Cwk0   snk0b        vss  {cwire}
 Cw58   snk3         vss  {cwire}
 Cw59   snk2         vss  {cwire}
 Cw60   snk1         vss  {cwire}
@@ -302,4 +338,10 @@ Cw85   force_hi_n   vss  {cwire}
 Cw86   force_hi     vss  {cwire}
 Cw87   amp_lm       vss  {cwire}
 Cw88   amp_rm       vss  {cwire}
+Cw92   amp_ln       vss  {cwire}
+Cw93   amp_rn       vss  {cwire}
+Cw94   match_ml     vss  {cwire}
+Cw95   match_mr     vss  {cwire}
+Cw96   match_sl     vss  {cwire}
+Cw97   match_sr     vss  {cwire}
 .ends cp

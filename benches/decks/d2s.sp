@@ -66,6 +66,8 @@ echo "in_cap_ff = $&in_cap_ff"
 let t_last = 0
 tran 1p $&t_stop 0 1p
 let t_last = time[length(time)-1]
+echo "sim_end_s = $&t_last"
+echo "sim_stop_s = $&t_stop"
 if t_last < t_stop - 1p
   echo "d2s: transient stopped at $&t_last"
   quit 1
@@ -89,6 +91,19 @@ let q_in = 0
 meas tran q_in integ i(vin) from=$&t_q to=$&t_q+period/2
 let in_cap_ls_ff = abs(q_in)/v_pp*1e15
 
+* delay from the differential input's rise to the next output rise, as the
+* buffer does not invert
+let in_diff = v(ph0p) - v(ph0n)
+let t_in = -1
+let t_out = -1
+meas tran t_in when v(in_diff)=0 rise=1 from=$&t_from to=$&t_stop
+meas tran t_out when v(clk_div)=$&v_half rise=1 from=$&t_in to=$&t_stop
+if t_in < 0 | t_out < 0
+  echo "d2s: no input or output edge for the delay"
+  quit 1
+end
+let d2s_delay_ps = (t_out - t_in)*1e12
+
 let i_buf = 1
 meas tran i_buf avg i(vbuf) from=$&t_r1 to=$&t_r9
 let out_period = (t_r9 - t_r1)/8
@@ -98,6 +113,7 @@ let idd_buf_ma = -i_buf*1e3
 echo "in_cap_ls_ff = $&in_cap_ls_ff"
 echo "d2s_ratio = $&d2s_ratio"
 echo "d2s_duty = $&d2s_duty"
+echo "d2s_delay_ps = $&d2s_delay_ps"
 echo "idd_buf_ma = $&idd_buf_ma"
 quit 0
 .endc

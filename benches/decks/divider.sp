@@ -10,22 +10,25 @@ Divider chain bench
 .param l2      = 0      $ set by the bench
 .param l1      = 0      $ set by the bench
 .param l0      = 0      $ set by the bench
+.param t_step  = 2p     $ set by the bench
 .param v_low   = 0.1    $ source levels, 0.3 V swing at 0.25 to 0.55 V also checked
 .param v_high  = 0.6
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* The counter leaves reset at t_rst. The run covers seven divider periods of
-* the loaded ratio after that, whatever the chain really does.
+* The counter leaves reset at t_rst. The run covers four and a half divider
+* periods of the loaded ratio after that, whatever the chain really does.
 .param period  = {1e-9/fin_ghz}
 .param ratio   = {2*(8*l3 + 4*l2 + 2*l1 + l0)}
 .param t_rst   = 3n
-.param t_stop  = {t_rst + 7*ratio*period}
+.param t_stop  = {t_rst + 4.5*ratio*period}
 .csparam fin_ghz = {fin_ghz}
 .csparam period  = {period}
+.csparam ratio   = {ratio}
 .csparam t_rst   = {t_rst}
 .csparam t_stop  = {t_stop}
+.csparam t_step  = {t_step}
 .csparam v_half  = {vdd/2}
 
 * ----------------------------------------------------------------------------
@@ -97,80 +100,95 @@ set noaskquit
 * nodes of the counter's TSPC flops see only off devices, and at ff the
 * operating point then fails.
 let t_last = 0
-tran 1p $&t_stop 0 1p uic
+tran 1p $&t_stop 0 $&t_step uic
 
 * run must reach its end
 let t_last = time[length(time)-1]
+echo "sim_end_s = $&t_last"
+echo "sim_stop_s = $&t_stop"
 if t_last < t_stop - 1p
   echo "divider: transient stopped at $&t_last"
   quit 1
 end
 
-* div edges, from the second rise after reset over four periods
+* Too few or wrong div edges are a result here, not a failed run. Every
+* period found is printed in input cycles and the bench judges them.
+let t_r1 = -1
 let t_r2 = -1
-let t_r6 = -1
-let t_f2 = -1
-let t_m = -1
-let t_first = -1
-meas tran t_first when v(div)=$&v_half rise=1 from=$&t_rst to=$&t_stop
+let t_r3 = -1
+let t_r4 = -1
+let t_r5 = -1
+meas tran t_r1 when v(div)=$&v_half rise=1 from=$&t_rst to=$&t_stop
 meas tran t_r2 when v(div)=$&v_half rise=2 from=$&t_rst to=$&t_stop
-meas tran t_r6 when v(div)=$&v_half rise=6 from=$&t_rst to=$&t_stop
-if t_r2 < 0 | t_r6 < 0
-  echo "divider: fewer than six div edges after reset"
-  quit 1
+meas tran t_r3 when v(div)=$&v_half rise=3 from=$&t_rst to=$&t_stop
+meas tran t_r4 when v(div)=$&v_half rise=4 from=$&t_rst to=$&t_stop
+meas tran t_r5 when v(div)=$&v_half rise=5 from=$&t_rst to=$&t_stop
+let rises = 0
+if t_r1 > 0
+  let rises = rises + 1
 end
-meas tran t_f2 when v(div)=$&v_half fall=1 from=$&t_r2 to=$&t_stop
-meas tran t_m when v(div_mid)=$&v_half rise=1 from=$&t_r2 to=$&t_stop
-if t_f2 < 0 | t_m < 0
-  echo "divider: no div fall or div_mid rise after the second div edge"
-  quit 1
+if t_r2 > 0
+  let rises = rises + 1
+end
+if t_r3 > 0
+  let rises = rises + 1
+end
+if t_r4 > 0
+  let rises = rises + 1
+end
+if t_r5 > 0
+  let rises = rises + 1
+end
+echo "div_rises = $&rises"
+echo "div_expected = $&ratio"
+if t_r1 > 0
+  let first_edge_cycles = (t_r1 - t_rst)/period
+  echo "first_edge_cycles = $&first_edge_cycles"
+end
+if t_r2 > 0
+  let div_period_1 = (t_r2 - t_r1)/period
+  echo "div_period_1 = $&div_period_1"
+end
+if t_r3 > 0
+  let div_period_2 = (t_r3 - t_r2)/period
+  echo "div_period_2 = $&div_period_2"
+end
+if t_r4 > 0
+  let div_period_3 = (t_r4 - t_r3)/period
+  echo "div_period_3 = $&div_period_3"
+end
+if t_r5 > 0
+  let div_period_4 = (t_r5 - t_r4)/period
+  echo "div_period_4 = $&div_period_4"
 end
 
-* buffer and prescaler duty over the same window
-let t_c1 = -1
-let t_c2 = -1
-let t_cf = -1
-meas tran t_c1 when v(clk_div)=$&v_half rise=1 from=$&t_r2 to=$&t_stop
-meas tran t_c2 when v(clk_div)=$&v_half rise=2 from=$&t_r2 to=$&t_stop
-meas tran t_cf when v(clk_div)=$&v_half fall=1 from=$&t_c1 to=$&t_stop
-let t_p1 = -1
-let t_p2 = -1
-let t_pf = -1
-meas tran t_p1 when v(pq)=$&v_half rise=1 from=$&t_r2 to=$&t_stop
-meas tran t_p2 when v(pq)=$&v_half rise=2 from=$&t_r2 to=$&t_stop
-meas tran t_pf when v(pq)=$&v_half fall=1 from=$&t_p1 to=$&t_stop
-
-* supply currents
-let i_buf = 1
-let i_pre = 1
-let i_cnt = 1
-meas tran i_buf avg i(vbuf) from=$&t_r2 to=$&t_r6
-meas tran i_pre avg i(vpre) from=$&t_r2 to=$&t_r6
-meas tran i_cnt avg i(vcnt) from=$&t_r2 to=$&t_r6
-
-let div_period = (t_r6 - t_r2)/4
-let div_ratio = div_period/period
-let div_mid_frac = (t_m - t_r2)/div_period
-let div_duty = (t_f2 - t_r2)/div_period
-let first_edge_cycles = (t_first - t_rst)/period
-let first_ratio = (t_r2 - t_first)/period
-let d2s_duty = (t_cf - t_c1)/(t_c2 - t_c1)
-let pre_duty = (t_pf - t_p1)/(t_p2 - t_p1)
-let idd_buf_ma = -i_buf*1e3
-let idd_pre_ma = -i_pre*1e3
-let idd_cnt_ma = -i_cnt*1e3
-let idd_ma = idd_buf_ma + idd_pre_ma + idd_cnt_ma
-echo "div_ratio = $&div_ratio"
-echo "div_mid_frac = $&div_mid_frac"
-echo "div_duty = $&div_duty"
-echo "first_edge_cycles = $&first_edge_cycles"
-echo "first_ratio = $&first_ratio"
-echo "d2s_duty = $&d2s_duty"
-echo "pre_duty = $&pre_duty"
-echo "idd_buf_ma = $&idd_buf_ma"
-echo "idd_pre_ma = $&idd_pre_ma"
-echo "idd_cnt_ma = $&idd_cnt_ma"
-echo "idd_ma = $&idd_ma"
+* duty and supply currents over the last whole periods
+if t_r5 > 0
+  let t_f2 = -1
+  meas tran t_f2 when v(div)=$&v_half fall=1 from=$&t_r4 to=$&t_stop
+  if t_f2 > 0
+    let div_duty = (t_f2 - t_r4)/(t_r5 - t_r4)
+    echo "div_duty = $&div_duty"
+  end
+  let t_m = -1
+  meas tran t_m when v(div_mid)=$&v_half rise=1 from=$&t_r4 to=$&t_stop
+  if t_m > 0
+    let div_mid_frac = (t_m - t_r4)/(t_r5 - t_r4)
+    echo "div_mid_frac = $&div_mid_frac"
+  end
+  let i_buf = 1
+  let i_pre = 1
+  let i_cnt = 1
+  meas tran i_buf avg i(vbuf) from=$&t_r2 to=$&t_r5
+  meas tran i_pre avg i(vpre) from=$&t_r2 to=$&t_r5
+  meas tran i_cnt avg i(vcnt) from=$&t_r2 to=$&t_r5
+  let idd_buf_ma = -i_buf*1e3
+  let idd_pre_ma = -i_pre*1e3
+  let idd_cnt_ma = -i_cnt*1e3
+  echo "idd_buf_ma = $&idd_buf_ma"
+  echo "idd_pre_ma = $&idd_pre_ma"
+  echo "idd_cnt_ma = $&idd_cnt_ma"
+end
 quit 0
 .endc
 .end

@@ -1,0 +1,313 @@
+#!/usr/bin/env python3
+# ============================================================================
+# blockdecks.py  Pump, PFD, divider and buffer figures for the model
+# ============================================================================
+"""Runs the block decks at one corner and returns their figures as dicts.
+
+    python3 benches/blockdecks.py --corner ss pump pfd divider d2s
+"""
+
+import argparse
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+from bench_common import BenchError, Corner, run_deck  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+CODES = range(32)
+CODES_IN_USE = range(4, 32)
+COMPLIANCE_CODE = 16
+WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.20, 0.325, 0.45
+POINTS = ("lo", "mid", "hi")
+COMPLIANCE_SHARE = 0.10
+
+DIVIDER_LOAD = 9
+DIVIDER_LOW, DIVIDER_HIGH = 4.0e9, 16.0e9
+DIVIDER_STEPS = 5
+PERIOD_TOLERANCE = 0.25
+DIVIDER_RISES = 5
+
+STEP = "2p"
+
+
+# ----------------------------------------------------------------------------
+# Log checks
+# ----------------------------------------------------------------------------
+def number(figures, name):
+    if name not in figures:
+        raise MeasureError(f"figure {name} missing from the log")
+    value = figures[name]
+    if not isinstance(value, float) or value != value or abs(value) == float("inf"):
+        raise MeasureError(f"figure {name} is not a number ({value!r})")
+    return value
+
+
+def check_end(figures):
+    """Raise unless the transient reached the stop time it printed."""
+    end, stop = number(figures, "sim_end_s"), number(figures, "sim_stop_s")
+    if stop <= 0 or end < stop * (1 - 1e-6):
+        raise MeasureError(f"run stopped at {end:g} s before its end at {stop:g} s")
+
+
+# ----------------------------------------------------------------------------
+# Pump
+# ----------------------------------------------------------------------------
+def mismatch(up, down):
+    """(up - dn) over their mean, signed."""
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"pump currents must be positive (up {up:g} A, dn {down:g} A)")
+    return 2 * (up - down) / (up + down)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no mismatch values to pick from")
+    return max(values, key=abs)
+
+
+def crossing(v0, s0, v1, s1, share):
+    """Voltage between v0 and v1 where the deviation |s| reaches share."""
+    a0, a1 = abs(s0), abs(s1)
+    if a1 == a0:
+        return v1
+    return v0 + (v1 - v0) * (share - a0) / (a1 - a0)
+
+
+def compliance(volts, ups, downs, v_mid=WINDOW_MID, share=COMPLIANCE_SHARE):
+    """vctrl range around v_mid over which both currents stay within share of
+    their value at v_mid. An edge that the sweep does not reach is the end of
+    the sweep."""
+    if not (len(volts) == len(ups) == len(downs)) or len(volts) < 3:
+        raise MeasureError("compliance sweep needs at least three equal-length columns")
+    if any(b <= a for a, b in zip(volts, volts[1:])):
+        raise MeasureError("compliance sweep voltages are not increasing")
+    if not volts[0] < v_mid < volts[-1]:
+        raise MeasureError(f"compliance sweep {volts[0]} to {volts[-1]} V misses {v_mid} V")
+
+    def at_mid(values):
+        for index in range(len(volts) - 1):
+            if volts[index] <= v_mid <= volts[index + 1]:
+                share_of = (v_mid - volts[index]) / (volts[index + 1] - volts[index])
+                return values[index] + share_of * (values[index + 1] - values[index])
+
+    references = (at_mid(ups), at_mid(downs))
+    if min(references) <= 0:
+        raise MeasureError("pump current at mid window is not positive")
+    deviation = [
+        max(abs(up / references[0] - 1), abs(down / references[1] - 1)) for up, down in zip(ups, downs)
+    ]
+    start = max(index for index, volt in enumerate(volts) if volt <= v_mid)
+
+    low = volts[0]
+    for index in range(start, 0, -1):
+        if deviation[index - 1] > share:
+            low = crossing(volts[index], deviation[index], volts[index - 1], deviation[index - 1], share)
+            break
+    high = volts[-1]
+    for index in range(start, len(volts) - 1):
+        if deviation[index + 1] > share:
+            high = crossing(volts[index], deviation[index], volts[index + 1], deviation[index + 1], share)
+            break
+    if deviation[start] > share:
+        raise MeasureError("pump current already off its mid-window value next to mid window")
+    return [low, high]
+
+
+def pump_figures(text, codes=CODES, codes_in_use=CODES_IN_USE, with_compliance=True):
+    """Currents, mismatch and compliance from a log of benches/decks/cp.sp."""
+    figures = measure.parse_figures(text)
+    done = number(figures, "codes_done")
+    if done < len(codes):
+        raise MeasureError(f"pump deck finished {done:g} codes of {len(codes)}")
+
+    currents = {}
+    for code in codes:
+        currents[code] = {
+            point: (number(figures, f"iup_{point}_c{code}"), number(figures, f"idn_{point}_c{code}"))
+            for point in POINTS
+        }
+    result = {
+        "icp_up_a": [currents[code]["mid"][0] for code in codes],
+        "icp_dn_a": [currents[code]["mid"][1] for code in codes],
+    }
+    table = {}
+    for code in codes_in_use:
+        if code not in currents:
+            raise MeasureError(f"code {code} in use was not run")
+        table[code] = [mismatch(*currents[code][point]) for point in POINTS]
+    if codes_in_use:
+        result["mismatch_by_code"] = table
+        result["pump_mismatch"] = worst(value for row in table.values() for value in row)
+    rests = [number(figures, f"irest_{point}_c{code}") for code in codes_in_use for point in POINTS]
+    if rests:
+        result["leak_a"] = worst(rests)
+
+    if with_compliance:
+        count = int(number(figures, "sweep_points"))
+        volts = [number(figures, f"sweep_v_{index}") for index in range(count)]
+        ups = [number(figures, f"sweep_up_{index}") for index in range(count)]
+        downs = [number(figures, f"sweep_dn_{index}") for index in range(count)]
+        result["compliance_v"] = compliance(volts, ups, downs)
+    return result
+
+
+def pump(corner):
+    """Pump currents at mid window for every code, mismatch at the window
+    ends and mid window for the codes in use, and compliance at code 16."""
+    params = {"code_first": 0, "code_last": 31, "compliance": 1}
+    _, log = run_deck(corner, "pump", "cp.sp", params)
+    return pump_figures(log)
+
+
+def pump_currents(corner, codes):
+    """{code: (up, dn)} at mid window for the given codes."""
+    codes = sorted(set(codes))
+    if not codes or codes[0] < 0 or codes[-1] > 31:
+        raise BenchError(f"trim codes {codes} outside 0 to 31")
+    span = range(codes[0] - codes[0] % 2, codes[-1] + 1 + (1 - codes[-1] % 2))
+    params = {"code_first": span[0], "code_last": span[-1], "compliance": 0}
+    _, log = run_deck(corner, f"pump_c{codes[0]}_{codes[-1]}", "cp.sp", params)
+    figures = pump_figures(log, codes=span, codes_in_use=[], with_compliance=False)
+    return {code: (figures["icp_up_a"][code - span[0]], figures["icp_dn_a"][code - span[0]]) for code in codes}
+
+
+# ----------------------------------------------------------------------------
+# PFD
+# ----------------------------------------------------------------------------
+def pfd_figures(text):
+    figures = measure.parse_figures(text)
+    check_end(figures)
+    result = {name: number(figures, name) for name in ("pfd_reset_s", "up_width_s", "dn_width_s")}
+    if not 0 < result["pfd_reset_s"] < 1e-9:
+        raise MeasureError(f"reset pulse {result['pfd_reset_s']:g} s is outside 0 to 1 ns")
+    return result
+
+
+def pfd(corner):
+    _, log = run_deck(corner, "pfd", "pfd.sp", {"t_step": STEP})
+    return pfd_figures(log)
+
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+def divides(text, ratio=2 * DIVIDER_LOAD):
+    """True when every div period after reset is `ratio` input cycles."""
+    figures = measure.parse_figures(text)
+    check_end(figures)
+    if number(figures, "div_expected") != ratio:
+        raise MeasureError(f"divider deck ran ratio {figures['div_expected']}, not {ratio}")
+    rises = number(figures, "div_rises")
+    if rises < DIVIDER_RISES:
+        return False
+    periods = [number(figures, f"div_period_{index}") for index in range(1, DIVIDER_RISES)]
+    return all(abs(period - ratio) < PERIOD_TOLERANCE for period in periods)
+
+
+def search(check, low=DIVIDER_LOW, high=DIVIDER_HIGH, steps=DIVIDER_STEPS):
+    """Highest frequency that passes check, by bisection after a first probe
+    at the top. Returns (frequency, runs, capped)."""
+    if check(high):
+        return high, 1, True
+    if not check(low):
+        raise BenchError(f"divider fails at {low / 1e9:g} GHz, the bottom of the search")
+    runs = 2
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        runs += 1
+        if check(middle):
+            low = middle
+        else:
+            high = middle
+    return low, runs, False
+
+
+def divider(corner):
+    """Highest input frequency that the buffer, prescaler and counter divide
+    correctly at ratio 18, between 4 and 16 GHz."""
+    load = [(DIVIDER_LOAD >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+    def check(frequency):
+        params = {"fin_ghz": f"{frequency / 1e9:.4f}", "t_step": STEP}
+        params |= dict(zip(("l3", "l2", "l1", "l0"), load))
+        _, log = run_deck(corner, f"divider_{frequency / 1e9:.3f}", "divider.sp", params)
+        return divides(log)
+
+    frequency, runs, capped = search(check)
+    return {"divider_max_hz": frequency, "divider_runs": runs, "divider_capped": int(capped)}
+
+
+# ----------------------------------------------------------------------------
+# Ring buffer
+# ----------------------------------------------------------------------------
+def d2s_figures(text):
+    figures = measure.parse_figures(text)
+    check_end(figures)
+    if number(figures, "d2s_ratio") != 1:
+        raise MeasureError(f"buffer output ran at {figures['d2s_ratio']} times the input period")
+    return {
+        "d2s_delay_s": number(figures, "d2s_delay_ps") * 1e-12,
+        "d2s_duty": number(figures, "d2s_duty"),
+        "d2s_in_cap_f": number(figures, "in_cap_ls_ff") * 1e-15,
+        "d2s_idd_a": number(figures, "idd_buf_ma") * 1e-3,
+    }
+
+
+def d2s(corner):
+    _, log = run_deck(corner, "d2s", "d2s.sp", {"fin_ghz": 4.0, "v_cm": 0.35, "v_pp": 0.3})
+    return d2s_figures(log)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def print_figures(figures):
+    for key, value in figures.items():
+        if isinstance(value, dict):
+            for code, row in value.items():
+                for point, item in zip(POINTS, row):
+                    print(f"{key}_{point}_c{code} = {item:.5g}")
+        elif isinstance(value, list):
+            for index, item in enumerate(value):
+                print(f"{key}_{index} = {item:.5g}")
+        else:
+            print(f"{key} = {value:.6g}")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("decks", nargs="+", choices=["pump", "pfd", "divider", "d2s"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--dir")
+    args = parser.parse_args(argv)
+    args.mode, args.stand_in, args.max_step = "blockdecks", "", None
+    functions = {"pump": pump, "pfd": pfd, "divider": divider, "d2s": d2s}
+    try:
+        corner = Corner(args)
+        for name in args.decks:
+            before = children_cpu()
+            figures = functions[name](corner)
+            print_figures(figures)
+            print(f"{name}_cpu_s = {children_cpu() - before:.2f}")
+    except (BenchError, MeasureError) as error:
+        print(f"blockdecks failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

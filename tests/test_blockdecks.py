@@ -1,0 +1,239 @@
+# ============================================================================
+# test_blockdecks.py  Tests of the block deck figures
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import blockdecks  # noqa: E402
+from bench_common import BenchError, render  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def pump_case(text=None):
+    return blockdecks.pump_figures(text or case("blockdecks_cp_good.log"), codes=[4, 5], codes_in_use=[4, 5])
+
+
+# ----------------------------------------------------------------------------
+# Pump
+# ----------------------------------------------------------------------------
+def test_pump_currents_known():
+    figures = pump_case()
+    assert figures["icp_up_a"] == pytest.approx([10.0e-6, 12.5e-6], rel=1e-9)
+    assert figures["icp_dn_a"] == pytest.approx([10.0e-6, 12.4e-6], rel=1e-9)
+
+
+def test_pump_mismatch_known():
+    figures = pump_case()
+    assert figures["mismatch_by_code"][4] == pytest.approx([1.0 / 19.5, 0.0, -0.4 / 18.2], rel=1e-9)
+    assert figures["mismatch_by_code"][5] == pytest.approx([0.0, 0.2 / 24.9, -1.6 / 22.8], rel=1e-9)
+    assert figures["pump_mismatch"] == pytest.approx(-1.6 / 22.8, rel=1e-9)
+    assert figures["leak_a"] == pytest.approx(-4e-10)
+
+
+def test_pump_worst_in_the_earlier_code():
+    text = case("blockdecks_cp_good.log").replace("iup_lo_c4 = 1E-05", "iup_lo_c4 = 1.2E-05")
+    assert pump_case(text)["pump_mismatch"] == pytest.approx(2 * 2.5 / 21.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.05, -0.07], -0.07),
+    ([-0.07, 0.05], -0.07),
+    ([0.08, -0.07], 0.08),
+    ([-0.07, 0.08], 0.08),
+])
+def test_worst_keeps_sign_in_both_orders(values, expected):
+    assert blockdecks.worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        blockdecks.worst([])
+
+
+def test_compliance_known():
+    assert pump_case()["compliance_v"] == pytest.approx([0.14, 0.475], rel=1e-9)
+
+
+def test_compliance_mirrored_sweep():
+    volts = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
+    ups = [30e-6, 30e-6, 30e-6, 30e-6, 30e-6, 25e-6]
+    downs = [26e-6, 30e-6, 30e-6, 30e-6, 30e-6, 30e-6]
+    assert blockdecks.compliance(volts, ups, downs) == pytest.approx([0.125, 0.56], rel=1e-9)
+
+
+def test_compliance_open_ends_are_sweep_ends():
+    volts = [0.1, 0.3, 0.5]
+    flat = [30e-6] * 3
+    assert blockdecks.compliance(volts, flat, flat) == [0.1, 0.5]
+
+
+def test_compliance_needs_mid_window_inside():
+    with pytest.raises(MeasureError):
+        blockdecks.compliance([0.4, 0.5, 0.6], [1e-5] * 3, [1e-5] * 3)
+
+
+def test_compliance_needs_increasing_voltage():
+    with pytest.raises(MeasureError):
+        blockdecks.compliance([0.1, 0.3, 0.2, 0.5], [1e-5] * 4, [1e-5] * 4)
+
+
+@pytest.mark.parametrize("line", ["idn_hi_c5 = 1.18E-05", "sweep_dn_3 = 3E-05", "codes_done = 2"])
+def test_pump_missing_figure_fails(line):
+    text = case("blockdecks_cp_good.log").replace(line + "\n", "")
+    with pytest.raises(MeasureError):
+        pump_case(text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("iup_mid_c4 = 1E-05", "iup_mid_c4 = 1E-0X5"),
+    ("iup_mid_c4 = 1E-05", "iup_mid_c4 1E-05"),
+    ("sweep_v_2 = 0.3", "sweep_v_2 = 0.3 A"),
+])
+def test_pump_garbled_line_fails(old, new):
+    text = case("blockdecks_cp_good.log").replace(old, new)
+    assert text != case("blockdecks_cp_good.log")
+    with pytest.raises(MeasureError):
+        pump_case(text)
+
+
+def test_pump_swapped_sign_fails():
+    text = case("blockdecks_cp_good.log").replace("idn_lo_c4 = 9.5E-06", "idn_lo_c4 = -9.5E-06")
+    with pytest.raises(MeasureError):
+        pump_case(text)
+
+
+def test_pump_unfinished_run_fails():
+    text = case("blockdecks_cp_good.log").replace("codes_done = 2", "codes_done = 1")
+    with pytest.raises(MeasureError):
+        pump_case(text)
+
+
+def test_pump_currents_runs_the_pair(monkeypatch):
+    calls = []
+
+    def fake_run(corner, name, deck, params):
+        calls.append((deck, params))
+        return None, case("blockdecks_cp_good.log")
+
+    monkeypatch.setattr(blockdecks, "run_deck", fake_run)
+    currents = blockdecks.pump_currents(None, [5])
+    assert calls == [("cp.sp", {"code_first": 4, "code_last": 5, "compliance": 0})]
+    assert currents == {5: pytest.approx((12.5e-6, 12.4e-6))}
+
+
+def test_pump_currents_refuses_codes_out_of_range():
+    with pytest.raises(BenchError):
+        blockdecks.pump_currents(None, [32])
+
+
+# ----------------------------------------------------------------------------
+# PFD
+# ----------------------------------------------------------------------------
+def test_pfd_known():
+    assert blockdecks.pfd_figures(case("blockdecks_pfd_good.log"))["pfd_reset_s"] == pytest.approx(45.587e-12)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("pfd_reset_s = 4.5587E-11\n", ""),
+    ("sim_end_s = 6E-09", "sim_end_s = 3E-09"),
+    ("sim_stop_s = 6E-09\n", ""),
+    ("pfd_reset_s = 4.5587E-11", "pfd_reset_s = -4.5587E-11"),
+    ("pfd_reset_s = 4.5587E-11", "pfd_reset_s = 4.5587E-11 ps"),
+])
+def test_pfd_bad_log_fails(old, new):
+    text = case("blockdecks_pfd_good.log").replace(old, new)
+    assert text != case("blockdecks_pfd_good.log")
+    with pytest.raises(MeasureError):
+        blockdecks.pfd_figures(text)
+
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+def test_divider_good_divides():
+    assert blockdecks.divides(case("blockdecks_divider_good.log")) is True
+
+
+def test_divider_slip_does_not_divide():
+    text = case("blockdecks_divider_good.log").replace("div_period_3 = 18", "div_period_3 = 17")
+    assert blockdecks.divides(text) is False
+
+
+def test_divider_few_edges_does_not_divide():
+    assert blockdecks.divides(case("blockdecks_divider_few.log")) is False
+
+
+@pytest.mark.parametrize("old, new", [
+    ("div_period_2 = 18\n", ""),
+    ("div_period_2 = 18", "div_period_2 = nan"),
+    ("div_expected = 18", "div_expected = 16"),
+    ("sim_end_s = 1.3125E-08", "sim_end_s = 1.0E-08"),
+    ("div_rises = 5\n", ""),
+])
+def test_divider_bad_log_fails(old, new):
+    text = case("blockdecks_divider_good.log").replace(old, new)
+    assert text != case("blockdecks_divider_good.log")
+    with pytest.raises(MeasureError):
+        blockdecks.divides(text)
+
+
+def test_search_finds_threshold():
+    threshold = 6.3e9
+    probes = []
+
+    def check(frequency):
+        probes.append(frequency)
+        return frequency <= threshold
+
+    frequency, runs, capped = blockdecks.search(check)
+    step = (blockdecks.DIVIDER_HIGH - blockdecks.DIVIDER_LOW) / 2 ** blockdecks.DIVIDER_STEPS
+    assert threshold - step < frequency <= threshold
+    assert runs == len(probes) == 2 + blockdecks.DIVIDER_STEPS
+    assert not capped
+
+
+def test_search_capped_at_top():
+    assert blockdecks.search(lambda frequency: True) == (blockdecks.DIVIDER_HIGH, 1, True)
+
+
+def test_search_fails_at_bottom():
+    with pytest.raises(BenchError):
+        blockdecks.search(lambda frequency: False)
+
+
+# ----------------------------------------------------------------------------
+# Ring buffer and decks
+# ----------------------------------------------------------------------------
+def test_d2s_known():
+    figures = blockdecks.d2s_figures(case("blockdecks_d2s_good.log"))
+    assert figures["d2s_delay_s"] == pytest.approx(40.432e-12)
+    assert figures["d2s_duty"] == pytest.approx(0.492796)
+
+
+def test_d2s_wrong_ratio_fails():
+    text = case("blockdecks_d2s_good.log").replace("d2s_ratio = 1", "d2s_ratio = 2")
+    with pytest.raises(MeasureError):
+        blockdecks.d2s_figures(text)
+
+
+@pytest.mark.parametrize("deck, params", [
+    ("cp.sp", {"code_first": 0, "code_last": 31, "compliance": 1}),
+    ("pfd.sp", {"t_step": "2p"}),
+    ("divider.sp", {"fin_ghz": 5.0, "l3": 1, "l2": 0, "l1": 0, "l0": 1, "t_step": "2p"}),
+    ("d2s.sp", {"fin_ghz": 4.0, "v_cm": 0.35, "v_pp": 0.3}),
+])
+def test_decks_take_the_bench_parameters(deck, params):
+    text = render(deck, params)
+    for name, value in params.items():
+        assert f".param {name}={value}" in text
