@@ -72,9 +72,9 @@ Vmdn   tune     vc_dn    0
 Vmrest tune     vc_rest  0
 
 * KLU takes about half the time of the default solver on these sweeps. The
-* 1 Tohm shunts give the floating internal nodes of the models a DC path, so
-* each pair of codes solves without gmin stepping, and they move the pump
-* currents in the sixth digit.
+* 1 Tohm shunts give the floating internal nodes of the models a DC path.
+* They move the pump currents in the sixth digit, and without them two pairs
+* of codes at ff found no solution.
 .options klu rshunt=1e12
 
 .control
@@ -98,8 +98,12 @@ while base <= code_last
   alter vt2 = $&l2
   alter vt1 = $&l1
 
+  * A sweep that finds no solution can end without an error line and leave
+  * no vectors, so the count of points comes from a vector set beforehand.
+  let points = 0
   dc vtune $&v_low $&v_high $&v_step vt0 0 $&vdd_v $&vdd_v
-  if length(v(tune)) < 6
+  let points = length(v(tune))
+  if points < 6
     echo "cp: codes $&base and up solved at fewer than six points"
     quit 1
   end
@@ -142,7 +146,13 @@ if compliance > 0
   alter vt2 = $&vdd_v
   alter vt1 = $&vdd_v
   alter vt0 = $&vdd_v
+  let points = 0
   dc vtune $&c_step $&c_high $&c_step
+  let points = length(v(tune))
+  if points < 3
+    echo "cp: compliance sweep solved at fewer than three points"
+    quit 1
+  end
   let sweep_v = v(tune)
   let sweep_up = i(vmrest) - i(vmup)
   let sweep_dn = i(vmdn) - i(vmrest)
