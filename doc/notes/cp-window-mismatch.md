@@ -2,7 +2,7 @@
 
 A DC sweep of vctrl with the pump of commit ad4ea60 (codes 4, 8, 16, 24 and 31, both pulses held closed, each current taken against a pump with both open) gave at ss a mismatch of +3.3% at code 4 and 0.20 V, -2.5% at code 31 and 0.45 V, and -6.1% at code 16 and 0.50 V, while tt and ff stayed within 1.4%. Three causes were found, each by changing one part of a copy of the pump.
 
-The matching amplifier did not hold the replica at vctrl. At ss and code 16 the replica sat 21.6 mV above vctrl at 0.20 V and 12.7 mV below it at 0.45 V, where the sink or the source is close to the edge of saturation and a few millivolts move its current by percent. Each half of the amplifier had a mirror load whose diode level sat tens of millivolts from vbn, and with one short device per branch the gain was too low to hide that. Each half now carries 2.5 µA a side into a load drawn like a unit sink (p half) or a unit source (n half), so the diode level is the level vbn needs, and the input pairs have four fins. The offset over the window fell to a few millivolts.
+The matching amplifier did not hold the replica at vctrl. At ss and code 16 the replica sat 21.6 mV above vctrl at 0.20 V and 12.7 mV below it at 0.45 V, where the sink or the source is close to the edge of saturation and a few millivolts move its current by percent. Each half of the amplifier had a mirror load whose diode level sat tens of millivolts from vbn, and with one short device per branch the gain was too low to hide that. Each half now carries 2.5 µA a side into a load drawn like a unit sink (p half) or a unit source (n half), so the diode level is the level vbn needs, and the input pairs have four fins. At ss the replica now sits 2.5 mV above vctrl at 0.20 V and 3.5 mV below it at 0.45 V, and at tt within 0.4 mV.
 
 The shared steering switch had 24 fins for every code, so its drop per unit was a sixth of the replica's at code 4 and 1.3 times it at code 31. Each bit now steers through its own pair with one fin per unit, as the replica does. With the amplifier replaced by an ideal gain of 1000 (a diagnostic copy only), the mismatch left at ss was at most 1.7% (code 4, 0.45 V), most of it the leakage of the cleared bits, which is 0.16 µA from the sources and 0.05 µA from the sinks at code 0 and 125 °C.
 
