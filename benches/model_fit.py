@@ -29,7 +29,7 @@ FILTER_R = 6.0e3
 FILTER_C1 = 16e-12
 FILTER_C2 = 0.9e-12
 FORCE_R = 2.6e3
-LEAKAGE = 1e-9
+LEAKAGE = 1e-9          # floor where the pump deck reads less
 
 
 def corner_scales(header):
@@ -70,7 +70,7 @@ def parameters(corner_name, vdd, header, ring_table, unwanted, pump, pfd, divide
         "unwanted_ratio": list(ratios),
         "icp_up_a": list(pump["icp_up_a"]),
         "icp_dn_a": list(pump["icp_dn_a"]),
-        "pump_mismatch": pump["mismatch_worst"],
+        "pump_mismatch": pump["pump_mismatch"],
         "compliance_v": list(pump["compliance_v"]),
         "pfd_reset_s": pfd["pfd_reset_s"],
         "divider_max_hz": divider["divider_max_hz"],
@@ -79,7 +79,7 @@ def parameters(corner_name, vdd, header, ring_table, unwanted, pump, pfd, divide
         "c2_f": FILTER_C2 * cscale,
         "force_v": [0.40 * vdd, 0.50 * vdd, 0.60 * vdd],
         "force_r_ohm": FORCE_R * rscale,
-        "leak_a": LEAKAGE,
+        "leak_a": max(abs(pump.get("leak_a", 0.0)), LEAKAGE),
     }
     for key, value in params.items():
         if isinstance(value, float) and not math.isfinite(value):
