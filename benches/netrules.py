@@ -6,15 +6,39 @@
 
 Every net inside a subcircuit carries a {cwire} capacitor, every resistor
 scales with rscale and every other capacitor with cscale, devices are named
-with N, and no subcircuit instance carries m=.
+with N and drawn at the kit's one gate length of 20 nm, and no subcircuit
+instance carries m=.
 
     python3 benches/netrules.py spice/*.sp
 """
 
+import re
 import sys
 from pathlib import Path
 
 SUPPLIES = {"0", "vss", "vdd"}
+GATE_LENGTH = 20e-9
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$")
+
+
+def spice_number(text):
+    """Value of a plain SPICE number such as 20n or 2e-8, else None."""
+    match = NUMBER.match(text.lower())
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def length_breach(words):
+    """Why a device line breaks the one-gate-length rule, or None."""
+    lengths = [word.split("=", 1)[1] for word in words[5:] if word.lower().startswith("l=")]
+    if not lengths:
+        return "has no l="
+    value = spice_number(lengths[0])
+    if value is None or abs(value - GATE_LENGTH) > 1e-6 * GATE_LENGTH:
+        return f"has l={lengths[0]}, not the kit's one gate length 20n"
+    return None
 
 
 def logical_lines(text):
@@ -56,6 +80,9 @@ def breaches(text, name="netlist"):
         value = " ".join(words[3:])
         if kind == "n":
             nets.update(words[1:5])
+            reason = length_breach(words)
+            if reason:
+                found.append(f"{name}: {subcircuit}: {words[0]} {reason}")
         elif kind == "x":
             nets.update(word for word in words[1:-1] if "=" not in word)
             if any(word.lower().startswith("m=") for word in words):

@@ -2,51 +2,311 @@
 # ring.py  Ring oscillator runs, band search and band table
 # ============================================================================
 
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
 
 import measure
-from bench_common import WORKERS, BenchError, band_params, run_deck
+from bench_common import WORKERS, BenchError, band_params, bits, render, run_deck
 
 F_TARGET = 4.0e9
 WINDOW_LOW, WINDOW_HIGH = 0.20, 0.45
 TUNE_POINTS = 6
 TUNE_STOP = 8e-9
+BANDS = 32
+
+# ----------------------------------------------------------------------------
+# Modes
+# ----------------------------------------------------------------------------
+LAG_WANTED = 0.125
+LAG_UNWANTED = 0.375
+LAG_MARGIN = 0.05
+MODE_BANDS = (0, 16, 31)
+MODE_STOP = 8e-9
+MODE_FROM = 5e-9
+
+# ----------------------------------------------------------------------------
+# Stepped runs
+# ----------------------------------------------------------------------------
+# A band step starts with a reset pulse, so every band is also started from
+# ring_reset. The band settle covers the pulse, the restart and the tail
+# mirrors' recovery from the charge shared at the band switches.
+SWEEP_DECK = "vco_sweep.sp"
+SWEEP_STEP = "4p"
+RETRY_STEP = "2p"
+SWEEP_START = 3.0e-9
+RESET_PULSE = 0.15e-9
+BAND_SETTLE = 0.7e-9
+VCTRL_SETTLE = 0.25e-9
+
+# A window of 1.125 periods holds a whole period in one of the eight phase
+# sequences. The lower bands, which fall to 2 GHz at 0.55 V, get more.
+MEASURE = 0.5e-9
+MEASURE_LOW = 0.65e-9
+LOW_BANDS = 8
+EDGE = 20e-12
+VCTRL_TOLERANCE = 3e-3
+PHASES = ["ph0", "ph1", "ph2", "ph3"]
+
+_tables = {}
+
+
+@dataclass
+class Step:
+    band: int
+    vctrl: float
+    start: float
+    settle: float
+
+    @property
+    def length(self):
+        return MEASURE_LOW if self.band < LOW_BANDS else MEASURE
+
+    @property
+    def window(self):
+        return self.start + self.settle, self.start + self.settle + self.length
+
+
+def table_voltages(vdd):
+    return sorted([0.15, WINDOW_LOW, 0.40 * vdd, 0.50 * vdd, 0.60 * vdd, WINDOW_HIGH, 0.55])
+
+
+def plan(points):
+    """Steps for (band, vctrl) points in run order, from the run's start."""
+    steps = []
+    time = 0.0
+    for index, (band, vctrl) in enumerate(points):
+        if index == 0:
+            settle = SWEEP_START
+        elif band != points[index - 1][0]:
+            settle = BAND_SETTLE
+        else:
+            settle = VCTRL_SETTLE
+        step = Step(band, vctrl, time, settle)
+        steps.append(step)
+        time = step.window[1]
+    return steps
+
+
+def snake(bands, voltages):
+    """Every voltage at every band, each band's voltages in the opposite
+    order to the band before, so the control voltage does not jump."""
+    points = []
+    for index, band in enumerate(bands):
+        order = voltages if index % 2 == 0 else list(reversed(voltages))
+        points += [(band, voltage) for voltage in order]
+    return points
+
+
+def pwl(name, nodes, levels, times, t_stop):
+    """A PWL source holding each level from its time, with EDGE transitions."""
+    pairs = [(0.0, levels[0])]
+    for time, level, before in zip(times[1:], levels[1:], levels[:-1]):
+        if level != before:
+            pairs += [(time, before), (time + EDGE, level)]
+    pairs.append((t_stop, levels[-1]))
+    lines = [f"{name} {nodes} PWL("]
+    lines += [f"+ {time * 1e9:.4f}n {level:.5f}" for time, level in pairs]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def steps_text(steps, vdd, t_stop, max_step=SWEEP_STEP):
+    times = [step.start for step in steps]
+    parts = [pwl("Vtune", "vsrc 0", [step.vctrl for step in steps], times, t_stop)]
+    for position, name in enumerate(["b4in", "b3in", "b2in", "b1in", "b0in"]):
+        levels = [vdd * (1 - bits(step.band, 5)[position]) for step in steps]
+        parts.append(pwl(f"V{name[:2]}", f"{name} 0", levels, times, t_stop))
+
+    # ring_reset is held while rstin is low, at the start and for a pulse at
+    # every band change.
+    pairs = [(0.0, 0.0), (0.3e-9, 0.0), (0.3e-9 + EDGE, vdd)]
+    for step, before in zip(steps[1:], steps[:-1]):
+        if step.band != before.band:
+            pairs += [(step.start, vdd), (step.start + EDGE, 0.0),
+                      (step.start + RESET_PULSE, 0.0), (step.start + RESET_PULSE + EDGE, vdd)]
+    pairs.append((t_stop, vdd))
+    lines = ["Vrst rstin 0 PWL("] + [f"+ {t * 1e9:.4f}n {v:.5f}" for t, v in pairs] + ["+ )"]
+    parts.append("\n".join(lines))
+    parts.append(f".tran 1p {t_stop * 1e9:.4f}n 0 {max_step} uic")
+    return "\n".join(parts) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Measurement of one window
+# ----------------------------------------------------------------------------
+def window_figures(data, t_from, t_to):
+    """(frequency in Hz, stage-1 lag in cycles) inside the window.
+
+    Each of the eight phase crossings (four stages, rising and falling) is
+    its own sequence of full periods, so a window of little more than one
+    period still holds a whole period in some sequence. The frequency is 0
+    and the lag None when no sequence holds two crossings."""
+    time = data["time"]
+    if t_from < time[0] or t_to > time[-1] * (1 + 1e-9):
+        raise BenchError(f"window {t_from:g} to {t_to:g} s lies outside the run")
+    periods, span = 0, 0.0
+    for phase in PHASES:
+        wave = measure.differential(data, f"{phase}p", f"{phase}n")
+        for edge in ("rise", "fall"):
+            found = measure.crossings(time, wave, 0.0, edge)
+            found = found[(found >= t_from) & (found <= t_to)]
+            if found.size >= 2:
+                periods += found.size - 1
+                span += found[-1] - found[0]
+    if periods == 0:
+        return 0.0, None
+    frequency = float(periods / span)
+
+    first = measure.crossings(time, measure.differential(data, "ph0p", "ph0n"), 0.0, "rise")
+    second = measure.crossings(time, measure.differential(data, "ph1p", "ph1n"), 0.0, "rise")
+    lags = []
+    for edge in first[(first >= t_from) & (first <= t_to)]:
+        later = second[second > edge]
+        if later.size:
+            lags.append((later[0] - edge) * frequency)
+    return frequency, (float(np.mean(lags)) if lags else None)
+
+
+def check_mode(lag, where):
+    """Raise unless the stage-1 lag is the wanted mode's 0.125 cycle."""
+    if lag is None:
+        raise BenchError(f"{where}: no stage-1 lag, the ring did not run")
+    if abs(lag - LAG_WANTED) > LAG_MARGIN:
+        raise BenchError(
+            f"{where}: stage-1 lag {lag:.3f} cycle, the wanted mode has {LAG_WANTED} "
+            f"(margin {LAG_MARGIN})"
+        )
+
+
+def step_figures(data, steps):
+    """Frequency in Hz of every step, each checked for the wanted mode."""
+    results = []
+    for step in steps:
+        t_from, t_to = step.window
+        where = f"band {step.band} at {step.vctrl:.3f} V"
+        mask = (data["time"] >= t_from) & (data["time"] <= t_to)
+        level = float(np.mean(np.asarray(data["v(vctrl)"])[mask]))
+        if abs(level - step.vctrl) > VCTRL_TOLERANCE:
+            raise BenchError(f"{where}: vctrl sat at {level:.4f} V")
+        frequency, lag = window_figures(data, t_from, t_to)
+        if frequency == 0.0:
+            raise BenchError(f"{where}: no full period in the window")
+        check_mode(lag, where)
+        results.append(frequency)
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def run_sweep(corner, name, points):
+    """Frequencies in Hz of the (band, vctrl) points, in one stepped run.
+
+    At ff and -40 C a run at 4 ps can stop with a time step too small, in
+    the bias or at vctrl, at a moment no smaller step limit avoids. Such a
+    run is repeated once at 2 ps, the step of the separate ring runs."""
+    steps = plan(points)
+    t_stop = steps[-1].window[1] + 0.05e-9
+    folder = corner.folder(name)
+    (folder / SWEEP_DECK).write_text(render(SWEEP_DECK, {}))
+    for max_step in (SWEEP_STEP, RETRY_STEP):
+        (folder / "steps.spice").write_text(steps_text(steps, corner.vdd, t_stop, max_step))
+        try:
+            measure.run_ngspice(SWEEP_DECK, folder, t_stop=t_stop, outputs=["sweep.dat"])
+            break
+        except measure.MeasureError as error:
+            log = (folder / f"{SWEEP_DECK}.log").read_text(errors="replace")
+            if max_step == RETRY_STEP or "timestep too small" not in log.lower():
+                raise error
+    return step_figures(measure.read_wrdata(folder / "sweep.dat"), steps)
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda job: job[0](*job[1:]), jobs))
+
+
+def chunks(items, count):
+    size = -(-len(items) // count)
+    return [items[index:index + size] for index in range(0, len(items), size)]
 
 
 def ring_frequency(corner, band, vtune):
+    """One separate vco_tune.sp run, frequency in GHz."""
     params = band_params(band) | {"vtune": f"{vtune:.4f}"}
     _, log = run_deck(corner, f"tune_b{band}_v{vtune:.3f}", "vco_tune.sp", params)
     if measure.figure(log, "tend_s") < TUNE_STOP * (1 - 1e-6):
         raise BenchError(f"ring run at band {band}, {vtune} V stopped early")
+    check_mode(measure.figure(log, "ph1_lag"), f"band {band} at {vtune:.3f} V")
     return measure.figure(log, "freq_ghz")
 
 
-def sweep(corner, points):
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda point: ring_frequency(corner, *point), points))
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+def ring_table(corner):
+    """(vctrl_v, freq_hz[32][n]) of the model's parameter table."""
+    key = str(corner.work)
+    if key in _tables:
+        return _tables[key]
+    voltages = table_voltages(corner.vdd)
+    groups = chunks(list(range(BANDS)), WORKERS)
+    jobs = [(run_sweep, corner, f"table{index}", snake(group, voltages)) for index, group in enumerate(groups)]
+    frequencies = {}
+    for group, result in zip(groups, parallel(jobs)):
+        points = snake(group, voltages)
+        for (band, voltage), frequency in zip(points, result):
+            frequencies[band, voltage] = frequency
+    table = [[frequencies[band, voltage] for voltage in voltages] for band in range(BANDS)]
+
+    lines = ["# generated by benches/ring.py ring_table from stepped vco_sweep.sp runs",
+             "band " + " ".join(f"f_at_{voltage:.4f}V_ghz" for voltage in voltages)]
+    lines += [f"{band} " + " ".join(f"{f / 1e9:.4f}" for f in row) for band, row in enumerate(table)]
+    (corner.work / "bands.txt").write_text("\n".join(lines) + "\n")
+    _tables[key] = (voltages, table)
+    return voltages, table
+
+
+def band_rows(voltages, table):
+    """(band, f at 0.20 V, f at 0.45 V) in GHz, each band with its own row."""
+    low, high = voltages.index(WINDOW_LOW), voltages.index(WINDOW_HIGH)
+    return [(band, row[low] / 1e9, row[high] / 1e9) for band, row in enumerate(table)]
+
+
+def band_table(corner):
+    return band_rows(*ring_table(corner))
+
+
+# ----------------------------------------------------------------------------
+# Band search and tuning curve
+# ----------------------------------------------------------------------------
+def pick_band(frequencies_ghz, target_ghz):
+    """The sequencer's walk: up until the frequency passes the target, then
+    the nearer of the last two bands."""
+    for band, frequency in enumerate(frequencies_ghz):
+        if frequency >= target_ghz:
+            if band > 0 and abs(frequencies_ghz[band - 1] - target_ghz) < abs(frequency - target_ghz):
+                return band - 1
+            return band
+    raise BenchError("no band reaches the target at the middle force level")
 
 
 def search_band(corner):
-    """Band for the target, as the sequencer picks it: walk up at the middle
-    force level until the count passes the target, keep the nearer band."""
+    """Band for the target at the middle force level, from one stepped run."""
     middle = 0.5 * corner.vdd
-    target = F_TARGET / 1e9
-    frequencies = []
-    for first in range(0, 32, WORKERS):
-        frequencies += sweep(corner, [(band, middle) for band in range(first, min(first + WORKERS, 32))])
-        for band, frequency in enumerate(frequencies):
-            if frequency >= target:
-                if band > 0 and abs(frequencies[band - 1] - target) < abs(frequency - target):
-                    return band - 1
-                return band
-    raise BenchError("no band reaches the target at the middle force level")
+    frequencies = run_sweep(corner, "search", [(band, middle) for band in range(BANDS)])
+    return pick_band([frequency / 1e9 for frequency in frequencies], F_TARGET / 1e9)
 
 
 def tuning_curve(corner, band):
     step = (WINDOW_HIGH - WINDOW_LOW) / (TUNE_POINTS - 1)
     voltages = [WINDOW_LOW + index * step for index in range(TUNE_POINTS)]
-    frequencies = sweep(corner, [(band, voltage) for voltage in voltages])
-    return voltages, frequencies
+    frequencies = run_sweep(corner, f"curve_b{band}", [(band, voltage) for voltage in voltages])
+    return voltages, [frequency / 1e9 for frequency in frequencies]
 
 
 def voltage_for(voltages, frequencies, target_ghz):
@@ -59,10 +319,90 @@ def voltage_for(voltages, frequencies, target_ghz):
     raise BenchError(f"{target_ghz} GHz lies outside the band's curve {frequencies}")
 
 
-def band_table(corner):
-    points = [(band, voltage) for band in range(32) for voltage in (WINDOW_LOW, WINDOW_HIGH)]
-    frequencies = sweep(corner, points)
-    table = [(band, frequencies[2 * band], frequencies[2 * band + 1]) for band in range(32)]
-    lines = ["band f_at_0.20V_ghz f_at_0.45V_ghz"] + [f"{b} {low:.4f} {high:.4f}" for b, low, high in table]
-    (corner.work / "bands.txt").write_text("\n".join(lines) + "\n")
-    return table
+# ----------------------------------------------------------------------------
+# Unwanted mode
+# ----------------------------------------------------------------------------
+def mode_outcome(frequency, lag, wanted_hz):
+    """(ratio, outcome) of a run started in the unwanted mode's pattern."""
+    if frequency == 0.0 or lag is None:
+        return 0.0, "stopped"
+    if abs(lag - LAG_UNWANTED) <= LAG_MARGIN:
+        return frequency / wanted_hz, "unwanted"
+    if abs(lag - LAG_WANTED) <= LAG_MARGIN:
+        return 0.0, "wanted"
+    raise BenchError(f"mode run ended at lag {lag:.3f} cycle, neither mode")
+
+
+def mode_run(corner, band, vtune):
+    """(frequency, lag) at the end of a run started in the unwanted pattern,
+    repeated at 2 ps like run_sweep when it stops with a time step too small."""
+    for max_step in (SWEEP_STEP, RETRY_STEP):
+        params = band_params(band) | {"vtune": f"{vtune:.4f}", "tmax": max_step}
+        try:
+            folder, _ = run_deck(corner, f"mode_b{band}", "vco_mode.sp", params,
+                                 t_stop=MODE_STOP, outputs=["mode.dat"])
+            break
+        except measure.MeasureError as error:
+            log = corner.work / f"mode_b{band}" / "vco_mode.sp.log"
+            if max_step == RETRY_STEP or "timestep too small" not in log.read_text(errors="replace").lower():
+                raise error
+    return window_figures(measure.read_wrdata(folder / "mode.dat"), MODE_FROM, MODE_STOP)
+
+
+def unwanted_ratios(corner):
+    """(bands, f_unwanted / f_wanted) at 0.5 vdd, 0 where the ring stops or
+    falls back into the wanted mode. The outcomes go to modes.txt."""
+    middle = 0.5 * corner.vdd
+    key = str(corner.work)
+    if key in _tables:
+        voltages, table = _tables[key]
+        wanted = [table[band][voltages.index(middle)] for band in MODE_BANDS]
+    else:
+        wanted = run_sweep(corner, "mode_wanted", [(band, middle) for band in MODE_BANDS])
+    runs = parallel([(mode_run, corner, band, middle) for band in MODE_BANDS])
+
+    ratios, lines = [], ["# generated by benches/ring.py unwanted_ratios from vco_mode.sp runs",
+                         "band wanted_ghz run_ghz lag outcome ratio"]
+    for band, reference, (frequency, lag) in zip(MODE_BANDS, wanted, runs):
+        ratio, outcome = mode_outcome(frequency, lag, reference)
+        ratios.append(ratio)
+        lag_text = "none" if lag is None else f"{lag:.3f}"
+        lines.append(f"{band} {reference / 1e9:.4f} {frequency / 1e9:.4f} {lag_text} {outcome} {ratio:.4f}")
+    (corner.work / "modes.txt").write_text("\n".join(lines) + "\n")
+    return list(MODE_BANDS), ratios
+
+
+# ----------------------------------------------------------------------------
+# Table at the middle force level
+# ----------------------------------------------------------------------------
+def middle_table(bands_text, corner_name, vdd):
+    """f(band) at 0.5 vdd from a bands.txt that ring_table wrote."""
+    lines = [line.split() for line in bands_text.splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or lines[0][0] != "band":
+        raise BenchError("bands.txt has no header line")
+    try:
+        voltages = [float(name.split("_")[2].rstrip("V")) for name in lines[0][1:]]
+    except (IndexError, ValueError):
+        raise BenchError(f"bands.txt header {' '.join(lines[0])!r} is not f_at_<vctrl>V_ghz") from None
+    matches = [index for index, voltage in enumerate(voltages) if abs(voltage - 0.5 * vdd) < 5e-5]
+    if len(matches) != 1:
+        raise BenchError(f"bands.txt holds no column at 0.5 vdd = {0.5 * vdd:.4f} V")
+    rows = lines[1:]
+    if [int(row[0]) for row in rows] != list(range(BANDS)):
+        raise BenchError("bands.txt does not hold bands 0 to 31 in order")
+    out = [f"# generated by benches/ring.py middle from the bands.txt of a ring_table run at {corner_name}",
+           f"# figures of stepped vco_sweep.sp runs, vctrl = 0.5 vdd = {0.5 * vdd:.4f} V",
+           "band f_ghz"]
+    out += [f"{row[0]} {float(row[1 + matches[0]]):.4f}" for row in rows]
+    return "\n".join(out) + "\n"
+
+
+def main(argv):
+    """python3 benches/ring.py middle CORNER VDD BANDS_TXT"""
+    if len(argv) != 4 or argv[0] != "middle":
+        raise SystemExit("usage: ring.py middle CORNER VDD BANDS_TXT")
+    sys.stdout.write(middle_table(Path(argv[3]).read_text(), argv[1], float(argv[2])))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -4,41 +4,48 @@
 .subckt bias vdd vss en vbn vbp
 
 * ----------------------------------------------------------------------------
-* Enable inverter
-* ----------------------------------------------------------------------------
-Nenp    enb    en     vdd    vdd    pmos_lvt  l=20n nfin=1    $ logic only
-Nenn    enb    en     vss    vss    nmos_lvt  l=20n nfin=1    $ logic only
-
-* ----------------------------------------------------------------------------
 * Beta multiplier
 * ----------------------------------------------------------------------------
-Np1     vbn    vbp    vdd    vdd    pmos_lvt  l=40n nfin=4     $ mirror of the diode branch
-Np2     vbp    vbp    vdd    vdd    pmos_lvt  l=40n nfin=4     $ diode, sets vbp
-Nn1     vbn    vbn    vss    vss    nmos_lvt  l=40n nfin=4     $ diode, 1-fin mirror at vbn gives a quarter of the branch
-Nn2     vbp    vbn    srs    vss    nmos_lvt  l=40n nfin=16    $ K = 4 against Nn1
-Rs      srs    vss    {3k*rscale}                              $ sets the unit current
+Np1a    p1     vbp    vdd    vdd    pmos_lvt  l=20n nfin=4    $ mirror of the diode branch, stacked for output resistance
+Np1b    core   vbp    p1     vdd    pmos_lvt  l=20n nfin=4    $ mirror of the diode branch
+Np2a    p2     vbp    vdd    vdd    pmos_lvt  l=20n nfin=4    $ diode, stacked like the mirror
+Np2b    vbp    vbp    p2     vdd    pmos_lvt  l=20n nfin=4    $ diode, sets vbp
+Nn1     core   core   vss    vss    nmos_lvt  l=20n nfin=4    $ diode, unit current
+Nn2     vbp    core   srs    vss    nmos_lvt  l=20n nfin=16   $ K = 4 against Nn1
+Rs      srs    vss    {2.7k*rscale}                              $ sets the unit current
 
 * ----------------------------------------------------------------------------
-* Start-up
+* Output diode
 * ----------------------------------------------------------------------------
-Nsup    su     enb    vdd    vdd    pmos_lvt  l=200n nfin=1   $ weak pull-up
-Nsdn    su     vbn    vss    vss    nmos_lvt  l=20n nfin=4    $ releases start-up once vbn rises
-Nsof    su     enb    vss    vss    nmos_lvt  l=20n nfin=1    $ holds start-up off while disabled
-Nskick  vbp    su     vbn    vss    nmos_lvt  l=20n nfin=1    $ kicks both branches on
+* The ring's tails hang on vbn, and each step of vctrl or the band kicks it
+* through their gate-drain capacitance. A diode outside the multiplier's
+* positive-feedback loop settles such a kick within 0.1 ns, where the loop
+* itself took 0.5 ns.
+Np3a    p3     vbp    vdd    vdd    pmos_lvt  l=20n nfin=8    $ twice the unit current
+Np3b    vbn    vbp    p3     vdd    pmos_lvt  l=20n nfin=8    $ stacked like Np1
+Nn3     vbn    vbn    vss    vss    nmos_lvt  l=20n nfin=8    $ diode at Nn1's density, single like the ring tails
 
 * ----------------------------------------------------------------------------
-* Disable clamps
+* Start-up and disable
 * ----------------------------------------------------------------------------
-Noffn   vbn    enb    vss    vss    nmos_lvt  l=20n nfin=2    $ vbn to ground when disabled
+* en drives every gate here, so the block needs no enable inverter. Once
+* disabled, Noffp shuts the mirrors and the diodes empty core and vbn.
+Nsup    vdd    en     su     vss    nmos_sram l=20n nfin=1    $ weak pull-up while enabled, the weakest flavour
+Nsdn    su     core   vss    vss    nmos_lvt  l=20n nfin=16   $ releases start-up once core rises, beats Nsup at ff
+Nsdis   su     en     vss    vdd    pmos_lvt  l=20n nfin=1    $ holds start-up low while disabled
+Nskick  vbp    su     core   vss    nmos_lvt  l=20n nfin=1    $ kicks both branches on
 Noffp   vbp    en     vdd    vdd    pmos_lvt  l=20n nfin=2    $ vbp to vdd when disabled
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 Cen     en     vss    {cwire}
-Cenb    enb    vss    {cwire}
 Cvbn    vbn    vss    {cwire}
+Ccore   core   vss    {cwire}
+Cp3     p3     vss    {cwire}
 Cvbp    vbp    vss    {cwire}
 Csrs    srs    vss    {cwire}
 Csu     su     vss    {cwire}
+Cp1     p1     vss    {cwire}
+Cp2     p2     vss    {cwire}
 .ends bias

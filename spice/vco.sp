@@ -9,10 +9,19 @@
 * ----------------------------------------------------------------------------
 * Stage 0 takes stage 3 crossed to close the loop. The feed-forward pairs of
 * stages 0 and 1 bridge that crossing, so they are crossed as well.
-Xst0    vdd vss ph3n ph3p ph2n ph2p ph0p ph0n vctrl l4 l3 l2 l1 l0 gbase g4 g3 g2 g1 g0 vco_stage
-Xst1    vdd vss ph0p ph0n ph3n ph3p ph1p ph1n vctrl l4 l3 l2 l1 l0 gbase g4 g3 g2 g1 g0 vco_stage
-Xst2    vdd vss ph1p ph1n ph0p ph0n ph2p ph2n vctrl l4 l3 l2 l1 l0 gbase g4 g3 g2 g1 g0 vco_stage
-Xst3    vdd vss ph2p ph2n ph1p ph1n ph3p ph3n vctrl l4 l3 l2 l1 l0 gbase g4 g3 g2 g1 g0 vco_stage
+Xst0    vdd vss ph3n ph3p ph2n ph2p ph0p ph0n vctrl bandb4 bandb3 bandb2 vfix gbase g4 g3 g2 g1 g0 vco_stage
+Xst1    vdd vss ph0p ph0n ph3n ph3p ph1p ph1n vctrl bandb4 bandb3 bandb2 vfix gbase g4 g3 g2 g1 g0 vco_stage
+Xst2    vdd vss ph1p ph1n ph0p ph0n ph2p ph2n vctrl bandb4 bandb3 bandb2 vfix gbase g4 g3 g2 g1 g0 vco_stage
+Xst3    vdd vss ph2p ph2n ph1p ph1n ph3p ph3n vctrl bandb4 bandb3 bandb2 vfix gbase g4 g3 g2 g1 g0 vco_stage
+
+* ----------------------------------------------------------------------------
+* Fixed-load bias
+* ----------------------------------------------------------------------------
+* The fixed loads mirror the bias current through their own diode, so their
+* current follows the tails' over the corners, and the kicks their gates take
+* from the switching load nodes stay off vbn.
+Nfixm   vfix   vbn    vss    vss    nmos_lvt  l=20n nfin=4    $ the bias's unit current
+Nfixd   vfix   vfix   vdd    vdd    pmos_lvt  l=20n nfin=8    $ diode, an eighth of the bias current per fin
 
 * ----------------------------------------------------------------------------
 * Reset
@@ -22,64 +31,51 @@ Xst3    vdd vss ph2p ph2n ph1p ph1n ph3p ph3n vctrl l4 l3 l2 l1 l0 gbase g4 g3 g
 * at release, and one edge travels the ring in the wanted mode.
 Nrsp    rstb   ring_reset vdd vdd  pmos_lvt  l=20n nfin=1    $ logic only
 Nrsn    rstb   ring_reset vss vss  nmos_lvt  l=20n nfin=1    $ logic only
-Nr0     ph0n   ring_reset vss vss  nmos_lvt  l=20n nfin=8    $ beats the tuning load at vctrl 0
-Nr1     ph1n   ring_reset vss vss  nmos_lvt  l=20n nfin=8    $ beats the tuning load at vctrl 0
-Nr2     ph2n   ring_reset vss vss  nmos_lvt  l=20n nfin=8    $ beats the tuning load at vctrl 0
-Nr3     ph3n   ring_reset vss vss  nmos_lvt  l=20n nfin=8    $ beats the tuning load at vctrl 0
+Nr0     ph0n   ring_reset vss vss  nmos_lvt  l=20n nfin=8    $ pulls the negative output low in reset
+Nr1     ph1n   ring_reset vss vss  nmos_lvt  l=20n nfin=8    $ pulls the negative output low in reset
+Nr2     ph2n   ring_reset vss vss  nmos_lvt  l=20n nfin=8    $ pulls the negative output low in reset
+Nr3     ph3n   ring_reset vss vss  nmos_lvt  l=20n nfin=8    $ pulls the negative output low in reset
 
 * ----------------------------------------------------------------------------
 * Band switches
 * ----------------------------------------------------------------------------
-* The band bits switch the gates of the mirrors and of the tuning loads, so no
-* switch sits in series with a stage at 0.7 V.
-Nbsn    gbase  rstb   vbn    vss    nmos_lvt  l=20n nfin=2    $ pass gate to the base mirror, no dc current
-Nbsp    gbase  ring_reset vbn  vdd    pmos_lvt  l=20n nfin=2    $ pass gate to the base mirror
+* The band bits switch the gates of the tail mirrors, and the inverted bits
+* switch the load branches inside the stages. The pass gates have eight fins
+* so that the tail gates follow vbn within 0.1 ns after a step of vctrl. At
+* two fins they took 0.5 ns, and stepped ring runs read 0.3% low.
+Nbsn    gbase  rstb   vbn    vss    nmos_lvt  l=20n nfin=8    $ pass gate to the base mirror, no dc current
+Nbsp    gbase  ring_reset vbn  vdd    pmos_lvt  l=20n nfin=8    $ pass gate to the base mirror
 Nbdn    gbase  ring_reset vss  vss    nmos_lvt  l=20n nfin=2    $ removes every tail current in reset
 
 Nib4p   bandb4 band4 vdd    vdd    pmos_lvt  l=20n nfin=1    $ logic only
 Nib4n   bandb4 band4 vss    vss    nmos_lvt  l=20n nfin=1    $ logic only
-Npb4n   g4     band4 gbase  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 4 mirrors
-Npb4p   g4     bandb4 gbase vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 4 mirrors
+Npb4n   g4     band4 gbase  vss    nmos_lvt  l=20n nfin=8    $ pass gate to bit 4 mirrors
+Npb4p   g4     bandb4 gbase vdd    pmos_lvt  l=20n nfin=8    $ pass gate to bit 4 mirrors
 Ndb4    g4     bandb4 vss   vss    nmos_lvt  l=20n nfin=2    $ bit 4 mirrors off
-Nplb4n  l4     band4 vctrl  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 4 tuning loads
-Nplb4p  l4     bandb4 vctrl vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 4 tuning loads
-Nulb4   l4     band4 vdd    vdd    pmos_lvt  l=20n nfin=2    $ bit 4 tuning loads off
 
 Nib3p   bandb3 band3 vdd    vdd    pmos_lvt  l=20n nfin=1    $ logic only
 Nib3n   bandb3 band3 vss    vss    nmos_lvt  l=20n nfin=1    $ logic only
-Npb3n   g3     band3 gbase  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 3 mirrors
-Npb3p   g3     bandb3 gbase vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 3 mirrors
+Npb3n   g3     band3 gbase  vss    nmos_lvt  l=20n nfin=8    $ pass gate to bit 3 mirrors
+Npb3p   g3     bandb3 gbase vdd    pmos_lvt  l=20n nfin=8    $ pass gate to bit 3 mirrors
 Ndb3    g3     bandb3 vss   vss    nmos_lvt  l=20n nfin=2    $ bit 3 mirrors off
-Nplb3n  l3     band3 vctrl  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 3 tuning loads
-Nplb3p  l3     bandb3 vctrl vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 3 tuning loads
-Nulb3   l3     band3 vdd    vdd    pmos_lvt  l=20n nfin=2    $ bit 3 tuning loads off
 
 Nib2p   bandb2 band2 vdd    vdd    pmos_lvt  l=20n nfin=1    $ logic only
 Nib2n   bandb2 band2 vss    vss    nmos_lvt  l=20n nfin=1    $ logic only
-Npb2n   g2     band2 gbase  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 2 mirrors
-Npb2p   g2     bandb2 gbase vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 2 mirrors
+Npb2n   g2     band2 gbase  vss    nmos_lvt  l=20n nfin=8    $ pass gate to bit 2 mirrors
+Npb2p   g2     bandb2 gbase vdd    pmos_lvt  l=20n nfin=8    $ pass gate to bit 2 mirrors
 Ndb2    g2     bandb2 vss   vss    nmos_lvt  l=20n nfin=2    $ bit 2 mirrors off
-Nplb2n  l2     band2 vctrl  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 2 tuning loads
-Nplb2p  l2     bandb2 vctrl vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 2 tuning loads
-Nulb2   l2     band2 vdd    vdd    pmos_lvt  l=20n nfin=2    $ bit 2 tuning loads off
 
 Nib1p   bandb1 band1 vdd    vdd    pmos_lvt  l=20n nfin=1    $ logic only
 Nib1n   bandb1 band1 vss    vss    nmos_lvt  l=20n nfin=1    $ logic only
-Npb1n   g1     band1 gbase  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 1 mirrors
-Npb1p   g1     bandb1 gbase vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 1 mirrors
+Npb1n   g1     band1 gbase  vss    nmos_lvt  l=20n nfin=8    $ pass gate to bit 1 mirrors
+Npb1p   g1     bandb1 gbase vdd    pmos_lvt  l=20n nfin=8    $ pass gate to bit 1 mirrors
 Ndb1    g1     bandb1 vss   vss    nmos_lvt  l=20n nfin=2    $ bit 1 mirrors off
-Nplb1n  l1     band1 vctrl  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 1 tuning loads
-Nplb1p  l1     bandb1 vctrl vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 1 tuning loads
-Nulb1   l1     band1 vdd    vdd    pmos_lvt  l=20n nfin=2    $ bit 1 tuning loads off
 
 Nib0p   bandb0 band0 vdd    vdd    pmos_lvt  l=20n nfin=1    $ logic only
 Nib0n   bandb0 band0 vss    vss    nmos_lvt  l=20n nfin=1    $ logic only
-Npb0n   g0     band0 gbase  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 0 mirrors
-Npb0p   g0     bandb0 gbase vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 0 mirrors
+Npb0n   g0     band0 gbase  vss    nmos_lvt  l=20n nfin=8    $ pass gate to bit 0 mirrors
+Npb0p   g0     bandb0 gbase vdd    pmos_lvt  l=20n nfin=8    $ pass gate to bit 0 mirrors
 Ndb0    g0     bandb0 vss   vss    nmos_lvt  l=20n nfin=2    $ bit 0 mirrors off
-Nplb0n  l0     band0 vctrl  vss    nmos_lvt  l=20n nfin=2    $ pass gate to bit 0 tuning loads
-Nplb0p  l0     bandb0 vctrl vdd    pmos_lvt  l=20n nfin=2    $ pass gate to bit 0 tuning loads
-Nulb0   l0     band0 vdd    vdd    pmos_lvt  l=20n nfin=2    $ bit 0 tuning loads off
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -92,6 +88,7 @@ Cband1      band1      vss    {cwire}
 Cband0      band0      vss    {cwire}
 Cring_reset ring_reset vss    {cwire}
 Cvbn        vbn        vss    {cwire}
+Cvfix       vfix       vss    {cwire}
 Cph0p       ph0p       vss    {cwire}
 Cph0n       ph0n       vss    {cwire}
 Cph1p       ph1p       vss    {cwire}
@@ -112,9 +109,4 @@ Cg3         g3         vss    {cwire}
 Cg2         g2         vss    {cwire}
 Cg1         g1         vss    {cwire}
 Cg0         g0         vss    {cwire}
-Cl4          l4         vss    {cwire}
-Cl3          l3         vss    {cwire}
-Cl2          l2         vss    {cwire}
-Cl1          l1         vss    {cwire}
-Cl0          l0         vss    {cwire}
 .ends vco

@@ -1,7 +1,7 @@
 * ============================================================================
 * vco_stage.sp  Saturated multiple-pass ring stage with banked tail
 * ============================================================================
-.subckt vco_stage vdd vss inp inn auxp auxn outp outn vctrl l4 l3 l2 l1 l0
+.subckt vco_stage vdd vss inp inn auxp auxn outp outn vctrl sw4 sw3 sw2 vfix
 + gbase g4 g3 g2 g1 g0
 
 * ----------------------------------------------------------------------------
@@ -15,30 +15,44 @@ Nauxn   outp   auxn   tail   vss    nmos_slvt l=20n nfin=32   $ feed-forward pai
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-Nlatp   outp   outn   vdd    vdd    pmos_lvt  l=20n nfin=4    $ regeneration, weak enough to flip at band 0
-Nlatn   outn   outp   vdd    vdd    pmos_lvt  l=20n nfin=4    $ cross-coupled pair
-* Each band bit adds tuning load in step with its tail current, so the ratio
-* of load to tail, and with it the stage's mode and Kvco, stays the same over
-* the bands. An unused bit's load gate sits at vdd. The loads are long slvt
-* devices, which keeps them conducting at the top of the vctrl window and
-* holds Kvco near -3.4 GHz/V at band 16.
-Nlbp    outp   vctrl  vdd    vdd    pmos_slvt l=320n nfin=14   $ base tuning load, half the base tail fins
-Nlbn    outn   vctrl  vdd    vdd    pmos_slvt l=320n nfin=14   $ base tuning load, half the base tail fins
-Nl4p    outp   l4     vdd    vdd    pmos_slvt l=320n nfin=16   $ band bit 4 tuning load
-Nl4n    outn   l4     vdd    vdd    pmos_slvt l=320n nfin=16   $ band bit 4 tuning load
-Nl3p    outp   l3     vdd    vdd    pmos_slvt l=320n nfin=8    $ band bit 3 tuning load
-Nl3n    outn   l3     vdd    vdd    pmos_slvt l=320n nfin=8    $ band bit 3 tuning load
-Nl2p    outp   l2     vdd    vdd    pmos_slvt l=320n nfin=4    $ band bit 2 tuning load
-Nl2n    outn   l2     vdd    vdd    pmos_slvt l=320n nfin=4    $ band bit 2 tuning load
-Nl1p    outp   l1     vdd    vdd    pmos_slvt l=320n nfin=2    $ band bit 1 tuning load
-Nl1n    outn   l1     vdd    vdd    pmos_slvt l=320n nfin=2    $ band bit 1 tuning load
-Nl0p    outp   l0     vdd    vdd    pmos_slvt l=320n nfin=1    $ band bit 0 tuning load
-Nl0n    outn   l0     vdd    vdd    pmos_slvt l=320n nfin=1    $ band bit 0 tuning load
+Nlatp   outp   outn   vdd    vdd    pmos_lvt  l=20n nfin=3    $ regeneration, four fins bunched the phases on band 0 at vctrl above 0.6 V
+Nlatn   outn   outp   vdd    vdd    pmos_lvt  l=20n nfin=3    $ cross-coupled pair
 
-* Always-on loads keep the stage out of a stuck balanced state when vctrl is
-* near vdd and the tuning loads are off.
-Nfixp   outp   vss    vdd    vdd    pmos_lvt  l=40n nfin=2    $ floor load for vctrl near vdd
-Nfixn   outn   vss    vdd    vdd    pmos_lvt  l=40n nfin=2    $ floor load for vctrl near vdd
+* Each load branch is a tuning device at vctrl and a fixed device at vfix,
+* joined over a switch to the output. Bits 4 to 2 switch in load in step with
+* their tail current, so the ratio of load to tail stays near the same over
+* the bands. Bits 1 and 0 add too little to switch, and their mean sits in the
+* base branch. A switch gate at 0 turns its branch on.
+* The fixed devices hold the fine range near +-9% at tt. Bit 2 carries three
+* fixed fins and each higher bit about twice the one below, which keeps the
+* frequency step at every fourth band, where the switched load changes, small
+* enough for 40% band overlap at ss. The base carries more, because it also
+* stands in for bits 1 and 0 and keeps the stage out of a stuck balanced state
+* when vctrl is near vdd and the tuning devices are off.
+Nlbp    lbp    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4    $ base tuning, low vt keeps it on at vctrl 0.45 V and ss
+Nfbp    lbp    vfix   vdd    vdd    pmos_lvt  l=20n nfin=12   $ base fixed, three times the tuning fins
+Nlbsp   outp   vss    lbp    vdd    pmos_slvt l=20n nfin=4    $ always on, gives the base the shape of the switched branches
+Nlbn    lbn    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4    $ base tuning
+Nfbn    lbn    vfix   vdd    vdd    pmos_lvt  l=20n nfin=12   $ base fixed
+Nlbsn   outn   vss    lbn    vdd    pmos_slvt l=20n nfin=4    $ always on
+Nl4p    l4p    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4    $ bit 4 tuning, tail 32 against base 28
+Nf4p    l4p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=14   $ bit 4 fixed
+Ns4p    outp   sw4    l4p    vdd    pmos_slvt l=20n nfin=4    $ bit 4 switch
+Nl4n    l4n    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4    $ bit 4 tuning
+Nf4n    l4n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=14   $ bit 4 fixed
+Ns4n    outn   sw4    l4n    vdd    pmos_slvt l=20n nfin=4    $ bit 4 switch
+Nl3p    l3p    vctrl  vdd    vdd    pmos_slvt l=20n nfin=2    $ bit 3 tuning, half of bit 4
+Nf3p    l3p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=7    $ bit 3 fixed
+Ns3p    outp   sw3    l3p    vdd    pmos_slvt l=20n nfin=2    $ bit 3 switch
+Nl3n    l3n    vctrl  vdd    vdd    pmos_slvt l=20n nfin=2    $ bit 3 tuning
+Nf3n    l3n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=7    $ bit 3 fixed
+Ns3n    outn   sw3    l3n    vdd    pmos_slvt l=20n nfin=2    $ bit 3 switch
+Nl2p    l2p    vctrl  vdd    vdd    pmos_slvt l=20n nfin=1    $ bit 2 tuning, one fin is the finest step
+Nf2p    l2p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=3    $ bit 2 fixed
+Ns2p    outp   sw2    l2p    vdd    pmos_slvt l=20n nfin=1    $ bit 2 switch
+Nl2n    l2n    vctrl  vdd    vdd    pmos_slvt l=20n nfin=1    $ bit 2 tuning
+Nf2n    l2n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=3    $ bit 2 fixed
+Ns2n    outn   sw2    l2n    vdd    pmos_slvt l=20n nfin=1    $ bit 2 switch
 
 * ----------------------------------------------------------------------------
 * Node capacitance
@@ -46,21 +60,29 @@ Nfixn   outn   vss    vdd    vdd    pmos_lvt  l=40n nfin=2    $ floor load for v
 * Without added capacitance the stage runs near 20 GHz and ignores its tail.
 * These gate capacitors slow each output until the tail current sets the
 * slew, so the band code moves the frequency.
-Ncapp   vss    outp   vss    vss    nmos_lvt  l=20n nfin=450  $ node capacitance, 4 GHz near band 16
-Ncapn   vss    outn   vss    vss    nmos_lvt  l=20n nfin=450  $ node capacitance, 4 GHz near band 16
+Ncapp   vss    outp   vss    vss    nmos_lvt  l=20n nfin=520  $ node capacitance, 4 GHz near band 16 at tt
+Ncapn   vss    outn   vss    vss    nmos_lvt  l=20n nfin=520  $ node capacitance, 4 GHz near band 16 at tt
 
 * ----------------------------------------------------------------------------
 * Banked tail
 * ----------------------------------------------------------------------------
-Ntbase  tail   gbase  vss    vss    nmos_lvt  l=40n nfin=28   $ base current
-Ntb4    tail   g4     vss    vss    nmos_lvt  l=40n nfin=32   $ band bit 4
-Ntb3    tail   g3     vss    vss    nmos_lvt  l=40n nfin=16   $ band bit 3
-Ntb2    tail   g2     vss    vss    nmos_lvt  l=40n nfin=8    $ band bit 2
-Ntb1    tail   g1     vss    vss    nmos_lvt  l=40n nfin=4    $ band bit 1
-Ntb0    tail   g0     vss    vss    nmos_lvt  l=40n nfin=2    $ band bit 0
+Ntbase  tail   gbase  vss    vss    nmos_lvt  l=20n nfin=28   $ base current, single device like the bias diode it mirrors
+Ntb4    tail   g4     vss    vss    nmos_lvt  l=20n nfin=32   $ band bit 4
+Ntb3    tail   g3     vss    vss    nmos_lvt  l=20n nfin=16   $ band bit 3
+Ntb2    tail   g2     vss    vss    nmos_lvt  l=20n nfin=8    $ band bit 2
+Ntb1    tail   g1     vss    vss    nmos_lvt  l=20n nfin=4    $ band bit 1
+Ntb0    tail   g0     vss    vss    nmos_lvt  l=20n nfin=2    $ band bit 0
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 Ctail   tail   vss    {cwire}
+Clbp    lbp    vss    {cwire}
+Clbn    lbn    vss    {cwire}
+Cl4p    l4p    vss    {cwire}
+Cl4n    l4n    vss    {cwire}
+Cl3p    l3p    vss    {cwire}
+Cl3n    l3n    vss    {cwire}
+Cl2p    l2p    vss    {cwire}
+Cl2n    l2n    vss    {cwire}
 .ends vco_stage

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from netrules import breaches  # noqa: E402
+from netrules import breaches, spice_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -36,3 +36,25 @@ def test_good_cell_passes():
 
 def test_unclosed_subcircuit():
     assert breaches(".subckt open a b\nNm a b 0 0 nmos_lvt l=20n nfin=1\n") != []
+
+
+def test_every_device_at_the_one_gate_length():
+    found = breaches((ROOT / "tests" / "cases" / "netrules_length_bad.sp").read_text(), "bad")
+    text = "\n".join(found)
+    assert "Nlong has l=40n" in text
+    assert "Nload has l=320n" in text
+    assert "Nnone has no l=" in text
+    assert "Nexpr has l={2*10n}" in text
+    assert "Nnear has l=21n" in text
+    assert "Nplain" not in text
+    assert "Nsci" not in text
+    assert len(found) == 5
+
+
+def test_length_rule_reads_spice_numbers():
+    assert spice_number("20n") == 20e-9
+    assert spice_number("2e-8") == 2e-8
+    assert spice_number("0.02u") == 0.02e-6
+    assert spice_number("20meg") == 20e6
+    assert spice_number("{l}") is None
+    assert spice_number("twenty") is None

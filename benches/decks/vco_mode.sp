@@ -1,6 +1,7 @@
 vco_mode  VCO started from the unwanted-mode pattern
 .include header.spice
 .include cells.spice
+.include top.spice
 
 * ============================================================================
 * Operating point
@@ -11,6 +12,7 @@ vco_mode  VCO started from the unwanted-mode pattern
 .param b1=0    $ set by the bench
 .param b0=0    $ set by the bench
 .param vtune=0.325    $ set by the bench
+.param tmax=4p        $ set by the bench
 
 * ============================================================================
 * Supplies and bias
@@ -56,60 +58,53 @@ Xvco    vddv   0      vctrl  band4  band3  band2  band1  band0  rst    vbn
 +       ph0p   ph0n   ph1p   ph1n   ph2p   ph2n   ph3p   ph3n   vco
 
 * ============================================================================
-* Stand-in buffer inputs
+* Ring buffers
 * ============================================================================
-.subckt vco_mode_load vdd in
-Np      out    in     vdd    vdd    pmos_lvt l=20n nfin=2
-Nn      out    in     0      0      nmos_lvt l=20n nfin=2
-Cout    out    0      {cwire}
-.ends vco_mode_load
-Xl0p    vddl   ph0p   vco_mode_load
-Xl0n    vddl   ph0n   vco_mode_load
-Xl1p    vddl   ph1p   vco_mode_load
-Xl1n    vddl   ph1n   vco_mode_load
-Xl2p    vddl   ph2p   vco_mode_load
-Xl2n    vddl   ph2n   vco_mode_load
-Xl3p    vddl   ph3p   vco_mode_load
-Xl3n    vddl   ph3n   vco_mode_load
+* Every phase sees the top's load: one buffer input and its 4 um of route.
+Xbuf0   vddv   0      ph0p   ph0n   out0   d2s
+Xbuf1   vddv   0      ph1p   ph1n   out1   d2s
+Xbuf2   vddv   0      ph2p   ph2n   out2   d2s
+Xbuf3   vddv   0      ph3p   ph3n   out3   d2s
+Cout0   out0   0      0.5f
+Cout1   out1   0      0.5f
+Cout2   out2   0      0.5f
+Cout3   out3   0      0.5f
+Cw0p    ph0p   0      {4*cwire}
+Cw0n    ph0n   0      {4*cwire}
+Cw1p    ph1p   0      {4*cwire}
+Cw1n    ph1n   0      {4*cwire}
+Cw2p    ph2p   0      {4*cwire}
+Cw2n    ph2n   0      {4*cwire}
+Cw3p    ph3p   0      {4*cwire}
+Cw3n    ph3n   0      {4*cwire}
+
+* ============================================================================
+* Unwanted-mode start
+* ============================================================================
+* The operating point holds the eight ring nodes at one instant of the
+* unwanted mode, in which each stage lags the one before by 0.375 cycle.
+* Stage k's differential level is sin(112.5 - 135 k degrees), none of them
+* zero, about the ring's common mode. Reset stays low.
+.param vcm = {0.52*vdd}
+.param amp = {0.30*vdd}
+.ic v(ph0p)={vcm+0.924*amp} v(ph0n)={vcm-0.924*amp}
+.ic v(ph1p)={vcm-0.383*amp} v(ph1n)={vcm+0.383*amp}
+.ic v(ph2p)={vcm-0.383*amp} v(ph2n)={vcm+0.383*amp}
+.ic v(ph3p)={vcm+0.924*amp} v(ph3n)={vcm-0.924*amp}
 
 * ============================================================================
 * Analysis
 * ============================================================================
-* Data is kept from 4 ns on. The frequency is taken over every ph0 rising
-* crossing kept, which is at least 11 cycles down to 1.4 GHz. ph1_lag is the delay from ph0 to ph1 in
-* cycles, 0.125 in the wanted mode and 0.375 in the unwanted one.
-* Reset stays low. The ring starts from alternating stage states, the
-* opposite of the all-high reset pattern.
-.ic v(ph0p)=0.7 v(ph0n)=0 v(ph1p)=0 v(ph1n)=0.7 v(ph2p)=0.7 v(ph2n)=0 v(ph3p)=0 v(ph3n)=0.7
+* The bench reads the frequency and the stage-1 lag of the last 3 ns from
+* mode.dat: 0.375 cycle if the unwanted mode holds, 0.125 if the ring fell
+* back into the wanted one.
 .options method=trap
-.tran 1p 12n 4n 1p
+.tran 1p 8n 0 {tmax}
+.save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(vctrl)
 .control
 run
-let tend = time[length(time)-1]
-echo "tend_ns = $&tend"
-let vd = v(ph0p) - v(ph0n)
-let above = vd gt 0
-let npts = length(above)
-let after = above[1,npts-1]
-let before = above[0,npts-2]
-let edges = after gt before
-let rises = mean(edges)*length(edges)
-echo "rises = $&rises"
-meas tran idd_a avg i(Vddv) from=4n to=12n
-let idd_ma = -1e3*idd_a
-echo "idd_ma = $&idd_ma"
-if rises ge 3
-  meas tran tfirst when v(ph0p)=v(ph0n) rise=1
-  meas tran tlast when v(ph0p)=v(ph0n) rise=last
-  let freq_ghz = (rises - 1)/(tlast - tfirst)/1e9
-  let t0 = tfirst
-  meas tran tph1 when v(ph1p)=v(ph1n) rise=1 td=$&t0
-  let ph1_lag = (tph1 - tfirst)*freq_ghz*1e9
-  echo "ph1_lag = $&ph1_lag"
-else
-  let freq_ghz = 0
-  echo "ph1_lag = 0"
-end
-echo "freq_ghz = $&freq_ghz"
+set wr_singlescale
+set wr_vecnames
+wrdata mode.dat v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(vctrl)
 .endc
 .end
