@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 CELLS = ["bias", "vco_stage", "d2s", "prescaler", "counter", "pfd", "cp", "filter", "clock_gate"]
 WORKERS = 2
+
+# A 5 ps step moved lock_error and spur_dbc at tt (doc/notes/loop-timing.md).
 MAX_STEP = "2p"
 
 

@@ -342,6 +342,57 @@ def settle_time(times, errors, tolerance):
     return float(times[outside[-1] + 1])
 
 
+def edges_per_interval(ref_edges, clock_edges):
+    """Clock edges in each interval from one reference edge to the next.
+
+    An interval holds the clock edges at or after its first reference edge
+    and before the next one."""
+    reference = _increasing(_array(ref_edges, "reference edges", 2), "reference edges")
+    clock = _increasing(_array(clock_edges, "clock edges", 1), "clock edges")
+    if clock[0] > reference[0] or clock[-1] < reference[-1]:
+        raise MeasureError("clock edges do not span the reference edges")
+    return np.diff(np.searchsorted(clock, reference, side="left"))
+
+
+def phase_drift(times, errors, horizon):
+    """|last error| + |slope| x horizon, the slope fitted over all the errors."""
+    times = _increasing(_array(times, "times", 3), "times")
+    errors = _array(errors, "errors", 3)
+    if times.size != errors.size:
+        raise MeasureError(f"{times.size} times but {errors.size} errors")
+    if not horizon > 0:
+        raise MeasureError(f"horizon {horizon} is not positive")
+    slope = np.polyfit(times - times[0], errors, 1)[0]
+    return float(abs(errors[-1]) + abs(slope) * horizon)
+
+
+def spread_at(t, v, at_times):
+    """Largest minus smallest value of a waveform at the given times."""
+    t, v = _waveform(t, v)
+    at_times = _array(at_times, "sample times", 2)
+    if at_times.min() < t[0] or at_times.max() > t[-1]:
+        raise MeasureError("sample times lie outside the waveform")
+    samples = np.interp(at_times, t, v)
+    return float(samples.max() - samples.min())
+
+
+def overlap_widths(t, first, second, level):
+    """Widths of the pulses during which both waveforms are above level."""
+    t, first = _waveform(t, first)
+    _, second = _waveform(t, second)
+    both = np.minimum(first, second)
+    rises = crossings(t, both, level, "rise")
+    falls = crossings(t, both, level, "fall")
+    falls = falls[falls > rises[0]] if rises.size else falls
+    count = min(rises.size, falls.size)
+    if count == 0:
+        raise MeasureError("the waveforms are never both above the level")
+    widths = falls[:count] - rises[:count]
+    if np.any(widths <= 0):
+        raise MeasureError("overlap pulses out of order")
+    return widths
+
+
 # ----------------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------------

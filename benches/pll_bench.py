@@ -4,46 +4,61 @@
 # ============================================================================
 
 import argparse
+import re
+import resource
 import sys
-import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
 import ring  # noqa: E402
-from bench_common import BenchError, Corner, band_params, run_deck  # noqa: E402
+from bench_common import BenchError, Corner, band_params, bits, run_deck, split_subcircuits  # noqa: E402
+from model.loop import Loop, ModelError  # noqa: E402
+from model.step import model_agreement, step_response  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Loop settings
 # ----------------------------------------------------------------------------
-F_REF = 250e6
-F_TARGET = ring.F_TARGET
-RATIO = 16
-PHASE_STEP = 100e-12
-LOCK_TOLERANCE = 20e-12
-SPUR_WINDOW = 80e-9
-ALIGN_STOP = 54e-9
-LOOP_STOP = 300e-9
-TIMING_STOP = 20e-9
+F_REF            = 250e6
+F_TARGET         = ring.F_TARGET
+RATIO            = 16
+PUMP_CODE        = 16
+PHASE_STEP       = 100e-12
+LOCK_TOLERANCE   = 20e-12
+LOCK_CYCLES      = 20
+LOCK_WINDOW      = LOCK_CYCLES / F_REF
+SETTLE_ALLOWANCE = 120e-9
+DRIFT_CYCLES     = 200
+VCTRL_SPREAD     = 3e-3
+ALIGN_STOP       = 54e-9
+TIMING_STOP      = 20e-9
 
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
 def loop_params(corner, band, vpreset, tref, trelease, tstop):
-    return band_params(band) | {
+    return band_params(band) | dict(zip(["t4", "t3", "t2", "t1", "t0"], bits(PUMP_CODE, 5))) | {
         "l3": 1, "l2": 0, "l1": 0, "l0": 0,
         "vpreset": f"{vpreset:.5f}",
         "tref": f"{tref * 1e12:.2f}p",
         "trelease": f"{trelease * 1e12:.2f}p",
-        "tstop": f"{tstop * 1e9:.3f}n",
+        "tstop": f"{tstop * 1e12:.2f}p",
         "tmax": corner.max_step,
     }
 
 
 def edges(data, name, level):
     return measure.crossings(data["time"], data[name], level, "rise")
+
+
+def child_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def align(corner, band, vpreset):
@@ -71,48 +86,234 @@ def align(corner, band, vpreset):
     return first_reference - driver_delay, release
 
 
-def loop_figures(corner, data, release, t_stop):
-    level = 0.5 * corner.vdd
+def loop_stop(release):
+    """Stop time on the 0.01 ps grid that the deck is given, so the data ends at it exactly."""
+    return round((release + SETTLE_ALLOWANCE + LOCK_WINDOW) * 1e14) / 1e14
+
+
+# ----------------------------------------------------------------------------
+# Loop figures
+# ----------------------------------------------------------------------------
+def step_errors(data, release, level):
+    """Phase errors from the first reference edge after the release on."""
     reference = edges(data, "v(ref)", level)
     divider = edges(data, "v(div)", level)
     reference = reference[reference > release]
     divider = divider[divider > release - 0.5 / F_REF]
-    times, errors = measure.phase_errors(reference, divider)
-    figures = {"step_ps": errors[0] * 1e12, "lock_error_ps": measure.lock_error_ps(errors, last=20)}
+    if reference.size < 2 or divider.size < 1:
+        raise BenchError("too few reference or divider edges after the release")
+    return measure.phase_errors(reference, divider)
+
+
+def lock_checks(data, level, times, errors):
+    """Figures of lock over the last LOCK_CYCLES reference cycles.
+
+    Raises with every miss when the clock does not run at RATIO times the
+    reference, the phase error's slope would carry it out of the lock band
+    within DRIFT_CYCLES, or vctrl still moves."""
+    if times.size < LOCK_CYCLES + 1:
+        raise BenchError(f"{times.size} phase errors after the release, the lock checks need {LOCK_CYCLES + 1}")
+    window = times[-(LOCK_CYCLES + 1):]
+    counts = measure.edges_per_interval(window, edges(data, "v(clk_out)", level))
+    drift = measure.phase_drift(times[-LOCK_CYCLES:], errors[-LOCK_CYCLES:], DRIFT_CYCLES / F_REF)
+    spread = measure.spread_at(data["time"], data["v(vctrl)"], window)
+
+    misses = []
+    wrong = counts[counts != RATIO]
+    if wrong.size:
+        misses.append(f"{wrong.size} of {counts.size} reference periods hold {sorted(set(wrong.tolist()))} "
+                      f"clock periods instead of {RATIO}")
+    if not drift < LOCK_TOLERANCE:
+        misses.append(f"the phase error's slope reaches {drift * 1e12:.1f} ps within {DRIFT_CYCLES} "
+                      f"reference cycles, over {LOCK_TOLERANCE * 1e12:.0f} ps")
+    if not spread <= VCTRL_SPREAD:
+        misses.append(f"vctrl spreads {spread * 1e3:.2f} mV over the last {LOCK_CYCLES} reference cycles, "
+                      f"over {VCTRL_SPREAD * 1e3:.0f} mV")
+    if misses:
+        raise BenchError("the loop is not locked: " + "; ".join(misses))
+    return {"lock_drift_ps": drift * 1e12, "vctrl_spread_mv": spread * 1e3}
+
+
+def loop_figures(corner, data, release, t_stop):
+    level = 0.5 * corner.vdd
+    times, errors = step_errors(data, release, level)
     settle = measure.settle_time(times, errors, LOCK_TOLERANCE)
-    figures["settle_ns"] = (settle - release) * 1e9
-    window_start = t_stop - SPUR_WINDOW
-    if settle <= window_start:
-        out_edges = edges(data, "v(clk_out)", level)
-        figures["spur_dbc"] = measure.spur_dbc(out_edges, F_REF, window_start, t_stop)
-        if not corner.stand_ins:
-            figures["power_mw"] = measure.mean_power_mw(data["time"], data["i(vdd)"], corner.vdd, window_start, t_stop)
+    figures = {"step_ps": float(errors[0]) * 1e12, "settle_ns": (settle - release) * 1e9}
+
+    # The lock checks, the spur and the power need a settled window.
+    window_start = t_stop - LOCK_WINDOW
+    if times.size > LOCK_CYCLES:
+        window_start = min(window_start, times[-(LOCK_CYCLES + 1)])
+    if settle > window_start:
+        raise BenchError(f"the loop settles {figures['settle_ns']:.1f} ns after the release, "
+                         f"inside the last {LOCK_CYCLES} reference cycles")
+
+    figures |= lock_checks(data, level, times, errors)
+    figures["lock_error_ps"] = measure.lock_error_ps(errors, last=LOCK_CYCLES)
+    out_edges = edges(data, "v(clk_out)", level)
+    figures["spur_dbc"] = measure.spur_dbc(out_edges, F_REF, t_stop - LOCK_WINDOW, t_stop)
+    if not corner.stand_ins:
+        figures["power_mw"] = measure.mean_power_mw(data["time"], data["i(vdd)"], corner.vdd,
+                                                    t_stop - LOCK_WINDOW, t_stop)
     return figures, times, errors
 
 
-def run_loop(corner, t_stop, timing_only=False):
+def reset_pulse(data, level, t_from):
+    """Median width of the PFD's reset pulse, the overlap of up and dn, after t_from."""
+    inside = data["time"] >= t_from
+    widths = measure.overlap_widths(data["time"][inside], data["v(up)"][inside], data["v(dn)"][inside], level)
+    return float(np.median(widths))
+
+
+# ----------------------------------------------------------------------------
+# Model from the loop bench's own measurements
+# ----------------------------------------------------------------------------
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def header_params(header):
+    params = {}
+    for line in header.splitlines():
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line) if line.lower().startswith(".param") else []:
+            params[name.lower()] = value
+    return params
+
+
+def element_value(text, params):
+    """Value of {number*name} or a plain number."""
+    match = re.fullmatch(r"\{\s*([^*\s]+)\s*\*\s*(\w+)\s*\}", text.strip())
+    if match:
+        name = match.group(2).lower()
+        if name not in params:
+            raise BenchError(f"no parameter {name} in the header")
+        return spice_number(match.group(1)) * spice_number(params[name])
+    return spice_number(text)
+
+
+def filter_values(cells, header):
+    """R, C1 and C2 of the loop filter as simulated at the corner.
+
+    R runs from vctrl to the zero node, C1 from the zero node to vss and C2
+    from vctrl to vss. The {cwire} loads are left out."""
+    block = split_subcircuits(cells).get("filter")
+    if block is None:
+        raise BenchError("the netlist holds no filter subcircuit")
+    lines = block.splitlines()
+    ports = lines[0].split()[2:]
+    if len(ports) != 2:
+        raise BenchError(f"filter ports {ports}, needs vctrl and vss")
+    vctrl, vss = (port.lower() for port in ports)
+    params = header_params(header)
+
+    resistors, capacitors = [], []
+    for line in lines[1:]:
+        fields = line.split("$")[0].split()
+        if len(fields) < 4 or fields[0][0].lower() not in "rc" or "cwire" in fields[3].lower():
+            continue
+        element = (fields[1].lower(), fields[2].lower(), element_value(fields[3], params))
+        (resistors if fields[0][0].lower() == "r" else capacitors).append(element)
+    if len(resistors) != 1 or len(capacitors) != 2:
+        raise BenchError(f"filter has {len(resistors)} resistors and {len(capacitors)} capacitors, needs 1 and 2")
+
+    first, second, r = resistors[0]
+    if vctrl not in (first, second):
+        raise BenchError("the filter resistor does not touch vctrl")
+    zero = second if first == vctrl else first
+    by_node = {frozenset((a, b)): value for a, b, value in capacitors}
+    c1 = by_node.get(frozenset((zero, vss)))
+    c2 = by_node.get(frozenset((vctrl, vss)))
+    if c1 is None or c2 is None:
+        raise BenchError("the filter capacitors are not from the zero node and vctrl to vss")
+    return r, c1, c2
+
+
+def local_gain(voltages, frequencies, vctrl):
+    """Slope of the curve segment that holds vctrl, in units of frequencies per volt."""
+    for index in range(len(voltages) - 1):
+        if voltages[index] <= vctrl <= voltages[index + 1]:
+            return (frequencies[index + 1] - frequencies[index]) / (voltages[index + 1] - voltages[index])
+    raise BenchError(f"vctrl {vctrl:.4f} V lies outside the curve's {voltages[0]} to {voltages[-1]} V")
+
+
+def pump_currents(corner, code, vctrl):
+    """UP and DN current of the pump at one trim code and vctrl, in A."""
+    params = dict(zip(["t4", "t3", "t2", "t1", "t0"], bits(code, 5))) | {"vtune": f"{vctrl:.5f}"}
+    _, log = run_deck(corner, f"pump_c{code}", "cp.sp", params)
+    return measure.figure(log, "iup_ua") * 1e-6, measure.figure(log, "idn_ua") * 1e-6
+
+
+def model_figures(kvco, pump, filter_parts, reset, times, errors):
+    """The model's response to the measured step against the measured response.
+
+    kvco is the ring's gain in Hz/V, whose magnitude the model takes. The
+    measured response starts at the first reference edge after the release,
+    which is where the model places its step."""
+    up, down = pump
+    r, c1, c2 = filter_parts
+    icp = 0.5 * (up + down)
+    if not kvco < 0:
+        raise BenchError(f"the ring's frequency rises with vctrl ({kvco:g} Hz/V), the loop needs it to fall")
+    loop = Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=-kvco, ratio=RATIO, delay=0.5 / F_REF)
+    step = float(errors[0])
+    model_times, model_errors = step_response(loop, F_REF, reset, step, len(errors), mismatch=(up - down) / icp)
+    agreement = model_agreement(model_times, model_errors, np.asarray(times) - times[0], errors, step)
+    return {
+        "model_error_pct": agreement.figure_pct,
+        "model_rms_pct": agreement.rms_pct,
+        "model_half_time_pct": agreement.half_time_pct,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Loop bench
+# ----------------------------------------------------------------------------
+def run_loop(corner, t_stop=None, timing_only=False):
     band = ring.search_band(corner)
     voltages, frequencies = ring.tuning_curve(corner, band)
     vpreset = ring.voltage_for(voltages, frequencies, F_TARGET / 1e9)
-    kvco = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
+    kvco = local_gain(voltages, frequencies, vpreset) * 1e9
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vpreset:.4f}")
-    print(f"kvco_ghz_per_v = {kvco:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     write_curve(corner, band, voltages, frequencies)
 
+    started = child_cpu_s()
     tref, release = align(corner, band, vpreset)
-    started = time.monotonic()
-    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, tref, release, t_stop),
-                           t_stop=t_stop, outputs=["loop.dat"])
-    seconds = time.monotonic() - started
-    print(f"loop_cpu_s_per_ns = {seconds / (t_stop * 1e9):.3f}")
+    print(f"align_cpu_s_per_ns = {(child_cpu_s() - started) / (ALIGN_STOP * 1e9):.3f}")
+    t_stop = t_stop or loop_stop(release)
+    started = child_cpu_s()
+    folder, _ = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, tref, release, t_stop),
+                         t_stop=t_stop, outputs=["loop.dat"])
+    print(f"loop_cpu_s_per_ns = {(child_cpu_s() - started) / (t_stop * 1e9):.3f}")
+    print(f"loop_stop_ns = {t_stop * 1e9:.3f}")
     if timing_only:
         return
+
     data = measure.read_wrdata(folder / "loop.dat")
     figures, times, errors = loop_figures(corner, data, release, t_stop)
     write_errors(corner, times, errors)
+
+    pump = pump_currents(corner, PUMP_CODE, vpreset)
+    filter_parts = filter_values(corner.cells, corner.header)
+    reset = reset_pulse(data, 0.5 * corner.vdd, t_stop - LOCK_WINDOW)
+    figures |= {
+        "pump_up_ua": pump[0] * 1e6, "pump_dn_ua": pump[1] * 1e6, "reset_pulse_ps": reset * 1e12,
+        "filter_r_kohm": filter_parts[0] / 1e3, "filter_c1_pf": filter_parts[1] * 1e12,
+        "filter_c2_pf": filter_parts[2] * 1e12,
+    }
+    figures |= model_figures(kvco, pump, filter_parts, reset, times, errors)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print("The model figures compare the loop model, fitted from this bench's ring, pump and filter values, "
+          "with the transistor schematic's phase-step response.")
+    print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
 
 
 def write_curve(corner, band, voltages, frequencies):
@@ -160,8 +361,8 @@ def main(argv=None):
         elif args.mode == "timing":
             run_loop(corner, (args.stop_ns or TIMING_STOP * 1e9) * 1e-9, timing_only=True)
         else:
-            run_loop(corner, (args.stop_ns or LOOP_STOP * 1e9) * 1e-9)
-    except (BenchError, measure.MeasureError) as error:
+            run_loop(corner, args.stop_ns * 1e-9 if args.stop_ns else None)
+    except (BenchError, measure.MeasureError, ModelError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -18,15 +18,19 @@ from measure import (  # noqa: E402
     check_end,
     crossings,
     differential,
+    edges_per_interval,
     figure,
     frequency,
     lock_error_ps,
     mean_power_mw,
+    overlap_widths,
     parse_figures,
+    phase_drift,
     phase_errors,
     read_wrdata,
     run_ngspice,
     settle_time,
+    spread_at,
     spur_dbc,
 )
 
@@ -303,6 +307,79 @@ def test_settle_time():
     assert settle_time(times, errors, 5e-12) == pytest.approx(6 * REFERENCE_PERIOD)
     with pytest.raises(MeasureError):
         settle_time(times, errors, 0.5e-12)
+
+
+# ----------------------------------------------------------------------------
+# Lock checks
+# ----------------------------------------------------------------------------
+
+def test_edges_per_interval():
+    reference = 1e-9 + REFERENCE_PERIOD * np.arange(6)
+    clock = clock_edges(16 * 7, start=1e-9 - 30e-12)
+    assert edges_per_interval(reference, clock).tolist() == [16] * 5
+
+    for extra, missing in ((20, 50), (50, 20)):
+        changed = np.sort(np.append(np.delete(clock, missing), clock[extra] + 0.5 * CLOCK_PERIOD))
+        counts = edges_per_interval(reference, changed).tolist()
+        assert sorted(counts) == [15, 16, 16, 16, 17]
+        assert counts[extra // 16] == 17 and counts[missing // 16] == 15
+
+
+def test_edges_per_interval_failures():
+    reference = 1e-9 + REFERENCE_PERIOD * np.arange(6)
+    clock = clock_edges(16 * 7, start=1e-9 - 30e-12)
+    with pytest.raises(MeasureError):
+        edges_per_interval(reference, clock[20:])
+    with pytest.raises(MeasureError):
+        edges_per_interval(reference[:1], clock)
+    with pytest.raises(MeasureError):
+        edges_per_interval(reference[::-1], clock)
+
+
+def test_phase_drift():
+    times = REFERENCE_PERIOD * np.arange(20)
+    rising = 2e-12 + 0.05e-12 * np.arange(20)
+    falling = -rising
+    horizon = 200 * REFERENCE_PERIOD
+    assert phase_drift(times, rising, horizon) == pytest.approx(2.95e-12 + 10e-12)
+    assert phase_drift(times, falling, horizon) == pytest.approx(2.95e-12 + 10e-12)
+    assert phase_drift(times, np.full(20, -4e-12), horizon) == pytest.approx(4e-12)
+
+
+def test_phase_drift_failures():
+    times = REFERENCE_PERIOD * np.arange(20)
+    with pytest.raises(MeasureError):
+        phase_drift(times[:2], np.zeros(2), 1e-6)
+    with pytest.raises(MeasureError):
+        phase_drift(times, np.zeros(19), 1e-6)
+    with pytest.raises(MeasureError):
+        phase_drift(times, np.zeros(20), 0.0)
+    errors = np.zeros(20)
+    errors[3] = np.nan
+    with pytest.raises(MeasureError):
+        phase_drift(times, errors, 1e-6)
+
+
+def test_spread_at():
+    t = np.linspace(0, 80e-9, 8001)
+    v = 0.3 + 1e-3 * np.sin(2 * np.pi * t / REFERENCE_PERIOD) + 2e-3 * t / 80e-9
+    samples = REFERENCE_PERIOD * np.arange(21)
+    assert spread_at(t, v, samples) == pytest.approx(2e-3, rel=1e-6)
+    assert spread_at(t, v[::-1], samples) == pytest.approx(2e-3, rel=1e-6)
+    with pytest.raises(MeasureError):
+        spread_at(t, v, samples + 1e-9)
+    with pytest.raises(MeasureError):
+        spread_at(t, v[:-1], samples)
+
+
+def test_overlap_widths():
+    t = np.arange(0, 20e-9, 1e-12)
+    first = np.where(np.mod(t, 4e-9) < 1e-9, 0.7, 0.0)
+    second = np.where(np.mod(t - 0.96e-9, 4e-9) < 1e-9, 0.7, 0.0)
+    assert overlap_widths(t, first, second, 0.35) == pytest.approx([40e-12] * 5, abs=1.5e-12)
+    assert overlap_widths(t, second, first, 0.35) == pytest.approx([40e-12] * 5, abs=1.5e-12)
+    with pytest.raises(MeasureError):
+        overlap_widths(t, first, np.zeros(t.size), 0.35)
 
 
 # ----------------------------------------------------------------------------

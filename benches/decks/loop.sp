@@ -12,6 +12,11 @@ PLL closed loop on transistors, preset band and control voltage
 .param b2=0        $ set by the bench
 .param b1=0        $ set by the bench
 .param b0=0        $ set by the bench
+.param t4=1        $ set by the bench
+.param t3=0        $ set by the bench
+.param t2=0        $ set by the bench
+.param t1=0        $ set by the bench
+.param t0=0        $ set by the bench
 .param l3=1        $ set by the bench
 .param l2=0        $ set by the bench
 .param l1=0        $ set by the bench
@@ -66,11 +71,11 @@ xlb3  vbench band3     bench_level bit={b3}
 xlb2  vbench band2     bench_level bit={b2}
 xlb1  vbench band1     bench_level bit={b1}
 xlb0  vbench band0     bench_level bit={b0}
-xlt4  vbench trim4     bench_level bit=1
-xlt3  vbench trim3     bench_level bit=0
-xlt2  vbench trim2     bench_level bit=0
-xlt1  vbench trim1     bench_level bit=0
-xlt0  vbench trim0     bench_level bit=0
+xlt4  vbench trim4     bench_level bit={t4}
+xlt3  vbench trim3     bench_level bit={t3}
+xlt2  vbench trim2     bench_level bit={t2}
+xlt1  vbench trim1     bench_level bit={t1}
+xlt0  vbench trim0     bench_level bit={t0}
 xll3  vbench load3     bench_level bit={l3}
 xll2  vbench load2     bench_level bit={l2}
 xll1  vbench load1     bench_level bit={l1}
@@ -108,7 +113,7 @@ Cout clk_out 0 {10f*cscale}
 run
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) i(vdd)
+wrdata loop.dat v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) v(up) v(dn) i(vdd)
 rusage time
 .endc
 .end

@@ -1,0 +1,336 @@
+# ============================================================================
+# test_loop_figures.py  Known answers of the loop bench's figures
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import pll_bench  # noqa: E402
+from bench_common import BenchError  # noqa: E402
+from measure import MeasureError, Vectors, lock_error_ps  # noqa: E402
+from model.loop import Loop, ModelError  # noqa: E402
+from model.step import step_response  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+PERIOD = 4e-9
+CLOCK_LEAD = 30e-12
+FIRST_REFERENCE = 1e-9
+RELEASE = 50.25e-9
+T_STOP = RELEASE + 150e-9
+WINDOW_START = T_STOP - 80e-9
+GRID = 1e-12
+CORNER = SimpleNamespace(vdd=VDD, stand_ins=[])
+REFERENCES = FIRST_REFERENCE + PERIOD * np.arange(-2, 56)
+AFTER = np.count_nonzero(REFERENCES > RELEASE)
+MEASURED = 37
+LOCK_START = 117e-9
+
+# The release falls a quarter period after the last divider edge before it,
+# as in the bench. The first reference edge after it is at 53 ns and the last
+# one with a divider edge inside the run at 197 ns, so the run holds 37 errors
+# after the release and the lock window runs from 117 ns.
+PRE_RELEASE = 250e-12
+SETTLING = [100, 80, 55, 30, 12, -8, -21, -10, 6, 4]
+TAIL = 3.0
+SPUR_TIME = 0.5e-12
+VCTRL_LOCK = 0.345
+VCTRL_KICK = 20e-3
+VCTRL_TAU = 15e-9
+
+
+# ----------------------------------------------------------------------------
+# Synthetic runs
+# ----------------------------------------------------------------------------
+def settled_errors(first=9.0, second=-11.0):
+    """Errors after the release in ps, with two extremes at the middle of the lock window."""
+    errors = np.full(AFTER, TAIL)
+    errors[:len(SETTLING)] = SETTLING
+    errors[26], errors[27] = first, second
+    return errors
+
+
+def drifting_errors():
+    """A clock 100 ppm fast: the error falls 0.4 ps a reference cycle to -11.6 ps."""
+    errors = -11.6 + 0.4 * (MEASURED - 1 - np.arange(AFTER))
+    errors[:4] = SETTLING[:4]
+    return errors
+
+
+def clock_wave(t, rising):
+    """0 to VDD clock with its rising edges at rising and linear 1/16-cycle edges."""
+    phase = np.interp(t, rising, np.arange(rising.size))
+    distance = 1 - 4 * np.abs(np.mod(phase + 0.25, 1.0) - 0.5)
+    return 0.5 * VDD * (1 + np.clip(8 * distance, -1, 1))
+
+
+def synthetic_run(after=None, ratio=16, vctrl_ramp=0.0, extra_clock=(), missing_clock=()):
+    after = settled_errors() if after is None else after
+    errors = np.full(REFERENCES.size, PRE_RELEASE)
+    errors[REFERENCES > RELEASE] = np.asarray(after) * 1e-12
+    divider = REFERENCES + errors
+
+    # clock edges, with a 250 MHz time modulation in the spur window only
+    base = REFERENCES[0] - CLOCK_LEAD + PERIOD / ratio * np.arange(ratio * (REFERENCES.size - 1))
+    clock = base + np.interp(base, REFERENCES, errors)
+    modulated = clock >= WINDOW_START
+    clock[modulated] += SPUR_TIME * np.sin(2 * np.pi * (clock[modulated] - base[0]) / PERIOD)
+    clock = np.sort(np.concatenate([np.delete(clock, list(missing_clock)), list(extra_clock)]))
+
+    edges = np.concatenate([REFERENCES, divider, clock])
+    t = np.union1d(np.arange(0.0, T_STOP, GRID), edges[(edges > 0) & (edges < T_STOP)])
+    t = np.union1d(t, [WINDOW_START, T_STOP])
+
+    vctrl = VCTRL_LOCK + 2e-3 * np.sin(2 * np.pi * t / PERIOD + 0.3)
+    vctrl -= np.where(t > RELEASE, VCTRL_KICK * np.exp(-(t - RELEASE) / VCTRL_TAU), 0.0)
+    vctrl += vctrl_ramp * np.clip((t - WINDOW_START) / 80e-9, 0, 1)
+
+    data = Vectors()
+    data["time"] = t
+    data["v(ref)"] = clock_wave(t, REFERENCES)
+    data["v(div)"] = clock_wave(t, divider)
+    data["v(clk_out)"] = clock_wave(t, clock)
+    data["v(vctrl)"] = vctrl
+    data["i(vdd)"] = np.where(t >= WINDOW_START, -3e-3, -2e-3)
+    return data
+
+
+def window_clock_index(offset):
+    """Index among all clock edges of the one `offset` periods into the lock window."""
+    base = REFERENCES[0] - CLOCK_LEAD + PERIOD / 16 * np.arange(16 * (REFERENCES.size - 1))
+    return int(np.searchsorted(base, LOCK_START)) + offset
+
+
+@pytest.fixture(scope="module")
+def good():
+    return synthetic_run()
+
+
+# ----------------------------------------------------------------------------
+# Known answers of a locked run
+# ----------------------------------------------------------------------------
+def test_locked_run_figures(good):
+    figures, times, errors = pll_bench.loop_figures(CORNER, good, RELEASE, T_STOP)
+    last = 53e-9 + PERIOD * (MEASURED - 1)
+    spread = VCTRL_KICK * (math.exp(-(LOCK_START - RELEASE) / VCTRL_TAU) - math.exp(-(last - RELEASE) / VCTRL_TAU))
+    spur = 20 * math.log10(math.pi * 16 * SPUR_TIME / PERIOD)
+
+    assert times.size == MEASURED and times[0] == pytest.approx(53e-9)
+    assert figures["step_ps"] == pytest.approx(100.0, abs=0.2)
+    assert figures["settle_ns"] == pytest.approx(81.0 - 50.25, abs=0.01)
+    assert figures["lock_error_ps"] == pytest.approx(11.0, abs=0.05)
+    assert figures["lock_drift_ps"] == pytest.approx(TAIL + 10 / 665 * 200, abs=0.05)
+    assert figures["vctrl_spread_mv"] == pytest.approx(spread * 1e3, abs=0.005)
+    assert figures["spur_dbc"] == pytest.approx(spur, abs=0.3)
+    assert figures["power_mw"] == pytest.approx(2.1, rel=1e-3)
+
+
+def test_extremes_in_both_orders(good):
+    swapped = synthetic_run(settled_errors(first=-11.0, second=9.0))
+    figures, _, _ = pll_bench.loop_figures(CORNER, swapped, RELEASE, T_STOP)
+    assert figures["lock_error_ps"] == pytest.approx(11.0, abs=0.05)
+    assert figures["lock_drift_ps"] == pytest.approx(TAIL + 10 / 665 * 200, abs=0.05)
+
+    larger_first = synthetic_run(settled_errors(first=-15.0, second=9.0))
+    larger_last = synthetic_run(settled_errors(first=9.0, second=-15.0))
+    for data in (larger_first, larger_last):
+        assert pll_bench.loop_figures(CORNER, data, RELEASE, T_STOP)[0]["lock_error_ps"] == pytest.approx(15.0, abs=0.05)
+
+
+def test_phase_error_sign():
+    """A divider that leads gives a negative step."""
+    after = -settled_errors()
+    figures, _, errors = pll_bench.loop_figures(CORNER, synthetic_run(after), RELEASE, T_STOP)
+    assert figures["step_ps"] == pytest.approx(-100.0, abs=0.2)
+    assert errors[1] == pytest.approx(-80e-12, abs=0.2e-12)
+
+
+def test_errors_start_at_the_release(good):
+    """Errors before the release sit at 250 ps and must not reach the figures."""
+    times, errors = pll_bench.step_errors(good, RELEASE, 0.5 * VDD)
+    assert times[0] > RELEASE
+    assert errors[0] == pytest.approx(100e-12, abs=0.2e-12)
+    assert np.max(np.abs(errors)) < 101e-12
+
+
+# ----------------------------------------------------------------------------
+# Runs that are not locked
+# ----------------------------------------------------------------------------
+def test_frequency_offset_fails():
+    data = synthetic_run(drifting_errors())
+    assert lock_error_ps(drifting_errors()[:MEASURED] * 1e-12) == pytest.approx(11.6)
+    with pytest.raises(BenchError, match="slope"):
+        pll_bench.loop_figures(CORNER, data, RELEASE, T_STOP)
+
+
+def test_wrong_ratio_fails():
+    with pytest.raises(BenchError, match=r"\[17\] clock periods instead of 16"):
+        pll_bench.loop_figures(CORNER, synthetic_run(ratio=17), RELEASE, T_STOP)
+
+
+@pytest.mark.parametrize("extra_first", [True, False])
+def test_missing_and_extra_clock_edge_fail(extra_first):
+    early, late = window_clock_index(37), window_clock_index(250)
+    extra_at, missing_at = (early, late) if extra_first else (late, early)
+    base = REFERENCES[0] - CLOCK_LEAD + PERIOD / 16 * np.arange(16 * (REFERENCES.size - 1))
+    extra = base[extra_at] + 0.5 * PERIOD / 16 + TAIL * 1e-12
+    data = synthetic_run(extra_clock=[extra], missing_clock=[missing_at])
+    with pytest.raises(BenchError, match=r"2 of 20 reference periods hold \[15, 17\]"):
+        pll_bench.loop_figures(CORNER, data, RELEASE, T_STOP)
+
+
+def test_moving_vctrl_fails():
+    with pytest.raises(BenchError, match="vctrl spreads"):
+        pll_bench.loop_figures(CORNER, synthetic_run(vctrl_ramp=4e-3), RELEASE, T_STOP)
+
+
+def test_every_miss_is_named():
+    data = synthetic_run(drifting_errors(), ratio=17, vctrl_ramp=-4e-3)
+    with pytest.raises(BenchError) as caught:
+        pll_bench.loop_figures(CORNER, data, RELEASE, T_STOP)
+    assert all(word in str(caught.value) for word in ("clock periods", "slope", "vctrl"))
+
+
+def test_late_settling_fails():
+    after = settled_errors()
+    after[20] = 25.0
+    with pytest.raises(BenchError, match="settles"):
+        pll_bench.loop_figures(CORNER, synthetic_run(after), RELEASE, T_STOP)
+
+
+def test_missing_or_garbled_vectors_fail(good):
+    missing = Vectors({name: good[name] for name in good if name != "v(clk_out)"})
+    with pytest.raises(MeasureError):
+        pll_bench.loop_figures(CORNER, missing, RELEASE, T_STOP)
+
+    garbled = Vectors(good)
+    garbled["v(vctrl)"] = good["v(vctrl)"].copy()
+    garbled["v(vctrl)"][150000] = np.nan
+    with pytest.raises(MeasureError):
+        pll_bench.loop_figures(CORNER, garbled, RELEASE, T_STOP)
+
+
+def test_short_run_fails(good):
+    with pytest.raises((BenchError, MeasureError)):
+        pll_bench.loop_figures(CORNER, good, RELEASE, T_STOP + 40e-9)
+
+
+# ----------------------------------------------------------------------------
+# Reset pulse
+# ----------------------------------------------------------------------------
+def test_reset_pulse():
+    t = np.arange(0.0, 40e-9, 0.5e-12)
+    up_edges = 1e-9 + PERIOD * np.arange(10)
+    dn_edges = up_edges + 12e-12
+
+    def pulses(starts, ends):
+        high = np.zeros(t.size)
+        for start, end in zip(starts, ends):
+            high += np.clip((t - start) / 4e-12 + 0.5, 0, 1) * np.clip((end - t) / 4e-12 + 0.5, 0, 1)
+        return VDD * high
+
+    reset_end = dn_edges + 35e-12
+    data = Vectors({"time": t, "v(up)": pulses(up_edges, reset_end), "v(dn)": pulses(dn_edges, reset_end)})
+    assert pll_bench.reset_pulse(data, 0.5 * VDD, 0.0) == pytest.approx(35e-12, abs=0.2e-12)
+    swapped = Vectors({"time": t, "v(up)": data["v(dn)"], "v(dn)": data["v(up)"]})
+    assert pll_bench.reset_pulse(swapped, 0.5 * VDD, 0.0) == pytest.approx(35e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        pll_bench.reset_pulse(Vectors({"time": t, "v(up)": data["v(up)"], "v(dn)": 0 * t}), 0.5 * VDD, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Model comparison
+# ----------------------------------------------------------------------------
+PUMP = (42e-6, 40e-6)
+FILTER = (6.0e3, 16e-12, 0.9e-12)
+KVCO = -3.8e9
+RESET = 30e-12
+
+
+def measured_response(icp_scale=1.0, kvco=KVCO, cycles=MEASURED):
+    up, down = (current * icp_scale for current in PUMP)
+    icp = 0.5 * (up + down)
+    loop = Loop(icp=icp, r=FILTER[0], c1=FILTER[1], c2=FILTER[2], kvco=-kvco, ratio=16, delay=0.5 * PERIOD)
+    times, errors = step_response(loop, 1 / PERIOD, RESET, 100e-12, cycles, mismatch=(up - down) / icp)
+    return times + 53e-9, errors
+
+
+def test_model_agrees_with_its_own_response():
+    times, errors = measured_response()
+    figures = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_model_sees_doubled_and_halved_gain():
+    for scale in (2.0, 0.5):
+        times, errors = measured_response(icp_scale=scale)
+        figures = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors)
+        assert figures["model_error_pct"] > 20
+
+
+def test_model_refuses_rising_ring_gain():
+    times, errors = measured_response()
+    with pytest.raises(BenchError):
+        pll_bench.model_figures(-KVCO, PUMP, FILTER, RESET, times, errors)
+
+
+def test_model_refuses_a_short_response():
+    times, errors = measured_response(cycles=2)
+    with pytest.raises(ModelError):
+        pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors)
+
+
+# ----------------------------------------------------------------------------
+# Filter, ring gain and SPICE values
+# ----------------------------------------------------------------------------
+HEADER = "* tt\n.param vdd=0.7\n.param rscale=1.2\n.param cscale=0.8\n.param cwire=0.15e-15\n"
+
+
+def test_filter_values():
+    cells = (CASES / "loop_filter.sp").read_text()
+    r, c1, c2 = pll_bench.filter_values(cells, HEADER)
+    assert (r, c1, c2) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9)
+
+    lines = cells.splitlines()
+    first, second = lines.index(next(line for line in lines if line.startswith("C1"))), \
+        lines.index(next(line for line in lines if line.startswith("C2")))
+    lines[first], lines[second] = lines[second], lines[first]
+    assert pll_bench.filter_values("\n".join(lines), HEADER) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    ("C2     vctrl  vss   {1.5p*cscale}    $ ripple cap\n", ""),
+    ("{5.0k*rscale}", "{5.0k*nokit}"),
+    ("{20p*cscale}", "{20x*cscale}"),
+    (".subckt filter", ".subckt other"),
+])
+def test_filter_values_refuse(change):
+    cells = (CASES / "loop_filter.sp").read_text().replace(*change)
+    with pytest.raises(BenchError):
+        pll_bench.filter_values(cells, HEADER)
+
+
+def test_spice_number():
+    assert pll_bench.spice_number("6.0k") == pytest.approx(6e3)
+    assert pll_bench.spice_number("0.9p") == pytest.approx(0.9e-12)
+    assert pll_bench.spice_number("2meg") == pytest.approx(2e6)
+    assert pll_bench.spice_number("1.5e-3") == pytest.approx(1.5e-3)
+    with pytest.raises(BenchError):
+        pll_bench.spice_number("six")
+
+
+def test_local_gain():
+    voltages = [0.20, 0.25, 0.30, 0.35]
+    frequencies = [4.6, 4.4, 4.3, 4.0]
+    assert pll_bench.local_gain(voltages, frequencies, 0.27) == pytest.approx(-2.0)
+    assert pll_bench.local_gain(voltages, frequencies, 0.33) == pytest.approx(-6.0)
+    with pytest.raises(BenchError):
+        pll_bench.local_gain(voltages, frequencies, 0.40)
