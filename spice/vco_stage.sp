@@ -26,14 +26,12 @@ Nlatn   outn   outp   vdd    vdd    pmos_lvt  l=20n nfin=3    $ cross-coupled pa
 * The fixed devices hold the fine range near +-9% at tt. Bit 2 carries three
 * fixed fins and each higher bit about twice the one below, which keeps the
 * frequency step at every fourth band, where the switched load changes, small
-* enough for 40% band overlap at ss. The base carries more, because it also
-* stands in for bits 1 and 0 and keeps the stage out of a stuck balanced state
-* when vctrl is near vdd and the tuning devices are off.
+* enough for 40% band overlap at ss.
 Nlbp    lbp    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4    $ base tuning, low vt keeps it on at vctrl 0.45 V and ss
-Nfbp    lbp    vfix   vdd    vdd    pmos_lvt  l=20n nfin=12   $ base fixed, three times the tuning fins
+Nfbp    lbp    vfix   vdd    vdd    pmos_lvt  l=20n nfin=8    $ base fixed, twice the tuning fins beside the floor load
 Nlbsp   outp   vss    lbp    vdd    pmos_slvt l=20n nfin=4    $ always on, gives the base the shape of the switched branches
 Nlbn    lbn    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4    $ base tuning
-Nfbn    lbn    vfix   vdd    vdd    pmos_lvt  l=20n nfin=12   $ base fixed
+Nfbn    lbn    vfix   vdd    vdd    pmos_lvt  l=20n nfin=8    $ base fixed
 Nlbsn   outn   vss    lbn    vdd    pmos_slvt l=20n nfin=4    $ always on
 Nl4p    l4p    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4    $ bit 4 tuning, tail 32 against base 28
 Nf4p    l4p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=14   $ bit 4 fixed
@@ -54,14 +52,20 @@ Nl2n    l2n    vctrl  vdd    vdd    pmos_slvt l=20n nfin=1    $ bit 2 tuning
 Nf2n    l2n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=3    $ bit 2 fixed
 Ns2n    outn   sw2    l2n    vdd    pmos_slvt l=20n nfin=1    $ bit 2 switch
 
+* The floor loads at full gate drive follow the cross-coupled pair over the
+* corners. Without them the low bands at ff bunched their phases once vctrl
+* passed 0.5 V and the tuning devices were off.
+Nfixp   outp   vss    vdd    vdd    pmos_sram l=20n nfin=1    $ floor load, weakest flavour
+Nfixn   outn   vss    vdd    vdd    pmos_sram l=20n nfin=1    $ floor load
+
 * ----------------------------------------------------------------------------
 * Node capacitance
 * ----------------------------------------------------------------------------
 * Without added capacitance the stage runs near 20 GHz and ignores its tail.
 * These gate capacitors slow each output until the tail current sets the
 * slew, so the band code moves the frequency.
-Ncapp   vss    outp   vss    vss    nmos_lvt  l=20n nfin=520  $ node capacitance, 4 GHz near band 16 at tt
-Ncapn   vss    outn   vss    vss    nmos_lvt  l=20n nfin=520  $ node capacitance, 4 GHz near band 16 at tt
+Ncapp   vss    outp   vss    vss    nmos_lvt  l=20n nfin=520  $ node capacitance, 4 GHz near band 13 at tt
+Ncapn   vss    outn   vss    vss    nmos_lvt  l=20n nfin=520  $ node capacitance, 4 GHz near band 13 at tt
 
 * ----------------------------------------------------------------------------
 * Banked tail

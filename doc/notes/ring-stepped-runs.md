@@ -4,13 +4,25 @@ The band table, the band search and the tuning curve come from stepped runs of `
 
 | band | vctrl (V) | stepped (GHz) | separate (GHz) | difference |
 |------|-----------|---------------|----------------|------------|
-| 0    | 0.15      | 2.5297        | 2.5302         | -0.02%     |
-| 0    | 0.45      | 2.2112        | 2.2109         | +0.01%     |
-| 5    | 0.20      | 3.2592        | 3.2602         | -0.03%     |
-| 13   | 0.35      | 3.9822        | 3.9840         | -0.05%     |
-| 13   | 0.42      | 3.6760        | 3.6771         | -0.03%     |
-| 22   | 0.28      | 5.2552        | 5.2597         | -0.09%     |
-| 31   | 0.20      | 6.4795        | 6.4878         | -0.13%     |
-| 31   | 0.55      | 4.7585        | 4.7592         | -0.01%     |
+| 0    | 0.15      | 2.6045        | 2.6054         | -0.03%     |
+| 0    | 0.45      | 2.3118        | 2.3116         | +0.01%     |
+| 5    | 0.20      | 3.2886        | 3.2895         | -0.03%     |
+| 13   | 0.35      | 4.0883        | 4.0902         | -0.05%     |
+| 13   | 0.42      | 3.8209        | 3.8222         | -0.03%     |
+| 22   | 0.28      | 5.3462        | 5.3516         | -0.10%     |
+| 31   | 0.20      | 6.5618        | 6.5704         | -0.13%     |
+| 31   | 0.55      | 4.9476        | 4.9490         | -0.03%     |
 
 Every point agrees within 0.2%. The largest differences sit at the highest frequencies, where a 4 ps step gives about 40 points a cycle.
+
+At ff both table runs stopped at 4 ps with a time step too small and were repeated at 2 ps, see vco-sweep-time-step-ff.md. There band 0 at 0.15 V read 2.7465 GHz in both the stepped and the separate run, band 31 at 0.20 V 6.2901 against 6.2848 GHz (+0.08%) and band 31 at 0.55 V 5.0900 against 5.0890 GHz (+0.02%).
+
+The CPU time of the ring part of the blocks bench (ring_table, then unwanted_ratios with its three mode runs), and of search_band with one tuning_curve for the loop bench, measured as the children's user and system time on this machine:
+
+| corner | ring_table | mode runs | search_band | tuning_curve |
+|--------|------------|-----------|-------------|--------------|
+| tt     | 262 s      | 29 s      | TT_SEARCH   | TT_CURVE     |
+| ss     | 221 s      | 32 s      | 48 s        | 11 s         |
+| ff     | 438 s      | 60 s      | FF_SEARCH   | FF_CURVE     |
+
+At ff the repeat at 2 ps takes the ring part to 8.3 minutes, above the 6 minutes the CI budget allows each corner.

@@ -1,11 +1,11 @@
 # Ring over the whole control range on bands 0 and 31
 
-A held pump can leave vctrl anywhere between 0 and vdd, so band 0 and band 31 were stepped from 0 to vdd in 50 mV steps in one `vco_sweep.sp` run per corner (build/exp/rails.py, not part of the benches), each step checked for a whole period and for the stage-1 lag.
+A held pump can leave vctrl anywhere between 0 and vdd, so band 0 and band 31 were stepped from 0 to vdd in 50 mV steps in one `vco_sweep.sp` run per corner (a script outside the benches that calls ring.run_sweep with the lag check recording instead of failing), on the final ring and bias.
 
-| corner | band 0 at 0 V | band 0 at vdd | band 31 at 0 V | band 31 at vdd | lag |
-|--------|---------------|---------------|----------------|----------------|-----|
-| tt     | 2.561 GHz     | 2.045 GHz     | 6.785 GHz      | 5.119 GHz      | 0.125 at every step |
-| ss     | 2.676 GHz     | 2.222 GHz     | 6.322 GHz      | 5.030 GHz      | 0.125 at every step |
-| ff     | 2.435 GHz     | 2.014 GHz     | 6.487 GHz      | 5.072 GHz      | see below |
+| corner | band 0 at 0 V | band 0 at vdd | band 31 at 0 V | band 31 at vdd | stage-1 lag |
+|--------|---------------|---------------|----------------|----------------|-------------|
+| tt     | 2.687 GHz     | 2.248 GHz     | 6.802 GHz      | 4.913 GHz      | 0.125 at all 30 steps |
+| ss     | 2.715 GHz     | 2.366 GHz     | 6.343 GHz      | 4.720 GHz      | 0.125 at all 30 steps |
+| ff     | 2.928 GHz     | 2.025 GHz     | 6.605 GHz      | 5.065 GHz      | 0.125 at all 32 steps |
 
-The ring oscillated at every step of every corner, and the frequency fell monotonically with vctrl except on band 0 at ff. There, above 0.55 V, the lag fell to 0.065 cycle at 0.60 V and 0.037 to 0.038 cycle from 0.65 V to vdd, and the frequency rose from 1.85 GHz at 0.55 V to 2.02 GHz, so the gain changes sign. Band 31 at ff kept 0.125 cycle at every step. This case stays open, see vco-band0-high-vctrl.md.
+The ring oscillated in the wanted mode at every step, and the frequency fell with vctrl everywhere except near vdd on band 31, where the curve is flat and rose by 1 MHz between the last two steps at tt and ff. Before the floor loads went in, band 0 at ff bunched above 0.55 V, see vco-ff-low-band-bunching.md.
