@@ -21,8 +21,8 @@ The CPU time of the ring part of the blocks bench (ring_table, then unwanted_rat
 
 | corner | ring_table | mode runs | search_band | tuning_curve |
 |--------|------------|-----------|-------------|--------------|
-| tt     | 262 s      | 29 s      | TT_SEARCH   | TT_CURVE     |
+| tt     | 262 s      | 29 s      | 52 s        | 9 s          |
 | ss     | 221 s      | 32 s      | 48 s        | 11 s         |
-| ff     | 438 s      | 60 s      | FF_SEARCH   | FF_CURVE     |
+| ff     | 438 s      | 60 s      | 92 s        | 17 s         |
 
-At ff the repeat at 2 ps takes the ring part to 8.3 minutes, above the 6 minutes the CI budget allows each corner.
+At ff the repeat at 2 ps takes the ring part of the blocks bench to 8.3 minutes, above the 6 minutes the CI budget allows a corner, and the band search with its curve to 1.8 minutes, above 1.5.
