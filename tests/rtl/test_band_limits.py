@@ -16,11 +16,16 @@ from band_limits import (  # noqa: E402
     count_range,
     header,
     main,
-    provisional_table,
+    measured_table,
     read_table,
 )
 
 CASES = ROOT / "tests" / "cases"
+RING_TABLES = ROOT / "rtl" / "ring_tables"
+
+
+def committed_corners():
+    return {path.stem: path.read_text() for path in sorted(RING_TABLES.glob("*.txt"))}
 
 
 # ----------------------------------------------------------------------------
@@ -41,7 +46,7 @@ def test_range_scales_with_ratio():
 
 
 def test_header_row_order():
-    ranges = read_table(provisional_table())
+    ranges = read_table(measured_table(committed_corners()))
     text = header(ranges, "rtl/band_table.txt")
     row = re.search(r"5'd15:\s+row = \{([^}]*)\}", text).group(1)
     values = [int(field.split("'d")[1]) for field in row.split(",")]
@@ -50,7 +55,6 @@ def test_header_row_order():
         low, high = count_range(*ranges[15], ratio)
         expected += [high, low]
     assert values == expected
-    assert values[2:4] == [156, 97]
 
 
 def test_committed_header_matches_table():
@@ -73,7 +77,7 @@ def test_garbled_line_fails():
 
 
 def test_reversed_range_fails():
-    lines = provisional_table().splitlines()
+    lines = measured_table(committed_corners()).splitlines()
     lines = [line if not line.startswith("5 ") else "5  3.0  2.0" for line in lines]
     with pytest.raises(TableError, match="f_min <= f_max"):
         read_table("\n".join(lines))
@@ -82,3 +86,31 @@ def test_reversed_range_fails():
 def test_missing_table_fails(tmp_path):
     assert main(["header", "--table", str(tmp_path / "absent.txt"), "--out", str(tmp_path / "out.svh")]) != 0
     assert not (tmp_path / "out.svh").exists()
+
+
+# ----------------------------------------------------------------------------
+# Table from the corners
+# ----------------------------------------------------------------------------
+
+def corner_text(frequencies):
+    return "band f_ghz\n" + "".join(f"{band} {value}\n" for band, value in enumerate(frequencies))
+
+
+def test_measured_table_takes_least_and_greatest_in_both_orders():
+    slow = [2.0 + 0.1 * band for band in range(32)]
+    fast = [2.5 + 0.1 * band for band in range(32)]
+    for corners in ({"ss": corner_text(slow), "ff": corner_text(fast)},
+                    {"ff": corner_text(fast), "ss": corner_text(slow)}):
+        ranges = read_table(measured_table(corners))
+        assert ranges[0] == pytest.approx((2.0, 2.5))
+        assert ranges[31] == pytest.approx((5.1, 5.6))
+
+
+def test_committed_table_matches_ring_tables():
+    assert (ROOT / "rtl" / "band_table.txt").read_text() == measured_table(committed_corners())
+
+
+@pytest.mark.parametrize("text", ["band f_ghz\n0 2.0\n", "band f_ghz\n" + "".join(f"{b} x\n" for b in range(32)), ""])
+def test_bad_corner_table_fails(text):
+    with pytest.raises(TableError):
+        measured_table({"tt": text})
