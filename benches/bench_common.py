@@ -16,7 +16,7 @@ DECKS = ROOT / "benches" / "decks"
 CELLS = ["bias", "vco_stage", "d2s", "prescaler", "counter", "pfd", "cp", "filter", "clock_gate"]
 WORKERS = 2
 
-# A 5 ps step moved lock_error and spur_dbc at tt (doc/notes/loop-timing.md).
+# A 5 ps step moved lock_error and spur_dbc at tt (doc/notes/loop-time-step.md).
 MAX_STEP = "2p"
 
 

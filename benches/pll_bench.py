@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import blockdecks  # noqa: E402
 import measure  # noqa: E402
 import ring  # noqa: E402
 from bench_common import BenchError, Corner, band_params, bits, run_deck, split_subcircuits  # noqa: E402
@@ -242,13 +243,6 @@ def local_gain(voltages, frequencies, vctrl):
     raise BenchError(f"vctrl {vctrl:.4f} V lies outside the curve's {voltages[0]} to {voltages[-1]} V")
 
 
-def pump_currents(corner, code, vctrl):
-    """UP and DN current of the pump at one trim code and vctrl, in A."""
-    params = dict(zip(["t4", "t3", "t2", "t1", "t0"], bits(code, 5))) | {"vtune": f"{vctrl:.5f}"}
-    _, log = run_deck(corner, f"pump_c{code}", "cp.sp", params)
-    return measure.figure(log, "iup_ua") * 1e-6, measure.figure(log, "idn_ua") * 1e-6
-
-
 def model_figures(kvco, pump, filter_parts, reset, times, errors):
     """The model's response to the measured step against the measured response.
 
@@ -300,7 +294,7 @@ def run_loop(corner, t_stop=None, timing_only=False):
     figures, times, errors = loop_figures(corner, data, release, t_stop)
     write_errors(corner, times, errors)
 
-    pump = pump_currents(corner, PUMP_CODE, vpreset)
+    pump = blockdecks.pump_currents(corner, [PUMP_CODE])[PUMP_CODE]
     filter_parts = filter_values(corner.cells, corner.header)
     reset = reset_pulse(data, 0.5 * corner.vdd, t_stop - LOCK_WINDOW)
     figures |= {

@@ -1,3 +1,7 @@
-# Lock slope check failed 150 ns after the release
+# Lock slope check fails on the slow tail of the loop
 
-The loop run at tt (2 ps step) that stopped 150 ns after the release settled within 20 ps in 47 ns and printed no slip, but the new lock check refused it. Over the last 20 reference cycles the phase error crept from -7.9 ps to -6.1 ps, and the fitted slope of 0.073 ps per cycle, carried over 200 further cycles, gave |last error| + |slope| x 200 cycles = 20.7 ps against the 20 ps band. The creep is the slow tail of the type-II loop towards its static offset, which falls off with roughly the time constant of the filter's zero (R x C1 = 96 ns at tt). The loop run therefore allows 120 ns from the release to the start of the lock window instead of 70 ns, so that the tail has decayed further when the lock checks and the spur and power windows begin.
+The first loop run at tt (2 ps step) that stopped 150 ns after the release settled within 20 ps in 47 ns and showed 16 clock periods in every reference period, but the lock slope check refused it. Over the last 20 reference cycles the phase error crept from -7.9 ps to -6.1 ps, and the fitted slope of 0.073 ps per cycle, carried over 200 further cycles, gave |last error| + |slope| x 200 cycles = 20.7 ps against the 20 ps band. The creep is the slow tail of the type-II loop towards its static offset, which decays with roughly the time constant of the filter's zero (R x C1 = 96 ns at tt, 138 ns at ss).
+
+The loop run now allows 120 ns from the release to the start of the 20-cycle lock window. With the current pump, `make loop CORNER=tt` then passed with 13.8 ps. Earlier windows of the same run gave 18.7 to 19.7 ps when they ended 155 to 171 ns after the release, so the allowance cannot be cut at tt.
+
+The same bench at ss (band 28, release 51.2 ns, stop 251.2 ns) failed with 25.7 ps. The phase error there falls steadily by 0.12 ps per reference cycle through the lock window, from 2.3 ps to 0 ps, while vctrl at the reference edges moves by only 0.02 mV. The check extrapolates that creep linearly over 800 ns, although the tail of the loop decays. No fix is made yet. A longer run would have to stop about 70 ns later at ss, which costs about 6 min of CPU a corner, and a check that allows for the decay of the tail would depart from the stated rule.

@@ -1,7 +1,38 @@
 # Cost of the whole transistor loop run
 
-The whole loop deck (benches/decks/loop.sp, every analog block as transistors, about 690 devices with the bench drivers) was first run for 20 ns at tt with band 16 and vctrl preset to 0.320 V, one ngspice thread, trapezoidal integration and a 5 ps maximum step. It took 16.4 s on the faster ngspice 45 build of the design sessions, or 0.82 s per simulated nanosecond.
+The loop bench runs the ring's band search and tuning curve, an alignment run with the PFD held, the loop run and one pump deck. All costs below are CPU seconds of one ngspice thread on the stock ngspice 45 build, read from the analysis time in each run's log, which agreed with the child-process CPU time within 1%.
 
-The maximum step was then cut to 2 ps (see loop-time-step.md). The same 20 ns at 2 ps took 20.8 s on the session build and 106.9 s on the stock ngspice 45 build that CI runs, which is 5.3 s per simulated nanosecond. The loop run of 0.30 us after the 54 ns alignment run therefore projects to 27 minutes a corner in CI, under the 30 minutes at which the two-run form would replace it, so the loop bench runs the whole transistor loop. The plan's 0.35 us would have projected to 31 minutes. The loop settles within 20 ps in 43 to 63 ns after the release at the three corners, so 0.30 us leaves the 80 ns spur window well after settling.
+## Cost per simulated nanosecond
 
-With the band search, the tuning curve and the alignment run, the loop bench takes about 40 minutes a corner on the stock build, and the corners run side by side. `make timing CORNER=tt` repeats the measurement and prints `loop_cpu_s_per_ns`.
+| Run | Corner | Step | Simulated | CPU | CPU per ns |
+|---|---|---|---|---|---|
+| Alignment, PFD held | tt | 2 ps | 54 ns | 269 s | 4.99 s |
+| Alignment, PFD held | ss | 2 ps | 54 ns | 285 s | 5.28 s |
+| Alignment, PFD held | tt | 5 ps | 54 ns | 172 s | 3.18 s |
+| Loop run to 150 ns after the release | tt | 2 ps | 201 ns | 1148 s | 5.71 s |
+| Loop run to 150 ns after the release | ss | 2 ps | 201 ns | 1126 s | 5.59 s |
+| Loop run to 150 ns after the release | tt | 5 ps | 201 ns | 635 s | 3.16 s |
+| Loop run to 200 ns after the release | tt | 2 ps | 251 ns | 1365 s | 5.44 s |
+| Loop run to 200 ns after the release | ss | 2 ps | 251 ns | 1274 s | 5.07 s |
+
+The runs to 150 ns after the release served the time-step comparison of loop-time-step.md. The 5 ps step nearly halves the cost of the loop run but moved lock_error and spur_dbc at tt, so every corner keeps 2 ps.
+
+## Cost per corner
+
+| Part | Before (tt) | After (tt) | Before (ss) | After (ss) |
+|---|---|---|---|---|
+| Band search and tuning curve | 382 s | 382 s | 445 s | 445 s |
+| Alignment run, 54 ns | 269 s | 269 s | 285 s | 285 s |
+| Loop run | 300 ns, 1631 s | 251 ns, 1365 s | 300 ns, 1521 s | 251 ns, 1274 s |
+| Pump deck | none | 2 s | none | not reached |
+| Whole loop bench | 38.0 min | 33.6 min | 37.5 min | 33.4 min |
+
+The whole loop bench after the change was measured with `make loop CORNER=tt` (2018 s of CPU) and with the same bench at ss (2004 s, stopped by the lock slope check before the pump deck and the model, see loop-lock-drift.md). The figures before are the same bench with the old 300 ns loop run, projected from the measured cost per nanosecond of the loop run at 2 ps. ff was not run. With the band search and tuning curve cut to about 1.5 min, a corner would take about 29 min.
+
+## Why the runs are this long
+
+The loop run now stops 200 ns after the release. The lock checks fit a line to the phase error over the last 20 reference cycles, and the slow tail of the loop towards its static offset keeps that slope too steep until about 180 ns after the release at tt (loop-lock-drift.md). The spur and power window is the same 80 ns.
+
+The alignment run stays at 54 ns. At tt, vctrl and the divider period are flat within 0.1 mV and 0.2 ps by 30 ns, but at ss vctrl still rises by 0.8 mV between 33 and 49 ns with the PFD held, so an earlier release would start the ss step from a moving control voltage.
+
+The target of about 15 min a corner is not reached at a 2 ps step. It would need the 5 ps step, or the alignment and loop runs joined into one run, which ngspice could do by stopping the transient, moving the reference source and resuming, but which was not built.

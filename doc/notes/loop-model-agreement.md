@@ -1,0 +1,7 @@
+# Model and transistor step responses disagree
+
+The first `make loop CORNER=tt` with the model comparison printed model_error_pct = 97.4 (RMS difference 31.5%, times to half the step 12.4 ns in the model and 24.6 ns in the transistor loop). The same comparison on the ss run gave 207%. The model was fitted from band 19's tuning curve (-4.28 GHz/V at the preset), the pump at code 16 (37.9 uA up and down), the filter at the corner (6.0 kohm, 16 pF, 0.9 pF) and the reset pulse measured in the run (32.8 ps).
+
+Two causes were found in the run. First, vctrl carries about 1 pF besides C2. The first pump pulse after the release delivers 4.1 fC and moves vctrl by 2.0 to 2.1 mV within 0.4 ns, which gives 1.9 to 2.0 pF on the node against the filter's 0.9 pF, so the ring's control input and the pump's output halve the proportional kick of the model. Second, the loop does not start in lock. With the PFD held, vctrl settles 1 mV above the preset under the charge of the ring's start, and the divider runs at 4005.5 ps, so the phase error first stays at 100 ps for one cycle before it falls.
+
+A model with 1.95 pF for C2 still gave 49%, because it has no frequency offset at the step. No fix is made yet. The model would need the load on vctrl, and the bench would need either a preset corrected for the start's charge or the model a start frequency offset.
