@@ -293,21 +293,26 @@ def run_loop(corner, t_stop=None, timing_only=False):
     data = measure.read_wrdata(folder / "loop.dat")
     figures, times, errors = loop_figures(corner, data, release, t_stop)
     write_errors(corner, times, errors)
+    print_figures(figures)
 
+    # model
     pump = blockdecks.pump_currents(corner, [PUMP_CODE])[PUMP_CODE]
     filter_parts = filter_values(corner.cells, corner.header)
     reset = reset_pulse(data, 0.5 * corner.vdd, t_stop - LOCK_WINDOW)
-    figures |= {
+    print_figures({
         "pump_up_ua": pump[0] * 1e6, "pump_dn_ua": pump[1] * 1e6, "reset_pulse_ps": reset * 1e12,
         "filter_r_kohm": filter_parts[0] / 1e3, "filter_c1_pf": filter_parts[1] * 1e12,
         "filter_c2_pf": filter_parts[2] * 1e12,
-    }
-    figures |= model_figures(kvco, pump, filter_parts, reset, times, errors)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    })
+    print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors))
     print("The model figures compare the loop model, fitted from this bench's ring, pump and filter values, "
           "with the transistor schematic's phase-step response.")
     print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
 
 
 def write_curve(corner, band, voltages, frequencies):
