@@ -4,16 +4,16 @@
 
 import json
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT))
 
-import loop  # noqa: E402
-import run_model  # noqa: E402
-from bench_common import BenchError  # noqa: E402
+from model import loop, run_model  # noqa: E402
+from bench_common import BenchError, split_subcircuits  # noqa: E402
 
 F_REF = 250e6
 RATIOS = (12, 14, 16, 18)
@@ -24,35 +24,87 @@ BANDS = 32
 # ----------------------------------------------------------------------------
 # Filter
 # ----------------------------------------------------------------------------
-# Nominal values of spice/filter.sp, before the corner's scale factors.
-FILTER_R = 6.0e3
-FILTER_C1 = 16e-12
-FILTER_C2 = 0.9e-12
-FORCE_R = 2.6e3
+FORCE_R = 2.6e3         # ladder tap and closed switch, before rscale
 LEAKAGE = 1e-9          # floor where the pump deck reads less
 
 
-def corner_scales(header):
-    """rscale and cscale from the corner's header text."""
-    scales = {}
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def header_params(header):
+    params = {}
     for line in header.splitlines():
-        words = line.replace("=", " ").split()
-        if len(words) == 3 and words[0].lower() == ".param" and words[1] in ("rscale", "cscale"):
-            scales[words[1]] = float(words[2])
-    for name in ("rscale", "cscale"):
-        if name not in scales or not scales[name] > 0:
-            raise BenchError(f"corner header gives no positive {name}")
-    return scales["rscale"], scales["cscale"]
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line) if line.lower().startswith(".param") else []:
+            params[name.lower()] = value
+    return params
+
+
+def element_value(text, params):
+    """Value of {number*name} or a plain number."""
+    match = re.fullmatch(r"\{\s*([^*\s]+)\s*\*\s*(\w+)\s*\}", text.strip())
+    if match:
+        name = match.group(2).lower()
+        if name not in params:
+            raise BenchError(f"no parameter {name} in the header")
+        return spice_number(match.group(1)) * spice_number(params[name])
+    return spice_number(text)
+
+
+def filter_values(cells, header):
+    """R, C1 and C2 of the loop filter as simulated at the corner.
+
+    R runs from vctrl to the zero node, C1 from the zero node to vss and C2
+    from vctrl to vss. The {cwire} loads are left out."""
+    block = split_subcircuits(cells).get("filter")
+    if block is None:
+        raise BenchError("the netlist holds no filter subcircuit")
+    lines = block.splitlines()
+    ports = lines[0].split()[2:]
+    if len(ports) != 2:
+        raise BenchError(f"filter ports {ports}, needs vctrl and vss")
+    vctrl, vss = (port.lower() for port in ports)
+    params = header_params(header)
+
+    resistors, capacitors = [], []
+    for line in lines[1:]:
+        fields = line.split("$")[0].split()
+        if len(fields) < 4 or fields[0][0].lower() not in "rc" or "cwire" in fields[3].lower():
+            continue
+        element = (fields[1].lower(), fields[2].lower(), element_value(fields[3], params))
+        (resistors if fields[0][0].lower() == "r" else capacitors).append(element)
+    if len(resistors) != 1 or len(capacitors) != 2:
+        raise BenchError(f"filter has {len(resistors)} resistors and {len(capacitors)} capacitors, needs 1 and 2")
+
+    first, second, r = resistors[0]
+    if vctrl not in (first, second):
+        raise BenchError("the filter resistor does not touch vctrl")
+    zero = second if first == vctrl else first
+    by_node = {frozenset((a, b)): value for a, b, value in capacitors}
+    c1 = by_node.get(frozenset((zero, vss)))
+    c2 = by_node.get(frozenset((vctrl, vss)))
+    if c1 is None or c2 is None:
+        raise BenchError("the filter capacitors are not from the zero node and vctrl to vss")
+    return r, c1, c2
 
 
 # ----------------------------------------------------------------------------
 # Parameter set
 # ----------------------------------------------------------------------------
-def parameters(corner_name, vdd, header, ring_table, unwanted, pump, pfd, divider):
+def parameters(corner_name, vdd, header, cells, ring_table, unwanted, pump, pfd, divider):
     """The model's parameter set from the block figures of one corner."""
     vctrl, freq = ring_table
     bands, ratios = unwanted
-    rscale, cscale = corner_scales(header)
+    r, c1, c2 = filter_values(cells, header)
+    if "rscale" not in header_params(header):
+        raise BenchError("corner header gives no rscale")
+    rscale = spice_number(header_params(header)["rscale"])
     if len(freq) != BANDS or any(len(row) != len(vctrl) for row in freq):
         raise BenchError(f"ring table is not {BANDS} bands by {len(vctrl)} voltages")
     if any(b <= a for a, b in zip(vctrl, vctrl[1:])):
@@ -74,9 +126,9 @@ def parameters(corner_name, vdd, header, ring_table, unwanted, pump, pfd, divide
         "compliance_v": list(pump["compliance_v"]),
         "pfd_reset_s": pfd["pfd_reset_s"],
         "divider_max_hz": divider["divider_max_hz"],
-        "r_ohm": FILTER_R * rscale,
-        "c1_f": FILTER_C1 * cscale,
-        "c2_f": FILTER_C2 * cscale,
+        "r_ohm": r,
+        "c1_f": c1,
+        "c2_f": c2,
         "force_v": [0.40 * vdd, 0.50 * vdd, 0.60 * vdd],
         "force_r_ohm": FORCE_R * rscale,
         "leak_a": max(abs(pump.get("leak_a", 0.0)), LEAKAGE),

@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import re
 import resource
 import sys
 from pathlib import Path
@@ -16,8 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockdecks  # noqa: E402
 import measure  # noqa: E402
+import model_fit  # noqa: E402
 import ring  # noqa: E402
-from bench_common import BenchError, Corner, band_params, bits, run_deck, split_subcircuits  # noqa: E402
+from bench_common import BenchError, Corner, band_params, bits, run_deck  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import model_agreement, step_response  # noqa: E402
 
@@ -169,72 +169,6 @@ def reset_pulse(data, level, t_from):
 # ----------------------------------------------------------------------------
 # Model from the loop bench's own measurements
 # ----------------------------------------------------------------------------
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not match:
-        raise BenchError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
-
-
-def header_params(header):
-    params = {}
-    for line in header.splitlines():
-        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line) if line.lower().startswith(".param") else []:
-            params[name.lower()] = value
-    return params
-
-
-def element_value(text, params):
-    """Value of {number*name} or a plain number."""
-    match = re.fullmatch(r"\{\s*([^*\s]+)\s*\*\s*(\w+)\s*\}", text.strip())
-    if match:
-        name = match.group(2).lower()
-        if name not in params:
-            raise BenchError(f"no parameter {name} in the header")
-        return spice_number(match.group(1)) * spice_number(params[name])
-    return spice_number(text)
-
-
-def filter_values(cells, header):
-    """R, C1 and C2 of the loop filter as simulated at the corner.
-
-    R runs from vctrl to the zero node, C1 from the zero node to vss and C2
-    from vctrl to vss. The {cwire} loads are left out."""
-    block = split_subcircuits(cells).get("filter")
-    if block is None:
-        raise BenchError("the netlist holds no filter subcircuit")
-    lines = block.splitlines()
-    ports = lines[0].split()[2:]
-    if len(ports) != 2:
-        raise BenchError(f"filter ports {ports}, needs vctrl and vss")
-    vctrl, vss = (port.lower() for port in ports)
-    params = header_params(header)
-
-    resistors, capacitors = [], []
-    for line in lines[1:]:
-        fields = line.split("$")[0].split()
-        if len(fields) < 4 or fields[0][0].lower() not in "rc" or "cwire" in fields[3].lower():
-            continue
-        element = (fields[1].lower(), fields[2].lower(), element_value(fields[3], params))
-        (resistors if fields[0][0].lower() == "r" else capacitors).append(element)
-    if len(resistors) != 1 or len(capacitors) != 2:
-        raise BenchError(f"filter has {len(resistors)} resistors and {len(capacitors)} capacitors, needs 1 and 2")
-
-    first, second, r = resistors[0]
-    if vctrl not in (first, second):
-        raise BenchError("the filter resistor does not touch vctrl")
-    zero = second if first == vctrl else first
-    by_node = {frozenset((a, b)): value for a, b, value in capacitors}
-    c1 = by_node.get(frozenset((zero, vss)))
-    c2 = by_node.get(frozenset((vctrl, vss)))
-    if c1 is None or c2 is None:
-        raise BenchError("the filter capacitors are not from the zero node and vctrl to vss")
-    return r, c1, c2
-
-
 def local_gain(voltages, frequencies, vctrl):
     """Slope of the curve segment that holds vctrl, in units of frequencies per volt."""
     for index in range(len(voltages) - 1):
@@ -297,7 +231,7 @@ def run_loop(corner, t_stop=None, timing_only=False):
 
     # model
     pump = blockdecks.pump_currents(corner, [PUMP_CODE])[PUMP_CODE]
-    filter_parts = filter_values(corner.cells, corner.header)
+    filter_parts = model_fit.filter_values(corner.cells, corner.header)
     reset = reset_pulse(data, 0.5 * corner.vdd, t_stop - LOCK_WINDOW)
     print_figures({
         "pump_up_ua": pump[0] * 1e6, "pump_dn_ua": pump[1] * 1e6, "reset_pulse_ps": reset * 1e12,
@@ -329,9 +263,42 @@ def write_errors(corner, times, errors):
 # Blocks
 # ----------------------------------------------------------------------------
 def run_blocks(corner):
-    table = ring.band_table(corner)
-    for name, value in measure.band_figures(table).items():
-        print(f"{name} = {value:.4f}")
+    voltages, table = ring.ring_table(corner)
+    print_figures(measure.band_figures(ring.band_rows(voltages, table)))
+    bands, ratios = ring.unwanted_ratios(corner)
+    print_figures({f"unwanted_ratio_band{band}": ratio for band, ratio in zip(bands, ratios)})
+
+    # model parameters from the block decks
+    pump = blockdecks.pump(corner)
+    pfd = blockdecks.pfd(corner)
+    divider = blockdecks.divider(corner)
+    buffer = blockdecks.d2s(corner)
+    ends = {"0p20v": 0, "0p45v": 2}
+    print_figures({f"icp_up_c{code}_ua": pump["icp_up_a"][code] * 1e6 for code in blockdecks.CODES})
+    print_figures({f"icp_dn_c{code}_ua": pump["icp_dn_a"][code] * 1e6 for code in blockdecks.CODES})
+    print_figures({f"pump_mismatch_{name}_pct": 100 * blockdecks.worst(row[index] for row in pump["mismatch_by_code"].values())
+                   for name, index in ends.items()})
+    print_figures({
+        "pump_mismatch_pct": 100 * pump["pump_mismatch"],
+        "pump_compliance_low_v": pump["compliance_v"][0],
+        "pump_compliance_high_v": pump["compliance_v"][1],
+        "pfd_reset_ps": pfd["pfd_reset_s"] * 1e12,
+        "divider_max_ghz": divider["divider_max_hz"] / 1e9,
+        "divider_capped": divider["divider_capped"],
+        "d2s_delay_ps": buffer["d2s_delay_s"] * 1e12,
+    })
+
+    # model
+    params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, (voltages, table), (bands, ratios),
+                                  pump, pfd, divider)
+    model_fit.write_parameters(params, corner.work / "model_params.json")
+    rows, lines = model_fit.model_rows(params, corner.work / "model")
+    for line in lines:
+        print(line)
+    print_figures(rows)
+    print("bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg and relock_us come from the model: "
+          "the real logic around real-number blocks fitted from this bench's runs at the corner.")
+    print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
 
 
 def run_elaborate(corner):
