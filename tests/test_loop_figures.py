@@ -13,6 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import model_fit  # noqa: E402
 import pll_bench  # noqa: E402
 from bench_common import BenchError  # noqa: E402
 from measure import MeasureError, Vectors, lock_error_ps  # noqa: E402
@@ -296,14 +297,14 @@ HEADER = "* tt\n.param vdd=0.7\n.param rscale=1.2\n.param cscale=0.8\n.param cwi
 
 def test_filter_values():
     cells = (CASES / "loop_filter.sp").read_text()
-    r, c1, c2 = pll_bench.filter_values(cells, HEADER)
+    r, c1, c2 = model_fit.filter_values(cells, HEADER)
     assert (r, c1, c2) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9)
 
     lines = cells.splitlines()
     first, second = lines.index(next(line for line in lines if line.startswith("C1"))), \
         lines.index(next(line for line in lines if line.startswith("C2")))
     lines[first], lines[second] = lines[second], lines[first]
-    assert pll_bench.filter_values("\n".join(lines), HEADER) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9)
+    assert model_fit.filter_values("\n".join(lines), HEADER) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9)
 
 
 @pytest.mark.parametrize("change", [
@@ -315,16 +316,16 @@ def test_filter_values():
 def test_filter_values_refuse(change):
     cells = (CASES / "loop_filter.sp").read_text().replace(*change)
     with pytest.raises(BenchError):
-        pll_bench.filter_values(cells, HEADER)
+        model_fit.filter_values(cells, HEADER)
 
 
 def test_spice_number():
-    assert pll_bench.spice_number("6.0k") == pytest.approx(6e3)
-    assert pll_bench.spice_number("0.9p") == pytest.approx(0.9e-12)
-    assert pll_bench.spice_number("2meg") == pytest.approx(2e6)
-    assert pll_bench.spice_number("1.5e-3") == pytest.approx(1.5e-3)
+    assert model_fit.spice_number("6.0k") == pytest.approx(6e3)
+    assert model_fit.spice_number("0.9p") == pytest.approx(0.9e-12)
+    assert model_fit.spice_number("2meg") == pytest.approx(2e6)
+    assert model_fit.spice_number("1.5e-3") == pytest.approx(1.5e-3)
     with pytest.raises(BenchError):
-        pll_bench.spice_number("six")
+        model_fit.spice_number("six")
 
 
 def test_local_gain():
