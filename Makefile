@@ -7,7 +7,7 @@ BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
-.PHONY: all build test loop timing blocks standin signoff pending plots clean
+.PHONY: all build test loop timing blocks model-params band-table logic standin signoff pending plots clean
 
 all: build test
 
@@ -45,6 +45,23 @@ timing: $(VENV)/ready
 
 blocks: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py blocks --corner $(CORNER) --dir $(BUILD)/blocks/$(CORNER)
+
+# The logic bench's typical model set, fitted by the blocks bench at tt.
+model-params: $(VENV)/ready
+	$(PYTHON) benches/pll_bench.py blocks --corner tt --dir $(BUILD)/blocks/tt
+	$(PYTHON) model/run_model.py typical --fit $(BUILD)/blocks/tt/model_params.json > model/params_typical.json
+
+# Ring tables at the middle force level and the logic's band count ranges.
+# Needs `make blocks` at tt, ss and ff first.
+band-table: $(VENV)/ready
+	$(PYTHON) benches/ring.py middle tt 0.70 $(BUILD)/blocks/tt/bands.txt > rtl/ring_tables/tt.txt
+	$(PYTHON) benches/ring.py middle ss 0.665 $(BUILD)/blocks/ss/bands.txt > rtl/ring_tables/ss.txt
+	$(PYTHON) benches/ring.py middle ff 0.735 $(BUILD)/blocks/ff/bands.txt > rtl/ring_tables/ff.txt
+	$(PYTHON) rtl/band_limits.py table
+	$(PYTHON) rtl/band_limits.py header
+
+logic: $(VENV)/ready
+	$(PYTHON) benches/logic_bench.py --dir $(BUILD)/logic
 
 # Bring-up only: the loop with the listed blocks as behavioural stand-ins.
 STANDIN ?= bias,vco,d2s,prescaler,counter,pfd,cp,clock_gate

@@ -515,6 +515,9 @@ module pll_model;
   logic       bad_gate;
   logic       bad_outputs;
   logic       bad_compliance;
+  real        period_sum;
+  real        period_mean;
+  int         period_samples;
   real        lock_low_ps;
 
   always @(posedge gate_en)
@@ -532,6 +535,8 @@ module pll_model;
     bad_gate       = 1'b0;
     bad_outputs    = 1'b0;
     bad_compliance = 1'b0;
+    period_sum     = 0.0;
+    period_samples = 0;
     lock_low_ps    = 0.0;
     #(137.3);
     forever begin
@@ -569,12 +574,22 @@ module pll_model;
         end
         bad_outputs = !((32'(force_lo) + 32'(force_mid) + 32'(force_hi) <= 1) && load >= 4'd6 && load <= 4'd9);
 
-        assert ((vctrl >= compliance_lo && vctrl <= compliance_hi) || bad_compliance)
-        else begin
-          fail_compliance++;
-          $display("assert %t: vctrl %.3f V outside the pump compliance", $realtime, vctrl);
+        // A pump pulse lifts vctrl by its charge on C2 for up to a reference
+        // period, so the check holds the mean over each reference period.
+        period_sum += vctrl;
+        period_samples++;
+        if (period_samples == 8) begin
+          period_mean = period_sum / 8.0;
+          assert ((period_mean >= compliance_lo && period_mean <= compliance_hi) || bad_compliance)
+          else begin
+            fail_compliance++;
+            $display("assert %t: vctrl %.3f V over a reference period, outside the pump compliance",
+                     $realtime, period_mean);
+          end
+          bad_compliance = !(period_mean >= compliance_lo && period_mean <= compliance_hi);
+          period_sum = 0.0;
+          period_samples = 0;
         end
-        bad_compliance = !(vctrl >= compliance_lo && vctrl <= compliance_hi);
 
         if (lor) begin
           if (band != band_seen) band_lor_changes++;

@@ -10,7 +10,8 @@ module sequencer #(
     parameter int LOCK_TIMEOUT  = 500,
     parameter int SLIP_LIMIT    = 8,
     parameter int SEARCH_LIMIT  = 3,
-    parameter int REF_RETURN    = 4
+    parameter int REF_RETURN    = 4,
+    parameter int ALIGN_CYCLES  = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -191,7 +192,7 @@ module sequencer #(
                     end
 
                     RELEASE: begin
-                        if (timer == 10'd2) begin
+                        if (timer == 10'(ALIGN_CYCLES + 1)) begin
                             timer <= '0;
                             state <= ACQUIRE;
                         end
@@ -269,7 +270,7 @@ module sequencer #(
                     end
 
                     RECOVER: begin
-                        if (timer == 10'd2) begin
+                        if (timer == 10'(ALIGN_CYCLES + 1)) begin
                             timer <= '0;
                             slips <= '0;
                             state <= RELOCK;
@@ -318,12 +319,17 @@ module sequencer #(
             bias_en       <= 1'b1;
             lock_enable   <= state == ACQUIRE || state == LOCKED || state == RELOCK;
 
+            // The ring and the counter restart on the reference edge that
+            // releases the PFD, so the first comparison after a release starts
+            // near zero phase error instead of anywhere in the period.
             case (state)
                 SEARCH:  ring_reset <= search_ring_reset;
                 BIAS,
                 FAULT:   ring_reset <= 1'b1;
                 RESTART: ring_reset <= ring_reset;
                 START:   ring_reset <= !manual_mode && ring_reset;
+                RELEASE,
+                RECOVER: ring_reset <= timer < 10'(ALIGN_CYCLES);
                 default: ring_reset <= 1'b0;
             endcase
 
@@ -352,8 +358,8 @@ module sequencer #(
 
             case (state)
                 RELEASE, RECOVER: begin
-                    pfd_rst <= timer == 10'd0;
-                    hold    <= timer != 10'd2;
+                    pfd_rst <= timer < 10'(ALIGN_CYCLES);
+                    hold    <= timer < 10'(ALIGN_CYCLES + 1);
                 end
                 ACQUIRE, LOCKED, RELOCK: begin
                     pfd_rst <= 1'b0;
