@@ -2,10 +2,6 @@
 # ============================================================================
 # blockdecks.py  Pump, PFD, divider and buffer figures for the model
 # ============================================================================
-"""Runs the block decks at one corner and returns their figures as dicts.
-
-    python3 benches/blockdecks.py --corner ss pump pfd divider d2s
-"""
 
 import argparse
 import resource

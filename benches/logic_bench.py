@@ -2,14 +2,6 @@
 # ============================================================================
 # logic_bench.py  Self-checking bench of the logic around the model
 # ============================================================================
-"""Command bench for signoff (no_corners), and the same run outside it.
-
-    python3 benches/logic_bench.py --dir build/logic [--rtl rtl] [--params model/params_typical.json]
-
-Under signoff the bench works in $SIGNOFF_DIR. Each case prints one line
-`case NAME: pass|fail  detail`, and the bench ends with `failures = N` and
-`unknown_outputs = N`. It exits non-zero only when something could not run.
-"""
 
 import argparse
 import os

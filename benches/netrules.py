@@ -2,15 +2,6 @@
 # ============================================================================
 # netrules.py  Netlist rules of the block subcircuits
 # ============================================================================
-"""Lists the breaches of the project's netlist rules in SPICE text.
-
-Every net inside a subcircuit carries a {cwire} capacitor, every resistor
-scales with rscale and every other capacitor with cscale, devices are named
-with N and drawn at the kit's one gate length of 20 nm, and no subcircuit
-instance carries m=.
-
-    python3 benches/netrules.py spice/*.sp
-"""
 
 import re
 import sys

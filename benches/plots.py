@@ -2,10 +2,6 @@
 # ============================================================================
 # plots.py  Tuning curve and lock transient plots
 # ============================================================================
-"""Draws doc/plots/*.png from a loop run folder.
-
-    python3 benches/plots.py build/loop/tt doc/plots tt
-"""
 
 import sys
 from pathlib import Path

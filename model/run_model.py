@@ -2,18 +2,11 @@
 # ============================================================================
 # run_model.py  Build and run the real-number PLL model
 # ============================================================================
-"""Verilator build and runs of model/pll_model.sv around rtl/pll_ctrl.sv.
-
-    python3 model/run_model.py calibrate --ratio 16 --work build/model
-    python3 model/run_model.py relock --ratio 18 --work build/model
-    python3 model/run_model.py typical > model/params_typical.json
-"""
 
 import argparse
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import subprocess

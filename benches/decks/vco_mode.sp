@@ -1,4 +1,7 @@
 vco_mode  VCO started from the unwanted-mode pattern
+* ============================================================================
+* vco_mode.sp  VCO started from the unwanted mode's phase pattern
+* ============================================================================
 .include header.spice
 .include cells.spice
 .include top.spice

@@ -1,4 +1,7 @@
 vco_sweep  VCO frequency over stepped band codes and control voltages
+* ============================================================================
+* vco_sweep.sp  VCO frequency over stepped bands and control voltages
+* ============================================================================
 .include header.spice
 .include cells.spice
 .include top.spice

@@ -1,4 +1,7 @@
 vco_tune  VCO tuning point with bias and buffer loads
+* ============================================================================
+* vco_tune.sp  VCO frequency at one band and control voltage
+* ============================================================================
 .include header.spice
 .include cells.spice
 .include top.spice

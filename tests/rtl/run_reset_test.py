@@ -2,13 +2,6 @@
 # ============================================================================
 # run_reset_test.py  Icarus reset test of the logic
 # ============================================================================
-"""Compile tests/rtl/reset_test.sv with the logic, run it and print its figure.
-
-    python3 tests/rtl/run_reset_test.py [--dir build/reset_test]
-
-Prints `unknown_outputs = N`. Exits non-zero when the compile or the run
-fails, times out, or does not print exactly one well-formed figure line.
-"""
 
 import argparse
 import re
@@ -79,7 +72,7 @@ def reset_test(folder, iverilog="iverilog", vvp="vvp"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Icarus reset test of the logic")
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "reset_test")
     parser.add_argument("--iverilog", default="iverilog")
     parser.add_argument("--vvp", default="vvp")
