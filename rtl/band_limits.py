@@ -12,7 +12,7 @@ BANDS = 32
 RATIOS = (12, 14, 16, 18)
 REFERENCE_GHZ = 0.25
 WINDOW = 128
-MARGIN = 0.05
+MARGIN = 0.15          # the crossings lie outside the three corners
 COUNT_BITS = 10
 
 HERE = Path(__file__).resolve().parent

@@ -6,7 +6,7 @@
 module pump_trim #(
     parameter int SETTLE     = 64,
     parameter int TRIM_K     = 1434,
-    parameter int GAIN_MIN   = 20,
+    parameter int GAIN_MIN   = 46,     // the code would stop at 31 below this
     parameter int GAIN_MAX   = 1500,
     parameter int TRIM_RESET = 16
 ) (

@@ -33,16 +33,16 @@ def committed_corners():
 # ----------------------------------------------------------------------------
 
 def test_band_15_at_16():
-    # 128 * 3.22 / 4 * 0.95 = 97.9 and 128 * 4.62875 / 4 * 1.05 = 155.5
-    assert count_range(3.22, 4.62875, 16) == (97, 156)
+    # 128 * 3.22 / 4 * 0.85 = 87.6 and 128 * 4.62875 / 4 * 1.15 = 170.3
+    assert count_range(3.22, 4.62875, 16) == (87, 171)
 
 
 def test_range_scales_with_ratio():
     low_12, high_12 = count_range(3.0, 4.0, 12)
     low_18, high_18 = count_range(3.0, 4.0, 18)
     assert low_12 > low_18 and high_12 > high_18
-    assert (low_12, high_12) == (121, 180)
-    assert (low_18, high_18) == (81, 120)
+    assert (low_12, high_12) == (108, 197)
+    assert (low_18, high_18) == (72, 131)
 
 
 def test_header_row_order():
