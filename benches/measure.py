@@ -355,15 +355,30 @@ def edges_per_interval(ref_edges, clock_edges):
 
 
 def phase_drift(times, errors, horizon):
-    """|last error| + |slope| x horizon, the slope fitted over all the errors."""
-    times = _increasing(_array(times, "times", 3), "times")
-    errors = _array(errors, "errors", 3)
+    """Largest |error| that the fitted slope reaches within horizon after the last error.
+
+    The slope is fitted over all the errors. When the slopes fitted to the
+    two halves share its sign and the later one is the smaller, it is taken to
+    keep shrinking by that ratio every half window, as the loop's settling
+    tail does; otherwise it runs on unchanged, as a frequency offset would."""
+    times = _increasing(_array(times, "times", 6), "times")
+    errors = _array(errors, "errors", 6)
     if times.size != errors.size:
         raise MeasureError(f"{times.size} times but {errors.size} errors")
     if not horizon > 0:
         raise MeasureError(f"horizon {horizon} is not positive")
+
     slope = np.polyfit(times - times[0], errors, 1)[0]
-    return float(abs(errors[-1]) + abs(slope) * horizon)
+    half = times.size // 2
+    early = np.polyfit(times[:half] - times[0], errors[:half], 1)[0]
+    late = np.polyfit(times[-half:] - times[-half], errors[-half:], 1)[0]
+    length = times[half] - times[0]
+    ratio = late / early if late * early > 0 and late * slope > 0 else 1.0
+    if ratio < 1.0:
+        reach = length * ratio * (1.0 - ratio ** (horizon / length)) / (1.0 - ratio)
+    else:
+        reach = horizon
+    return float(max(abs(errors[-1]), abs(errors[-1] + slope * reach)))
 
 
 def spread_at(t, v, at_times):

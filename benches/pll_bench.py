@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import math
 import resource
 import sys
 from pathlib import Path
@@ -28,14 +29,15 @@ F_REF            = 250e6
 F_TARGET         = ring.F_TARGET
 RATIO            = 16
 PUMP_CODE        = 16
-PHASE_STEP       = 100e-12
 LOCK_TOLERANCE   = 20e-12
 LOCK_CYCLES      = 20
 LOCK_WINDOW      = LOCK_CYCLES / F_REF
 SETTLE_ALLOWANCE = 120e-9
 DRIFT_CYCLES     = 200
 VCTRL_SPREAD     = 3e-3
-ALIGN_STOP       = 54e-9
+REFERENCE_START  = 1e-9
+HOLD_TIME        = 28e-9
+RELEASE_DELAY    = 50e-12
 TIMING_STOP      = 20e-9
 
 
@@ -62,29 +64,14 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def align(corner, band, vpreset):
-    """Reference timing for a pure phase step.
+def release_time():
+    """Just after the reference edge that follows HOLD_TIME.
 
-    A run with the PFD held gives the divider's edges and the reference
-    driver's delay, which the loop run repeats exactly up to the release.
-    The release comes after the pump's bias and the charge that the ring's
-    start couples into the filter have settled, because a pump released
-    earlier first pulls the ring away from the preset frequency."""
-    trial = 1.0e-9
-    folder, _ = run_deck(corner, "align", "loop.sp", loop_params(corner, band, vpreset, trial, ALIGN_STOP, ALIGN_STOP),
-                         t_stop=ALIGN_STOP, outputs=["loop.dat"])
-    data = measure.read_wrdata(folder / "loop.dat")
-    level = 0.5 * corner.vdd
-    divider = edges(data, "v(div)", level)
-    reference = edges(data, "v(ref)", level)
-    if len(divider) < 3 or len(reference) < 1:
-        raise BenchError("alignment run gave too few edges")
-    period = divider[-1] - divider[-2]
-    driver_delay = reference[0] - trial
-    release = divider[-1] + 0.25 * period
-    next_divider = divider[-1] + period
-    first_reference = next_divider - PHASE_STEP
-    return first_reference - driver_delay, release
+    The ring and the counter start from reset at the release, so the first
+    divider edge comes one count later, near the next reference edge, and the
+    step is set by the ring's start rather than by an alignment run."""
+    edge = REFERENCE_START + math.ceil(HOLD_TIME * F_REF) / F_REF
+    return edge + RELEASE_DELAY
 
 
 def loop_stop(release):
@@ -212,9 +199,7 @@ def run_loop(corner, t_stop=None, timing_only=False):
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     write_curve(corner, band, voltages, frequencies)
 
-    started = child_cpu_s()
-    tref, release = align(corner, band, vpreset)
-    print(f"align_cpu_s_per_ns = {(child_cpu_s() - started) / (ALIGN_STOP * 1e9):.3f}")
+    tref, release = REFERENCE_START, release_time()
     t_stop = t_stop or loop_stop(release)
     started = child_cpu_s()
     folder, _ = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, tref, release, t_stop),

@@ -8,8 +8,7 @@ gayring PLL design review
 The plan was checked against worked cases at the worst corner before any
 circuit was drawn. Each finding below gives the failing case, its severity,
 the fix carried by the design, and the test or run that covers it. A run
-marked "not built yet" stands on the pending list (signoff/pending) until the
-part that carries it lands.
+that has not been made stands on the pending list (signoff/pending).
 
 The findings of the first review are listed in the table below.
 
@@ -30,7 +29,7 @@ The findings of the first review are listed in the table below.
        measured with the real bias. Provisional span 1.9 to 7.6 GHz, six bits
        if the product exceeds 4.5:1.
      - Rows range_low, range_high and band_overlap of the blocks bench at
-       every corner. Crossing runs not built yet.
+       every corner. Crossing runs not run yet (pending as crossing_runs).
    * - 2
      - A pump current from the beta-multiplier makes Icp·R track 1/(µCox·R),
        which pushes the trimmed bandwidth to 15.3 to 17.4 MHz at ss.
@@ -38,16 +37,19 @@ The findings of the first review are listed in the table below.
      - Unit current is 0.25·vdd across a resistor of the filter's type, so
        Icp·R holds and the supply cancels in the trim. Filter 6.0 kΩ, 16 pF,
        0.9 pF, and the model keeps the PFD's sampling delay.
-     - Rows bandwidth_low, bandwidth_high and phase_margin (model, not built
-       yet). The pump bench deck prints the pump current at each corner.
+     - Rows bandwidth_low, bandwidth_high and phase_margin of the blocks
+       bench (model) at every corner and N = 12 to 18. The blocks bench
+       prints the pump current of every trim code at each corner.
    * - 3
      - With the reference gone, DN drains vctrl by about 205 mV in 8 ns at
        tt, the ring may stop, and lor never rises.
      - High
      - The first div_mid sample with no reference toggle raises hold, the
        second raises lor. The ring must run over the pump's whole compliance.
-     - Logic bench loss-of-reference case (not built yet). The ring's
-       oscillation from 0 V to vdd is run on the ring deck.
+     - Logic bench loss-of-reference cases at eight stop phases at N = 16
+       and two at N = 12 and 18. The ring's oscillation from 0 V to vdd on
+       bands 0 and 31 at every corner is recorded in
+       doc/notes/vco-rail-sweep.md.
    * - 4
      - At ss the first search probe samples the 125 MHz reference flop from a
        153 MHz div_mid, so lor fires and freezes the search.
@@ -55,7 +57,7 @@ The findings of the first review are listed in the table below.
      - The detector is armed when lock is first declared and disarmed during
        search and calibration.
      - Logic bench cold starts with the ring model at 0.5 and 2 times
-       typical (not built yet).
+       typical, which must end in fault with lor low.
    * - 5
      - The expected count range of a band spans the corners, so an unwanted
        ring mode within 0.54 to 1.86 times the wanted one passes.
@@ -63,31 +65,33 @@ The findings of the first review are listed in the table below.
      - The ring deck reports the unwanted mode, the divider deck shows an
        overdriven count below range, and a phase-order check is added if the
        modes cannot be told apart by count.
-     - Ring mode deck at each corner. Logic bench wrong-mode case (not built
-       yet).
+     - Ring mode runs of the blocks bench on bands 0, 16 and 31 at every
+       corner. Logic bench wrong-mode cases.
    * - 6
      - A top band that reaches only 4.42 GHz for 4.5 GHz slips a cycle every
        55 reference cycles and still passes a one-in-32 lock test.
      - Medium
      - Reachability is judged from the measured Kvco after calibration, and
        lock needs 64 clean reference cycles.
-     - Logic bench cases 2%, 5% and 10% beyond reach (not built yet).
+     - Logic bench cases 2%, 5% and 10% beyond reach, which must end in
+       fault without lock.
    * - 7
      - A force level of 0.65·vdd leaves the tuning window at ff, and there
        was no level for the search.
      - Medium
      - Force levels of 0.40, 0.50 and 0.60 of vdd, with force_mid for the
        search, and 1024-cycle counts.
-     - Pump deck at each force level. Model bandwidth rows at ff (not built
-       yet).
+     - The ring table of the blocks bench holds 0.40, 0.50 and 0.60 of vdd
+       on every band at every corner. Model bandwidth rows at ff.
    * - 8
      - A binary band search probes the middle band first, which runs at
        6.81 GHz at ff, above the divider's rating.
      - Medium
      - The search walks up from band 0, and the divider is rated to 5.0 GHz
        at every corner.
-     - Divider deck at 5.0 GHz at every corner. Logic bench highest probe
-       count (not built yet).
+     - Divider deck of the blocks bench, which divides correctly up to the
+       top of its 16 GHz search at every corner. The logic bench's cold
+       starts check the highest probe against the divider's rating.
    * - 9
      - About 540 BSIM-CMG devices at 16 ms a step make the loop run 27 to 41
        minutes a corner, and CI could not finish in 30 minutes.
@@ -100,10 +104,9 @@ The findings of the first review are listed in the table below.
 2 Cases from the second review
 ==============================
 
-A second reading of the plan raised five cases. None could be simulated yet,
-because each lies in the logic or the model, which are not built. Each case
-that holds for the plan is entered below with the rule the part must keep,
-and each stands on the pending list under its own key.
+A second reading of the plan raised five cases, each in the logic or the
+model. Each is entered below with the rule the part keeps and the case of
+the logic bench or the test that runs it.
 
 The cases of the second review are listed in the table below.
 
@@ -125,8 +128,8 @@ The cases of the second review are listed in the table below.
      - A missing toggle raises hold only while lock is declared. Hold clears
        at the next toggle unless lor is set. The lor function stays armed in
        relock.
-     - Logic bench relock at small phase errors and a single missing edge in
-       lock (not built yet, pending as lor_armed_relock_case).
+     - Logic bench cases lor_return_small_error, lor_return_leading and
+       missing_edge.
    * - 11
      - After a long loss at N = 18, leakage drifts vctrl past 0.55 V, the
        ring exceeds the divider's 5.0 GHz, the divider misses edges, and the
@@ -134,29 +137,236 @@ The cases of the second review are listed in the table below.
      - High
      - force_mid is closed while lor is set and opened when the sequencer
        releases the pump.
-     - Relock case with a long loss and vctrl drift (not built yet, pending
-       as relock_drift_case).
+     - Logic bench case long_loss_drift (20 µs at 100 nA of leakage, N =
+       18).
    * - 12
      - A ratio write after lock leaves the old band, which cannot reach the
        new frequency, and the loop rails.
      - Medium
      - A ratio write, or no relock within 2 µs with the reference present,
        closes the output gate and restarts from the band search.
-     - Logic bench ratio write from 16 to 12 (not built yet, pending as
-       ratio_write_case).
+     - Logic bench cases ratio_16_to_12 and ratio_16_to_18.
    * - 13
      - An RMS difference over the whole 0.35 µs run passes a transistor loop
        with twice the modelled gain at 9% against the 20% row.
      - Medium
      - The RMS window ends where the model's error first crosses zero, and
        the bench fails if the times to half the step differ by over 20%.
-     - Loop bench model comparison (not built yet, pending as
-       model_window_case).
+     - tests/test_loop_model.py feeds a response with twice the loop gain,
+       which gives 43%, and the loop bench prints model_error_pct.
    * - 14
      - A loop pinned 0.5% off frequency slips every 200 cycles, looks clean
        for 64 cycles when UP is sampled 2 ns late, and is declared locked.
      - Medium
      - Lock detection counts UP or DN pulses wider than about 200 ps. Slips
        after lock is lost with the reference present force a new search.
-     - Logic bench pinned loop at 0.5% and 1% off (not built yet, pending as
-       slip_detect_case).
+     - Logic bench cases slip_0.1pct, slip_0.5pct and slip_1pct.
+
+3 Repairs after the first loop
+==============================
+
+The first transistor loop was read again against the kit and its own benches.
+The faults found, and their repairs, are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The ring's tuning loads (l=320n), tails and floor loads (l=40n) and
+       the bias's long devices (l=40n, l=200n) lie outside the kit's one
+       gate length. Its cards hold one parameter set at l = 21 nm, so those
+       devices were extrapolations that no layout could build.
+     - High
+     - Every device redrawn at l=20n. Each load branch of the stage is a
+       short slvt device at vctrl beside a fixed lvt device biased from a
+       copy of the bias current, so the gain stays near the first ring's.
+       The bands were re-centred.
+     - netrules.py fails any device whose l is not 20n
+       (tests/test_netrules.py), and every bench applies the rules to the
+       netlist it simulates. Rows range_low, range_high and band_overlap at
+       every corner.
+   * - 16
+     - A synthetic run 100 ppm off frequency printed lock_error_ps = 11.6 ps,
+       and one whose divider locked while clk_out ran at 17 times the
+       reference printed 6.0 ps.
+     - High
+     - Over the last 20 reference cycles the loop bench requires exactly 16
+       clk_out periods in every reference period, a phase-error slope that
+       cannot carry the error out of the 20 ps band within 200 reference
+       cycles, and vctrl within 3 mV. A run that misses one fails the bench
+       and prints no lock figure.
+     - tests/test_loop_figures.py feeds both synthetic runs and a good one.
+       tests/test_measure.py holds the slope projection's known answers.
+   * - 17
+     - The ring deck printed ph1_lag, but nothing read it, so a ring in the
+       unwanted mode gave band figures. vco_mode.sp could not run.
+     - Medium
+     - Every ring window fails when the stage-1 lag is more than 0.05 cycle
+       off 0.125. vco_mode.sp includes the top and starts from the unwanted
+       mode's 0.375-cycle pattern. On bands 0, 16 and 31 at every corner the
+       ring fell back into the wanted mode within about 0.3 ns, so the
+       printed ratio is 0 (doc/notes/vco-unwanted-mode.md).
+     - tests/test_ring.py. The blocks bench prints unwanted_ratio_band0,
+       band16 and band31 at every corner.
+   * - 18
+     - No bench ran cp.sp, pfd.sp, divider.sp, d2s.sp or vco_mode.sp,
+       although the documents cited them.
+     - Medium
+     - The blocks bench runs them at every corner and prints the model's
+       parameters from them. A document figure names the run that printed
+       it.
+     - Blocks bench at every corner. tests/test_blockdecks.py.
+   * - 19
+     - At ss and code 16 the sourcing current fell from 35.1 to 28.3 µA over
+       0.2 to 0.5 V, and UP/DN mismatch reached -6.2% at 0.5 V.
+     - High
+     - Each trim bit has its own switch pair of one fin per unit, the
+       replica-matching amplifier runs 2.5 µA a side into stacked unit
+       loads, and the reference amplifier's load is a stack of three.
+     - The blocks bench prints the worst mismatch over codes 4 to 31 at
+       0.20, 0.325 and 0.45 V at every corner (within 1.6%).
+   * - 20
+     - Mutants that swapped the phase-error sign, doubled the spur and power
+       window, kept the farther band, paired the wrong sweep points, took
+       errors from before the release or took f_low and f_high from the
+       first and last band all passed the tests.
+     - Medium
+     - Known-answer tests of the loop figures, the band search and the band
+       table on synthetic data, with extremes in both orders.
+     - tests/test_loop_figures.py and tests/test_ring.py.
+   * - 21
+     - Documents and notes named the build of the simulator and the design
+       runs in other terms than the project's, four decks lacked the ruled
+       banner, and some scripts began with a usage summary.
+     - Low
+     - Text rewritten, banners added, usage summaries removed.
+     - Read by hand.
+
+4 Findings while building the logic and the model
+=================================================
+
+The faults met while the logic, the model and the benches were brought up
+are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - After a 200 ns loss of reference at N = 12 (band 4, 1.38 GHz/V, trim
+       18), vctrl averaged 0.540 V over a reference period in the relock,
+       above the pump's 0.522 V compliance at tt, because the free-running
+       ring left up to a whole period of phase error to pull in.
+     - Medium
+     - The release after calibration and after a loss of reference holds the
+       ring and the counter in reset for two reference cycles and lets them
+       go on the edge that releases the PFD, so the loop starts near zero
+       phase error (doc/notes/rtl-release-phase-alignment.md).
+     - Logic bench cases lor_n12_phase2 and lor_n12_phase6.
+   * - 23
+     - The lock slope check projected the settling tail of a correct loop as
+       a straight line and refused it at ss (25.7 ps against 20 ps).
+     - Medium
+     - The projection lets the slope shrink by the ratio of the slopes of
+       the two halves of the window when both share its sign and the later
+       one is the smaller. A frequency offset keeps its slope.
+     - tests/test_measure.py: a 100 ppm offset gives 88.6 ps, a 100 ns tail
+       its last error.
+   * - 24
+     - The measured fine range is ±4.1% to ±12.9% over the bands and
+       corners, below the plan's ±8% on the low bands at every corner and on
+       most bands at ss and ff.
+     - Low
+     - None. The search needs only the overlap of adjacent bands, which is
+       at least 43%, and the lock point is predicted from the counted gain.
+     - Row band_overlap at every corner.
+
+5 Review of the changed plan
+============================
+
+The changed plan (new ring and pump, trim law, release with ring reset,
+model assertions and loop checks) was given with the specification to a
+reviewer who had no part in it, and who worked its cases by hand. The
+findings are listed in the table below, each with what the design now does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 25
+     - Four kit buffers give a pulse-width threshold of about 60 to 115 ps
+       over the corners, not 200 ps, and the flow's buffer removal would
+       take the chain out. At ff the PFD's reset pulse alone comes near it.
+     - High
+     - Open. The chain's cells and length are set with the flow, where they
+       must be kept from removal and their delay read at every corner.
+     - Pending as rtl_pulse_delay_chain.
+   * - 26
+     - The assertion on hold with a force switch closed would fire in a loss
+       of reference, where hold, force_mid and lor are high together.
+     - High
+     - None needed. The assertion holds only outside lor and while the PFD
+       is released, and the loss cases pass it.
+     - Logic bench loss-of-reference cases.
+   * - 27
+     - lock would stay high through a loss of reference, since lock is
+       judged once a reference cycle.
+     - Medium
+     - None needed. The status output is lock and not lor.
+     - rtl/pll_ctrl.sv, read by hand. No bench case checks it on its own.
+   * - 28
+     - The trim takes the chord gain between 0.40 and 0.60 of vdd. A lock
+       point near 0.30 of vdd, where the local gain is about half the chord
+       gain, would bring the bandwidth near 5 MHz.
+     - High
+     - Open. The lock points of the cold starts lie between 0.33 and 0.42 V
+       at every corner and ratio, where the rows hold. A recalibration on
+       the force pair around the predicted lock point is not built.
+     - Pending as review_lock_point_edge.
+   * - 29
+     - Between 20 and 45 counts the trim code stays at 31 with no fault, so
+       the loop gain could fall to 0.43 times its aim.
+     - Medium
+     - A gain below 46 counts, where the code would stop at 31, raises
+       fault.
+     - rtl/pump_trim.sv (GAIN_MIN). No case of the logic bench gives a gain
+       between 20 and 46 counts.
+   * - 30
+     - The loop bench's slope check fails a correct loop at ss, and the
+       time to half the step was judged to one reference cycle.
+     - Medium
+     - The slope projection follows the decay of the tail (row 23). The
+       half-step times are interpolated between reference edges.
+     - tests/test_measure.py and tests/test_loop_model.py.
+   * - 31
+     - The count ranges span tt, ss and ff only, but the crossings split the
+       device and resistor factors and can land a good ring outside them.
+     - Medium
+     - The ranges are widened by 15% instead of 5%. The crossing runs will
+       show whether that holds.
+     - tests/rtl/test_band_limits.py. Crossing runs pending as
+       crossing_runs.
+   * - 32
+     - A restart that resets the ring on the edge that closes the gate could
+       pass a short last pulse.
+     - Low
+     - None needed. A restart or ratio write closes the gate four reference
+       cycles before the search resets the ring, and a release follows a
+       closed gate.
+     - The gate bench will sweep gate_en over the period (pending as gate).

@@ -128,7 +128,8 @@ def test_locked_run_figures(good):
     assert figures["step_ps"] == pytest.approx(100.0, abs=0.2)
     assert figures["settle_ns"] == pytest.approx(81.0 - 50.25, abs=0.01)
     assert figures["lock_error_ps"] == pytest.approx(11.0, abs=0.05)
-    assert figures["lock_drift_ps"] == pytest.approx(TAIL + 10 / 665 * 200, abs=0.05)
+    # the slope of -10/665 ps a cycle carries the 3 ps tail through zero to 0 ps
+    assert figures["lock_drift_ps"] == pytest.approx(TAIL, abs=0.05)
     assert figures["vctrl_spread_mv"] == pytest.approx(spread * 1e3, abs=0.005)
     assert figures["spur_dbc"] == pytest.approx(spur, abs=0.3)
     assert figures["power_mw"] == pytest.approx(2.1, rel=1e-3)
@@ -138,6 +139,7 @@ def test_extremes_in_both_orders(good):
     swapped = synthetic_run(settled_errors(first=-11.0, second=9.0))
     figures, _, _ = pll_bench.loop_figures(CORNER, swapped, RELEASE, T_STOP)
     assert figures["lock_error_ps"] == pytest.approx(11.0, abs=0.05)
+    # here the slope of +10/665 ps a cycle carries the tail away from zero
     assert figures["lock_drift_ps"] == pytest.approx(TAIL + 10 / 665 * 200, abs=0.05)
 
     larger_first = synthetic_run(settled_errors(first=-15.0, second=9.0))

@@ -344,12 +344,43 @@ def test_phase_drift():
     assert phase_drift(times, rising, horizon) == pytest.approx(2.95e-12 + 10e-12)
     assert phase_drift(times, falling, horizon) == pytest.approx(2.95e-12 + 10e-12)
     assert phase_drift(times, np.full(20, -4e-12), horizon) == pytest.approx(4e-12)
+    # a slope towards zero carries the error through it and out the other side
+    towards = 6e-12 - 0.1e-12 * np.arange(20)
+    assert phase_drift(times, towards, horizon) == pytest.approx(abs(4.1e-12 - 20e-12))
+
+
+def test_phase_drift_of_frequency_offset():
+    # 100 ppm of a 4 ns period adds 0.4 ps a cycle, 80 ps over 200 cycles
+    times = REFERENCE_PERIOD * np.arange(20)
+    errors = 1e-12 + 0.4e-12 * np.arange(20)
+    assert phase_drift(times, errors, 200 * REFERENCE_PERIOD) == pytest.approx(8.6e-12 + 80e-12)
+    assert phase_drift(times, -errors, 200 * REFERENCE_PERIOD) == pytest.approx(8.6e-12 + 80e-12)
+
+
+def test_phase_drift_of_settling_tail():
+    # a tail of 100 ns time constant shrinks by exp(-40/100) every ten cycles
+    times = REFERENCE_PERIOD * np.arange(20)
+    for sign in (1.0, -1.0):
+        errors = sign * 20e-12 * np.exp(-times / 100e-9)
+        drift = phase_drift(times, errors, 200 * REFERENCE_PERIOD)
+        assert drift == pytest.approx(abs(errors[-1]))
+        # the same tail carried on as a straight line leaves the 20 ps band
+        linear = abs(errors[-1] + np.polyfit(times, errors, 1)[0] * 200 * REFERENCE_PERIOD)
+        assert linear > 20e-12
+
+
+def test_phase_drift_growing_slope_is_not_shrunk():
+    times = REFERENCE_PERIOD * np.arange(20)
+    errors = 0.02e-12 * np.arange(20) ** 2
+    slope = np.polyfit(times, errors, 1)[0]
+    assert phase_drift(times, errors, 200 * REFERENCE_PERIOD) == pytest.approx(
+        errors[-1] + slope * 200 * REFERENCE_PERIOD, rel=1e-9)
 
 
 def test_phase_drift_failures():
     times = REFERENCE_PERIOD * np.arange(20)
     with pytest.raises(MeasureError):
-        phase_drift(times[:2], np.zeros(2), 1e-6)
+        phase_drift(times[:5], np.zeros(5), 1e-6)
     with pytest.raises(MeasureError):
         phase_drift(times, np.zeros(19), 1e-6)
     with pytest.raises(MeasureError):

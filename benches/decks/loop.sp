@@ -27,7 +27,6 @@ PLL closed loop on transistors, preset band and control voltage
 .param tstop=20n   $ set by the bench
 .param tmax=5p     $ set by the bench
 
-.param tring=1n
 .param edge=20p
 
 * ----------------------------------------------------------------------------
@@ -87,8 +86,9 @@ xlfmi vbench force_mid bench_level bit=0
 xlfhi vbench force_hi  bench_level bit=0
 xlgat vbench gate_en   bench_level bit=1
 
-* Ring reset and PFD reset fall at tring and trelease.
-Vring  ringsrc 0 pulse(0 {vdd} {tring} {edge} {edge} 1 2)
+* The ring, the counter and the PFD leave reset together just after a
+* reference edge, as the logic releases them.
+Vring  ringsrc 0 pulse(0 {vdd} {trelease} {edge} {edge} 1 2)
 xring  vbench 0 ringsrc ring_reset bench_inv
 Vprst  prstsrc 0 pulse(0 {vdd} {trelease} {edge} {edge} 1 2)
 xprst  vbench 0 prstsrc pfd_rst bench_inv
