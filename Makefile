@@ -79,7 +79,7 @@ pending:
 
 plots: $(VENV)/ready
 	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
-	$(PYTHON) benches/plots.py $(BUILD)/loop/$(CORNER) doc/plots $(CORNER)
+	$(PYTHON) benches/plots.py $(BUILD)/blocks/$(CORNER) $(BUILD)/loop/$(CORNER) doc/plots $(CORNER)
 
 clean:
 	rm -rf $(BUILD)
