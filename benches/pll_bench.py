@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -28,31 +29,48 @@ from model.step import model_agreement, step_response  # noqa: E402
 F_REF            = 250e6
 F_TARGET         = ring.F_TARGET
 RATIO            = 16
-PUMP_CODE        = 16
+GAIN_CYCLES      = 1024
+FORCE_LO, FORCE_HI = 0.40, 0.60
+TRIM_RTL         = Path(__file__).resolve().parent.parent / "rtl" / "pump_trim.sv"
 LOCK_TOLERANCE   = 20e-12
 LOCK_CYCLES      = 20
 LOCK_WINDOW      = LOCK_CYCLES / F_REF
-SETTLE_ALLOWANCE = 120e-9
+SETTLE_ALLOWANCE = 130e-9
 DRIFT_CYCLES     = 200
 VCTRL_SPREAD     = 3e-3
-REFERENCE_START  = 1e-9
-HOLD_TIME        = 28e-9
-RELEASE_DELAY    = 50e-12
+ALIGN_STOP       = 54e-9
 TIMING_STOP      = 20e-9
 
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-def loop_params(corner, band, vpreset, tref, trelease, tstop):
-    return band_params(band) | dict(zip(["t4", "t3", "t2", "t1", "t0"], bits(PUMP_CODE, 5))) | {
+def loop_params(corner, band, vpreset, tstop, code=16):
+    return band_params(band) | dict(zip(["t4", "t3", "t2", "t1", "t0"], bits(code, 5))) | {
         "l3": 1, "l2": 0, "l1": 0, "l0": 0,
         "vpreset": f"{vpreset:.5f}",
-        "tref": f"{tref * 1e12:.2f}p",
-        "trelease": f"{trelease * 1e12:.2f}p",
         "tstop": f"{tstop * 1e12:.2f}p",
         "tmax": corner.max_step,
     }
+
+
+def trim_constant(path=TRIM_RTL):
+    """TRIM_K of the pump-trim logic, read from the RTL so that the two never differ."""
+    match = re.search(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)", Path(path).read_text())
+    if not match:
+        raise BenchError(f"no TRIM_K parameter in {path}")
+    return int(match.group(1))
+
+
+def trim_code(voltages, frequencies, vdd, trim_k):
+    """The code that the pump trim would set on this band: round(TRIM_K / gain)
+    within 1 to 31, with the gain in divider counts over GAIN_CYCLES reference
+    cycles between the force levels, read off the tuning curve in GHz."""
+    low, high = (float(np.interp(share * vdd, voltages, frequencies)) for share in (FORCE_LO, FORCE_HI))
+    gain = (low - high) * 1e9 / RATIO * GAIN_CYCLES / F_REF
+    if not gain > 0:
+        raise BenchError(f"the band's frequency does not fall between the force levels ({low:.4f}, {high:.4f} GHz)")
+    return min(31, max(1, int(math.floor(trim_k / gain + 0.5)))), gain
 
 
 def edges(data, name, level):
@@ -64,19 +82,11 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def release_time():
-    """Just after the reference edge that follows HOLD_TIME.
+def loop_stop():
+    """Stop time on the 0.01 ps grid that the deck is given, so the data ends at it exactly.
 
-    The ring and the counter start from reset at the release, so the first
-    divider edge comes one count later, near the next reference edge, and the
-    step is set by the ring's start rather than by an alignment run."""
-    edge = REFERENCE_START + math.ceil(HOLD_TIME * F_REF) / F_REF
-    return edge + RELEASE_DELAY
-
-
-def loop_stop(release):
-    """Stop time on the 0.01 ps grid that the deck is given, so the data ends at it exactly."""
-    return round((release + SETTLE_ALLOWANCE + LOCK_WINDOW) * 1e14) / 1e14
+    The deck releases the PFD within one reference period after ALIGN_STOP."""
+    return round((ALIGN_STOP + 1 / F_REF + SETTLE_ALLOWANCE + LOCK_WINDOW) * 1e14) / 1e14
 
 
 # ----------------------------------------------------------------------------
@@ -198,14 +208,20 @@ def run_loop(corner, t_stop=None, timing_only=False):
     print(f"preset_vctrl_v = {vpreset:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     write_curve(corner, band, voltages, frequencies)
+    code, gain = trim_code(voltages, frequencies, corner.vdd, trim_constant())
+    print(f"trim_code = {code}")
+    print(f"gain_counts = {gain:.2f}")
 
-    tref, release = REFERENCE_START, release_time()
-    t_stop = t_stop or loop_stop(release)
+    t_stop = t_stop or loop_stop()
     started = child_cpu_s()
-    folder, _ = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, tref, release, t_stop),
-                         t_stop=t_stop, outputs=["loop.dat"])
+    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, t_stop, code),
+                           t_stop=t_stop, outputs=["loop.dat"])
+    release = measure.figure(log, "release_s")
+    if not ALIGN_STOP < release < ALIGN_STOP + 1 / F_REF + 1e-12:
+        raise BenchError(f"the deck released the PFD at {release:g} s, outside the period after {ALIGN_STOP:g} s")
     print(f"loop_cpu_s_per_ns = {(child_cpu_s() - started) / (t_stop * 1e9):.3f}")
     print(f"loop_stop_ns = {t_stop * 1e9:.3f}")
+    print(f"release_ns = {release * 1e9:.3f}")
     if timing_only:
         return
 
@@ -215,7 +231,7 @@ def run_loop(corner, t_stop=None, timing_only=False):
     print_figures(figures)
 
     # model
-    pump = blockdecks.pump_currents(corner, [PUMP_CODE])[PUMP_CODE]
+    pump = blockdecks.pump_currents(corner, [code])[code]
     filter_parts = model_fit.filter_values(corner.cells, corner.header)
     reset = reset_pulse(data, 0.5 * corner.vdd, t_stop - LOCK_WINDOW)
     print_figures({
@@ -289,7 +305,7 @@ def run_blocks(corner):
 def run_elaborate(corner):
     """A 0.2 ns run of the whole top, so that every block parses and joins."""
     t_stop = 0.2e-9
-    run_deck(corner, "elaborate", "loop.sp", loop_params(corner, 16, 0.3, 1e-9, 1e-9, t_stop),
+    run_deck(corner, "elaborate", "loop.sp", loop_params(corner, 16, 0.3, t_stop),
              t_stop=t_stop, outputs=["loop.dat"])
     print("elaborated = 1")
 

@@ -22,8 +22,6 @@ PLL closed loop on transistors, preset band and control voltage
 .param l1=0        $ set by the bench
 .param l0=0        $ set by the bench
 .param vpreset=0.3 $ set by the bench
-.param tref=1n     $ set by the bench
-.param trelease=8n $ set by the bench
 .param tstop=20n   $ set by the bench
 .param tmax=5p     $ set by the bench
 
@@ -50,7 +48,7 @@ Vbench vbench 0 {vdd}
 * ----------------------------------------------------------------------------
 * The source's 1 kohm and 10 fF give 10 ps edges at the driver. A bare
 * 100 ohm into one gate made a sub-picosecond node that stalled the time step.
-Vref   refsrc 0 pulse(0 {vdd} {tref} {edge} {edge} {2n-edge} 4n)
+Vref   refsrc 0 pulse(0 {vdd} 1n {edge} {edge} {2n-edge} 4n)
 Rref   refsrc refa 1k
 Cref   refa   0 10f
 xrefa  vbench 0 refa refb bench_inv
@@ -86,11 +84,11 @@ xlfmi vbench force_mid bench_level bit=0
 xlfhi vbench force_hi  bench_level bit=0
 xlgat vbench gate_en   bench_level bit=1
 
-* The ring, the counter and the PFD leave reset together just after a
-* reference edge, as the logic releases them.
-Vring  ringsrc 0 pulse(0 {vdd} {trelease} {edge} {edge} 1 2)
+* The ring leaves reset at 1 ns. The PFD stays in reset until the control
+* block below moves its release, and the reference, to the divider's edges.
+Vring  ringsrc 0 pulse(0 {vdd} 1n {edge} {edge} 1 2)
 xring  vbench 0 ringsrc ring_reset bench_inv
-Vprst  prstsrc 0 pulse(0 {vdd} {trelease} {edge} {edge} 1 2)
+Vprst  prstsrc 0 pulse(0 {vdd} 1 {edge} {edge} 1 2)
 xprst  vbench 0 prstsrc pfd_rst bench_inv
 
 * ----------------------------------------------------------------------------
@@ -110,7 +108,32 @@ Cout clk_out 0 {10f*cscale}
 .tran 1p {tstop} 0 {tmax} uic
 
 .control
+* Alignment. The run stops at 54 ns, after the pump's bias and the charge of
+* the ring's start have settled with the PFD held. The reference is then moved
+* so that an edge falls 100 ps before a divider edge, and the PFD is released
+* a quarter period after the divider edge before that. The reference driver's
+* own delay is taken from its first edge.
+stop when time = 54n
 run
+let tnow = time[length(time)-1]
+if tnow ge 53.9n
+  let half = 0.5*v(vdd)[0]
+  let level = v(vdd)[0]
+  meas tran tdiv when v(div)=$&half rise=last
+  meas tran tfirst when v(ref)=$&half rise=1
+  let delay = tfirst - 1n
+  let next = tdiv + 4n
+  while next - 3n lt 54.1n
+    let next = next + 4n
+  end
+  let release = next - 3n
+  let tnew = next - 100p - delay
+  echo "release_s = $&release"
+  echo "reference_s = $&tnew"
+  alter @vref[pulse] = [ 0 $&level $&tnew 20p 20p 1.98n 4n ]
+  alter @vprst[pulse] = [ 0 $&level $&release 20p 20p 1 2 ]
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) v(up) v(dn) i(vdd)
