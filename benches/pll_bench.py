@@ -174,20 +174,47 @@ def local_gain(voltages, frequencies, vctrl):
     raise BenchError(f"vctrl {vctrl:.4f} V lies outside the curve's {voltages[0]} to {voltages[-1]} V")
 
 
-def model_figures(kvco, pump, filter_parts, reset, times, errors):
+def node_capacitance(data, level, icp, first_reference, step, reset):
+    """Capacitance on vctrl from the first pump pulse after the release.
+
+    The pulse carries icp x |step| in well under the R x C2 time, so nearly
+    all of it stays on the node, which holds C2 and the loads of the pump's
+    output and the ring's tuning gates."""
+    before = first_reference - 0.2e-9
+    after = first_reference + abs(step) + reset + 0.3e-9
+    change = float(np.interp(after, data["time"], data["v(vctrl)"]) - np.interp(before, data["time"], data["v(vctrl)"]))
+    if not abs(change) > 0:
+        raise BenchError("vctrl did not move over the first pump pulse")
+    return icp * abs(step) / abs(change)
+
+
+def start_offset(data, level, release):
+    """The ring's frequency at the release over its target, from the last two
+    divider edges before it."""
+    divider = edges(data, "v(div)", level)
+    divider = divider[divider < release]
+    if divider.size < 2:
+        raise BenchError("fewer than two divider edges before the release")
+    return RATIO / (divider[-1] - divider[-2]) - RATIO * F_REF
+
+
+def model_figures(kvco, pump, filter_parts, reset, times, errors, node=None, offset_hz=0.0):
     """The model's response to the measured step against the measured response.
 
     kvco is the ring's gain in Hz/V, whose magnitude the model takes. The
     measured response starts at the first reference edge after the release,
-    which is where the model places its step."""
+    which is where the model places its step. node, when given, replaces C2
+    by the capacitance measured on vctrl, and offset_hz starts the ring that
+    far from its lock frequency."""
     up, down = pump
     r, c1, c2 = filter_parts
     icp = 0.5 * (up + down)
     if not kvco < 0:
         raise BenchError(f"the ring's frequency rises with vctrl ({kvco:g} Hz/V), the loop needs it to fall")
-    loop = Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=-kvco, ratio=RATIO, delay=0.5 / F_REF)
+    loop = Loop(icp=icp, r=r, c1=c1, c2=node or c2, kvco=-kvco, ratio=RATIO, delay=0.5 / F_REF)
     step = float(errors[0])
-    model_times, model_errors = step_response(loop, F_REF, reset, step, len(errors), mismatch=(up - down) / icp)
+    model_times, model_errors = step_response(loop, F_REF, reset, step, len(errors), mismatch=(up - down) / icp,
+                                              offset_v=offset_hz / loop.kvco)
     agreement = model_agreement(model_times, model_errors, np.asarray(times) - times[0], errors, step)
     return {
         "model_error_pct": agreement.figure_pct,
@@ -239,7 +266,11 @@ def run_loop(corner, t_stop=None, timing_only=False):
         "filter_r_kohm": filter_parts[0] / 1e3, "filter_c1_pf": filter_parts[1] * 1e12,
         "filter_c2_pf": filter_parts[2] * 1e12,
     })
-    print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors))
+    icp = 0.5 * (pump[0] + pump[1])
+    node = node_capacitance(data, 0.5 * corner.vdd, icp, times[0], float(errors[0]), reset)
+    offset = start_offset(data, 0.5 * corner.vdd, release)
+    print_figures({"vctrl_node_pf": node * 1e12, "start_offset_mhz": offset / 1e6})
+    print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors, node, offset))
     print("The model figures compare the loop model, fitted from this bench's ring, pump and filter values, "
           "with the transistor schematic's phase-step response.")
     print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")

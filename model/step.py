@@ -66,12 +66,14 @@ def _edge_time(loop, state, current, horizon, f0, target):
 # Phase-step response
 # ----------------------------------------------------------------------------
 
-def step_response(loop, f_ref, reset_s, step_s=PHASE_STEP, cycles=CYCLES, mismatch=0.0):
+def step_response(loop, f_ref, reset_s, step_s=PHASE_STEP, cycles=CYCLES, mismatch=0.0, offset_v=0.0):
     """Reference edges at k/f_ref from t = 0, and divider minus reference edge at each.
 
     Before t = 0 the loop sits in lock with the divider edges step_s after the
     reference grid, so a positive step makes the reference lead. mismatch is
-    (up - dn)/mean of the pump currents."""
+    (up - dn)/mean of the pump currents. offset_v starts both capacitors that
+    far from the lock point, so the ring starts loop.kvco * offset_v off its
+    lock frequency."""
     if not f_ref > 0:
         raise ModelError(f"reference frequency {f_ref:g} Hz must be positive")
     period = 1.0 / f_ref
@@ -85,7 +87,7 @@ def step_response(loop, f_ref, reset_s, step_s=PHASE_STEP, cycles=CYCLES, mismat
     references = period * np.arange(cycles)
     dividers = []
     t = -period / 2
-    state = (0.0, 0.0, f0 * (t - step_s))
+    state = (offset_v, 0.0, (f0 + loop.kvco * offset_v) * (t - step_s))
     up = down = False
     reset_end = math.inf
     next_reference = 0

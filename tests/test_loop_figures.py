@@ -337,3 +337,43 @@ def test_local_gain():
     assert pll_bench.local_gain(voltages, frequencies, 0.33) == pytest.approx(-6.0)
     with pytest.raises(BenchError):
         pll_bench.local_gain(voltages, frequencies, 0.40)
+
+
+# ----------------------------------------------------------------------------
+# Model fits from the run
+# ----------------------------------------------------------------------------
+def test_node_capacitance_from_the_first_pulse():
+    # 40 uA for 100 ps is 4 fC, and 2 mV on the node gives 2 pF
+    t = np.linspace(0.0, 10e-9, 10001)
+    for sign in (1.0, -1.0):
+        data = Vectors()
+        data["time"] = t
+        data["v(vctrl)"] = 0.35 + sign * 2e-3 * np.clip((t - 5.0e-9) / 0.1e-9, 0, 1)
+        node = pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, sign * 100e-12, 30e-12)
+        assert node == pytest.approx(2e-12, rel=1e-6)
+    data["v(vctrl)"] = np.full(t.size, 0.35)
+    with pytest.raises(BenchError):
+        pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, 100e-12, 30e-12)
+
+
+def test_start_offset_from_the_divider():
+    # a divider period of 4.004 ns is 16 / 4.004 ns = 3.996 GHz, 4.0 MHz slow
+    t = np.arange(0.0, 60e-9, 1e-12)
+    slow = clock_wave(t, 1e-9 + 4.004e-9 * np.arange(15))
+    fast = clock_wave(t, 1e-9 + 3.996e-9 * np.arange(15))
+    for wave, expected in ((slow, 16 / 4.004e-9 - 4e9), (fast, 16 / 3.996e-9 - 4e9)):
+        data = Vectors()
+        data["time"] = t
+        data["v(div)"] = wave
+        assert pll_bench.start_offset(data, 0.5 * VDD, 55e-9) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(BenchError):
+        pll_bench.start_offset(data, 0.5 * VDD, 4e-9)
+
+
+def test_step_model_start_offset():
+    # with a pump too weak to act, a ring 4 MHz fast, 0.1% of 4 GHz, gains 0.1% of 4 ns = 4 ps a cycle
+    loop = Loop(icp=1e-12, r=6e3, c1=16e-12, c2=0.9e-12, kvco=2.5e9, ratio=16, delay=2e-9)
+    _, errors = step_response(loop, 250e6, 30e-12, 100e-12, 5, offset_v=4e6 / 2.5e9)
+    assert np.diff(errors) == pytest.approx(np.full(4, -4e-12), rel=1e-3)
+    _, still = step_response(loop, 250e6, 30e-12, 100e-12, 5)
+    assert still == pytest.approx(np.full(5, 100e-12), rel=1e-3)
