@@ -71,7 +71,7 @@ class Step:
 
 
 def table_voltages(vdd):
-    return sorted([0.15, WINDOW_LOW, 0.40 * vdd, 0.50 * vdd, 0.60 * vdd, WINDOW_HIGH, 0.55])
+    return sorted([WINDOW_LOW, 0.40 * vdd, 0.50 * vdd, 0.60 * vdd, WINDOW_HIGH])
 
 
 def plan(points):

@@ -104,9 +104,8 @@ def table_rows_pair_their_own_points(rows):
 def test_table_voltages_are_sorted_and_hold_the_window():
     voltages = ring.table_voltages(0.665)
     assert voltages == sorted(voltages)
-    assert voltages[0] == 0.15 and voltages[-1] == 0.55
-    assert 0.20 in voltages and 0.45 in voltages
-    assert voltages[3] == pytest.approx(0.3325)
+    assert voltages[0] == 0.20 and voltages[-1] == 0.45
+    assert voltages[1:4] == pytest.approx([0.266, 0.3325, 0.399])
 
 
 def test_ring_table_pairs_each_band_with_its_own_points(monkeypatch, tmp_path):
@@ -139,14 +138,14 @@ def test_a_table_pairing_the_wrong_points_is_caught(monkeypatch, tmp_path):
     voltages, table = ring.ring_table(fake_corner(tmp_path))
     ring._tables.clear()
 
-    def ends_of_the_table(voltages, table):
-        return [(band, row[0] / 1e9, row[-1] / 1e9) for band, row in enumerate(table)]
+    def force_levels_of_the_table(voltages, table):
+        return [(band, row[1] / 1e9, row[-2] / 1e9) for band, row in enumerate(table)]
 
     def neighbour_band(voltages, table):
         low, high = voltages.index(0.20), voltages.index(0.45)
         return [(band, table[band][low] / 1e9, table[min(band + 1, 31)][high] / 1e9) for band in range(32)]
 
-    assert not table_rows_pair_their_own_points(ends_of_the_table(voltages, table))
+    assert not table_rows_pair_their_own_points(force_levels_of_the_table(voltages, table))
     assert not table_rows_pair_their_own_points(neighbour_band(voltages, table))
     assert table_rows_pair_their_own_points(ring.band_rows(voltages, table))
 
