@@ -271,8 +271,10 @@ are listed in the table below.
      - Medium
      - The release after calibration and after a loss of reference holds the
        ring and the counter in reset for two reference cycles and lets them
-       go on the edge that releases the PFD, so the loop starts near zero
-       phase error (doc/notes/rtl-release-phase-alignment.md).
+       go on a reference edge. The PFD follows on the falling edge half a
+       period later, after the counter's early first div edge, so the loop
+       starts within about one prescaler cycle of phase
+       (doc/notes/rtl-release-phase-alignment.md).
      - Logic bench cases lor_n12_phase2 and lor_n12_phase6.
    * - 23
      - The lock slope check projected the settling tail of a correct loop as

@@ -117,9 +117,10 @@ module ring_divider
         running  = 1'b1;
         starts++;
         unwanted = (starts <= wrong_starts);
-        // the counter starts from its load, so the first div edge is a whole count
-        phase    = 0.0;
-        target   = 0.5;
+        // The transistor counter raises div on its first prescaler cycle after
+        // reset, one prescaler cycle or 1/load of a divider period.
+        phase    = 1.0 - 1.0 / real'(load);
+        target   = 1.0;
       end
 
       // edges

@@ -78,6 +78,8 @@ module pll_ctrl (
     logic        lor_sync;
 
     logic        seq_hold;
+    logic        seq_pfd_rst;
+    logic        pfd_rst_late;
     logic        seq_force_mid;
     logic        seq_gate_en;
     logic [2:0]  fault_cause;
@@ -271,7 +273,7 @@ module pll_ctrl (
         .force_lo          (force_lo),
         .force_mid         (seq_force_mid),
         .force_hi          (force_hi),
-        .pfd_rst           (pfd_rst),
+        .pfd_rst           (seq_pfd_rst),
         .gate_en           (seq_gate_en),
         .lock_enable       (lock_enable),
         .lor_arm           (lor_arm),
@@ -287,6 +289,21 @@ module pll_ctrl (
     // lor acts without the reference clock: it closes force_mid, holds the
     // pump and drops gate_en straight from its divider-domain flop.
     assign hold      = seq_hold || lor_hold;
+
+    // The counter's first div edge comes about one prescaler cycle after the
+    // ring leaves reset, just after the reference edge that released it. The
+    // PFD's release is therefore held half a reference period longer, to the
+    // falling edge, so that the PFD meets the next reference edge before that
+    // div edge. The reset itself still rises with the sequencer's.
+    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            pfd_rst_late <= 1'b1;
+        else
+            pfd_rst_late <= seq_pfd_rst;
+    end
+
+    assign pfd_rst = seq_pfd_rst || pfd_rst_late;
+
     assign force_mid = seq_force_mid || lor_flag;
     assign gate_en   = seq_gate_en && !lor_flag;
     assign lock      = lock_found && !lor_flag;
