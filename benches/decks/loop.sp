@@ -104,6 +104,17 @@ Cout clk_out 0 {10f*cscale}
 
 .ic v(vctrl)={vpreset} v(xpll.xlf.zero)={vpreset}
 
+* ----------------------------------------------------------------------------
+* Preset
+* ----------------------------------------------------------------------------
+* Until the release the bench holds vctrl and the filter's integrating node at
+* the preset through 100 ohm, so the charge that the ring's start couples into
+* vctrl does not move the ring off the preset frequency. The control block
+* opens both at the release.
+Vpre   preset 0 {vpreset}
+Rprev  preset vctrl 100
+Rprez  preset xpll.xlf.zero 100
+
 .options method=trap
 .tran 1p {tstop} 0 {tmax} uic
 
@@ -132,6 +143,11 @@ if tnow ge 53.9n
   echo "reference_s = $&tnew"
   alter @vref[pulse] = [ 0 $&level $&tnew 20p 20p 1.98n 4n ]
   alter @vprst[pulse] = [ 0 $&level $&release 20p 20p 1 2 ]
+  let opening = release - 20p
+  stop when time = $&opening
+  resume
+  alter rprev = 1e15
+  alter rprez = 1e15
   resume
 end
 set wr_singlescale
