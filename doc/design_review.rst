@@ -372,3 +372,38 @@ findings are listed in the table below, each with what the design now does.
        cycles before the search resets the ring, and a release follows a
        closed gate.
      - The gate bench will sweep gate_en over the period (pending as gate).
+
+6 Findings on the transistor loop bench
+=======================================
+
+The faults met while the loop bench was brought up on the redrawn ring are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 33
+     - The charge of the ring's start left vctrl about 1 mV off the preset,
+       0.1% of frequency at tt, and the loop then undershot a 100 ps step to
+       -29 ps at tt and -49 ps at ss with a tail near 100 ns.
+     - Medium
+     - The bench holds vctrl and the integrating node at the preset through
+       100 Ω until the release (doc/notes/loop-start-offset-tail.md).
+     - Loop bench at every corner, which prints settle_ns and
+       start_offset_mhz.
+   * - 34
+     - The transistor counter raises div about one prescaler cycle after it
+       leaves reset, so a PFD released with the ring meets div first and
+       starts from most of a period of error.
+     - Medium
+     - The logic releases the PFD on the falling reference edge after the
+       ring, and the model's counter makes its first edge one prescaler cycle
+       after the start (doc/notes/loop-ring-start-release.md).
+     - Logic bench. The transistor loop under the logic is pending as
+       logic_in_loop.
