@@ -377,3 +377,27 @@ def test_step_model_start_offset():
     assert np.diff(errors) == pytest.approx(np.full(4, -4e-12), rel=1e-3)
     _, still = step_response(loop, 250e6, 30e-12, 100e-12, 5)
     assert still == pytest.approx(np.full(5, 100e-12), rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Trim code of the loop run
+# ----------------------------------------------------------------------------
+def test_trim_code_from_the_curve():
+    # 3.6 GHz/V over 0.28 to 0.42 V is 0.504 GHz, 31.5 MHz at the divider and
+    # 129.0 counts in 1024 reference cycles, so round(1434 / 129.0) = 11
+    voltages = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
+    falling = [4.3 - 3.6 * (v - 0.20) for v in voltages]
+    code, gain = pll_bench.trim_code(voltages, falling, 0.70, 1434)
+    assert gain == pytest.approx(129.024, rel=1e-6)
+    assert code == 11
+    assert pll_bench.trim_code(voltages, [4.3 - 0.2 * (v - 0.20) for v in voltages], 0.70, 1434)[0] == 31
+    with pytest.raises(BenchError):
+        pll_bench.trim_code(voltages, list(reversed(falling)), 0.70, 1434)
+
+
+def test_trim_constant_from_the_logic(tmp_path):
+    assert pll_bench.trim_constant() == 1434
+    bad = tmp_path / "pump_trim.sv"
+    bad.write_text("module pump_trim #(parameter int TRIM = 1434) ();\nendmodule\n")
+    with pytest.raises(BenchError):
+        pll_bench.trim_constant(bad)
