@@ -45,10 +45,11 @@ TIMING_STOP      = 20e-9
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-def loop_params(corner, band, vpreset, tstop, code=16):
+def loop_params(corner, band, vpreset, tstop, code=16, kvco=-3e9):
     return band_params(band) | dict(zip(["t4", "t3", "t2", "t1", "t0"], bits(code, 5))) | {
         "l3": 1, "l2": 0, "l1": 0, "l0": 0,
         "vpreset": f"{vpreset:.5f}",
+        "kvco": f"{kvco / 1e9:.5f}",
         "tstop": f"{tstop * 1e12:.2f}p",
         "tmax": corner.max_step,
     }
@@ -241,7 +242,7 @@ def run_loop(corner, t_stop=None, timing_only=False):
 
     t_stop = t_stop or loop_stop()
     started = child_cpu_s()
-    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, t_stop, code),
+    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, t_stop, code, kvco),
                            t_stop=t_stop, outputs=["loop.dat"])
     release = measure.figure(log, "release_s")
     if not ALIGN_STOP < release < ALIGN_STOP + 1 / F_REF + 1e-12:

@@ -41,7 +41,7 @@ def test_render_sets_marked_parameters():
     text = render("loop.sp", {
         "b4": 1, "b3": 0, "b2": 0, "b1": 1, "b0": 1, "l3": 1, "l2": 0, "l1": 0, "l0": 0,
         "t4": 0, "t3": 1, "t2": 0, "t1": 0, "t0": 1,
-        "vpreset": "0.31", "tstop": "20n", "tmax": "2p",
+        "vpreset": "0.31", "kvco": "-3.0", "tstop": "20n", "tmax": "2p",
     })
     assert ".param b1=1" in text and ".param vpreset=0.31" in text
     assert ".param t4=0" in text and ".param t0=1" in text

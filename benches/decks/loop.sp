@@ -22,6 +22,7 @@ PLL closed loop on transistors, preset band and control voltage
 .param l1=0        $ set by the bench
 .param l0=0        $ set by the bench
 .param vpreset=0.3 $ set by the bench
+.param kvco=-3.0   $ set by the bench
 .param tstop=20n   $ set by the bench
 .param tmax=5p     $ set by the bench
 
@@ -110,8 +111,11 @@ Cout clk_out 0 {10f*cscale}
 * Until the release the bench holds vctrl and the filter's integrating node at
 * the preset through 100 ohm, so the charge that the ring's start couples into
 * vctrl does not move the ring off the preset frequency. The control block
-* opens both at the release.
+* first moves the preset by the divider's measured frequency error over the
+* ring's gain (kvco, GHz/V, on a dummy node), since the tuning curve comes
+* from the ring deck's loads, and opens both at the release.
 Vpre   preset 0 {vpreset}
+Vkvco  kvco   0 {kvco}
 Rprev  preset vctrl 100
 Rprez  preset xpll.xlf.zero 100
 
@@ -119,17 +123,29 @@ Rprez  preset xpll.xlf.zero 100
 .tran 1p {tstop} 0 {tmax} uic
 
 .control
-* Alignment. The run stops at 54 ns, after the pump's bias and the charge of
-* the ring's start have settled with the PFD held. The reference is then moved
+* Preset and alignment. The run stops at 44 ns to correct the preset from the
+* divider's 6th to 10th edges, and again at 54 ns, after the pump's bias has
+* settled with the PFD held. The reference is then moved
 * so that an edge falls 100 ps before a divider edge, and the PFD is released
 * a quarter period after the divider edge before that. The reference driver's
 * own delay is taken from its first edge.
-stop when time = 54n
+stop when time = 44n
 run
 let tnow = time[length(time)-1]
-if tnow ge 53.9n
+if tnow ge 43.9n
   let half = 0.5*v(vdd)[0]
   let level = v(vdd)[0]
+  meas tran tsix when v(div)=$&half rise=6
+  meas tran tten when v(div)=$&half rise=10
+  let fring = 64/(tten - tsix)
+  let gain = v(kvco)[0]*1e9
+  let vnew = v(preset)[0] + (4e9 - fring)/gain
+  let fring_ghz = fring/1e9
+  echo "preset_ring_ghz = $&fring_ghz"
+  echo "preset_corrected_v = $&vnew"
+  alter vpre dc = $&vnew
+  stop when time = 54n
+  resume
   meas tran tdiv when v(div)=$&half rise=last
   meas tran tfirst when v(ref)=$&half rise=1
   let delay = tfirst - 1n
