@@ -407,3 +407,14 @@ listed in the table below.
        after the start (doc/notes/loop-ring-start-release.md).
      - Logic bench. The transistor loop under the logic is pending as
        logic_in_loop.
+   * - 35
+     - At the trimmed codes the loop undershot a 100 ps step by 26% to 47%
+       and needed 135 to 150 ns after the release to stay within 20 ps, so
+       a whole-loop run with its lock window would cost about 38 minutes of
+       CPU a corner.
+     - Medium
+     - The step is 50 ps, and the bench corrects the held preset by the
+       divider's measured frequency before the alignment
+       (doc/notes/loop-step-size.md). The loop's settling time stands as a
+       figure of the datasheet.
+     - Loop bench at every corner (settle_ns).

@@ -126,7 +126,7 @@ Rprez  preset xpll.xlf.zero 100
 * Preset and alignment. The run stops at 44 ns to correct the preset from the
 * divider's 6th to 10th edges, and again at 54 ns, after the pump's bias has
 * settled with the PFD held. The reference is then moved
-* so that an edge falls 100 ps before a divider edge, and the PFD is released
+* so that an edge falls 50 ps before a divider edge, and the PFD is released
 * a quarter period after the divider edge before that. The reference driver's
 * own delay is taken from its first edge.
 stop when time = 44n
@@ -154,7 +154,7 @@ if tnow ge 43.9n
     let next = next + 4n
   end
   let release = next - 3n
-  let tnew = next - 100p - delay
+  let tnew = next - 50p - delay
   echo "release_s = $&release"
   echo "reference_s = $&tnew"
   alter @vref[pulse] = [ 0 $&level $&tnew 20p 20p 1.98n 4n ]
