@@ -77,8 +77,8 @@ def check_params(params):
     volts = params["vctrl_v"]
     if len(volts) < 2 or any(b <= a for a, b in zip(volts, volts[1:])):
         raise ModelError("vctrl_v must rise")
-    if volts[0] > 0.15 or volts[-1] < 0.55:
-        raise ModelError("vctrl_v must span 0.15 V to 0.55 V")
+    if volts[0] > 0.20 or volts[-1] < 0.45:
+        raise ModelError("vctrl_v must span the usable window, 0.20 V to 0.45 V")
     if len(params["freq_hz"]) != 32 or any(len(row) != len(volts) for row in params["freq_hz"]):
         raise ModelError("freq_hz must be 32 rows of one value per vctrl_v")
     if len(params["unwanted_bands"]) != len(params["unwanted_ratio"]) or not params["unwanted_bands"]:
