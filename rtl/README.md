@@ -28,10 +28,15 @@ round(1434 / gain) limited to 1..31, which gives code 16 at 90 counts.
 The lock point is extrapolated linearly from the two counts. When it lies
 below 0.30 of vdd the band is too slow and is moved one step up, when above
 0.60 of vdd it is moved one step down, and the trim is calibrated again
-once. A band that still does not reach raises `fault`. The force level nearest the predicted
-lock point is closed for 64 cycles, then the force switches open, `pfd_rst`
-falls one cycle later and `hold` one cycle after that. Lock is declared after
-64 consecutive clean reference cycles, and `gate_en` rises one cycle later.
+once. A band that still does not reach raises `fault`. The force level
+nearest the predicted lock point is closed for 64 cycles. The release then
+opens the force switches and holds the ring and the counter in reset for two
+cycles, and lets them go on a reference edge. `pfd_rst` falls half a cycle
+later, on the falling edge, because the counter raises div about one
+prescaler cycle after it leaves reset and the PFD must meet the next
+reference edge before that div edge. `hold` falls on the next rising edge.
+Lock is declared after 64 consecutive clean reference cycles, and `gate_en`
+rises one cycle later.
 
 A write of a valid divide ratio or of the restart bit closes `gate_en` and
 starts again from the band search, four cycles later. So does a lock that is
@@ -42,7 +47,9 @@ restart.
 
 The steps of a cold start at ÷16 on the directed Verilator bench
 (`tests/rtl/tb_smoke.sv`, an idealised ring of 2.3 + 0.115·band GHz with
--2.5 GHz/V) took the times listed in the table below.
+-2.5 GHz/V) took the times listed in the table below. They were taken before
+the release gained its two cycles of ring reset, which add two reference
+cycles to the release.
 
 | Step | Reference cycles | Time |
 |---|---|---|
@@ -158,7 +165,7 @@ regenerates `band_table.txt` and `band_limits.svh`.
 
 `make lint` runs Verilator's lint with all warnings on the top and on every
 module as a top of its own, then reads the synthesis view into Yosys and
-synthesises it, which gave 2211 cells. The delay chain of `pulse_delay.sv`
+synthesises it, which gave 2325 cells. The delay chain of `pulse_delay.sv`
 under `SYNTHESIS` instantiates four `HB4xp67_ASAP7_75t_R` hold buffers, so
 Yosys reads the kit's INVBUF library as blackboxes first, and the flow must
 keep the chain from being removed or resized. `make reset-test` compiles the
