@@ -357,8 +357,9 @@ def edges_per_interval(ref_edges, clock_edges):
 def phase_drift(times, errors, horizon):
     """Largest |error| that the fitted slope reaches within horizon after the last error.
 
-    The slope is fitted over all the errors. When the slopes fitted to the
-    two halves share its sign and the later one is the smaller, it is taken to
+    The slope is fitted over all the errors, or over the later half where the
+    two halves turn against each other. When the slopes fitted to the two
+    halves share its sign and the later one is the smaller, it is taken to
     keep shrinking by that ratio every half window, as the loop's settling
     tail does; otherwise it runs on unchanged, as a frequency offset would."""
     times = _increasing(_array(times, "times", 6), "times")
@@ -374,6 +375,9 @@ def phase_drift(times, errors, horizon):
     late = np.polyfit(times[-half:] - times[-half], errors[-half:], 1)[0]
     length = times[half] - times[0]
     ratio = late / early if late * early > 0 and late * slope > 0 else 1.0
+    if late * early < 0:
+        # turning inside the window: the later half carries the trend
+        slope, ratio = late, 1.0
     if ratio < 1.0:
         reach = length * ratio * (1.0 - ratio ** (horizon / length)) / (1.0 - ratio)
     else:
