@@ -357,8 +357,10 @@ def edges_per_interval(ref_edges, clock_edges):
 def phase_drift(times, errors, horizon):
     """Largest |error| that the fitted slope reaches within horizon after the last error.
 
-    The slope is fitted over all the errors, or over the later half where the
-    two halves turn against each other. When the slopes fitted to the two
+    The slope is fitted over all the errors. Where the two halves turn against
+    each other, an error returning towards zero reaches no further than the
+    window's largest, and one moving away follows the later half's slope.
+    When the slopes fitted to the two
     halves share its sign and the later one is the smaller, it is taken to
     keep shrinking by that ratio every half window, as the loop's settling
     tail does; otherwise it runs on unchanged, as a frequency offset would."""
@@ -376,7 +378,11 @@ def phase_drift(times, errors, horizon):
     length = times[half] - times[0]
     ratio = late / early if late * early > 0 and late * slope > 0 else 1.0
     if late * early < 0:
-        # turning inside the window: the later half carries the trend
+        # An extremum inside the window. Returning towards zero, the error is
+        # a settling tail that stays within what the window held; moving away
+        # again, the later half's slope runs on.
+        if late * errors[-1] < 0:
+            return float(np.max(np.abs(errors)))
         slope, ratio = late, 1.0
     if ratio < 1.0:
         reach = length * ratio * (1.0 - ratio ** (horizon / length)) / (1.0 - ratio)

@@ -371,11 +371,11 @@ def test_phase_drift_of_settling_tail():
 
 def test_phase_drift_turning_in_the_window():
     # down 0.5 ps a cycle to -14.5 ps, then back 0.1 ps a cycle to -13.5 ps:
-    # the later slope carries it to -13.5 + 0.1 x 200 = 6.5 ps
+    # a settling tail, which stays within the window's largest, 14.5 ps
     times = REFERENCE_PERIOD * np.arange(20)
     errors = np.concatenate([-10.0 - 0.5 * np.arange(10), -14.5 + 0.1 * np.arange(1, 11)]) * 1e-12
-    assert phase_drift(times, errors, 200 * REFERENCE_PERIOD) == pytest.approx(13.5e-12, rel=1e-6)
-    assert phase_drift(times, -errors, 200 * REFERENCE_PERIOD) == pytest.approx(13.5e-12, rel=1e-6)
+    assert phase_drift(times, errors, 200 * REFERENCE_PERIOD) == pytest.approx(14.5e-12, rel=1e-6)
+    assert phase_drift(times, -errors, 200 * REFERENCE_PERIOD) == pytest.approx(14.5e-12, rel=1e-6)
     # turning away from zero instead, it leaves the band
     away = np.concatenate([-10.0 + 0.5 * np.arange(10), -5.5 - 0.1 * np.arange(1, 11)]) * 1e-12
     assert phase_drift(times, away, 200 * REFERENCE_PERIOD) == pytest.approx(6.5e-12 + 20e-12, rel=1e-6)

@@ -5,3 +5,15 @@ The first `make loop CORNER=tt` with the model comparison printed model_error_pc
 Two causes were found in the run. First, vctrl carries about 1 pF besides C2. The first pump pulse after the release delivers 4.1 fC and moves vctrl by 2.0 to 2.1 mV within 0.4 ns, which gives 1.9 to 2.0 pF on the node against the filter's 0.9 pF, so the ring's control input and the pump's output halve the proportional kick of the model. Second, the loop does not start in lock. With the PFD held, vctrl settles 1 mV above the preset under the charge of the ring's start, and the divider runs at 4005.5 ps, so the phase error first stays at 100 ps for one cycle before it falls.
 
 A model with 1.95 pF for C2 still gave 49%, because it has no frequency offset at the step. No fix is made yet. The model would need the load on vctrl, and the bench would need either a preset corrected for the start's charge or the model a start frequency offset.
+
+## Records
+
+The attempts at the model_agreement row are listed below.
+
+| Attempt | Run | Model fit | model_error_pct |
+|---|---|---|---|
+| 1 | `make loop CORNER=tt`, first ring, 100 ps step, trim code 16 | tuning-curve gain, pump current, filter at the corner | 97.4 at tt, 207 at ss |
+| 2 | the same run | C2 taken as 1.95 pF, the node capacitance read by hand from the first pulse | 49 at tt |
+| 3 | clean-clone CI run of commit a5bc68e, redrawn ring, 50 ps step, trimmed codes | node capacitance from the first pump pulse and the ring's frequency at the release | 43.8 at ss; 6.0 at tt and 4.5 at ff computed from the same run's loop data, whose benches had stopped at the lock slope check |
+
+At ss the capacitance read from the first pump pulse came out at 13 pF, which cannot be the node's, so the fit at ss is wrong rather than the loop. Without that fit the figure at ss is 55%. The cause is not found yet, and the row stays pending.
