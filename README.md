@@ -7,7 +7,9 @@ charge-pump loop at transistor level on the ASAP7 predictive PDK, for its
 multiplied by 12, 14, 16 or 18 to 3.0, 3.5, 4.0 or 4.5 GHz. The oscillator is
 a four-stage differential multiple-pass ring in the (4, 2, +) configuration,
 with coarse bands from a switched tail current and fine tuning from the
-control voltage on its PMOS loads.
+control voltage on its PMOS load branches. A SystemVerilog controller starts
+the loop, picks the band by frequency count, trims the pump current from the
+counted gain, and supervises lock and the reference.
 
 ## Block diagram
 
@@ -24,50 +26,52 @@ control voltage on its PMOS loads.
            +-----------+  +-----+                   +------+
               |  div_mid
               v                       d2s <-- ph2
-        (logic: sequencer,             |
-         search, trim, lock,           v
-         loss of reference)      clock gate --> clk_out 4.0 GHz
+        +---------------------+        |
+        | pll_ctrl (rtl/)     |        v
+        | sequencer, search,  |  clock gate --> clk_out 4.0 GHz
+        | trim, lock, lor,    |
+        | registers           |
+        +---------------------+
 ```
 
-Each block is one hand-written ngspice subcircuit in `spice/`, and
-`spice/pll.sp` joins them with the wire loads of its floorplan estimate.
+Each analog block is one hand-written ngspice subcircuit in `spice/`, and
+`spice/pll.sp` joins them with the wire loads of its floorplan estimate. The
+logic is in `rtl/`, and the real-number model that closes the loop around it
+is in `model/`.
 
 ## Results
 
 The rows of the specification are listed in the table below. A figure is
-the worst over the corners it names. "Schematic" means the transistor
-netlists of `spice/` with estimated wire loads, and no figure comes from the
-model yet.
+the worst over the corners it names, from the sign-off run of `.ci/run` on a
+clean clone of commit a5bc68e. "Schematic" means the transistor netlists
+of `spice/` with estimated wire loads. The loop rows were computed by the
+committed measurement code of commit 75bc44b from that run's loop data,
+because the run's older lock slope check stopped the loop bench at tt and ff. "Model" means the real logic around
+the real-number model, fitted at each corner from that corner's block runs.
 
-| Row | Limit | Figure | Corners | Source | Run |
+| Row | Limit | Figure | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| range_low | at most 3.0 GHz | 2.40 GHz (tt 2.36, ss 2.40, ff 2.24) | tt, ss, ff | schematic | `make blocks` at each corner |
-| range_high | at least 4.5 GHz | 4.83 GHz (tt 5.61, ss 4.83, ff 6.09) | tt, ss, ff | schematic | `make blocks` at each corner |
-| band_overlap | at least 30% | 66.2% (tt 67.9, ss 79.8, ff 66.2) | tt, ss, ff | schematic | `make blocks` at each corner |
-| bandwidth_low | at least 6 MHz | pending | | model | not built |
-| bandwidth_high | at most 15 MHz | pending | | model | not built |
-| phase_margin | at least 50° | pending | | model | not built |
-| jitter | at most 5 ps rms | pending | | model | not built |
-| jitter_stretch | at most 4 ps rms (stretch) | pending | | model | not built |
-| relock | at most 2 µs | pending | | model | not built |
-| lock_typical | at most 20 ps | 5.93 ps | tt | schematic | `make loop CORNER=tt` |
-| lock | at most 20 ps | 7.26 ps (tt 5.93, ss 1.33, ff 7.26) | tt, ss, ff | schematic | `make loop` at each corner |
-| spur | at most -35 dBc | -63.4 dBc (tt -91.9, ss -63.4, ff -79.1) | tt, ss, ff | schematic, noiseless, no mismatch | `make loop` at each corner |
-| spur_stretch | at most -40 dBc (stretch) | -63.4 dBc | tt, ss, ff | schematic, noiseless, no mismatch | `make loop` at each corner |
-| power | at most 12 mW | 0.91 mW | tt | schematic | `make loop CORNER=tt` |
-| model_agreement | at most 20% | pending | | model and schematic | not built |
-| gate_pulse | at least 100 ps | pending | | schematic | gate bench not built |
-| logic_bench | 0 failures | pending | | model | not built |
-| reset_test | 0 unknown outputs | pending | | RTL | not built |
-| setup_slack | at least 0 ns | pending | | layout | not built |
-| hold_slack | at least 0 ns | pending | | layout | not built |
-| route_violations | 0 | pending | | layout | not built |
-
-The loop figures come from the whole transistor loop at divide ratio 16,
-started from the searched band (19 at tt, 28 at ss, 15 at ff) with vctrl
-preset to the 4.0 GHz point of its tuning curve and a 100 ps reference phase
-step. The loop settled within 20 ps in 47 ns at tt, 63 ns at ss and 43 ns at
-ff after the release, and each run went on to 0.30 µs.
+| range_low | at most 3.0 GHz | 2.45 GHz (tt 2.31, ss 2.45, ff 2.04) | tt, ss, ff | schematic | blocks |
+| range_high | at least 4.5 GHz | 6.07 GHz (tt 6.56, ss 6.07, ff 6.29) | tt, ss, ff | schematic | blocks |
+| band_overlap | at least 30% | 43.5% (tt 46.4, ss 43.5, ff 54.5) | tt, ss, ff | schematic | blocks |
+| bandwidth_low | at least 6 MHz | 7.27 MHz (tt 7.27, ss 7.79, ff 7.58) | tt, ss, ff | model | blocks |
+| bandwidth_high | at most 15 MHz | 11.35 MHz (tt 10.28, ss 10.48, ff 11.35) | tt, ss, ff | model | blocks |
+| phase_margin | at least 50° | 52.7° (tt 58.5, ss 59.0, ff 52.7) | tt, ss, ff | model | blocks |
+| jitter | at most 5 ps rms | pending |  | model | blocks |
+| jitter_stretch | at most 4 ps rms (stretch) | pending |  | model | blocks |
+| relock | at most 2 µs | 0.436 µs (tt 0.356, ss 0.368, ff 0.436) | tt, ss, ff | model | blocks |
+| lock_typical | at most 20 ps | 16.61 ps | tt | schematic | loop |
+| lock | at most 20 ps | 16.69 ps (tt 16.61, ss 15.21, ff 16.69) | tt, ss, ff | schematic | loop |
+| spur | at most -35 dBc | -56.9 dBc (tt -62.5, ss -64.2, ff -56.9) | tt, ss, ff | schematic, noiseless | loop |
+| spur_stretch | at most -40 dBc (stretch) | -56.9 dBc (tt -62.5, ss -64.2, ff -56.9) | tt, ss, ff | schematic, noiseless | loop |
+| power | at most 12 mW | 1.10 mW | tt | schematic | loop |
+| model_agreement | at most 20% | 43.8% (tt 6.0, ss 43.8, ff 4.5), unmet, pending | tt, ss, ff | model against schematic | loop |
+| gate_pulse | at least 100 ps | pending |  | schematic | gate |
+| logic_bench | 0 failures | 0 | tt | model | logic |
+| reset_test | 0 unknown outputs | 0 | tt | RTL | logic |
+| setup_slack | at least 0 ns | pending |  | layout | flow |
+| hold_slack | at least 0 ns | pending |  | layout | flow |
+| route_violations | 0 | pending |  | layout | flow |
 
 A row marked pending stands in `signoff/pending` with its reason.
 
@@ -75,31 +79,36 @@ A row marked pending stands in `signoff/pending` with its reason.
 
 Two commands set up a fresh machine and run the work. The first runs the
 main job, the closed transistor loop at the typical corner. The second
-passes the tests of the measurement code.
+passes the tests of the measurement code, the model and the logic.
 
 ```
 make loop CORNER=tt
 make test
 ```
 
-`.ci/run` installs what the project uses, elaborates the top, runs the tests
-and then `signoff run signoff/pll.toml` over every corner. A whole CI run
-took about 40 minutes on eight cores with the stock ngspice 45 build, and its
-sign-off run gave the same figures as the `make` runs in the results table.
+`make blocks CORNER=ss` runs the block benches and the model at one corner,
+and `make logic` runs the logic bench. `.ci/run` installs what the project
+uses, elaborates the top, lints the logic, runs the tests and then
+`signoff run signoff/pll.toml` over every corner. Its last run took
+27 min of wall time and 97 min of CPU time on eight cores.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`, Python
-3 with NumPy (matplotlib for the plots), and `signoff`, the sign-off command of
-this machine. Only a run of `signoff run signoff/pll.toml` whose last line is
+The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`,
+Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy
+(matplotlib for the plots), and `signoff`, the sign-off command of this
+machine. Only a run of `signoff run signoff/pll.toml` whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
-failing item is on the pending list.
+failing item is on the pending list. The sign-off run of commit
+a5bc68e ended SIGNOFF FAIL, on the lock slope check that commit 75bc44b
+mends; both planted faults were caught in it.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.rst | Ports, operation and every figure with its run |
+| doc/datasheet.rst | Ports, operation, registers and every figure with its run |
 | doc/design_review.rst | Review findings, fixes and the runs that cover them |
 | doc/notes/ | Design failures met, with cause and fix |
+| rtl/README.md | The logic's sequence, supervision, crossings and register map |
 | signoff/pending | Every row and part not met or not built yet |
