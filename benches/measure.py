@@ -355,15 +355,15 @@ def edges_per_interval(ref_edges, clock_edges):
 
 
 def phase_drift(times, errors, horizon):
-    """Largest |error| that the fitted slope reaches within horizon after the last error.
+    """Largest |error| that the slope reaches within horizon after the last error.
 
-    The slope is fitted over all the errors. Where the two halves turn against
-    each other, an error returning towards zero reaches no further than the
-    window's largest, and one moving away follows the later half's slope.
-    When the slopes fitted to the two
-    halves share its sign and the later one is the smaller, it is taken to
-    keep shrinking by that ratio every half window, as the loop's settling
-    tail does; otherwise it runs on unchanged, as a frequency offset would."""
+    A line is fitted to all the errors and to each half. Where the halves turn
+    against each other, an error returning towards zero is a settling tail and
+    reaches no further than the window's largest, and one moving away runs on
+    with the later half's slope. Where both halves share the overall slope's
+    sign and the later one is the smaller, the slope keeps shrinking by that
+    ratio every half window. Otherwise it runs on unchanged, as a frequency
+    offset would."""
     times = _increasing(_array(times, "times", 6), "times")
     errors = _array(errors, "errors", 6)
     if times.size != errors.size:
@@ -376,18 +376,15 @@ def phase_drift(times, errors, horizon):
     early = np.polyfit(times[:half] - times[0], errors[:half], 1)[0]
     late = np.polyfit(times[-half:] - times[-half], errors[-half:], 1)[0]
     length = times[half] - times[0]
-    ratio = late / early if late * early > 0 and late * slope > 0 else 1.0
+
+    reach = horizon
     if late * early < 0:
-        # An extremum inside the window. Returning towards zero, the error is
-        # a settling tail that stays within what the window held; moving away
-        # again, the later half's slope runs on.
         if late * errors[-1] < 0:
             return float(np.max(np.abs(errors)))
-        slope, ratio = late, 1.0
-    if ratio < 1.0:
+        slope = late
+    elif late * slope > 0 and abs(late) < abs(early):
+        ratio = late / early
         reach = length * ratio * (1.0 - ratio ** (horizon / length)) / (1.0 - ratio)
-    else:
-        reach = horizon
     return float(max(abs(errors[-1]), abs(errors[-1] + slope * reach)))
 
 
