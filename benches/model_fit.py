@@ -166,8 +166,8 @@ def calibrated_loop(params, ratio, work):
 def model_rows(params, work, workers=2):
     """Bandwidth and phase margin over the four ratios, and relock at N = 16.
 
-    Returns (figures, lines): figures holds the rows' values, lines one line
-    of detail per ratio."""
+    Returns (figures, lines, starts): figures holds the rows' values, lines
+    one line of detail per ratio, and starts the cold start at each ratio."""
     # one build before the parallel runs, which would otherwise each start one
     try:
         run_model.build(work)
@@ -200,4 +200,4 @@ def model_rows(params, work, workers=2):
         "phase_margin_deg": min(margins),
         "relock_us": again["relock_s"] * 1e6,
     }
-    return rows, lines
+    return rows, lines, {ratio: start for ratio, (start, _) in zip(RATIOS, results)}

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import blockdecks  # noqa: E402
 import measure  # noqa: E402
 import model_fit  # noqa: E402
+import noise_budget  # noqa: E402
 import ring  # noqa: E402
 from bench_common import BenchError, Corner, band_params, bits, run_deck  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
@@ -325,12 +326,13 @@ def run_blocks(corner):
     params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, (voltages, table), (bands, ratios),
                                   pump, pfd, divider)
     model_fit.write_parameters(params, corner.work / "model_params.json")
-    rows, lines = model_fit.model_rows(params, corner.work / "model")
+    rows, lines, starts = model_fit.model_rows(params, corner.work / "model")
     for line in lines:
         print(line)
     print_figures(rows)
     print("bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg and relock_us come from the model: "
           "the real logic around real-number blocks fitted from this bench's runs at the corner.")
+    noise_budget.report(corner, params, starts[noise_budget.RATIO])
     print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
 
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plots.py  Tuning curve and lock transient plots
+# plots.py  Tuning curve, lock transient and phase-noise plots
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -68,6 +69,38 @@ def lock_plot(run, out, corner):
     figure.savefig(out / "lock_transient.png", metadata=STAMP)
 
 
+SOURCES = [
+    ("vco_free",    "ring, free-running", "grey",       ":"),
+    ("vco",         "ring",               "tab:blue",   "-"),
+    ("pump",        "pump and bias",      "tab:orange", "-"),
+    ("resistor",    "filter resistor",    "tab:green",  "-"),
+    ("pfd_divider", "PFD and divider",    "tab:purple", "-"),
+    ("total",       "total",              "black",      "-"),
+]
+
+
+def phase_noise_plot(blocks, out, corner):
+    path = blocks / "noise" / "phase_noise.csv"
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    names = lines[0]
+    missing = [name for name in ["f_hz"] + [source[0] for source in SOURCES] if name not in names]
+    if missing:
+        raise SystemExit(f"plots: {path} lacks the columns {missing}")
+    columns = {name: [float(row[index]) for row in lines[1:]] for index, name in enumerate(names)}
+
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    for name, label, color, style in SOURCES:
+        level = [10 * math.log10(value / 2) if value > 0 else float("nan") for value in columns[name]]
+        axes.semilogx(columns["f_hz"], level, style, color=color, linewidth=1.0, label=label)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Output phase noise by source at 4.0 GHz, {corner}, model", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise.png", metadata=STAMP)
+
+
 def main(argv):
     if len(argv) != 5:
         raise SystemExit("usage: plots.py BLOCKS_FOLDER LOOP_FOLDER OUT_FOLDER CORNER")
@@ -75,6 +108,7 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     tuning_plot(blocks, out, corner)
     lock_plot(run, out, corner)
+    phase_noise_plot(blocks, out, corner)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,34 @@
+# Jitter budget by source
+
+The blocks bench estimates the integrated jitter from 10 kHz to 100 MHz at N = 16, at the band, trim code and lock point of the model's cold start. Each source is a single-sided spectrum taken to the output through the loop model of `model/loop.py` at the trimmed code, and the sources are added in power. The reference is taken as noiseless. ngspice has no periodic noise analysis, so every figure is an estimate from simulated sensitivities and device noise.
+
+## Sources
+
+The sources and their transfers to the output phase are listed in the table below, with G the open-loop gain including the PFD's sampling delay.
+
+| Source | Spectrum | Transfer |
+|---|---|---|
+| Ring | ISF and node noise from `benches/ring_noise.py`, white part through the rms of the effective ISF, flicker through its DC term | 1/(1+G) |
+| Pump and bias | `cp_noise.sp`, short-circuit output current with UP and DN on at the trim code and the lock vctrl, folded through a window of the PFD's reset pulse in each reference period | Z(s) 2 pi Kvco / s / (1+G) |
+| Filter resistor | `filter_noise.sp`, open-circuit noise on vctrl, held within 5% of 4kTR (C1/(C1+C2))^2 at the corner's rscale and temperature | 2 pi Kvco / s / (1+G) |
+| PFD and divider | `gate_noise.sp` and `pfd_noise.sp`, edge timing noise per reference cycle, flat up to half the reference frequency | N G/(1+G) |
+
+The window folds the pump's white noise down at the duty cycle and its slow noise at the square of the duty cycle. The pump's noise up to 100 MHz is slow against the 30 to 45 ps pulse, so above 100 kHz the noise folded down from above 1 GHz sets the level. At tt it is 0.52 pA/rtHz, where the slow part alone would give 0.10.
+
+The timing noise of a path gate is the rms noise of a kit inverter with the PFD's output fins, held at its trip point with its input on its output, divided by the slew of each gate on the path in a transient of the real PFD and pump. Five gates lie on each PFD path, and each path counts twice, because a pump pulse ends through the reset's own gates. The divider's output edge is given eleven gates at the mean noise of the PFD's gates, without a simulation of its slews. The estimate overstates the noise of a moving edge, which integrates the node noise over its transition only.
+
+## Results with a synthetic ring
+
+Until the ring's ISF bench is in place the ring is the typed-in stand-in of `tests/cases/noise_ring_standin.txt` (L(1 MHz) of -84.7 dBc/Hz, FOM of -156.7 dBc/Hz at 1 mW). The other sources were simulated at each corner with the model parameters and N = 16 cold start of a blocks run at that corner, by `PYTHONPATH=tests/cases/noise_standin python3 benches/noise_budget.py --corner C --params P --band B --trim T --vctrl V`. The figures are listed in the table below.
+
+| Corner | Band, trim, vctrl | Pump at 10 MHz (pA/rtHz), duty | Edge noise (fs) | Ring (ps) | Pump (ps) | Resistor (ps) | PFD and divider (ps) | Total (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12, 13, 0.351 V | 12.2, 0.85% | 260 | 1.52 | 0.26 | 0.73 | 0.09 | 1.70 |
+| ss | 12, 17, 0.326 V | 15.2, 1.14% | 441 | 1.76 | 0.30 | 0.64 | 0.13 | 1.90 |
+| ff | 15, 19, 0.395 V | 20.1, 0.67% | 177 | 1.45 | 0.22 | 0.38 | 0.06 | 1.51 |
+
+The ring's figure describes the stand-in only. The decks and the folding take 5 to 7 s of CPU a corner. The whole blocks bench at tt ran with the stand-in on the path and printed the same figures.
+
+## Open points
+
+The beta-multiplier's noise on vbn moves the ring's tail current. It is part of the ring's figure only where the ring's noise bench includes the bias. The flicker noise of the PFD and divider gates is not in the edge estimate.
