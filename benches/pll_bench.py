@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockdecks  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import ring  # noqa: E402
 from bench_common import BenchError, Corner, band_params, bits, run_deck  # noqa: E402
@@ -320,6 +321,7 @@ def run_blocks(corner):
         "divider_capped": divider["divider_capped"],
         "d2s_delay_ps": buffer["d2s_delay_s"] * 1e12,
     })
+    mismatch.print_blocks(corner)
 
     # model
     params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, (voltages, table), (bands, ratios),

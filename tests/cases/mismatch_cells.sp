@@ -1,0 +1,24 @@
+* ============================================================================
+* mismatch_cells.sp  Small cells for the mismatch tests
+* ============================================================================
+.subckt cp vdd vss in out
+Rbias  vdd       bias      {10k*rscale}                  $ bias
+Nsrc   out       bias      vdd       vdd   pmos_lvt  l=20n nfin=4   $ source
+Nsnk   out       in        vss       vss   nmos_slvt l=20n
++      nfin=2                                             $ sink, continued
+Nkeep  out       out       vss       vss   nmos_rvt  l = 20n nfin = 1
+Cw1    bias      vss       {cwire}
+Cw2    out       vss       {cwire}
+.ends cp
+
+.subckt pfd vdd vss a y
+Nap    y         a         vdd       vdd   pmos_lvt  l=20n nfin=2   $ inverter
+Nan    y         a         vss       vss   nmos_lvt  l=20n nfin=2   $ inverter
+Xbuf   vdd vss y a inv
+Cw1    y         vss       {cwire}
+.ends pfd
+
+.subckt inv vdd vss a y
+Nip    y         a         vdd       vdd   pmos_lvt  l=20n nfin=1
+Nin    y         a         vss       vss   nmos_lvt  l=20n nfin=1
+.ends inv

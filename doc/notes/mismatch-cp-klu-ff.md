@@ -1,0 +1,7 @@
+# Pump deck: no DC solution at ff for seed 1 under KLU
+
+A sweep of the pump deck over codes 4 to 31 at ff with the offsets of seed 1 stopped with "cp: codes 14 and up solved at fewer than six points". Gmin and source stepping both failed, with singular-matrix warnings at `xrest.trim0_n` and at an internal node of `xrest.nmn3`. The pair 14 and 15 failed in a run of its own too, and the other nine seeds solved every code.
+
+The circuit has a solution there. The same rendered deck with `.options rshunt=1e12` and without `klu` solved both codes with dynamic gmin stepping and gave UP 39.26 µA and DN 41.57 µA at code 14 and 0.325 V (-5.7%). The failure is a KLU convergence failure on the pump that has both switches open.
+
+The deck is left as it is, so any run that meets it fails loudly. The blocks bench's mismatch runs use codes 4 to 7, which solved at every seed and corner. A `worst_seed` search at ff for a trim code of 14 or 15 would fail on seed 1 until the deck solves that pair.
