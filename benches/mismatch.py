@@ -8,7 +8,6 @@ import copy
 import hashlib
 import math
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,15 +25,17 @@ from netrules import spice_number  # noqa: E402
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-SEEDS      = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10)
-CELLS      = ("cp", "pfd")
-PUMP_FIRST = 4
-PUMP_LAST  = 7
-PFD_STEP   = blockdecks.STEP
-POINT_VOLTS = dict(zip(blockdecks.POINTS, (blockdecks.WINDOW_LOW, blockdecks.WINDOW_MID, blockdecks.WINDOW_HIGH)))
-
-DEVICE_MODEL = re.compile(r"^[np]mos_(lvt|slvt|rvt|sram)$", re.I)
+SEEDS          = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10)
+CELLS          = ("cp", "pfd")
+PFD_STEP       = blockdecks.STEP
+POINT_VOLTS    = dict(zip(blockdecks.POINTS, (blockdecks.WINDOW_LOW, blockdecks.WINDOW_MID, blockdecks.WINDOW_HIGH)))
+DEVICE_MODEL   = re.compile(r"^[np]mos_(lvt|slvt|rvt|sram)$", re.I)
 OTHER_ELEMENTS = "rcx"
+
+# Codes 4 to 7 only, at a sixth of the cost of 4 to 31. A sweep of 4 to 31
+# over these seeds put the worst of all seeds there at tt, ss and ff.
+PUMP_FIRST     = 4
+PUMP_LAST      = 7
 
 
 class MismatchError(BenchError):
@@ -255,11 +256,6 @@ def seeded(corner, seed, work=None):
     return other
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def each_seed(function, seeds=SEEDS):
     with ThreadPoolExecutor(WORKERS) as pool:
         return dict(zip(seeds, pool.map(function, seeds)))
@@ -267,7 +263,7 @@ def each_seed(function, seeds=SEEDS):
 
 def blocks_figures(corner, seeds=SEEDS):
     """Worst pump mismatch and PFD skew over the seeds, as (figures, lines)."""
-    started = children_cpu()
+    started = blockdecks.children_cpu()
     params = {"code_first": PUMP_FIRST, "code_last": PUMP_LAST, "compliance": 0}
 
     def run(seed):
@@ -280,7 +276,7 @@ def blocks_figures(corner, seeds=SEEDS):
     pump_seed_number, pump_worst = worst_of_seeds({seed: result[0][0] for seed, result in results.items()})
     pfd_seed_number, pfd_worst = worst_of_seeds({seed: result[1] for seed, result in results.items()})
     _, code, point = results[pump_seed_number][0]
-    cpu = children_cpu() - started
+    cpu = blockdecks.children_cpu() - started
 
     figures = {
         "pump_mismatch_seeds_pct": 100 * pump_worst,
