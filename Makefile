@@ -8,6 +8,7 @@ VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
 .PHONY: all build test loop timing blocks model-params band-table logic standin signoff pending plots clean
+.PHONY: wires crossings
 
 all: build test
 
@@ -83,6 +84,52 @@ plots: $(VENV)/ready
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Wire loads and corner crossings
+# ----------------------------------------------------------------------------
+# Runs outside CI through signoff sim, each kept in build/wires/RUN with the
+# bench's printed figures, the header that signoff wrote, the exit code and
+# the CPU time of signoff and everything below it. A failed run is a result,
+# so the targets go on past it. benches/wire_table.py makes the tables.
+WIRES        := $(BUILD)/wires
+CWIRE        ?= 0.3e-15
+WIRE_BENCHES ?= blocks loop
+CROSSINGS    ?= ss-cold ff-hot-low ss-passives-low ff-passives-high
+
+ss-cold          := ss vdd=0.665 temp=-40
+ff-hot-low       := ff vdd=0.665 temp=125
+ss-passives-low  := ss rscale=0.8 cscale=0.8
+ff-passives-high := ff rscale=1.2 cscale=1.2
+
+# record RUN BENCH CORNER NAME=VALUE...
+define RECORD
+record() { \
+	run=$(WIRES)/$$1 bench=$$2 corner=$$3; shift 3; \
+	at=""; for change; do at="$$at --at=$$change"; done; \
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches model rtl signoff || echo ' modified'); \
+	rm -rf $$run; mkdir -p $$run; \
+	echo "recording $$run"; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" /usr/bin/time -f "cpu_s = %U %S" -o $$run/time.txt \
+		signoff sim signoff/pll.toml $$bench --corner $$corner $$at --out $$run/signoff > $$run/sim.txt 2>&1; \
+	status=$$?; \
+	{ echo "bench = $$bench"; echo "corner = $$corner"; echo "changes = $$*"; \
+	  echo "commit = $$commit"; \
+	  echo "command = signoff sim signoff/pll.toml $$bench --corner $$corner$$at"; \
+	  echo "exit = $$status"; } > $$run/run.txt; \
+	for found in $$run/signoff/spec/$$bench/*/; do \
+		cp $$found/command.log $$run/figures.txt; cp $$found/header.spice $$run/header.spice; \
+	done; \
+}
+endef
+
+wires: $(VENV)/ready
+	@$(RECORD); for bench in $(WIRE_BENCHES); do \
+		record $$bench-$(CORNER)-cwire$(CWIRE) $$bench $(CORNER) cwire=$(CWIRE); \
+	done
+
+crossings: $(VENV)/ready
+	@$(RECORD); $(foreach crossing,$(CROSSINGS),record blocks-$(crossing) blocks $($(crossing));)
 
 # ----------------------------------------------------------------------------
 # Logic
