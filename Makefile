@@ -107,7 +107,7 @@ define RECORD
 record() { \
 	run=$(WIRES)/$$1 bench=$$2 corner=$$3; shift 3; \
 	at=""; for change; do at="$$at --at=$$change"; done; \
-	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches model rtl signoff || echo ' modified'); \
+	commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice benches model rtl signoff ':!benches/wire_table.py' || echo ' modified'); \
 	rm -rf $$run; mkdir -p $$run; \
 	echo "recording $$run"; \
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" /usr/bin/time -f "cpu_s = %U %S" -o $$run/time.txt \

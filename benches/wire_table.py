@@ -182,6 +182,11 @@ def parse_cpu(text, where):
 
 
 def failure_reason(folder, text):
+    """The bench's own reason, else signoff's, with paths inside the project made relative."""
+    return _reason(folder, text).replace(f"{ROOT}/", "")
+
+
+def _reason(folder, text):
     found = FAILURE_LINE.search(text or "")
     if found:
         return found.group(1).strip()
@@ -422,18 +427,21 @@ def wire_document(rows, absent, runs, corners, command):
     out += list_table(["Row", "Limit", "1x figure", "1x margin", "2x figure", "2x margin", "Move", "Runs (1x, 2x)",
                        "Source"], lines)
 
-    out += ["", "The figures at every corner are listed in the table below.", ""]
+    out += ["", "The figures at every corner are listed in the table below, each corner with",
+            "the move of its own margin.", ""]
     lines = []
     for row, _, by_corner in entries:
         cells = []
         for corner in names:
+            if (1, corner) not in by_corner:
+                cells += ["not a corner of the row"] * 3
+                continue
             for scale in SCALES:
-                if (scale, corner) not in by_corner:
-                    cells.append("not a corner of the row")
-                else:
-                    cells.append(corner_cell(row, by_corner[(scale, corner)], chosen[(row.bench, scale, corner)]))
+                cells.append(corner_cell(row, by_corner[(scale, corner)], chosen[(row.bench, scale, corner)]))
+            normal, doubled = by_corner[(1, corner)], by_corner[(2, corner)]
+            cells.append("none" if normal is None or doubled is None else signed(row.margin(doubled) - row.margin(normal)))
         lines.append([f"{row.name} ({row.unit})" if row.unit else row.name] + cells)
-    out += list_table(["Row"] + [f"{corner} {scale}x" for corner in names for scale in SCALES], lines)
+    out += list_table(["Row"] + [f"{corner} {label}" for corner in names for label in ("1x", "2x", "move")], lines)
 
     if absent:
         names = [row.name for row in absent]
@@ -465,6 +473,14 @@ def setting(run, corners, name):
     if name in ("vdd", "temp"):
         return float(corner[name])
     return float(corner["params"][name])
+
+
+def failed_crossing_cell(row, run):
+    if row.quantity not in run.before_failure:
+        return "fail, the run failed before printing it"
+    value = run.before_failure[row.quantity]
+    outside = ", outside the limit" if row.margin(value) < 0 else ""
+    return f"fail, the run failed after printing {number(value)}{outside}"
 
 
 def crossing_document(rows, runs, corners, command):
@@ -499,7 +515,7 @@ def crossing_document(rows, runs, corners, command):
                 continue
             value = figure_of(row, run)
             if value is None:
-                cells.append("fail, " + corner_cell(row, value, run))
+                cells.append(failed_crossing_cell(row, run))
                 continue
             verdict = "pass" if row.margin(value) >= 0 else "fail"
             cells.append(f"{number(value)}, {verdict}" + " (stretch)" * (row.stretch and verdict == "fail"))

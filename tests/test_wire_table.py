@@ -59,6 +59,8 @@ def write_runs(root, skip=(), loop_failure=None):
         write_run(root / f"loop-{corner}-{scale}x", "loop", corner, f"cwire={0.15e-15 * scale:g}",
                   {"power_mw": power, "model_error_pct": error}, failure)
     write_run(root / "blocks-ss-cold", "blocks", "ss", "vdd=0.665 temp=-40", {"f_low_ghz": 3.2, "f_high_ghz": 5.9})
+    write_run(root / "blocks-ss-passives-low", "blocks", "ss", "rscale=0.8 cscale=0.8", {"f_low_ghz": 3.3},
+              "model cold start at N = 12 did not lock")
     return root
 
 
@@ -191,7 +193,8 @@ def test_wire_table_known(tmp_path):
     assert table_line(text, "power")[1:3] == ["1.1 mW (tt)", "+10.9 mW"]
     assert table_line(text, "model_agreement")[1:6] == ["43.8 % (ss)", "-23.8 %", "12 % (ss)", "+8 %", "+31.8 %"]
     assert table_line(text, "model_agreement")[-1] == "model against schematic"
-    assert table_line(text, "power (mW)") == ["1.1", "1.21", "not a corner of the row", "not a corner of the row"]
+    assert table_line(text, "power (mW)") == ["1.1", "1.21", "-0.11"] + ["not a corner of the row"] * 3
+    assert table_line(text, "range_high (GHz)") == ["6.56", "6.02", "-0.54", "6.07", "5.4", "-0.67"]
     assert "The row jitter is not printed by these benches yet and stands pending." in text
 
 
@@ -200,7 +203,7 @@ def test_failed_loop_run_is_recorded(tmp_path):
     assert status == 0
     text = wires.read_text()
     assert table_line(text, "model_agreement")[3:6] == ["failed (ss)", "none", "none"]
-    assert table_line(text, "model_agreement (%)")[3] == "failed, 12 printed before the failure"
+    assert table_line(text, "model_agreement (%)")[3:] == ["43.8", "failed, 12 printed before the failure", "none"]
     assert "failed: vctrl still moves" in table_line(text, "loop-ss-2x")
 
 
@@ -209,8 +212,11 @@ def test_crossing_table_known(tmp_path):
     assert status == 0
     text = crossings.read_text()
     assert table_line(text, "blocks-ss-cold")[:4] == ["ss", "0.665", "-40", "1.2"]
-    assert table_line(text, "range_low") == ["at most 3 GHz", "3.2, fail"]
-    assert table_line(text, "range_high") == ["at least 4.5 GHz", "5.9, pass"]
+    assert table_line(text, "blocks-ss-passives-low")[:4] == ["ss", "0.665", "125", "0.8"]
+    assert table_line(text, "range_low") == ["at most 3 GHz", "3.2, fail",
+                                             "fail, the run failed after printing 3.3, outside the limit"]
+    assert table_line(text, "range_high") == ["at least 4.5 GHz", "5.9, pass", "fail, the run failed before printing it"]
+    assert "failed: model cold start at N = 12 did not lock" in table_line(text, "blocks-ss-passives-low")
 
 
 def test_missing_run_fails(tmp_path):
