@@ -463,7 +463,7 @@ def crossing_runs(runs, corners):
     found = [run for run in runs if wire_scale(run, corners) is None]
     if not found:
         raise TableError("no crossing runs")
-    return found
+    return sorted(found, key=lambda run: (list(corners).index(run.corner), run.name))
 
 
 def setting(run, corners, name):
