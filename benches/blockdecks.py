@@ -8,6 +8,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
@@ -196,17 +198,24 @@ def pfd(corner):
 # ----------------------------------------------------------------------------
 # Divider
 # ----------------------------------------------------------------------------
-def divides(text, ratio=2 * DIVIDER_LOAD):
-    """True when every div period after reset is `ratio` input cycles."""
+def divides(text, data, ratio=2 * DIVIDER_LOAD):
+    """True when the first div periods after reset are each `ratio` input
+    cycles. Fewer div edges than it takes are a chain that does not divide
+    at this frequency."""
     figures = measure.parse_figures(text)
     check_end(figures)
     if number(figures, "div_expected") != ratio:
         raise MeasureError(f"divider deck ran ratio {figures['div_expected']}, not {ratio}")
-    rises = number(figures, "div_rises")
-    if rises < DIVIDER_RISES:
+    period = number(figures, "div_period_s")
+    if period <= 0:
+        raise MeasureError(f"input period {period:g} s is not positive")
+    measure.check_end(data, number(figures, "sim_stop_s"))
+    rises = measure.crossings(data["time"], data["v(div)"], number(figures, "div_level_v"), "rise")
+    rises = rises[rises > number(figures, "div_reset_s")]
+    if rises.size < DIVIDER_RISES:
         return False
-    periods = [number(figures, f"div_period_{index}") for index in range(1, DIVIDER_RISES)]
-    return all(abs(period - ratio) < PERIOD_TOLERANCE for period in periods)
+    periods = np.diff(rises[:DIVIDER_RISES]) / period
+    return bool(np.all(np.abs(periods - ratio) < PERIOD_TOLERANCE))
 
 
 def search(check, low=DIVIDER_LOW, high=DIVIDER_HIGH, steps=DIVIDER_STEPS):
@@ -235,8 +244,9 @@ def divider(corner):
     def check(frequency):
         params = {"fin_ghz": f"{frequency / 1e9:.4f}", "t_step": STEP}
         params |= dict(zip(("l3", "l2", "l1", "l0"), load))
-        _, log = run_deck(corner, f"divider_{frequency / 1e9:.3f}", "divider.sp", params)
-        return divides(log)
+        name = f"divider_{frequency / 1e9:.3f}"
+        folder, log = run_deck(corner, name, "divider.sp", params, outputs=["div.dat"])
+        return divides(log, measure.read_wrdata(folder / "div.dat"))
 
     frequency, runs, capped = search(check)
     return {"divider_max_hz": frequency, "divider_runs": runs, "divider_capped": int(capped)}

@@ -51,7 +51,20 @@ EDGE = 20e-12
 VCTRL_TOLERANCE = 3e-3
 PHASES = ["ph0", "ph1", "ph2", "ph3"]
 
+# A step whose window holds no full period is run again in a run of its
+# own, with a window of 1.5 periods of the crossings that it did hold, and
+# at least 1.5 times its last window. A ring with no crossings at all fails.
+WINDOW_TRIES = 3
+WINDOW_PERIODS = 1.5
+WINDOW_GROWTH = 1.5
+WINDOW_LONGEST = 2.5e-9
+PHASE_EVENTS = 8
+
 _tables = {}
+
+
+def measure_length(band):
+    return MEASURE_LOW if band < LOW_BANDS else MEASURE
 
 
 @dataclass
@@ -60,10 +73,11 @@ class Step:
     vctrl: float
     start: float
     settle: float
+    length: float = None
 
-    @property
-    def length(self):
-        return MEASURE_LOW if self.band < LOW_BANDS else MEASURE
+    def __post_init__(self):
+        if self.length is None:
+            self.length = measure_length(self.band)
 
     @property
     def window(self):
@@ -74,18 +88,23 @@ def table_voltages(vdd):
     return sorted([WINDOW_LOW, 0.40 * vdd, 0.50 * vdd, 0.60 * vdd, WINDOW_HIGH])
 
 
-def plan(points):
-    """Steps for (band, vctrl) points in run order, from the run's start."""
+def plan(points, lengths=None):
+    """Steps for (band, vctrl) points in run order, from the run's start,
+    each with its window length or the band's own."""
+    if lengths is None:
+        lengths = [measure_length(band) for band, _ in points]
+    if len(lengths) != len(points):
+        raise BenchError(f"{len(lengths)} window lengths for {len(points)} points")
     steps = []
     time = 0.0
-    for index, (band, vctrl) in enumerate(points):
+    for index, ((band, vctrl), length) in enumerate(zip(points, lengths)):
         if index == 0:
             settle = SWEEP_START
         elif band != points[index - 1][0]:
             settle = BAND_SETTLE
         else:
             settle = VCTRL_SETTLE
-        step = Step(band, vctrl, time, settle)
+        step = Step(band, vctrl, time, settle, length)
         steps.append(step)
         time = step.window[1]
     return steps
@@ -182,34 +201,66 @@ def check_mode(lag, where):
         )
 
 
-def step_figures(data, steps):
-    """Frequency in Hz of every step, each checked for the wanted mode."""
-    results = []
-    for step in steps:
-        t_from, t_to = step.window
-        where = f"band {step.band} at {step.vctrl:.3f} V"
-        mask = (data["time"] >= t_from) & (data["time"] <= t_to)
-        level = float(np.mean(np.asarray(data["v(vctrl)"])[mask]))
-        if abs(level - step.vctrl) > VCTRL_TOLERANCE:
-            raise BenchError(f"{where}: vctrl sat at {level:.4f} V")
-        frequency, lag = window_figures(data, t_from, t_to)
-        if frequency == 0.0:
-            raise BenchError(f"{where}: no full period in the window")
-        check_mode(lag, where)
-        results.append(frequency)
-    return results
+def period_seen(data, t_from, t_to):
+    """Period in s from the crossings of all eight phase sequences inside
+    the window, which fall an eighth of a period apart, or None when the
+    window holds fewer than two."""
+    time = data["time"]
+    found = []
+    for phase in PHASES:
+        wave = measure.differential(data, f"{phase}p", f"{phase}n")
+        for edge in ("rise", "fall"):
+            times = measure.crossings(time, wave, 0.0, edge)
+            found += list(times[(times >= t_from) & (times <= t_to)])
+    if len(found) < 2:
+        return None
+    found.sort()
+    return PHASE_EVENTS * (found[-1] - found[0]) / (len(found) - 1)
+
+
+def where(step):
+    return f"band {step.band} at {step.vctrl:.3f} V"
+
+
+def step_figure(data, step):
+    """(frequency in Hz, period seen in s) of one step. The frequency is
+    checked for the wanted mode, and is 0 when the window holds no full
+    period, with the period seen from its crossings or None."""
+    t_from, t_to = step.window
+    mask = (data["time"] >= t_from) & (data["time"] <= t_to)
+    level = float(np.mean(np.asarray(data["v(vctrl)"])[mask]))
+    if abs(level - step.vctrl) > VCTRL_TOLERANCE:
+        raise BenchError(f"{where(step)}: vctrl sat at {level:.4f} V")
+    frequency, lag = window_figures(data, t_from, t_to)
+    if frequency == 0.0:
+        return 0.0, period_seen(data, t_from, t_to)
+    check_mode(lag, where(step))
+    return frequency, 1.0 / frequency
+
+
+def longer_window(step, period):
+    """Window for a step that held no full period, or a BenchError when the
+    ring did not run or the window would pass its longest."""
+    if period is None:
+        raise BenchError(f"{where(step)}: no full period in the window, the ring did not run")
+    length = max(WINDOW_GROWTH * step.length, WINDOW_PERIODS * period)
+    if length > WINDOW_LONGEST:
+        raise BenchError(
+            f"{where(step)}: no full period in the window, the {period * 1e9:.3f} ns seen "
+            f"needs a window over {WINDOW_LONGEST * 1e9:g} ns"
+        )
+    return length
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run_sweep(corner, name, points):
-    """Frequencies in Hz of the (band, vctrl) points, in one stepped run.
+def stepped_run(corner, name, steps):
+    """Data of one stepped run.
 
     At ff and -40 C a run at 4 ps can stop with a time step too small, in
     the bias or at vctrl, at a moment no smaller step limit avoids. Such a
     run is repeated once at 2 ps, the step of the separate ring runs."""
-    steps = plan(points)
     t_stop = steps[-1].window[1] + 0.05e-9
     folder = corner.folder(name)
     (folder / SWEEP_DECK).write_text(render(SWEEP_DECK, {}))
@@ -222,7 +273,32 @@ def run_sweep(corner, name, points):
             log = (folder / f"{SWEEP_DECK}.log").read_text(errors="replace")
             if max_step == RETRY_STEP or "timestep too small" not in log.lower():
                 raise error
-    return step_figures(measure.read_wrdata(folder / "sweep.dat"), steps)
+    return measure.read_wrdata(folder / "sweep.dat")
+
+
+def run_sweep(corner, name, points):
+    """Frequencies in Hz of the (band, vctrl) points, in one stepped run and
+    at most two more runs of the steps whose windows held no full period."""
+    frequencies = [None] * len(points)
+    lengths = [measure_length(band) for band, _ in points]
+    waiting = list(range(len(points)))
+    for attempt in range(WINDOW_TRIES):
+        steps = plan([points[index] for index in waiting], [lengths[index] for index in waiting])
+        data = stepped_run(corner, name if attempt == 0 else f"{name}_longer{attempt}", steps)
+        missed = []
+        for index, step in zip(waiting, steps):
+            frequency, period = step_figure(data, step)
+            if frequency > 0.0:
+                frequencies[index] = frequency
+                continue
+            if attempt == WINDOW_TRIES - 1:
+                raise BenchError(f"{where(step)}: no full period in the window after {WINDOW_TRIES} runs")
+            lengths[index] = longer_window(step, period)
+            missed.append(index)
+        waiting = missed
+        if not waiting:
+            break
+    return frequencies
 
 
 def parallel(jobs):

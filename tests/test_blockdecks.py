@@ -2,16 +2,18 @@
 # test_blockdecks.py  Tests of the block deck figures
 # ============================================================================
 
+import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import blockdecks  # noqa: E402
 from bench_common import BenchError, render  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, Vectors  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -161,31 +163,124 @@ def test_pfd_bad_log_fails(old, new):
 # ----------------------------------------------------------------------------
 # Divider
 # ----------------------------------------------------------------------------
+PERIOD = 1.25e-10
+RESET = 3e-9
+STOP = 1.3125e-8
+
+
+def div_data(periods, first=1.2, stop=STOP, step=1e-12):
+    """A div wave rising first input cycles after reset and then after each
+    of the periods in input cycles, high for 8 cycles, as read_wrdata gives."""
+    rises = RESET + PERIOD * (first + np.concatenate([[0.0], np.cumsum(periods)]))
+    pairs = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + 8 * PERIOD
+        pairs += [(rise - 5e-12, 0.0), (rise + 5e-12, 0.665), (fall, 0.665), (fall + 1e-11, 0.0)]
+    times, levels = zip(*pairs)
+    time = np.arange(0.0, stop + 0.5 * step, step)
+    return Vectors(time=time, **{"v(div)": np.interp(time, times, levels)})
+
+
 def test_divider_good_divides():
-    assert blockdecks.divides(case("blockdecks_divider_good.log")) is True
+    assert blockdecks.divides(case("blockdecks_divider_good.log"), div_data([18, 18, 18, 18])) is True
 
 
-def test_divider_slip_does_not_divide():
-    text = case("blockdecks_divider_good.log").replace("div_period_3 = 18", "div_period_3 = 17")
-    assert blockdecks.divides(text) is False
+def test_divider_reads_only_the_first_periods():
+    data = div_data([18, 18, 18, 18, 17], first=0.5)
+    assert blockdecks.divides(case("blockdecks_divider_good.log"), data) is True
 
 
-def test_divider_few_edges_does_not_divide():
-    assert blockdecks.divides(case("blockdecks_divider_few.log")) is False
+@pytest.mark.parametrize("periods", [[17, 18, 18, 18], [18, 18, 18, 19], [9] * 8, [17.7, 18, 18, 18]])
+def test_divider_wrong_periods_do_not_divide(periods):
+    assert blockdecks.divides(case("blockdecks_divider_good.log"), div_data(periods)) is False
+
+
+@pytest.mark.parametrize("periods", [[22.93, 22, 22], [36, 36], []])
+def test_divider_missing_edges_do_not_divide(periods):
+    # At ss with cwire at 0.30 fF the 16 GHz probe gave four edges, 22.93,
+    # 22 and 22 input cycles apart, and no fifth before the end of the run.
+    assert blockdecks.divides(case("blockdecks_divider_good.log"), div_data(periods)) is False
+
+
+def test_divider_reads_the_period_from_the_log():
+    text = case("blockdecks_divider_good.log").replace("div_period_s = 1.25E-10", "div_period_s = 2.5E-10")
+    assert blockdecks.divides(text, div_data([18, 18, 18, 18])) is False
+
+
+def test_divider_counts_edges_after_reset_only():
+    data = div_data([18, 18, 18, 18], first=-20)
+    assert blockdecks.divides(case("blockdecks_divider_good.log"), data) is False
 
 
 @pytest.mark.parametrize("old, new", [
-    ("div_period_2 = 18\n", ""),
-    ("div_period_2 = 18", "div_period_2 = nan"),
+    ("div_period_s = 1.25E-10\n", ""),
+    ("div_period_s = 1.25E-10", "div_period_s = nan"),
+    ("div_period_s = 1.25E-10", "div_period_s = -1.25E-10"),
+    ("div_level_v = 0.3325\n", ""),
+    ("div_reset_s = 3E-09\n", ""),
     ("div_expected = 18", "div_expected = 16"),
     ("sim_end_s = 1.3125E-08", "sim_end_s = 1.0E-08"),
-    ("div_rises = 5\n", ""),
+    ("sim_stop_s = 1.3125E-08\n", ""),
 ])
 def test_divider_bad_log_fails(old, new):
     text = case("blockdecks_divider_good.log").replace(old, new)
     assert text != case("blockdecks_divider_good.log")
     with pytest.raises(MeasureError):
-        blockdecks.divides(text)
+        blockdecks.divides(text, div_data([18, 18, 18, 18]))
+
+
+def test_divider_bad_data_fails():
+    text = case("blockdecks_divider_good.log")
+    with pytest.raises(MeasureError):
+        blockdecks.divides(text, div_data([18, 18, 18, 18], stop=1.0e-8))
+    with pytest.raises(MeasureError):
+        blockdecks.divides(text, Vectors(time=div_data([18])["time"]))
+    garbled = div_data([18, 18, 18, 18])
+    garbled["v(div)"][100] = np.nan
+    with pytest.raises(MeasureError):
+        blockdecks.divides(text, garbled)
+
+
+# ----------------------------------------------------------------------------
+# Divider runs through a stand-in for ngspice
+# ----------------------------------------------------------------------------
+class FolderCorner:
+    def __init__(self, work):
+        self.work = work
+
+    def folder(self, name):
+        path = self.work / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "divider_ngspice.py"}" "$@"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    return FolderCorner(tmp_path / "runs")
+
+
+def test_divider_search_goes_on_past_missing_edges(fake_ngspice):
+    figures = blockdecks.divider(fake_ngspice)
+    assert 9.5e9 < figures["divider_max_hz"] <= 10e9
+    assert figures["divider_capped"] == 0
+    assert figures["divider_runs"] == 2 + blockdecks.DIVIDER_STEPS
+
+
+@pytest.mark.parametrize("line", [
+    "Error: unknown subckt: counter",
+    "Error: measure  t_r5  when(WHEN) : out of interval",
+    "doAnalyses: TRAN:  Timestep too small",
+])
+def test_divider_other_errors_still_fail(fake_ngspice, monkeypatch, line):
+    monkeypatch.setenv("FAKE_NGSPICE_LINE", line)
+    with pytest.raises(MeasureError, match="divider.sp"):
+        blockdecks.divider(fake_ngspice)
 
 
 def test_search_finds_threshold():

@@ -256,23 +256,48 @@ def test_mode_check_fails_other_lags(lag):
         ring.check_mode(lag, "band 3 at 0.2 V")
 
 
-def test_step_figures_fail_a_run_in_the_unwanted_mode():
-    steps = [ring.Step(16, 0.35, 0.0, 1.0e-9)]
+def test_step_figure_fails_a_run_in_the_unwanted_mode():
+    step = ring.Step(16, 0.35, 0.0, 1.0e-9)
     with pytest.raises(BenchError, match="lag 0.37"):
-        ring.step_figures(ring_data(4e9, 0.375), steps)
-    assert ring.step_figures(ring_data(4e9, 0.125), steps) == [pytest.approx(4e9, rel=1e-4)]
+        ring.step_figure(ring_data(4e9, 0.375), step)
+    frequency, period = ring.step_figure(ring_data(4e9, 0.125), step)
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+    assert period == pytest.approx(0.25e-9, rel=1e-4)
 
 
-def test_step_figures_fail_when_vctrl_is_off():
-    steps = [ring.Step(16, 0.30, 0.0, 1.0e-9)]
+def test_step_figure_fails_when_vctrl_is_off():
     with pytest.raises(BenchError, match="vctrl sat"):
-        ring.step_figures(ring_data(4e9, 0.125), steps)
+        ring.step_figure(ring_data(4e9, 0.125), ring.Step(16, 0.30, 0.0, 1.0e-9))
 
 
-def test_step_figures_fail_a_window_without_a_period():
-    steps = [ring.Step(16, 0.35, 0.0, 1.0e-9)]
+def test_step_figure_of_a_stopped_ring_has_no_period():
+    step = ring.Step(16, 0.35, 0.0, 1.0e-9)
+    assert ring.step_figure(ring_data(4e9, 0.125, stop_at=0.5e-9), step) == (0.0, None)
+
+
+@pytest.mark.parametrize("period", [0.65e-9, 1.3e-9])
+def test_period_seen_in_a_short_window(period):
+    # A window of one period or less holds no full period in any sequence,
+    # but its crossings of all eight still give the period.
+    data = ring_data(1 / period, 0.125)
+    t_from = 1.0e-9 + 0.37 * period
+    assert ring.window_figures(data, t_from, t_from + 0.64e-9) == (0.0, None)
+    assert ring.period_seen(data, t_from, t_from + 0.64e-9) == pytest.approx(period, rel=1e-3)
+
+
+def test_period_seen_needs_two_crossings():
+    assert ring.period_seen(ring_data(3e9, 0.125, stop_at=1e-9), 2e-9, 3e-9) is None
+
+
+def test_longer_window_follows_the_period_seen():
+    low, high = ring.Step(0, 0.35, 0.0, 1.0e-9), ring.Step(20, 0.35, 0.0, 1.0e-9)
+    assert ring.longer_window(low, 0.65e-9) == pytest.approx(1.5 * 0.65e-9)
+    assert ring.longer_window(low, 0.9e-9) == pytest.approx(1.5 * 0.9e-9)
+    assert ring.longer_window(high, 0.2e-9) == pytest.approx(1.5 * ring.MEASURE)
+    with pytest.raises(BenchError, match="did not run"):
+        ring.longer_window(low, None)
     with pytest.raises(BenchError, match="no full period"):
-        ring.step_figures(ring_data(4e9, 0.125, stop_at=0.5e-9), steps)
+        ring.longer_window(low, 2.0e-9)
 
 
 def test_mode_outcomes():
@@ -393,6 +418,109 @@ def test_sweep_fails_when_the_repeat_fails(monkeypatch, tmp_path):
     with pytest.raises(measure.MeasureError):
         ring.run_sweep(FolderCorner(work=tmp_path, vdd=0.7, name="ff"), "twice", [(16, 0.35)])
     assert calls == [ring.SWEEP_STEP, ring.RETRY_STEP]
+
+
+# ----------------------------------------------------------------------------
+# Windows longer than the lowest bands' periods
+# ----------------------------------------------------------------------------
+def stepped_ring(steps, frequency_of, step=2e-12, call=0):
+    """A run of the steps, each at frequency_of(band, vctrl, call) in Hz,
+    with the phase carried on across the steps."""
+    t_stop = steps[-1].window[1] + 0.05e-9
+    time = np.arange(0.0, t_stop, step)
+    frequency = np.zeros(time.size)
+    vctrl = np.zeros(time.size)
+    for item in steps:
+        inside = time >= item.start
+        frequency[inside] = frequency_of(item.band, item.vctrl, call)
+        vctrl[inside] = item.vctrl
+    cycles = np.concatenate([[0.0], np.cumsum(frequency[:-1] * step)])
+    data = measure.Vectors(time=time)
+    for stage in range(4):
+        wave = 0.2 * np.sin(2 * math.pi * (cycles - stage * 0.125))
+        data[f"v(ph{stage}p)"] = 0.35 + wave
+        data[f"v(ph{stage}n)"] = 0.35 - wave
+    data["v(vctrl)"] = vctrl
+    return data
+
+
+def fake_stepped_run(frequency_of, runs):
+    def run(corner, name, steps):
+        runs.append((name, list(steps)))
+        return stepped_ring(steps, frequency_of, call=len(runs) - 1)
+
+    return run
+
+
+def normal_ring(band, vctrl, call=0):
+    """Hz, above 2.3 GHz, so that every window holds a period."""
+    return synthetic_frequency(band, vctrl) + 1e9
+
+
+def slow_band_zero(band, vctrl, call):
+    return 1 / 0.65e-9 if band == 0 else normal_ring(band, vctrl)
+
+
+def test_a_slow_band_is_measured_in_a_longer_window(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ring, "stepped_run", fake_stepped_run(slow_band_zero, runs))
+    points = ring.snake([0, 1, 9], [0.20, 0.35, 0.45])
+    frequencies = ring.run_sweep(fake_corner(tmp_path), "table0", points)
+    assert frequencies == [pytest.approx(slow_band_zero(band, vctrl, 0), rel=1e-3) for band, vctrl in points]
+    assert [name for name, _ in runs] == ["table0", "table0_longer1"]
+    assert [(step.band, step.vctrl) for step in runs[1][1]] == [(0, 0.20), (0, 0.35), (0, 0.45)]
+    assert all(step.length >= 1.5 * 0.65e-9 * (1 - 1e-3) for step in runs[1][1])
+
+
+def test_the_normal_bands_take_one_run(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ring, "stepped_run", fake_stepped_run(normal_ring, runs))
+    points = ring.snake([0, 1, 9], [0.20, 0.35, 0.45])
+    frequencies = ring.run_sweep(fake_corner(tmp_path), "table0", points)
+    assert frequencies == [pytest.approx(normal_ring(band, vctrl), rel=1e-3) for band, vctrl in points]
+    assert len(runs) == 1
+
+
+def test_a_stopped_ring_still_fails(monkeypatch, tmp_path):
+    runs = []
+    stopped = {(0, 0.35)}
+
+    def frequency_of(band, vctrl, call):
+        return 0.0 if (band, vctrl) in stopped else normal_ring(band, vctrl)
+
+    monkeypatch.setattr(ring, "stepped_run", fake_stepped_run(frequency_of, runs))
+    with pytest.raises(BenchError, match="band 0 at 0.350 V: no full period in the window, the ring did not"):
+        ring.run_sweep(fake_corner(tmp_path), "table0", ring.snake([0, 1], [0.20, 0.35, 0.45]))
+    assert len(runs) == 1
+
+
+def test_a_period_that_keeps_growing_fails_after_the_last_run(monkeypatch, tmp_path):
+    runs = []
+
+    def frequency_of(band, vctrl, call):
+        return 1 / (0.65e-9 * 1.6 ** call) if band == 0 else normal_ring(band, vctrl)
+
+    monkeypatch.setattr(ring, "stepped_run", fake_stepped_run(frequency_of, runs))
+    missed = f"band 0 at 0.300 V: no full period in the window after {ring.WINDOW_TRIES} runs"
+    with pytest.raises(BenchError, match=missed):
+        ring.run_sweep(fake_corner(tmp_path), "curve_b0", [(0, 0.30), (5, 0.30)])
+    assert [name for name, _ in runs] == ["curve_b0", "curve_b0_longer1", "curve_b0_longer2"]
+
+
+def test_a_period_past_the_longest_window_fails(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(ring, "stepped_run", fake_stepped_run(lambda band, vctrl, call: 0.5e9, runs))
+    with pytest.raises(BenchError, match="needs a window over"):
+        ring.run_sweep(fake_corner(tmp_path), "search", [(0, 0.35)])
+    assert len(runs) == 1
+
+
+def test_plan_takes_the_window_lengths():
+    steps = ring.plan([(0, 0.2), (0, 0.3), (9, 0.3)], [1.0e-9, 0.65e-9, 0.75e-9])
+    assert [step.length for step in steps] == [1.0e-9, 0.65e-9, 0.75e-9]
+    assert steps[1].window[0] == pytest.approx(ring.SWEEP_START + 1.0e-9 + ring.VCTRL_SETTLE)
+    with pytest.raises(BenchError):
+        ring.plan([(0, 0.2), (0, 0.3)], [1.0e-9])
 
 
 # ----------------------------------------------------------------------------

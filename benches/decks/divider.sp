@@ -34,7 +34,7 @@ Divider chain bench
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* Each block of the chain has its own supply so that its current is read apart.
+* Each block of the chain has its own supply.
 Vdd    vdd    0      {vdd}
 Vbuf   vbuf   0      {vdd}
 Vpre   vpre   0      {vdd}
@@ -111,84 +111,16 @@ if t_last < t_stop - 1p
   quit 1
 end
 
-* Too few or wrong div edges are a result here, not a failed run. Every
-* period found is printed in input cycles and the bench judges them.
-let t_r1 = -1
-let t_r2 = -1
-let t_r3 = -1
-let t_r4 = -1
-let t_r5 = -1
-meas tran t_r1 when v(div)=$&v_half rise=1 from=$&t_rst to=$&t_stop
-meas tran t_r2 when v(div)=$&v_half rise=2 from=$&t_rst to=$&t_stop
-meas tran t_r3 when v(div)=$&v_half rise=3 from=$&t_rst to=$&t_stop
-meas tran t_r4 when v(div)=$&v_half rise=4 from=$&t_rst to=$&t_stop
-meas tran t_r5 when v(div)=$&v_half rise=5 from=$&t_rst to=$&t_stop
-let rises = 0
-if t_r1 > 0
-  let rises = rises + 1
-end
-if t_r2 > 0
-  let rises = rises + 1
-end
-if t_r3 > 0
-  let rises = rises + 1
-end
-if t_r4 > 0
-  let rises = rises + 1
-end
-if t_r5 > 0
-  let rises = rises + 1
-end
-echo "div_rises = $&rises"
+* Too few or wrong div edges are a result here, not a failed run, so the
+* bench finds the edges in div.dat. A meas of an edge that never came would
+* print an error line, which the log check takes for a failed run.
 echo "div_expected = $&ratio"
-if t_r1 > 0
-  let first_edge_cycles = (t_r1 - t_rst)/period
-  echo "first_edge_cycles = $&first_edge_cycles"
-end
-if t_r2 > 0
-  let div_period_1 = (t_r2 - t_r1)/period
-  echo "div_period_1 = $&div_period_1"
-end
-if t_r3 > 0
-  let div_period_2 = (t_r3 - t_r2)/period
-  echo "div_period_2 = $&div_period_2"
-end
-if t_r4 > 0
-  let div_period_3 = (t_r4 - t_r3)/period
-  echo "div_period_3 = $&div_period_3"
-end
-if t_r5 > 0
-  let div_period_4 = (t_r5 - t_r4)/period
-  echo "div_period_4 = $&div_period_4"
-end
-
-* duty and supply currents over the last whole periods
-if t_r5 > 0
-  let t_f2 = -1
-  meas tran t_f2 when v(div)=$&v_half fall=1 from=$&t_r4 to=$&t_stop
-  if t_f2 > 0
-    let div_duty = (t_f2 - t_r4)/(t_r5 - t_r4)
-    echo "div_duty = $&div_duty"
-  end
-  let t_m = -1
-  meas tran t_m when v(div_mid)=$&v_half rise=1 from=$&t_r4 to=$&t_stop
-  if t_m > 0
-    let div_mid_frac = (t_m - t_r4)/(t_r5 - t_r4)
-    echo "div_mid_frac = $&div_mid_frac"
-  end
-  let i_buf = 1
-  let i_pre = 1
-  let i_cnt = 1
-  meas tran i_buf avg i(vbuf) from=$&t_r2 to=$&t_r5
-  meas tran i_pre avg i(vpre) from=$&t_r2 to=$&t_r5
-  meas tran i_cnt avg i(vcnt) from=$&t_r2 to=$&t_r5
-  let idd_buf_ma = -i_buf*1e3
-  let idd_pre_ma = -i_pre*1e3
-  let idd_cnt_ma = -i_cnt*1e3
-  echo "idd_buf_ma = $&idd_buf_ma"
-  echo "idd_pre_ma = $&idd_pre_ma"
-  echo "idd_cnt_ma = $&idd_cnt_ma"
-end
+echo "div_period_s = $&period"
+echo "div_reset_s = $&t_rst"
+echo "div_level_v = $&v_half"
+set wr_singlescale
+set wr_vecnames
+wrdata div.dat v(div)
 quit 0
 .endc
 .end
