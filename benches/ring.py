@@ -2,6 +2,7 @@
 # ring.py  Ring oscillator runs, band search and band table
 # ============================================================================
 
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -54,9 +55,13 @@ PHASES = ["ph0", "ph1", "ph2", "ph3"]
 # A step whose window holds no full period is run again in a run of its
 # own, with a window of 1.5 periods of the crossings that it did hold, and
 # at least 1.5 times its last window. A ring with no crossings at all fails.
+# The window is rounded up to 50 ps like every settling time, because
+# steps.spice prints times to 0.1 ps and a stop time off that grid ends the
+# run short of the stop time that the bench checks.
 WINDOW_TRIES = 3
 WINDOW_PERIODS = 1.5
 WINDOW_GROWTH = 1.5
+WINDOW_GRID = 50e-12
 WINDOW_LONGEST = 2.5e-9
 PHASE_EVENTS = 8
 
@@ -244,6 +249,7 @@ def longer_window(step, period):
     if period is None:
         raise BenchError(f"{where(step)}: no full period in the window, the ring did not run")
     length = max(WINDOW_GROWTH * step.length, WINDOW_PERIODS * period)
+    length = WINDOW_GRID * math.ceil(length / WINDOW_GRID - 1e-6)
     if length > WINDOW_LONGEST:
         raise BenchError(
             f"{where(step)}: no full period in the window, the {period * 1e9:.3f} ns seen "

@@ -291,9 +291,10 @@ def test_period_seen_needs_two_crossings():
 
 def test_longer_window_follows_the_period_seen():
     low, high = ring.Step(0, 0.35, 0.0, 1.0e-9), ring.Step(20, 0.35, 0.0, 1.0e-9)
-    assert ring.longer_window(low, 0.65e-9) == pytest.approx(1.5 * 0.65e-9)
-    assert ring.longer_window(low, 0.9e-9) == pytest.approx(1.5 * 0.9e-9)
-    assert ring.longer_window(high, 0.2e-9) == pytest.approx(1.5 * ring.MEASURE)
+    assert ring.longer_window(low, 0.65e-9) == pytest.approx(1.0e-9)
+    assert ring.longer_window(low, 0.9e-9) == pytest.approx(1.35e-9)
+    assert ring.longer_window(low, 0.93e-9) == pytest.approx(1.4e-9)
+    assert ring.longer_window(high, 0.2e-9) == pytest.approx(0.75e-9)
     with pytest.raises(BenchError, match="did not run"):
         ring.longer_window(low, None)
     with pytest.raises(BenchError, match="no full period"):
@@ -513,6 +514,15 @@ def test_a_period_past_the_longest_window_fails(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="needs a window over"):
         ring.run_sweep(fake_corner(tmp_path), "search", [(0, 0.35)])
     assert len(runs) == 1
+
+
+@pytest.mark.parametrize("period", [0.6137e-9, 0.7419e-9, 1.1e-9])
+def test_longer_windows_keep_the_stop_time_exact(period):
+    length = ring.longer_window(ring.Step(0, 0.2, 0.0, 0.0), period)
+    steps = ring.plan([(0, 0.2), (0, 0.45), (1, 0.45)], [length] * 3)
+    t_stop = steps[-1].window[1] + 0.05e-9
+    printed = ring.steps_text(steps, 0.7, t_stop).splitlines()[-1].split()[2]
+    assert float(printed.rstrip("n")) == pytest.approx(t_stop * 1e9, rel=1e-9, abs=0)
 
 
 def test_plan_takes_the_window_lengths():
