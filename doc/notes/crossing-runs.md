@@ -1,17 +1,32 @@
 # Blocks bench at the crossings of the ranges
 
-The blocks bench, which is the shortest bench of every block, was run once at each of the four crossings that the specification's ranges allow and the corners do not reach (`make crossings`). Each run is `signoff sim signoff/pll.toml blocks` at the named corner with the listed parameters changed through `--at`. The results are in doc/crossings.rst, and the outcomes are listed in the table below.
+The blocks bench, which is the shortest bench of every block, was run once at each of the four crossings that the specification's ranges allow and the corners do not reach (`make crossings`). Each run is `signoff sim signoff/pll.toml blocks` at the named corner with the listed parameters changed through `--at`. The results are in doc/crossings.rst, and the outcomes are listed in the table below. The runs at ss and -40 °C and at ff with the passives at 1.2 first stopped in the ring table, and after the ring table's window was mended (doc/notes/bench-ring-window.md) they were run again at commit 0aaaf7c. The other two runs are those of commit ed0585d and were not run again. Since that commit the blocks bench also runs the mismatch seeds and the noise budget, and on commit 0aaaf7c the noise budget stops the bench because benches/ring_noise.py is missing (doc/notes/wire-load-runs.md). Neither of the two runs made again reached that point.
 
 | Run | Devices | vdd | Temperature | rscale, cscale | Outcome |
 |---|---|---|---|---|---|
-| blocks-ss-cold | ss | 0.665 V | -40 °C | 1.2 | failed in the ring table, no row measured |
+| blocks-ss-cold | ss | 0.665 V | -40 °C | 1.2 | ring rows printed, then failed in the pump deck at trim codes 28 and 29 |
 | blocks-ff-hot-low | ff | 0.665 V | 125 °C | 0.8 | range_low and band_overlap missed, then failed in the model's cold start at N = 12 |
 | blocks-ss-passives-low | ss | 0.665 V | 125 °C | 0.8 | completed, bandwidth_low and phase_margin missed |
-| blocks-ff-passives-high | ff | 0.735 V | -40 °C | 1.2 | failed in the ring table, no row measured |
+| blocks-ff-passives-high | ff | 0.735 V | -40 °C | 1.2 | ring rows printed, then failed in the model's cold start at N = 12 |
 
-## Slow and cold, and fast with high passives: band 0 is slower than the ring table's window
+## Slow and cold, and fast with high passives: band 0 was slower than the ring table's window
 
-Both runs stopped in the ring table, with "band 0 at 0.399 V: no full period in the window" at ss and -40 °C and "band 0 at 0.441 V: no full period in the window" at ff with rscale and cscale at 1.2. The ring runs in both. Its sweep data show band 0 at a period of about 590 ps (1.7 GHz) at ss and -40 °C and about 630 ps (1.6 GHz) at ff with the passives at 1.2, near the top of the tuning window. The ring table gives each step of the lowest eight bands a 0.65 ns window, which holds a whole period in one of the eight phase sequences only for periods under 0.58 ns (1.125 periods in the window). benches/ring.py assumes that the low bands stay near 2 GHz, and at these two crossings band 0 falls below that, so the step gives no frequency and the bench stops before any row. The lowest frequency is below the 3.0 GHz of range_low in both, so that row would hold. No row of the blocks bench has a figure at these crossings. The bench files were not changed.
+In the first runs both stopped in the ring table, with "band 0 at 0.399 V: no full period in the window" at ss and -40 °C and "band 0 at 0.441 V: no full period in the window" at ff with rscale and cscale at 1.2. The ring table gave each step of the lowest eight bands a 0.65 ns window, which holds a whole period only for periods under 0.58 ns, and band 0 was slower than that at both crossings. doc/notes/bench-ring-window.md gives the cause and the fix, under which a step without a full period is run again with a longer window.
+
+In the second runs the ring table was measured at both crossings. The lowest frequency held the 3.0 GHz of range_low, the highest held the 4.5 GHz of range_high, and the overlap held its 30%, as listed in the table below. At ss and -40 °C one step was run again (band 0 at 0.399 V, a period of 609 ps seen in the first window). At ff with the passives at 1.2 eighteen steps were, from band 0 at 0.45 V (741 ps) to band 11 at 0.45 V (483 ps), bands 8 to 11 among them because their 0.5 ns windows were also too short. Its run of the steps stopped at 4 ps with a time step too small and went through at 2 ps, like the table runs at ff.
+
+| Run | f_low_ghz | f_high_ghz | band_overlap_pct | Steps run again | Total CPU |
+|---|---|---|---|---|---|
+| blocks-ss-cold | 1.587 | 5.145 | 82.27 | 1, in a 4.05 ns run at 4 ps | 5.72 min |
+| blocks-ff-passives-high | 1.348 | 5.886 | 90.64 | 18, in a 28.4 ns run at 2 ps | 11.40 min |
+
+## Slow and cold: the pump deck fails at trim codes 28 and 29
+
+At ss, 0.665 V and -40 °C the pump deck (`benches/decks/cp.sp`) stopped after codes 0 to 27 with "cp: codes 28 and up solved at fewer than six points". The DC sweep of the pair 28 and 29 ended with "Timestep too small; vtune = 0.2: vt0 = 0: trouble with node lo" and "dc simulation(s) aborted". The bench therefore stopped before the PFD, the divider and the model rows. The first and the second run failed alike. Codes 28 to 31 are in use, so the pump at its highest codes, or the deck's DC sweep, has no solution at this crossing. No circuit or deck was changed, and the cause has not been looked into.
+
+## Fast with high passives: the model's cold start at N = 12 ends in fault
+
+At ff with rscale and cscale at 1.2 the pump, the PFD and the divider rows were measured (compliance 0.075 to 0.570 V, PFD reset 26.7 ps, divider capped at 16 GHz), and then the bench stopped with "model cold start at N = 12 did not lock (band 1, trim 16, fault True)". The ring table at this crossing differs from those of the three corners in two ways. Band 0 falls from 2.759 GHz at 0.20 V to 1.348 GHz at 0.45 V, about 5.6 GHz/V, against 2.647 to 2.042 GHz at the ff corner, and within each group of four bands the order is reversed at 0.20 V (bands 0 to 3 at 2.759, 2.731, 2.713 and 2.679 GHz) while it is in order at 0.45 V. The model's band search was not traced, so which of these ends the cold start in fault is not known. The rows bandwidth, phase_margin and relock have no figure at this crossing. No circuit was changed.
 
 ## Fast, hot and low supply: the lowest band misses 3.0 GHz
 
