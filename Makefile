@@ -7,7 +7,7 @@ BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
-.PHONY: all build test loop timing blocks model-params band-table logic standin signoff pending plots clean
+.PHONY: all build test loop timing blocks model-params band-table logic standin signoff pending plots clean jitter-check
 
 all: build test
 
@@ -76,6 +76,11 @@ signoff: $(VENV)/ready
 
 pending:
 	@cat signoff/pending
+
+# Outside CI: the ring's accumulated jitter under seeded noise currents
+# against the ISF prediction of model/noise.py, at tt and the searched band.
+jitter-check: $(VENV)/ready
+	$(PYTHON) benches/ring_noise.py jitter-check --corner tt --dir $(BUILD)/jitter/tt
 
 plots: $(VENV)/ready
 	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib

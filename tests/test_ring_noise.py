@@ -1,0 +1,383 @@
+# ============================================================================
+# test_ring_noise.py  Ring impulse sensitivity, noise fits and jitter
+# ============================================================================
+
+import importlib.util
+import math
+import re
+import struct
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import ring_noise  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 250e-12
+KIND_OFFSETS = np.arange(8) * PERIOD / 8 + np.array([0.0, 3.0, -2.0, 5.0, 1.0, -4.0, 2.0, -1.0]) * 1e-15
+ORIGIN = 0.1e-9
+Q_MAX = 15e-15
+
+
+def standin():
+    path = CASES / "ring_noise_standin" / "model" / "noise.py"
+    spec = importlib.util.spec_from_file_location("ring_noise_standin", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------------------------
+# Synthetic ring
+# ----------------------------------------------------------------------------
+def node_isf(node, phase):
+    """A sinusoidal ISF with its own mean, size and delay on every node."""
+    index = ring_noise.NODES.index(node)
+    return 0.02 * (index - 3) + (0.4 + 0.05 * index) * np.cos(2 * np.pi * (phase - index / 8))
+
+
+def synthetic_record(kicks, isf=node_isf, settle_error=40e-15, settle_time=0.15 * PERIOD):
+    """(times, kinds) of a ring on a fixed grid, each kick moving every later
+    crossing by -isf * charge / q_max of a cycle over 2 pi. Crossings just
+    after a kick carry a decaying error, as an unsettled ring would."""
+    end = kicks[-1].centre + 5 * PERIOD
+    count = int((end - ORIGIN) / PERIOD) + 2
+    levels, phases = [], []
+    level = 0.0
+    for kick in kicks:
+        phase = ((kick.centre - KIND_OFFSETS[0] - ORIGIN - level) / PERIOD) % 1.0
+        shift = -isf(kick.node, phase) * kick.charge / Q_MAX * PERIOD / (2 * np.pi)
+        level += shift
+        levels.append(level)
+        phases.append(phase)
+    centres = np.array([kick.centre for kick in kicks])
+    levels = np.array(levels)
+
+    times, kinds = [], []
+    for number in range(count):
+        for kind in range(8):
+            base = ORIGIN + KIND_OFFSETS[kind] + number * PERIOD
+            before = np.searchsorted(centres, base) - 1
+            time = base + (levels[before] if before >= 0 else 0.0)
+            if before >= 0:
+                time += settle_error * math.exp(-(base - centres[before]) / settle_time)
+            times.append(time)
+            kinds.append(kind)
+    order = np.argsort(times)
+    return np.array(times)[order], np.array(kinds)[order], np.array(phases)
+
+
+def planned_kicks():
+    return ring_noise.plan_kicks(ORIGIN + KIND_OFFSETS[0], PERIOD, ORIGIN + 3 * PERIOD, ring_noise.kick_list(ring_noise.NODES))
+
+
+def extracted_isf(times, kinds, kicks):
+    fit = ring_noise.kick_shifts(times, kinds, kicks, PERIOD, ORIGIN)
+    ring_noise.check_settled(fit.shifts, fit.spread)
+    slopes = ring_noise.sensitivity(fit.shifts, fit.period, [kick.charge for kick in kicks])
+    result = {}
+    for node in ring_noise.NODES:
+        own = [index for index, kick in enumerate(kicks)
+               if kick.node == node and kick.charge == ring_noise.KICK_CHARGE]
+        result[node] = Q_MAX * ring_noise.periodic_resample(fit.phases[own], slopes[own],
+                                                            ring_noise.KICKS_PER_NODE)
+    return fit, slopes, result
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity
+# ----------------------------------------------------------------------------
+def test_isf_from_synthetic_record():
+    kicks = planned_kicks()
+    times, kinds, phases = synthetic_record(kicks)
+    fit, _, isf = extracted_isf(times, kinds, kicks)
+    assert fit.period == pytest.approx(PERIOD, rel=1e-6, abs=0)
+    assert np.allclose(np.mod(fit.phases - phases + 0.5, 1.0) - 0.5, 0.0, atol=1e-6)
+    grid = np.arange(ring_noise.KICKS_PER_NODE) / ring_noise.KICKS_PER_NODE
+    for node in ring_noise.NODES:
+        expected = node_isf(node, grid)
+        scale = np.max(np.abs(expected))
+        assert np.max(np.abs(isf[node] - expected)) < 0.02 * scale, node
+        rms, dc = ring_noise.isf_figures(isf[node])
+        index = ring_noise.NODES.index(node)
+        amplitude = 0.4 + 0.05 * index
+        mean = 0.02 * (index - 3)
+        assert rms == pytest.approx(math.sqrt(mean ** 2 + amplitude ** 2 / 2), rel=0.01, abs=0)
+        assert dc == pytest.approx(mean, abs=0.002)
+
+
+def test_isf_sign_and_size():
+    """A kick that delays the ring by 100 fs has a negative ISF of
+    2 pi 100 fs / 250 ps * q_max / q."""
+    kicks = planned_kicks()[:3]
+    times, kinds, _ = synthetic_record(kicks, isf=lambda node, phase: -1.0, settle_error=0.0)
+    fit = ring_noise.kick_shifts(times, kinds, kicks, PERIOD, ORIGIN)
+    delay = ring_noise.KICK_CHARGE / Q_MAX * PERIOD / (2 * np.pi)
+    assert fit.shifts == pytest.approx([delay] * 3, rel=1e-6, abs=0)
+    slopes = ring_noise.sensitivity(fit.shifts, fit.period, [kick.charge for kick in kicks])
+    assert slopes * Q_MAX == pytest.approx([-1.0] * 3, rel=1e-6, abs=0)
+
+
+def test_unsettled_kick_fails():
+    kicks = planned_kicks()
+    times, kinds, _ = synthetic_record(kicks, settle_time=1.0 * PERIOD)
+    fit = ring_noise.kick_shifts(times, kinds, kicks, PERIOD, ORIGIN)
+    with pytest.raises(MeasureError, match="not settled"):
+        ring_noise.check_settled(fit.shifts, fit.spread)
+
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_settle_check_names_the_worst_kick(worst):
+    shifts = np.array([100e-15, 100e-15, 100e-15])
+    spread = np.array([0.5e-15, 2e-15, 2e-15, 2e-15])
+    spread[1 + worst] = 9e-15
+    spread[1 + (1 if worst == 0 else 0)] = 6e-15
+    with pytest.raises(MeasureError, match=f"kick {worst}:"):
+        ring_noise.check_settled(shifts, spread)
+
+
+def test_missing_crossing_fails():
+    kicks = planned_kicks()
+    times, kinds, _ = synthetic_record(kicks)
+    gap = np.flatnonzero(kinds == 3)[40]
+    with pytest.raises(MeasureError, match="misses or doubles"):
+        ring_noise.kick_shifts(np.delete(times, gap), np.delete(kinds, gap), kicks, PERIOD, ORIGIN)
+
+
+def test_garbled_crossings_fail():
+    kicks = planned_kicks()
+    times, kinds, _ = synthetic_record(kicks)
+    times[100] = np.nan
+    with pytest.raises(MeasureError):
+        ring_noise.kick_shifts(times, kinds, kicks, PERIOD, ORIGIN)
+    with pytest.raises(MeasureError, match="no kicks"):
+        ring_noise.kick_shifts(times, kinds, [], PERIOD, ORIGIN)
+
+
+def test_run_ending_before_the_tail_fails():
+    kicks = planned_kicks()
+    times, kinds, _ = synthetic_record(kicks)
+    short = times < kicks[-1].centre + (ring_noise.KICK_SETTLE + 1.0) * PERIOD
+    with pytest.raises(MeasureError, match="tail"):
+        ring_noise.kick_shifts(times[short], kinds[short], kicks, PERIOD, ORIGIN)
+
+
+def test_linearity_error_both_orders():
+    phases = np.arange(20) / 20
+    base = np.cos(2 * np.pi * phases)
+    at = np.array([0.0, 0.25, 0.5, 0.75])
+    large = np.cos(2 * np.pi * at)
+    first = large.copy()
+    first[0] += 0.08
+    first[3] -= 0.03
+    last = large.copy()
+    last[0] += 0.03
+    last[3] -= 0.08
+    assert ring_noise.linearity_error(phases, base, at, first) == pytest.approx(0.08, rel=1e-6, abs=0)
+    assert ring_noise.linearity_error(phases, base, at, last) == pytest.approx(0.08, rel=1e-6, abs=0)
+
+
+def test_periodic_resample_wraps_and_refuses_gaps():
+    phases = (np.arange(20) + 0.3) / 20
+    values = np.sin(2 * np.pi * phases)
+    result = ring_noise.periodic_resample(phases, values, 20)
+    assert result[0] == pytest.approx(0.5 * (values[-1] + values[0]) + 0.2 * (values[0] - values[-1]), rel=1e-9, abs=0)
+    assert np.max(np.abs(result - np.sin(2 * np.pi * np.arange(20) / 20))) < 0.02
+    with pytest.raises(MeasureError, match="gap"):
+        ring_noise.periodic_resample(phases[:12], values[:12], 20)
+    with pytest.raises(MeasureError):
+        ring_noise.periodic_resample(phases, np.where(phases > 0.5, np.nan, values), 20)
+
+
+# ----------------------------------------------------------------------------
+# Kick plan and pulses
+# ----------------------------------------------------------------------------
+def test_pulse_carries_the_kick_charge():
+    kicks = planned_kicks()
+    text = ring_noise.pulse_text(kicks, "ph0p", kicks[-1].centre + 1e-9)
+    pairs = [(float(time.rstrip("n")) * 1e-9, float(value))
+             for time, value in re.findall(r"^\+ (\S+) (\S+)$", text, flags=re.M)]
+    times, values = np.array(pairs).T
+    own = [kick for kick in kicks if kick.node == "ph0p"]
+    charge = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+    assert charge == pytest.approx(sum(kick.charge for kick in own), rel=1e-5, abs=0)
+    assert len(own) == ring_noise.KICKS_PER_NODE + len(ring_noise.LINEARITY_TARGETS)
+
+
+def test_plan_spacing_and_phases():
+    kicks = planned_kicks()
+    centres = np.array([kick.centre for kick in kicks])
+    gaps = np.diff(centres) / PERIOD
+    assert np.min(gaps) >= ring_noise.KICK_SPACING - ring_noise.PLAN_SLACK - 1e-9
+    assert np.max(gaps) < ring_noise.KICK_SPACING + 1.0
+    phases = np.mod((centres - ORIGIN - KIND_OFFSETS[0]) / PERIOD, 1.0)
+    targets = np.array([kick.target for kick in kicks])
+    assert np.allclose(np.mod(phases - targets + 0.5, 1.0) - 0.5, 0.0, atol=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Noise spectra
+# ----------------------------------------------------------------------------
+def test_flicker_white_fit():
+    frequency = ring_noise.noise_frequencies()
+    white, flicker = 1.3e-22, 2.1e-16
+    found = ring_noise.fit_flicker_white(frequency, white + flicker / frequency)
+    assert found[0] == pytest.approx(white, rel=1e-6, abs=0)
+    assert found[1] == pytest.approx(flicker, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("change", ["negative", "nan", "rising", "short"])
+def test_flicker_white_fit_refuses_bad_spectra(change):
+    frequency = ring_noise.noise_frequencies()
+    psd = 1e-22 + 1e-16 / frequency
+    if change == "negative":
+        psd[4] = -psd[4]
+    elif change == "nan":
+        psd[4] = np.nan
+    elif change == "rising":
+        psd = 1e-22 + 1e-30 * frequency
+    else:
+        frequency, psd = frequency[:2], psd[:2]
+    with pytest.raises(MeasureError):
+        ring_noise.fit_flicker_white(frequency, psd)
+
+
+def test_read_spectrum(tmp_path):
+    frequency = ring_noise.noise_frequencies()
+    lines = [" frequency       onoise_spectrum"]
+    lines += [f" {f:.8e}  {1e-22 + 1e-16 / f:.8e} " for f in frequency]
+    path = tmp_path / "noise.dat"
+    path.write_text("\n".join(lines) + "\n")
+    found, psd = ring_noise.read_spectrum(path)
+    assert found == pytest.approx(frequency, rel=1e-8, abs=0)
+    assert ring_noise.fit_flicker_white(found, psd)[1] == pytest.approx(1e-16, rel=1e-6, abs=0)
+
+
+def test_read_spectrum_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(MeasureError, match="no noise file"):
+        ring_noise.read_spectrum(tmp_path / "none.dat")
+    with pytest.raises(MeasureError, match="garbled"):
+        ring_noise.read_spectrum(CASES / "ring_noise_garbled.dat")
+    wrong = tmp_path / "wrong.dat"
+    wrong.write_text(" time v(ph0p)\n 0 1\n")
+    with pytest.raises(MeasureError, match="header"):
+        ring_noise.read_spectrum(wrong)
+
+
+def raw_file(path, names, values, points=None):
+    points = values.shape[0] if points is None else points
+    header = ["Title: ring_noise test", "Date: none", "Plotname: Noise Spectral Density Curves",
+              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage^2-density" for index, name in enumerate(names)]
+    body = struct.pack(f"<{values.size}d", *values.ravel())
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def test_generator_signs(tmp_path):
+    names = ["frequency"] + [f"onoise_n.xvco.xst0.n{index}_id" for index in range(12)]
+    values = np.full((3, len(names)), 1e-24)
+    values[:, 0] = [1e3, 1e4, 1e5]
+    path = tmp_path / "good.raw"
+    raw_file(path, names, values)
+    found, data = ring_noise.read_raw(path)
+    assert found == names
+    ring_noise.check_generators(found, data, "good")
+
+    values[1, 5] = -1e-30
+    raw_file(path, names, values)
+    with pytest.raises(MeasureError, match="n4_id"):
+        ring_noise.check_generators(*ring_noise.read_raw(path), "negative")
+    values[1, 5] = np.nan
+    raw_file(path, names, values)
+    with pytest.raises(MeasureError, match="NaN or negative"):
+        ring_noise.check_generators(*ring_noise.read_raw(path), "nan")
+
+
+def test_raw_refuses_missing_and_truncated(tmp_path):
+    with pytest.raises(MeasureError, match="no raw file"):
+        ring_noise.read_raw(tmp_path / "none.raw")
+    names = ["frequency", "onoise_a", "onoise_b"]
+    values = np.ones((3, 3))
+    raw_file(tmp_path / "short.raw", names, values, points=4)
+    with pytest.raises(MeasureError, match="data bytes"):
+        ring_noise.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 1\n")
+    with pytest.raises(MeasureError, match="no binary"):
+        ring_noise.read_raw(tmp_path / "text.raw")
+
+
+# ----------------------------------------------------------------------------
+# Node charge
+# ----------------------------------------------------------------------------
+def test_charge_swing_of_a_linear_capacitance():
+    voltages = np.array([0.6, 0.1, 0.35, 0.5, 0.2])
+    capacitances = 20e-15 + 30e-15 * voltages
+    found = ring_noise.charge_swing(voltages, capacitances, 0.1, 0.6)
+    assert found == pytest.approx(20e-15 * 0.5 + 15e-15 * (0.36 - 0.01), rel=1e-6, abs=0)
+
+
+def test_charge_swing_refuses_bad_capacitance():
+    with pytest.raises(MeasureError):
+        ring_noise.charge_swing([0.1, 0.5], [20e-15, -1e-15], 0.1, 0.5)
+    with pytest.raises(MeasureError):
+        ring_noise.charge_swing([0.1, 0.5], [20e-15, np.nan], 0.1, 0.5)
+    with pytest.raises(MeasureError):
+        ring_noise.charge_swing([0.1, 0.5], [20e-15, 21e-15], 0.5, 0.1)
+
+
+# ----------------------------------------------------------------------------
+# Jitter cross-check
+# ----------------------------------------------------------------------------
+def test_noise_source_size():
+    record = ring_noise.NodeRecord(node="ph1n", gamma=np.zeros(20), q_max=Q_MAX, swing=0.4,
+                                   white=np.array([1e-22, 3e-22]), flicker=np.zeros(2))
+    line = ring_noise.noise_sources([record], 2.5e-12)
+    sigma = float(re.search(r"TRRANDOM\(2 \S+ 0 (\S+) 0\)", line).group(1))
+    assert line.startswith("Inph1n 0 ph1n")
+    assert sigma == pytest.approx(math.sqrt(2e-22 / 5e-12), rel=1e-5, abs=0)
+
+
+def test_predicted_slope_of_a_known_spectrum():
+    f_osc = 4e9
+    slope = ring_noise.predicted_slope(lambda f, f0, nodes: 1e-8 * (1e6 / f) ** 2, f_osc, [])
+    assert slope == pytest.approx(1e-8 * 1e12 / (2 * f_osc ** 3), rel=1e-9, abs=0)
+    with pytest.raises(MeasureError):
+        ring_noise.predicted_slope(lambda f, f0, nodes: np.array([np.nan]), f_osc, [])
+
+
+def test_jitter_of_a_simulated_isf_ring_matches_the_standin():
+    """Crossings of a ring whose phase takes gamma(x) i(t) dt / q_max every
+    step from white currents of a known single-sided density."""
+    model = standin()
+    generator = np.random.default_rng(7)
+    cycles, steps = 3000, 40
+    density = 2e-22
+    step = PERIOD / steps
+    phases = np.arange(steps) / steps
+    gamma = 0.1 + 0.5 * np.cos(2 * np.pi * phases)
+    currents = generator.normal(0.0, math.sqrt(density / (2 * step)), (cycles, steps))
+    advance = (currents * gamma).sum(axis=1) * step / Q_MAX
+    phase = np.concatenate(([0.0], np.cumsum(advance)))
+    times, kinds = [], []
+    for kind in range(8):
+        times.append(np.arange(cycles) * PERIOD + KIND_OFFSETS[kind] - phase[:-1] / (2 * np.pi) * PERIOD)
+        kinds.append(np.full(cycles, kind))
+    times, kinds = np.concatenate(times), np.concatenate(kinds)
+    order = np.argsort(times)
+    slope, _, _ = ring_noise.accumulated_jitter(times[order], kinds[order], PERIOD, 12)
+    node = model.NodeNoise(gamma=gamma, q_max=Q_MAX, white=np.full(steps, density), flicker=np.zeros(steps))
+    expected = ring_noise.predicted_slope(model.ring_phase_noise, 1 / PERIOD, [node])
+    assert slope == pytest.approx(expected, rel=0.1, abs=0)
+
+
+def test_jitter_without_growth_fails():
+    times = np.concatenate([np.arange(200) * PERIOD + offset for offset in KIND_OFFSETS])
+    kinds = np.repeat(np.arange(8), 200)
+    order = np.argsort(times)
+    with pytest.raises(MeasureError, match="does not grow"):
+        ring_noise.accumulated_jitter(times[order], kinds[order], PERIOD, 12)
