@@ -508,14 +508,23 @@ def run_folder(corner, work, name):
 
 
 def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus):
-    """Runs ring_isf.sp with the stimulus text and returns its vectors."""
+    """Runs ring_isf.sp with the stimulus text and returns its vectors.
+
+    The control block hands the times to ngspice with six digits, so they
+    are rounded up to six digits here, and the end check uses the same."""
     folder = run_folder(corner, work, name)
-    params = band_params(band) | {"vtune": f"{vctrl:.4f}", "t_stop": f"{t_stop:.6e}",
-                                  "t_start": f"{t_start:.6e}", "t_max": f"{t_max:.6e}"}
+    t_stop = six_digits_up(t_stop)
+    params = band_params(band) | {"vtune": f"{vctrl:.4f}", "t_stop": f"{t_stop:.5e}",
+                                  "t_start": f"{t_start:.5e}", "t_max": f"{t_max:.5e}"}
     (folder / ISF_DECK).write_text(render(ISF_DECK, params))
     (folder / "stimulus.spice").write_text(stimulus + "\n")
     measure.run_ngspice(ISF_DECK, folder, t_stop=t_stop, outputs=["ring.dat"])
     return measure.read_wrdata(folder / "ring.dat")
+
+
+def six_digits_up(value):
+    exponent = math.floor(math.log10(value)) - 5
+    return math.ceil(value / 10.0 ** exponent) * 10.0 ** exponent
 
 
 def max_step(period):

@@ -220,6 +220,15 @@ def test_plan_spacing_and_phases():
     assert np.allclose(np.mod(phases - targets + 0.5, 1.0) - 0.5, 0.0, atol=1e-9)
 
 
+def test_stop_time_rounds_up_to_six_digits():
+    for value in (1.037154e-07, 6.66625e-08, 2.3e-09):
+        rounded = ring_noise.six_digits_up(value)
+        assert rounded >= value
+        assert float(f"{rounded:.5e}") == rounded
+        assert rounded - value < 1e-5 * value
+    assert ring_noise.six_digits_up(1.037154e-07) == pytest.approx(1.03716e-07, rel=1e-12, abs=0)
+
+
 # ----------------------------------------------------------------------------
 # Noise spectra
 # ----------------------------------------------------------------------------

@@ -19,3 +19,7 @@ At ff and -40 C the first noise run of a bias point passed and every later one f
 ## 4 Test tolerances
 
 A check of the tests with planted changes to a copy of the bench found two that still passed: a kick pulse carrying 0.75 of its charge and a jitter prediction off by a factor of 2. `pytest.approx` keeps an absolute tolerance of 1e-12 unless `abs` is given, and every figure here (seconds, coulombs, A^2/Hz) lies far below it. Every comparison in `tests/test_ring_noise.py` now sets `abs=0`, and each of the 13 planted changes tried (sign and factor 2 of the ISF, pulse charge, noise-source size, jitter prediction, fit, charge swing, kick phase and the worst-case pick of the linearity check) fails at least one test.
+
+## 5 Run end rounded by the control block
+
+The first `make jitter-check` stopped after 19 minutes with "run stopped at 1.03715e-07 s before its end at 1.03715e-07 s". `ring_isf.sp` hands its stop time to `tran` through `$&t_stop`, which ngspice writes with six digits, so the run asked for 1.037154e-07 s ended at 1.03715e-07 s and missed the end check by 0.4 ps. The kick runs before it had passed only because their stop times happened to round within the check's tolerance. `ring_run` now rounds the stop time up to six digits before it writes the deck and checks the end against that value. The data of the failed run were read again with the same code, and they gave the figures that the repeated run recorded in doc/notes/ring-jitter-cross-check.md.
