@@ -40,7 +40,7 @@ def test_pump_mismatch_known():
     assert figures["mismatch_by_code"][4] == pytest.approx([1.0 / 19.5, 0.0, -0.4 / 18.2], rel=1e-9)
     assert figures["mismatch_by_code"][5] == pytest.approx([0.0, 0.2 / 24.9, -1.6 / 22.8], rel=1e-9)
     assert figures["pump_mismatch"] == pytest.approx(-1.6 / 22.8, rel=1e-9)
-    assert figures["leak_a"] == pytest.approx(-4e-10)
+    assert figures["leak_a"] == pytest.approx(-4e-10, rel=1e-6, abs=0)
 
 
 def test_pump_worst_in_the_earlier_code():
@@ -143,7 +143,7 @@ def test_pump_currents_refuses_codes_out_of_range():
 # PFD
 # ----------------------------------------------------------------------------
 def test_pfd_known():
-    assert blockdecks.pfd_figures(case("blockdecks_pfd_good.log"))["pfd_reset_s"] == pytest.approx(45.587e-12)
+    assert blockdecks.pfd_figures(case("blockdecks_pfd_good.log"))["pfd_reset_s"] == pytest.approx(45.587e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -312,7 +312,7 @@ def test_search_fails_at_bottom():
 # ----------------------------------------------------------------------------
 def test_d2s_known():
     figures = blockdecks.d2s_figures(case("blockdecks_d2s_good.log"))
-    assert figures["d2s_delay_s"] == pytest.approx(40.432e-12)
+    assert figures["d2s_delay_s"] == pytest.approx(40.432e-12, rel=1e-6, abs=0)
     assert figures["d2s_duty"] == pytest.approx(0.492796)
 
 

@@ -300,13 +300,13 @@ HEADER = "* tt\n.param vdd=0.7\n.param rscale=1.2\n.param cscale=0.8\n.param cwi
 def test_filter_values():
     cells = (CASES / "loop_filter.sp").read_text()
     r, c1, c2 = model_fit.filter_values(cells, HEADER)
-    assert (r, c1, c2) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9)
+    assert (r, c1, c2) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9, abs=0)
 
     lines = cells.splitlines()
     first, second = lines.index(next(line for line in lines if line.startswith("C1"))), \
         lines.index(next(line for line in lines if line.startswith("C2")))
     lines[first], lines[second] = lines[second], lines[first]
-    assert model_fit.filter_values("\n".join(lines), HEADER) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9)
+    assert model_fit.filter_values("\n".join(lines), HEADER) == pytest.approx((6.0e3, 16e-12, 1.2e-12), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("change", [
@@ -323,7 +323,7 @@ def test_filter_values_refuse(change):
 
 def test_spice_number():
     assert model_fit.spice_number("6.0k") == pytest.approx(6e3)
-    assert model_fit.spice_number("0.9p") == pytest.approx(0.9e-12)
+    assert model_fit.spice_number("0.9p") == pytest.approx(0.9e-12, rel=1e-6, abs=0)
     assert model_fit.spice_number("2meg") == pytest.approx(2e6)
     assert model_fit.spice_number("1.5e-3") == pytest.approx(1.5e-3)
     with pytest.raises(BenchError):
@@ -350,7 +350,7 @@ def test_node_capacitance_from_the_first_pulse():
         data["time"] = t
         data["v(vctrl)"] = 0.35 + sign * 2e-3 * np.clip((t - 5.0e-9) / 0.1e-9, 0, 1)
         node = pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, sign * 100e-12, 30e-12)
-        assert node == pytest.approx(2e-12, rel=1e-6)
+        assert node == pytest.approx(2e-12, rel=1e-6, abs=0)
     data["v(vctrl)"] = np.full(t.size, 0.35)
     with pytest.raises(BenchError):
         pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, 100e-12, 30e-12)
@@ -374,9 +374,9 @@ def test_step_model_start_offset():
     # with a pump too weak to act, a ring 4 MHz fast, 0.1% of 4 GHz, gains 0.1% of 4 ns = 4 ps a cycle
     loop = Loop(icp=1e-12, r=6e3, c1=16e-12, c2=0.9e-12, kvco=2.5e9, ratio=16, delay=2e-9)
     _, errors = step_response(loop, 250e6, 30e-12, 100e-12, 5, offset_v=4e6 / 2.5e9)
-    assert np.diff(errors) == pytest.approx(np.full(4, -4e-12), rel=1e-3)
+    assert np.diff(errors) == pytest.approx(np.full(4, -4e-12), rel=1e-3, abs=0)
     _, still = step_response(loop, 250e6, 30e-12, 100e-12, 5)
-    assert still == pytest.approx(np.full(5, 100e-12), rel=1e-3)
+    assert still == pytest.approx(np.full(5, 100e-12), rel=1e-3, abs=0)
 
 
 # ----------------------------------------------------------------------------

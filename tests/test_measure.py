@@ -58,7 +58,7 @@ def clock_edges(count, start=13e-12, time_amplitude=0.0, phase=0.7):
 def test_read_wrdata_case():
     data = read_wrdata(CASES / "measure_wrdata.txt")
     assert list(data) == ["time", "v(ref)", "v(div)", "i(vdd)"]
-    assert data["time"][-1] == pytest.approx(5e-12)
+    assert data["time"][-1] == pytest.approx(5e-12, rel=1e-6, abs=0)
     assert data["V(REF)"][2] == pytest.approx(0.7)
     assert "I(VDD)" in data
 
@@ -207,7 +207,7 @@ def test_run_ngspice_missing_deck(tmp_path):
 
 def test_parse_figures_case():
     figures = parse_figures((CASES / "measure_tran.log").read_text())
-    assert figures["reset_width"] == pytest.approx(4.213375e-11)
+    assert figures["reset_width"] == pytest.approx(4.213375e-11, rel=1e-6, abs=0)
     assert figures["vctrl_max"] == pytest.approx(0.4502587)
     assert figures["t_lock"] == pytest.approx(2.07948e-09)
     assert "Stack" not in figures
@@ -215,7 +215,7 @@ def test_parse_figures_case():
 
 def test_figure_missing_or_not_a_number():
     text = (CASES / "measure_tran.log").read_text()
-    assert figure(text, "lock_error") == pytest.approx(3.1e-12)
+    assert figure(text, "lock_error") == pytest.approx(3.1e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         figure(text, "f_band")
     with pytest.raises(MeasureError):
@@ -341,20 +341,20 @@ def test_phase_drift():
     rising = 2e-12 + 0.05e-12 * np.arange(20)
     falling = -rising
     horizon = 200 * REFERENCE_PERIOD
-    assert phase_drift(times, rising, horizon) == pytest.approx(2.95e-12 + 10e-12)
-    assert phase_drift(times, falling, horizon) == pytest.approx(2.95e-12 + 10e-12)
-    assert phase_drift(times, np.full(20, -4e-12), horizon) == pytest.approx(4e-12)
+    assert phase_drift(times, rising, horizon) == pytest.approx(2.95e-12 + 10e-12, rel=1e-6, abs=0)
+    assert phase_drift(times, falling, horizon) == pytest.approx(2.95e-12 + 10e-12, rel=1e-6, abs=0)
+    assert phase_drift(times, np.full(20, -4e-12), horizon) == pytest.approx(4e-12, rel=1e-6, abs=0)
     # a slope towards zero carries the error through it and out the other side
     towards = 6e-12 - 0.1e-12 * np.arange(20)
-    assert phase_drift(times, towards, horizon) == pytest.approx(abs(4.1e-12 - 20e-12))
+    assert phase_drift(times, towards, horizon) == pytest.approx(abs(4.1e-12 - 20e-12), rel=1e-6, abs=0)
 
 
 def test_phase_drift_of_frequency_offset():
     # 100 ppm of a 4 ns period adds 0.4 ps a cycle, 80 ps over 200 cycles
     times = REFERENCE_PERIOD * np.arange(20)
     errors = 1e-12 + 0.4e-12 * np.arange(20)
-    assert phase_drift(times, errors, 200 * REFERENCE_PERIOD) == pytest.approx(8.6e-12 + 80e-12)
-    assert phase_drift(times, -errors, 200 * REFERENCE_PERIOD) == pytest.approx(8.6e-12 + 80e-12)
+    assert phase_drift(times, errors, 200 * REFERENCE_PERIOD) == pytest.approx(8.6e-12 + 80e-12, rel=1e-6, abs=0)
+    assert phase_drift(times, -errors, 200 * REFERENCE_PERIOD) == pytest.approx(8.6e-12 + 80e-12, rel=1e-6, abs=0)
 
 
 def test_phase_drift_of_settling_tail():
@@ -363,7 +363,7 @@ def test_phase_drift_of_settling_tail():
     for sign in (1.0, -1.0):
         errors = sign * 20e-12 * np.exp(-times / 100e-9)
         drift = phase_drift(times, errors, 200 * REFERENCE_PERIOD)
-        assert drift == pytest.approx(abs(errors[-1]))
+        assert drift == pytest.approx(abs(errors[-1]), rel=1e-6, abs=0)
         # the same tail carried on as a straight line leaves the 20 ps band
         linear = abs(errors[-1] + np.polyfit(times, errors, 1)[0] * 200 * REFERENCE_PERIOD)
         assert linear > 20e-12
@@ -374,11 +374,11 @@ def test_phase_drift_turning_in_the_window():
     # a settling tail, which stays within the window's largest, 14.5 ps
     times = REFERENCE_PERIOD * np.arange(20)
     errors = np.concatenate([-10.0 - 0.5 * np.arange(10), -14.5 + 0.1 * np.arange(1, 11)]) * 1e-12
-    assert phase_drift(times, errors, 200 * REFERENCE_PERIOD) == pytest.approx(14.5e-12, rel=1e-6)
-    assert phase_drift(times, -errors, 200 * REFERENCE_PERIOD) == pytest.approx(14.5e-12, rel=1e-6)
+    assert phase_drift(times, errors, 200 * REFERENCE_PERIOD) == pytest.approx(14.5e-12, rel=1e-6, abs=0)
+    assert phase_drift(times, -errors, 200 * REFERENCE_PERIOD) == pytest.approx(14.5e-12, rel=1e-6, abs=0)
     # turning away from zero instead, it leaves the band
     away = np.concatenate([-10.0 + 0.5 * np.arange(10), -5.5 - 0.1 * np.arange(1, 11)]) * 1e-12
-    assert phase_drift(times, away, 200 * REFERENCE_PERIOD) == pytest.approx(6.5e-12 + 20e-12, rel=1e-6)
+    assert phase_drift(times, away, 200 * REFERENCE_PERIOD) == pytest.approx(6.5e-12 + 20e-12, rel=1e-6, abs=0)
 
 
 def test_phase_drift_growing_slope_is_not_shrunk():

@@ -162,7 +162,7 @@ def test_pump_at_known():
 
 
 def test_pfd_seed_known():
-    assert mismatch.pfd_seed(case("blockdecks_pfd_good.log")) == pytest.approx(0.252e-12, rel=1e-6)
+    assert mismatch.pfd_seed(case("blockdecks_pfd_good.log")) == pytest.approx(0.252e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("old, new", [

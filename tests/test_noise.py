@@ -67,7 +67,7 @@ def test_swapped_convention_misses_textbook(scale):
 
 def test_nodes_add_in_power():
     one = noise.ring_phase_noise(OFFSETS, F_OSC, [node()])
-    assert noise.ring_phase_noise(OFFSETS, F_OSC, [node()] * 8) == pytest.approx(8 * one, rel=1e-12)
+    assert noise.ring_phase_noise(OFFSETS, F_OSC, [node()] * 8) == pytest.approx(8 * one, rel=1e-12, abs=0)
 
 
 def test_flicker_through_dc_term():

@@ -40,9 +40,9 @@ def standin_module():
 # ----------------------------------------------------------------------------
 def test_pump_case_read():
     pump = noise_budget.pump_figures(case("noise_cp_tt.log"))
-    assert pump["net_a"] == pytest.approx(-7.22139e-10)
+    assert pump["net_a"] == pytest.approx(-7.22139e-10, rel=1e-6, abs=0)
     assert pump["f"][0] == 1000 and pump["f"].size == 81
-    assert pump["s"][0] == pytest.approx(1.78868e-10 ** 2)
+    assert pump["s"][0] == pytest.approx(1.78868e-10 ** 2, rel=1e-6, abs=0)
 
 
 def test_resistor_level_known():
