@@ -29,7 +29,7 @@ The findings of the first review are listed in the table below.
        measured with the real bias. Provisional span 1.9 to 7.6 GHz, six bits
        if the product exceeds 4.5:1.
      - Rows range_low, range_high and band_overlap of the blocks bench at
-       every corner. Crossing runs not run yet (pending as crossing_runs).
+       every corner. The crossing runs of section 7 (rows 38 to 41).
    * - 2
      - A pump current from the beta-multiplier makes Icp·R track 1/(µCox·R),
        which pushes the trimmed bandwidth to 15.3 to 17.4 MHz at ss.
@@ -360,10 +360,10 @@ findings are listed in the table below, each with what the design now does.
      - The count ranges span tt, ss and ff only, but the crossings split the
        device and resistor factors and can land a good ring outside them.
      - Medium
-     - The ranges are widened by 15% instead of 5%. The crossing runs will
-       show whether that holds.
-     - tests/rtl/test_band_limits.py. Crossing runs pending as
-       crossing_runs.
+     - The ranges are widened by 15% instead of 5%. In the crossing runs the
+       model's cold start failed at ff with 0.665 V and 125 °C and at ff with
+       the passives at 1.2 (rows 39 and 41).
+     - tests/rtl/test_band_limits.py and ``make crossings``.
    * - 32
      - A restart that resets the ring on the edge that closes the gate could
        pass a short last pulse.
@@ -418,3 +418,71 @@ listed in the table below.
        (doc/notes/loop-step-size.md). The loop's settling time stands as a
        figure of the datasheet.
      - Loop bench at every corner (settle_ns).
+
+7 Findings of the wire-load, mismatch and crossing runs
+=======================================================
+
+The wire-load runs (``make wires``), the mismatch runs of the blocks bench
+and the crossing runs (``make crossings``) found the cases listed in the
+table below. Their figures are in doc/wire_loads.rst, doc/crossings.rst and
+doc/notes/mismatch-pump-budget.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 36
+     - With threshold mismatch from sigma_vt_fin on cp and pfd, the pump's
+       UP and DN currents differ by up to -32% at tt, -27% at ss and -36% at
+       ff (seed 9, code 4), against the 5% that the window allows. The
+       replica, the unit reference and the low bits are one-fin devices.
+     - High
+     - Not fixed. The replica and unit devices need many more fins, or a
+       matching loop that compares the output currents. The loop bench runs
+       on the worst seed at its trim code, so spur and lock are read on a
+       mismatched instance.
+     - Blocks bench (pump_mismatch_seeds_pct) at every corner. Pending as
+       pump_mismatch_seeds.
+   * - 37
+     - At twice the wire loads lock_error at tt moves from 16.61 to 19.35 ps
+       (0.65 ps inside 20 ps) and at ss from 15.21 to 18.14 ps. The ss run
+       then failed in the model comparison and the ff run settled too late
+       for its lock window.
+     - High
+     - Not fixed. The margin of the lock row is thin at doubled loads.
+     - ``make wires`` at tt, ss and ff (doc/wire_loads.rst). Pending as
+       wire_load_2x.
+   * - 38
+     - At ss, 0.665 V and -40 °C the pump deck finds no DC point at codes 28
+       and 29.
+     - Medium
+     - Not fixed. The ring table is met there (f_low 1.587 GHz, overlap
+       82%).
+     - ``make crossings`` (run blocks-ss-cold). Pending as crossing_ss_cold.
+   * - 39
+     - At ff, 0.665 V and 125 °C the lowest band starts at 3.305 GHz and the
+       bands overlap by 3.9%, so range_low and band_overlap are missed, and
+       the model's cold start at N = 12 ends in fault.
+     - High
+     - Not fixed.
+     - ``make crossings`` (run blocks-ff-hot-low). Pending as
+       crossing_ff_hot_low.
+   * - 40
+     - At ss with the passives at 0.8 the model gives a bandwidth of 5.80 MHz
+       and a phase margin of 48.2° at N = 18.
+     - Medium
+     - Not fixed.
+     - ``make crossings`` (run blocks-ss-passives-low). Pending as
+       crossing_ss_passives_low.
+   * - 41
+     - At ff with the passives at 1.2 the model's cold start at N = 12 ends
+       in fault. The band order reverses at a control voltage of 0.20 V.
+     - Medium
+     - Not fixed.
+     - ``make crossings`` (run blocks-ff-passives-high). Pending as
+       crossing_ff_passives_high.
