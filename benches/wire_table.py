@@ -183,7 +183,12 @@ def parse_cpu(text, where):
 
 def failure_reason(folder, text):
     """The bench's own reason, else signoff's, with paths inside the project made relative."""
-    return _reason(folder, text).replace(f"{ROOT}/", "")
+    return literal_paths(_reason(folder, text).replace(f"{ROOT}/", ""))
+
+
+def literal_paths(text):
+    """Paths set as literals, since a word ending in an underscore is a link in reStructuredText."""
+    return " ".join(f"``{word}``" if "/" in word and not word.startswith("``") else word for word in text.split(" "))
 
 
 def _reason(folder, text):

@@ -703,10 +703,7 @@ ring's frequency at the release.
 =========
 
 The corners of the specification are listed in the table below. The blocks
-and loop benches ran at all three in the sign-off run. The crossings of the
-ranges (slow and cold, fast and hot at low supply, passives against
-transistors) have not been run on the present design, and stand on the
-pending list.
+and loop benches ran at all three in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -732,11 +729,36 @@ pending list.
      - -40
      - 0.8
 
+7.1 Crossings
+-------------
+
+The crossings of the ranges that the three corners do not reach (slow and
+cold, fast and hot at low supply, and passives against transistors) ran
+outside CI through ``make crossings``, which records each run under
+build/wires. The tables below are generated from those runs by
+``benches/wire_table.py``. None of the four crossings passed every row, and
+each failure stands on the pending list and in rows 38 to 41 of
+doc/design_review.rst. All figures come from the schematic, and the loop
+rows from the model fitted at the crossing.
+
+.. include:: crossings.rst
+   :start-line: 6
+
 8 Wire loads
 ============
 
-The margins with every wire load doubled (cwire of 0.30 fF) have not been
-measured on the present design, and stand on the pending list.
+No analog block is drawn, so the margins are stated at the floorplan
+estimate of the wire loads (cwire of 0.15 fF per local net and per
+micrometre of route) and at twice that. The runs at 0.30 fF were made
+outside CI through ``make wires``, and the 1x figures come from runs at 0.15
+fF or from the sign-off run, as each row names. The tables below are
+generated from those runs by ``benches/wire_table.py``. At twice the loads
+the lock row keeps 0.65 ps of margin at tt, and the loop bench failed at ss
+and ff, which stands on the pending list as wire_load_2x and in row 37 of
+doc/design_review.rst.
+
+.. include:: wire_loads.rst
+   :start-line: 6
 
 9 Verification and run time
 ===========================

@@ -244,3 +244,11 @@ def test_figure_no_run_printed_and_not_pending_fails(tmp_path):
 def test_empty_run_folder_fails(tmp_path):
     (tmp_path / "runs").mkdir()
     assert generate(tmp_path / "runs", tmp_path)[0] == 1
+
+
+def test_paths_in_a_reason_are_literals():
+    text = "cp.sp: ngspice exit code 1, see build/wires/run/ss_temp_-40.0_vdd_0.665/cp.sp.log"
+    assert wire_table.literal_paths(text) == (
+        "cp.sp: ngspice exit code 1, see ``build/wires/run/ss_temp_-40.0_vdd_0.665/cp.sp.log``")
+    assert wire_table.literal_paths("no path here") == "no path here"
+    assert wire_table.literal_paths("``a/b``") == "``a/b``"
