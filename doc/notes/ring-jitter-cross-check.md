@@ -26,8 +26,8 @@ The run of `make jitter-check` found band 12 and vctrl 0.3506 V and measured f_o
 
 The +- is the standard error of the mean of the slopes fitted to the four quarters of the run. The intercept is a part that does not accumulate, about 195 fs rms, whose cause was not examined. The held noise falls by 0.03% at 4 GHz and 0.3% at 12 GHz, which is neglected.
 
-model/noise.py is not on this branch yet. The run above imported `NodeNoise` and `ring_phase_noise` from the stand-in in tests/cases/ring_noise_standin/model/noise.py (`PYTHONPATH=tests/cases/ring_noise_standin make jitter-check`), which sums mean(gamma^2 white) / (q_max^2 (2 pi f)^2) over the nodes. The ratio must be taken again with the noise model itself once it is present. The target imports `model.noise` and fails when it is missing.
+That run imported `NodeNoise` and `ring_phase_noise` from a stand-in (tests/cases/ring_noise_standin/model/noise.py), which sums mean(gamma^2 white) / (q_max^2 (2 pi f)^2) over the nodes, because model/noise.py was not yet written. `make jitter-check` was run again at commit a4e1f8b with model/noise.py itself. It found the same band, control voltage and ring figures, the same variances by lag, and the same ratios (1.048 +- 0.113 of variance, 1.024 of rms), so the noise model's white path and the stand-in agree to the digits printed.
 
 ## 3 Cost
 
-The call took 18.6 minutes of wall time and 21.6 minutes of CPU: the band search and tuning curve, 415 s for the ring measurement and 808 s for the 400-cycle noise run. The data of an earlier call that stopped on its end check gave the same figures (doc/notes/ring-noise-bring-up.md).
+In the run with model/noise.py the ring measurement took 339 s of CPU and the 400-cycle noise run 699 s. The call took 18.6 minutes of wall time and 21.6 minutes of CPU: the band search and tuning curve, 415 s for the ring measurement and 808 s for the 400-cycle noise run. The data of an earlier call that stopped on its end check gave the same figures (doc/notes/ring-noise-bring-up.md).
