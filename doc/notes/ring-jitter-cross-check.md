@@ -30,4 +30,4 @@ That run imported `NodeNoise` and `ring_phase_noise` from a stand-in (tests/case
 
 ## 3 Cost
 
-In the run with model/noise.py the ring measurement took 339 s of CPU and the 400-cycle noise run 699 s. The call took 18.6 minutes of wall time and 21.6 minutes of CPU: the band search and tuning curve, 415 s for the ring measurement and 808 s for the 400-cycle noise run. The data of an earlier call that stopped on its end check gave the same figures (doc/notes/ring-noise-bring-up.md).
+In the run with model/noise.py the ring measurement took 339 s of CPU and the 400-cycle noise run 699 s. The first call took 18.6 minutes of wall time and 21.6 minutes of CPU: the band search and tuning curve, 415 s for the ring measurement and 808 s for the 400-cycle noise run. The data of an earlier call that stopped on its end check gave the same figures (doc/notes/ring-noise-bring-up.md).
