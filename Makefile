@@ -83,9 +83,11 @@ pending:
 jitter-check: $(VENV)/ready
 	$(PYTHON) benches/ring_noise.py jitter-check --corner tt --dir $(BUILD)/jitter/tt
 
+# PLOTS=phase_noise draws from the blocks run alone, without a loop run.
+PLOTS ?= tuning_curves lock_transient phase_noise
 plots: $(VENV)/ready
 	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
-	$(PYTHON) benches/plots.py $(BUILD)/blocks/$(CORNER) $(BUILD)/loop/$(CORNER) doc/plots $(CORNER)
+	$(PYTHON) benches/plots.py $(BUILD)/blocks/$(CORNER) $(BUILD)/loop/$(CORNER) doc/plots $(CORNER) $(PLOTS)
 
 clean:
 	rm -rf $(BUILD)

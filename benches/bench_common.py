@@ -14,7 +14,12 @@ import rundir
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
 CELLS = ["bias", "vco_stage", "d2s", "prescaler", "counter", "pfd", "cp", "filter", "clock_gate"]
-WORKERS = 2
+
+# Parallel ngspice runs of one bench. BENCH_WORKERS=1 lets several corners
+# run side by side on a shared machine, and leaves the CPU time unchanged.
+WORKERS = int(os.environ.get("BENCH_WORKERS", "2"))
+if WORKERS < 1:
+    raise SystemExit(f"BENCH_WORKERS must be 1 or more, is {WORKERS}")
 
 # A 5 ps step moved lock_error and spur_dbc at tt (doc/notes/loop-time-step.md).
 MAX_STEP = "2p"

@@ -81,12 +81,21 @@ SOURCES = [
 
 def phase_noise_plot(blocks, out, corner):
     path = blocks / "noise" / "phase_noise.csv"
+    if not path.is_file():
+        raise SystemExit(f"plots: no {path}, run the blocks bench at {corner} first")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise SystemExit(f"plots: {path} is empty")
     names = lines[0]
     missing = [name for name in ["f_hz"] + [source[0] for source in SOURCES] if name not in names]
     if missing:
         raise SystemExit(f"plots: {path} lacks the columns {missing}")
-    columns = {name: [float(row[index]) for row in lines[1:]] for index, name in enumerate(names)}
+    try:
+        columns = {name: [float(row[index]) for row in lines[1:]] for index, name in enumerate(names)}
+    except (ValueError, IndexError):
+        raise SystemExit(f"plots: {path} holds a short or garbled row") from None
+    if len(columns["f_hz"]) < 2:
+        raise SystemExit(f"plots: {path} holds {len(columns['f_hz'])} rows")
 
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
     for name, label, color, style in SOURCES:
@@ -94,21 +103,38 @@ def phase_noise_plot(blocks, out, corner):
         axes.semilogx(columns["f_hz"], level, style, color=color, linewidth=1.0, label=label)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Output phase noise by source at 4.0 GHz, {corner}, model", fontsize=9)
+    axes.set_title(f"Output phase noise by source at 4.0 GHz, {corner}\nschematic noise runs through the loop model",
+                   fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "phase_noise.png", metadata=STAMP)
 
 
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+# The phase-noise and tuning plots need only a blocks run, so a selection
+# of plots can be drawn without a loop run at the corner.
+PLOTS = {
+    "tuning_curves":  lambda blocks, run, out, corner: tuning_plot(blocks, out, corner),
+    "lock_transient": lambda blocks, run, out, corner: lock_plot(run, out, corner),
+    "phase_noise":    lambda blocks, run, out, corner: phase_noise_plot(blocks, out, corner),
+}
+
+
 def main(argv):
-    if len(argv) != 5:
-        raise SystemExit("usage: plots.py BLOCKS_FOLDER LOOP_FOLDER OUT_FOLDER CORNER")
+    if len(argv) < 5:
+        raise SystemExit(f"usage: plots.py BLOCKS_FOLDER LOOP_FOLDER OUT_FOLDER CORNER [{' '.join(PLOTS)}]")
     blocks, run, out, corner = Path(argv[1]), Path(argv[2]), Path(argv[3]), argv[4]
+    names = argv[5:] or list(PLOTS)
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise SystemExit(f"plots: no plot named {', '.join(unknown)}, choose from {', '.join(PLOTS)}")
     out.mkdir(parents=True, exist_ok=True)
-    tuning_plot(blocks, out, corner)
-    lock_plot(run, out, corner)
-    phase_noise_plot(blocks, out, corner)
+    for name in names:
+        PLOTS[name](blocks, run, out, corner)
+        print(f"plots: {out / name}.png from {corner}")
 
 
 if __name__ == "__main__":

@@ -46,15 +46,14 @@ LINEARITY_TOLERANCE = 0.05
 
 # At ff a kicked ring rings down to within 2 fs of its new phase only after
 # 1.5 cycles (doc/notes/ring-isf-settling.md), so each kick's shift is read
-# from the crossings 1.5 to 2 cycles after it. The kicks of each half of the
-# nodes go into a run of their own, and the two runs share the wall time.
+# from the crossings from 1.5 cycles after it to the next kick. At 1.8
+# cycles apart every window holds two or three crossings.
 KICK_SETTLE = 1.5
-KICK_SPACING = 2.0
+KICK_SPACING = 1.8
 PLAN_SLACK = 0.02
 SETTLE_TOLERANCE = 3e-15
 SETTLE_SHARE = 0.02
 MAX_PHASE_GAP = 0.1
-GROUPS = (tuple(NODES[:4]), tuple(NODES[4:]))
 
 # ----------------------------------------------------------------------------
 # Run timing
@@ -63,8 +62,10 @@ GROUPS = (tuple(NODES[:4]), tuple(NODES[4:]))
 # with a time constant near 0.4 ns at ss and lies on a fixed grid within
 # 1 fs from 3.5 ns on (doc/notes/ring-isf-lead-in.md). The lead-in holds two
 # unkicked cycles for the grid, the bias points and the core power. The
-# shorter run before it only places the kicks.
-STEPS_PER_CYCLE = 200
+# shorter run before it only places the kicks. 150 steps a cycle move the
+# jitter at tt by 0.9% from 200 steps, and 100 steps by 2.6%
+# (doc/notes/ring-noise-cost.md).
+STEPS_PER_CYCLE = 150
 PRE_STEP = 1.25e-12
 PRE_STOP = 2.3e-9
 PRE_FIT_FROM = 1.6e-9
@@ -77,7 +78,9 @@ LEAD_TOLERANCE = 3e-15
 # ----------------------------------------------------------------------------
 # Noise runs
 # ----------------------------------------------------------------------------
-BIAS_POINTS = 12
+# The white level of a node moves by a factor of ten over a cycle. 8 bias
+# points move the jitter at tt by 0.1% from 12, while 6 move it by 4.5%.
+BIAS_POINTS = 8
 NOISE_FROM = 1e3
 NOISE_TO = 100e6
 NOISE_PER_DECADE = 2
@@ -532,30 +535,45 @@ def max_step(period):
     return math.floor(period / STEPS_PER_CYCLE * 1e15) * 1e-15
 
 
-def points_text(points, first):
-    """Control block of ring_noise.sp for the bias points, numbered from first.
+def held_lines(point):
+    """Reset circuit with the ring held at one bias point.
 
     Every analysis starts from a reset circuit, because at ff and -40 C the
     operating point of a bias point was found from a fresh circuit and missed
     from the state an earlier analysis left (doc/notes/ring-noise-bring-up.md)."""
+    lines = ["reset", f"alter Vbn dc = {point['vbn']:.6f}"]
+    return lines + [f"alter Vh{node} dc = {point[node]:.6f}" for node in NODES]
+
+
+def noise_text(points, first):
+    """Control block of ring_noise.sp with a .noise run into every node at
+    the bias points, numbered from first."""
     lines = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "set filetype=binary"]
     sweep = f"dec {NOISE_PER_DECADE} {NOISE_FROM:g} {NOISE_TO:g}"
     for offset, point in enumerate(points):
         number = first + offset
-        held = ["reset", f"alter Vbn dc = {point['vbn']:.6f}"]
-        held += [f"alter Vh{node} dc = {point[node]:.6f}" for node in NODES]
         for index, node in enumerate(NODES):
             # A summary point per frequency keeps every generator's
             # contribution, whose sign is checked once per bias point.
-            lines += held
+            lines += held_lines(point)
             lines.append(f"noise v(s{node}) Vnin {sweep}" + (" 1" if index == 0 else ""))
             lines.append("setplot previous")
             if index == 0:
                 lines.append(f"write generators_{number}.raw")
             lines.append(f"wrdata noise_{number}_{node}.dat onoise_spectrum")
             lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+def capacitance_text(points, first):
+    """Control block of ring_noise.sp with an AC run of every node's
+    capacitance at the bias points, numbered from first."""
+    lines = [".control"]
+    for offset, point in enumerate(points):
+        number = first + offset
         for node in NODES:
-            lines += held
+            lines += held_lines(point)
             lines += [f"alter Vh{node} ac = 1",
                       f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
                       f"let cnode = -imag(i(Vh{node}))/(2*pi*{CAP_FREQUENCY:g})",
@@ -565,26 +583,30 @@ def points_text(points, first):
     return "\n".join(lines) + "\n"
 
 
-def noise_run(corner, work, name, band, vctrl, points, first):
+def held_run(corner, work, name, band, vctrl, control, outputs=()):
+    """Runs ring_noise.sp with the control block and returns (folder, log)."""
     folder = run_folder(corner, work, name)
     params = band_params(band) | {"vtune": f"{vctrl:.4f}"}
     (folder / NOISE_DECK).write_text(render(NOISE_DECK, params))
-    (folder / "points.spice").write_text(points_text(points, first))
-    outputs = [f"noise_{first + offset}_{node}.dat" for offset in range(len(points)) for node in NODES]
-    outputs += [f"generators_{first + offset}.raw" for offset in range(len(points))]
+    (folder / "points.spice").write_text(control)
     log = measure.run_ngspice(NOISE_DECK, folder, outputs=outputs)
     return folder, log
+
+
+def noise_outputs(count, first):
+    outputs = [f"noise_{first + offset}_{node}.dat" for offset in range(count) for node in NODES]
+    return outputs + [f"generators_{first + offset}.raw" for offset in range(count)]
 
 
 # ----------------------------------------------------------------------------
 # Measurement at one point
 # ----------------------------------------------------------------------------
-def isf_run(corner, work, group, band, vctrl, origin, period, first, step):
-    """(kicks, vectors, fit) of the kick run on one group of nodes."""
-    kicks = plan_kicks(origin, period, first, kick_list(GROUPS[group]))
+def kick_run(corner, work, band, vctrl, origin, period, first, step):
+    """(kicks, vectors, fit) of the run that kicks every node in turn."""
+    kicks = plan_kicks(origin, period, first, kick_list(NODES))
     t_stop = kicks[-1].centre + (KICK_SPACING + TAIL_CYCLES) * period
-    stimulus = "\n".join(pulse_text(kicks, node, t_stop) for node in GROUPS[group])
-    data = ring_run(corner, work, f"ring_isf{group}", band, vctrl, t_stop, SAVE_FROM, step, stimulus)
+    stimulus = "\n".join(pulse_text(kicks, node, t_stop) for node in NODES)
+    data = ring_run(corner, work, "ring_isf", band, vctrl, t_stop, SAVE_FROM, step, stimulus)
     times, kinds = crossing_record(data)
     fit = kick_shifts(times, kinds, kicks, period, LEAD_FROM)
     check_settled(fit.shifts, fit.spread)
@@ -595,6 +617,13 @@ def snapshot(data, at):
     point = {node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in NODES}
     point["vbn"] = float(np.interp(at, data["time"], data["v(vbn)"]))
     return point
+
+
+def split_points(count):
+    """Bias point numbers in WORKERS runs of nearly equal size."""
+    if count < 1:
+        raise MeasureError(f"{count} bias points")
+    return [part.tolist() for part in np.array_split(np.arange(count), WORKERS) if part.size]
 
 
 def measure_ring(corner, band, vctrl, work):
@@ -611,31 +640,20 @@ def measure_ring(corner, band, vctrl, work):
     times, kinds = crossing_record(pre)
     offsets, period, _ = grid(times, kinds, period_guess(times, kinds), PRE_FIT_FROM, PRE_STOP)
     step = max_step(period)
-
     cpu.append(children_cpu())
 
-    # kicks in two runs
+    # kicks
     first = LEAD_FROM + LEAD_CYCLES * period
-    with ThreadPoolExecutor(WORKERS) as pool:
-        runs = list(pool.map(
-            lambda group: isf_run(corner, work, group, band, vctrl, offsets[0], period, first, step),
-            range(len(GROUPS))))
-    kicks = [kick for run_kicks, _, _ in runs for kick in run_kicks]
-    fits = [fit for _, _, fit in runs]
-    phases = np.concatenate([fit.phases for fit in fits])
-    slopes = np.concatenate([sensitivity(fit.shifts, fit.period, [kick.charge for kick in run_kicks])
-                             for run_kicks, _, fit in runs])
-    periods = [fit.period for fit in fits]
-    if abs(periods[1] / periods[0] - 1.0) > 1e-6:
-        raise BenchError(f"the two kick runs differ in period, {periods[0]:.6e} and {periods[1]:.6e} s")
-    period = periods[0]
-    kicks_first, data, fit = runs[0]
-    scatter = max(float(np.max(fit.spread[1:])) for fit in fits)
+    kicks, data, fit = kick_run(corner, work, band, vctrl, offsets[0], period, first, step)
+    phases = fit.phases
+    slopes = sensitivity(fit.shifts, fit.period, [kick.charge for kick in kicks])
+    period = fit.period
+    scatter = float(np.max(fit.spread[1:]))
     cpu.append(children_cpu())
 
     # lead-in cycle
     origin = fit.offsets[0] + period * math.ceil((LEAD_FROM - fit.offsets[0]) / period)
-    if origin + period > kicks_first[0].start:
+    if origin + period > kicks[0].start:
         raise BenchError("the lead-in holds no whole cycle before the first kick")
     bias_phases = np.arange(BIAS_POINTS) / BIAS_POINTS
     points = [snapshot(data, origin + phase * period) for phase in bias_phases]
@@ -644,17 +662,26 @@ def measure_ring(corner, band, vctrl, work):
     highs = {node: float(np.max(data[f"v({node})"][cycle])) for node in NODES}
     power_w = measure.mean_power_mw(data["time"], data["i(vddv)"], corner.vdd, origin, origin + period) * 1e-3
 
-    # noise at the bias points
-    halves = [list(range(0, BIAS_POINTS // 2)), list(range(BIAS_POINTS // 2, BIAS_POINTS))]
+    # capacitance at the bias points
+    parts = split_points(BIAS_POINTS)
     with ThreadPoolExecutor(WORKERS) as pool:
-        runs = list(pool.map(
-            lambda half: noise_run(corner, work, f"ring_noise{half[0]}", band, vctrl,
-                                   [points[index] for index in half], half[0]), halves))
+        logs = list(pool.map(
+            lambda part: held_run(corner, work, f"ring_cap{part[0]}", band, vctrl,
+                                  capacitance_text([points[index] for index in part], part[0]))[1], parts))
     figures = {}
-    for _, log in runs:
+    for log in logs:
         figures.update(measure.parse_figures(log))
-    folders = {index: folder for half, (folder, _) in zip(halves, runs) for index in half}
+    cpu.append(children_cpu())
+
+    # noise at the bias points
+    with ThreadPoolExecutor(WORKERS) as pool:
+        folders = list(pool.map(
+            lambda part: held_run(corner, work, f"ring_noise{part[0]}", band, vctrl,
+                                  noise_text([points[index] for index in part], part[0]),
+                                  noise_outputs(len(part), part[0]))[0], parts))
+    folders = {index: folder for part, folder in zip(parts, folders) for index in part}
     expected = noise_frequencies()
+    cpu.append(children_cpu())
 
     white = {node: np.zeros(BIAS_POINTS) for node in NODES}
     flicker = {node: np.zeros(BIAS_POINTS) for node in NODES}
@@ -700,16 +727,16 @@ def measure_ring(corner, band, vctrl, work):
         raise BenchError(f"kicks of {LINEARITY_FACTOR:g} times the charge differ by "
                          f"{linearity * 100:.1f}% of the largest sensitivity")
 
-    cpu.append(children_cpu())
     f_osc = 1.0 / period
     lines = [
         f"ring noise at {corner.name} band {band} vctrl {vctrl:.4f} V: f_osc {f_osc / 1e9:.4f} GHz, "
         f"core power {power_w * 1e3:.3f} mW",
-        f"ring kicks: {len(kicks)} of {KICK_CHARGE * 1e18:.0f} aC ({KICKS_PER_NODE} a node) in two runs, "
-        f"step {step * 1e12:.3f} ps, largest window scatter {scatter * 1e15:.2f} fs, "
+        f"ring kicks: {len(kicks)} of {KICK_CHARGE * 1e18:.0f} aC ({KICKS_PER_NODE} a node) in one run, "
+        f"{KICK_SPACING:g} cycles apart, step {step * 1e12:.3f} ps, largest window scatter {scatter * 1e15:.2f} fs, "
         f"linearity at {LINEARITY_FACTOR:g} times {linearity * 100:.2f}%",
         f"ring noise CPU: {cpu[-1] - cpu[0]:.0f} s, of which {cpu[1] - cpu[0]:.0f} s placing the kicks, "
-        f"{cpu[2] - cpu[1]:.0f} s in the two kick runs and {cpu[3] - cpu[2]:.0f} s at {BIAS_POINTS} bias points",
+        f"{cpu[2] - cpu[1]:.0f} s in the kick run, {cpu[3] - cpu[2]:.0f} s in the capacitance runs and "
+        f"{cpu[4] - cpu[3]:.0f} s in the .noise runs at {BIAS_POINTS} bias points",
     ] + lines
     return f_osc, records, power_w, lines
 

@@ -2,12 +2,14 @@
 # test_bench.py  Tests of the loop bench's own checks
 # ============================================================================
 
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
 
 from bench_common import BenchError, check_transistor_netlist, render, split_subcircuits  # noqa: E402
 from ring import voltage_for  # noqa: E402
@@ -64,3 +66,19 @@ def test_voltage_for_falling_curve():
 def test_voltage_for_outside_curve():
     with pytest.raises(BenchError):
         voltage_for([0.2, 0.3], [4.2, 4.1], 4.0)
+
+
+@pytest.mark.parametrize("value, expected", [("1", "1"), ("3", "3"), (None, "2")])
+def test_worker_count_from_environment(value, expected):
+    environment = {"PATH": "/usr/bin:/bin"} | ({"BENCH_WORKERS": value} if value else {})
+    result = subprocess.run([sys.executable, "-c", "import bench_common; print(bench_common.WORKERS)"],
+                            cwd=BENCHES, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == expected
+
+
+@pytest.mark.parametrize("value", ["0", "two", ""])
+def test_worker_count_refuses_bad_values(value):
+    result = subprocess.run([sys.executable, "-c", "import bench_common"], cwd=BENCHES,
+                            env={"PATH": "/usr/bin:/bin", "BENCH_WORKERS": value}, capture_output=True, text=True)
+    assert result.returncode != 0

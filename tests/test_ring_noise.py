@@ -390,3 +390,77 @@ def test_jitter_without_growth_fails():
     order = np.argsort(times)
     with pytest.raises(MeasureError, match="does not grow"):
         ring_noise.accumulated_jitter(times[order], kinds[order], PERIOD, 12)
+
+
+# ----------------------------------------------------------------------------
+# Held-ring control blocks
+# ----------------------------------------------------------------------------
+def held_point(offset):
+    point = {node: 0.1 + 0.05 * index + offset for index, node in enumerate(ring_noise.NODES)}
+    point["vbn"] = 0.35 + offset
+    return point
+
+
+def analyses(text, command):
+    """(lines before each analysis back to its reset, analysis line)."""
+    lines = text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if line.startswith(command + " "):
+            start = max(number for number in range(index) if lines[number] == "reset")
+            found.append((lines[start:index], line))
+    return found
+
+
+def test_capacitance_runs_drive_one_node_each():
+    points = [held_point(0.0), held_point(0.01)]
+    text = ring_noise.capacitance_text(points, 4)
+    runs = analyses(text, "ac")
+    assert len(runs) == 2 * len(ring_noise.NODES)
+    for number, (setup, _) in enumerate(runs):
+        node = ring_noise.NODES[number % len(ring_noise.NODES)]
+        point = points[number // len(ring_noise.NODES)]
+        assert [line for line in setup if line.endswith("ac = 1")] == [f"alter Vh{node} ac = 1"]
+        assert f"alter Vh{node} dc = {point[node]:.6f}" in setup
+        assert f"alter Vbn dc = {point['vbn']:.6f}" in setup
+    names = re.findall(r'echo "(c_\d+_\w+) =', text)
+    assert names == [f"c_{index}_{node}" for index in (4, 5) for node in ring_noise.NODES]
+
+
+def test_noise_runs_cover_every_node_and_point():
+    points = [held_point(0.0), held_point(0.02), held_point(0.04)]
+    text = ring_noise.noise_text(points, 3)
+    runs = analyses(text, "noise")
+    assert [line.split()[1] for _, line in runs] == [f"v(s{node})" for _ in points for node in ring_noise.NODES]
+    assert sum(line.endswith(" 1") for _, line in runs) == len(points)
+    for number, (setup, _) in enumerate(runs):
+        point = points[number // len(ring_noise.NODES)]
+        assert f"alter Vhph3n dc = {point['ph3n']:.6f}" in setup
+    assert re.findall(r"write (\S+)", text) == [f"generators_{index}.raw" for index in (3, 4, 5)]
+    assert ring_noise.noise_outputs(3, 3)[-1] == "generators_5.raw"
+    assert len(ring_noise.noise_outputs(3, 3)) == 3 * (len(ring_noise.NODES) + 1)
+
+
+def test_held_point_without_a_node_fails():
+    point = held_point(0.0)
+    del point["ph2p"]
+    with pytest.raises(KeyError):
+        ring_noise.noise_text([point], 0)
+    with pytest.raises(KeyError):
+        ring_noise.capacitance_text([point], 0)
+
+
+@pytest.mark.parametrize("count, workers", [(8, 2), (7, 2), (8, 3), (1, 2)])
+def test_split_points_cover_each_point_once(monkeypatch, count, workers):
+    monkeypatch.setattr(ring_noise, "WORKERS", workers)
+    parts = ring_noise.split_points(count)
+    assert sorted(index for part in parts for index in part) == list(range(count))
+    assert all(part == list(range(part[0], part[0] + len(part))) for part in parts)
+    sizes = [len(part) for part in parts]
+    assert max(sizes) - min(sizes) <= 1
+    assert len(parts) == min(count, workers)
+
+
+def test_split_points_refuses_no_points():
+    with pytest.raises(MeasureError):
+        ring_noise.split_points(0)
