@@ -46,8 +46,10 @@ LINEARITY_TOLERANCE = 0.05
 
 # At ff a kicked ring rings down to within 2 fs of its new phase only after
 # 1.5 cycles (doc/notes/ring-isf-settling.md), so each kick's shift is read
-# from the crossings from 1.5 cycles after it to the next kick. At 1.8
-# cycles apart every window holds two or three crossings.
+# from the crossings from 1.5 cycles after it to the next kick. A kick waits
+# at least 1.8 cycles and then for its phase, so a node's kicks, 0.05 cycle
+# apart in phase, follow each other after 2.05 cycles. Shorter windows of two
+# or three crossings did not show a slowly settling ring.
 KICK_SETTLE = 1.5
 KICK_SPACING = 1.8
 PLAN_SLACK = 0.02

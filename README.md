@@ -87,7 +87,9 @@ make test
 ```
 
 `make blocks CORNER=ss` runs the block benches and the model at one corner,
-and `make logic` runs the logic bench. `.ci/run` installs what the project
+and `make logic` runs the logic bench. A bench runs two ngspice jobs at once,
+and `BENCH_WORKERS=1` in the environment keeps it to one, for several
+corners side by side. `.ci/run` installs what the project
 uses, elaborates the top, lints the logic, runs the tests and then
 `signoff run signoff/pll.toml` over every corner. Its last run took
 27 min of wall time and 97 min of CPU time on eight cores.
