@@ -14,7 +14,7 @@ A first noise deck named the control source `Vtune` as the input of `.noise`. ng
 
 Direct Newton from zero did not reach the operating point of the held ring within 400 iterations at tt, and the default sequence took 364 iterations an analysis, near 0.5 s. Source stepping alone (`gminsteps=0 noopiter`) took 63 at tt and was used first.
 
-At ff and -40 C the first noise run of a bias point passed and every later one failed with "source stepping failed" and "Transient op failed, timestep too small", although the circuit had not changed. A `reset` before every analysis cured that for bias points 0 and 1, but bias point 2 then failed from a fresh circuit as well, after 36,000 iterations and 36 s of CPU. Gmin stepping (`noopiter` alone) reached the same point in 151 iterations. The deck now skips direct Newton and uses gmin stepping, and every analysis starts from a reset circuit.
+At ff and -40 C the first noise run of a bias point passed and every later one failed with "source stepping failed" and "Transient op failed, timestep too small", although the circuit had not changed. A `reset` before every analysis cured that for bias points 0 and 1, but bias point 2 then failed from a fresh circuit as well, after 36,000 iterations and 36 s of CPU. Gmin stepping (`noopiter` alone) reached the same point in 151 iterations. The deck then skipped direct Newton and used gmin stepping, and every analysis starts from a reset circuit. With 8 bias points that setting failed at other held voltages, and direct Newton is now cut at 20 iterations instead (doc/notes/ring-noise-operating-point.md).
 
 ## 4 Test tolerances
 
