@@ -734,7 +734,8 @@ def measure_ring(corner, band, vctrl, work):
         f"ring noise at {corner.name} band {band} vctrl {vctrl:.4f} V: f_osc {f_osc / 1e9:.4f} GHz, "
         f"core power {power_w * 1e3:.3f} mW",
         f"ring kicks: {len(kicks)} of {KICK_CHARGE * 1e18:.0f} aC ({KICKS_PER_NODE} a node) in one run, "
-        f"{KICK_SPACING:g} cycles or more apart, step {step * 1e12:.3f} ps, largest window scatter {scatter * 1e15:.2f} fs, "
+        f"{KICK_SPACING:g} cycles or more apart, step {step * 1e12:.3f} ps, "
+        f"largest window scatter {scatter * 1e15:.2f} fs, "
         f"linearity at {LINEARITY_FACTOR:g} times {linearity * 100:.2f}%",
         f"ring noise CPU: {cpu[-1] - cpu[0]:.0f} s, of which {cpu[1] - cpu[0]:.0f} s placing the kicks, "
         f"{cpu[2] - cpu[1]:.0f} s in the kick run, {cpu[3] - cpu[2]:.0f} s in the capacitance runs and "
