@@ -17,9 +17,9 @@ The window folds the pump's white noise down at the duty cycle and its slow nois
 
 The timing noise of a path gate is the rms noise of a kit inverter with the PFD's output fins, held at its trip point with its input on its output, divided by the slew of each gate on the path in a transient of the real PFD and pump. Five gates lie on each PFD path, and each path counts twice, because a pump pulse ends through the reset's own gates. The divider's output edge is given eleven gates at the mean noise of the PFD's gates, without a simulation of its slews. The estimate overstates the noise of a moving edge, which integrates the node noise over its transition only.
 
-## Results with a synthetic ring
+## First results, with a synthetic ring
 
-Until the ring's ISF bench is in place the ring is the typed-in stand-in of `tests/cases/noise_ring_standin.txt` (L(1 MHz) of -84.7 dBc/Hz, FOM of -156.7 dBc/Hz at 1 mW). The other sources were simulated at each corner with the model parameters and N = 16 cold start of a blocks run at that corner, by `PYTHONPATH=tests/cases/noise_standin python3 benches/noise_budget.py --corner C --params P --band B --trim T --vctrl V`. The figures are listed in the table below.
+These figures were taken before the ring's ISF bench was in place, so the ring was the typed-in stand-in of `tests/cases/noise_ring_standin.txt` (L(1 MHz) of -84.7 dBc/Hz, FOM of -156.7 dBc/Hz at 1 mW). The other sources were simulated at each corner with the model parameters and N = 16 cold start of a blocks run at that corner, by `PYTHONPATH=tests/cases/noise_standin python3 benches/noise_budget.py --corner C --params P --band B --trim T --vctrl V`. The figures are listed in the table below.
 
 | Corner | Band, trim, vctrl | Pump at 10 MHz (pA/rtHz), duty | Edge noise (fs) | Ring (ps) | Pump (ps) | Resistor (ps) | PFD and divider (ps) | Total (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Until the ring's ISF bench is in place the ring is the typed-in stand-in of `tes
 | ss | 12, 17, 0.326 V | 15.2, 1.14% | 441 | 1.76 | 0.30 | 0.64 | 0.13 | 1.90 |
 | ff | 15, 19, 0.395 V | 20.1, 0.67% | 177 | 1.45 | 0.22 | 0.38 | 0.06 | 1.51 |
 
-The ring's figure describes the stand-in only. The decks and the folding take 5 to 7 s of CPU a corner. The whole blocks bench at tt ran with the stand-in on the path and printed the same figures.
+The ring's figure describes the stand-in only. The figures with the ring's own ISF and noise are in doc/notes/ring-noise-corners.md and doc/notes/ring-noise-cost.md. The decks and the folding take 5 to 7 s of CPU a corner. The whole blocks bench at tt ran with the stand-in on the path and printed the same figures.
 
 ## Open points
 
