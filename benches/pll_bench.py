@@ -4,9 +4,9 @@
 # ============================================================================
 
 import argparse
-import math
-import re
 import resource
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,7 +21,8 @@ import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
 import ring  # noqa: E402
-from bench_common import BenchError, Corner, band_params, bits, run_deck  # noqa: E402
+from bench_common import BenchError, Corner, render  # noqa: E402
+from model import run_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import model_agreement, step_response  # noqa: E402
 
@@ -31,51 +32,29 @@ from model.step import model_agreement, step_response  # noqa: E402
 F_REF            = 250e6
 F_TARGET         = ring.F_TARGET
 RATIO            = 16
-GAIN_CYCLES      = 1024
-FORCE_LO, FORCE_HI = 0.40, 0.60
-TRIM_RTL         = Path(__file__).resolve().parent.parent / "rtl" / "pump_trim.sv"
 LOCK_TOLERANCE   = 20e-12
 LOCK_CYCLES      = 20
 LOCK_WINDOW      = LOCK_CYCLES / F_REF
-SETTLE_ALLOWANCE = 60e-9
 DRIFT_CYCLES     = 200
 VCTRL_SPREAD     = 3e-3
-ALIGN_STOP       = 54e-9
 TIMING_STOP      = 20e-9
+
+# ----------------------------------------------------------------------------
+# Logic in the loop deck
+# ----------------------------------------------------------------------------
+ROOT             = Path(__file__).resolve().parent.parent
+LOGIC_WRAPPER    = ROOT / "benches" / "cosim" / "pll_ctrl_cosim.sv"
+LOGIC_LIBRARY    = "pll_ctrl_cosim.so"
+LOOP_MAX_STEP    = "4p"
+LOGIC_STOP       = 500e-9
+GATE_ALLOWANCE   = 3 / F_REF
+BIAS_CYCLES      = 3
+SETTLE_CYCLES    = 4
 
 
 # ----------------------------------------------------------------------------
 # Closed loop
 # ----------------------------------------------------------------------------
-def loop_params(corner, band, vpreset, tstop, code=16, kvco=-3e9):
-    return band_params(band) | dict(zip(["t4", "t3", "t2", "t1", "t0"], bits(code, 5))) | {
-        "l3": 1, "l2": 0, "l1": 0, "l0": 0,
-        "vpreset": f"{vpreset:.5f}",
-        "kvco": f"{kvco / 1e9:.5f}",
-        "tstop": f"{tstop * 1e12:.2f}p",
-        "tmax": corner.max_step,
-    }
-
-
-def trim_constant(path=TRIM_RTL):
-    """TRIM_K of the pump-trim logic, read from the RTL so that the two never differ."""
-    match = re.search(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)", Path(path).read_text())
-    if not match:
-        raise BenchError(f"no TRIM_K parameter in {path}")
-    return int(match.group(1))
-
-
-def trim_code(voltages, frequencies, vdd, trim_k):
-    """The code that the pump trim would set on this band: round(TRIM_K / gain)
-    within 1 to 31, with the gain in divider counts over GAIN_CYCLES reference
-    cycles between the force levels, read off the tuning curve in GHz."""
-    low, high = (float(np.interp(share * vdd, voltages, frequencies)) for share in (FORCE_LO, FORCE_HI))
-    gain = (low - high) * 1e9 / RATIO * GAIN_CYCLES / F_REF
-    if not gain > 0:
-        raise BenchError(f"the band's frequency does not fall between the force levels ({low:.4f}, {high:.4f} GHz)")
-    return min(31, max(1, int(math.floor(trim_k / gain + 0.5)))), gain
-
-
 def edges(data, name, level):
     return measure.crossings(data["time"], data[name], level, "rise")
 
@@ -85,11 +64,54 @@ def child_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def loop_stop():
-    """Stop time on the 0.01 ps grid that the deck is given, so the data ends at it exactly.
+def build_logic(folder, band, trim):
+    """Builds the logic with vlnggen into folder/LOGIC_LIBRARY for d_cosim.
 
-    The deck releases the PFD within one reference period after ALIGN_STOP."""
-    return round((ALIGN_STOP + 1 / F_REF + SETTLE_ALLOWANCE + LOCK_WINDOW) * 1e14) / 1e14
+    vlnggen names its library after the first source ending in .v, so the
+    wrapper is copied in under that ending and read as SystemVerilog."""
+    for tool in ("ngspice", "verilator"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on the PATH, the loop deck's logic cannot be built")
+    if not LOGIC_WRAPPER.is_file():
+        raise BenchError(f"no logic wrapper {LOGIC_WRAPPER}")
+    top = LOGIC_WRAPPER.stem
+    shutil.copyfile(LOGIC_WRAPPER, folder / f"{top}.v")
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    command = ["ngspice", "vlnggen", "--", "--timing", "-sv", "-Wno-fatal", f"-I{ROOT / 'rtl'}",
+               "--top-module", top, f"-GBAND={band}", f"-GTRIM={trim}",
+               f"-GBIAS_CYCLES={BIAS_CYCLES}", f"-GSETTLE_CYCLES={SETTLE_CYCLES}", f"{top}.v", *sources]
+    with open(folder / "logic_build.log", "w") as log:
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    library = folder / LOGIC_LIBRARY
+    if result.returncode != 0 or not library.is_file():
+        raise BenchError(f"the logic library was not built, see {folder / 'logic_build.log'}")
+    return library
+
+
+def logic_events(data, level):
+    """(release, lock) times from the logic's own outputs in a loop run.
+
+    The release is the last fall of pfd_rst before lock. Raises when lock
+    never rose or when lor or fault rose anywhere in the run."""
+    for name in ("v(lor)", "v(fault)"):
+        risen = measure.crossings(data["time"], data[name], level, "rise")
+        if risen.size or data[name][0] > level:
+            raise BenchError(f"the logic raised {name[2:-1]} at {(risen[0] if risen.size else 0.0) * 1e9:.1f} ns")
+    locks = measure.crossings(data["time"], data["v(lock)"], level, "rise")
+    if not locks.size:
+        raise BenchError("the logic never declared lock")
+    falls = measure.crossings(data["time"], data["v(pfd_rst)"], level, "fall")
+    falls = falls[falls < locks[0]]
+    if not falls.size:
+        raise BenchError("pfd_rst never fell before the logic declared lock")
+    return float(falls[-1]), float(locks[0])
+
+
+def run_end(log, data):
+    """The time the deck meant to stop at, checked against the data's end."""
+    stop = measure.figure(log, "window_stop_s")
+    measure.check_end(data, stop)
+    return stop
 
 
 # ----------------------------------------------------------------------------
@@ -229,49 +251,99 @@ def model_figures(kvco, pump, filter_parts, reset, times, errors, node=None, off
 # ----------------------------------------------------------------------------
 # Loop bench
 # ----------------------------------------------------------------------------
-def run_loop(corner, t_stop=None, timing_only=False):
-    band = ring.search_band(corner)
-    voltages, frequencies = ring.tuning_curve(corner, band)
-    vpreset = ring.voltage_for(voltages, frequencies, F_TARGET / 1e9)
-    kvco = local_gain(voltages, frequencies, vpreset) * 1e9
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vpreset:.4f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    write_curve(corner, band, voltages, frequencies)
-    code, gain = trim_code(voltages, frequencies, corner.vdd, trim_constant())
-    print(f"trim_code = {code}")
-    print(f"gain_counts = {gain:.2f}")
+def model_start(corner):
+    """The model's cold start at RATIO, fitted from this corner's block runs.
 
-    t_stop = t_stop or loop_stop()
+    Returns the start (band, trim, lock voltage) that the logic reached in
+    the model. The blocks bench runs the same fit, but benches share no
+    results, so the loop bench runs it again."""
+    voltages, table = ring.ring_table(corner)
+    unwanted = ring.unwanted_ratios(corner)
+    params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, (voltages, table), unwanted,
+                                  blockdecks.pump(corner), blockdecks.pfd(corner), blockdecks.divider(corner))
+    model_fit.write_parameters(params, corner.work / "model_params.json")
+    try:
+        run_model.build(corner.work / "model")
+    except run_model.ModelError as error:
+        raise BenchError(f"model build: {error}") from None
+    start, _ = model_fit.calibrated_loop(params, RATIO, corner.work / "model")
+    return start
+
+
+def loop_deck_params(t_max, max_step):
+    return {
+        "tstop": f"{t_max * 1e12:.2f}p",
+        "tmax": max_step,
+        "window": f"{(LOCK_WINDOW + GATE_ALLOWANCE) * 1e12:.2f}p",
+    }
+
+
+def run_logic_loop(corner, band, code, t_max, max_step):
+    """The loop deck under the logic. Returns (folder, log, data, CPU seconds of the run)."""
+    folder = corner.folder("loop")
+    build_logic(folder, band, code)
+    (folder / "loop.sp").write_text(render("loop.sp", loop_deck_params(t_max, max_step)))
     started = child_cpu_s()
-    folder, log = run_deck(corner, "loop", "loop.sp", loop_params(corner, band, vpreset, t_stop, code, kvco),
-                           t_stop=t_stop, outputs=["loop.dat"])
-    release = measure.figure(log, "release_s")
-    if not ALIGN_STOP < release < ALIGN_STOP + 1 / F_REF + 1e-12:
-        raise BenchError(f"the deck released the PFD at {release:g} s, outside the period after {ALIGN_STOP:g} s")
-    print(f"loop_cpu_s_per_ns = {(child_cpu_s() - started) / (t_stop * 1e9):.3f}")
+    log = measure.run_ngspice("loop.sp", folder, outputs=["loop.dat"])
+    cpu = child_cpu_s() - started
+    return folder, log, measure.read_wrdata(folder / "loop.dat"), cpu
+
+
+def run_loop(corner, t_max=None, timing_only=False, max_step=None):
+    start = model_start(corner)
+    band, code = start["band"], start["trim"]
+    voltages, frequencies = ring.tuning_curve(corner, band)
+    vlock = ring.voltage_for(voltages, frequencies, F_TARGET / 1e9)
+    kvco = local_gain(voltages, frequencies, vlock) * 1e9
+    write_curve(corner, band, voltages, frequencies)
+    print(f"model_band = {band}")
+    print(f"model_trim_code = {code}")
+    print(f"model_lock_vctrl_v = {start['vctrl_lock_v']:.4f}")
+    print(f"curve_vctrl_v = {vlock:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+
+    # worst pump seed at the code, near the lock voltage
+    seed, worst = mismatch.worst_seed(corner, code, corner.work, vctrl=vlock)
+    print(f"mismatch_seed = {seed}")
+    print(f"mismatch_pump_pct = {100 * worst['pump_mismatch']:.4f}")
+    print(f"mismatch_point_v = {worst['vctrl_v']:.4f}")
+    die = mismatch.seeded(corner, seed)
+
+    # loop run
+    t_max = t_max or LOGIC_STOP
+    folder, log, data, cpu = run_logic_loop(die, band, code, t_max, max_step or LOOP_MAX_STEP)
+    level = 0.5 * corner.vdd
+    if "window_stop_s" not in measure.parse_figures(log):
+        measure.check_end(data, t_max)
+        if timing_only:
+            print(f"loop_cpu_s_per_ns = {cpu / (t_max * 1e9):.3f}")
+            return
+        raise BenchError(f"the logic never declared lock within {t_max * 1e9:.0f} ns")
+    t_stop = run_end(log, data)
+    release, locked = logic_events(data, level)
+    print(f"loop_cpu_s_per_ns = {cpu / (t_stop * 1e9):.3f}")
     print(f"loop_stop_ns = {t_stop * 1e9:.3f}")
     print(f"release_ns = {release * 1e9:.3f}")
+    print(f"logic_lock_ns = {locked * 1e9:.3f}")
     if timing_only:
         return
 
-    data = measure.read_wrdata(folder / "loop.dat")
-    figures, times, errors = loop_figures(corner, data, release, t_stop)
+    figures, times, errors = loop_figures(die, data, release, t_stop)
     write_errors(corner, times, errors)
     print_figures(figures)
 
     # model
-    pump = blockdecks.pump_currents(corner, [code])[code]
-    filter_parts = model_fit.filter_values(corner.cells, corner.header)
-    reset = reset_pulse(data, 0.5 * corner.vdd, t_stop - LOCK_WINDOW)
+    pump = blockdecks.pump_currents(die, [code])[code]
+    filter_parts = model_fit.filter_values(die.cells, die.header)
+    reset = reset_pulse(data, level, t_stop - LOCK_WINDOW)
     print_figures({
         "pump_up_ua": pump[0] * 1e6, "pump_dn_ua": pump[1] * 1e6, "reset_pulse_ps": reset * 1e12,
         "filter_r_kohm": filter_parts[0] / 1e3, "filter_c1_pf": filter_parts[1] * 1e12,
         "filter_c2_pf": filter_parts[2] * 1e12,
     })
     icp = 0.5 * (pump[0] + pump[1])
-    node = node_capacitance(data, 0.5 * corner.vdd, icp, times[0], float(errors[0]), reset)
-    offset = start_offset(data, 0.5 * corner.vdd, release)
+    node = node_capacitance(data, level, icp, times[0], float(errors[0]), reset)
+    offset = start_offset(data, level, release)
     print_figures({"vctrl_node_pf": node * 1e12, "start_offset_mhz": offset / 1e6})
     print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors, node, offset))
     print("The model figures compare the loop model, fitted from this bench's ring, pump and filter values, "
@@ -339,10 +411,10 @@ def run_blocks(corner):
 
 
 def run_elaborate(corner):
-    """A 0.2 ns run of the whole top, so that every block parses and joins."""
+    """A 0.2 ns run of the whole top under the logic, so that every block parses and joins."""
     t_stop = 0.2e-9
-    run_deck(corner, "elaborate", "loop.sp", loop_params(corner, 16, 0.3, t_stop),
-             t_stop=t_stop, outputs=["loop.dat"])
+    _, _, data, _ = run_logic_loop(corner, 16, 16, t_stop, corner.max_step)
+    measure.check_end(data, t_stop)
     print("elaborated = 1")
 
 
@@ -362,9 +434,9 @@ def main(argv=None):
         elif args.mode == "elaborate":
             run_elaborate(corner)
         elif args.mode == "timing":
-            run_loop(corner, (args.stop_ns or TIMING_STOP * 1e9) * 1e-9, timing_only=True)
+            run_loop(corner, (args.stop_ns or TIMING_STOP * 1e9) * 1e-9, timing_only=True, max_step=args.max_step)
         else:
-            run_loop(corner, args.stop_ns * 1e-9 if args.stop_ns else None)
+            run_loop(corner, args.stop_ns * 1e-9 if args.stop_ns else None, max_step=args.max_step)
     except (BenchError, measure.MeasureError, ModelError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,12 @@
 // ============================================================================
 `timescale 1ps / 1fs
 
-module pll_ctrl (
+// The two waits are shortened only by the transistor loop bench, whose run
+// cannot afford a microsecond of bias settling.
+module pll_ctrl #(
+    parameter int BIAS_CYCLES   = 250,
+    parameter int SETTLE_CYCLES = 64
+) (
     input  logic       ref_clk,
     input  logic       div_mid,
     input  logic       rst_n,
@@ -240,7 +245,10 @@ module pll_ctrl (
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
-    sequencer u_sequencer (
+    sequencer #(
+        .BIAS_CYCLES (BIAS_CYCLES),
+        .SETTLE      (SETTLE_CYCLES)
+    ) u_sequencer (
         .clk               (ref_clk),
         .rst_n             (ref_rst_n),
         .ratio_load        (ratio_load),

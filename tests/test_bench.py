@@ -38,18 +38,14 @@ def test_transistor_netlist_missing_cell():
 
 
 def test_render_sets_marked_parameters():
-    text = render("loop.sp", {
-        "b4": 1, "b3": 0, "b2": 0, "b1": 1, "b0": 1, "l3": 1, "l2": 0, "l1": 0, "l0": 0,
-        "t4": 0, "t3": 1, "t2": 0, "t1": 0, "t0": 1,
-        "vpreset": "0.31", "kvco": "-3.0", "tstop": "20n", "tmax": "2p",
-    })
-    assert ".param b1=1" in text and ".param vpreset=0.31" in text
-    assert ".param t4=0" in text and ".param t0=1" in text
+    text = render("loop.sp", {"tstop": "450000.00p", "tmax": "3p", "window": "92000.00p"})
+    assert ".param tstop=450000.00p" in text and ".param tmax=3p" in text
+    assert ".param window=92000.00p" in text
 
 
 def test_render_refuses_unknown_or_missing():
     with pytest.raises(BenchError):
-        render("loop.sp", {"b4": 1})
+        render("loop.sp", {"tstop": "20n"})
     with pytest.raises(BenchError):
         render("vco_tune.sp", {"b4": 1, "b3": 0, "b2": 0, "b1": 0, "b0": 0, "vtune": 0.3, "bogus": 1})
 

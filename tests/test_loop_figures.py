@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import shutil
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -380,24 +381,101 @@ def test_step_model_start_offset():
 
 
 # ----------------------------------------------------------------------------
-# Trim code of the loop run
+# Logic outputs in the loop run
 # ----------------------------------------------------------------------------
-def test_trim_code_from_the_curve():
-    # 3.6 GHz/V over 0.28 to 0.42 V is 0.504 GHz, 31.5 MHz at the divider and
-    # 129.0 counts in 1024 reference cycles, so round(1434 / 129.0) = 11
-    voltages = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45]
-    falling = [4.3 - 3.6 * (v - 0.20) for v in voltages]
-    code, gain = pll_bench.trim_code(voltages, falling, 0.70, 1434)
-    assert gain == pytest.approx(129.024, rel=1e-6)
-    assert code == 11
-    assert pll_bench.trim_code(voltages, [4.3 - 0.2 * (v - 0.20) for v in voltages], 0.70, 1434)[0] == 31
-    with pytest.raises(BenchError):
-        pll_bench.trim_code(voltages, list(reversed(falling)), 0.70, 1434)
+def logic_run(pfd_falls=(51e-9,), lock_at=320e-9, lor_at=None, fault_at=None, t_end=412e-9):
+    """Logic outputs of a loop run: pfd_rst high from 1 ns with the given
+    falls, and lock, lor and fault rising where given, as 20 ps ramps."""
+    t = np.arange(0.0, t_end, 10e-12)
+
+    def step_up(at):
+        return np.zeros(t.size) if at is None else VDD * np.clip((t - at) / 20e-12, 0, 1)
+
+    reset = step_up(1e-9)
+    for fall in pfd_falls:
+        reset = reset - step_up(fall)
+    data = Vectors()
+    data["time"] = t
+    data["v(pfd_rst)"] = np.clip(reset, 0, VDD)
+    data["v(lock)"] = step_up(lock_at)
+    data["v(lor)"] = step_up(lor_at)
+    data["v(fault)"] = step_up(fault_at)
+    return data
 
 
-def test_trim_constant_from_the_logic(tmp_path):
-    assert pll_bench.trim_constant() == 1434
-    bad = tmp_path / "pump_trim.sv"
-    bad.write_text("module pump_trim #(parameter int TRIM = 1434) ();\nendmodule\n")
-    with pytest.raises(BenchError):
-        pll_bench.trim_constant(bad)
+def test_logic_release_and_lock():
+    release, locked = pll_bench.logic_events(logic_run(), 0.5 * VDD)
+    assert release == pytest.approx(51.01e-9, abs=1e-12)
+    assert locked == pytest.approx(320.01e-9, abs=1e-12)
+
+
+def test_logic_release_is_the_last_before_lock():
+    # a second release after a restart counts; one after lock does not
+    data = logic_run(pfd_falls=(51e-9,))
+    data["v(pfd_rst)"] = np.where((data["time"] > 120e-9) & (data["time"] < 140e-9), VDD, data["v(pfd_rst)"])
+    data["v(pfd_rst)"] = np.where(data["time"] > 380e-9, VDD, data["v(pfd_rst)"])
+    release, _ = pll_bench.logic_events(data, 0.5 * VDD)
+    assert release == pytest.approx(140e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("name", ["lor", "fault"])
+def test_lor_or_fault_fails(name):
+    for at in (200e-9, 360e-9):
+        with pytest.raises(BenchError, match=name):
+            pll_bench.logic_events(logic_run(**{f"{name}_at": at}), 0.5 * VDD)
+    high = logic_run()
+    high[f"v({name})"] = np.full(high["time"].size, VDD)
+    with pytest.raises(BenchError, match=name):
+        pll_bench.logic_events(high, 0.5 * VDD)
+
+
+def test_no_lock_or_no_release_fails():
+    with pytest.raises(BenchError, match="never declared lock"):
+        pll_bench.logic_events(logic_run(lock_at=None), 0.5 * VDD)
+    with pytest.raises(BenchError, match="pfd_rst"):
+        pll_bench.logic_events(logic_run(pfd_falls=()), 0.5 * VDD)
+    with pytest.raises(BenchError, match="pfd_rst"):
+        pll_bench.logic_events(logic_run(pfd_falls=(330e-9,)), 0.5 * VDD)
+
+
+def test_logic_vectors_missing_fails():
+    data = logic_run()
+    del data["v(lock)"]
+    with pytest.raises(MeasureError):
+        pll_bench.logic_events(data, 0.5 * VDD)
+
+
+def test_run_end_against_the_data():
+    data = logic_run(t_end=412e-9)
+    log = "lock_stop_s = 3.2E-07\nwindow_stop_s = 4.12E-07\n"
+    assert pll_bench.run_end(log, Vectors({"time": np.append(data["time"], 412e-9)})) == pytest.approx(412e-9)
+    with pytest.raises(MeasureError):
+        pll_bench.run_end(log.replace("4.12E-07", "4.5E-07"), data)
+    with pytest.raises(MeasureError):
+        pll_bench.run_end("lock_stop_s = 3.2E-07\n", data)
+    with pytest.raises(MeasureError):
+        pll_bench.run_end("window_stop_s = nan\n", data)
+
+
+def test_deck_parameters_on_the_picosecond_grid():
+    params = pll_bench.loop_deck_params(500e-9, "4p")
+    assert params == {"tstop": "500000.00p", "tmax": "4p", "window": "92000.00p"}
+
+
+def test_logic_build_needs_its_tools(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="not on the PATH"):
+        pll_bench.build_logic(tmp_path, 12, 13)
+
+
+def test_logic_build_failure_is_named(tmp_path, monkeypatch):
+    # a wrapper that Verilator cannot read leaves no library behind
+    broken = tmp_path / "pll_ctrl_cosim.sv"
+    broken.write_text("module pll_ctrl_cosim (input logic [4:0] inputs\nendmodule\n")
+    monkeypatch.setattr(pll_bench, "LOGIC_WRAPPER", broken)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    if shutil.which("ngspice") is None or shutil.which("verilator") is None:
+        pytest.fail("ngspice and verilator are needed for this test")
+    with pytest.raises(BenchError, match="not built"):
+        pll_bench.build_logic(folder, 12, 13)

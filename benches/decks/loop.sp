@@ -1,32 +1,19 @@
-PLL closed loop on transistors, preset band and control voltage
+PLL closed loop on transistors, started and watched by the real logic
 * ============================================================================
-* loop.sp  Whole transistor loop from a preset band
+* loop.sp  Whole transistor loop under the logic through d_cosim
 * ============================================================================
 
 .include header.spice
 .include cells.spice
 .include top.spice
 
-.param b4=1        $ set by the bench
-.param b3=0        $ set by the bench
-.param b2=0        $ set by the bench
-.param b1=0        $ set by the bench
-.param b0=0        $ set by the bench
-.param t4=1        $ set by the bench
-.param t3=0        $ set by the bench
-.param t2=0        $ set by the bench
-.param t1=0        $ set by the bench
-.param t0=0        $ set by the bench
-.param l3=1        $ set by the bench
-.param l2=0        $ set by the bench
-.param l1=0        $ set by the bench
-.param l0=0        $ set by the bench
-.param vpreset=0.3 $ set by the bench
-.param kvco=-3.0   $ set by the bench
-.param tstop=20n   $ set by the bench
-.param tmax=5p     $ set by the bench
+.param tstop=500n  $ set by the bench
+.param tmax=4p     $ set by the bench
+.param window=92n  $ set by the bench
 
 .param edge=20p
+.csparam level={0.5*vdd}
+.csparam window={window}
 
 * ----------------------------------------------------------------------------
 * Bench inverter
@@ -56,41 +43,54 @@ xrefa  vbench 0 refa refb bench_inv
 xrefb  vbench 0 refb ref  bench_inv
 
 * ----------------------------------------------------------------------------
-* Control levels
+* Logic
 * ----------------------------------------------------------------------------
-* Each input is driven by an inverter from the opposite level.
-.subckt bench_level vbench y bit=0
-Vlevel a 0 {vdd*(1-bit)}
-xinv   vbench 0 a y bench_inv
-.ends bench_level
+* pll_ctrl_cosim.so is built by the bench in the run folder. The bridges'
+* delays and edges are set here, since the defaults (1 ns) would shift every
+* logic edge by a quarter of a reference period. rst_n falls at 0.1 ns, so
+* that the logic sees an asserting edge, and rises at 0.5 ns.
+Vrst   rstsrc 0 pulse({vdd} 0 0.1n {edge} {edge} 0.4n 1)
 
-xlb4  vbench band4     bench_level bit={b4}
-xlb3  vbench band3     bench_level bit={b3}
-xlb2  vbench band2     bench_level bit={b2}
-xlb1  vbench band1     bench_level bit={b1}
-xlb0  vbench band0     bench_level bit={b0}
-xlt4  vbench trim4     bench_level bit={t4}
-xlt3  vbench trim3     bench_level bit={t3}
-xlt2  vbench trim2     bench_level bit={t2}
-xlt1  vbench trim1     bench_level bit={t1}
-xlt0  vbench trim0     bench_level bit={t0}
-xll3  vbench load3     bench_level bit={l3}
-xll2  vbench load2     bench_level bit={l2}
-xll1  vbench load1     bench_level bit={l1}
-xll0  vbench load0     bench_level bit={l0}
-xlen  vbench bias_en   bench_level bit=1
-xlhd  vbench hold      bench_level bit=0
-xlflo vbench force_lo  bench_level bit=0
-xlfmi vbench force_mid bench_level bit=0
-xlfhi vbench force_hi  bench_level bit=0
-xlgat vbench gate_en   bench_level bit=1
+.model logic_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise={edge} t_fall={edge})
+.model logic     d_cosim(simulation="./pll_ctrl_cosim.so" delay=20p)
 
-* The ring leaves reset at 1 ns. The PFD stays in reset until the control
-* block below moves its release, and the reference, to the divider's edges.
-Vring  ringsrc 0 pulse(0 {vdd} 1n {edge} {edge} 1 2)
-xring  vbench 0 ringsrc ring_reset bench_inv
-Vprst  prstsrc 0 pulse(0 {vdd} 1 {edge} {edge} 1 2)
-xprst  vbench 0 prstsrc pfd_rst bench_inv
+ain    [ref rstsrc div_mid up dn] [ref_d rst_d div_mid_d up_d dn_d] logic_in
+alogic [ref_d div_mid_d up_d dn_d rst_d]
++      [band4_b band3_b band2_b band1_b band0_b trim4_b trim3_b trim2_b trim1_b trim0_b
++       load3_b load2_b load1_b load0_b ring_reset_b bias_en_b hold_b force_lo_b force_mid_b
++       force_hi_b pfd_rst_b gate_en_b lock_d lor_d fault_d] logic
+aout   [band4_b band3_b band2_b band1_b band0_b trim4_b trim3_b trim2_b trim1_b trim0_b
++       load3_b load2_b load1_b load0_b ring_reset_b bias_en_b hold_b force_lo_b force_mid_b
++       force_hi_b pfd_rst_b gate_en_b lock_d lor_d fault_d]
++      [band4_a band3_a band2_a band1_a band0_a trim4_a trim3_a trim2_a trim1_a trim0_a
++       load3_a load2_a load1_a load0_a ring_reset_a bias_en_a hold_a force_lo_a force_mid_a
++       force_hi_a pfd_rst_a gate_en_a lock lor fault] logic_out
+
+* Each drive leaves the logic inverted and reaches its input through one
+* bench inverter.
+xib4   vbench 0 band4_a      band4      bench_inv
+xib3   vbench 0 band3_a      band3      bench_inv
+xib2   vbench 0 band2_a      band2      bench_inv
+xib1   vbench 0 band1_a      band1      bench_inv
+xib0   vbench 0 band0_a      band0      bench_inv
+xit4   vbench 0 trim4_a      trim4      bench_inv
+xit3   vbench 0 trim3_a      trim3      bench_inv
+xit2   vbench 0 trim2_a      trim2      bench_inv
+xit1   vbench 0 trim1_a      trim1      bench_inv
+xit0   vbench 0 trim0_a      trim0      bench_inv
+xil3   vbench 0 load3_a      load3      bench_inv
+xil2   vbench 0 load2_a      load2      bench_inv
+xil1   vbench 0 load1_a      load1      bench_inv
+xil0   vbench 0 load0_a      load0      bench_inv
+xiring vbench 0 ring_reset_a ring_reset bench_inv
+xien   vbench 0 bias_en_a    bias_en    bench_inv
+xihd   vbench 0 hold_a       hold       bench_inv
+xiflo  vbench 0 force_lo_a   force_lo   bench_inv
+xifmi  vbench 0 force_mid_a  force_mid  bench_inv
+xifhi  vbench 0 force_hi_a   force_hi   bench_inv
+xiprst vbench 0 pfd_rst_a    pfd_rst    bench_inv
+xigat  vbench 0 gate_en_a    gate_en    bench_inv
 
 * ----------------------------------------------------------------------------
 * PLL
@@ -103,72 +103,32 @@ xpll vdd 0 ref ring_reset bias_en
 + vctrl clk_out up dn div div_mid pll
 Cout clk_out 0 {10f*cscale}
 
-.ic v(vctrl)={vpreset} v(xpll.xlf.zero)={vpreset}
-
-* ----------------------------------------------------------------------------
-* Preset
-* ----------------------------------------------------------------------------
-* Until the release the bench holds vctrl and the filter's integrating node at
-* the preset through 100 ohm, so the charge that the ring's start couples into
-* vctrl does not move the ring off the preset frequency. The control block
-* first moves the preset by the divider's measured frequency error over the
-* ring's gain (kvco, GHz/V, on a dummy node), since the tuning curve comes
-* from the ring deck's loads, and opens both at the release.
-Vpre   preset 0 {vpreset}
-Vkvco  kvco   0 {kvco}
-Rprev  preset vctrl 100
-Rprez  preset xpll.xlf.zero 100
+* vctrl and the filter's integrating node start at the middle force level,
+* where the logic holds them until the release.
+.ic v(vctrl)={0.5*vdd} v(xpll.xlf.zero)={0.5*vdd}
 
 .options method=trap
 .tran 1p {tstop} 0 {tmax} uic
 
 .control
-* Preset and alignment. The run stops at 44 ns to correct the preset from the
-* divider's 6th to 10th edges, and again at 54 ns, after the pump's bias has
-* settled with the PFD held. The reference is then moved
-* so that an edge falls 50 ps before a divider edge, and the PFD is released
-* a quarter period after the divider edge before that. The reference driver's
-* own delay is taken from its first edge.
-stop when time = 44n
+* The run stops when the logic declares lock, and again one lock window
+* later. Without lock it runs to tstop, and the bench fails it.
+stop when v(lock) > $&level
 run
-let tnow = time[length(time)-1]
-if tnow ge 43.9n
-  let half = 0.5*v(vdd)[0]
-  let level = v(vdd)[0]
-  meas tran tsix when v(div)=$&half rise=6
-  meas tran tten when v(div)=$&half rise=10
-  let fring = 64/(tten - tsix)
-  let gain = v(kvco)[0]*1e9
-  let vnew = v(preset)[0] + (4e9 - fring)/gain
-  let fring_ghz = fring/1e9
-  echo "preset_ring_ghz = $&fring_ghz"
-  echo "preset_corrected_v = $&vnew"
-  alter vpre dc = $&vnew
-  stop when time = 54n
-  resume
-  meas tran tdiv when v(div)=$&half rise=last
-  meas tran tfirst when v(ref)=$&half rise=1
-  let delay = tfirst - 1n
-  let next = tdiv + 4n
-  while next - 3n lt 54.1n
-    let next = next + 4n
-  end
-  let release = next - 3n
-  let tnew = next - 50p - delay
-  echo "release_s = $&release"
-  echo "reference_s = $&tnew"
-  alter @vref[pulse] = [ 0 $&level $&tnew 20p 20p 1.98n 4n ]
-  alter @vprst[pulse] = [ 0 $&level $&release 20p 20p 1 2 ]
-  let opening = release - 20p
-  stop when time = $&opening
-  resume
-  alter rprev = 1e15
-  alter rprez = 1e15
+let last = length(time) - 1
+let tnow = time[last]
+echo "lock_stop_s = $&tnow"
+if v(lock)[last] gt level
+  let tend = tnow + window
+  echo "window_stop_s = $&tend"
+  delete all
+  stop when time = $&tend
   resume
 end
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) v(up) v(dn) i(vdd)
++ v(pfd_rst) v(ring_reset) v(gate_en) v(lock) v(lor) v(fault)
 rusage time
 .endc
 .end
