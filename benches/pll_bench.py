@@ -21,7 +21,7 @@ import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
 import ring  # noqa: E402
-from bench_common import BenchError, Corner, render  # noqa: E402
+from bench_common import MAX_STEP, BenchError, Corner, render  # noqa: E402
 from model import run_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import model_agreement, step_response  # noqa: E402
@@ -45,11 +45,15 @@ TIMING_STOP      = 20e-9
 ROOT             = Path(__file__).resolve().parent.parent
 LOGIC_WRAPPER    = ROOT / "benches" / "cosim" / "pll_ctrl_cosim.sv"
 LOGIC_LIBRARY    = "pll_ctrl_cosim.so"
-LOOP_MAX_STEP    = "4p"
 LOGIC_STOP       = 500e-9
 GATE_ALLOWANCE   = 3 / F_REF
 BIAS_CYCLES      = 3
 SETTLE_CYCLES    = 4
+
+# A 4 ps step gives the ring's 250 ps period 62 points. At ff the loop deck
+# stalls at 4 ps (doc/notes/loop-logic-ff-step.md), so ff runs at 3 ps, and a
+# corner not listed runs at the 2 ps of the other decks.
+LOOP_MAX_STEP    = {"tt": "4p", "ss": "4p", "ff": "3p"}
 
 
 # ----------------------------------------------------------------------------
@@ -213,13 +217,23 @@ def node_capacitance(data, level, icp, first_reference, step, reset):
     return icp * abs(step) / abs(change)
 
 
-def start_offset(data, level, release):
-    """The ring's frequency at the release over its target, from the last two
-    divider edges before it."""
+def ring_stop(data, level, release):
+    """The last rise of ring_reset before the release, where the logic stops
+    the ring that ran at the force level to restart it with the PFD."""
+    rises = measure.crossings(data["time"], data["v(ring_reset)"], level, "rise")
+    rises = rises[rises < release]
+    if not rises.size:
+        raise BenchError("ring_reset never rose before the release")
+    return float(rises[-1])
+
+
+def start_offset(data, level, before):
+    """The ring's frequency over its target from the last two divider edges
+    before `before`, the time at which the ring stopped."""
     divider = edges(data, "v(div)", level)
-    divider = divider[divider < release]
+    divider = divider[divider < before]
     if divider.size < 2:
-        raise BenchError("fewer than two divider edges before the release")
+        raise BenchError("fewer than two divider edges before the ring stopped")
     return RATIO / (divider[-1] - divider[-2]) - RATIO * F_REF
 
 
@@ -289,6 +303,11 @@ def run_logic_loop(corner, band, code, t_max, max_step):
     return folder, log, measure.read_wrdata(folder / "loop.dat"), cpu
 
 
+def loop_step(corner_name, max_step=None):
+    """The loop deck's largest time step: max_step when given, else the corner's own."""
+    return max_step or LOOP_MAX_STEP.get(corner_name, MAX_STEP)
+
+
 def run_loop(corner, t_max=None, timing_only=False, max_step=None):
     start = model_start(corner)
     band, code = start["band"], start["trim"]
@@ -311,13 +330,16 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
 
     # loop run
     t_max = t_max or LOGIC_STOP
-    folder, log, data, cpu = run_logic_loop(die, band, code, t_max, max_step or LOOP_MAX_STEP)
+    folder, log, data, cpu = run_logic_loop(die, band, code, t_max, loop_step(corner.name, max_step))
     level = 0.5 * corner.vdd
     if "window_stop_s" not in measure.parse_figures(log):
         measure.check_end(data, t_max)
         if timing_only:
             print(f"loop_cpu_s_per_ns = {cpu / (t_max * 1e9):.3f}")
             return
+        locks = measure.crossings(data["time"], data["v(lock)"], level, "rise")
+        if locks.size:
+            raise BenchError(f"the logic declared lock at {locks[0] * 1e9:.1f} ns, but the deck did not stop on it")
         raise BenchError(f"the logic never declared lock within {t_max * 1e9:.0f} ns")
     t_stop = run_end(log, data)
     release, locked = logic_events(data, level)
@@ -343,7 +365,7 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
     })
     icp = 0.5 * (pump[0] + pump[1])
     node = node_capacitance(data, level, icp, times[0], float(errors[0]), reset)
-    offset = start_offset(data, level, release)
+    offset = start_offset(data, level, ring_stop(data, level, release))
     print_figures({"vctrl_node_pf": node * 1e12, "start_offset_mhz": offset / 1e6})
     print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors, node, offset))
     print("The model figures compare the loop model, fitted from this bench's ring, pump and filter values, "

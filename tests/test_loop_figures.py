@@ -371,6 +371,27 @@ def test_start_offset_from_the_divider():
         pll_bench.start_offset(data, 0.5 * VDD, 4e-9)
 
 
+def test_ring_stop_before_the_release():
+    t = np.arange(0.0, 60e-9, 10e-12)
+    data = Vectors()
+    data["time"] = t
+    data["v(ring_reset)"] = VDD * (((t > 1e-9) & (t < 21e-9)) | ((t > 41e-9) & (t < 49e-9)))
+    assert pll_bench.ring_stop(data, 0.5 * VDD, 51e-9) == pytest.approx(41e-9, abs=10e-12)
+    assert pll_bench.ring_stop(data, 0.5 * VDD, 30e-9) == pytest.approx(1e-9, abs=10e-12)
+    with pytest.raises(BenchError):
+        pll_bench.ring_stop(data, 0.5 * VDD, 0.5e-9)
+
+
+def test_start_offset_ignores_the_restart_edge():
+    # the counter's early edge after the restart must not enter the offset
+    t = np.arange(0.0, 60e-9, 1e-12)
+    rising = np.concatenate([1e-9 + 4.004e-9 * np.arange(9), [49.9e-9]])
+    data = Vectors()
+    data["time"] = t
+    data["v(div)"] = clock_wave(t, rising)
+    assert pll_bench.start_offset(data, 0.5 * VDD, 41e-9) == pytest.approx(16 / 4.004e-9 - 4e9, rel=1e-3)
+
+
 def test_step_model_start_offset():
     # with a pump too weak to act, a ring 4 MHz fast, 0.1% of 4 GHz, gains 0.1% of 4 ns = 4 ps a cycle
     loop = Loop(icp=1e-12, r=6e3, c1=16e-12, c2=0.9e-12, kvco=2.5e9, ratio=16, delay=2e-9)
@@ -460,6 +481,13 @@ def test_run_end_against_the_data():
 def test_deck_parameters_on_the_picosecond_grid():
     params = pll_bench.loop_deck_params(500e-9, "4p")
     assert params == {"tstop": "500000.00p", "tmax": "4p", "window": "92000.00p"}
+
+
+def test_loop_step_by_corner():
+    assert pll_bench.loop_step("tt") == "4p"
+    assert pll_bench.loop_step("ff") == "3p"
+    assert pll_bench.loop_step("nokit") == "2p"
+    assert pll_bench.loop_step("ff", "2p") == "2p"
 
 
 def test_logic_build_needs_its_tools(tmp_path, monkeypatch):
