@@ -677,27 +677,63 @@ The model's cold starts at each ratio, from the blocks bench of the same run, ar
    * - ff
      - relock N=16: 0.436 us, lowest vctrl in the loss 0.3687 V
 
-The loop bench starts the whole transistor loop from the band that the
-search would pick at that corner, vctrl preset to the 4.0 GHz point of that
-band's tuning curve, and the trim code that the pump trim would set from the
-same curve. Until the release the bench holds vctrl and the filter's
-integrating node at the preset through 100 Ω, so the charge of the ring's
-start does not move the ring off frequency. The run stops at 54 ns with the
-PFD held, moves the reference so that an edge falls 50 ps before a divider
-edge, opens the preset, releases the PFD, and runs 140 ns more, of which the
-last 20 reference cycles must have settled. Over those cycles it
-requires exactly 16 clk_out periods in every reference period, a phase-error
-slope that cannot carry the error out of the 20 ps band within 200 reference
-cycles, and vctrl within 3 mV, before it prints any lock figure. The step
-is 50 ps. With a 100 ps step the loop at the trimmed codes undershot by 26%
-to 47% and needed 135 to 150 ns after the release to stay within 20 ps
-(``doc/notes/loop-step-size.md``), which would have taken each corner past
-30 minutes of CPU.
+The loop rows of the table above come from the earlier form of the loop
+bench, which started the loop from the bench's own sources with vctrl preset
+to the band's 4.0 GHz point and the reference aligned 50 ps before a divider
+edge.
 
-The model comparison fits the loop model from the same run: the band's
-local gain at the preset, the pump current at the code, the filter at the
-corner, the capacitance on vctrl measured from the first pump pulse, and the
-ring's frequency at the release.
+6.3 Loop under the logic
+------------------------
+
+The loop bench now runs the whole transistor loop under the real logic of
+``rtl/``. The logic is built with Verilator through ngspice's vlnggen in the
+bench's run folder and runs inside the deck as one d_cosim instance, with one
+input vector (ref_clk, div_mid, up, dn, rst_n) and one output vector. Its
+inputs pass adc_bridge models with 1 ps delays and its outputs a 20 ps model
+delay and dac_bridge models with 20 ps edges. Each output that drives the
+top reaches it through one bench inverter on the bench supply, so power is
+still read from the analog supply alone.
+
+The band and trim code are those of the model's cold start at N = 16. The
+bench fits the model from its own ring table, pump, PFD and divider runs at
+the corner, as the blocks bench does, because benches share no results. A
+short fixed sequence of register writes after reset then sets manual band and
+trim with the override bit. vctrl and the filter's integrating node start at
+0.50·vdd, where the logic holds them with force_mid through its PRESET state.
+The logic then releases the ring, the counter and the PFD as in section 4.1.
+The counter's first div edge comes about 0.9 ns after the ring's restart, so
+the first comparison after the release starts from a phase error of about
+870 ps at tt. The logic releases the pump, watches up and dn, and declares
+lock. The deck stops when lock rises and again 92 ns later, which is the
+lock window of 20 reference cycles after the output gate has opened. The
+bench fails when lock never rises within 600 ns, or when lor or fault rises
+at any time in the run.
+
+To keep the run short, the loop bench builds the logic with a bias wait of 3
+reference cycles instead of 250 and a PRESET settle of 4 cycles instead of
+64, through parameters of pll_ctrl whose defaults are the product values. A
+wait of 1 µs of transistor time would cost about 40 minutes of CPU at every
+corner, and vctrl starts at the force level already. The lock detector keeps
+its 64 clean cycles.
+
+The spur is read on a mismatched instance. At the trim code, and at the pump
+deck's window point nearest the band's 4.0 GHz point, the bench picks the
+seed of seeds 1 to 10 with the largest UP/DN mismatch, and the deck's cp and
+pfd, and the pump currents given to the model, carry that seed's offsets.
+
+The lock checks read the last 20 reference cycles of the run. They require
+exactly 16 clk_out periods in every reference period, a phase-error slope
+that cannot carry the error out of the 20 ps band within 200 reference
+cycles, and vctrl within 3 mV, before any lock figure is printed. The model
+comparison fits the loop model from the same run: the band's local gain at
+its 4.0 GHz point, the mismatched pump current at the code, the filter at
+the corner, the capacitance on vctrl measured from the first pump pulse, and
+the ring's frequency at the force level before the release.
+
+The largest time step is 4 ps at tt and ss and 3 ps at ff, where a 4 ps step
+stalled (``doc/notes/loop-logic-ff-step.md``). The figures of ``make loop``
+at each corner (schematic, mismatched cp and pfd) are listed in the table
+below. RUNS_PLACEHOLDER
 
 7 Corners
 =========
@@ -769,7 +805,7 @@ the Verilator build of the model about 15 s.
 The reference is taken as noiseless. ngspice has no periodic noise analysis
 and its devices are silent in transient, so no figure here is random jitter,
 and the jitter row is not built yet. The spur figures come from noiseless
-transients with no mismatch. The measured fine range of each band over 0.20
+transients, with mismatch on cp and pfd only in the loop under the logic. The measured fine range of each band over 0.20
 to 0.45 V is ±4.1% to ±12.9% over the bands and corners, below the plan's
 ±8% on the low bands, while the overlap of adjacent bands stays at 43% or
 more. The lock detector's 200 ps delay chain is set with the flow of the

@@ -7,7 +7,7 @@ PLL closed loop on transistors, started and watched by the real logic
 .include cells.spice
 .include top.spice
 
-.param tstop=500n  $ set by the bench
+.param tstop=600n  $ set by the bench
 .param tmax=4p     $ set by the bench
 .param window=92n  $ set by the bench
 
