@@ -712,8 +712,9 @@ at any time in the run.
 To keep the run short, the loop bench builds the logic with a bias wait of 3
 reference cycles instead of 250 and a PRESET settle of 4 cycles instead of
 64, through parameters of pll_ctrl whose defaults are the product values. A
-wait of 1 µs of transistor time would cost about 40 minutes of CPU at every
-corner, and vctrl starts at the force level already. The lock detector keeps
+wait of 1 µs of transistor time would cost 50 to 75 minutes of CPU at every
+corner at the 3.1 to 4.5 s per simulated ns of these runs, and vctrl starts
+at the force level already. The lock detector keeps
 its 64 clean cycles.
 
 The spur is read on a mismatched instance. At the trim code, and at the pump
@@ -732,8 +733,76 @@ the ring's frequency at the force level before the release.
 
 The largest time step is 4 ps at tt and ss and 3 ps at ff, where a 4 ps step
 stalled (``doc/notes/loop-logic-ff-step.md``). The figures of ``make loop``
-at each corner (schematic, mismatched cp and pfd) are listed in the table
-below. RUNS_PLACEHOLDER
+at each corner on commit 5091bbf (schematic, mismatched cp and pfd) are
+listed in the table below. The runs at ss and ff stopped at the settling
+check, so their entries after it were computed from the same run's data with
+the committed measurement code and are marked data.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band and trim code of the model's cold start
+     - 12, 13
+     - 12, 17
+     - 15, 19
+   * - Pump seed and its UP/DN mismatch (%)
+     - 6, 18.59
+     - 9, -12.98
+     - 9, -19.54
+   * - Largest time step (ps)
+     - 4
+     - 4
+     - 3
+   * - First phase error after the release (ps)
+     - 867.2
+     - 942.1 (data)
+     - 279.9 (data)
+   * - Lock declared by the logic (ns from the start)
+     - 365.1
+     - 381.1
+     - 449.1
+   * - Settling within 20 ps after the release (ns)
+     - 246.0
+     - never, bench failed
+     - never, bench failed
+   * - Phase error at the end of the run (ps)
+     - 2.4
+     - -30.5 (data)
+     - -33.9 (data)
+   * - lock_error_ps
+     - 2.51
+     - 38.75 (data)
+     - 34.32 (data)
+   * - spur_dbc
+     - -69.4
+     - -65.9 (data)
+     - -83.9 (data)
+   * - power_mw
+     - 1.101
+     - 0.833 (data)
+     - 1.456 (data)
+   * - model_error_pct
+     - 38.6
+     - 2.8 (data)
+     - 4.0 (data)
+   * - Run length (ns) and loop run CPU per ns (s)
+     - 457.1, 3.34
+     - 473.1, 3.13
+     - 541.1, 4.48
+   * - Loop bench CPU (min)
+     - 31.2
+     - 29.9, to the failure
+     - 49.3, to the failure
+
+At ss and ff the worst seed's pump mismatch holds the phase error outside the
+20 ps band after the loop has settled (``doc/notes/loop-logic-mismatch-offset.md``),
+so the lock row is unmet there on the mismatched instance. The ff run's
+capacitance on vctrl from the first pump pulse came out at 0.68 pF, below the
+filter's own C2 of 0.9 pF, so its model comparison rests on a wrong node fit.
 
 7 Corners
 =========
