@@ -405,8 +405,9 @@ listed in the table below.
      - The logic releases the PFD on the falling reference edge after the
        ring, and the model's counter makes its first edge one prescaler cycle
        after the start (doc/notes/loop-ring-start-release.md).
-     - Logic bench. The transistor loop under the logic is pending as
-       logic_in_loop.
+     - Logic bench, and the loop bench under the logic, where the first
+       comparison starts 0.28 to 0.94 ns off and the loop still settles
+       (doc/datasheet.rst, section 6.3).
    * - 35
      - At the trimmed codes the loop undershot a 100 ps step by 26% to 47%
        and needed 135 to 150 ns after the release to stay within 20 ps, so
