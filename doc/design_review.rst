@@ -487,3 +487,26 @@ doc/notes/mismatch-pump-budget.md.
      - Not fixed.
      - ``make crossings`` (run blocks-ff-passives-high). Pending as
        crossing_ff_passives_high.
+   * - 42
+     - On the worst pump seed the loop under the logic holds a phase offset
+       of about -30 ps at ss and -34 ps at ff after it settles, outside the
+       20 ps of the lock row, while the nominal loop held 15 to 17 ps at
+       every corner. The pump's UP/DN mismatch on that seed is -13.0% at ss
+       and -19.5% at ff.
+     - High
+     - Not fixed. One attempt at the pump's matching (units as stacks of
+       four 2-fin devices, a 16-unit replica) cut the worst seed's mismatch
+       at the loop's codes below 4.5%, but its pump deck found no DC point
+       at ff under KLU (doc/notes/pump-matching-attempt.md).
+     - Loop bench at ss and ff. Pending as pll:spec:lock and pll:spec:spur.
+   * - 43
+     - The loop under the logic starts from the phase that the restarted
+       divider has at the logic's release, 0.28 to 0.94 ns, and waits 64
+       clean cycles, so each run lasts 457 to 541 ns and 31 to 49 minutes
+       of CPU.
+     - Medium
+     - Not fixed. Aligning the reference to the divider and counting 32
+       cycles in the bench cut tt to 286 ns, but the filter's tail was then
+       still moving in the lock window
+       (doc/notes/loop-logic-shorter-run.md).
+     - Loop bench at every corner. Pending as ci_time.
