@@ -804,6 +804,57 @@ so the lock row is unmet there on the mismatched instance. The ff run's
 capacitance on vctrl from the first pump pulse came out at 0.68 pF, below the
 filter's own C2 of 0.9 pF, so its model comparison rests on a wrong node fit.
 
+6.4 Jitter and phase noise
+--------------------------
+
+The jitter row is an estimate. The ring's impulse sensitivity comes from 20
+charge kicks of 100 aC on each of its eight output nodes, spread over one
+cycle in a single transient at the loop's lock point, and its noise sources
+from .noise runs (sparse solver) at 8 bias points across the cycle, with
+white and flicker parts (``benches/ring_noise.py``). The pump, the filter
+resistor and a PFD gate have .noise runs of their own. ``model/noise.py``
+shapes each source with the loop's transfer functions at the trimmed code
+of the model's cold start at N = 16, and integrates the output phase noise
+from 10 kHz to 100 MHz. The reference is taken as noiseless. The figures of
+the blocks bench in the sign-off run of commit @CI@ are listed in the table
+below.
+
+@JITTER@
+
+The output phase noise by source at ss, the corner with the most jitter, is
+plotted in ``doc/plots/phase_noise.png`` from ``make blocks CORNER=ss`` and
+``make plots CORNER=ss PLOTS=phase_noise`` (commit 0f73a7e, model from
+schematic noise runs). The ring sets the total from about 200 kHz up, and
+the pump and its bias below that.
+
+One transient of the free-running ring at tt, outside CI (``make
+jitter-check``), injects seeded ``trrandom`` currents sized from the white
+part of the .noise runs into the eight ring nodes. Its accumulated jitter
+over 400 cycles is 630.3 fs rms a cycle against 615.6 fs predicted by
+``model/noise.py`` from the ring's impulse sensitivity, a variance ratio of
+1.048 ± 0.113 and an rms ratio of 1.024 (commit a4e1f8b, schematic,
+``doc/notes/ring-jitter-cross-check.md``). The check does not cover the
+flicker part or the weighting of the noise over the cycle.
+
+6.5 Mismatch
+------------
+
+The pump and the PFD carry a threshold offset on every device, drawn from
+sigma_vt_fin/sqrt(nfin) with ten fixed seeds (1 to 10), because the kit's
+model cards take no samples (``benches/mismatch.py``). The blocks bench runs
+the pump deck at codes 4 to 7 and the PFD deck at each seed. The loop bench
+picks the seed with the largest UP/DN mismatch at its own trim code and runs
+the loop on that instance. The figures of the sign-off run of commit @CI@
+are listed in the table below.
+
+@MISMATCH@
+
+The worst seed's mismatch is far past the 5% that the pump is drawn to hold
+without offsets, because the replica, the unit reference and the low bits
+are one-fin devices (``doc/notes/mismatch-pump-budget.md``). One attempt to
+redraw them is recorded in ``doc/notes/pump-matching-attempt.md``. The clock
+gate's mismatch runs wait for the gate bench, which is not built.
+
 7 Corners
 =========
 
@@ -894,10 +945,13 @@ the Verilator build of the model about 15 s.
 ==============
 
 The reference is taken as noiseless. ngspice has no periodic noise analysis
-and its devices are silent in transient, so no figure here is random jitter,
-and the jitter row is not built yet. The spur figures come from noiseless
-transients, with mismatch on cp and pfd only in the loop under the logic. The measured fine range of each band over 0.20
-to 0.45 V is ±4.1% to ±12.9% over the bands and corners, below the plan's
-±8% on the low bands, while the overlap of adjacent bands stays at 43% or
-more. The lock detector's 200 ps delay chain is set with the flow of the
-logic, which is not built yet.
+and its devices are silent in transient, so the jitter row and the phase
+noise are estimates from the ring's impulse sensitivity, the .noise runs of
+the ring, pump, filter and a PFD gate, and the loop model at the trimmed
+code (section 6.4). No figure here is the jitter of a noiseless transient.
+The spur figures come from noiseless transients of the loop under the logic,
+with the worst pump seed's offsets on cp and pfd. The measured fine range of
+each band over 0.20 to 0.45 V is ±4.1% to ±12.9% over the bands and
+corners, below the plan's ±8% on the low bands, while the overlap of
+adjacent bands stays at 43% or more. The lock detector's 200 ps delay chain
+is set with the flow of the logic, which is not built yet.

@@ -43,37 +43,19 @@ is in `model/`.
 
 The rows of the specification are listed in the table below. A figure is
 the worst over the corners it names, from the sign-off run of `.ci/run` on a
-clean clone of commit a5bc68e. "Schematic" means the transistor netlists
-of `spice/` with estimated wire loads. The loop rows were computed by the
-committed measurement code of commit 75bc44b from that run's loop data,
-because the run's older lock slope check stopped the loop bench at tt and ff. "Model" means the real logic around
-the real-number model, fitted at each corner from that corner's block runs.
+clean clone of commit @CI@. "Schematic" means the transistor netlists of
+`spice/` with estimated wire loads, and "mismatched" that the loop ran with
+the worst of ten pump mismatch seeds on cp and pfd. "Model" means the real
+logic around the real-number model, fitted at each corner from that
+corner's block runs. The jitter is an estimate from the ring's impulse
+sensitivity and the .noise runs of the blocks, shaped by the loop model,
+with the reference taken as noiseless.
 
-| Row | Limit | Figure | Corners | Source | Bench |
-|---|---|---|---|---|---|
-| range_low | at most 3.0 GHz | 2.45 GHz (tt 2.31, ss 2.45, ff 2.04) | tt, ss, ff | schematic | blocks |
-| range_high | at least 4.5 GHz | 6.07 GHz (tt 6.56, ss 6.07, ff 6.29) | tt, ss, ff | schematic | blocks |
-| band_overlap | at least 30% | 43.5% (tt 46.4, ss 43.5, ff 54.5) | tt, ss, ff | schematic | blocks |
-| bandwidth_low | at least 6 MHz | 7.27 MHz (tt 7.27, ss 7.79, ff 7.58) | tt, ss, ff | model | blocks |
-| bandwidth_high | at most 15 MHz | 11.35 MHz (tt 10.28, ss 10.48, ff 11.35) | tt, ss, ff | model | blocks |
-| phase_margin | at least 50° | 52.7° (tt 58.5, ss 59.0, ff 52.7) | tt, ss, ff | model | blocks |
-| jitter | at most 5 ps rms | pending |  | model | blocks |
-| jitter_stretch | at most 4 ps rms (stretch) | pending |  | model | blocks |
-| relock | at most 2 µs | 0.436 µs (tt 0.356, ss 0.368, ff 0.436) | tt, ss, ff | model | blocks |
-| lock_typical | at most 20 ps | 16.61 ps | tt | schematic | loop |
-| lock | at most 20 ps | 16.69 ps (tt 16.61, ss 15.21, ff 16.69) | tt, ss, ff | schematic | loop |
-| spur | at most -35 dBc | -56.9 dBc (tt -62.5, ss -64.2, ff -56.9) | tt, ss, ff | schematic, noiseless | loop |
-| spur_stretch | at most -40 dBc (stretch) | -56.9 dBc (tt -62.5, ss -64.2, ff -56.9) | tt, ss, ff | schematic, noiseless | loop |
-| power | at most 12 mW | 1.10 mW | tt | schematic | loop |
-| model_agreement | at most 20% | 43.8% (tt 6.0, ss 43.8, ff 4.5), unmet, pending | tt, ss, ff | model against schematic | loop |
-| gate_pulse | at least 100 ps | pending |  | schematic | gate |
-| logic_bench | 0 failures | 0 | tt | model | logic |
-| reset_test | 0 unknown outputs | 0 | tt | RTL | logic |
-| setup_slack | at least 0 ns | pending |  | layout | flow |
-| hold_slack | at least 0 ns | pending |  | layout | flow |
-| route_violations | 0 | pending |  | layout | flow |
+@TABLE@
 
-A row marked pending stands in `signoff/pending` with its reason.
+A row marked pending stands in `signoff/pending` with its reason. The
+margins at twice the wire loads are in doc/wire_loads.rst and the crossings
+of the ranges in doc/crossings.rst, both included in the datasheet.
 
 ## Use
 
@@ -86,13 +68,16 @@ make loop CORNER=tt
 make test
 ```
 
-`make blocks CORNER=ss` runs the block benches and the model at one corner,
-and `make logic` runs the logic bench. A bench runs two ngspice jobs at once,
-and `BENCH_WORKERS=1` in the environment keeps it to one, for several
-corners side by side. `.ci/run` installs what the project
-uses, elaborates the top, lints the logic, runs the tests and then
-`signoff run signoff/pll.toml` over every corner. Its last run took
-27 min of wall time and 97 min of CPU time on eight cores.
+`make blocks CORNER=ss` runs the block benches, the model and the noise
+budget at one corner, and `make logic` runs the logic bench. A bench runs
+two ngspice jobs at once, and `BENCH_WORKERS=1` in the environment keeps it
+to one, for several corners side by side. Outside CI, `make wires
+CORNER=ss` runs the benches with every wire load doubled, `make crossings`
+runs the blocks bench at the crossings of the ranges, and `make
+jitter-check` compares a noisy ring transient with the jitter estimate.
+`.ci/run` installs what the project uses, elaborates the top, lints the
+logic, runs the tests and then `signoff run signoff/pll.toml` over every
+corner. @CITIME@
 
 ## Tools
 
@@ -101,9 +86,7 @@ Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy
 (matplotlib for the plots), and `signoff`, the sign-off command of this
 machine. Only a run of `signoff run signoff/pll.toml` whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
-failing item is on the pending list. The sign-off run of commit
-a5bc68e ended SIGNOFF FAIL, on the lock slope check that commit 75bc44b
-mends; both planted faults were caught in it.
+failing item is on the pending list. @VERDICT@
 
 ## Documents
 
