@@ -551,9 +551,11 @@ pending stands in ``signoff/pending`` with its reason.
 6.2 Figures by corner
 ---------------------
 
-The figures of the blocks and loop benches at each corner, from the same
-sign-off run, are listed in the table below. Where the loop bench of that run
-stopped before it printed a figure, the entry reads not printed.
+The figures of the blocks bench at each corner, from the sign-off run of
+commit 9ab3ce7, are listed in the table below. The ring, pump, PFD, divider and
+buffer figures come from the schematic, and the jitter from the model
+shaped over schematic noise runs. The bench CPU was measured with the three
+corners and the loop bench sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -562,59 +564,23 @@ stopped before it printed a figure, the entry reads not printed.
      - tt
      - ss
      - ff
-   * - Band for 4.0 GHz in the loop bench
-     - 12
-     - 12
-     - 14
-   * - Preset vctrl from the tuning curve (V)
-     - 0.3506
-     - 0.3258
-     - 0.3306
-   * - Ring gain at the preset (GHz/V)
-     - -3.61
-     - -2.51
-     - -1.74
-   * - Trim code of the loop run
-     - 13
-     - 17
-     - 21
-   * - Pump current at that code, up and down (µA)
-     - not printed
-     - 32.49, 32.20
-     - not printed
-   * - Phase step at the first comparison (ps)
-     - not printed
-     - 50.4
-     - not printed
-   * - Settling within 20 ps after the release (ns)
-     - not printed
-     - 43.0
-     - not printed
-   * - Slope projection over 200 cycles (ps)
-     - not printed
-     - 14.2
-     - not printed
-   * - vctrl spread over the last 20 cycles (mV)
-     - not printed
-     - 1.10
-     - not printed
-   * - Capacitance on vctrl from the first pulse (pF)
-     - not printed
-     - 12.55
-     - not printed
-   * - Model RMS difference, half-step time difference (%)
-     - not printed
-     - 35.8, 43.8
-     - not printed
-   * - Loop bench CPU (min)
-     - not printed
-     - 19.9
-     - not printed
+   * - Lowest band's lowest frequency (GHz)
+     - 2.312
+     - 2.452
+     - 2.042
+   * - Highest band's highest frequency (GHz)
+     - 6.562
+     - 6.067
+     - 6.290
+   * - Least overlap of adjacent bands (%)
+     - 46.4
+     - 43.5
+     - 54.5
    * - Pump current at code 16, up and down (µA)
      - 37.89, 37.88
      - 30.58, 30.29
      - 50.21, 50.21
-   * - Worst UP/DN mismatch, codes 4 to 31, 0.20 to 0.45 V (%)
+   * - Worst UP/DN mismatch without offsets, 0.20 to 0.45 V (%)
      - 0.04
      - 1.57
      - -0.02
@@ -626,20 +592,45 @@ stopped before it printed a figure, the entry reads not printed.
      - 34.1
      - 45.6
      - 26.7
-   * - Divider at ÷18, highest input divided (GHz, top of the search)
+   * - Divider at ÷18, highest input divided (GHz)
      - 16.0
      - 16.0
      - 16.0
-   * - Unwanted mode ratio, bands 0, 16 and 31
-     - 0.00, 0.00, 0.00
-     - 0.00, 0.00, 0.00
-     - 0.00, 0.00, 0.00
+   * - Output buffer delay (ps)
+     - 30.1
+     - 40.4
+     - 21.2
+   * - Worst pump mismatch over seeds 1 to 10, codes 4 to 7 (%), and its seed
+     - -32.35, 9
+     - -26.82, 9
+     - -35.92, 9
+   * - Worst PFD skew over seeds 1 to 10 (ps)
+     - 2.19
+     - 3.12
+     - 1.69
+   * - Jitter, 10 kHz to 100 MHz (ps rms)
+     - 3.87
+     - 4.73
+     - 3.60
+   * - Jitter from the ring, pump, filter resistor, PFD and divider (ps rms)
+     - 3.79, 0.26, 0.73, 0.09
+     - 4.67, 0.30, 0.64, 0.13
+     - 3.57, 0.22, 0.38, 0.06
+   * - Free-running ring phase noise at 1 MHz (dBc/Hz)
+     - -78.8
+     - -78.1
+     - -79.0
+   * - Ring figure of merit (dBc/Hz)
+     - -151.8
+     - -152.4
+     - -150.7
    * - Blocks bench CPU (min)
-     - 4.6
-     - 4.2
-     - 7.3
+     - 13.8
+     - 13.0
+     - 17.7
 
-The model's cold starts at each ratio, from the blocks bench of the same run, are listed in the table below.
+The model's cold starts at each ratio, from the blocks bench of the same
+run, are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -676,11 +667,6 @@ The model's cold starts at each ratio, from the blocks bench of the same run, ar
      - N=18: band 19 trim 17 counts 1067/983 vctrl 0.3826 V kvco 3.103 GHz/V bandwidth 11.349 MHz margin 56.48 deg lock 22.97 us
    * - ff
      - relock N=16: 0.436 us, lowest vctrl in the loss 0.3687 V
-
-The loop rows of the table above come from the earlier form of the loop
-bench, which started the loop from the bench's own sources with vctrl preset
-to the band's 4.0 GHz point and the reference aligned 50 ps before a divider
-edge.
 
 6.3 Loop under the logic
 ------------------------
@@ -816,10 +802,44 @@ resistor and a PFD gate have .noise runs of their own. ``model/noise.py``
 shapes each source with the loop's transfer functions at the trimmed code
 of the model's cold start at N = 16, and integrates the output phase noise
 from 10 kHz to 100 MHz. The reference is taken as noiseless. The figures of
-the blocks bench in the sign-off run of commit @CI@ are listed in the table
+the blocks bench in the sign-off run of commit 9ab3ce7 are listed in the table
 below.
 
-@JITTER@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Jitter, 10 kHz to 100 MHz (ps rms)
+     - 3.87
+     - 4.73
+     - 3.60
+   * - From the ring (ps rms)
+     - 3.79
+     - 4.67
+     - 3.57
+   * - From the pump and its bias (ps rms)
+     - 0.26
+     - 0.30
+     - 0.22
+   * - From the filter resistor (ps rms)
+     - 0.73
+     - 0.64
+     - 0.38
+   * - From the PFD and divider (ps rms)
+     - 0.09
+     - 0.13
+     - 0.06
+   * - Free-running ring phase noise at 1 MHz (dBc/Hz)
+     - -78.8
+     - -78.1
+     - -79.0
+   * - Ring figure of merit (dBc/Hz)
+     - -151.8
+     - -152.4
+     - -150.7
 
 The output phase noise by source at ss, the corner with the most jitter, is
 plotted in ``doc/plots/phase_noise.png`` from ``make blocks CORNER=ss`` and
@@ -844,10 +864,28 @@ sigma_vt_fin/sqrt(nfin) with ten fixed seeds (1 to 10), because the kit's
 model cards take no samples (``benches/mismatch.py``). The blocks bench runs
 the pump deck at codes 4 to 7 and the PFD deck at each seed. The loop bench
 picks the seed with the largest UP/DN mismatch at its own trim code and runs
-the loop on that instance. The figures of the sign-off run of commit @CI@
+the loop on that instance. The figures of the sign-off run of commit 9ab3ce7
 are listed in the table below.
 
-@MISMATCH@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Worst pump UP/DN mismatch, codes 4 to 7, 0.20 to 0.45 V (%), and its seed
+     - -32.35, seed 9
+     - -26.82, seed 9
+     - -35.92, seed 9
+   * - Worst PFD skew, UP less DN pulse width (ps)
+     - 2.19
+     - 3.12
+     - 1.69
+   * - Loop bench trim code, its worst seed and that seed's mismatch (%)
+     - 13, seed 6, 18.59
+     - 17, seed 9, -12.98
+     - 19, seed 9, -19.54
 
 The worst seed's mismatch is far past the 5% that the pump is drawn to hold
 without offsets, because the replica, the unit reference and the low bits

@@ -43,7 +43,7 @@ is in `model/`.
 
 The rows of the specification are listed in the table below. A figure is
 the worst over the corners it names, from the sign-off run of `.ci/run` on a
-clean clone of commit @CI@. "Schematic" means the transistor netlists of
+clean clone of commit 9ab3ce7. "Schematic" means the transistor netlists of
 `spice/` with estimated wire loads, and "mismatched" that the loop ran with
 the worst of ten pump mismatch seeds on cp and pfd. "Model" means the real
 logic around the real-number model, fitted at each corner from that
