@@ -459,15 +459,15 @@ pending stands in ``signoff/pending`` with its reason.
      - blocks
    * - jitter
      - at most 5 ps rms
-     - pending
-     - 
-     - model
+     - 4.73 ps (tt 3.87, ss 4.73, ff 3.60)
+     - tt, ss, ff
+     - model from schematic noise
      - blocks
    * - jitter_stretch
      - at most 4 ps rms (stretch)
-     - pending
-     - 
-     - model
+     - 4.73 ps (tt 3.87, ss 4.73, ff 3.60)
+     - tt, ss, ff
+     - model from schematic noise
      - blocks
    * - relock
      - at most 2 µs
@@ -477,74 +477,74 @@ pending stands in ``signoff/pending`` with its reason.
      - blocks
    * - lock_typical
      - at most 20 ps
-     - 16.61 ps
+     - 2.51 ps
      - tt
-     - schematic
+     - schematic, mismatched
      - loop
    * - lock
      - at most 20 ps
-     - 16.69 ps (tt 16.61, ss 15.21, ff 16.69)
+     - not printed at ss and ff (tt 2.51, ss not printed, ff not printed), unmet, pending
      - tt, ss, ff
-     - schematic
+     - schematic, mismatched
      - loop
    * - spur
      - at most -35 dBc
-     - -56.9 dBc (tt -62.5, ss -64.2, ff -56.9)
+     - not printed at ss and ff (tt -69.4, ss not printed, ff not printed), unmet, pending
      - tt, ss, ff
-     - schematic, noiseless
+     - schematic, mismatched, noiseless
      - loop
    * - spur_stretch
      - at most -40 dBc (stretch)
-     - -56.9 dBc (tt -62.5, ss -64.2, ff -56.9)
+     - not printed at ss and ff (tt -69.4, ss not printed, ff not printed)
      - tt, ss, ff
-     - schematic, noiseless
+     - schematic, mismatched, noiseless
      - loop
    * - power
      - at most 12 mW
-     - 1.10 mW
+     - 1.101 mW
      - tt
-     - schematic
+     - schematic, mismatched
      - loop
    * - model_agreement
      - at most 20%
-     - 43.8% (tt 6.0, ss 43.8, ff 4.5), unmet, pending
+     - not printed at ss and ff (tt 38.6, ss not printed, ff not printed), unmet, pending
      - tt, ss, ff
      - model against schematic
      - loop
    * - gate_pulse
      - at least 100 ps
      - pending
-     - 
+     -
      - schematic
      - gate
    * - logic_bench
      - 0 failures
      - 0
-     - tt
+     - none
      - model
      - logic
    * - reset_test
      - 0 unknown outputs
      - 0
-     - tt
+     - none
      - RTL
      - logic
    * - setup_slack
      - at least 0 ns
      - pending
-     - 
+     -
      - layout
      - flow
    * - hold_slack
      - at least 0 ns
      - pending
-     - 
+     -
      - layout
      - flow
    * - route_violations
      - 0
      - pending
-     - 
+     -
      - layout
      - flow
 
@@ -966,23 +966,30 @@ bench from a preset, before the logic drove it.
 9 Verification and run time
 ===========================
 
-The sign-off run printed the groups listed below, with their times.
+The sign-off run of commit 9ab3ce7 ended SIGNOFF OPEN pll (not signed off):
+1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference,
+rebuilt, goals and printed the groups listed below.
 
 ::
 
-   N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
-   N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
    N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
+   N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
    N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
+   N/A   lock         there is no ../shared/lock, so nothing was compared
+   N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
    N/A   rebuilt      no [[rebuilt]] view is listed
-   PASS  lock         2 of 2 items passed, 0 s
+   OPEN  spec         12 of 19 items passed, 3230 s
    N/A   goals        no [[goal]] has a bound
-   PASS  faults       2 of 2 items passed, 269 s
+   PASS  faults       2 of 2 items passed, 649 s
 
-The whole ``.ci/run`` took 27 min of wall time and 97 min of CPU time
-(user and system, from the shell's ``times`` at its end) on eight cores.
-CI's limit of 150 minutes of CPU time keeps it inside two hours on a
-two-core machine.
+The whole ``.ci/run`` on a clean clone with an empty HOME took 65 min of
+wall time and 216.2 min of CPU time (user and system of its children, from
+the shell's ``times`` at its end) on eight cores, with the three corners'
+benches running side by side. That is over the 150 minutes of CPU time that
+keep CI inside two hours on a two-core machine, mostly the loop under the
+logic at three corners, and stands on the pending list as ci_time. The
+clone was made in /tmp without the locked limits beside it, so the lock
+group compared nothing in that run.
 
 The model's speed is a benchmark, not a test. A cold start at N = 16 in the
 logic bench took 4 to 6 ms of CPU per simulated microsecond, and
