@@ -265,6 +265,14 @@ def model_figures(kvco, pump, filter_parts, reset, times, errors, node=None, off
 # ----------------------------------------------------------------------------
 # Loop bench
 # ----------------------------------------------------------------------------
+def fit_model(corner, ring_data, unwanted, pump, pfd, divider):
+    """Model parameters fitted from the corner's block runs, also written to its work folder."""
+    params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, ring_data, unwanted,
+                                  pump, pfd, divider)
+    model_fit.write_parameters(params, corner.work / "model_params.json")
+    return params
+
+
 def model_start(corner):
     """The model's cold start at RATIO, fitted from this corner's block runs.
 
@@ -273,9 +281,8 @@ def model_start(corner):
     results, so the loop bench runs it again."""
     voltages, table = ring.ring_table(corner)
     unwanted = ring.unwanted_ratios(corner)
-    params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, (voltages, table), unwanted,
-                                  blockdecks.pump(corner), blockdecks.pfd(corner), blockdecks.divider(corner))
-    model_fit.write_parameters(params, corner.work / "model_params.json")
+    params = fit_model(corner, (voltages, table), unwanted, blockdecks.pump(corner), blockdecks.pfd(corner),
+                       blockdecks.divider(corner))
     try:
         run_model.build(corner.work / "model")
     except run_model.ModelError as error:
@@ -419,9 +426,7 @@ def run_blocks(corner):
     mismatch.print_blocks(corner)
 
     # model
-    params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, (voltages, table), (bands, ratios),
-                                  pump, pfd, divider)
-    model_fit.write_parameters(params, corner.work / "model_params.json")
+    params = fit_model(corner, (voltages, table), (bands, ratios), pump, pfd, divider)
     rows, lines, starts = model_fit.model_rows(params, corner.work / "model")
     for line in lines:
         print(line)
