@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import re
 import resource
 import sys
 from pathlib import Path
@@ -25,6 +26,7 @@ COMPLIANCE_CODE = 16
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.20, 0.325, 0.45
 POINTS = ("lo", "mid", "hi")
 COMPLIANCE_SHARE = 0.10
+PAIR_UNSOLVED = re.compile(r"^cp: codes (\d+) and up solved at fewer than six points", re.M)
 
 DIVIDER_LOAD = 9
 DIVIDER_LOW, DIVIDER_HIGH = 4.0e9, 16.0e9
@@ -158,12 +160,72 @@ def pump_figures(text, codes=CODES, codes_in_use=CODES_IN_USE, with_compliance=T
     return result
 
 
+def unsolved_pair(corner, name):
+    """First code of the pair that stopped a failed pump run under KLU, or
+    None when its log shows another failure."""
+    path = Path(corner.work) / name / "cp.sp.log"
+    if not path.is_file():
+        return None
+    found = PAIR_UNSOLVED.findall(path.read_text(errors="replace"))
+    return int(found[0]) if len(found) == 1 else None
+
+
+def run_pump(corner, name, params, run=None):
+    """Log text of benches/decks/cp.sp over the codes of params.
+
+    A pair of codes that KLU solves at fewer than six points is run again
+    on its own under Sparse, and the codes before and after it are run
+    again under KLU. The logs are joined and codes_done is their sum."""
+    run = run or run_deck
+    last, compliance = params["code_last"], params["compliance"]
+    start = params["code_first"] - params["code_first"] % 2
+    logs = []
+
+    def solve(tag, first, stop, sweep, sparse=0):
+        settings = {"code_first": first, "code_last": stop, "compliance": sweep, "sparse": sparse}
+        _, log = run(corner, tag, "cp.sp", params | settings)
+        logs.append(log)
+        return log
+
+    tag = name
+    while True:
+        try:
+            solve(tag, start, last, compliance)
+            break
+        except MeasureError:
+            pair = unsolved_pair(corner, tag)
+            if pair is None or not start <= pair <= last:
+                raise
+        if pair > start:
+            solve(f"{name}_c{start}_{pair - 1}", start, pair - 1, 0)
+
+        # Sparse pair
+        tag = f"{name}_sparse_c{pair}"
+        try:
+            log = solve(tag, pair, pair + 1, 0, sparse=1)
+        except MeasureError as error:
+            raise MeasureError(f"pump codes {pair} and {pair + 1} found no solution under KLU or Sparse ({error})") from None
+        if "Using SPARSE" not in log or "Using KLU" in log:
+            raise MeasureError(f"pump run {tag} did not run under Sparse alone")
+        print(f"Pump codes {pair} and {pair + 1} of {name} were solved under Sparse, "
+              f"because KLU solved them at fewer than six points.")
+
+        start = pair + 2
+        if start > last and not compliance:
+            break
+        tag = f"{name}_c{start}"
+
+    # joined log
+    done = sum(number(measure.parse_figures(log), "codes_done") for log in logs)
+    kept = [line for log in logs for line in log.splitlines() if not re.match(r"^\s*codes_done\s*=", line)]
+    return "\n".join(kept + [f"codes_done = {done:g}", ""])
+
+
 def pump(corner):
     """Pump currents at mid window for every code, mismatch at the window
     ends and mid window for the codes in use, and compliance at code 16."""
     params = {"code_first": 0, "code_last": 31, "compliance": 1}
-    _, log = run_deck(corner, "pump", "cp.sp", params)
-    return pump_figures(log)
+    return pump_figures(run_pump(corner, "pump", params))
 
 
 def pump_currents(corner, codes):
@@ -173,7 +235,7 @@ def pump_currents(corner, codes):
         raise BenchError(f"trim codes {codes} outside 0 to 31")
     span = range(codes[0] - codes[0] % 2, codes[-1] + 1 + (1 - codes[-1] % 2))
     params = {"code_first": span[0], "code_last": span[-1], "compliance": 0}
-    _, log = run_deck(corner, f"pump_c{codes[0]}_{codes[-1]}", "cp.sp", params)
+    log = run_pump(corner, f"pump_c{codes[0]}_{codes[-1]}", params)
     figures = pump_figures(log, codes=span, codes_in_use=[], with_compliance=False)
     return {code: (figures["icp_up_a"][code - span[0]], figures["icp_dn_a"][code - span[0]]) for code in codes}
 

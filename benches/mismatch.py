@@ -268,7 +268,7 @@ def blocks_figures(corner, seeds=SEEDS):
 
     def run(seed):
         die = seeded(corner, seed)
-        _, pump_log = run_deck(die, f"mismatch_pump_s{seed}", "cp.sp", params)
+        pump_log = blockdecks.run_pump(die, f"mismatch_pump_s{seed}", params, run_deck)
         _, pfd_log = run_deck(die, f"mismatch_pfd_s{seed}", "pfd.sp", {"t_step": PFD_STEP})
         return pump_seed(pump_log), pfd_seed(pfd_log)
 
@@ -312,7 +312,7 @@ def worst_seed(corner, trim_code, work, vctrl=blockdecks.WINDOW_MID, seeds=SEEDS
     params = {"code_first": first, "code_last": first + 1, "compliance": 0}
 
     def run(seed):
-        _, log = run_deck(seeded(corner, seed, work), f"mismatch_trim_s{seed}", "cp.sp", params)
+        log = blockdecks.run_pump(seeded(corner, seed, work), f"mismatch_trim_s{seed}", params, run_deck)
         return pump_at(log, trim_code, point)
 
     results = each_seed(run, seeds)

@@ -130,7 +130,7 @@ def test_pump_currents_runs_the_pair(monkeypatch):
 
     monkeypatch.setattr(blockdecks, "run_deck", fake_run)
     currents = blockdecks.pump_currents(None, [5])
-    assert calls == [("cp.sp", {"code_first": 4, "code_last": 5, "compliance": 0})]
+    assert calls == [("cp.sp", {"code_first": 4, "code_last": 5, "compliance": 0, "sparse": 0})]
     assert currents == {5: pytest.approx((12.5e-6, 12.4e-6))}
 
 
@@ -323,7 +323,7 @@ def test_d2s_wrong_ratio_fails():
 
 
 @pytest.mark.parametrize("deck, params", [
-    ("cp.sp", {"code_first": 0, "code_last": 31, "compliance": 1}),
+    ("cp.sp", {"code_first": 0, "code_last": 31, "compliance": 1, "sparse": 0}),
     ("pfd.sp", {"t_step": "2p"}),
     ("divider.sp", {"fin_ghz": 5.0, "l3": 1, "l2": 0, "l1": 0, "l0": 1, "t_step": "2p"}),
     ("d2s.sp", {"fin_ghz": 4.0, "v_cm": 0.35, "v_pp": 0.3}),

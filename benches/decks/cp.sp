@@ -8,6 +8,7 @@ Charge pump UP and DN currents over trim codes and vctrl
 .param code_first = 0      $ set by the bench
 .param code_last  = 31     $ set by the bench
 .param compliance = 1      $ set by the bench
+.param sparse     = 0      $ set by the bench
 
 * ----------------------------------------------------------------------------
 * Sweep points
@@ -21,6 +22,7 @@ Charge pump UP and DN currents over trim codes and vctrl
 .csparam code_first = {code_first}
 .csparam code_last  = {code_last}
 .csparam compliance = {compliance}
+.csparam sparse     = {sparse}
 .csparam v_low      = {v_low}
 .csparam v_step     = {v_step}
 .csparam v_high     = {v_high}
@@ -79,6 +81,12 @@ Vmrest tune     vc_rest  0
 
 .control
 set noaskquit
+
+* Sparse for a pair of codes that KLU solved at fewer than six points. The
+* option must not be followed by reset, which brings KLU back.
+if sparse > 0
+  option sparse
+end
 
 * Codes go in pairs, the odd one with t0 at 0 V before the even one, and
 * each pair is one nested sweep so that every point starts from the last.
