@@ -283,6 +283,112 @@ def test_divider_other_errors_still_fail(fake_ngspice, monkeypatch, line):
         blockdecks.divider(fake_ngspice)
 
 
+# ----------------------------------------------------------------------------
+# Pump runs through a stand-in for ngspice
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def fake_cp(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "cp_ngspice.py"}" "$@"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    for name in ("FAKE_CP_KLU_UNSOLVED", "FAKE_CP_SPARSE_UNSOLVED", "FAKE_CP_STAY_KLU"):
+        monkeypatch.delenv(name, raising=False)
+    return FolderCorner(tmp_path / "runs")
+
+
+def runs_made(corner):
+    return sorted(path.name for path in corner.work.iterdir())
+
+
+def test_pump_under_klu_alone(fake_cp):
+    figures = blockdecks.pump(fake_cp)
+    assert runs_made(fake_cp) == ["pump"]
+    assert figures["icp_up_a"][6] == pytest.approx(7e-6, rel=1e-6)
+    assert figures["mismatch_by_code"][6][1] == pytest.approx(-2 * 0.006 / 2.006, rel=1e-5)
+    assert figures["pump_mismatch"] == pytest.approx(-2 * 0.031 / 2.031, rel=1e-5)
+    assert figures["compliance_v"] == [0.1, 0.5]
+
+
+def test_unsolved_pair_goes_to_sparse(fake_cp, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_CP_KLU_UNSOLVED", "6")
+    figures = blockdecks.pump(fake_cp)
+    assert runs_made(fake_cp) == ["pump", "pump_c0_5", "pump_c8", "pump_sparse_c6"]
+    assert ".param sparse=1" in (fake_cp.work / "pump_sparse_c6" / "cp.sp").read_text()
+    assert ".param sparse=0" in (fake_cp.work / "pump_c8" / "cp.sp").read_text()
+    assert figures["icp_up_a"] == pytest.approx([(code + 1) * 1e-6 for code in range(32)], rel=1e-6)
+    assert figures["mismatch_by_code"][7][0] == pytest.approx(-2 * 0.007 / 2.007, rel=1e-5)
+    assert figures["compliance_v"] == [0.1, 0.5]
+    assert "codes 6 and 7 of pump were solved under Sparse" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("unsolved, runs", [
+    ("4", ["mismatch_sparse_c4", "mismatch_c6", "mismatch"]),
+    ("6", ["mismatch", "mismatch_c4_5", "mismatch_sparse_c6"]),
+    ("4,6", ["mismatch", "mismatch_c6", "mismatch_sparse_c4", "mismatch_sparse_c6"]),
+])
+def test_unsolved_pairs_of_a_short_run(fake_cp, monkeypatch, unsolved, runs):
+    monkeypatch.setenv("FAKE_CP_KLU_UNSOLVED", unsolved)
+    params = {"code_first": 4, "code_last": 7, "compliance": 0}
+    table = blockdecks.pump_figures(blockdecks.run_pump(fake_cp, "mismatch", params), codes=range(4, 8),
+                                    codes_in_use=range(4, 8), with_compliance=False)["mismatch_by_code"]
+    assert runs_made(fake_cp) == sorted(runs)
+    assert table[4][2] == pytest.approx(-2 * 0.004 / 2.004, rel=1e-5)
+    assert table[7][2] == pytest.approx(-2 * 0.007 / 2.007, rel=1e-5)
+
+
+def test_last_pair_unsolved_keeps_the_compliance_sweep(fake_cp, monkeypatch):
+    monkeypatch.setenv("FAKE_CP_KLU_UNSOLVED", "30")
+    figures = blockdecks.pump(fake_cp)
+    assert runs_made(fake_cp) == ["pump", "pump_c0_29", "pump_c32", "pump_sparse_c30"]
+    assert figures["icp_dn_a"][31] == pytest.approx(32e-6 * 1.031, rel=1e-6)
+    assert figures["compliance_v"] == [0.1, 0.5]
+
+
+def test_pair_unsolved_under_both_solvers_fails(fake_cp, monkeypatch):
+    monkeypatch.setenv("FAKE_CP_KLU_UNSOLVED", "6")
+    monkeypatch.setenv("FAKE_CP_SPARSE_UNSOLVED", "6")
+    with pytest.raises(MeasureError, match="codes 6 and 7 found no solution under KLU or Sparse"):
+        blockdecks.pump(fake_cp)
+
+
+def test_sparse_run_left_at_klu_fails(fake_cp, monkeypatch):
+    monkeypatch.setenv("FAKE_CP_KLU_UNSOLVED", "6")
+    monkeypatch.setenv("FAKE_CP_STAY_KLU", "1")
+    with pytest.raises(MeasureError, match="did not run under Sparse"):
+        blockdecks.pump(fake_cp)
+
+
+def test_other_pump_failure_is_not_run_again(fake_cp, monkeypatch):
+    monkeypatch.setenv("FAKE_CP_KLU_UNSOLVED", "6")
+    log = fake_cp.work / "pump" / "cp.sp.log"
+
+    def failing(corner, name, deck, params):
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text("cp: compliance sweep solved at fewer than three points\n")
+        raise MeasureError("cp.sp: ngspice exit code 1")
+
+    monkeypatch.setattr(blockdecks, "run_deck", failing)
+    with pytest.raises(MeasureError, match="exit code 1"):
+        blockdecks.pump(fake_cp)
+    assert runs_made(fake_cp) == ["pump"]
+
+
+def test_garbled_joined_pump_log_fails(fake_cp, monkeypatch):
+    monkeypatch.setenv("FAKE_CP_KLU_UNSOLVED", "6")
+    real = blockdecks.run_deck
+
+    def garbling(corner, name, deck, params):
+        folder, log = real(corner, name, deck, params)
+        return folder, log.replace("codes_done = 2", "codes_done = two")
+
+    monkeypatch.setattr(blockdecks, "run_deck", garbling)
+    with pytest.raises(MeasureError, match="codes_done"):
+        blockdecks.pump(fake_cp)
+
+
 def test_search_finds_threshold():
     threshold = 6.3e9
     probes = []

@@ -73,3 +73,5 @@ The failure is not fixed here. The pump deck solves each pair of codes from a co
 ## 5. Status
 
 spice/cp.sp keeps the earlier pump, because the redrawn one stops the blocks bench at ff. This is the first recorded attempt at the pump's matching under threshold mismatch. The redrawn netlist is described in section 1 and can be drawn again from it.
+
+The redrawn pump was later taken into spice/cp.sp together with a Sparse fallback of the pump deck (doc/notes/pump-matching-second-attempt.md).
