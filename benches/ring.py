@@ -38,6 +38,12 @@ MODE_FROM = 5e-9
 SWEEP_DECK = "vco_sweep.sp"
 SWEEP_STEP = "4p"
 RETRY_STEP = "2p"
+
+# Every stepped and mode run at ff stopped at 4 ps with a time step too small
+# and ran again at 2 ps (doc/notes/vco-sweep-time-step-ff.md), so ff starts
+# at 2 ps and saves the failed part.
+START_STEP = {"ff": RETRY_STEP}
+
 SWEEP_START = 3.0e-9
 RESET_PULSE = 0.15e-9
 BAND_SETTLE = 0.7e-9
@@ -261,16 +267,22 @@ def longer_window(step, period):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+def step_sizes(corner_name):
+    """Largest time steps to try in turn, the corner's first."""
+    first = START_STEP.get(corner_name, SWEEP_STEP)
+    return (first,) if first == RETRY_STEP else (first, RETRY_STEP)
+
+
 def stepped_run(corner, name, steps):
     """Data of one stepped run.
 
-    At ff and -40 C a run at 4 ps can stop with a time step too small, in
-    the bias or at vctrl, at a moment no smaller step limit avoids. Such a
-    run is repeated once at 2 ps, the step of the separate ring runs."""
+    A run at 4 ps can stop with a time step too small, in the bias or at
+    vctrl, at a moment no smaller step limit avoids. Such a run is repeated
+    once at 2 ps, the step of the separate ring runs and the first at ff."""
     t_stop = steps[-1].window[1] + 0.05e-9
     folder = corner.folder(name)
     (folder / SWEEP_DECK).write_text(render(SWEEP_DECK, {}))
-    for max_step in (SWEEP_STEP, RETRY_STEP):
+    for max_step in step_sizes(corner.name):
         (folder / "steps.spice").write_text(steps_text(steps, corner.vdd, t_stop, max_step))
         try:
             measure.run_ngspice(SWEEP_DECK, folder, t_stop=t_stop, outputs=["sweep.dat"])
@@ -418,7 +430,7 @@ def mode_outcome(frequency, lag, wanted_hz):
 def mode_run(corner, band, vtune):
     """(frequency, lag) at the end of a run started in the unwanted pattern,
     repeated at 2 ps like run_sweep when it stops with a time step too small."""
-    for max_step in (SWEEP_STEP, RETRY_STEP):
+    for max_step in step_sizes(corner.name):
         params = band_params(band) | {"vtune": f"{vtune:.4f}", "tmax": max_step}
         try:
             folder, _ = run_deck(corner, f"mode_b{band}", "vco_mode.sp", params,

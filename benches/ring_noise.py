@@ -89,6 +89,11 @@ NOISE_PER_DECADE = 2
 CAP_FREQUENCY = 1e9
 FIT_TOLERANCE = 0.1
 
+# KLU gives wrong .noise results, and the same capacitances as Sparse at a
+# third less CPU.
+NOISE_SOLVER = "sparse"
+CAP_SOLVER = "klu"
+
 # ----------------------------------------------------------------------------
 # Jitter cross-check
 # ----------------------------------------------------------------------------
@@ -548,9 +553,10 @@ def held_lines(point):
 
 
 def noise_text(points, first):
-    """Control block of ring_noise.sp with a .noise run into every node at
-    the bias points, numbered from first."""
-    lines = [".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames", "set filetype=binary"]
+    """Solver and control block of ring_noise.sp with a .noise run into
+    every node at the bias points, numbered from first."""
+    lines = [f".options {NOISE_SOLVER}", ".control", "set sqrnoise", "set wr_singlescale", "set wr_vecnames",
+             "set filetype=binary"]
     sweep = f"dec {NOISE_PER_DECADE} {NOISE_FROM:g} {NOISE_TO:g}"
     for offset, point in enumerate(points):
         number = first + offset
@@ -569,9 +575,9 @@ def noise_text(points, first):
 
 
 def capacitance_text(points, first):
-    """Control block of ring_noise.sp with an AC run of every node's
-    capacitance at the bias points, numbered from first."""
-    lines = [".control"]
+    """Solver and control block of ring_noise.sp with an AC run of every
+    node's capacitance at the bias points, numbered from first."""
+    lines = [f".options {CAP_SOLVER}", ".control"]
     for offset, point in enumerate(points):
         number = first + offset
         for node in NODES:

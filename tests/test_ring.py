@@ -396,7 +396,7 @@ def test_sweep_repeats_a_time_step_failure_at_2ps(monkeypatch, tmp_path):
     failure = "doAnalyses: TRAN:  Timestep too small; time = 3.35e-09"
     monkeypatch.setattr(measure, "run_ngspice", fake_ngspice([failure], calls))
     monkeypatch.setattr(ring, "render", lambda deck, params: "deck\n")
-    corner = FolderCorner(work=tmp_path, vdd=0.35 / 0.5, name="ff")
+    corner = FolderCorner(work=tmp_path, vdd=0.35 / 0.5, name="ss")
     frequencies = ring.run_sweep(corner, "retry", [(16, 0.35)])
     assert calls == [ring.SWEEP_STEP, ring.RETRY_STEP]
     assert frequencies == [pytest.approx(4e9, rel=1e-4)]
@@ -417,8 +417,50 @@ def test_sweep_fails_when_the_repeat_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(measure, "run_ngspice", fake_ngspice([failure, failure], calls))
     monkeypatch.setattr(ring, "render", lambda deck, params: "deck\n")
     with pytest.raises(measure.MeasureError):
-        ring.run_sweep(FolderCorner(work=tmp_path, vdd=0.7, name="ff"), "twice", [(16, 0.35)])
+        ring.run_sweep(FolderCorner(work=tmp_path, vdd=0.7, name="ss"), "twice", [(16, 0.35)])
     assert calls == [ring.SWEEP_STEP, ring.RETRY_STEP]
+
+
+def test_ff_starts_at_2ps(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(measure, "run_ngspice", fake_ngspice([], calls))
+    monkeypatch.setattr(ring, "render", lambda deck, params: "deck\n")
+    frequencies = ring.run_sweep(FolderCorner(work=tmp_path, vdd=0.735, name="ff"), "ff", [(16, 0.35)])
+    assert calls == ["2p"]
+    assert frequencies == [pytest.approx(4e9, rel=1e-4)]
+
+
+def test_ff_fails_when_its_2ps_run_fails(monkeypatch, tmp_path):
+    calls = []
+    failure = "doAnalyses: TRAN:  Timestep too small"
+    monkeypatch.setattr(measure, "run_ngspice", fake_ngspice([failure], calls))
+    monkeypatch.setattr(ring, "render", lambda deck, params: "deck\n")
+    with pytest.raises(measure.MeasureError):
+        ring.run_sweep(FolderCorner(work=tmp_path, vdd=0.735, name="ff"), "ff", [(16, 0.35)])
+    assert calls == ["2p"]
+
+
+@pytest.mark.parametrize("name, steps", [("tt", ("4p", "2p")), ("ss", ("4p", "2p")), ("ff", ("2p",)),
+                                         ("nokit", ("4p", "2p"))])
+def test_step_sizes_by_corner(name, steps):
+    assert ring.step_sizes(name) == steps
+
+
+def test_mode_run_at_ff_asks_for_2ps(monkeypatch, tmp_path):
+    asked = []
+
+    def run_deck(corner, name, deck, params, t_stop=None, outputs=()):
+        asked.append(params["tmax"])
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        write_wrdata(folder / "mode.dat", ring_data(4e9, 0.125, t_stop=ring.MODE_STOP + 1e-10))
+        return folder, ""
+
+    monkeypatch.setattr(ring, "run_deck", run_deck)
+    frequency, lag = ring.mode_run(SimpleNamespace(name="ff", work=tmp_path), 16, 0.3675)
+    assert asked == ["2p"]
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+    assert lag == pytest.approx(0.125, abs=0.01)
 
 
 # ----------------------------------------------------------------------------
@@ -559,3 +601,23 @@ def test_middle_table_fails_without_its_column(monkeypatch, tmp_path):
         ring.middle_table((tmp_path / "bands.txt").read_text(), "ss", 0.665)
     with pytest.raises(BenchError):
         ring.middle_table("band f\n0 1.0\n", "tt", 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Solver of the transient decks
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("deck, params", [
+    ("vco_sweep.sp", {}),
+    ("vco_mode.sp", {"b4": 1, "b3": 0, "b2": 0, "b1": 0, "b0": 0, "vtune": 0.35, "tmax": "4p"}),
+    ("ring_isf.sp", {"b4": 0, "b3": 1, "b2": 1, "b1": 0, "b0": 0, "vtune": 0.35, "t_stop": "2.4n",
+                     "t_start": "1.2n", "t_max": "1.25p"}),
+])
+def test_ring_decks_take_klu(deck, params):
+    options = [line for line in ring.render(deck, params).splitlines() if line.lower().startswith(".options")]
+    assert options == [".options method=trap klu"]
+
+
+def test_pfd_deck_keeps_the_default_solver():
+    options = [line for line in ring.render("pfd.sp", {"t_step": "2p"}).splitlines()
+               if line.lower().startswith(".options")]
+    assert options == [".options method=trap"]

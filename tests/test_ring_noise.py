@@ -15,6 +15,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ring_noise  # noqa: E402
+from bench_common import render  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -439,6 +440,16 @@ def test_noise_runs_cover_every_node_and_point():
     assert re.findall(r"write (\S+)", text) == [f"generators_{index}.raw" for index in (3, 4, 5)]
     assert ring_noise.noise_outputs(3, 3)[-1] == "generators_5.raw"
     assert len(ring_noise.noise_outputs(3, 3)) == 3 * (len(ring_noise.NODES) + 1)
+
+
+def test_noise_runs_take_sparse_and_capacitance_runs_klu():
+    points = [held_point(0.0)]
+    assert ring_noise.noise_text(points, 0).splitlines()[:2] == [".options sparse", ".control"]
+    assert ring_noise.capacitance_text(points, 0).splitlines()[:2] == [".options klu", ".control"]
+    deck = render(ring_noise.NOISE_DECK, {"b4": 0, "b3": 1, "b2": 1, "b1": 0, "b0": 0, "vtune": 0.35})
+    options = [line for line in deck.splitlines() if line.lower().startswith(".options")]
+    assert options == [".options itl1=20"]
+    assert deck.index(".options itl1=20") < deck.index(".include points.spice")
 
 
 def test_held_point_without_a_node_fails():

@@ -10,18 +10,22 @@ PFD reset pulse with both inputs in phase, into the charge pump
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* rst holds both flops until 2 ns, so the first edges after it at 5 ns meet
-* flops in the state a locked loop leaves them in after each reset.
-.param period = 4n
+* rst holds both flops until 2 ns, so the first edges after it at 3 ns meet
+* flops in the state a locked loop leaves them in after each reset. The
+* pulses end within 0.1 ns of the edges. A 4 ns period with 1 ns after the
+* edges gave the same widths to five digits (doc/notes/blocks-bench-cost.md).
+.param period = 2n
 .param edge   = 20p
 .param vtune  = 0.325
 .param t_edge = {1n + period}
-.param t_stop = {t_edge + 1n}
+.param t_stop = {t_edge + 0.5n}
 .csparam t_edge = {t_edge}
 .csparam t_stop = {t_stop}
 .csparam t_step = {t_step}
 .csparam v_half = {vdd/2}
 
+* KLU found no operating point at ff for mismatch seed 4, so the deck keeps
+* the default solver (doc/notes/blocks-bench-cost.md).
 .options method=trap
 
 * ----------------------------------------------------------------------------

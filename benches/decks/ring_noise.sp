@@ -106,11 +106,12 @@ Rnin    nin    0      1k
 * ============================================================================
 * Analysis
 * ============================================================================
-* KLU gives wrong .noise results, so the sparse solver is set. Direct Newton
-* from zero does not reach these operating points within 400 iterations, so
-* it is cut at 20 and gmin stepping goes on from its last iterate. Skipping
-* it instead left some bias points to source stepping or to no operating
-* point at all (doc/notes/ring-noise-operating-point.md).
-.options sparse itl1=20
+* The bench sets the solver in points.spice, Sparse for the .noise runs,
+* because KLU gives wrong .noise results, and KLU for the capacitance runs.
+* Direct Newton from zero does not reach these operating points within 400
+* iterations, so it is cut at 20 and gmin stepping goes on from its last
+* iterate. Skipping it instead left some bias points to source stepping or
+* to no operating point at all (doc/notes/ring-noise-operating-point.md).
+.options itl1=20
 .include points.spice
 .end

@@ -101,7 +101,9 @@ Cw3n    ph3n   0      {4*cwire}
 * The bench reads the frequency and the stage-1 lag of the last 3 ns from
 * mode.dat: 0.375 cycle if the unwanted mode holds, 0.125 if the ring fell
 * back into the wanted one.
-.options method=trap
+* KLU gives the same time points as Sparse on this deck at about a fifth
+* less CPU (doc/notes/blocks-bench-cost.md).
+.options method=trap klu
 .tran 1p 8n 0 {tmax}
 .save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(vctrl)
 .control

@@ -81,7 +81,9 @@ Cw3n    ph3n   0      {4*cwire}
 * The run starts from zero, like vco_tune.sp, because the buffers' inputs
 * have no operating point at ff. The bench reads the frequency and the
 * stage-1 lag of each step from sweep.dat.
-.options method=trap
+* KLU gives the same time points as Sparse on this deck at about a fifth
+* less CPU (doc/notes/blocks-bench-cost.md).
+.options method=trap klu
 .save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(vctrl)
 .control
 run
