@@ -7,6 +7,8 @@
 * ----------------------------------------------------------------------------
 * Unit current reference
 * ----------------------------------------------------------------------------
+* The unit source stays at one fin a device. Its threshold spread moves
+* the UP and DN currents alike and adds no mismatch between them.
 * A quarter of vdd is forced across Rset, so Icp follows vdd and rscale
 * in the same way as the calibration step and the filter resistor.
 Rdt    vdd       quarter   {300k*rscale}                 $ divider top, 1.75 uA
@@ -42,12 +44,19 @@ Nt1b   tail_low  vbn_tail  vss       vss   nmos_lvt  l=20n nfin=1   $ diode, sta
 * vctrl, so the UP and DN unit currents are equal at every vctrl. Each half
 * carries 2.5 uA a side into a load drawn like a unit source or sink, so its
 * diode level is the level vbn needs and the halves add no systematic offset.
-Nrpa   rep_pm    vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ unit source
-Nrpb   rep_p     vbp       rep_pm    vdd   pmos_lvt  l=20n nfin=1   $ unit source
-Nrps   replica   vss       rep_p     vdd   pmos_slvt l=20n nfin=1   $ closed switch
-Nrns   replica   vdd       rep_n     vss   nmos_slvt l=20n nfin=1   $ closed switch
-Nrna   rep_n     vbn       rep_nm    vss   nmos_lvt  l=20n nfin=1   $ unit sink
-Nrnb   rep_nm    vbn       vss       vss   nmos_lvt  l=20n nfin=1   $ unit sink
+* The replica is drawn as 16 units like those of the trim bits. Its threshold
+* spread moves the currents of every code, and at one unit it set most of the
+* UP and DN mismatch of a die.
+Nrpa   rep_pm_2  vbp       vdd       vdd   pmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nrpc   rep_pm_1  vbp       rep_pm_2  vdd   pmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nrpd   rep_pm    vbp       rep_pm_1  vdd   pmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nrpb   rep_p     vbp       rep_pm    vdd   pmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nrps   replica   vss       rep_p     vdd   pmos_slvt l=20n nfin=16  $ closed switch, 1 fin per unit
+Nrns   replica   vdd       rep_n     vss   nmos_slvt l=20n nfin=16  $ closed switch, 1 fin per unit
+Nrna   rep_nm_2  vbn       vss       vss   nmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nrnc   rep_nm_1  vbn       rep_nm_2  vss   nmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nrnd   rep_nm    vbn       rep_nm_1  vss   nmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nrnb   rep_n     vbn       rep_nm    vss   nmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
 
 * n input half
 Nmt1   match_nt1 vbn_tail  vss       vss   nmos_lvt  l=20n nfin=2   $ tail, 5 uA
@@ -136,27 +145,50 @@ Ng0d   gn0       trim0_n   vss       vss   nmos_lvt  l=20n nfin=1   $ bit off, g
 * Only the device next to the switches is gated by its trim bit. The rail-side
 * device stays biased, so a cleared bit's midpoint sits at the rail and not
 * on leakage, which the DC solution needs at ff.
-Ns4a   src4      vbp       vdd       vdd   pmos_lvt  l=20n nfin=16  $ 16 units
-Ns4b   src4b     gp4       src4      vdd   pmos_lvt  l=20n nfin=16  $ 16 units
-Ns3a   src3      vbp       vdd       vdd   pmos_lvt  l=20n nfin=8   $ 8 units
-Ns3b   src3b     gp3       src3      vdd   pmos_lvt  l=20n nfin=8   $ 8 units
-Ns2a   src2      vbp       vdd       vdd   pmos_lvt  l=20n nfin=4   $ 4 units
-Ns2b   src2b     gp2       src2      vdd   pmos_lvt  l=20n nfin=4   $ 4 units
-Ns1a   src1      vbp       vdd       vdd   pmos_lvt  l=20n nfin=2   $ 2 units
-Ns1b   src1b     gp1       src1      vdd   pmos_lvt  l=20n nfin=2   $ 2 units
-Ns0a   src0      vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   $ 1 unit
-Ns0b   src0b     gp0       src0      vdd   pmos_lvt  l=20n nfin=1   $ 1 unit
+* Every unit is a stack of four 2-fin devices. It has the W/L of a stack of
+* two 1-fin devices, so vbp and vbn keep their levels, and four times the
+* gate area, which halves the threshold spread per unit.
+Ns4a   src4_2    vbp       vdd       vdd   pmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Ns4c   src4_1    vbp       src4_2    vdd   pmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Ns4d   src4      vbp       src4_1    vdd   pmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Ns4b   src4b     gp4       src4      vdd   pmos_lvt  l=20n nfin=32  $ 16 units at 2 fins, gated
+Ns3a   src3_2    vbp       vdd       vdd   pmos_lvt  l=20n nfin=16  $ 8 units at 2 fins
+Ns3c   src3_1    vbp       src3_2    vdd   pmos_lvt  l=20n nfin=16  $ 8 units at 2 fins
+Ns3d   src3      vbp       src3_1    vdd   pmos_lvt  l=20n nfin=16  $ 8 units at 2 fins
+Ns3b   src3b     gp3       src3      vdd   pmos_lvt  l=20n nfin=16  $ 8 units at 2 fins, gated
+Ns2a   src2_2    vbp       vdd       vdd   pmos_lvt  l=20n nfin=8   $ 4 units at 2 fins
+Ns2c   src2_1    vbp       src2_2    vdd   pmos_lvt  l=20n nfin=8   $ 4 units at 2 fins
+Ns2d   src2      vbp       src2_1    vdd   pmos_lvt  l=20n nfin=8   $ 4 units at 2 fins
+Ns2b   src2b     gp2       src2      vdd   pmos_lvt  l=20n nfin=8   $ 4 units at 2 fins, gated
+Ns1a   src1_2    vbp       vdd       vdd   pmos_lvt  l=20n nfin=4   $ 2 units at 2 fins
+Ns1c   src1_1    vbp       src1_2    vdd   pmos_lvt  l=20n nfin=4   $ 2 units at 2 fins
+Ns1d   src1      vbp       src1_1    vdd   pmos_lvt  l=20n nfin=4   $ 2 units at 2 fins
+Ns1b   src1b     gp1       src1      vdd   pmos_lvt  l=20n nfin=4   $ 2 units at 2 fins, gated
+Ns0a   src0_2    vbp       vdd       vdd   pmos_lvt  l=20n nfin=2   $ 1 unit at 2 fins
+Ns0c   src0_1    vbp       src0_2    vdd   pmos_lvt  l=20n nfin=2   $ 1 unit at 2 fins
+Ns0d   src0      vbp       src0_1    vdd   pmos_lvt  l=20n nfin=2   $ 1 unit at 2 fins
+Ns0b   src0b     gp0       src0      vdd   pmos_lvt  l=20n nfin=2   $ 1 unit at 2 fins, gated
 
-Nk4a   snk4      vbn       vss       vss   nmos_lvt  l=20n nfin=16  $ 16 units
-Nk4b   snk4b     gn4       snk4      vss   nmos_lvt  l=20n nfin=16  $ 16 units
-Nk3a   snk3      vbn       vss       vss   nmos_lvt  l=20n nfin=8   $ 8 units
-Nk3b   snk3b     gn3       snk3      vss   nmos_lvt  l=20n nfin=8   $ 8 units
-Nk2a   snk2      vbn       vss       vss   nmos_lvt  l=20n nfin=4   $ 4 units
-Nk2b   snk2b     gn2       snk2      vss   nmos_lvt  l=20n nfin=4   $ 4 units
-Nk1a   snk1      vbn       vss       vss   nmos_lvt  l=20n nfin=2   $ 2 units
-Nk1b   snk1b     gn1       snk1      vss   nmos_lvt  l=20n nfin=2   $ 2 units
-Nk0a   snk0      vbn       vss       vss   nmos_lvt  l=20n nfin=1   $ 1 unit
-Nk0b   snk0b     gn0       snk0      vss   nmos_lvt  l=20n nfin=1   $ 1 unit
+Nk4a   snk4_2    vbn       vss       vss   nmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nk4c   snk4_1    vbn       snk4_2    vss   nmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nk4d   snk4      vbn       snk4_1    vss   nmos_lvt  l=20n nfin=32  $ 16 units at 2 fins
+Nk4b   snk4b     gn4       snk4      vss   nmos_lvt  l=20n nfin=32  $ 16 units at 2 fins, gated
+Nk3a   snk3_2    vbn       vss       vss   nmos_lvt  l=20n nfin=16  $ 8 units at 2 fins
+Nk3c   snk3_1    vbn       snk3_2    vss   nmos_lvt  l=20n nfin=16  $ 8 units at 2 fins
+Nk3d   snk3      vbn       snk3_1    vss   nmos_lvt  l=20n nfin=16  $ 8 units at 2 fins
+Nk3b   snk3b     gn3       snk3      vss   nmos_lvt  l=20n nfin=16  $ 8 units at 2 fins, gated
+Nk2a   snk2_2    vbn       vss       vss   nmos_lvt  l=20n nfin=8   $ 4 units at 2 fins
+Nk2c   snk2_1    vbn       snk2_2    vss   nmos_lvt  l=20n nfin=8   $ 4 units at 2 fins
+Nk2d   snk2      vbn       snk2_1    vss   nmos_lvt  l=20n nfin=8   $ 4 units at 2 fins
+Nk2b   snk2b     gn2       snk2      vss   nmos_lvt  l=20n nfin=8   $ 4 units at 2 fins, gated
+Nk1a   snk1_2    vbn       vss       vss   nmos_lvt  l=20n nfin=4   $ 2 units at 2 fins
+Nk1c   snk1_1    vbn       snk1_2    vss   nmos_lvt  l=20n nfin=4   $ 2 units at 2 fins
+Nk1d   snk1      vbn       snk1_1    vss   nmos_lvt  l=20n nfin=4   $ 2 units at 2 fins
+Nk1b   snk1b     gn1       snk1      vss   nmos_lvt  l=20n nfin=4   $ 2 units at 2 fins, gated
+Nk0a   snk0_2    vbn       vss       vss   nmos_lvt  l=20n nfin=2   $ 1 unit at 2 fins
+Nk0c   snk0_1    vbn       snk0_2    vss   nmos_lvt  l=20n nfin=2   $ 1 unit at 2 fins
+Nk0d   snk0      vbn       snk0_1    vss   nmos_lvt  l=20n nfin=2   $ 1 unit at 2 fins
+Nk0b   snk0b     gn0       snk0      vss   nmos_lvt  l=20n nfin=2   $ 1 unit at 2 fins, gated
 
 * ----------------------------------------------------------------------------
 * Switch gating
@@ -344,4 +376,28 @@ Cw94   match_ml     vss  {cwire}
 Cw95   match_mr     vss  {cwire}
 Cw96   match_sl     vss  {cwire}
 Cw97   match_sr     vss  {cwire}
+Cx01   rep_pm_1     vss  {cwire}
+Cx02   rep_pm_2     vss  {cwire}
+Cx03   rep_nm_1     vss  {cwire}
+Cx04   rep_nm_2     vss  {cwire}
+Cx05   src4_1       vss  {cwire}
+Cx06   src4_2       vss  {cwire}
+Cx07   src3_1       vss  {cwire}
+Cx08   src3_2       vss  {cwire}
+Cx09   src2_1       vss  {cwire}
+Cx10   src2_2       vss  {cwire}
+Cx11   src1_1       vss  {cwire}
+Cx12   src1_2       vss  {cwire}
+Cx13   src0_1       vss  {cwire}
+Cx14   src0_2       vss  {cwire}
+Cx15   snk4_1       vss  {cwire}
+Cx16   snk4_2       vss  {cwire}
+Cx17   snk3_1       vss  {cwire}
+Cx18   snk3_2       vss  {cwire}
+Cx19   snk2_1       vss  {cwire}
+Cx20   snk2_2       vss  {cwire}
+Cx21   snk1_1       vss  {cwire}
+Cx22   snk1_2       vss  {cwire}
+Cx23   snk0_1       vss  {cwire}
+Cx24   snk0_2       vss  {cwire}
 .ends cp
