@@ -49,6 +49,18 @@ LOGIC_STOP       = 600e-9
 GATE_ALLOWANCE   = 3 / F_REF
 BIAS_CYCLES      = 3
 SETTLE_CYCLES    = 4
+LOCK_COUNT       = 24
+
+# ----------------------------------------------------------------------------
+# Aligned start
+# ----------------------------------------------------------------------------
+# The first comparison starts ALIGN_STEP plus ALIGN_GAIN cycles of the ring's
+# drift at the force level from zero, the gain being the model's choice.
+ALIGN_STEP       = 20e-12
+ALIGN_GAINS      = range(0, 25)
+ALIGN_LIMIT      = 1.2e-9
+ALIGN_OFFSET_MIN = 10e6
+ALIGN_CYCLES     = 60
 
 # A 4 ps step gives the ring's 250 ps period 62 points. At ff the loop deck
 # stalls at 4 ps (doc/notes/loop-logic-ff-step.md), so ff runs at 3 ps, and a
@@ -83,7 +95,8 @@ def build_logic(folder, band, trim):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["ngspice", "vlnggen", "--", "--timing", "-sv", "-Wno-fatal", f"-I{ROOT / 'rtl'}",
                "--top-module", top, f"-GBAND={band}", f"-GTRIM={trim}",
-               f"-GBIAS_CYCLES={BIAS_CYCLES}", f"-GSETTLE_CYCLES={SETTLE_CYCLES}", f"{top}.v", *sources]
+               f"-GBIAS_CYCLES={BIAS_CYCLES}", f"-GSETTLE_CYCLES={SETTLE_CYCLES}",
+               f"-GLOCK_CYCLES={LOCK_COUNT}", f"{top}.v", *sources]
     with open(folder / "logic_build.log", "w") as log:
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     library = folder / LOGIC_LIBRARY
@@ -238,13 +251,15 @@ def start_offset(data, level, before):
 
 
 def model_figures(kvco, pump, filter_parts, reset, times, errors, node=None, offset_hz=0.0):
-    """The model's response to the measured step against the measured response.
+    """The model's response to the measured start against the measured response.
 
     kvco is the ring's gain in Hz/V, whose magnitude the model takes. The
     measured response starts at the first reference edge after the release,
     which is where the model places its step. node, when given, replaces C2
     by the capacitance measured on vctrl, and offset_hz starts the ring that
-    far from its lock frequency."""
+    far from its lock frequency. Both responses are scaled by the model's
+    largest error, so that a start led by the offset is compared as well as
+    one led by the step."""
     up, down = pump
     r, c1, c2 = filter_parts
     icp = 0.5 * (up + down)
@@ -254,12 +269,67 @@ def model_figures(kvco, pump, filter_parts, reset, times, errors, node=None, off
     step = float(errors[0])
     model_times, model_errors = step_response(loop, F_REF, reset, step, len(errors), mismatch=(up - down) / icp,
                                               offset_v=offset_hz / loop.kvco)
-    agreement = model_agreement(model_times, model_errors, np.asarray(times) - times[0], errors, step)
+    peak = float(model_errors[np.argmax(np.abs(model_errors))])
+    agreement = model_agreement(model_times, model_errors, np.asarray(times) - times[0], errors, peak)
     return {
+        "model_peak_ps": peak * 1e12,
         "model_error_pct": agreement.figure_pct,
         "model_rms_pct": agreement.rms_pct,
         "model_half_time_pct": agreement.half_time_pct,
     }
+
+
+def settle_cycles(errors, tolerance):
+    """Reference cycles until the error stays within tolerance."""
+    outside = np.flatnonzero(~(np.abs(errors) < tolerance))
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+def align_gain(kvco, pump, filter_parts, reset, offset_hz):
+    """Cycles of drift by which the first error is set against the ring's offset.
+
+    The model is started at ALIGN_STEP plus each gain times the drift of the
+    divider per reference cycle, and the gain that keeps it soonest within
+    LOCK_TOLERANCE is taken, the smaller on a tie. The gain belongs to the
+    loop, so an offset under ALIGN_OFFSET_MIN is taken at that size."""
+    up, down = pump
+    r, c1, c2 = filter_parts
+    icp = 0.5 * (up + down)
+    if not kvco < 0:
+        raise BenchError(f"the ring's frequency rises with vctrl ({kvco:g} Hz/V), the loop needs it to fall")
+    loop = Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=-kvco, ratio=RATIO, delay=0.5 / F_REF)
+    if abs(offset_hz) < ALIGN_OFFSET_MIN:
+        offset_hz = ALIGN_OFFSET_MIN if offset_hz >= 0 else -ALIGN_OFFSET_MIN
+    drift = -offset_hz / (F_TARGET * F_REF)
+    best = None
+    for gain in ALIGN_GAINS:
+        start = ALIGN_STEP + gain * drift
+        if abs(start) > ALIGN_LIMIT:
+            break
+        _, errors = step_response(loop, F_REF, reset, start, ALIGN_CYCLES, mismatch=(up - down) / icp,
+                                  offset_v=offset_hz / loop.kvco)
+        cycles = settle_cycles(errors, LOCK_TOLERANCE)
+        if best is None or cycles < best[0]:
+            best = (cycles, gain)
+    return best[1]
+
+
+def force_offset(voltages, frequencies, vdd):
+    """The ring's frequency over its target at the middle force level, from the band's curve (GHz)."""
+    middle = 0.5 * vdd
+    if not voltages[0] <= middle <= voltages[-1]:
+        raise BenchError(f"the middle force level {middle:.4f} V lies outside the curve's "
+                         f"{voltages[0]} to {voltages[-1]} V")
+    return float(np.interp(middle, voltages, frequencies)) * 1e9 - F_TARGET
+
+
+def check_align(log):
+    """The first error that the deck set, which must lie well inside the PFD's range."""
+    start = measure.figure(log, "align_error_s")
+    if not abs(start) <= ALIGN_LIMIT + 0.1e-9:
+        raise BenchError(f"the deck set the first error to {start * 1e12:.1f} ps, beyond "
+                         f"{ALIGN_LIMIT * 1e12:.0f} ps")
+    return start
 
 
 # ----------------------------------------------------------------------------
@@ -277,7 +347,7 @@ def model_start(corner):
     """The model's cold start at RATIO, fitted from this corner's block runs.
 
     Returns the start (band, trim, lock voltage) that the logic reached in
-    the model. The blocks bench runs the same fit, but benches share no
+    the model, and the PFD's reset pulse. The blocks bench runs the same fit, but benches share no
     results, so the loop bench runs it again."""
     voltages, table = ring.ring_table(corner)
     unwanted = ring.unwanted_ratios(corner)
@@ -288,22 +358,24 @@ def model_start(corner):
     except run_model.ModelError as error:
         raise BenchError(f"model build: {error}") from None
     start, _ = model_fit.calibrated_loop(params, RATIO, corner.work / "model")
-    return start
+    return start, params["pfd_reset_s"]
 
 
-def loop_deck_params(t_max, max_step):
+def loop_deck_params(t_max, max_step, gain=0):
     return {
         "tstop": f"{t_max * 1e12:.2f}p",
         "tmax": max_step,
         "window": f"{(LOCK_WINDOW + GATE_ALLOWANCE) * 1e12:.2f}p",
+        "align": f"{ALIGN_STEP * 1e12:.2f}p",
+        "gain": f"{gain:d}",
     }
 
 
-def run_logic_loop(corner, band, code, t_max, max_step):
+def run_logic_loop(corner, band, code, t_max, max_step, gain=0):
     """The loop deck under the logic. Returns (folder, log, data, CPU seconds of the run)."""
     folder = corner.folder("loop")
     build_logic(folder, band, code)
-    (folder / "loop.sp").write_text(render("loop.sp", loop_deck_params(t_max, max_step)))
+    (folder / "loop.sp").write_text(render("loop.sp", loop_deck_params(t_max, max_step, gain)))
     started = child_cpu_s()
     log = measure.run_ngspice("loop.sp", folder, outputs=["loop.dat"])
     cpu = child_cpu_s() - started
@@ -316,7 +388,7 @@ def loop_step(corner_name, max_step=None):
 
 
 def run_loop(corner, t_max=None, timing_only=False, max_step=None):
-    start = model_start(corner)
+    start, model_reset = model_start(corner)
     band, code = start["band"], start["trim"]
     voltages, frequencies = ring.tuning_curve(corner, band)
     vlock = ring.voltage_for(voltages, frequencies, F_TARGET / 1e9)
@@ -335,9 +407,17 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
     print(f"mismatch_point_v = {worst['vctrl_v']:.4f}")
     die = mismatch.seeded(corner, seed)
 
+    # aligned start
+    pump = blockdecks.pump_currents(die, [code])[code]
+    filter_parts = model_fit.filter_values(die.cells, die.header)
+    predicted = force_offset(voltages, frequencies, corner.vdd)
+    gain = align_gain(kvco, pump, filter_parts, model_reset, predicted)
+    print(f"force_offset_mhz = {predicted / 1e6:.4f}")
+    print(f"align_gain_cycles = {gain}")
+
     # loop run
     t_max = t_max or LOGIC_STOP
-    folder, log, data, cpu = run_logic_loop(die, band, code, t_max, loop_step(corner.name, max_step))
+    folder, log, data, cpu = run_logic_loop(die, band, code, t_max, loop_step(corner.name, max_step), gain)
     level = 0.5 * corner.vdd
     if "window_stop_s" not in measure.parse_figures(log):
         measure.check_end(data, t_max)
@@ -349,6 +429,7 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
             raise BenchError(f"the logic declared lock at {locks[0] * 1e9:.1f} ns, but the deck did not stop on it")
         raise BenchError(f"the logic never declared lock within {t_max * 1e9:.0f} ns")
     t_stop = run_end(log, data)
+    print(f"align_error_ps = {check_align(log) * 1e12:.3f}")
     release, locked = logic_events(data, level)
     print(f"loop_cpu_s_per_ns = {cpu / (t_stop * 1e9):.3f}")
     print(f"loop_stop_ns = {t_stop * 1e9:.3f}")
@@ -362,8 +443,6 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
     print_figures(figures)
 
     # model
-    pump = blockdecks.pump_currents(die, [code])[code]
-    filter_parts = model_fit.filter_values(die.cells, die.header)
     reset = reset_pulse(data, level, t_stop - LOCK_WINDOW)
     print_figures({
         "pump_up_ua": pump[0] * 1e6, "pump_dn_ua": pump[1] * 1e6, "reset_pulse_ps": reset * 1e12,
@@ -376,7 +455,7 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
     print_figures({"vctrl_node_pf": node * 1e12, "start_offset_mhz": offset / 1e6})
     print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors, node, offset))
     print("The model figures compare the loop model, fitted from this bench's ring, pump and filter values, "
-          "with the transistor schematic's phase-step response.")
+          "with the transistor schematic's response to the same start, phase step and frequency offset.")
     print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
 
 

@@ -149,17 +149,24 @@ def _response(times, errors, what):
 
 
 def _half_time(times, share, what):
-    """First time the error falls to half the step, interpolated."""
-    below = np.flatnonzero(share <= 0.5)
+    """First time after the response's peak at which it falls to half the scale, interpolated."""
+    peak = int(np.argmax(share))
+    below = np.flatnonzero(share[peak:] <= 0.5)
     if below.size == 0:
         raise ModelError(f"{what} response never falls to half the step")
-    i = below[0]
+    i = peak + below[0]
     if i == 0:
         raise ModelError(f"{what} response starts below half the step")
     return times[i - 1] + (share[i - 1] - 0.5) / (share[i - 1] - share[i]) * (times[i] - times[i - 1])
 
 
 def model_agreement(t_model, e_model, t_meas, e_meas, step):
+    """Model and measured responses to one disturbance, both scaled by step.
+
+    step is the size of the disturbance. For a phase step alone it is the
+    step, and for a start that also carries a frequency offset it is the
+    model's largest error, which may come some cycles after the start. The
+    window ends at the model's first zero crossing after its peak."""
     t_model, e_model = _response(t_model, e_model, "model")
     t_meas, e_meas = _response(t_meas, e_meas, "measured")
     if not (math.isfinite(step) and step != 0):
@@ -168,7 +175,8 @@ def model_agreement(t_model, e_model, t_meas, e_meas, step):
     measured = e_meas / step
 
     # window up to the model's zero crossing
-    crossed = np.flatnonzero(model <= 0)
+    peak = int(np.argmax(model))
+    crossed = peak + np.flatnonzero(model[peak:] <= 0)
     if crossed.size == 0:
         raise ModelError("the model's error never crosses zero")
     window = slice(0, crossed[0])

@@ -3,11 +3,13 @@
 // ============================================================================
 `timescale 1ps / 1fs
 
-// The two waits are shortened only by the transistor loop bench, whose run
-// cannot afford a microsecond of bias settling.
+// The two waits and the lock count are shortened only by the transistor loop
+// bench, whose run cannot afford a microsecond of bias settling or 64 clean
+// cycles before its own lock window.
 module pll_ctrl #(
     parameter int BIAS_CYCLES   = 250,
-    parameter int SETTLE_CYCLES = 64
+    parameter int SETTLE_CYCLES = 64,
+    parameter int LOCK_CYCLES   = 64
 ) (
     input  logic       ref_clk,
     input  logic       div_mid,
@@ -211,7 +213,9 @@ module pll_ctrl #(
     // ------------------------------------------------------------------------
     // Lock and loss of reference
     // ------------------------------------------------------------------------
-    lock_detect u_lock_detect (
+    lock_detect #(
+        .LOCK_CYCLES (LOCK_CYCLES)
+    ) u_lock_detect (
         .ref_clk   (ref_clk),
         .ref_rst_n (ref_rst_n),
         .div_mid   (div_mid),

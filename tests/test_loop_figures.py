@@ -479,8 +479,8 @@ def test_run_end_against_the_data():
 
 
 def test_deck_parameters_on_the_picosecond_grid():
-    params = pll_bench.loop_deck_params(500e-9, "4p")
-    assert params == {"tstop": "500000.00p", "tmax": "4p", "window": "92000.00p"}
+    params = pll_bench.loop_deck_params(500e-9, "4p", 13)
+    assert params == {"tstop": "500000.00p", "tmax": "4p", "window": "92000.00p", "align": "20.00p", "gain": "13"}
 
 
 def test_loop_step_by_corner():

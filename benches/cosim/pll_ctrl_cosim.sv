@@ -10,7 +10,8 @@ module pll_ctrl_cosim #(
     parameter int BAND          = 16,
     parameter int TRIM          = 16,
     parameter int BIAS_CYCLES   = 3,
-    parameter int SETTLE_CYCLES = 4
+    parameter int SETTLE_CYCLES = 4,
+    parameter int LOCK_CYCLES   = 24
 ) (
     input  logic [4:0]  inputs,
     output logic [24:0] outputs
@@ -89,7 +90,8 @@ module pll_ctrl_cosim #(
     // ------------------------------------------------------------------------
     pll_ctrl #(
         .BIAS_CYCLES   (BIAS_CYCLES),
-        .SETTLE_CYCLES (SETTLE_CYCLES)
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .LOCK_CYCLES   (LOCK_CYCLES)
     ) u_ctrl (
         .ref_clk    (ref_clk),
         .div_mid    (div_mid),

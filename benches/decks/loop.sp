@@ -10,10 +10,18 @@ PLL closed loop on transistors, started and watched by the real logic
 .param tstop=600n  $ set by the bench
 .param tmax=4p     $ set by the bench
 .param window=92n  $ set by the bench
+.param align=20p   $ set by the bench
+.param gain=0      $ set by the bench
 
 .param edge=20p
 .csparam level={0.5*vdd}
 .csparam window={window}
+.csparam tstop={tstop}
+.csparam align={align}
+.csparam gain={gain}
+.csparam edge={edge}
+.csparam pulse_high={2n-edge}
+.csparam period_ref=4n
 
 * ----------------------------------------------------------------------------
 * Bench inverter
@@ -41,6 +49,13 @@ Rref   refsrc refa 1k
 Cref   refa   0 10f
 xrefa  vbench 0 refa refb bench_inv
 xrefb  vbench 0 refb ref  bench_inv
+
+* ----------------------------------------------------------------------------
+* Window stop
+* ----------------------------------------------------------------------------
+* Moved by the control block to rise at the end of the lock window, where the
+* run stops on it. A stop on time alone missed that point at ff.
+Vwin   win 0 pulse(0 {vdd} {2*tstop} {edge} {edge} {tstop} {4*tstop})
 
 * ----------------------------------------------------------------------------
 * Logic
@@ -111,19 +126,72 @@ Cout clk_out 0 {10f*cscale}
 .tran 1p {tstop} 0 {tmax} uic
 
 .control
+* ----------------------------------------------------------------------------
+* Aligned start
+* ----------------------------------------------------------------------------
+* The run stops where the ring stops for the release (the second rise of
+* ring_reset), at its restart, and at the counter's early div edge. The
+* divider period before the stop gives the ring's drift at the force level.
+* The reference is then moved so that the first comparison starts from
+* align + gain x (period - 4 ns), which sets out against the drift to come.
+* Moving the reference ends its high phase at once, so the logic releases
+* the PFD there and that one reference period is stretched.
+* A run too short for the release (the 0.2 ns elaboration) runs straight
+* through.
+if tstop lt 100n
+  run
+else
+  stop when time = 2n
+  run
+  delete all
+  stop when v(ring_reset) < $&level
+  resume
+  delete all
+  stop when v(ring_reset) > $&level
+  resume
+  meas tran ring_last when v(div)=$&level rise=last
+  let ring_from = ring_last - 6n
+  meas tran ring_before when v(div)=$&level rise=1 td=$&ring_from
+  let period = ring_last - ring_before
+  delete all
+  stop when v(ring_reset) < $&level
+  resume
+  let restart = time[length(time) - 1]
+  delete all
+  stop when v(div) > $&level
+  resume
+  meas tran early when v(div)=$&level rise=1 td=$&restart
+  meas tran first when v(ref)=$&level rise=1
+  let delay = first - 1n
+  let target = early + period
+  let lead = align + gain * (period - period_ref)
+  let reference = target - lead - delay
+  let high = 2*level
+  echo "align_period_s = $&period"
+  echo "align_error_s = $&lead"
+  echo "align_reference_s = $&reference"
+  alter @vref[pulse] = [ 0 $&high $&reference $&edge $&edge $&pulse_high 4n ]
+  delete all
+
+* ----------------------------------------------------------------------------
+* Lock and window
+* ----------------------------------------------------------------------------
 * The run stops when the logic declares lock, and again one lock window
 * later. Without lock it runs to tstop, and the bench fails it.
-stop when v(lock) > $&level
-run
-let last = length(time) - 1
-let tnow = time[last]
-echo "lock_stop_s = $&tnow"
-if v(lock)[last] gt level
-  let tend = tnow + window
-  echo "window_stop_s = $&tend"
-  delete all
-  stop when time = $&tend
+  stop when v(lock) > $&level
   resume
+  let last = length(time) - 1
+  let tnow = time[last]
+  echo "lock_stop_s = $&tnow"
+  if v(lock)[last] gt level
+    let tend = tnow + window
+    let rise_at = tend - 0.5*edge
+    echo "window_stop_s = $&tend"
+    delete all
+    alter @vwin[pulse] = [ 0 $&high $&rise_at $&edge $&edge 1u 2u ]
+    stop when v(win) > $&level
+    resume
+  end
 end
 set wr_singlescale
 set wr_vecnames
