@@ -166,7 +166,8 @@ def model_agreement(t_model, e_model, t_meas, e_meas, step):
     step is the size of the disturbance. For a phase step alone it is the
     step, and for a start that also carries a frequency offset it is the
     model's largest error, which may come some cycles after the start. The
-    window ends at the model's first zero crossing after its peak."""
+    window ends at the model's first zero crossing after its peak, or with
+    the measured record where the model does not cross."""
     t_model, e_model = _response(t_model, e_model, "model")
     t_meas, e_meas = _response(t_meas, e_meas, "measured")
     if not (math.isfinite(step) and step != 0):
@@ -175,14 +176,19 @@ def model_agreement(t_model, e_model, t_meas, e_meas, step):
     measured = e_meas / step
 
     # window up to the model's zero crossing
+    # A start led by a frequency offset decays onto its tail without crossing
+    # within the run, so the window then takes the model's record as far as
+    # the measured one reaches.
     peak = int(np.argmax(model))
     crossed = peak + np.flatnonzero(model[peak:] <= 0)
-    if crossed.size == 0:
-        raise ModelError("the model's error never crosses zero")
-    window = slice(0, crossed[0])
-    if crossed[0] < MINIMUM_WINDOW:
-        raise ModelError(f"window holds {crossed[0]} points, needs {MINIMUM_WINDOW}")
-    if t_model[0] < t_meas[0] or t_model[crossed[0] - 1] > t_meas[-1]:
+    if crossed.size:
+        end = int(crossed[0])
+    else:
+        end = int(np.count_nonzero(t_model <= t_meas[-1]))
+    window = slice(0, end)
+    if end < MINIMUM_WINDOW:
+        raise ModelError(f"window holds {end} points, needs {MINIMUM_WINDOW}")
+    if t_model[0] < t_meas[0] or t_model[end - 1] > t_meas[-1]:
         raise ModelError("the measured response does not span the model's window")
     difference = np.interp(t_model[window], t_meas, measured) - model[window]
     rms_pct = 100.0 * math.sqrt(np.mean(difference ** 2))
@@ -193,7 +199,7 @@ def model_agreement(t_model, e_model, t_meas, e_meas, step):
     half_time_pct = 100.0 * abs(half_measured - half_model) / (half_model - t_model[0])
 
     return Agreement(float(max(rms_pct, half_time_pct)), rms_pct, float(half_time_pct), float(half_model),
-                     float(half_measured), float(t_model[crossed[0] - 1]))
+                     float(half_measured), float(t_model[end - 1]))
 
 
 def model_error_pct(t_model, e_model, t_meas, e_meas, step):

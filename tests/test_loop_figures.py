@@ -280,6 +280,49 @@ def test_model_sees_doubled_and_halved_gain():
         assert figures["model_error_pct"] > 20
 
 
+def offset_response(offset_hz, start=20e-12, cycles=MEASURED, icp_scale=1.0):
+    """A start led by the ring's frequency offset, as the aligned start gives it."""
+    up, down = (current * icp_scale for current in PUMP)
+    icp = 0.5 * (up + down)
+    loop = Loop(icp=icp, r=FILTER[0], c1=FILTER[1], c2=FILTER[2], kvco=-KVCO, ratio=16, delay=0.5 * PERIOD)
+    times, errors = step_response(loop, 1 / PERIOD, RESET, start, cycles, mismatch=(up - down) / icp,
+                                  offset_v=offset_hz / loop.kvco)
+    return times + 53e-9, errors
+
+
+def test_model_follows_an_offset_led_start():
+    # 15 MHz slow carries the error from 20 ps past 50 ps before it falls
+    times, errors = offset_response(-15e6)
+    assert np.max(errors) > 2.5 * errors[0]
+    figures = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors, offset_hz=-15e6)
+    assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.5)
+    assert figures["model_peak_ps"] == pytest.approx(np.max(errors) * 1e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset_hz", [15e6, -15e6])
+def test_model_with_the_offset_swapped_fails(offset_hz):
+    times, errors = offset_response(offset_hz)
+    try:
+        figure = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors, offset_hz=-offset_hz)["model_error_pct"]
+    except ModelError:
+        figure = math.inf
+    assert figure > 20
+
+
+def test_model_sees_halved_gain_on_an_offset_led_start():
+    times, errors = offset_response(-15e6, cycles=60, icp_scale=0.5)
+    figures = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors, offset_hz=-15e6)
+    assert figures["model_error_pct"] > 20
+
+
+def test_model_refuses_garbled_offset_led_start():
+    times, errors = offset_response(-15e6)
+    errors = errors.copy()
+    errors[5] = np.nan
+    with pytest.raises(ModelError):
+        pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors, offset_hz=-15e6)
+
+
 def test_model_refuses_rising_ring_gain():
     times, errors = measured_response()
     with pytest.raises(BenchError):
@@ -399,6 +442,65 @@ def test_step_model_start_offset():
     assert np.diff(errors) == pytest.approx(np.full(4, -4e-12), rel=1e-3, abs=0)
     _, still = step_response(loop, 250e6, 30e-12, 100e-12, 5)
     assert still == pytest.approx(np.full(5, 100e-12), rel=1e-3, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Aligned start
+# ----------------------------------------------------------------------------
+def test_settle_cycles_known_answer():
+    errors = np.array([90, 40, -25, 19, -5, 21, 3, 2]) * 1e-12
+    assert pll_bench.settle_cycles(errors, 20e-12) == 6
+    assert pll_bench.settle_cycles(errors[::-1], 20e-12) == 8
+    assert pll_bench.settle_cycles(np.zeros(4), 20e-12) == 0
+    errors[7] = np.nan
+    assert pll_bench.settle_cycles(errors, 20e-12) == 8
+
+
+def align_loop():
+    icp = 0.5 * sum(PUMP)
+    return Loop(icp=icp, r=FILTER[0], c1=FILTER[1], c2=FILTER[2], kvco=-KVCO, ratio=16, delay=0.5 * PERIOD)
+
+
+@pytest.mark.parametrize("offset_hz", [30e6, -30e6])
+def test_align_gain_sets_out_against_the_drift(offset_hz):
+    gain = pll_bench.align_gain(KVCO, PUMP, FILTER, RESET, offset_hz)
+    drift = -offset_hz / (4e9 * 250e6)
+    start = pll_bench.ALIGN_STEP + gain * drift
+    assert gain >= 5 and abs(start) > 100e-12 and np.sign(start) == np.sign(drift)
+
+    # the chosen start settles sooner than the bare step
+    mismatch = (PUMP[0] - PUMP[1]) / (0.5 * sum(PUMP))
+    loop = align_loop()
+    cycles = {}
+    for first in (pll_bench.ALIGN_STEP, start):
+        _, errors = step_response(loop, 250e6, RESET, first, 60, mismatch=mismatch, offset_v=offset_hz / loop.kvco)
+        cycles[first] = pll_bench.settle_cycles(errors, 20e-12)
+    assert cycles[start] < cycles[pll_bench.ALIGN_STEP] - 5
+
+
+def test_align_gain_takes_a_small_offset_at_the_minimum():
+    assert pll_bench.align_gain(KVCO, PUMP, FILTER, RESET, 1e6) == pll_bench.align_gain(
+        KVCO, PUMP, FILTER, RESET, pll_bench.ALIGN_OFFSET_MIN)
+    with pytest.raises(BenchError):
+        pll_bench.align_gain(-KVCO, PUMP, FILTER, RESET, 20e6)
+
+
+def test_force_offset_from_the_curve():
+    voltages = [0.30, 0.35, 0.40]
+    frequencies = [4.10, 4.02, 3.94]
+    assert pll_bench.force_offset(voltages, frequencies, 0.70) == pytest.approx(20e6, rel=1e-9)
+    assert pll_bench.force_offset(voltages, frequencies, 0.76) == pytest.approx(-28e6, rel=1e-9)
+    with pytest.raises(BenchError):
+        pll_bench.force_offset(voltages, frequencies, 0.9)
+
+
+def test_check_align_reads_the_deck():
+    assert pll_bench.check_align("align_error_s = -4.5e-10\n") == pytest.approx(-450e-12)
+    with pytest.raises(BenchError):
+        pll_bench.check_align("align_error_s = 2.1e-09\n")
+    for text in ("", "align_error_s = nan\n", "align_error_s = fast\n"):
+        with pytest.raises(MeasureError):
+            pll_bench.check_align(text)
 
 
 # ----------------------------------------------------------------------------

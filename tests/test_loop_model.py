@@ -301,10 +301,16 @@ def test_response_that_never_settles_fails():
         model_error_pct(times, model, times, np.full(times.size, STEP), STEP)
 
 
-def test_model_that_never_crosses_zero_fails():
-    times, model = ramp(80e-9)
-    with pytest.raises(ModelError, match="crosses zero"):
-        model_error_pct(times, model, times, model, STEP)
+def test_model_that_never_crosses_zero_takes_its_whole_record():
+    # falls to half at 36 ns of 40, the measured copy 5% of the step higher throughout
+    times, model = ramp(72e-9)
+    result = model_agreement(times, model, times, model + 0.05 * STEP, STEP)
+    assert result.window_end_s == pytest.approx(40e-9)
+    assert result.rms_pct == pytest.approx(5.0, rel=1e-9)
+    shorter = model_agreement(times, model, times[:-1], model[:-1], STEP)
+    assert shorter.window_end_s == pytest.approx(36e-9)
+    with pytest.raises(ModelError, match="window"):
+        model_error_pct(times, model, np.array([0.0, 1e-9, 2e-9]), np.full(3, STEP), STEP)
 
 
 def test_short_window_fails():
@@ -368,3 +374,32 @@ def test_filter_and_ring_advance_exactly():
     assert mean + loop.c1 / c * across == pytest.approx(v2, rel=1e-3)
     assert across == pytest.approx(v2 - v1, rel=1e-3)
     assert advanced - f0 * tau == pytest.approx(phase - f0 * tau, rel=1e-3)
+
+
+def hump(peak_s, times=None):
+    """A response that rises from STEP / 2 to STEP at peak_s and then falls linearly to zero at peak_s + 20 ns."""
+    times = np.arange(0, 61e-9, 4e-9) if times is None else times
+    rising = 0.5 * STEP * (1 + times / peak_s)
+    falling = STEP * (1 - (times - peak_s) / 20e-9)
+    return times, np.where(times < peak_s, rising, falling)
+
+
+def test_later_peak_known_answer_in_both_orders():
+    # half the peak falls 10 ns after it, so 2 ns later is 2 / 18 ns of the model's half time
+    times, model = hump(8e-9)
+    for shift, sign in ((2e-9, 1), (-2e-9, -1)):
+        _, measured = hump(8e-9 + shift, times)
+        result = model_agreement(times, sign * model, times, sign * measured, sign * STEP)
+        assert result.half_time_pct == pytest.approx(100 * 2 / 18, rel=1e-6)
+        assert result.window_end_s == pytest.approx(24e-9)
+
+
+def test_later_peak_agrees_with_itself():
+    times, model = hump(8e-9)
+    assert model_error_pct(times, model, times, model, STEP) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_later_peak_with_the_sign_swapped_fails():
+    times, model = hump(8e-9)
+    with pytest.raises(ModelError, match="half the step"):
+        model_error_pct(times, model, times, -model, STEP)
