@@ -62,6 +62,10 @@ ALIGN_LIMIT      = 1.2e-9
 ALIGN_OFFSET_MIN = 10e6
 ALIGN_CYCLES     = 60
 
+# A first pulse of 27 ps at tt read 26.6 pF on vctrl, where pulses of 300 ps
+# and more read 2 to 3 pF, so short pulses are not used.
+NODE_STEP_MIN    = 100e-12
+
 # A 4 ps step gives the ring's 250 ps period 62 points. At ff the loop deck
 # stalls at 4 ps (doc/notes/loop-logic-ff-step.md), so ff runs at 3 ps, and a
 # corner not listed runs at the 2 ps of the other decks.
@@ -222,6 +226,9 @@ def node_capacitance(data, level, icp, first_reference, step, reset):
     The pulse carries icp x |step| in well under the R x C2 time, so nearly
     all of it stays on the node, which holds C2 and the loads of the pump's
     output and the ring's tuning gates."""
+    if not abs(step) >= NODE_STEP_MIN:
+        raise BenchError(f"the first step of {step * 1e12:.1f} ps is under {NODE_STEP_MIN * 1e12:.0f} ps, "
+                         f"too small to read the capacitance on vctrl")
     before = first_reference - 0.2e-9
     after = first_reference + abs(step) + reset + 0.3e-9
     change = float(np.interp(after, data["time"], data["v(vctrl)"]) - np.interp(before, data["time"], data["v(vctrl)"]))
