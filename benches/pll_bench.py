@@ -225,15 +225,20 @@ def node_capacitance(data, level, icp, first_reference, step, reset):
 
     The pulse carries icp x |step| in well under the R x C2 time, so nearly
     all of it stays on the node, which holds C2 and the loads of the pump's
-    output and the ring's tuning gates."""
+    output and the ring's tuning gates. The pulse runs from the earlier of
+    the reference and divider edges to the later one plus the reset. A
+    positive step (divider late) speeds the ring, so it pumps vctrl down."""
     if not abs(step) >= NODE_STEP_MIN:
         raise BenchError(f"the first step of {step * 1e12:.1f} ps is under {NODE_STEP_MIN * 1e12:.0f} ps, "
                          f"too small to read the capacitance on vctrl")
-    before = first_reference - 0.2e-9
-    after = first_reference + abs(step) + reset + 0.3e-9
+    before = min(first_reference, first_reference + step) - 0.2e-9
+    after = max(first_reference, first_reference + step) + reset + 0.3e-9
     change = float(np.interp(after, data["time"], data["v(vctrl)"]) - np.interp(before, data["time"], data["v(vctrl)"]))
     if not abs(change) > 0:
         raise BenchError("vctrl did not move over the first pump pulse")
+    if change * step > 0:
+        raise BenchError(f"vctrl moved {change * 1e3:.2f} mV over the first pump pulse, against its "
+                         f"{step * 1e12:.1f} ps step")
     return icp * abs(step) / abs(change)
 
 
@@ -457,7 +462,11 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
         "filter_c2_pf": filter_parts[2] * 1e12,
     })
     icp = 0.5 * (pump[0] + pump[1])
-    node = node_capacitance(data, level, icp, times[0], float(errors[0]), reset)
+    # Where the divider leads, the first pulse starts before the reference
+    # edge that lifts hold, so the pump dumps most of it. The second one is
+    # read instead.
+    pulse = 0 if errors[0] > 0 else 1
+    node = node_capacitance(data, level, icp, times[pulse], float(errors[pulse]), reset)
     offset = start_offset(data, level, ring_stop(data, level, release))
     print_figures({"vctrl_node_pf": node * 1e12, "start_offset_mhz": offset / 1e6})
     print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors, node, offset))

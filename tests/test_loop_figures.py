@@ -392,12 +392,24 @@ def test_node_capacitance_from_the_first_pulse():
     for sign in (1.0, -1.0):
         data = Vectors()
         data["time"] = t
-        data["v(vctrl)"] = 0.35 + sign * 2e-3 * np.clip((t - 5.0e-9) / 0.1e-9, 0, 1)
+        data["v(vctrl)"] = 0.35 - sign * 2e-3 * np.clip((t - 5.0e-9) / 0.1e-9, 0, 1)
         node = pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, sign * 100e-12, 30e-12)
         assert node == pytest.approx(2e-12, rel=1e-6, abs=0)
     data["v(vctrl)"] = np.full(t.size, 0.35)
     with pytest.raises(BenchError):
         pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, 100e-12, 30e-12)
+
+
+def test_node_capacitance_from_a_leading_divider():
+    # the divider 400 ps ahead of the reference at 5 ns starts the DN pulse at 4.6 ns:
+    # 40 uA for 400 ps is 16 fC, and 8 mV gives 2 pF
+    t = np.linspace(0.0, 10e-9, 10001)
+    data = Vectors()
+    data["time"] = t
+    data["v(vctrl)"] = 0.35 + 8e-3 * np.clip((t - 4.6e-9) / 0.4e-9, 0, 1)
+    assert pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, -400e-12, 30e-12) == pytest.approx(2e-12, rel=1e-6)
+    with pytest.raises(BenchError, match="against"):
+        pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, 400e-12, 30e-12)
 
 
 def test_node_capacitance_refuses_a_short_first_pulse():
