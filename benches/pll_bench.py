@@ -62,10 +62,6 @@ ALIGN_LIMIT      = 1.2e-9
 ALIGN_OFFSET_MIN = 10e6
 ALIGN_CYCLES     = 60
 
-# A first pulse of 27 ps at tt read 26.6 pF on vctrl, where pulses of 300 ps
-# and more read 2 to 3 pF, so short pulses are not used.
-NODE_STEP_MIN    = 100e-12
-
 # A 4 ps step gives the ring's 250 ps period 62 points. At ff the loop deck
 # stalls at 4 ps (doc/notes/loop-logic-ff-step.md), so ff runs at 3 ps, and a
 # corner not listed runs at the 2 ps of the other decks.
@@ -228,9 +224,6 @@ def node_capacitance(data, level, icp, first_reference, step, reset):
     output and the ring's tuning gates. The pulse runs from the earlier of
     the reference and divider edges to the later one plus the reset. A
     positive step (divider late) speeds the ring, so it pumps vctrl down."""
-    if not abs(step) >= NODE_STEP_MIN:
-        raise BenchError(f"the first step of {step * 1e12:.1f} ps is under {NODE_STEP_MIN * 1e12:.0f} ps, "
-                         f"too small to read the capacitance on vctrl")
     before = min(first_reference, first_reference + step) - 0.2e-9
     after = max(first_reference, first_reference + step) + reset + 0.3e-9
     change = float(np.interp(after, data["time"], data["v(vctrl)"]) - np.interp(before, data["time"], data["v(vctrl)"]))

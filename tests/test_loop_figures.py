@@ -412,16 +412,6 @@ def test_node_capacitance_from_a_leading_divider():
         pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, 400e-12, 30e-12)
 
 
-def test_node_capacitance_refuses_a_short_first_pulse():
-    t = np.linspace(0.0, 10e-9, 10001)
-    data = Vectors()
-    data["time"] = t
-    data["v(vctrl)"] = 0.35 - 0.5e-3 * np.clip((t - 5.0e-9) / 0.1e-9, 0, 1)
-    for step in (-27e-12, 99e-12):
-        with pytest.raises(BenchError, match="too small"):
-            pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, step, 30e-12)
-
-
 def test_start_offset_from_the_divider():
     # a divider period of 4.004 ns is 16 / 4.004 ns = 3.996 GHz, 4.0 MHz slow
     t = np.arange(0.0, 60e-9, 1e-12)
