@@ -54,8 +54,9 @@ LOCK_COUNT       = 24
 # ----------------------------------------------------------------------------
 # Aligned start
 # ----------------------------------------------------------------------------
-# The first comparison starts ALIGN_STEP plus ALIGN_GAIN cycles of the ring's
-# drift at the force level from zero, the gain being the model's choice.
+# The first comparison starts ALIGN_STEP plus a number of cycles of the
+# ring's drift at the force level from zero, the model's choice among
+# ALIGN_GAINS.
 ALIGN_STEP       = 20e-12
 ALIGN_GAINS      = range(0, 25)
 ALIGN_LIMIT      = 1.2e-9
@@ -291,7 +292,7 @@ def settle_cycles(errors, tolerance):
 
 
 def align_gain(kvco, pump, filter_parts, reset, offset_hz):
-    """Cycles of drift by which the first error is set against the ring's offset.
+    """Cycles of drift by which the first error is set ahead along the ring's offset.
 
     The model is started at ALIGN_STEP plus each gain times the drift of the
     divider per reference cycle, and the gain that keeps it soonest within

@@ -474,7 +474,7 @@ def align_loop():
 
 
 @pytest.mark.parametrize("offset_hz", [30e6, -30e6])
-def test_align_gain_sets_out_against_the_drift(offset_hz):
+def test_align_gain_starts_ahead_along_the_drift(offset_hz):
     gain = pll_bench.align_gain(KVCO, PUMP, FILTER, RESET, offset_hz)
     drift = -offset_hz / (4e9 * 250e6)
     start = pll_bench.ALIGN_STEP + gain * drift

@@ -133,7 +133,7 @@ Cout clk_out 0 {10f*cscale}
 * ring_reset), at its restart, and at the counter's early div edge. The
 * divider period before the stop gives the ring's drift at the force level.
 * The reference is then moved so that the first comparison starts from
-* align + gain x (period - 4 ns), which sets out against the drift to come.
+* align + gain x (period - 4 ns), ahead along the drift to come.
 * Moving the reference ends its high phase at once, so the logic releases
 * the PFD there and that one reference period is stretched.
 * A run too short for the release (the 0.2 ns elaboration) runs straight
