@@ -15,5 +15,8 @@ The attempts at the model_agreement row are listed below.
 | 1 | `make loop CORNER=tt`, first ring, 100 ps step, trim code 16 | tuning-curve gain, pump current, filter at the corner | 97.4 at tt, 207 at ss |
 | 2 | the same run | C2 taken as 1.95 pF, the node capacitance read by hand from the first pulse | 49 at tt |
 | 3 | clean-clone CI run of commit a5bc68e, redrawn ring, 50 ps step, trimmed codes | node capacitance from the first pump pulse and the ring's frequency at the release | 43.8 at ss; 6.0 at tt and 4.5 at ff computed from the same run's loop data, whose benches had stopped at the lock slope check |
+| 4 | `make loop` under the logic with the aligned start, schematic, pump of commit 5713cd0, tt on a766d76, ss on bbc063e, ff on 0bcb12b | node capacitance from the first pump pulse that the pump delivers, start offset and first error of the run, both responses scaled by the model's peak | 199.8 at tt, 23.3 at ss, 8.7 at ff |
 
 At ss the capacitance read from the first pump pulse came out at 13 pF, which cannot be the node's, so the fit at ss is wrong rather than the loop. Without that fit the figure at ss is 55%. The cause is not found yet, and the row stays pending.
+
+With the start of the logic's aligned release (loop-logic-aligned-start.md) the model follows ff within 8.7% (peak -485.7 ps against a first error of -449.7 ps, start offset +63.4 MHz, node 0.94 pF). At ss it gives 23.3%, held by the time to half the peak, while the RMS difference is 11.4%. The transistor loop there crosses zero about 9 cycles after the model does, and a node of 3 pF instead of the 2.4 pF read would bring the figure to 12%, so the node reading at ss is the first suspect. The sequencer lifts hold on the first comparison's reference edge, so part of the first UP pulse may go to the dump node, which the reading counts as charge on vctrl. At tt the start is only -27.4 ps from a 1.85 MHz offset, and the transistor error then stays between -30 and -11 ps for 40 cycles near its static offset (lock_error 13.4 ps), which the model does not hold, so the comparison measures the offset rather than the response. The row stays unmet at tt and ss.
