@@ -443,12 +443,13 @@ doc/notes/mismatch-pump-budget.md.
        ff (seed 9, code 4), against the 5% that the window allows. The
        replica, the unit reference and the low bits are one-fin devices.
      - High
-     - Not fixed. The replica and unit devices need many more fins, or a
-       matching loop that compares the output currents. The loop bench runs
-       on the worst seed at its trim code, so spur and lock are read on a
-       mismatched instance.
-     - Blocks bench (pump_mismatch_seeds_pct) at every corner. Pending as
-       pump_mismatch_seeds.
+     - Redrawn: the source and sink units of the trim bits are stacks of
+       four 2-fin devices and the replica is 16 units. The worst seed gives
+       under 5% at the loop's trim codes and -8.4%, 7.2% and -9.6% at codes 4
+       to 7 at tt, ss and ff, where the one-fin unit reference still sets
+       it (doc/notes/pump-matching-second-attempt.md).
+     - Blocks bench (pump_mismatch_seeds_pct) at every corner, sign-off run
+       of commit ce81ffc. Pending as pump_mismatch_seeds for codes 4 to 7.
    * - 37
      - At twice the wire loads lock_error at tt moves from 16.61 to 19.35 ps
        (0.65 ps inside 20 ps) and at ss from 15.21 to 18.14 ps. The ss run
@@ -494,19 +495,60 @@ doc/notes/mismatch-pump-budget.md.
        every corner. The pump's UP/DN mismatch on that seed is -13.0% at ss
        and -19.5% at ff.
      - High
-     - Not fixed. One attempt at the pump's matching (units as stacks of
-       four 2-fin devices, a 16-unit replica) cut the worst seed's mismatch
-       at the loop's codes below 4.5%, but its pump deck found no DC point
-       at ff under KLU (doc/notes/pump-matching-attempt.md).
-     - Loop bench at ss and ff. Pending as pll:spec:lock and pll:spec:spur.
+     - Fixed by the redrawn pump of row 36 with the solver fallback of row
+       44. On the worst seed lock_error is 13.45, 8.83 and 5.87 ps and the
+       spur -79.5, -73.8 and -60.7 dBc at tt, ss and ff.
+     - Loop bench at every corner, sign-off run of commit ce81ffc.
    * - 43
      - The loop under the logic starts from the phase that the restarted
        divider has at the logic's release, 0.28 to 0.94 ns, and waits 64
        clean cycles, so each run lasts 457 to 541 ns and 31 to 49 minutes
        of CPU.
      - Medium
-     - Not fixed. Aligning the reference to the divider and counting 32
-       cycles in the bench cut tt to 286 ns, but the filter's tail was then
-       still moving in the lock window
-       (doc/notes/loop-logic-shorter-run.md).
-     - Loop bench at every corner. Pending as ci_time.
+     - Partly fixed. The reference is now moved so that the first error
+       lies ahead along the ring's drift by a gain the loop model picks,
+       and the bench counts 24 clean cycles, so the runs last 254 to 330 ns
+       and 22.6 to 34.8 CPU minutes (doc/notes/loop-logic-aligned-start.md).
+       CI still takes more than 150 CPU minutes.
+     - Loop bench at every corner, sign-off run of commit ce81ffc. Pending
+       as ci_time.
+   * - 44
+     - The redrawn pump's deck finds no DC point under KLU at ff for seed 2,
+       codes 6 and 7, and at tt for seed 7, codes 10 and 11, so the blocks
+       bench stopped.
+     - High
+     - A pair of codes that KLU solves at fewer than six points is solved
+       again under the default solver, and a pair that fails under both
+       stops the bench.
+     - tests/test_blockdecks.py; blocks bench at ff, sign-off run of commit
+       ce81ffc (seed 2, codes 6 and 7 solved under the default solver).
+   * - 45
+     - The sequencer lifts the pump's hold on the reference edge of the first
+       comparison after the release. When the divider leads, the whole first
+       pump pulse goes to the dump node (at ff vctrl stayed at 0.36727 V
+       through a 470 ps DN pulse), and part of a first UP pulse can be lost
+       in the same way.
+     - Low
+     - Not fixed. The loop bench reads the node capacitance from the first
+       pulse that reaches vctrl (doc/notes/loop-model-offset-start.md).
+     - Loop bench at ff. Pending as review_release_first_pulse.
+   * - 46
+     - With the aligned start the loop's disturbance at tt is a first error
+       of -27 ps and a ring offset of 1.85 MHz, and the transistor error
+       settles onto a static offset of -11 to -30 ps that the model does not
+       have, so the model comparison scaled by the model's largest error
+       gives 199.8%. At ss the time to half the peak differs by 23.3%.
+     - Medium
+     - Not fixed. The comparison is met at ff (8.7%).
+     - Loop bench at every corner, sign-off run of commit ce81ffc. Pending
+       as pll:spec:model_agreement.
+   * - 47
+     - At twice the wire loads the loop under the logic failed at tt (the
+       phase error's slope would carry it 90.4 ps within 200 cycles, start
+       gain at the top of its range) and at ff (settled 316 ns after the
+       release, inside the lock window), because the run is cut to the
+       settling that the 1x start needs. ss locked within 8.89 ps.
+     - Medium
+     - Not fixed.
+     - ``make wires CORNER=C WIRE_BENCHES=loop`` on commit ce60cf2. Pending as
+       wire_load_2x.

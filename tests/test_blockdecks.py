@@ -254,15 +254,20 @@ class FolderCorner:
         return path
 
 
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
+def stand_in(tmp_path, monkeypatch, case):
+    """Put a stand-in for ngspice that runs tests/cases/CASE first on PATH."""
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
-    script.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "divider_ngspice.py"}" "$@"\n')
+    script.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / case}" "$@"\n')
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     return FolderCorner(tmp_path / "runs")
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    return stand_in(tmp_path, monkeypatch, "divider_ngspice.py")
 
 
 def test_divider_search_goes_on_past_missing_edges(fake_ngspice):
@@ -288,15 +293,9 @@ def test_divider_other_errors_still_fail(fake_ngspice, monkeypatch, line):
 # ----------------------------------------------------------------------------
 @pytest.fixture
 def fake_cp(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "cp_ngspice.py"}" "$@"\n')
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     for name in ("FAKE_CP_KLU_UNSOLVED", "FAKE_CP_SPARSE_UNSOLVED", "FAKE_CP_STAY_KLU"):
         monkeypatch.delenv(name, raising=False)
-    return FolderCorner(tmp_path / "runs")
+    return stand_in(tmp_path, monkeypatch, "cp_ngspice.py")
 
 
 def runs_made(corner):

@@ -77,7 +77,8 @@ with the reference taken as noiseless.
 
 A row marked pending stands in `signoff/pending` with its reason. The
 margins at twice the wire loads are in doc/wire_loads.rst and the crossings
-of the ranges in doc/crossings.rst, both included in the datasheet.
+of the ranges in doc/crossings.rst, both included in the datasheet, whose
+section 8 also holds the loop under the logic at twice the wire loads.
 
 ## Use
 
