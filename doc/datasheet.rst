@@ -441,73 +441,73 @@ pending stands in ``signoff/pending`` with its reason.
      - blocks
    * - bandwidth_low
      - at least 6 MHz
-     - 7.27 MHz (tt 7.27, ss 7.79, ff 7.58)
+     - 7.07 MHz (tt 7.07, ss 7.71, ff 7.31)
      - tt, ss, ff
      - model
      - blocks
    * - bandwidth_high
      - at most 15 MHz
-     - 11.35 MHz (tt 10.28, ss 10.48, ff 11.35)
+     - 10.88 MHz (tt 9.97, ss 10.36, ff 10.88)
      - tt, ss, ff
      - model
      - blocks
    * - phase_margin
      - at least 50°
-     - 52.7° (tt 58.5, ss 59.0, ff 52.7)
+     - 52.2° (tt 58.4, ss 59.1, ff 52.2)
      - tt, ss, ff
      - model
      - blocks
    * - jitter
      - at most 5 ps rms
-     - 4.73 ps (tt 3.87, ss 4.73, ff 3.60)
+     - 4.74 ps (tt 3.91, ss 4.74, ff 3.66)
      - tt, ss, ff
      - model from schematic noise
      - blocks
    * - jitter_stretch
      - at most 4 ps rms (stretch)
-     - 4.73 ps (tt 3.87, ss 4.73, ff 3.60)
+     - 4.74 ps (tt 3.91, ss 4.74, ff 3.66)
      - tt, ss, ff
      - model from schematic noise
      - blocks
    * - relock
      - at most 2 µs
-     - 0.436 µs (tt 0.356, ss 0.368, ff 0.436)
+     - 0.440 µs (tt 0.356, ss 0.368, ff 0.440)
      - tt, ss, ff
      - model
      - blocks
    * - lock_typical
      - at most 20 ps
-     - 2.51 ps
+     - 13.45 ps
      - tt
      - schematic, mismatched
      - loop
    * - lock
      - at most 20 ps
-     - not printed at ss and ff (tt 2.51, ss not printed, ff not printed), unmet, pending
+     - 13.45 ps (tt 13.45, ss 8.83, ff 5.87)
      - tt, ss, ff
      - schematic, mismatched
      - loop
    * - spur
      - at most -35 dBc
-     - not printed at ss and ff (tt -69.4, ss not printed, ff not printed), unmet, pending
+     - -60.7 dBc (tt -79.5, ss -73.8, ff -60.7)
      - tt, ss, ff
      - schematic, mismatched, noiseless
      - loop
    * - spur_stretch
      - at most -40 dBc (stretch)
-     - not printed at ss and ff (tt -69.4, ss not printed, ff not printed)
+     - -60.7 dBc (tt -79.5, ss -73.8, ff -60.7)
      - tt, ss, ff
      - schematic, mismatched, noiseless
      - loop
    * - power
      - at most 12 mW
-     - 1.101 mW
+     - 1.111 mW
      - tt
      - schematic, mismatched
      - loop
    * - model_agreement
      - at most 20%
-     - not printed at ss and ff (tt 38.6, ss not printed, ff not printed), unmet, pending
+     - 199.8% (tt 199.8, ss 23.3, ff 8.7), unmet, pending
      - tt, ss, ff
      - model against schematic
      - loop
@@ -552,7 +552,7 @@ pending stands in ``signoff/pending`` with its reason.
 ---------------------
 
 The figures of the blocks bench at each corner, from the sign-off run of
-commit 9ab3ce7, are listed in the table below. The ring, pump, PFD, divider and
+commit ce81ffc, are listed in the table below. The ring, pump, PFD, divider and
 buffer figures come from the schematic, and the jitter from the model
 shaped over schematic noise runs. The bench CPU was measured with the three
 corners and the loop bench sharing the machine.
@@ -577,17 +577,17 @@ corners and the loop bench sharing the machine.
      - 43.5
      - 54.5
    * - Pump current at code 16, up and down (µA)
-     - 37.89, 37.88
-     - 30.58, 30.29
-     - 50.21, 50.21
+     - 36.80, 36.80
+     - 30.31, 29.97
+     - 48.11, 48.11
    * - Worst UP/DN mismatch without offsets, 0.20 to 0.45 V (%)
-     - 0.04
-     - 1.57
+     - -0.02
+     - 2.56
      - -0.02
    * - Pump compliance at code 16 (V)
-     - 0.093, 0.522
-     - 0.102, 0.464
-     - 0.088, 0.561
+     - 0.092, 0.544
+     - 0.103, 0.476
+     - 0.085, 0.596
    * - PFD reset pulse (ps)
      - 34.1
      - 45.6
@@ -601,21 +601,21 @@ corners and the loop bench sharing the machine.
      - 40.4
      - 21.2
    * - Worst pump mismatch over seeds 1 to 10, codes 4 to 7 (%), and its seed
-     - -32.35, 9
-     - -26.82, 9
-     - -35.92, 9
+     - -8.39, 5
+     - 7.23, 8
+     - -9.61, 5
    * - Worst PFD skew over seeds 1 to 10 (ps)
-     - 2.19
+     - 2.20
      - 3.12
      - 1.69
    * - Jitter, 10 kHz to 100 MHz (ps rms)
-     - 3.87
-     - 4.73
-     - 3.60
+     - 3.91
+     - 4.74
+     - 3.66
    * - Jitter from the ring, pump, filter resistor, PFD and divider (ps rms)
-     - 3.79, 0.26, 0.73, 0.09
-     - 4.67, 0.30, 0.64, 0.13
-     - 3.57, 0.22, 0.38, 0.06
+     - 3.83, 0.19, 0.74, 0.09
+     - 4.69, 0.21, 0.64, 0.13
+     - 3.63, 0.14, 0.39, 0.06
    * - Free-running ring phase noise at 1 MHz (dBc/Hz)
      - -78.8
      - -78.1
@@ -625,9 +625,9 @@ corners and the loop bench sharing the machine.
      - -152.4
      - -150.7
    * - Blocks bench CPU (min)
-     - 13.8
-     - 13.0
-     - 17.7
+     - 12.2
+     - 11.5
+     - 14.9
 
 The model's cold starts at each ratio, from the blocks bench of the same
 run, are listed in the table below.
@@ -819,7 +819,7 @@ resistor and a PFD gate have .noise runs of their own. ``model/noise.py``
 shapes each source with the loop's transfer functions at the trimmed code
 of the model's cold start at N = 16, and integrates the output phase noise
 from 10 kHz to 100 MHz. The reference is taken as noiseless. The figures of
-the blocks bench in the sign-off run of commit 9ab3ce7 are listed in the table
+the blocks bench in the sign-off run of commit ce81ffc are listed in the table
 below.
 
 .. list-table::
@@ -830,21 +830,21 @@ below.
      - ss
      - ff
    * - Jitter, 10 kHz to 100 MHz (ps rms)
-     - 3.87
-     - 4.73
-     - 3.60
+     - 3.91
+     - 4.74
+     - 3.66
    * - From the ring (ps rms)
-     - 3.79
-     - 4.67
-     - 3.57
+     - 3.83
+     - 4.69
+     - 3.63
    * - From the pump and its bias (ps rms)
-     - 0.26
-     - 0.30
-     - 0.22
+     - 0.19
+     - 0.21
+     - 0.14
    * - From the filter resistor (ps rms)
-     - 0.73
+     - 0.74
      - 0.64
-     - 0.38
+     - 0.39
    * - From the PFD and divider (ps rms)
      - 0.09
      - 0.13
@@ -1056,30 +1056,37 @@ shortened run, which is cut to the settling that the 1x start needs (section
 9 Verification and run time
 ===========================
 
-The sign-off run of commit 9ab3ce7 ended SIGNOFF OPEN pll (not signed off):
+The sign-off run of commit ce81ffc ended SIGNOFF OPEN pll (not signed off):
 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference,
 rebuilt, goals and printed the groups listed below.
 
 ::
 
    N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
-   N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
-   N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
    N/A   lock         there is no ../shared/lock, so nothing was compared
    N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
+   N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
+   N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
    N/A   rebuilt      no [[rebuilt]] view is listed
-   OPEN  spec         12 of 19 items passed, 3230 s
+   OPEN  spec         14 of 19 items passed, 2047 s
    N/A   goals        no [[goal]] has a bound
-   PASS  faults       2 of 2 items passed, 649 s
+   PASS  faults       2 of 2 items passed, 677 s
 
-The whole ``.ci/run`` on a clean clone with an empty HOME took 65 min of
-wall time and 216.2 min of CPU time (user and system of its children, from
+The whole ``.ci/run`` on a clean clone with an empty HOME took 46 min of
+wall time and 161.6 min of CPU time (user and system of its children, from
 the shell's ``times`` at its end) on eight cores, with the three corners'
-benches running side by side. That is over the 150 minutes of CPU time that
-keep CI inside two hours on a two-core machine, mostly the loop under the
-logic at three corners, and stands on the pending list as ci_time. The
-clone was made in /tmp without the locked limits beside it, so the lock
-group compared nothing in that run.
+benches running side by side and, for its first 23 minutes, one to three
+loop runs of ``make wires`` beside it. That is over the 150 minutes of CPU
+time that keep CI inside two hours on a two-core machine, and stands on the
+pending list as ci_time. The blocks bench runs six times, at three corners
+for the rows and again at three corners for the planted pump fault, and the
+loop under the logic three times. In that run the loop bench took 22.6, 23.9 and
+34.8 CPU minutes at tt, ss and ff, the blocks bench 12.2, 11.5 and 14.9,
+and the blocks bench under the planted pump fault 12.3, 11.4 and 16.1. The
+run before, on commit 9ab3ce7, took 216 CPU minutes, and the cuts since then
+are recorded in ``doc/notes/loop-logic-aligned-start.md`` and
+``doc/notes/blocks-bench-cost.md``. The clone was made in /tmp without
+the locked limits beside it, so the lock group compared nothing in that run.
 
 The model's speed is a benchmark, not a test. A cold start at N = 16 in the
 logic bench took 4 to 6 ms of CPU per simulated microsecond, and

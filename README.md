@@ -43,7 +43,7 @@ is in `model/`.
 
 The rows of the specification are listed in the table below. A figure is
 the worst over the corners it names, from the sign-off run of `.ci/run` on a
-clean clone of commit 9ab3ce7. "Schematic" means the transistor netlists of
+clean clone of commit ce81ffc. "Schematic" means the transistor netlists of
 `spice/` with estimated wire loads, and "mismatched" that the loop ran with
 the worst of ten pump mismatch seeds on cp and pfd. "Model" means the real
 logic around the real-number model, fitted at each corner from that
@@ -56,18 +56,18 @@ with the reference taken as noiseless.
 | range_low | at most 3.0 GHz | 2.45 GHz (tt 2.31, ss 2.45, ff 2.04) | tt, ss, ff | schematic | blocks |
 | range_high | at least 4.5 GHz | 6.07 GHz (tt 6.56, ss 6.07, ff 6.29) | tt, ss, ff | schematic | blocks |
 | band_overlap | at least 30% | 43.5% (tt 46.4, ss 43.5, ff 54.5) | tt, ss, ff | schematic | blocks |
-| bandwidth_low | at least 6 MHz | 7.27 MHz (tt 7.27, ss 7.79, ff 7.58) | tt, ss, ff | model | blocks |
-| bandwidth_high | at most 15 MHz | 11.35 MHz (tt 10.28, ss 10.48, ff 11.35) | tt, ss, ff | model | blocks |
-| phase_margin | at least 50° | 52.7° (tt 58.5, ss 59.0, ff 52.7) | tt, ss, ff | model | blocks |
-| jitter | at most 5 ps rms | 4.73 ps (tt 3.87, ss 4.73, ff 3.60) | tt, ss, ff | model from schematic noise | blocks |
-| jitter_stretch | at most 4 ps rms (stretch) | 4.73 ps (tt 3.87, ss 4.73, ff 3.60) | tt, ss, ff | model from schematic noise | blocks |
-| relock | at most 2 µs | 0.436 µs (tt 0.356, ss 0.368, ff 0.436) | tt, ss, ff | model | blocks |
-| lock_typical | at most 20 ps | 2.51 ps | tt | schematic, mismatched | loop |
-| lock | at most 20 ps | not printed at ss and ff (tt 2.51, ss not printed, ff not printed), unmet, pending | tt, ss, ff | schematic, mismatched | loop |
-| spur | at most -35 dBc | not printed at ss and ff (tt -69.4, ss not printed, ff not printed), unmet, pending | tt, ss, ff | schematic, mismatched, noiseless | loop |
-| spur_stretch | at most -40 dBc (stretch) | not printed at ss and ff (tt -69.4, ss not printed, ff not printed) | tt, ss, ff | schematic, mismatched, noiseless | loop |
-| power | at most 12 mW | 1.101 mW | tt | schematic, mismatched | loop |
-| model_agreement | at most 20% | not printed at ss and ff (tt 38.6, ss not printed, ff not printed), unmet, pending | tt, ss, ff | model against schematic | loop |
+| bandwidth_low | at least 6 MHz | 7.07 MHz (tt 7.07, ss 7.71, ff 7.31) | tt, ss, ff | model | blocks |
+| bandwidth_high | at most 15 MHz | 10.88 MHz (tt 9.97, ss 10.36, ff 10.88) | tt, ss, ff | model | blocks |
+| phase_margin | at least 50° | 52.2° (tt 58.4, ss 59.1, ff 52.2) | tt, ss, ff | model | blocks |
+| jitter | at most 5 ps rms | 4.74 ps (tt 3.91, ss 4.74, ff 3.66) | tt, ss, ff | model from schematic noise | blocks |
+| jitter_stretch | at most 4 ps rms (stretch) | 4.74 ps (tt 3.91, ss 4.74, ff 3.66) | tt, ss, ff | model from schematic noise | blocks |
+| relock | at most 2 µs | 0.440 µs (tt 0.356, ss 0.368, ff 0.440) | tt, ss, ff | model | blocks |
+| lock_typical | at most 20 ps | 13.45 ps | tt | schematic, mismatched | loop |
+| lock | at most 20 ps | 13.45 ps (tt 13.45, ss 8.83, ff 5.87) | tt, ss, ff | schematic, mismatched | loop |
+| spur | at most -35 dBc | -60.7 dBc (tt -79.5, ss -73.8, ff -60.7) | tt, ss, ff | schematic, mismatched, noiseless | loop |
+| spur_stretch | at most -40 dBc (stretch) | -60.7 dBc (tt -79.5, ss -73.8, ff -60.7) | tt, ss, ff | schematic, mismatched, noiseless | loop |
+| power | at most 12 mW | 1.111 mW | tt | schematic, mismatched | loop |
+| model_agreement | at most 20% | 199.8% (tt 199.8, ss 23.3, ff 8.7), unmet, pending | tt, ss, ff | model against schematic | loop |
 | gate_pulse | at least 100 ps | pending |  | schematic | gate |
 | logic_bench | 0 failures | 0 | none | model | logic |
 | reset_test | 0 unknown outputs | 0 | none | RTL | logic |
@@ -100,7 +100,7 @@ runs the blocks bench at the crossings of the ranges, and `make
 jitter-check` compares a noisy ring transient with the jitter estimate.
 `.ci/run` installs what the project uses, elaborates the top, lints the
 logic, runs the tests and then `signoff run signoff/pll.toml` over every
-corner. Its last run, on a clean clone of commit 9ab3ce7, took 65 min of wall time and 216 min of CPU time (user and system) on eight cores, over the 150 minutes allowed (pending as ci_time).
+corner. Its last run, on a clean clone of commit ce81ffc, took 46 min of wall time and 162 min of CPU time (user and system) on eight cores, over the 150 minutes allowed (pending as ci_time).
 
 ## Tools
 
@@ -109,7 +109,7 @@ Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy
 (matplotlib for the plots), and `signoff`, the sign-off command of this
 machine. Only a run of `signoff run signoff/pll.toml` whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
-failing item is on the pending list. The sign-off run of commit 9ab3ce7 ended SIGNOFF OPEN pll (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals.
+failing item is on the pending list. The sign-off run of commit ce81ffc ended SIGNOFF OPEN pll (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals.
 
 ## Documents
 
