@@ -256,6 +256,19 @@ def start_offset(data, level, before):
     return RATIO / (divider[-1] - divider[-2]) - RATIO * F_REF
 
 
+def bench_loop(kvco, pump, filter_parts, node=None):
+    """The loop model of this bench's ring gain, pump currents and filter,
+    and the pump's UP/DN mismatch as a share of its mean current. node, when
+    given, replaces C2."""
+    up, down = pump
+    r, c1, c2 = filter_parts
+    icp = 0.5 * (up + down)
+    if not kvco < 0:
+        raise BenchError(f"the ring's frequency rises with vctrl ({kvco:g} Hz/V), the loop needs it to fall")
+    loop = Loop(icp=icp, r=r, c1=c1, c2=node or c2, kvco=-kvco, ratio=RATIO, delay=0.5 / F_REF)
+    return loop, (up - down) / icp
+
+
 def model_figures(kvco, pump, filter_parts, reset, times, errors, node=None, offset_hz=0.0):
     """The model's response to the measured start against the measured response.
 
@@ -266,14 +279,9 @@ def model_figures(kvco, pump, filter_parts, reset, times, errors, node=None, off
     far from its lock frequency. Both responses are scaled by the model's
     largest error, so that a start led by the offset is compared as well as
     one led by the step."""
-    up, down = pump
-    r, c1, c2 = filter_parts
-    icp = 0.5 * (up + down)
-    if not kvco < 0:
-        raise BenchError(f"the ring's frequency rises with vctrl ({kvco:g} Hz/V), the loop needs it to fall")
-    loop = Loop(icp=icp, r=r, c1=c1, c2=node or c2, kvco=-kvco, ratio=RATIO, delay=0.5 / F_REF)
+    loop, mismatch = bench_loop(kvco, pump, filter_parts, node)
     step = float(errors[0])
-    model_times, model_errors = step_response(loop, F_REF, reset, step, len(errors), mismatch=(up - down) / icp,
+    model_times, model_errors = step_response(loop, F_REF, reset, step, len(errors), mismatch=mismatch,
                                               offset_v=offset_hz / loop.kvco)
     peak = float(model_errors[np.argmax(np.abs(model_errors))])
     agreement = model_agreement(model_times, model_errors, np.asarray(times) - times[0], errors, peak)
@@ -298,12 +306,7 @@ def align_gain(kvco, pump, filter_parts, reset, offset_hz):
     divider per reference cycle, and the gain that keeps it soonest within
     LOCK_TOLERANCE is taken, the smaller on a tie. The gain belongs to the
     loop, so an offset under ALIGN_OFFSET_MIN is taken at that size."""
-    up, down = pump
-    r, c1, c2 = filter_parts
-    icp = 0.5 * (up + down)
-    if not kvco < 0:
-        raise BenchError(f"the ring's frequency rises with vctrl ({kvco:g} Hz/V), the loop needs it to fall")
-    loop = Loop(icp=icp, r=r, c1=c1, c2=c2, kvco=-kvco, ratio=RATIO, delay=0.5 / F_REF)
+    loop, mismatch = bench_loop(kvco, pump, filter_parts)
     if abs(offset_hz) < ALIGN_OFFSET_MIN:
         offset_hz = ALIGN_OFFSET_MIN if offset_hz >= 0 else -ALIGN_OFFSET_MIN
     drift = -offset_hz / (F_TARGET * F_REF)
@@ -312,7 +315,7 @@ def align_gain(kvco, pump, filter_parts, reset, offset_hz):
         start = ALIGN_STEP + gain * drift
         if abs(start) > ALIGN_LIMIT:
             break
-        _, errors = step_response(loop, F_REF, reset, start, ALIGN_CYCLES, mismatch=(up - down) / icp,
+        _, errors = step_response(loop, F_REF, reset, start, ALIGN_CYCLES, mismatch=mismatch,
                                   offset_v=offset_hz / loop.kvco)
         cycles = settle_cycles(errors, LOCK_TOLERANCE)
         if best is None or cycles < best[0]:
