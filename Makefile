@@ -103,6 +103,7 @@ WIRES        := $(BUILD)/wires
 CWIRE        ?= 0.3e-15
 WIRE_BENCHES ?= blocks loop
 CROSSINGS    ?= ss-cold ff-hot-low ss-passives-low ff-passives-high
+CROSSING_BENCHES ?= blocks
 
 ss-cold          := ss vdd=0.665 temp=-40
 ff-hot-low       := ff vdd=0.665 temp=125
@@ -136,7 +137,7 @@ wires: $(VENV)/ready
 	done
 
 crossings: $(VENV)/ready
-	@$(RECORD); $(foreach crossing,$(CROSSINGS),record blocks-$(crossing) blocks $($(crossing));)
+	@$(RECORD); $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),record $(bench)-$(crossing) $(bench) $($(crossing));))
 
 # ----------------------------------------------------------------------------
 # Logic

@@ -252,3 +252,36 @@ def test_paths_in_a_reason_are_literals():
         "cp.sp: ngspice exit code 1, see ``build/wires/run/ss_temp_-40.0_vdd_0.665/cp.sp.log``")
     assert wire_table.literal_paths("no path here") == "no path here"
     assert wire_table.literal_paths("``a/b``") == "``a/b``"
+
+
+# ----------------------------------------------------------------------------
+# Choice of benches
+# ----------------------------------------------------------------------------
+def generate_benches(root, tmp_path, benches):
+    wires, crossings = tmp_path / "wires.rst", tmp_path / "crossings.rst"
+    status = wire_table.main(["--runs", str(root), "--limits", str(LIMITS), "--pending", str(PENDING),
+                              "--wires", str(wires), "--crossings", str(crossings), "--benches", benches])
+    return status, wires
+
+
+def test_blocks_alone_leave_out_the_loop(tmp_path):
+    root = write_runs(tmp_path / "runs")
+    for folder in root.glob("loop-*"):
+        shutil.rmtree(folder)
+    status, wires = generate_benches(root, tmp_path, "blocks")
+    assert status == 0
+    text = wires.read_text()
+    assert "the blocks bench at the normal (1x)" in text
+    assert table_line(text, "range_low")[1] == "2.45 GHz (ss)"
+    assert "   * - power" not in text
+
+
+def test_chosen_bench_without_runs_fails(tmp_path):
+    root = write_runs(tmp_path / "runs")
+    for folder in root.glob("loop-*"):
+        shutil.rmtree(folder)
+    assert generate_benches(root, tmp_path, "blocks,loop")[0] == 1
+
+
+def test_unknown_bench_fails(tmp_path):
+    assert generate_benches(write_runs(tmp_path / "runs"), tmp_path, "blocks,nobench")[0] == 1
