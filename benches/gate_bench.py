@@ -249,11 +249,11 @@ def write_table(path, minima):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def report(corner, step):
+def report(corner, step, seeds=SEEDS):
     started = blockdecks.children_cpu()
     sigma = mismatch.sigma_vt_fin(corner.header)
-    devices = len(mismatch.offsets(seeded_cells(corner.cells, SEEDS[0], sigma)))
-    minima = sweep(corner, step=step)
+    devices = len(mismatch.offsets(seeded_cells(corner.cells, seeds[0], sigma))) if seeds else 0
+    minima = sweep(corner, seeds, step)
     seed, index, value = worst_of(minima)
     _, phase, rising = plan()[index]
     write_table(corner.work / "gate_phases.txt", minima)
@@ -270,7 +270,7 @@ def report(corner, step):
     print(f"gate_en toggled {2 * PHASES} times per run at {FCLK_GHZ:g} GHz, rising at even and falling at odd "
           f"steps of {PHASE_STEP * 1e12:g} ps after the start of a clock source rising edge, "
           f"{HOLD * 1e12:g} ps apart, with a {step} step.")
-    print(f"Seed 0 is the nominal circuit. Seeds {', '.join(map(str, SEEDS))} put delvtrand on every device of "
+    print(f"Seed 0 is the nominal circuit. Seeds {', '.join(map(str, seeds))} put delvtrand on every device of "
           f"{CELL} at sigma_vt_fin {sigma * 1e3:g} mV over the root of its fins.")
 
 
@@ -308,13 +308,17 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--step", default=T_STEP, help="largest time step, for step-size studies")
+    parser.add_argument("--seeds", default=",".join(map(str, SEEDS)), help="mismatch seeds beside the nominal circuit")
     args = parser.parse_args(argv)
     args.stand_in, args.max_step = "", None
     args.dir = args.dir or f"build/gate/{args.corner}"
     try:
         corner = Corner(args, cells=[CELL], with_top=False)
+        seeds = tuple(int(seed) for seed in args.seeds.split(",") if seed)
+        if NOMINAL in seeds:
+            raise BenchError(f"seed {NOMINAL} names the nominal circuit")
         if args.mode == "sweep":
-            report(corner, args.step)
+            report(corner, args.step, seeds)
         else:
             compare(corner, args.step)
     except (BenchError, MeasureError) as error:
