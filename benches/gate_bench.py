@@ -41,7 +41,7 @@ NOMINAL        = 0
 T_STEP         = "2p"
 
 # gate_en taken just after a flop samples reaches out up to 3.4 periods
-# later at ss, and out stops at most 2.8 periods after gate_en falls. Each
+# later at ss, and out stops up to 2.85 periods after gate_en falls. Each
 # window must then still hold a whole high and low pulse, and end with a
 # period in which out has settled.
 HOLD           = 4 * PERIOD + PHASE_STEP

@@ -61,4 +61,4 @@ One run simulates 4.5 to 4.8 ns at 4.0 and 4.5 GHz with a 0.5 ps maximum step an
 
 ## Not covered
 
-No layout exists, so every figure is from the schematic with estimated wire loads. The ss and ff corners were run at 4.5 GHz only. The bench has no fault cases of its own. A copy with the latch bypassed (the NAND fed straight from the second flop) was run once at tt and reported 89 ps with en rising and 35 ps with en falling.
+No layout exists, so every figure is from the schematic with estimated wire loads. The ss and ff corners were run at 4.5 GHz only. The gate bench runs a planted fault that swaps the latch's clock phases (doc/notes/clock_gate-bench.md). A copy with the latch bypassed (the NAND fed straight from the second flop) was run once at tt and reported 89 ps with en rising and 35 ps with en falling.
