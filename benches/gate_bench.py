@@ -266,12 +266,12 @@ def report(corner, step, seeds=SEEDS):
         print(f"min_pulse_{label(item)}_ps = {min(values) * 1e12:.3f}")
     print(f"gate_toggles = {len(plan())}")
     print(f"gate_offset_devices = {devices}")
-    print(f"gate_cpu_s = {blockdecks.children_cpu() - started:.1f}")
     print(f"gate_en toggled {2 * PHASES} times per run at {FCLK_GHZ:g} GHz, rising at even and falling at odd "
           f"steps of {PHASE_STEP * 1e12:g} ps after the start of a clock source rising edge, "
           f"{HOLD * 1e12:g} ps apart, with a {step} step.")
     print(f"Seed 0 is the nominal circuit. Seeds {', '.join(map(str, seeds))} put delvtrand on every device of "
           f"{CELL} at sigma_vt_fin {sigma * 1e3:g} mV over the root of its fins.")
+    print(f"bench_cpu_min = {(blockdecks.children_cpu() - started) / 60:.2f}")
 
 
 def compare(corner, step, at=COMPARE_AT):

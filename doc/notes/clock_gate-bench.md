@@ -23,7 +23,7 @@ The bench prints the following figures.
 | min_pulse_nominal_ps, min_pulse_s1_ps to min_pulse_s5_ps | shortest pulse of each circuit |
 | gate_toggles | toggles per run |
 | gate_offset_devices | devices that carry an offset in a seeded circuit |
-| gate_cpu_s | CPU time of the ngspice runs |
+| bench_cpu_min | CPU time of the ngspice runs, printed last |
 
 The shortest pulse of every toggle and circuit is written to `gate_phases.txt` in the run folder.
 
