@@ -46,8 +46,11 @@ T_STEP         = "2p"
 # period in which out has settled.
 HOLD           = 4 * PERIOD + PHASE_STEP
 
-# gate_en must follow its source edge within this time.
-EN_DELAY_MAX   = 80e-12
+# gate_en must follow its source edge within one clock period. Its own
+# delay only shifts every phase alike, and the toggles lie HOLD apart, so a
+# crossing can still belong to one toggle alone. At ss with the wire loads
+# doubled the minimum logic inverter takes 107 ps.
+EN_DELAY_MAX   = PERIOD
 
 # Toggles rerun alone for the comparison with the combined run, and the
 # largest difference allowed there.

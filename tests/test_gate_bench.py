@@ -162,7 +162,8 @@ def test_enable_following_plan_passes():
 
 @pytest.mark.parametrize("edges, message", [
     ([1e-9 + 30e-12], "crossed 1 times"),
-    ([1e-9 + 200e-12, 1e-9 + HOLD + 30e-12], "did not follow"),
+    ([1e-9 + PERIOD + 30e-12, 1e-9 + HOLD + 30e-12], "did not follow"),
+    ([1e-9 + 30e-12, 1e-9 + HOLD + PERIOD + 30e-12], "did not follow"),
     ([0.5e-9, 1e-9 + HOLD + 30e-12], "starts at the level"),
 ])
 def test_enable_off_plan_fails(edges, message):

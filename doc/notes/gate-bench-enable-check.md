@@ -11,3 +11,9 @@ The first comparison with a single toggle stopped with "gate_en crossed 2 times,
 ## Fix
 
 The bound is now 80 ps, which still tells a missing or misplaced toggle (at least 6.25 ps apart in phase, and one HOLD of 1006 ps apart in time) from one that arrived. The check now starts one clock period before the first toggle, and it also requires `en` to stand at the opposite level there, so a toggle that never happened is still caught. tests/test_gate_bench.py covers a missing toggle, a late one and a wrong starting level.
+
+## Second failure, doubled wire loads at ss
+
+The run `make wires CORNER=ss CWIRE=0.3e-15 WIRE_BENCHES=gate` on commit decfe88 stopped at the first toggle with "gate_en did not follow its source". With every wire load doubled the minimum logic inverter drives about twice the route of `gate_en`, and `en` crossed half the supply 107 ps after a rising source edge and 85 ps after a falling one. The 80 ps bound had been set from the tt run alone.
+
+The bound is now one clock period (250 ps). The delay of `en` shifts every toggle's phase by the same amount, so the sweep still covers the period, and toggles 1006 ps apart still cannot share a crossing. The tests hold a rising and a falling toggle that arrive more than one period late.
