@@ -7,7 +7,7 @@ BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
-.PHONY: all build test loop timing blocks model-params band-table logic standin signoff pending plots clean jitter-check
+.PHONY: all build test loop timing blocks trim model-params band-table logic standin signoff pending plots clean jitter-check
 .PHONY: wires crossings
 
 all: build test
@@ -46,6 +46,9 @@ timing: $(VENV)/ready
 
 blocks: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py blocks --corner $(CORNER) --dir $(BUILD)/blocks/$(CORNER)
+
+trim: $(VENV)/ready
+	$(PYTHON) benches/pll_bench.py trim --corner $(CORNER) --dir $(BUILD)/trim/$(CORNER)
 
 # The logic bench's typical model set, fitted by the blocks bench at tt.
 model-params: $(VENV)/ready

@@ -71,9 +71,12 @@ def check_transistor_netlist(text, cells):
 
 
 class Corner:
-    """Header and cells of one corner, from signoff or from rundir.py."""
+    """Header and cells of one corner, from signoff or from rundir.py.
 
-    def __init__(self, args):
+    cells are the leaf cells that the bench's decks take, and tops the
+    levels above them that rundir.py adds."""
+
+    def __init__(self, args, cells=CELLS, tops=rundir.TOP):
         self.stand_ins = [name for name in (args.stand_in or "").split(",") if name]
         self.max_step = args.max_step or MAX_STEP
         if os.environ.get("SIGNOFF_DIR"):
@@ -88,12 +91,12 @@ class Corner:
             self.work = Path(args.dir or f"build/{args.mode}/{args.corner}").resolve()
             table = rundir.corners()
             self.header = rundir.header_text(table[args.corner])
-            self.cells = rundir.cells_text(CELLS)
+            self.cells = rundir.cells_text(cells)
             self.name = args.corner
             self.vdd = float(table[args.corner]["vdd"])
         self.work.mkdir(parents=True, exist_ok=True)
-        self.top = rundir.top_text()
-        check_transistor_netlist(self.cells + "\n" + self.top, CELLS + ["vco", "pll"])
+        self.top = rundir.top_text(exclude=[name for name in rundir.TOP if name not in tops])
+        check_transistor_netlist(self.cells + "\n" + self.top, list(cells) + list(tops))
         if self.stand_ins:
             blocks = split_subcircuits(self.cells)
             for name in self.stand_ins:

@@ -16,12 +16,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockdecks  # noqa: E402
+import calibration  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
 import ring  # noqa: E402
 from bench_common import MAX_STEP, BenchError, Corner, render  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 from model import run_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import model_agreement, step_response  # noqa: E402
@@ -529,6 +531,66 @@ def run_blocks(corner):
     print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
 
 
+# ----------------------------------------------------------------------------
+# Trimmed loop at N = 16
+# ----------------------------------------------------------------------------
+RING_TABLES = ROOT / "rtl" / "ring_tables"
+TRIM_CELLS  = ["bias", "vco_stage", "d2s", "cp", "filter"]
+TRIM_TOPS   = ["vco"]
+
+
+def run_trim(corner):
+    """The loop after the pump trim at RATIO, from the pump at every code and
+    the ring at the bands that the logic's search and trim reach."""
+    pump = blockdecks.pump_currents(corner, blockdecks.CODES)
+
+    # ring runs, started at the band of the committed table
+    table = RING_TABLES / f"{corner.name}.txt"
+    if not table.is_file():
+        raise BenchError(f"no ring table {table.name} to start the band runs from")
+    hint = calibration.hint_band(table.read_text(), table.name, F_TARGET)
+    voltages = ring.table_voltages(corner.vdd)
+    runs = []
+
+    def curves_for(bands):
+        runs.append(bands)
+        return ring.band_curves(corner, f"bands{len(runs)}", bands)
+
+    start, curves = calibration.calibrate(curves_for, hint, voltages, corner.vdd, RATIO,
+                                          calibration.logic_rules(), F_REF)
+    for band in sorted(curves):
+        print(f"ring band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in curves[band]) + " GHz at "
+              + " ".join(f"{v:.4f}" for v in voltages) + " V")
+    print(f"ring runs: {' '.join(','.join(map(str, bands)) for bands in runs)} (committed table at band {hint})")
+
+    # loop at the lock point
+    curve = curves[start.band]
+    vlock = ring.voltage_for(voltages, [f / 1e9 for f in curve], F_TARGET / 1e9)
+    kvco = loop_model.curve_kvco(voltages, curve, vlock, f"band {start.band}")
+    up, down = pump[start.code]
+    loop, _ = bench_loop(-kvco, (up, down), model_fit.filter_values(corner.cells, corner.header))
+    figures = loop_model.figures(loop)
+    print(f"trim N={RATIO}: band {start.band} trim {start.code} counts {start.count_lo:.1f}/{start.count_hi:.1f} "
+          f"vctrl {vlock:.4f} V kvco {kvco / 1e9:.3f} GHz/V bandwidth {figures.bandwidth_hz / 1e6:.3f} MHz "
+          f"margin {figures.phase_margin_deg:.2f} deg")
+    print_figures({
+        "bandwidth_mhz": figures.bandwidth_hz / 1e6,
+        "phase_margin_deg": figures.phase_margin_deg,
+        "band": start.band,
+        "trim_code": start.code,
+        "band_moved": start.moved,
+        "count_lo": start.count_lo,
+        "count_hi": start.count_hi,
+        "vctrl_lock_v": vlock,
+        "kvco_ghz_per_v": kvco / 1e9,
+        "icp_ua": 0.5 * (up + down) * 1e6,
+    })
+    print("bandwidth_mhz and phase_margin_deg come from the loop model after the logic's pump trim at "
+          f"N={RATIO}, with the gain counted on this bench's ring runs and the pump current of this "
+          "bench's pump run at the trimmed code.")
+    print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
+
+
 def run_elaborate(corner):
     """A 0.2 ns run of the whole top under the logic, so that every block parses and joins."""
     t_stop = 0.2e-9
@@ -539,7 +601,7 @@ def run_elaborate(corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["blocks", "loop", "timing", "elaborate"])
+    parser.add_argument("mode", choices=["blocks", "trim", "loop", "timing", "elaborate"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--stand-in", help="blocks replaced by behavioural stand-ins (bring-up only)")
@@ -547,9 +609,11 @@ def main(argv=None):
     parser.add_argument("--max-step", help="loop deck's largest time step, for step-size studies")
     args = parser.parse_args(argv)
     try:
-        corner = Corner(args)
+        corner = Corner(args, TRIM_CELLS, TRIM_TOPS) if args.mode == "trim" else Corner(args)
         if args.mode == "blocks":
             run_blocks(corner)
+        elif args.mode == "trim":
+            run_trim(corner)
         elif args.mode == "elaborate":
             run_elaborate(corner)
         elif args.mode == "timing":

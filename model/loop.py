@@ -134,24 +134,33 @@ def _table(params, key, shape):
     return array
 
 
-def local_kvco(params, band, vctrl):
-    """Slope of the table segment that holds vctrl, from the two points around it.
+def curve_kvco(voltages, frequencies, vctrl, name="the curve"):
+    """Slope of the curve segment that holds vctrl, from the two points around it.
 
-    A point on a table voltage takes the segment above it, and the last point the
+    A point on a curve voltage takes the segment above it, and the last point the
     segment below. The ring's frequency falls as vctrl rises, and the magnitude is returned."""
-    voltages = _table(params, "vctrl_v", None)
-    if voltages.size < 2 or np.any(np.diff(voltages) <= 0):
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.size < 2 or np.any(~(np.diff(voltages) > 0)):
         raise ModelError("vctrl_v must hold at least two increasing voltages")
-    frequencies = _table(params, "freq_hz", (BANDS, voltages.size))
-    if band not in range(BANDS):
-        raise ModelError(f"band {band} outside 0 to {BANDS - 1}")
+    if frequencies.shape != voltages.shape or not np.all(np.isfinite(frequencies)):
+        raise ModelError(f"{name} needs one finite frequency at each of its {voltages.size} voltages")
     if not voltages[0] <= vctrl <= voltages[-1]:
         raise ModelError(f"vctrl {vctrl:g} V outside the table, {voltages[0]:g} to {voltages[-1]:g} V")
     i = min(int(np.searchsorted(voltages, vctrl, side="right")) - 1, voltages.size - 2)
-    slope = (frequencies[band, i + 1] - frequencies[band, i]) / (voltages[i + 1] - voltages[i])
+    slope = (frequencies[i + 1] - frequencies[i]) / (voltages[i + 1] - voltages[i])
     if not slope < 0:
-        raise ModelError(f"band {band} frequency does not fall with vctrl near {vctrl:g} V")
+        raise ModelError(f"{name} frequency does not fall with vctrl near {vctrl:g} V")
     return -slope
+
+
+def local_kvco(params, band, vctrl):
+    """curve_kvco of one band of the parameter table."""
+    voltages = _table(params, "vctrl_v", None)
+    frequencies = _table(params, "freq_hz", (BANDS, voltages.size))
+    if band not in range(BANDS):
+        raise ModelError(f"band {band} outside 0 to {BANDS - 1}")
+    return curve_kvco(voltages, frequencies[band], vctrl, f"band {band}")
 
 
 def loop_at(params, band, vctrl_lock, trim_code, ratio):

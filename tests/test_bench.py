@@ -79,3 +79,36 @@ def test_worker_count_refuses_bad_values(value):
     result = subprocess.run([sys.executable, "-c", "import bench_common"], cwd=BENCHES,
                             env={"PATH": "/usr/bin:/bin", "BENCH_WORKERS": value}, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Corner with fewer cells
+# ----------------------------------------------------------------------------
+TRIM_CELLS = ["bias", "vco_stage", "d2s", "cp", "filter"]
+
+
+def signoff_corner(monkeypatch, tmp_path, cells):
+    from types import SimpleNamespace
+
+    from bench_common import Corner
+
+    spice = BENCHES.parent / "spice"
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text("\n".join((spice / f"{cell}.sp").read_text() for cell in cells))
+    for name, value in {"SIGNOFF_DIR": tmp_path / "work", "SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_CORNER": "tt",
+                        "SIGNOFF_VDD": "0.7"}.items():
+        monkeypatch.setenv(name, str(value))
+    args = SimpleNamespace(stand_in=None, max_step=None)
+    return Corner(args, TRIM_CELLS, ["vco"])
+
+
+def test_corner_takes_the_trim_cells_and_the_ring(monkeypatch, tmp_path):
+    corner = signoff_corner(monkeypatch, tmp_path, TRIM_CELLS)
+    assert sorted(split_subcircuits(corner.top)) == ["vco"]
+    assert sorted(split_subcircuits(corner.cells)) == sorted(TRIM_CELLS)
+
+
+def test_corner_without_a_trim_cell_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="cp"):
+        signoff_corner(monkeypatch, tmp_path, [cell for cell in TRIM_CELLS if cell != "cp"])

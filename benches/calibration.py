@@ -1,0 +1,186 @@
+# ============================================================================
+# calibration.py  The logic's band search and pump trim on ring curves
+# ============================================================================
+
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import ring  # noqa: E402
+from bench_common import BenchError  # noqa: E402
+from rtl import band_limits  # noqa: E402
+
+RTL = ROOT / "rtl"
+TRIM_CODES = range(1, 32)
+FORCE_LO, FORCE_HI = 0.40, 0.60
+NEIGHBOURS = 1
+EXTEND = 2
+
+# ----------------------------------------------------------------------------
+# Constants of the logic
+# ----------------------------------------------------------------------------
+# Each value is the default of a parameter in the RTL. pll_ctrl.sv must take
+# every one of these modules without a parameter override, or the defaults
+# would not be what the logic runs with.
+RULE_SOURCES = {
+    "search_window": ("freq_counter", "SHORT_WINDOW"),
+    "trim_window":   ("freq_counter", "LONG_WINDOW"),
+    "search_target": ("band_search", "TARGET"),
+    "lock_target":   ("lock_point", "TARGET"),
+    "trim_k":        ("pump_trim", "TRIM_K"),
+    "gain_min":      ("pump_trim", "GAIN_MIN"),
+    "gain_max":      ("pump_trim", "GAIN_MAX"),
+}
+
+
+@dataclass(frozen=True)
+class Rules:
+    search_window: int
+    trim_window: int
+    search_target: int
+    lock_target: int
+    trim_k: int
+    gain_min: int
+    gain_max: int
+
+
+@dataclass(frozen=True)
+class Start:
+    band: int
+    code: int
+    count_lo: float
+    count_hi: float
+    moved: int
+
+
+def rtl_parameter(text, name, where):
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\b", text)
+    if len(found) != 1:
+        raise BenchError(f"{where}: {len(found)} defaults of parameter {name}, needs one")
+    return int(found[0])
+
+
+def logic_rules(rtl=RTL):
+    top = (Path(rtl) / "pll_ctrl.sv").read_text()
+    values = {}
+    for key, (module, name) in RULE_SOURCES.items():
+        if len(re.findall(rf"^\s*{module}\s+u_\w+\s*\(", top, re.M)) != 1:
+            raise BenchError(f"pll_ctrl.sv does not hold one {module} without a parameter override")
+        path = Path(rtl) / f"{module}.sv"
+        values[key] = rtl_parameter(path.read_text(), name, path.name)
+    return Rules(**values)
+
+
+# ----------------------------------------------------------------------------
+# Counts and trim
+# ----------------------------------------------------------------------------
+def window_count(frequency, cycles, ratio, f_ref):
+    """Divider periods in a window of reference cycles, unrounded. The
+    logic's count is a whole number within one of it."""
+    return frequency * cycles / (ratio * f_ref)
+
+
+def trim_code(gain, rules):
+    """pump_trim.sv's code, the largest c in 1..31 with (2c - 1) * gain <= 2 * TRIM_K."""
+    if not rules.gain_min <= gain <= rules.gain_max:
+        raise BenchError(f"gain of {gain:.2f} counts outside {rules.gain_min} to {rules.gain_max}, "
+                         f"the logic would raise fault")
+    code = TRIM_CODES[0]
+    while code < TRIM_CODES[-1] and (2 * code + 1) * gain <= 2 * rules.trim_k:
+        code += 1
+    return code
+
+
+def band_move(count_lo, count_hi, rules):
+    """lock_point.sv's move: +1 when the counts extrapolate short of the
+    target at 0.30 of vdd, -1 when the count at 0.60 of vdd passes it."""
+    if 3 * count_lo - count_hi < 2 * rules.lock_target:
+        return 1
+    if count_hi > rules.lock_target:
+        return -1
+    return 0
+
+
+def level_index(voltages, level):
+    matches = [index for index, voltage in enumerate(voltages) if abs(voltage - level) < 5e-5]
+    if len(matches) != 1:
+        raise BenchError(f"the curves hold no point at the force level {level:.4f} V")
+    return matches[0]
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+def search(middles, ratio, rules, f_ref):
+    """The band search over run bands, from their frequencies at force_mid.
+
+    Returns (band, None) when the upward walk ends inside the bands run, or
+    (None, band) with the next band to run. The bands below the lowest one
+    run are taken to count less than it, which holds when the frequency rises
+    with the band, as it must across the bands run."""
+    bands = sorted(middles)
+    if bands != list(range(bands[0], bands[-1] + 1)):
+        raise BenchError(f"bands {bands} run for the search are not consecutive")
+    counts = [window_count(middles[band], rules.search_window, ratio, f_ref) for band in bands]
+    if any(not later > earlier for earlier, later in zip(counts, counts[1:])):
+        raise BenchError(f"the frequency at force_mid does not rise over bands {bands}")
+    if counts[0] >= rules.search_target and bands[0] > 0:
+        return None, bands[0] - 1
+    if counts[-1] < rules.search_target and bands[-1] < ring.BANDS - 1:
+        return None, bands[-1] + 1
+    return bands[0] + ring.pick_band(counts, rules.search_target), None
+
+
+def hint_band(table_text, name, target_hz):
+    """The band that a committed table at force_mid points to, where the runs start."""
+    try:
+        frequencies = band_limits.read_corner(table_text, name)
+    except band_limits.TableError as error:
+        raise BenchError(str(error)) from None
+    return ring.pick_band([frequencies[band] * 1e9 for band in range(ring.BANDS)], target_hz)
+
+
+def span(band, below, above):
+    return list(range(max(band - below, 0), min(band + above, ring.BANDS - 1) + 1))
+
+
+# ----------------------------------------------------------------------------
+# Cold start
+# ----------------------------------------------------------------------------
+def calibrate(curves_for, hint, voltages, vdd, ratio, rules, f_ref):
+    """Band, trim code and gain counts that the logic reaches at the ratio.
+
+    curves_for(bands) runs the ring at those bands and returns {band:
+    frequencies in Hz at voltages}. The first run holds the hint band and
+    its neighbours, and a search that leaves them runs EXTEND more bands
+    that way. Returns (Start, every curve run)."""
+    curves = dict(curves_for(span(hint, NEIGHBOURS, NEIGHBOURS)))
+    middle = level_index(voltages, 0.5 * vdd)
+    while True:
+        band, missing = search({band: curve[middle] for band, curve in curves.items()}, ratio, rules, f_ref)
+        if band is not None:
+            break
+        down = missing < min(curves)
+        curves |= curves_for(span(missing, EXTEND - 1 if down else 0, 0 if down else EXTEND - 1))
+
+    # trim, then one band move and trim again
+    low, high = level_index(voltages, FORCE_LO * vdd), level_index(voltages, FORCE_HI * vdd)
+    moved = 0
+    while True:
+        if band not in curves:
+            curves |= curves_for([band])
+        count_lo, count_hi = (window_count(curves[band][index], rules.trim_window, ratio, f_ref)
+                              for index in (low, high))
+        code = trim_code(count_lo - count_hi, rules)
+        move = band_move(count_lo, count_hi, rules)
+        if move == 0:
+            return Start(band, code, count_lo, count_hi, moved), curves
+        if moved or not 0 <= band + move < ring.BANDS:
+            raise BenchError(f"band {band} does not reach the target after the trim (counts {count_lo:.1f}/"
+                             f"{count_hi:.1f}), the logic would raise fault")
+        band += move
+        moved = move

@@ -1,0 +1,311 @@
+# ============================================================================
+# test_calibration.py  Band search and pump trim of the trim bench
+# ============================================================================
+
+import math
+import shutil
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import calibration  # noqa: E402
+from bench_common import BenchError  # noqa: E402
+
+F_REF = 250e6
+VDD = 0.7
+VOLTAGES = [0.20, 0.28, 0.35, 0.42, 0.45]
+RULES = calibration.Rules(search_window=128, trim_window=1024, search_target=128, lock_target=1024,
+                          trim_k=1434, gain_min=46, gain_max=1500)
+
+
+# ----------------------------------------------------------------------------
+# Synthetic ring
+# ----------------------------------------------------------------------------
+def frequency(band, vctrl, gain=3.0e9, step=0.12e9):
+    """Hz, band 12 at 4.0 GHz near 0.36 V, bands unequally spaced."""
+    return 4.0e9 + step * (band - 12) + 1e6 * band * band - 144e6 - gain * (vctrl - 0.36)
+
+
+def fake_runs(record, **shape):
+    def curves_for(bands):
+        record.append(list(bands))
+        return {band: [frequency(band, v, **shape) for v in VOLTAGES] for band in bands}
+
+    return curves_for
+
+
+def walk_from_zero(**shape):
+    """The band that the upward walk over all 32 bands keeps."""
+    counts = [frequency(band, 0.35, **shape) * 128 / (16 * F_REF) for band in range(32)]
+    for band, count in enumerate(counts):
+        if count >= 128:
+            return band - 1 if band and 128 - counts[band - 1] < count - 128 else band
+    return 31
+
+
+# ----------------------------------------------------------------------------
+# Constants of the logic
+# ----------------------------------------------------------------------------
+def test_rules_read_from_the_rtl():
+    assert calibration.logic_rules() == RULES
+
+
+def copy_rtl(tmp_path):
+    folder = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", folder)
+    return folder
+
+
+def test_a_parameter_override_in_the_top_fails(tmp_path):
+    folder = copy_rtl(tmp_path)
+    top = folder / "pll_ctrl.sv"
+    top.write_text(top.read_text().replace("pump_trim u_trim (", "pump_trim #(.TRIM_K(1000)) u_trim ("))
+    with pytest.raises(BenchError, match="pump_trim"):
+        calibration.logic_rules(folder)
+
+
+def test_a_missing_parameter_fails(tmp_path):
+    folder = copy_rtl(tmp_path)
+    path = folder / "pump_trim.sv"
+    path.write_text(path.read_text().replace("TRIM_K     = 1434", "TRIM_GAIN  = 1434"))
+    with pytest.raises(BenchError, match="TRIM_K"):
+        calibration.logic_rules(folder)
+
+
+def test_a_parameter_given_twice_fails():
+    text = (CASES / "rtl_parameter_twice.sv").read_text()
+    with pytest.raises(BenchError, match="2 defaults"):
+        calibration.rtl_parameter(text, "TRIM_K", "rtl_parameter_twice.sv")
+    assert calibration.rtl_parameter(text, "GAIN_MIN", "rtl_parameter_twice.sv") == 46
+
+
+# ----------------------------------------------------------------------------
+# Counts and trim
+# ----------------------------------------------------------------------------
+def test_window_count_known_answer():
+    assert calibration.window_count(4.0e9, 1024, 16, F_REF) == pytest.approx(1024)
+    assert calibration.window_count(4.0e9, 128, 16, F_REF) == pytest.approx(128)
+    assert calibration.window_count(3.75e9, 1024, 12, F_REF) == pytest.approx(1280)
+
+
+@pytest.mark.parametrize("gain, code", [(90, 16), (111, 13), (85, 17), (74, 19), (180, 8), (46, 31), (1500, 1)])
+def test_trim_code_known_answers(gain, code):
+    assert calibration.trim_code(gain, RULES) == code
+
+
+def test_trim_code_rounds_the_quotient():
+    for gain in range(46, 1501):
+        expected = min(31, max(1, math.floor(1434 / gain + 0.5)))
+        assert calibration.trim_code(gain, RULES) == expected
+    assert calibration.trim_code(1434 / 15.5, RULES) == 16
+    assert calibration.trim_code(1434 / 15.5 + 0.01, RULES) == 15
+
+
+@pytest.mark.parametrize("gain", [45.9, 1500.1, -90, 0, float("nan")])
+def test_gain_outside_the_logic_range_fails(gain):
+    with pytest.raises(BenchError, match="fault"):
+        calibration.trim_code(gain, RULES)
+
+
+@pytest.mark.parametrize("low, high, move", [
+    (1072.3, 960.4, 0), (1000, 960, 1), (1150, 1030, -1), (1030, 1150, 1), (1024, 1024, 0),
+])
+def test_band_move_known_answers(low, high, move):
+    assert calibration.band_move(low, high, RULES) == move
+
+
+def test_level_index_needs_the_force_level():
+    assert calibration.level_index(VOLTAGES, 0.28) == 1
+    with pytest.raises(BenchError, match="0.3000"):
+        calibration.level_index(VOLTAGES, 0.30)
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+def middles(values, first):
+    return {first + index: value * 1e9 for index, value in enumerate(values)}
+
+
+def test_search_keeps_the_nearer_lower_band():
+    assert calibration.search(middles([3.90, 3.98, 4.10], 10), 16, RULES, F_REF) == (11, None)
+
+
+def test_search_keeps_the_nearer_upper_band():
+    assert calibration.search(middles([3.80, 3.90, 4.01], 10), 16, RULES, F_REF) == (12, None)
+
+
+def test_search_tie_keeps_the_upper_band():
+    assert calibration.search(middles([3.90, 3.9375, 4.0625], 10), 16, RULES, F_REF) == (12, None)
+
+
+def test_search_runs_a_lower_band_when_the_lowest_passes():
+    assert calibration.search(middles([4.01, 4.10, 4.20], 10), 16, RULES, F_REF) == (None, 9)
+    assert calibration.search(middles([4.01, 4.10, 4.20], 0), 16, RULES, F_REF) == (0, None)
+
+
+def test_search_runs_a_higher_band_when_none_passes():
+    assert calibration.search(middles([3.70, 3.80, 3.90], 10), 16, RULES, F_REF) == (None, 13)
+    with pytest.raises(BenchError, match="no band reaches"):
+        calibration.search(middles([3.70, 3.80, 3.90], 29), 16, RULES, F_REF)
+
+
+def test_search_counts_at_the_ratio():
+    assert calibration.search(middles([1.95, 1.99, 2.05], 10), 8, RULES, F_REF) == (11, None)
+    assert calibration.search(middles([1.95, 1.99, 2.05], 10), 16, RULES, F_REF) == (None, 13)
+
+
+@pytest.mark.parametrize("values", [{10: 3.9e9, 12: 4.1e9}, {10: 3.9e9, 11: 4.1e9, 12: 4.0e9},
+                                    {10: 4.1e9, 11: 3.9e9}])
+def test_search_needs_consecutive_rising_bands(values):
+    with pytest.raises(BenchError):
+        calibration.search(values, 16, RULES, F_REF)
+
+
+def test_hint_from_the_committed_table():
+    assert calibration.hint_band((CASES / "ring_middle_good.txt").read_text(), "good", 4.0e9) == 12
+
+
+@pytest.mark.parametrize("name", ["ring_middle_short.txt", "ring_middle_garbled.txt"])
+def test_hint_from_a_bad_table_fails(name):
+    with pytest.raises(BenchError):
+        calibration.hint_band((CASES / name).read_text(), name, 4.0e9)
+
+
+# ----------------------------------------------------------------------------
+# Cold start
+# ----------------------------------------------------------------------------
+def test_start_at_the_hint_runs_three_bands():
+    record = []
+    start, curves = calibration.calibrate(fake_runs(record), 12, VOLTAGES, VDD, 16, RULES, F_REF)
+    assert record == [[11, 12, 13]]
+    assert start.band == walk_from_zero() == 12
+    low = frequency(12, 0.28) * 1024 / (16 * F_REF)
+    high = frequency(12, 0.42) * 1024 / (16 * F_REF)
+    assert (start.count_lo, start.count_hi) == (pytest.approx(1085.44), pytest.approx(977.92))
+    assert (start.count_lo, start.count_hi) == (pytest.approx(low), pytest.approx(high))
+    assert start.code == 13
+    assert start.moved == 0
+    assert sorted(curves) == [11, 12, 13]
+
+
+@pytest.mark.parametrize("hint", [0, 5, 10, 14, 20, 31])
+def test_start_from_a_wrong_hint_walks_to_the_same_band(hint):
+    record = []
+    start, _ = calibration.calibrate(fake_runs(record), hint, VOLTAGES, VDD, 16, RULES, F_REF)
+    assert (start.band, start.code) == (12, 13)
+    assert len(record) > 1
+    for bands in record:
+        assert bands == list(range(bands[0], bands[-1] + 1)) and len(bands) <= 3
+
+
+def test_start_at_twice_the_gain_takes_half_the_code():
+    double = calibration.calibrate(fake_runs([], gain=6.0e9), 12, VOLTAGES, VDD, 16, RULES, F_REF)[0]
+    assert double.code == 7
+
+
+def table_runs(record, table):
+    def curves_for(bands):
+        record.append(list(bands))
+        return {band: [value * 1e9 for value in table[band]] for band in bands}
+
+    return curves_for
+
+
+# GHz at VOLTAGES. Band 12 is nearer the target at force_mid but extrapolates
+# short of it at 0.30 of vdd, and band 13 reaches.
+SLOW_BAND = {
+    11: [3.54, 3.49, 3.45, 3.30, 3.25],
+    12: [3.94, 3.89, 3.85, 3.70, 3.65],
+    13: [4.45, 4.35, 4.20, 3.98, 3.90],
+}
+
+# Band 12 passes the target at force_mid and still passes it at 0.60 of vdd.
+FAST_BAND = {
+    11: [3.95, 3.82, 3.60, 3.40, 3.35],
+    12: [4.40, 4.20, 4.01, 4.005, 4.00],
+    13: [4.80, 4.60, 4.40, 4.30, 4.20],
+}
+
+
+def test_start_moves_a_slow_band_up_once():
+    record = []
+    start, _ = calibration.calibrate(table_runs(record, SLOW_BAND), 12, VOLTAGES, VDD, 16, RULES, F_REF)
+    assert (start.band, start.moved, start.code) == (13, 1, 15)
+    assert record == [[11, 12, 13]]
+
+
+def test_start_moves_a_fast_band_down_once():
+    record = []
+    start, _ = calibration.calibrate(table_runs(record, FAST_BAND), 12, VOLTAGES, VDD, 16, RULES, F_REF)
+    assert (start.band, start.moved, start.code) == (11, -1, 13)
+
+
+def test_a_band_that_moves_twice_fails():
+    table = dict(SLOW_BAND)
+    table[13] = [4.45, 4.35, 4.20, 4.05, 4.00]
+    with pytest.raises(BenchError, match="does not reach"):
+        calibration.calibrate(table_runs([], table), 12, VOLTAGES, VDD, 16, RULES, F_REF)
+
+
+def test_a_flat_ring_fails_the_gain_check():
+    with pytest.raises(BenchError, match="fault"):
+        calibration.calibrate(fake_runs([], gain=0.1e9), 12, VOLTAGES, VDD, 16, RULES, F_REF)
+
+
+def test_curves_without_the_force_levels_fail():
+    with pytest.raises(BenchError, match="force level"):
+        calibration.calibrate(fake_runs([]), 12, VOLTAGES, 0.665, 16, RULES, F_REF)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def trim_bench(monkeypatch, tmp_path, name="tt", pump_scale=1.0):
+    import model_fit
+    import pll_bench
+    import ring
+
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    shutil.copy(CASES / "ring_middle_good.txt", tables / "tt.txt")
+    monkeypatch.setattr(pll_bench, "RING_TABLES", tables)
+    monkeypatch.setattr(pll_bench.blockdecks, "pump_currents", lambda corner, codes: {
+        code: (2.5625e-6 * code * pump_scale, 2.4375e-6 * code * pump_scale) for code in codes})
+    monkeypatch.setattr(ring, "band_curves", lambda corner, run, bands: {
+        band: [4.0e9 + 0.3e9 * (band - 12) - 2.5e9 * (v - 0.35) for v in VOLTAGES] for band in bands})
+    monkeypatch.setattr(model_fit, "filter_values", lambda cells, header: (6.0e3, 16e-12, 0.9e-12))
+    corner = SimpleNamespace(name=name, vdd=VDD, work=tmp_path, cells="", header="")
+    pll_bench.run_trim(corner)
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_trim_bench_known_answer(monkeypatch, tmp_path, capsys):
+    trim_bench(monkeypatch, tmp_path)
+    figures = printed(capsys.readouterr().out)
+    assert (figures["band"], figures["trim_code"], figures["band_moved"]) == (12, 16, 0)
+    assert figures["icp_ua"] == pytest.approx(40.0)
+    assert figures["kvco_ghz_per_v"] == pytest.approx(2.5)
+    assert figures["vctrl_lock_v"] == pytest.approx(0.35, abs=1e-4)
+    assert figures["bandwidth_mhz"] == pytest.approx(9.3, rel=1e-2)
+    assert figures["phase_margin_deg"] == pytest.approx(59.0, abs=1.0)
+
+
+def test_trim_bench_follows_the_pump(monkeypatch, tmp_path, capsys):
+    trim_bench(monkeypatch, tmp_path, pump_scale=2.0)
+    assert printed(capsys.readouterr().out)["bandwidth_mhz"] > 1.5 * 9.3
+
+
+def test_trim_bench_without_a_committed_table_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="no ring table"):
+        trim_bench(monkeypatch, tmp_path, name="nokit")
