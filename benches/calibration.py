@@ -58,7 +58,7 @@ class Start:
 
 
 def rtl_parameter(text, name, where):
-    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\b", text)
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)(?![\w.])", text)
     if len(found) != 1:
         raise BenchError(f"{where}: {len(found)} defaults of parameter {name}, needs one")
     return int(found[0])

@@ -57,25 +57,18 @@ def test_rules_read_from_the_rtl():
     assert calibration.logic_rules() == RULES
 
 
-def copy_rtl(tmp_path):
+@pytest.mark.parametrize("name, old, new, match", [
+    ("pll_ctrl.sv", "pump_trim u_trim (", "pump_trim #(.TRIM_K(1000)) u_trim (", "pump_trim"),
+    ("pump_trim.sv", "TRIM_K     = 1434", "TRIM_GAIN  = 1434", "TRIM_K"),
+    ("lock_point.sv", "TARGET = 1024", "TARGET = 1024.0", "TARGET"),
+])
+def test_changed_rtl_fails(tmp_path, name, old, new, match):
     folder = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", folder)
-    return folder
-
-
-def test_a_parameter_override_in_the_top_fails(tmp_path):
-    folder = copy_rtl(tmp_path)
-    top = folder / "pll_ctrl.sv"
-    top.write_text(top.read_text().replace("pump_trim u_trim (", "pump_trim #(.TRIM_K(1000)) u_trim ("))
-    with pytest.raises(BenchError, match="pump_trim"):
-        calibration.logic_rules(folder)
-
-
-def test_a_missing_parameter_fails(tmp_path):
-    folder = copy_rtl(tmp_path)
-    path = folder / "pump_trim.sv"
-    path.write_text(path.read_text().replace("TRIM_K     = 1434", "TRIM_GAIN  = 1434"))
-    with pytest.raises(BenchError, match="TRIM_K"):
+    path = folder / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(BenchError, match=match):
         calibration.logic_rules(folder)
 
 
