@@ -2,6 +2,7 @@
 # calibration.py  The logic's band search and pump trim on ring curves
 # ============================================================================
 
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -19,6 +20,13 @@ TRIM_CODES = range(1, 32)
 FORCE_LO, FORCE_HI = 0.40, 0.60
 NEIGHBOURS = 1
 EXTEND = 2
+
+# The logic's count of a window is a whole number within one of the
+# unrounded count, and in the model the forced vctrl is still settling
+# through R and C1 when a trim window starts, which moves a count by up to
+# about 0.4 at ss. Every whole count within COUNT_SPREAD of the unrounded
+# count and one above is taken as possible.
+COUNT_SPREAD = 0.5
 
 # ----------------------------------------------------------------------------
 # Constants of the logic
@@ -48,12 +56,10 @@ class Rules:
     gain_max: int
 
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, order=True)
 class Start:
     band: int
     code: int
-    count_lo: float
-    count_hi: float
     moved: int
 
 
@@ -79,9 +85,15 @@ def logic_rules(rtl=RTL):
 # Counts and trim
 # ----------------------------------------------------------------------------
 def window_count(frequency, cycles, ratio, f_ref):
-    """Divider periods in a window of reference cycles, unrounded. The
-    logic's count is a whole number within one of it."""
+    """Divider periods in a window of reference cycles, unrounded."""
     return frequency * cycles / (ratio * f_ref)
+
+
+def count_choices(count, spread=COUNT_SPREAD):
+    """Whole counts that the logic can hold for an unrounded count."""
+    if not (math.isfinite(count) and count > 0):
+        raise BenchError(f"unrounded count {count!r} is not a positive number")
+    return list(range(math.floor(count - spread), math.floor(count + spread) + 2))
 
 
 def trim_code(gain, rules):
@@ -116,23 +128,41 @@ def level_index(voltages, level):
 # Band search
 # ----------------------------------------------------------------------------
 def search(middles, ratio, rules, f_ref):
-    """The band search over run bands, from their frequencies at force_mid.
+    """Bands that the band search can keep, from the run bands' frequencies at force_mid.
 
-    Returns (band, None) when the upward walk ends inside the bands run, or
-    (None, band) with the next band to run. The bands below the lowest one
-    run are taken to count less than it, which holds when the frequency rises
-    with the band, as it must across the bands run."""
+    The search walks up from band 0 until a count reaches the target and
+    keeps the nearer of the last two bands, the upper one on a tie. Returns
+    (bands kept, None) when every walk that the whole counts allow ends
+    inside the bands run, or (None, band) with the next band to run. The
+    bands below the lowest one run are taken to count less than it, which
+    holds when the frequency rises with the band, as it must across the
+    bands run."""
     bands = sorted(middles)
     if bands != list(range(bands[0], bands[-1] + 1)):
         raise BenchError(f"bands {bands} run for the search are not consecutive")
     counts = [window_count(middles[band], rules.search_window, ratio, f_ref) for band in bands]
     if any(not later > earlier for earlier, later in zip(counts, counts[1:])):
         raise BenchError(f"the frequency at force_mid does not rise over bands {bands}")
-    if counts[0] >= rules.search_target and bands[0] > 0:
+    choices = [count_choices(count) for count in counts]
+    target = rules.search_target
+    if bands[0] > 0 and max(choices[0]) >= target:
         return None, bands[0] - 1
-    if counts[-1] < rules.search_target and bands[-1] < ring.BANDS - 1:
+
+    kept, previous = set(), []
+    for band, counts in zip(bands, choices):
+        for count in counts:
+            if count < target:
+                continue
+            if not previous:
+                kept.add(band)
+            for last in previous:
+                kept.add(band - 1 if target - last < count - target else band)
+        previous = [count for count in counts if count < target]
+        if not previous:
+            return sorted(kept), None
+    if bands[-1] < ring.BANDS - 1:
         return None, bands[-1] + 1
-    return bands[0] + ring.pick_band(counts, rules.search_target), None
+    return sorted(kept | {bands[-1]}), None
 
 
 def hint_band(table_text, name, target_hz):
@@ -152,35 +182,41 @@ def span(band, below, above):
 # Cold start
 # ----------------------------------------------------------------------------
 def calibrate(curves_for, hint, voltages, vdd, ratio, rules, f_ref):
-    """Band, trim code and gain counts that the logic reaches at the ratio.
+    """Every band and trim code that the logic can reach at the ratio.
 
     curves_for(bands) runs the ring at those bands and returns {band:
     frequencies in Hz at voltages}. The first run holds the hint band and
     its neighbours, and a search that leaves them runs EXTEND more bands
-    that way. Returns (Start, every curve run)."""
+    that way. Returns (sorted Starts, every curve run)."""
     curves = dict(curves_for(span(hint, NEIGHBOURS, NEIGHBOURS)))
     middle = level_index(voltages, 0.5 * vdd)
     while True:
-        band, missing = search({band: curve[middle] for band, curve in curves.items()}, ratio, rules, f_ref)
-        if band is not None:
+        kept, missing = search({band: curve[middle] for band, curve in curves.items()}, ratio, rules, f_ref)
+        if kept is not None:
             break
         down = missing < min(curves)
         curves |= curves_for(span(missing, EXTEND - 1 if down else 0, 0 if down else EXTEND - 1))
 
     # trim, then one band move and trim again
     low, high = level_index(voltages, FORCE_LO * vdd), level_index(voltages, FORCE_HI * vdd)
-    moved = 0
-    while True:
+    waiting = [(band, 0) for band in kept]
+    starts, queued = set(), set(waiting)
+    while waiting:
+        band, moved = waiting.pop(0)
         if band not in curves:
             curves |= curves_for([band])
         count_lo, count_hi = (window_count(curves[band][index], rules.trim_window, ratio, f_ref)
                               for index in (low, high))
-        code = trim_code(count_lo - count_hi, rules)
-        move = band_move(count_lo, count_hi, rules)
-        if move == 0:
-            return Start(band, code, count_lo, count_hi, moved), curves
-        if moved or not 0 <= band + move < ring.BANDS:
-            raise BenchError(f"band {band} does not reach the target after the trim (counts {count_lo:.1f}/"
-                             f"{count_hi:.1f}), the logic would raise fault")
-        band += move
-        moved = move
+        for lo in count_choices(count_lo):
+            for hi in count_choices(count_hi):
+                code = trim_code(lo - hi, rules)
+                move = band_move(lo, hi, rules)
+                if move == 0:
+                    starts.add(Start(band, code, moved))
+                elif moved or not 0 <= band + move < ring.BANDS:
+                    raise BenchError(f"band {band} can miss the target after the trim (counts {lo}/{hi}), "
+                                     f"on which the logic raises fault")
+                elif (band + move, move) not in queued:
+                    queued.add((band + move, move))
+                    waiting.append((band + move, move))
+    return sorted(starts), curves

@@ -541,7 +541,7 @@ TRIM_TOPS   = ["vco"]
 
 def run_trim(corner):
     """The loop after the pump trim at RATIO, from the pump at every code and
-    the ring at the bands that the logic's search and trim reach."""
+    the ring at the bands that the logic's search and trim can reach."""
     pump = blockdecks.pump_currents(corner, blockdecks.CODES)
 
     # ring runs, started at the band of the committed table
@@ -550,44 +550,52 @@ def run_trim(corner):
         raise BenchError(f"no ring table {table.name} to start the band runs from")
     hint = calibration.hint_band(table.read_text(), table.name, F_TARGET)
     voltages = ring.table_voltages(corner.vdd)
+    rules = calibration.logic_rules()
     runs = []
 
     def curves_for(bands):
         runs.append(bands)
         return ring.band_curves(corner, f"bands{len(runs)}", bands)
 
-    start, curves = calibration.calibrate(curves_for, hint, voltages, corner.vdd, RATIO,
-                                          calibration.logic_rules(), F_REF)
+    starts, curves = calibration.calibrate(curves_for, hint, voltages, corner.vdd, RATIO, rules, F_REF)
+    print(f"ring runs: {' '.join(','.join(map(str, bands)) for bands in runs)} (committed table at band {hint})")
     for band in sorted(curves):
         print(f"ring band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in curves[band]) + " GHz at "
               + " ".join(f"{v:.4f}" for v in voltages) + " V")
-    print(f"ring runs: {' '.join(','.join(map(str, bands)) for bands in runs)} (committed table at band {hint})")
 
-    # loop at the lock point
-    curve = curves[start.band]
-    vlock = ring.voltage_for(voltages, [f / 1e9 for f in curve], F_TARGET / 1e9)
-    kvco = loop_model.curve_kvco(voltages, curve, vlock, f"band {start.band}")
-    up, down = pump[start.code]
-    loop, _ = bench_loop(-kvco, (up, down), model_fit.filter_values(corner.cells, corner.header))
-    figures = loop_model.figures(loop)
-    print(f"trim N={RATIO}: band {start.band} trim {start.code} counts {start.count_lo:.1f}/{start.count_hi:.1f} "
-          f"vctrl {vlock:.4f} V kvco {kvco / 1e9:.3f} GHz/V bandwidth {figures.bandwidth_hz / 1e6:.3f} MHz "
-          f"margin {figures.phase_margin_deg:.2f} deg")
+    # loop at each start's lock point
+    filter_parts = model_fit.filter_values(corner.cells, corner.header)
+    low = calibration.level_index(voltages, calibration.FORCE_LO * corner.vdd)
+    high = calibration.level_index(voltages, calibration.FORCE_HI * corner.vdd)
+    loops = []
+    for start in starts:
+        curve = curves[start.band]
+        vlock = ring.voltage_for(voltages, [f / 1e9 for f in curve], F_TARGET / 1e9)
+        kvco = loop_model.curve_kvco(voltages, curve, vlock, f"band {start.band}")
+        icp = 0.5 * sum(pump[start.code])
+        figures = loop_model.figures(bench_loop(-kvco, pump[start.code], filter_parts)[0])
+        counts = [calibration.window_count(curve[index], rules.trim_window, RATIO, F_REF) for index in (low, high)]
+        print(f"trim N={RATIO}: band {start.band} trim {start.code} moved {start.moved} counts "
+              f"{counts[0]:.1f}/{counts[1]:.1f} vctrl {vlock:.4f} V kvco {kvco / 1e9:.3f} GHz/V "
+              f"icp {icp * 1e6:.3f} uA bandwidth {figures.bandwidth_hz / 1e6:.3f} MHz "
+              f"margin {figures.phase_margin_deg:.2f} deg")
+        loops.append((start, icp, figures))
+
+    widest = max(loops, key=lambda found: found[2].bandwidth_hz)
     print_figures({
-        "bandwidth_mhz": figures.bandwidth_hz / 1e6,
-        "phase_margin_deg": figures.phase_margin_deg,
-        "band": start.band,
-        "trim_code": start.code,
-        "band_moved": start.moved,
-        "count_lo": start.count_lo,
-        "count_hi": start.count_hi,
-        "vctrl_lock_v": vlock,
-        "kvco_ghz_per_v": kvco / 1e9,
-        "icp_ua": 0.5 * (up + down) * 1e6,
+        "bandwidth_min_mhz": min(found[2].bandwidth_hz for found in loops) / 1e6,
+        "bandwidth_max_mhz": widest[2].bandwidth_hz / 1e6,
+        "phase_margin_deg": min(found[2].phase_margin_deg for found in loops),
+        "starts": len(loops),
+        "band": widest[0].band,
+        "trim_code": widest[0].code,
+        "kvco_ghz_per_v": widest[2].kvco_hz_per_v / 1e9,
+        "icp_ua": widest[1] * 1e6,
     })
-    print("bandwidth_mhz and phase_margin_deg come from the loop model after the logic's pump trim at "
-          f"N={RATIO}, with the gain counted on this bench's ring runs and the pump current of this "
-          "bench's pump run at the trimmed code.")
+    print("bandwidth_min_mhz, bandwidth_max_mhz and phase_margin_deg come from the loop model after the logic's "
+          f"pump trim at N={RATIO}, over every band and trim code that the logic's whole counts allow, with the "
+          "gain counted on this bench's ring runs and the pump current of this bench's pump run. band, trim_code, "
+          "kvco_ghz_per_v and icp_ua belong to the start of the greatest bandwidth.")
     print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
 
 

@@ -88,6 +88,18 @@ def test_window_count_known_answer():
     assert calibration.window_count(3.75e9, 1024, 12, F_REF) == pytest.approx(1280)
 
 
+@pytest.mark.parametrize("count, choices", [(126.19, [125, 126, 127]), (1024.0, [1023, 1024, 1025]),
+                                            (127.5, [127, 128, 129]), (0.6, [0, 1, 2])])
+def test_count_choices_known_answers(count, choices):
+    assert calibration.count_choices(count) == choices
+
+
+@pytest.mark.parametrize("count", [float("nan"), float("inf"), -126.19, 0.0])
+def test_count_choices_of_a_bad_count_fail(count):
+    with pytest.raises(BenchError, match="not a positive number"):
+        calibration.count_choices(count)
+
+
 @pytest.mark.parametrize("gain, code", [(90, 16), (111, 13), (85, 17), (74, 19), (180, 8), (46, 31), (1500, 1)])
 def test_trim_code_known_answers(gain, code):
     assert calibration.trim_code(gain, RULES) == code
@@ -128,31 +140,34 @@ def middles(values, first):
 
 
 def test_search_keeps_the_nearer_lower_band():
-    assert calibration.search(middles([3.90, 3.98, 4.10], 10), 16, RULES, F_REF) == (11, None)
+    assert calibration.search(middles([3.80, 3.97, 4.20], 10), 16, RULES, F_REF) == ([11], None)
 
 
 def test_search_keeps_the_nearer_upper_band():
-    assert calibration.search(middles([3.80, 3.90, 4.01], 10), 16, RULES, F_REF) == (12, None)
+    assert calibration.search(middles([3.80, 3.85, 4.02], 10), 16, RULES, F_REF) == ([12], None)
 
 
-def test_search_tie_keeps_the_upper_band():
-    assert calibration.search(middles([3.90, 3.9375, 4.0625], 10), 16, RULES, F_REF) == (12, None)
+def test_search_keeps_both_bands_of_a_near_tie():
+    # the ff bands 13 to 15 of the trim bench, 1.81 and 1.96 counts from the target
+    assert calibration.search(middles([3.8123, 3.9435, 4.0614], 13), 16, RULES, F_REF) == ([14, 15], None)
+    assert calibration.search(middles([3.90, 3.9375, 4.0625], 10), 16, RULES, F_REF) == ([11, 12], None)
 
 
-def test_search_runs_a_lower_band_when_the_lowest_passes():
+def test_search_runs_a_lower_band_when_the_lowest_can_pass():
     assert calibration.search(middles([4.01, 4.10, 4.20], 10), 16, RULES, F_REF) == (None, 9)
-    assert calibration.search(middles([4.01, 4.10, 4.20], 0), 16, RULES, F_REF) == (0, None)
+    assert calibration.search(middles([3.985, 4.10, 4.20], 10), 16, RULES, F_REF) == (None, 9)
+    assert calibration.search(middles([4.01, 4.10, 4.20], 0), 16, RULES, F_REF) == ([0], None)
 
 
-def test_search_runs_a_higher_band_when_none_passes():
+def test_search_runs_a_higher_band_when_the_highest_can_fall_short():
     assert calibration.search(middles([3.70, 3.80, 3.90], 10), 16, RULES, F_REF) == (None, 13)
-    with pytest.raises(BenchError, match="no band reaches"):
-        calibration.search(middles([3.70, 3.80, 3.90], 29), 16, RULES, F_REF)
+    assert calibration.search(middles([3.70, 3.80, 4.01], 10), 16, RULES, F_REF) == (None, 13)
+    assert calibration.search(middles([3.70, 3.80, 3.90], 29), 16, RULES, F_REF) == ([31], None)
 
 
 def test_search_counts_at_the_ratio():
-    assert calibration.search(middles([1.95, 1.99, 2.05], 10), 8, RULES, F_REF) == (11, None)
-    assert calibration.search(middles([1.95, 1.99, 2.05], 10), 16, RULES, F_REF) == (None, 13)
+    assert calibration.search(middles([1.90, 1.985, 2.10], 10), 8, RULES, F_REF) == ([11], None)
+    assert calibration.search(middles([1.90, 1.985, 2.10], 10), 16, RULES, F_REF) == (None, 13)
 
 
 @pytest.mark.parametrize("values", [{10: 3.9e9, 12: 4.1e9}, {10: 3.9e9, 11: 4.1e9, 12: 4.0e9},
@@ -177,31 +192,27 @@ def test_hint_from_a_bad_table_fails(name):
 # ----------------------------------------------------------------------------
 def test_start_at_the_hint_runs_three_bands():
     record = []
-    start, curves = calibration.calibrate(fake_runs(record), 12, VOLTAGES, VDD, 16, RULES, F_REF)
+    starts, curves = calibration.calibrate(fake_runs(record), 12, VOLTAGES, VDD, 16, RULES, F_REF)
     assert record == [[11, 12, 13]]
-    assert start.band == walk_from_zero() == 12
-    low = frequency(12, 0.28) * 1024 / (16 * F_REF)
-    high = frequency(12, 0.42) * 1024 / (16 * F_REF)
-    assert (start.count_lo, start.count_hi) == (pytest.approx(1085.44), pytest.approx(977.92))
-    assert (start.count_lo, start.count_hi) == (pytest.approx(low), pytest.approx(high))
-    assert start.code == 13
-    assert start.moved == 0
+    assert walk_from_zero() == 12
+    # counts 1085.44 and 977.92, gains 105 to 109 counts
+    assert starts == [calibration.Start(12, 13, 0), calibration.Start(12, 14, 0)]
     assert sorted(curves) == [11, 12, 13]
 
 
 @pytest.mark.parametrize("hint", [0, 5, 10, 14, 20, 31])
 def test_start_from_a_wrong_hint_walks_to_the_same_band(hint):
     record = []
-    start, _ = calibration.calibrate(fake_runs(record), hint, VOLTAGES, VDD, 16, RULES, F_REF)
-    assert (start.band, start.code) == (12, 13)
+    starts, _ = calibration.calibrate(fake_runs(record), hint, VOLTAGES, VDD, 16, RULES, F_REF)
+    assert [(start.band, start.code) for start in starts] == [(12, 13), (12, 14)]
     assert len(record) > 1
     for bands in record:
         assert bands == list(range(bands[0], bands[-1] + 1)) and len(bands) <= 3
 
 
 def test_start_at_twice_the_gain_takes_half_the_code():
-    double = calibration.calibrate(fake_runs([], gain=6.0e9), 12, VOLTAGES, VDD, 16, RULES, F_REF)[0]
-    assert double.code == 7
+    starts = calibration.calibrate(fake_runs([], gain=6.0e9), 12, VOLTAGES, VDD, 16, RULES, F_REF)[0]
+    assert {start.code for start in starts} == {7}
 
 
 def table_runs(record, table):
@@ -217,34 +228,33 @@ def table_runs(record, table):
 SLOW_BAND = {
     11: [3.54, 3.49, 3.45, 3.30, 3.25],
     12: [3.94, 3.89, 3.85, 3.70, 3.65],
-    13: [4.45, 4.35, 4.20, 3.98, 3.90],
+    13: [4.50, 4.40, 4.25, 3.99, 3.95],
 }
 
 # Band 12 passes the target at force_mid and still passes it at 0.60 of vdd.
 FAST_BAND = {
     11: [3.95, 3.82, 3.60, 3.40, 3.35],
-    12: [4.40, 4.20, 4.01, 4.005, 4.00],
+    12: [4.45, 4.30, 4.03, 4.02, 4.00],
     13: [4.80, 4.60, 4.40, 4.30, 4.20],
 }
 
 
 def test_start_moves_a_slow_band_up_once():
     record = []
-    start, _ = calibration.calibrate(table_runs(record, SLOW_BAND), 12, VOLTAGES, VDD, 16, RULES, F_REF)
-    assert (start.band, start.moved, start.code) == (13, 1, 15)
+    starts, _ = calibration.calibrate(table_runs(record, SLOW_BAND), 12, VOLTAGES, VDD, 16, RULES, F_REF)
+    assert starts == [calibration.Start(13, 13, 1), calibration.Start(13, 14, 1)]
     assert record == [[11, 12, 13]]
 
 
 def test_start_moves_a_fast_band_down_once():
-    record = []
-    start, _ = calibration.calibrate(table_runs(record, FAST_BAND), 12, VOLTAGES, VDD, 16, RULES, F_REF)
-    assert (start.band, start.moved, start.code) == (11, -1, 13)
+    starts, _ = calibration.calibrate(table_runs([], FAST_BAND), 12, VOLTAGES, VDD, 16, RULES, F_REF)
+    assert starts == [calibration.Start(11, 13, -1), calibration.Start(11, 14, -1)]
 
 
 def test_a_band_that_moves_twice_fails():
     table = dict(SLOW_BAND)
     table[13] = [4.45, 4.35, 4.20, 4.05, 4.00]
-    with pytest.raises(BenchError, match="does not reach"):
+    with pytest.raises(BenchError, match="miss the target"):
         calibration.calibrate(table_runs([], table), 12, VOLTAGES, VDD, 16, RULES, F_REF)
 
 
@@ -261,7 +271,7 @@ def test_curves_without_the_force_levels_fail():
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def trim_bench(monkeypatch, tmp_path, name="tt", pump_scale=1.0):
+def trim_bench(monkeypatch, tmp_path, name="tt", pump_scale=1.0, slope=2.5e9):
     import model_fit
     import pll_bench
     import ring
@@ -273,7 +283,7 @@ def trim_bench(monkeypatch, tmp_path, name="tt", pump_scale=1.0):
     monkeypatch.setattr(pll_bench.blockdecks, "pump_currents", lambda corner, codes: {
         code: (2.5625e-6 * code * pump_scale, 2.4375e-6 * code * pump_scale) for code in codes})
     monkeypatch.setattr(ring, "band_curves", lambda corner, run, bands: {
-        band: [4.0e9 + 0.3e9 * (band - 12) - 2.5e9 * (v - 0.35) for v in VOLTAGES] for band in bands})
+        band: [4.0e9 + 0.3e9 * (band - 12) - slope * (v - 0.35) for v in VOLTAGES] for band in bands})
     monkeypatch.setattr(model_fit, "filter_values", lambda cells, header: (6.0e3, 16e-12, 0.9e-12))
     corner = SimpleNamespace(name=name, vdd=VDD, work=tmp_path, cells="", header="")
     pll_bench.run_trim(corner)
@@ -286,17 +296,32 @@ def printed(text):
 def test_trim_bench_known_answer(monkeypatch, tmp_path, capsys):
     trim_bench(monkeypatch, tmp_path)
     figures = printed(capsys.readouterr().out)
-    assert (figures["band"], figures["trim_code"], figures["band_moved"]) == (12, 16, 0)
+    assert (figures["starts"], figures["band"], figures["trim_code"]) == (1, 12, 16)
     assert figures["icp_ua"] == pytest.approx(40.0)
     assert figures["kvco_ghz_per_v"] == pytest.approx(2.5)
-    assert figures["vctrl_lock_v"] == pytest.approx(0.35, abs=1e-4)
-    assert figures["bandwidth_mhz"] == pytest.approx(9.3, rel=1e-2)
+    assert figures["bandwidth_max_mhz"] == pytest.approx(9.3, rel=1e-2)
+    assert figures["bandwidth_min_mhz"] == figures["bandwidth_max_mhz"]
     assert figures["phase_margin_deg"] == pytest.approx(59.0, abs=1.0)
+
+
+def test_trim_bench_takes_the_extremes_over_the_starts(monkeypatch, tmp_path, capsys):
+    from model.loop import Loop, figures
+
+    # gains of 85 to 89 counts, codes 16 and 17
+    trim_bench(monkeypatch, tmp_path, slope=2.44e9)
+    found = printed(capsys.readouterr().out)
+    low, high = (figures(Loop(icp=2.5e-6 * code, r=6.0e3, c1=16e-12, c2=0.9e-12, kvco=2.44e9, ratio=16,
+                              delay=2e-9)) for code in (16, 17))
+    assert (found["starts"], found["trim_code"]) == (2, 17)
+    assert found["bandwidth_min_mhz"] == pytest.approx(low.bandwidth_hz / 1e6, rel=1e-4)
+    assert found["bandwidth_max_mhz"] == pytest.approx(high.bandwidth_hz / 1e6, rel=1e-4)
+    assert found["phase_margin_deg"] == pytest.approx(min(low.phase_margin_deg, high.phase_margin_deg), rel=1e-4)
+    assert found["icp_ua"] == pytest.approx(42.5)
 
 
 def test_trim_bench_follows_the_pump(monkeypatch, tmp_path, capsys):
     trim_bench(monkeypatch, tmp_path, pump_scale=2.0)
-    assert printed(capsys.readouterr().out)["bandwidth_mhz"] > 1.5 * 9.3
+    assert printed(capsys.readouterr().out)["bandwidth_max_mhz"] > 1.5 * 9.3
 
 
 def test_trim_bench_without_a_committed_table_fails(monkeypatch, tmp_path):
