@@ -553,9 +553,12 @@ def run_trim(corner):
     rules = calibration.logic_rules()
     runs = []
 
+    # The table runs start at bands 0 and 16 and take even bands upward in
+    # vctrl. At ff a band's figures moved by up to 0.1% with the direction,
+    # so these runs take every band the same way.
     def curves_for(bands):
         runs.append(bands)
-        return ring.band_curves(corner, f"bands{len(runs)}", bands)
+        return ring.band_curves(corner, f"bands{len(runs)}", bands, reverse_first=bands[0] % 2 == 1)
 
     starts, curves = calibration.calibrate(curves_for, hint, voltages, corner.vdd, RATIO, rules, F_REF)
     print(f"ring runs: {' '.join(','.join(map(str, bands)) for bands in runs)} (committed table at band {hint})")

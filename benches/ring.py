@@ -121,12 +121,12 @@ def plan(points, lengths=None):
     return steps
 
 
-def snake(bands, voltages):
+def snake(bands, voltages, reverse_first=False):
     """Every voltage at every band, each band's voltages in the opposite
     order to the band before, so the control voltage does not jump."""
     points = []
     for index, band in enumerate(bands):
-        order = voltages if index % 2 == 0 else list(reversed(voltages))
+        order = voltages if (index + reverse_first) % 2 == 0 else list(reversed(voltages))
         points += [(band, voltage) for voltage in order]
     return points
 
@@ -342,10 +342,10 @@ def ring_frequency(corner, band, vtune):
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
-def band_curves(corner, name, bands):
+def band_curves(corner, name, bands, reverse_first=False):
     """{band: frequencies in Hz at the table voltages} from one stepped run."""
     voltages = table_voltages(corner.vdd)
-    points = snake(bands, voltages)
+    points = snake(bands, voltages, reverse_first)
     frequencies = dict(zip(points, run_sweep(corner, name, points)))
     return {band: [frequencies[band, voltage] for voltage in voltages] for band in bands}
 

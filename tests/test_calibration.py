@@ -282,11 +282,17 @@ def trim_bench(monkeypatch, tmp_path, name="tt", pump_scale=1.0, slope=2.5e9):
     monkeypatch.setattr(pll_bench, "RING_TABLES", tables)
     monkeypatch.setattr(pll_bench.blockdecks, "pump_currents", lambda corner, codes: {
         code: (2.5625e-6 * code * pump_scale, 2.4375e-6 * code * pump_scale) for code in codes})
-    monkeypatch.setattr(ring, "band_curves", lambda corner, run, bands: {
-        band: [4.0e9 + 0.3e9 * (band - 12) - slope * (v - 0.35) for v in VOLTAGES] for band in bands})
+    runs = []
+
+    def band_curves(corner, run, bands, reverse_first):
+        runs.append((run, bands, reverse_first))
+        return {band: [4.0e9 + 0.3e9 * (band - 12) - slope * (v - 0.35) for v in VOLTAGES] for band in bands}
+
+    monkeypatch.setattr(ring, "band_curves", band_curves)
     monkeypatch.setattr(model_fit, "filter_values", lambda cells, header: (6.0e3, 16e-12, 0.9e-12))
     corner = SimpleNamespace(name=name, vdd=VDD, work=tmp_path, cells="", header="")
     pll_bench.run_trim(corner)
+    return runs
 
 
 def printed(text):
@@ -294,7 +300,7 @@ def printed(text):
 
 
 def test_trim_bench_known_answer(monkeypatch, tmp_path, capsys):
-    trim_bench(monkeypatch, tmp_path)
+    assert trim_bench(monkeypatch, tmp_path) == [("bands1", [11, 12, 13], True)]
     figures = printed(capsys.readouterr().out)
     assert (figures["starts"], figures["band"], figures["trim_code"]) == (1, 12, 16)
     assert figures["icp_ua"] == pytest.approx(40.0)

@@ -155,6 +155,21 @@ def test_snake_reverses_every_other_band():
     assert points == [(3, 0.1), (3, 0.2), (3, 0.3), (4, 0.3), (4, 0.2), (4, 0.1)]
 
 
+def test_snake_can_reverse_the_first_band():
+    points = ring.snake([3, 4], [0.1, 0.2, 0.3], reverse_first=True)
+    assert points == [(3, 0.3), (3, 0.2), (3, 0.1), (4, 0.1), (4, 0.2), (4, 0.3)]
+
+
+def test_band_curves_pair_each_band_with_its_own_points(monkeypatch, tmp_path):
+    record = []
+    monkeypatch.setattr(ring, "run_sweep", fake_sweep(record))
+    curves = ring.band_curves(fake_corner(tmp_path), "bands1", [11, 12], reverse_first=True)
+    voltages = ring.table_voltages(0.7)
+    assert record == [("bands1", ring.snake([11, 12], voltages, True))]
+    assert record[0][1][0] == (11, 0.45)
+    assert curves == {band: [pytest.approx(synthetic_frequency(band, v)) for v in voltages] for band in (11, 12)}
+
+
 def test_tuning_curve_has_six_points_over_the_window(monkeypatch, tmp_path):
     monkeypatch.setattr(ring, "run_sweep", fake_sweep())
     voltages, frequencies = ring.tuning_curve(fake_corner(tmp_path), 9)
