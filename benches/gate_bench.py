@@ -316,7 +316,7 @@ def main(argv=None):
     args.stand_in, args.max_step = "", None
     args.dir = args.dir or f"build/gate/{args.corner}"
     try:
-        corner = Corner(args, cells=[CELL], with_top=False)
+        corner = Corner(args, cells=[CELL], tops=())
         seeds = tuple(int(seed) for seed in args.seeds.split(",") if seed)
         if NOMINAL in seeds:
             raise BenchError(f"seed {NOMINAL} names the nominal circuit")

@@ -16,12 +16,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import blockdecks  # noqa: E402
+import calibration  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
 import ring  # noqa: E402
 from bench_common import MAX_STEP, BenchError, Corner, render  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 from model import run_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import model_agreement, step_response  # noqa: E402
@@ -529,6 +531,77 @@ def run_blocks(corner):
     print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
 
 
+# ----------------------------------------------------------------------------
+# Trimmed loop at N = 16
+# ----------------------------------------------------------------------------
+RING_TABLES = ROOT / "rtl" / "ring_tables"
+TRIM_CELLS  = ["bias", "vco_stage", "d2s", "cp", "filter"]
+TRIM_TOPS   = ["vco"]
+
+
+def run_trim(corner):
+    """The loop after the pump trim at RATIO, from the pump at every code and
+    the ring at the bands that the logic's search and trim can reach."""
+    pump = blockdecks.pump_currents(corner, blockdecks.CODES)
+
+    # ring runs, started at the band of the committed table
+    table = RING_TABLES / f"{corner.name}.txt"
+    if not table.is_file():
+        raise BenchError(f"no ring table {table.name} to start the band runs from")
+    hint = calibration.hint_band(table.read_text(), table.name, F_TARGET)
+    voltages = ring.table_voltages(corner.vdd)
+    rules = calibration.logic_rules()
+    runs = []
+
+    # The table runs start at bands 0 and 16 and take even bands upward in
+    # vctrl. At ff a band's figures moved by up to 0.1% with the direction,
+    # so these runs take every band the same way.
+    def curves_for(bands):
+        runs.append(bands)
+        return ring.band_curves(corner, f"bands{len(runs)}", bands, reverse_first=bands[0] % 2 == 1)
+
+    starts, curves = calibration.calibrate(curves_for, hint, voltages, corner.vdd, RATIO, rules, F_REF)
+    print(f"ring runs: {' '.join(','.join(map(str, bands)) for bands in runs)} (committed table at band {hint})")
+    for band in sorted(curves):
+        print(f"ring band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in curves[band]) + " GHz at "
+              + " ".join(f"{v:.4f}" for v in voltages) + " V")
+
+    # loop at each start's lock point
+    filter_parts = model_fit.filter_values(corner.cells, corner.header)
+    low = calibration.level_index(voltages, calibration.FORCE_LO * corner.vdd)
+    high = calibration.level_index(voltages, calibration.FORCE_HI * corner.vdd)
+    loops = []
+    for start in starts:
+        curve = curves[start.band]
+        vlock = ring.voltage_for(voltages, [f / 1e9 for f in curve], F_TARGET / 1e9)
+        kvco = loop_model.curve_kvco(voltages, curve, vlock, f"band {start.band}")
+        icp = 0.5 * sum(pump[start.code])
+        figures = loop_model.figures(bench_loop(-kvco, pump[start.code], filter_parts)[0])
+        counts = [calibration.window_count(curve[index], rules.trim_window, RATIO, F_REF) for index in (low, high)]
+        print(f"trim N={RATIO}: band {start.band} trim {start.code} moved {start.moved} counts "
+              f"{counts[0]:.1f}/{counts[1]:.1f} vctrl {vlock:.4f} V kvco {kvco / 1e9:.3f} GHz/V "
+              f"icp {icp * 1e6:.3f} uA bandwidth {figures.bandwidth_hz / 1e6:.3f} MHz "
+              f"margin {figures.phase_margin_deg:.2f} deg")
+        loops.append((start, icp, figures))
+
+    widest = max(loops, key=lambda found: found[2].bandwidth_hz)
+    print_figures({
+        "bandwidth_min_mhz": min(found[2].bandwidth_hz for found in loops) / 1e6,
+        "bandwidth_max_mhz": widest[2].bandwidth_hz / 1e6,
+        "phase_margin_deg": min(found[2].phase_margin_deg for found in loops),
+        "starts": len(loops),
+        "band": widest[0].band,
+        "trim_code": widest[0].code,
+        "kvco_ghz_per_v": widest[2].kvco_hz_per_v / 1e9,
+        "icp_ua": widest[1] * 1e6,
+    })
+    print("bandwidth_min_mhz, bandwidth_max_mhz and phase_margin_deg come from the loop model after the logic's "
+          f"pump trim at N={RATIO}, over every band and trim code that the logic's whole counts allow, with the "
+          "gain counted on this bench's ring runs and the pump current of this bench's pump run. band, trim_code, "
+          "kvco_ghz_per_v and icp_ua belong to the start of the greatest bandwidth.")
+    print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
+
+
 def run_elaborate(corner):
     """A 0.2 ns run of the whole top under the logic, so that every block parses and joins."""
     t_stop = 0.2e-9
@@ -539,7 +612,7 @@ def run_elaborate(corner):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["blocks", "loop", "timing", "elaborate"])
+    parser.add_argument("mode", choices=["blocks", "trim", "loop", "timing", "elaborate"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--stand-in", help="blocks replaced by behavioural stand-ins (bring-up only)")
@@ -547,9 +620,11 @@ def main(argv=None):
     parser.add_argument("--max-step", help="loop deck's largest time step, for step-size studies")
     args = parser.parse_args(argv)
     try:
-        corner = Corner(args)
+        corner = Corner(args, TRIM_CELLS, TRIM_TOPS) if args.mode == "trim" else Corner(args)
         if args.mode == "blocks":
             run_blocks(corner)
+        elif args.mode == "trim":
+            run_trim(corner)
         elif args.mode == "elaborate":
             run_elaborate(corner)
         elif args.mode == "timing":
