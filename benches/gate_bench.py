@@ -41,10 +41,11 @@ NOMINAL        = 0
 T_STEP         = "2p"
 
 # gate_en taken just after a flop samples reaches out up to 3.4 periods
-# later at ss, and out stops up to 2.85 periods after gate_en falls. Each
-# window must then still hold a whole high and low pulse, and end with a
-# period in which out has settled.
-HOLD           = 4 * PERIOD + PHASE_STEP
+# later at ss, and out stops up to 2.85 periods after gate_en falls. The
+# logic's own edge adds up to 0.43 period at ss with the wire loads doubled.
+# Each window must then still hold a whole high and low pulse, and end with
+# a period in which out has settled, so it is one period longer than these.
+HOLD           = 5 * PERIOD + PHASE_STEP
 
 # gate_en must follow its source edge within one clock period. Its own
 # delay only shifts every phase alike, and the toggles lie HOLD apart, so a

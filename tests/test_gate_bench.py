@@ -24,9 +24,11 @@ HOLD = gate_bench.HOLD
 RAMP = 10e-12
 SIGMA = 0.010
 
-# toggles of the gate_runt*.dat cases
-CASE_TOGGLES = [(1.5e-9, True), (1.5e-9 + HOLD, False)]
-CASE_STOP = 1.5e-9 + 2 * HOLD
+# toggles of the gate_runt*.dat cases, written four periods and one phase
+# step apart
+CASE_HOLD = 4 * PERIOD + gate_bench.PHASE_STEP
+CASE_TOGGLES = [(1.5e-9, True), (1.5e-9 + CASE_HOLD, False)]
+CASE_STOP = 1.5e-9 + 2 * CASE_HOLD
 
 
 def wave(edges, t_end):

@@ -6,7 +6,7 @@ The `gate` bench (`benches/gate_bench.py`, deck `benches/decks/gate_sweep.sp`) j
 
 The 4.0 GHz clock comes from a 20 ps PULSE source through 100 ohm and a two-inverter buffer (2 and 4 fins). `gate_en` comes from an inverted PULSE source through 100 ohm and a minimum inverter. Each of `clk`, `en` and `out` carries its route load from `spice/pll.sp` (10, 20 and 10 cwire), and `out` also drives 10 fF. The supply ramps from zero over 200 ps, as in `benches/decks/gate.sp`.
 
-One transient per circuit holds 40 toggles of `gate_en`, 1006.25 ps apart, which is four clock periods plus one phase step of 6.25 ps. The first toggle rises six periods after time zero, and rising and falling toggles alternate. The rising toggles therefore fall at 20 phases from 0 to 237.5 ps after the start of a clock source rising edge, and the falling toggles at the 20 phases between them, from 6.25 to 243.75 ps. Every toggle is checked at `en`, which must cross half the supply in the planned direction within 80 ps of its source edge.
+One transient per circuit holds 40 toggles of `gate_en`, 1256.25 ps apart, which is five clock periods plus one phase step of 6.25 ps (four periods in the runs of commit af55931 below). The first toggle rises six periods after time zero, and rising and falling toggles alternate. The rising toggles therefore fall at 20 phases from 0 to 237.5 ps after the start of a clock source rising edge, and the falling toggles at the 20 phases between them, from 6.25 to 243.75 ps. Every toggle is checked at `en`, which must cross half the supply in the planned direction within one clock period of its source edge.
 
 A pulse is the time between two successive half-supply crossings of `out`, and it belongs to the toggle whose window (from that toggle to the next one) holds its start. After a rising toggle, `out` must be low at the toggle and must still switch in the last period of the window. After a falling toggle, `out` must end low and stay quiet for the last period of the window. A run that fails, stops early, misses its data file or breaks one of these checks stops the bench with a non-zero exit.
 

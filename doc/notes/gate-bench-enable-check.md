@@ -17,3 +17,5 @@ The bound is now 80 ps, which still tells a missing or misplaced toggle (at leas
 The run `make wires CORNER=ss CWIRE=0.3e-15 WIRE_BENCHES=gate` on commit decfe88 stopped at the first toggle with "gate_en did not follow its source". With every wire load doubled the minimum logic inverter drives about twice the route of `gate_en`, and `en` crossed half the supply 107 ps after a rising source edge and 85 ps after a falling one. The 80 ps bound had been set from the tt run alone.
 
 The bound is now one clock period (250 ps). The delay of `en` shifts every toggle's phase by the same amount, so the sweep still covers the period, and toggles 1006 ps apart still cannot share a crossing. The tests hold a rising and a falling toggle that arrive more than one period late.
+
+The same run on commit 7fc2a87 then stopped at toggle 28 with "out does not switch after gate_en rose". A rising toggle's window was four periods and one phase step, and `out` starts up to 3.4 periods after `en` at ss when `en` arrives just after a flop samples it. With the 107 ps of `en` on top of that, `out` had made fewer than two crossings when the next toggle came. The toggles are now five periods and one phase step apart, which adds a quarter to the run and keeps a period of margin with the doubled loads.
