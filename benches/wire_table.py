@@ -499,10 +499,11 @@ def crossing_document(rows, runs, corners, command):
     crossings = crossing_runs(runs, corners)
 
     out = banner(command, "Corner crossings")
+    benches = [bench for bench in BENCHES if any(run.bench == bench for run in crossings)]
     out += [
-        "Each block's shortest bench, the blocks bench, ran at the crossings of the",
-        "specification's ranges that the corners themselves do not reach. The runs",
-        "are listed in the table below.",
+        f"Each block's shortest bench, the {bench_names(benches)}, ran at the crossings",
+        "of the specification's ranges that the corners themselves do not reach.",
+        "The runs are listed in the table below.",
         "",
     ]
     lines = []

@@ -217,6 +217,7 @@ def test_crossing_table_known(tmp_path):
                                              "fail, the run failed after printing 3.3, outside the limit"]
     assert table_line(text, "range_high") == ["at least 4.5 GHz", "5.9, pass", "fail, the run failed before printing it"]
     assert "failed: model cold start at N = 12 did not lock" in table_line(text, "blocks-ss-passives-low")
+    assert "Each block's shortest bench, the blocks bench, ran" in text
 
 
 def test_missing_run_fails(tmp_path):
