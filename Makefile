@@ -148,7 +148,7 @@ RTL        := $(sort $(wildcard rtl/*.sv))
 RTL_TOPS   := $(basename $(notdir $(RTL)))
 INVBUF_LIB := $(FLOW_HOME)/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz
 
-.PHONY: lint reset-test
+.PHONY: lint reset-test flow logic-layout
 
 lint:
 	@for top in $(RTL_TOPS); do \
@@ -163,3 +163,12 @@ lint:
 
 reset-test: $(VENV)/ready
 	$(PYTHON) tests/rtl/run_reset_test.py --dir $(BUILD)/reset_test
+
+# The stock ORFS flow from the RTL to the routed layout, and its figures.
+flow: $(VENV)/ready
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON) benches/flow_bench.py --dir $(BUILD)/flow
+
+# Generates doc/plots/logic_layout.png from the layout of `make flow`. The
+# interpreter in PYTHON_EXE must have the klayout module.
+logic-layout:
+	FLOW_HOME=$(FLOW_HOME) $${PYTHON_EXE:?PYTHON_EXE is not set} flow/layout_png.py --dir $(BUILD)/flow

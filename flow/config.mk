@@ -1,0 +1,66 @@
+# ============================================================================
+# config.mk  ORFS design configuration of the PLL logic
+# ============================================================================
+
+PLL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+export PLATFORM             = asap7
+export DESIGN_NAME          = pll_ctrl
+export DESIGN_NICKNAME      = pll_ctrl
+
+export VERILOG_FILES        = $(sort $(wildcard $(PLL_ROOT)/rtl/*.sv))
+export VERILOG_INCLUDE_DIRS = $(PLL_ROOT)/rtl
+export SYNTH_HDL_FRONTEND   = slang
+export SDC_FILE             = $(PLL_ROOT)/flow/constraint.sdc
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+export CORNER               = WC
+export CORNERS              = slow fast
+export SLOW_LIB_FILES       = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES       = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN    = 20
+
+# ----------------------------------------------------------------------------
+# Delay chain of the lock detector
+# ----------------------------------------------------------------------------
+# The kit's list takes every *xp* cell, the chain's HB4xp67 with them. The
+# same list is written out here by first letter, less that one cell, and
+# override keeps the platform's later assignment from replacing it. Hold
+# repair may take HB4xp67 as well, which is what the cell is made for, but
+# the port buffers stay the stock BUFx2.
+override export DONT_USE_CELLS = *x1p*_ASAP7* \
+                                 A*xp*_ASAP7* I*xp*_ASAP7* M*xp*_ASAP7* \
+                                 N*xp*_ASAP7* O*xp*_ASAP7* X*xp*_ASAP7* \
+                                 HAxp*_ASAP7* HB1xp*_ASAP7* HB2xp*_ASAP7* \
+                                 HB3xp*_ASAP7* SDF* ICG*
+
+export BUFFER_PORTS_ARGS    = -buffer_cell BUFx2_ASAP7_75t_R
+export PRE_FLOORPLAN_TCL    = $(PLL_ROOT)/flow/dont_touch.tcl
+
+# The tree builder would buffer the PFD pulse nets ahead of the chains, which
+# the chains' dont_touch forbids, so it builds the two real clocks alone.
+export CTS_ARGS             = -sink_clustering_enable -repair_clock_nets \
+                              -clk_nets "ref_clk div_mid"
+
+# ----------------------------------------------------------------------------
+# Floorplan and placement
+# ----------------------------------------------------------------------------
+# Detailed routing takes most of the run, mostly in clearing end-of-line
+# conflicts on M2. Spread and padded cells start it with fewer of them and
+# cut its time by a sixth, and a denser floorplan took longer.
+export CORE_UTILIZATION                   = 35
+export CORE_ASPECT_RATIO                  = 1
+export CORE_MARGIN                        = 2
+export PLACE_DENSITY                      = 0.50
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+export POST_FINAL_REPORT_TCL = $(PLL_ROOT)/flow/corner_report.tcl
