@@ -25,6 +25,12 @@ export SLOW_LIB_FILES       = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES       = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN    = 20
 
+# Setup repair fixes the worst 5% of failing paths without the last gasp.
+# A run that meets setup never gets there, and one that fails costs a third
+# less.
+export TNS_END_PERCENT      = 5
+export SKIP_LAST_GASP       = 1
+
 # ----------------------------------------------------------------------------
 # Delay chain of the lock detector
 # ----------------------------------------------------------------------------
