@@ -121,13 +121,18 @@ def route_violations(text):
     return drc, antenna
 
 
+def section(text, heading, where):
+    """The lines of text after the first that holds heading."""
+    start = text.find(heading)
+    if start < 0:
+        raise FlowError(f"no '{heading}' in the {where}")
+    return text[start:].splitlines()[1:]
+
+
 def cell_usage(text):
     """Cell count and area (um2) of the logic, fill and tap cells left out."""
-    start = text.find("Cell type report:")
-    if start < 0:
-        raise FlowError("no cell type report in the final log")
     rows = {}
-    for line in text[start:].splitlines()[1:]:
+    for line in section(text, "Cell type report:", "final log"):
         match = re.fullmatch(rf"\s+(\S.*?)\s+(\d+)\s+({NUMBER})\s*", line)
         if not match:
             raise FlowError(f"unparsed cell type line: {line.strip()}")
@@ -147,12 +152,9 @@ def cell_usage(text):
 
 def power_uw(text):
     """Total power (uW) of each corner in the final report."""
-    start = text.find("finish report_power")
-    if start < 0:
-        raise FlowError("no power report in the final report")
     power = {}
     corner = None
-    for line in text[start:].splitlines()[2:]:
+    for line in section(text, "finish report_power", "final report")[1:]:
         words = line.split()
         if line.startswith("====="):
             break

@@ -58,7 +58,7 @@ export CTS_ARGS             = -sink_clustering_enable -repair_clock_nets \
 # ----------------------------------------------------------------------------
 # Detailed routing takes most of the run, mostly in clearing end-of-line
 # conflicts on M2. Spread and padded cells start it with fewer of them and
-# cut its time by a sixth, and a denser floorplan took longer.
+# cut its time by a fifth, and a denser floorplan took longer.
 export CORE_UTILIZATION                   = 35
 export CORE_ASPECT_RATIO                  = 1
 export CORE_MARGIN                        = 2

@@ -76,8 +76,8 @@ set controls [get_ports {band[*] trim[*] load[*] ring_reset bias_en hold
 set_output_delay -clock ref -max $control_delay $controls
 set_output_delay -clock ref -min 0.0            $controls
 
-# lor drives hold, force_mid, gate_en and lock straight from its div_mid
-# flop, so these outputs are bounded on div_mid as well.
+# lor reaches these outputs straight from its div_mid flop, so they are
+# bounded on div_mid as well.
 set lor_outputs [get_ports {hold force_mid gate_en lock lor}]
 
 set_output_delay -clock div_mid -max [expr {0.25 * $div_period}] $lor_outputs -add_delay

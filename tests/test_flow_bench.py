@@ -113,23 +113,6 @@ def test_missing_report_fails(build, name):
         flow_bench.figures(build)
 
 
-@pytest.mark.parametrize("old, new", [
-    ("ref                                   132.87", "ref                                   13x.87"),
-    ("div_mid                                57.65", "div_mid         VIOLATED"),
-    ("time unit ps", "time unit furlongs"),
-    ("unrouted nets 0\n", ""),
-    ("corner fast hold", "corner fast slew"),
-])
-def test_garbled_corner_report_fails(build, old, new):
-    report = build / CORNER_REPORT
-    text = report.read_text()
-    assert old in text
-    report.write_text(text.replace(old, new))
-
-    with pytest.raises(FlowError):
-        flow_bench.figures(build)
-
-
 def test_corner_without_slack_fails(build):
     report = build / CORNER_REPORT
     text = report.read_text()
@@ -140,6 +123,12 @@ def test_corner_without_slack_fails(build):
 
 
 @pytest.mark.parametrize("name, old, new", [
+    ("reports/{}/6_corners.rpt", "ref                                   132.87",
+     "ref                                   13x.87"),
+    ("reports/{}/6_corners.rpt", "div_mid                                57.65", "div_mid         VIOLATED"),
+    ("reports/{}/6_corners.rpt", "time unit ps", "time unit furlongs"),
+    ("reports/{}/6_corners.rpt", "unrouted nets 0\n", ""),
+    ("reports/{}/6_corners.rpt", "corner fast hold", "corner fast slew"),
     ("logs/{}/5_2_route.log", "Number of violations", "Number of violation"),
     ("logs/{}/5_2_route.log", "Found 1 net violations", "Found net violations"),
     ("logs/{}/6_report.log", "  Inverter                                361      15.88",
@@ -149,7 +138,7 @@ def test_corner_without_slack_fails(build):
     ("reports/{}/6_finish.rpt", "Total                  8.56e-05   4.24e-05   3.86e-06   1.32e-04",
      "Total                  8.56e-05   4.24e-05   3.86e-06   n/a"),
 ])
-def test_garbled_flow_report_fails(build, name, old, new):
+def test_garbled_report_fails(build, name, old, new):
     path = build / name.format(DESIGN)
     text = path.read_text()
     assert old in text
