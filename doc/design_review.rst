@@ -552,3 +552,88 @@ doc/notes/mismatch-pump-budget.md.
      - Not fixed.
      - ``make wires CORNER=C WIRE_BENCHES=loop`` on commit ce60cf2. Pending as
        wire_load_2x.
+
+8 Findings of the flow, the gate bench and the release runs
+===========================================================
+
+The flow of the logic, the clock-gate bench, the trim bench and the
+regenerated wire-load and crossing runs met the cases listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 48
+     - The stock flow removes buffers (``remove_buffers`` in global
+       placement, unbuffering in floorplan repair), so the lock detector's
+       four-buffer pulse-width chain would leave the wide-pulse flop racing
+       its own data. The platform's DONT_USE_CELLS pattern also bars the
+       chain's HB4xp67 cell.
+     - High
+     - The chain's instances and nets are held with ``set_dont_touch``
+       before floorplan, and the flow's DONT_USE_CELLS lets HB4xp67 through
+       while keeping the rest of the platform's list. The bench fails if a
+       chain stage of the synthesised netlist is missing after routing.
+     - Flow bench (eight chain stages in 6_final.v); tests/test_flow_bench.py.
+   * - 49
+     - With the chains held, the clock tree builder stopped with ODB-0370
+       when it tried to buffer the PFD pulse nets ahead of them.
+     - Medium
+     - The tree is built for ref_clk and div_mid alone. The pulses are
+       clocks of their own, asynchronous to both, and the port-to-D path of
+       each wide-pulse flop is the pulse-width test itself.
+     - Flow bench, doc/notes/flow-bring-up.md.
+   * - 50
+     - The routed chain delays 156.4 ps at the fast and 324.3 ps at the slow
+       library corner, so a clean cycle at the fast corner allows less than
+       the 200 ps that a 100 ps phase hit with reset pulse and offset needs.
+     - Medium
+     - Not fixed. The chain length is unchanged.
+     - Flow bench (chain_delay_fast_ps, chain_delay_slow_ps). Pending as
+       rtl_pulse_delay_chain.
+   * - 51
+     - The planted pump fault was aimed at bandwidth_high, whose bench is the
+       blocks bench, so CI reran the ring's kick, table, noise and mismatch
+       runs at every corner under the fault, about 40 CPU minutes.
+     - Medium
+     - The trim bench runs the pump at every code and the ring at the bands
+       of the logic's search, then the logic's count rules and the loop
+       equations at N = 16, in about one CPU minute a corner. Its rows hold
+       the specification's bandwidth and margin limits, and the pump fault
+       is aimed at trim_bandwidth_high. At the blocks bench's start the two
+       benches agree within 0.05% in Kvco and 0.03% in bandwidth.
+     - Trim bench at every corner; the fault caught at tt and ff
+       (doc/notes/trim-bench.md).
+   * - 52
+     - With every wire load doubled at ss, gate_en from the minimum logic
+       inverter reached the gate 107 ps after its source edge, and a rising
+       toggle's window of four periods then held fewer than two output
+       crossings, so the gate bench stopped.
+     - Low
+     - The bench allows gate_en one clock period to follow its source and
+       spaces its toggles five periods apart. The doubled-load run at ss
+       then gave 118.9 ps.
+     - ``make wires CORNER=ss CWIRE=0.3e-15 WIRE_BENCHES=gate`` on commit
+       46e3001; tests/test_gate_bench.py.
+   * - 53
+     - At ff the stepped ring runs read a band 0.10 to 0.13% apart at 0.294
+       and 0.3675 V when its control voltages are taken upward rather than
+       downward, which moved one local Kvco by 2.5%.
+     - Low
+     - Not fixed. The trim bench takes each band in the table run's
+       direction, so it matches the blocks bench.
+     - doc/notes/trim-ring-direction.md. Pending as ring_sweep_direction.
+   * - 54
+     - At ss, 0.665 V and -40 °C the redrawn pump now solves, but the buffer
+       deck finds no operating point for its input capacitance, so the
+       crossing prints no pump, model or noise row.
+     - Medium
+     - Not fixed.
+     - ``make crossings`` on commit 466beb3 (run blocks-ss-cold). Pending as
+       crossing_ss_cold.
