@@ -951,10 +951,12 @@ The crossings of the ranges that the three corners do not reach (slow and
 cold, fast and hot at low supply, and passives against transistors) ran
 outside CI through ``make crossings``, which records each run under
 build/wires. The tables below are generated from those runs by
-``benches/wire_table.py``. None of the four crossings passed every row, and
-each failure stands on the pending list and in rows 38 to 41 of
-doc/design_review.rst. All figures come from the schematic, and the loop
-rows from the model fitted at the crossing.
+``benches/wire_table.py``. The blocks bench ran on commit 466beb3 and the
+gate bench on commit 46e3001, whose circuits are those of the sign-off run.
+The gate bench met its row at all four crossings. The blocks bench passed
+every row at none of them, and each failure stands on the pending list and
+in rows 38 to 41 and 54 of doc/design_review.rst. All figures come from the
+schematic, and the loop rows from the model fitted at the crossing.
 
 .. include:: crossings.rst
    :start-line: 6
@@ -964,22 +966,18 @@ rows from the model fitted at the crossing.
 
 No analog block is drawn, so the margins are stated at the floorplan
 estimate of the wire loads (cwire of 0.15 fF per local net and per
-micrometre of route) and at twice that. The runs at 0.30 fF were made
-outside CI through ``make wires``, and the 1x figures come from runs at 0.15
-fF or from the sign-off run, as each row names. The tables below are
-generated from those runs by ``benches/wire_table.py``. At twice the loads
-the lock row keeps 0.65 ps of margin at tt, and the loop bench failed at ss
-and ff, which stands on the pending list as wire_load_2x and in row 37 of
-doc/design_review.rst.
-
-The blocks run at ss in the tables stopped because the ring's noise bench
-was not yet in the tree. It was run again later with ``make wires CORNER=ss
-WIRE_BENCHES=blocks`` at commit a4e1f8b and passed every row of the bench:
-range 2.354 to 5.829 GHz, overlap 46.2%, bandwidth 7.30 to 9.82 MHz, phase
-margin 59.5°, relock 0.360 µs and jitter 4.53 ps (schematic for the ring
-rows, model for the others). That run is not in the generated tables, whose
-other runs were not kept. The loop runs at 0.30 fF were made with the loop
-bench from a preset, before the logic drove it.
+micrometre of route) and at twice that. The runs at 0.15 and 0.30 fF were
+made outside CI through ``make wires``, the blocks bench on commit 466beb3
+(tt on 62ce415, with the same circuits and benches) and the gate bench on
+commit 46e3001. The tables below are generated from those runs by
+``benches/wire_table.py --benches blocks,gate``. Every row of both benches
+is met at twice the loads. The top of the range falls by 0.24 GHz at ss,
+the highest bandwidth by 0.92 MHz at ff and the shortest gate pulse by 1.7
+ps at ss, and the jitter at ss falls by 0.16 ps. The trim bench was not run
+at twice the loads, and its rows are the N = 16 part of the blocks bench's
+bandwidth and margin rows. The loop under the logic at twice the loads is
+listed after the generated tables. The flow's rows are layout figures of the
+logic with the flow's own wire estimates, which cwire does not touch.
 
 .. include:: wire_loads.rst
    :start-line: 6
