@@ -30,13 +30,11 @@ and the reference.
 Figures marked schematic come from the transistor netlists in ``spice/``
 with the estimated wire loads of ``spice/pll.sp``. Figures marked model come
 from the real-number model in ``model/`` around the real logic, fitted at
-the same corner from the block runs. No layout is drawn. The sign-off run
-named in each table is ``signoff run signoff/pll.toml`` inside ``.ci/run``
-on a clean clone of commit a5bc68e. That run's lock slope check
-stopped the loop bench at tt and ff before it printed its figures, so the
-loop rows and the loop figures below are the loop bench's figures computed
-by the committed measurement code of commit 75bc44b from that run's own loop
-data. The simulation inputs did not change between the two commits.
+the same corner from the block runs. No analog layout is drawn. The logic
+is placed and routed by the stock ORFS flow, and its figures are marked
+layout. A table that names no other run holds the figures of ``signoff run
+signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit 68fee2e
+(section 9).
 
 2 Blocks
 ========
@@ -93,7 +91,7 @@ The blocks are listed in the table below.
      - Two static flops, latch open while clk is low, NAND and driver
    * - Logic
      - rtl/
-     - 2325 cells (Yosys, kit library)
+     - 2577 cells, 312 µm² after routing (section 6.8)
      - Sequencer, band search, pump trim, lock and loss-of-reference
        detection, registers
 
@@ -911,8 +909,166 @@ and the replica leg is 16 such units, which cut the worst seed's mismatch at
 the loop's trim codes from 13 to 20% to under 5%
 (``doc/notes/pump-matching-second-attempt.md``). At the low codes 4 to 7 the
 worst seed still gives 7 to 10%, past the 5% that the pump holds without
-offsets, because the unit reference is one fin a device. The clock gate's
-mismatch runs wait for the gate bench, which is not built.
+offsets, because the unit reference is one fin a device. The clock gate
+runs with mismatch seeds 1 to 5 on all of its devices in the gate bench
+(section 6.7).
+
+6.6 Trimmed loop at N = 16
+--------------------------
+
+The trim bench (``python3 benches/pll_bench.py trim``) holds the loop after
+the pump trim at the product ratio in about one CPU minute a corner, so a
+circuit fault that moves the loop can be planted against it rather than
+against the blocks bench. It runs the pump deck at all 32 trim codes and one
+stepped ring run of three bands at the ring table's five control voltages,
+from the band that ``rtl/ring_tables`` names for the corner, and more bands
+if the search leaves the three. The logic's band search, gain count, trim
+code (1434 over the gain, as in ``rtl/pump_trim.sv``) and one-band move are
+then applied to the counts of those curves, and the loop equations give the
+bandwidth and phase margin at N = 16. The logic's counts are whole numbers,
+so where two bands lie nearly equally far from the target every band and
+trim code that whole counts allow is evaluated, and the rows take the least
+and greatest bandwidth and the least margin over them. The three rows are
+the project's own, with the specification's limits. The figures of the
+sign-off run of commit 68fee2e are listed in the table below. They come
+from the model, with the gain and the pump current from schematic runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Starts that whole counts allow
+     - 1
+     - 3
+     - 4
+   * - Bandwidth, least and greatest (MHz)
+     - 9.967, 9.967
+     - 7.232, 10.010
+     - 8.443, 10.463
+   * - Least phase margin (deg)
+     - 59.31
+     - 59.35
+     - 54.09
+   * - Start of the greatest bandwidth: band, trim code, Kvco (GHz/V), Icp (µA)
+     - 12, 13, 3.567, 29.90
+     - 13, 16, 2.974, 30.14
+     - 15, 19, 2.372, 57.13
+   * - Trim bench CPU (min)
+     - 1.12
+     - 0.90
+     - 1.52
+
+At the start that the blocks bench's model reaches (band 12 with code 13 at
+tt, band 12 with code 17 at ss, band 15 with code 19 at ff) the two benches
+agree within 0.05% in Kvco and 0.03% in bandwidth
+(``doc/notes/trim-bench.md``).
+
+6.7 Clock gate
+--------------
+
+The gate bench (``benches/gate_bench.py``) holds the gate_pulse row. The
+4.0 GHz clock comes from a 20 ps source through 100 Ω and a two-inverter
+buffer, and ``gate_en`` from a source through 100 Ω and a minimum logic
+inverter. Each of clk, en and out carries its route load from
+``spice/pll.sp``, and out drives 10 fF. One transient for each circuit holds
+40 toggles of ``gate_en``, five clock periods and 6.25 ps apart, so the
+rising toggles fall at 20 phases from 0 to 237.5 ps after a clock source
+edge and the falling toggles at the 20 phases between them. The circuits
+are the nominal gate and mismatch seeds 1 to 5, each with ``delvtrand`` on
+all 52 devices from sigma_vt_fin/sqrt(nfin). A pulse is the time between two
+half-supply crossings of out, and the row takes the shortest over every
+toggle and circuit. The figures of the sign-off run of commit 68fee2e are
+listed in the table below, all from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Shortest pulse (ps)
+     - 123.94
+     - 120.53
+     - 123.69
+   * - Its circuit, phase and toggle
+     - seed 1, 206.25 ps, falling
+     - seed 1, 81.25 ps, falling
+     - seed 3, 0 ps, rising
+   * - Shortest pulse of the nominal gate (ps)
+     - 124.60
+     - 121.58
+     - 124.01
+   * - Shortest pulse of seeds 1 to 5 (ps)
+     - 123.94, 124.61, 124.84, 124.50, 124.76
+     - 120.53, 121.71, 122.33, 121.45, 121.82
+     - 124.44, 124.03, 123.69, 124.09, 123.90
+   * - Gate bench CPU (min)
+     - 2.51
+     - 2.32
+     - 1.89
+
+In every circuit the shortest pulse of a toggle is the half period of the
+enabled clock less its duty error, and it varies by at most 0.13 ps from one
+toggle to the next. The seeds move it by up to 1.05 ps. The bench checks
+that each toggle reaches ``en`` within one clock period of its source edge,
+that out switches after a rising toggle and stops after a falling one
+within the window, and stops with a failure otherwise
+(``doc/notes/clock_gate-bench.md``).
+
+6.8 Logic layout
+----------------
+
+The logic is taken through the stock ORFS flow for the asap7 platform by
+``flow/run.sh`` with ``flow/config.mk`` and ``flow/constraint.sdc``, from
+synthesis with the slang front end to the final report. The flow's LVS step
+is not run, because it fails as installed. ref_clk is clocked at 4000 ps and
+div_mid at 1900 ps, below the 1908 ps that the ring's highest frequency at ff
+(6.29 GHz, range_high of the sign-off run of commit ce81ffc) gives at the
+smallest ratio of 12, which the band search can briefly probe. The PFD
+pulses are clocks of their own that reach the wide-pulse flops through the
+delay chains, and the four clocks are asynchronous groups joined only
+through the synchronisers of rtl/README.md section 3. A late derate of 1.05
+and an early derate of 0.95 apply to every path. Timing is judged at the
+platform's slow library (SS, 0.63 V, 100 °C) and fast library (FF, 0.77 V,
+25 °C), which are the flow's corners, not the specification's. The eight
+buffers of the two pulse-width chains are held with ``set_dont_touch``.
+The figures of the flow bench in the sign-off run of commit 68fee2e are
+listed in the table below, all from the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack, slow and fast (ns)
+     - 0.258 (slow, register port addr to rdata)
+   * - Worst hold slack, slow and fast (ns)
+     - 0.021 (fast)
+   * - Violations: routing DRC, unrouted nets, antenna nets
+     - 0, 0, 0
+   * - Standard-cell area (µm²) and cells, without fill and tap cells
+     - 312.1, 2577
+   * - Core area (µm²) and utilisation, from the flow run of commit 5857efe
+     - 823.7, 39%
+   * - Power with the flow's default activity (µW)
+     - 223 (fast library), 142 at the slow library in the flow run of
+       commit 5857efe
+   * - Pulse-width chain delay, slow and fast library (ps)
+     - 324.3, 156.4
+   * - Chain stages after routing
+     - 8 of 8
+   * - Flow bench CPU (min)
+     - 8.56
+
+The routed layout is shown below (``doc/plots/logic_layout.png``, drawn by
+``make logic-layout`` from the GDS of the flow run on commit a8c6458).
+
+.. image:: plots/logic_layout.png
+   :width: 320px
 
 7 Corners
 =========
@@ -1102,8 +1258,11 @@ The spur figures come from noiseless transients of the loop under the logic,
 with the worst pump seed's offsets on cp and pfd. The measured fine range of
 each band over 0.20 to 0.45 V is ±4.1% to ±12.9% over the bands and
 corners, below the plan's ±8% on the low bands, while the overlap of
-adjacent bands stays at 43% or more. The lock detector's 200 ps delay chain
-is set with the flow of the logic, which is not built yet. The loop under the logic is
+adjacent bands stays at 43% or more. The lock detector's pulse-width chain
+delays 156 ps at the flow's fast library, below the 200 ps that a 100 ps
+phase hit needs to leave a cycle clean there. The flow's timing corners are
+the platform's libraries, not the specification's corners. The trim rows
+hold N = 16 alone, and the blocks bench's rows hold every ratio. The loop under the logic is
 built with a lock count of 24 and starts from a first error that the loop
 model picks, so each run is cut to the settling of its own start. At twice
 the wire loads that cut was too short at tt and ff (section 8).
