@@ -78,8 +78,12 @@ standin: $(VENV)/ready
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
+# Two benches at a time, the cores of the smallest machine that CI runs on, so
+# that the run's CPU time is that of such a machine and not of eight benches
+# sharing caches; each bench still runs up to two ngspice jobs of its own.
+SIGNOFF_JOBS ?= 2
 signoff: $(VENV)/ready
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/pll.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run -j $(SIGNOFF_JOBS) signoff/pll.toml
 
 pending:
 	@cat signoff/pending
