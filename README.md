@@ -92,24 +92,30 @@ make test
 ```
 
 `make blocks CORNER=ss` runs the block benches, the model and the noise
-budget at one corner, and `make logic` runs the logic bench. A bench runs
-two ngspice jobs at once, and `BENCH_WORKERS=1` in the environment keeps it
-to one, for several corners side by side. Outside CI, `make wires
-CORNER=ss` runs the benches with every wire load doubled, `make crossings`
-runs the blocks bench at the crossings of the ranges, and `make
-jitter-check` compares a noisy ring transient with the jitter estimate.
-`.ci/run` installs what the project uses, elaborates the top, lints the
-logic, runs the tests and then `signoff run signoff/pll.toml` over every
-corner. Its last run, on a clean clone of commit ce81ffc, took 46 min of wall time and 162 min of CPU time (user and system) on eight cores, over the 150 minutes allowed (pending as ci_time).
+budget at one corner, `make trim CORNER=ss` the trimmed loop at N = 16 from
+the pump and a few ring bands, `make gate CORNER=ss` the clock gate's
+enable sweep, and `make logic` the logic bench. `make flow` takes the logic
+through the stock ORFS flow to a routed layout and prints its timing and
+violations, and `make logic-layout` draws that layout. A bench runs two
+ngspice jobs at once, and `BENCH_WORKERS=1` in the environment keeps it to
+one, for several corners side by side. Outside CI, `make wires CORNER=ss`
+runs the benches with every wire load doubled, `make crossings` runs the
+blocks bench (or, with `CROSSING_BENCHES=gate`, the gate bench) at the
+crossings of the ranges, and `make jitter-check` compares a noisy ring
+transient with the jitter estimate. `.ci/run` installs what the project
+uses, elaborates the top, lints the logic, runs the tests and then `signoff
+run signoff/pll.toml` over every corner, two benches at a time. CI_TIME_LINE
 
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 PDK under `$PDK_ROOT`,
-Verilator 5, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy
+Verilator 5, Icarus Verilog, Yosys with read_slang, OpenROAD and the stock
+OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME`, KLayout
+(the flow's GDS merge and the layout picture), GNU time, Python 3 with NumPy
 (matplotlib for the plots), and `signoff`, the sign-off command of this
 machine. Only a run of `signoff run signoff/pll.toml` whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
-failing item is on the pending list. The sign-off run of commit ce81ffc ended SIGNOFF OPEN pll (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals.
+failing item is on the pending list. RELEASE_LINE
 
 ## Documents
 
