@@ -512,9 +512,11 @@ doc/notes/mismatch-pump-budget.md.
        lies ahead along the ring's drift by a gain the loop model picks,
        and the bench counts 24 clean cycles, so the runs last 254 to 330 ns
        and 22.6 to 34.8 CPU minutes (doc/notes/loop-logic-aligned-start.md).
-       CI still takes more than 150 CPU minutes.
-     - Loop bench at every corner, sign-off run of commit ce81ffc. Pending
-       as ci_time.
+       With the pump fault aimed at the trim bench and two benches at a
+       time, the whole of CI took 137.8 CPU minutes, of which the loop bench
+       took 19.5, 20.8 and 30.3 at tt, ss and ff.
+     - Loop bench at every corner, sign-off runs of commits ce81ffc and
+       039fddb (datasheet section 9.1).
    * - 44
      - The redrawn pump's deck finds no DC point under KLU at ff for seed 2,
        codes 6 and 7, and at tt for seed 7, codes 10 and 11, so the blocks

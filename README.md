@@ -43,7 +43,7 @@ is in `model/`.
 
 The rows of the specification are listed in the table below. A figure is
 the worst over the corners it names, from the sign-off run of `.ci/run` on a
-clean clone of commit ce81ffc. "Schematic" means the transistor netlists of
+clean clone of commit 039fddb. "Schematic" means the transistor netlists of
 `spice/` with estimated wire loads, and "mismatched" that the loop ran with
 the worst of ten pump mismatch seeds on cp and pfd. "Model" means the real
 logic around the real-number model, fitted at each corner from that
@@ -60,7 +60,7 @@ with the reference taken as noiseless.
 | bandwidth_high | at most 15 MHz | 10.88 MHz (tt 9.97, ss 10.36, ff 10.88) | tt, ss, ff | model | blocks |
 | phase_margin | at least 50° | 52.2° (tt 58.4, ss 59.1, ff 52.2) | tt, ss, ff | model | blocks |
 | jitter | at most 5 ps rms | 4.74 ps (tt 3.91, ss 4.74, ff 3.66) | tt, ss, ff | model from schematic noise | blocks |
-| jitter_stretch | at most 4 ps rms (stretch) | 4.74 ps (tt 3.91, ss 4.74, ff 3.66) | tt, ss, ff | model from schematic noise | blocks |
+| jitter_stretch | at most 4 ps rms (stretch) | 4.74 ps (tt 3.91, ss 4.74, ff 3.66), unmet, pending | tt, ss, ff | model from schematic noise | blocks |
 | relock | at most 2 µs | 0.440 µs (tt 0.356, ss 0.368, ff 0.440) | tt, ss, ff | model | blocks |
 | lock_typical | at most 20 ps | 13.45 ps | tt | schematic, mismatched | loop |
 | lock | at most 20 ps | 13.45 ps (tt 13.45, ss 8.83, ff 5.87) | tt, ss, ff | schematic, mismatched | loop |
@@ -68,14 +68,19 @@ with the reference taken as noiseless.
 | spur_stretch | at most -40 dBc (stretch) | -60.7 dBc (tt -79.5, ss -73.8, ff -60.7) | tt, ss, ff | schematic, mismatched, noiseless | loop |
 | power | at most 12 mW | 1.111 mW | tt | schematic, mismatched | loop |
 | model_agreement | at most 20% | 199.8% (tt 199.8, ss 23.3, ff 8.7), unmet, pending | tt, ss, ff | model against schematic | loop |
-| gate_pulse | at least 100 ps | pending |  | schematic | gate |
+| gate_pulse | at least 100 ps | 120.5 ps (tt 123.9, ss 120.5, ff 123.7) | tt, ss, ff | schematic, nominal and 5 mismatch seeds | gate |
 | logic_bench | 0 failures | 0 | none | model | logic |
 | reset_test | 0 unknown outputs | 0 | none | RTL | logic |
-| setup_slack | at least 0 ns | pending |  | layout | flow |
-| hold_slack | at least 0 ns | pending |  | layout | flow |
-| route_violations | 0 | pending |  | layout | flow |
+| setup_slack | at least 0 ns | 0.258 ns | flow's slow and fast libraries | layout | flow |
+| hold_slack | at least 0 ns | 0.021 ns | flow's slow and fast libraries | layout | flow |
+| route_violations | 0 | 0 | flow's slow and fast libraries | layout | flow |
 
-A row marked pending stands in `signoff/pending` with its reason. The
+The project's own trim rows hold the loop at N = 16 after the pump trim
+with the same limits: trim_bandwidth_low 7.23 MHz (ss), trim_bandwidth_high
+10.46 MHz (ff) and trim_phase_margin 54.1° (ff), model from schematic runs.
+All four planted faults in `tests/faults/` were caught. A row marked pending
+stands in `signoff/pending` with its reason, and the datasheet's section 6.1
+gives every row's margin and its move at twice the wire loads. The
 margins at twice the wire loads are in doc/wire_loads.rst and the crossings
 of the ranges in doc/crossings.rst, both included in the datasheet, whose
 section 8 also holds the loop under the logic at twice the wire loads.
@@ -104,7 +109,9 @@ blocks bench (or, with `CROSSING_BENCHES=gate`, the gate bench) at the
 crossings of the ranges, and `make jitter-check` compares a noisy ring
 transient with the jitter estimate. `.ci/run` installs what the project
 uses, elaborates the top, lints the logic, runs the tests and then `signoff
-run signoff/pll.toml` over every corner, two benches at a time. CI_TIME_LINE
+run signoff/pll.toml` over every corner, two benches at a time. Its last run, on a clean clone of commit 039fddb, took 61 min of wall time
+and 137.8 min of CPU time (user and system), under the 150 minutes allowed
+(datasheet section 9.1).
 
 ## Tools
 
