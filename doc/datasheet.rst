@@ -1433,7 +1433,21 @@ that fit its model the rest.
 9.2 Release run
 ---------------
 
-RELEASE_TEXT
+``signoff run signoff/pll.toml --release`` was run once, on a clean clone of
+commit aee26ad (the circuits, benches, logic and flow of 039fddb) with the
+locked limits beside it, with the command's default core count. It took 35
+min of wall time and 137.1 min of CPU time, and its last line was:
+
+::
+
+   SIGNOFF FAIL pll (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+Its groups were those of section 9.1 and its figures the same to the last
+printed digit, except that the spec group failed instead of standing open,
+because the release bars accept no pending item: model_agreement failed at
+199.8% (tt), and jitter_stretch was printed as a missed stretch row (4.74 ps
+at ss). The four faults were caught again, in 295 s. Only a last line of
+SIGNOFF PASS is signed off, so this release is not.
 
 9.3 Runs outside CI
 -------------------

@@ -122,7 +122,11 @@ OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME`, KLayout
 (matplotlib for the plots), and `signoff`, the sign-off command of this
 machine. Only a run of `signoff run signoff/pll.toml` whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
-failing item is on the pending list. RELEASE_LINE
+failing item is on the pending list. The release run, `signoff run signoff/pll.toml
+--release` on a clean clone of commit aee26ad, ended with the last line
+`SIGNOFF FAIL pll (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, so this release is not signed off: its one failed item,
+model_agreement (199.8% at tt), is on the pending list, which the release
+bars do not accept (datasheet section 9.2).
 
 ## Documents
 
