@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import shutil
 from pathlib import Path
 
@@ -27,6 +28,12 @@ MAX_STEP = "2p"
 
 class BenchError(Exception):
     pass
+
+
+def children_cpu():
+    """User and system CPU seconds of every finished child process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from bench_common import BenchError, Corner, run_deck  # noqa: E402
+from bench_common import BenchError, Corner, children_cpu, run_deck  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -349,11 +348,6 @@ def print_figures(figures):
                 print(f"{key}_{index} = {item:.5g}")
         else:
             print(f"{key} = {value:.6g}")
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

@@ -6,10 +6,13 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from bench_common import children_cpu  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"
@@ -211,11 +214,6 @@ def figures(work):
     return values
 
 
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description="Runs the ORFS flow of the logic and prints its figures.")
     parser.add_argument("--dir", type=Path, help="build folder of the flow")
@@ -249,7 +247,7 @@ def main():
         else:
             print(f"{name} = {value:.4g}")
     if not args.reports_only:
-        print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
+        print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockdecks  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
-from bench_common import WORKERS, BenchError, Corner, run_deck, split_subcircuits  # noqa: E402
+from bench_common import WORKERS, BenchError, Corner, children_cpu, run_deck, split_subcircuits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -254,7 +254,7 @@ def write_table(path, minima):
 
 
 def report(corner, step, seeds=SEEDS):
-    started = blockdecks.children_cpu()
+    started = children_cpu()
     sigma = mismatch.sigma_vt_fin(corner.header)
     devices = len(mismatch.offsets(seeded_cells(corner.cells, seeds[0], sigma))) if seeds else 0
     minima = sweep(corner, seeds, step)
@@ -275,7 +275,7 @@ def report(corner, step, seeds=SEEDS):
           f"{HOLD * 1e12:g} ps apart, with a {step} step.")
     print(f"Seed 0 is the nominal circuit. Seeds {', '.join(map(str, seeds))} put delvtrand on every device of "
           f"{CELL} at sigma_vt_fin {sigma * 1e3:g} mV over the root of its fins.")
-    print(f"bench_cpu_min = {(blockdecks.children_cpu() - started) / 60:.2f}")
+    print(f"bench_cpu_min = {(children_cpu() - started) / 60:.2f}")
 
 
 def compare(corner, step, at=COMPARE_AT):

@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import blockdecks  # noqa: E402
 import measure  # noqa: E402
-from bench_common import WORKERS, BenchError, Corner, run_deck  # noqa: E402
+from bench_common import WORKERS, BenchError, Corner, children_cpu, run_deck  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from netrules import spice_number  # noqa: E402
 
@@ -263,7 +263,7 @@ def each_seed(function, seeds=SEEDS):
 
 def blocks_figures(corner, seeds=SEEDS):
     """Worst pump mismatch and PFD skew over the seeds, as (figures, lines)."""
-    started = blockdecks.children_cpu()
+    started = children_cpu()
     params = {"code_first": PUMP_FIRST, "code_last": PUMP_LAST, "compliance": 0}
 
     def run(seed):
@@ -276,7 +276,7 @@ def blocks_figures(corner, seeds=SEEDS):
     pump_seed_number, pump_worst = worst_of_seeds({seed: result[0][0] for seed, result in results.items()})
     pfd_seed_number, pfd_worst = worst_of_seeds({seed: result[1] for seed, result in results.items()})
     _, code, point = results[pump_seed_number][0]
-    cpu = blockdecks.children_cpu() - started
+    cpu = children_cpu() - started
 
     figures = {
         "pump_mismatch_seeds_pct": 100 * pump_worst,

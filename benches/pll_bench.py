@@ -4,7 +4,6 @@
 # ============================================================================
 
 import argparse
-import resource
 import shutil
 import subprocess
 import sys
@@ -22,7 +21,7 @@ import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
 import ring  # noqa: E402
-from bench_common import MAX_STEP, BenchError, Corner, render  # noqa: E402
+from bench_common import MAX_STEP, BenchError, Corner, children_cpu, render  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import run_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
@@ -76,11 +75,6 @@ LOOP_MAX_STEP    = {"tt": "4p", "ss": "4p", "ff": "3p"}
 # ----------------------------------------------------------------------------
 def edges(data, name, level):
     return measure.crossings(data["time"], data[name], level, "rise")
-
-
-def child_cpu_s():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def build_logic(folder, band, trim):
@@ -212,11 +206,11 @@ def reset_pulse(data, level, t_from):
 # Model from the loop bench's own measurements
 # ----------------------------------------------------------------------------
 def local_gain(voltages, frequencies, vctrl):
-    """Slope of the curve segment that holds vctrl, in units of frequencies per volt."""
-    for index in range(len(voltages) - 1):
-        if voltages[index] <= vctrl <= voltages[index + 1]:
-            return (frequencies[index + 1] - frequencies[index]) / (voltages[index + 1] - voltages[index])
-    raise BenchError(f"vctrl {vctrl:.4f} V lies outside the curve's {voltages[0]} to {voltages[-1]} V")
+    """Signed slope of the curve segment that holds vctrl, in units of frequencies per volt (curve_kvco)."""
+    try:
+        return -loop_model.curve_kvco(voltages, frequencies, vctrl)
+    except ModelError as error:
+        raise BenchError(f"local gain: {error}") from None
 
 
 def node_capacitance(data, level, icp, first_reference, step, reset):
@@ -387,9 +381,9 @@ def run_logic_loop(corner, band, code, t_max, max_step, gain=0):
     folder = corner.folder("loop")
     build_logic(folder, band, code)
     (folder / "loop.sp").write_text(render("loop.sp", loop_deck_params(t_max, max_step, gain)))
-    started = child_cpu_s()
+    started = children_cpu()
     log = measure.run_ngspice("loop.sp", folder, outputs=["loop.dat"])
-    cpu = child_cpu_s() - started
+    cpu = children_cpu() - started
     return folder, log, measure.read_wrdata(folder / "loop.dat"), cpu
 
 
@@ -471,7 +465,7 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
     print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors, node, offset))
     print("The model figures compare the loop model, fitted from this bench's ring, pump and filter values, "
           "with the transistor schematic's response to the same start, phase step and frequency offset.")
-    print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
+    print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
 
 
 def print_figures(figures):
@@ -528,7 +522,7 @@ def run_blocks(corner):
     print("bandwidth_min_mhz, bandwidth_max_mhz, phase_margin_deg and relock_us come from the model: "
           "the real logic around real-number blocks fitted from this bench's runs at the corner.")
     noise_budget.report(corner, params, starts[noise_budget.RATIO])
-    print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
+    print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
 
 
 # ----------------------------------------------------------------------------
@@ -599,7 +593,7 @@ def run_trim(corner):
           f"pump trim at N={RATIO}, over every band and trim code that the logic's whole counts allow, with the "
           "gain counted on this bench's ring runs and the pump current of this bench's pump run. band, trim_code, "
           "kvco_ghz_per_v and icp_ua belong to the start of the greatest bandwidth.")
-    print(f"bench_cpu_min = {child_cpu_s() / 60:.2f}")
+    print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
 
 
 def run_elaborate(corner):

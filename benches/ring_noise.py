@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -20,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import ring  # noqa: E402
 import rundir  # noqa: E402
-from bench_common import WORKERS, BenchError, Corner, band_params, render  # noqa: E402
+from bench_common import WORKERS, BenchError, Corner, band_params, children_cpu, render  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NODES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n"]
@@ -748,11 +747,6 @@ def measure_ring(corner, band, vctrl, work):
         f"{cpu[4] - cpu[3]:.0f} s in the .noise runs at {BIAS_POINTS} bias points",
     ] + lines
     return f_osc, records, power_w, lines
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def printed(figures, name):
