@@ -1430,6 +1430,13 @@ The loop bench at ff took 30.25 CPU minutes, of which its loop run took
 22.6 (329.8 ns at 4.11 s a ns) and the ring, pump, PFD and divider runs
 that fit its model the rest.
 
+After the benches' CPU-time helper was taken into ``bench_common.py`` and
+the loop bench's local gain into the model's ``curve_kvco``, ``.ci/run`` was
+run again, whole, on a clean clone of commit bf2274c. It ended SIGNOFF OPEN
+with the same groups, every figure that the benches and the four fault runs
+printed was the same (526 figures, CPU times aside), and it took 61.2 min of
+wall time and 136.2 min of CPU time (134.2 user and 2.0 system).
+
 9.2 Release run
 ---------------
 

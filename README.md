@@ -111,7 +111,8 @@ transient with the jitter estimate. `.ci/run` installs what the project
 uses, elaborates the top, lints the logic, runs the tests and then `signoff
 run signoff/pll.toml` over every corner, two benches at a time. Its last run, on a clean clone of commit 039fddb, took 61 min of wall time
 and 137.8 min of CPU time (user and system), under the 150 minutes allowed
-(datasheet section 9.1).
+(datasheet section 9.1), and the run on commit bf2274c, after a refactor of
+the benches, 136.2 min with the same figures.
 
 ## Tools
 
