@@ -12,6 +12,17 @@ GATE_LENGTH = 20e-9
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$")
 
+# Junction geometry per fin, from the ASAP7 design rule manual, sections 3.3
+# to 3.5: 27 nm fin pitch, 54 nm gate pitch and a 20 nm gate, so 34 nm of
+# diffusion between gates. An end diffusion keeps its whole area and three
+# edges. A diffusion shared with the next gate gives each side half the area
+# and one 34 nm edge.
+FIN_PITCH      = 27e-9
+DIFFUSION      = 34e-9
+END_JUNCTION   = (FIN_PITCH * DIFFUSION, FIN_PITCH + 2 * DIFFUSION)
+SHARED_JUNCTION = (FIN_PITCH * DIFFUSION / 2, DIFFUSION)
+JUNCTION_TOLERANCE = 2e-3
+
 
 def spice_number(text):
     """Value of a plain SPICE number such as 20n or 2e-8, else None."""
@@ -30,6 +41,41 @@ def length_breach(words):
     if value is None or abs(value - GATE_LENGTH) > 1e-6 * GATE_LENGTH:
         return f"has l={lengths[0]}, not the kit's one gate length 20n"
     return None
+
+
+def junction_breach(words):
+    """Why a device line lacks junction areas that fit its fins, or None."""
+    values = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
+    fins = spice_number(values.get("nfin", ""))
+    if fins is None or fins < 1:
+        return "has no whole nfin"
+    missing = [key for key in ("asej", "adej", "psej", "pdej") if key not in values]
+    if missing:
+        return f"has no {', '.join(missing)}"
+    for side in "sd":
+        area, perimeter = (spice_number(values[f"a{side}ej"]), spice_number(values[f"p{side}ej"]))
+        if area is None or perimeter is None:
+            return f"has a{side}ej or p{side}ej that is not a plain number"
+        fits = [abs(area / (fins * unit_area) - 1) < JUNCTION_TOLERANCE
+                and abs(perimeter / (fins * unit_perimeter) - 1) < JUNCTION_TOLERANCE
+                for unit_area, unit_perimeter in (END_JUNCTION, SHARED_JUNCTION)]
+        if not any(fits):
+            return (f"has a{side}ej={values[f'a{side}ej']} p{side}ej={values[f'p{side}ej']}, "
+                    f"neither an end nor a shared diffusion of {fins:g} fins")
+    return None
+
+
+def deck_breaches(text, name="deck"):
+    """Junction breaches of every device line of a deck, inside subcircuits or
+    not. The first line is the deck's title."""
+    found = []
+    for line in logical_lines(text.split("\n", 1)[1] if "\n" in text else ""):
+        words = line.split()
+        if words[0][0].lower() == "n" and len(words) > 5:
+            reason = junction_breach(words)
+            if reason:
+                found.append(f"{name}: {words[0]} {reason}")
+    return found
 
 
 def logical_lines(text):
@@ -71,9 +117,9 @@ def breaches(text, name="netlist"):
         value = " ".join(words[3:])
         if kind == "n":
             nets.update(words[1:5])
-            reason = length_breach(words)
-            if reason:
-                found.append(f"{name}: {subcircuit}: {words[0]} {reason}")
+            for reason in (length_breach(words), junction_breach(words)):
+                if reason:
+                    found.append(f"{name}: {subcircuit}: {words[0]} {reason}")
         elif kind == "x":
             nets.update(word for word in words[1:-1] if "=" not in word)
             if any(word.lower().startswith("m=") for word in words):

@@ -12,24 +12,24 @@ Ccp    inp    gp     {1.5f*cscale}  $ small ring load, the gate still swings mos
 Ccn    inn    gn     {1.5f*cscale}  $ matches Ccp
 Rfp    ap     gp     {400k*rscale}  $ bias only, a lower value loads the ring through the Miller path
 Rfn    an     gn     {400k*rscale}  $ matches Rfp
-Nap    ap     gp     vdd    vdd  pmos_lvt  l=20n nfin=1    $ gain stage, one fin keeps the ring load small
-Nan    ap     gp     vss    vss  nmos_lvt  l=20n nfin=1    $ equal fins put the trip point near vdd/2
-Nbp    an     gn     vdd    vdd  pmos_lvt  l=20n nfin=1    $ matches Nap
-Nbn    an     gn     vss    vss  nmos_lvt  l=20n nfin=1    $ matches Nan
+Nap    ap     gp     vdd    vdd  pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ gain stage, one fin keeps the ring load small
+Nan    ap     gp     vss    vss  nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ equal fins put the trip point near vdd/2
+Nbp    an     gn     vdd    vdd  pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ matches Nap
+Nbn    an     gn     vss    vss  nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ matches Nan
 
 * ----------------------------------------------------------------------------
 * Second inverters with cross-coupled pair
 * ----------------------------------------------------------------------------
 * The weak cross-coupled pair pulls the two sides into opposite phase, which
 * rejects common-mode error and squares the edges.
-Ncp    cp     ap     vdd    vdd  pmos_lvt  l=20n nfin=2    $ restores full swing
-Ncn    cp     ap     vss    vss  nmos_lvt  l=20n nfin=2    $ restores full swing
-Ndp    cn     an     vdd    vdd  pmos_lvt  l=20n nfin=2    $ matches Ncp
-Ndn    cn     an     vss    vss  nmos_lvt  l=20n nfin=2    $ matches Ncn
-Nxp1   cp     cn     vdd    vdd  pmos_lvt  l=20n nfin=1    $ weak, must not latch against the main path
-Nxn1   cp     cn     vss    vss  nmos_lvt  l=20n nfin=1    $ weak, must not latch against the main path
-Nxp2   cn     cp     vdd    vdd  pmos_lvt  l=20n nfin=1    $ matches Nxp1
-Nxn2   cn     cp     vss    vss  nmos_lvt  l=20n nfin=1    $ matches Nxn1
+Ncp    cp     ap     vdd    vdd  pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ restores full swing
+Ncn    cp     ap     vss    vss  nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ restores full swing
+Ndp    cn     an     vdd    vdd  pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ matches Ncp
+Ndn    cn     an     vss    vss  nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ matches Ncn
+Nxp1   cp     cn     vdd    vdd  pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ weak, must not latch against the main path
+Nxn1   cp     cn     vss    vss  nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ weak, must not latch against the main path
+Nxp2   cn     cp     vdd    vdd  pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ matches Nxp1
+Nxn2   cn     cp     vss    vss  nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ matches Nxn1
 
 * ----------------------------------------------------------------------------
 * Output driver and balance load
@@ -38,12 +38,12 @@ Nxn2   cn     cp     vss    vss  nmos_lvt  l=20n nfin=1    $ matches Nxn1
 * the prescaler clock at mid-rail and gives the operating point no solution at
 * ff. Both driver stages are skewed the same way, so out rests low at DC while
 * the two skews cancel on the edges.
-Nsp    sk     cp     vdd    vdd  pmos_lvt  l=20n nfin=3    $ trip 35 mV above cp's rest level
-Nsn    sk     cp     vss    vss  nmos_lvt  l=20n nfin=1    $ minimum, sets the skew
-Nop    out    sk     vdd    vdd  pmos_lvt  l=20n nfin=4    $ drives the prescaler clock gates and route
-Non    out    sk     vss    vss  nmos_lvt  l=20n nfin=2    $ same skew as the first driver stage
-Nbalp  bal    cn     vdd    vdd  pmos_lvt  l=20n nfin=3    $ same load on cn as the driver puts on cp
-Nbaln  bal    cn     vss    vss  nmos_lvt  l=20n nfin=1    $ same load on cn as the driver puts on cp
+Nsp    sk     cp     vdd    vdd  pmos_lvt  l=20n nfin=3   asej=2.754e-15 adej=2.754e-15 psej=285n   pdej=285n  $ trip 35 mV above cp's rest level
+Nsn    sk     cp     vss    vss  nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ minimum, sets the skew
+Nop    out    sk     vdd    vdd  pmos_lvt  l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n  $ drives the prescaler clock gates and route
+Non    out    sk     vss    vss  nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ same skew as the first driver stage
+Nbalp  bal    cn     vdd    vdd  pmos_lvt  l=20n nfin=3   asej=2.754e-15 adej=2.754e-15 psej=285n   pdej=285n  $ same load on cn as the driver puts on cp
+Nbaln  bal    cn     vss    vss  nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ same load on cn as the driver puts on cp
 
 * ----------------------------------------------------------------------------
 * Wire load

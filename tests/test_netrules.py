@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from netrules import breaches, spice_number  # noqa: E402
+import netrules  # noqa: E402
+from netrules import breaches, deck_breaches, spice_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -58,3 +59,39 @@ def test_length_rule_reads_spice_numbers():
     assert spice_number("20meg") == 20e6
     assert spice_number("{l}") is None
     assert spice_number("twenty") is None
+
+
+def test_every_device_carries_its_junctions():
+    found = breaches((ROOT / "tests" / "cases" / "netrules_junction_bad.sp").read_text(), "bad")
+    text = "\n".join(found)
+    assert "Nbare has no asej, adej, psej, pdej" in text
+    assert "Nhalf has no psej, pdej" in text
+    assert "Ndouble has asej=3.672e-15 psej=190n" in text
+    assert "Nmixed has asej=9.18e-16 psej=190n" in text
+    assert "Nexpr has asej or psej that is not a plain number" in text
+    for good in ("Nend", "Nshared", "Nlower"):
+        assert good not in text
+    assert len(found) == 5
+
+
+def test_junction_geometry_per_fin():
+    end_area, end_perimeter = netrules.END_JUNCTION
+    shared_area, shared_perimeter = netrules.SHARED_JUNCTION
+    assert abs(end_area - 9.18e-16) < 1e-19
+    assert abs(end_perimeter - 95e-9) < 1e-12
+    assert abs(shared_area - 4.59e-16) < 1e-19
+    assert abs(shared_perimeter - 34e-9) < 1e-12
+
+
+def test_bench_decks_carry_junctions():
+    found = []
+    for path in sorted((ROOT / "benches" / "decks").glob("*.sp")):
+        found += deck_breaches(path.read_text(), path.name)
+    assert found == []
+
+
+def test_deck_without_junctions_fails():
+    deck = "title\nNdrv out in vdd vdd pmos_lvt l=20n nfin=1\nNok out in 0 0 nmos_lvt l=20n nfin=1 " \
+           "asej=9.18e-16 adej=9.18e-16 psej=95n pdej=95n\n"
+    found = deck_breaches(deck, "deck")
+    assert found == ["deck: Ndrv has no asej, adej, psej, pdej"]

@@ -36,8 +36,8 @@ Charge pump UP and DN currents over trim codes and vctrl
 Vsup   vdd    0      {vdd}
 
 .subckt bench_inv in out vdd vss
-Nip    out    in     vdd    vdd    pmos_lvt  l=20n nfin=2
-Nin    out    in     vss    vss    nmos_lvt  l=20n nfin=2
+Nip    out    in     vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Nin    out    in     vss    vss    nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
 .ends bench_inv
 
 * static high and low levels, and the trim bits, each through an inverter

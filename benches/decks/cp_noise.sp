@@ -29,8 +29,8 @@ Charge pump output current noise with UP and DN both on
 Vsup   vdd    0      {vdd}
 
 .subckt bench_inv in out vdd vss
-Nip    out    in     vdd    vdd    pmos_lvt  l=20n nfin=2
-Nin    out    in     vss    vss    nmos_lvt  l=20n nfin=2
+Nip    out    in     vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Nin    out    in     vss    vss    nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
 .ends bench_inv
 
 Vlow   low_in   0    {vdd}

@@ -65,10 +65,10 @@ Cwdiv  div    0      {15*cwire}
 Cwmid  div_mid 0     {15*cwire}
 
 * PFD and logic inputs on div and div_mid
-Ndlp   divl   div    vdd    vdd    pmos_lvt  l=20n nfin=2
-Ndln   divl   div    0      0      nmos_lvt  l=20n nfin=2
-Nmlp   midl   div_mid vdd   vdd    pmos_lvt  l=20n nfin=2
-Nmln   midl   div_mid 0     0      nmos_lvt  l=20n nfin=2
+Ndlp   divl   div    vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Ndln   divl   div    0      0      nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Nmlp   midl   div_mid vdd   vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Nmln   midl   div_mid 0     0      nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
 
 * ----------------------------------------------------------------------------
 * Load bits and reset
@@ -78,19 +78,19 @@ Vl3    l3src  0      {(1-l3)*vdd}
 Vl2    l2src  0      {(1-l2)*vdd}
 Vl1    l1src  0      {(1-l1)*vdd}
 Vl0    l0src  0      {(1-l0)*vdd}
-Nl3p   load3  l3src  vdd    vdd    pmos_lvt  l=20n nfin=1
-Nl3n   load3  l3src  0      0      nmos_lvt  l=20n nfin=1
-Nl2p   load2  l2src  vdd    vdd    pmos_lvt  l=20n nfin=1
-Nl2n   load2  l2src  0      0      nmos_lvt  l=20n nfin=1
-Nl1p   load1  l1src  vdd    vdd    pmos_lvt  l=20n nfin=1
-Nl1n   load1  l1src  0      0      nmos_lvt  l=20n nfin=1
-Nl0p   load0  l0src  vdd    vdd    pmos_lvt  l=20n nfin=1
-Nl0n   load0  l0src  0      0      nmos_lvt  l=20n nfin=1
+Nl3p   load3  l3src  vdd    vdd    pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nl3n   load3  l3src  0      0      nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nl2p   load2  l2src  vdd    vdd    pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nl2n   load2  l2src  0      0      nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nl1p   load1  l1src  vdd    vdd    pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nl1n   load1  l1src  0      0      nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nl0p   load0  l0src  vdd    vdd    pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nl0n   load0  l0src  0      0      nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 
 Vrs    rssrc  0      PWL(0 0 {t_rst-10p} 0 {t_rst+10p} {vdd})
 Rrs    rssrc  rsin   100
-Nrsp   rst    rsin   vdd    vdd    pmos_lvt  l=20n nfin=1
-Nrsn   rst    rsin   0      0      nmos_lvt  l=20n nfin=1
+Nrsp   rst    rsin   vdd    vdd    pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nrsn   rst    rsin   0      0      nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 
 .options method=trap
 

@@ -40,10 +40,10 @@ Vgate  vgate  0      PWL(0 0 200p {vdd})
 * ----------------------------------------------------------------------------
 Vclk   cksrc  0      PULSE(0 {vdd} 0 20p 20p {period/2-20p} {period})
 Rclk   cksrc  ckin   100
-Nk1n   ckmid  ckin   0      0      nmos_lvt  l=20n nfin=2    $ fanout of two into the last stage
-Nk1p   ckmid  ckin   vdd    vdd    pmos_lvt  l=20n nfin=2    $ fanout of two into the last stage
-Nk2n   clk    ckmid  0      0      nmos_lvt  l=20n nfin=4    $ output stage of the buffer
-Nk2p   clk    ckmid  vdd    vdd    pmos_lvt  l=20n nfin=4    $ output stage of the buffer
+Nk1n   ckmid  ckin   0      0      nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ fanout of two into the last stage
+Nk1p   ckmid  ckin   vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ fanout of two into the last stage
+Nk2n   clk    ckmid  0      0      nmos_lvt  l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n  $ output stage of the buffer
+Nk2p   clk    ckmid  vdd    vdd    pmos_lvt  l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n  $ output stage of the buffer
 Cckin  ckin   0      {cwire}
 Cckmid ckmid  0      {cwire}
 
@@ -53,8 +53,8 @@ Cckmid ckmid  0      {cwire}
 * The source carries the inverse of gate_en, which the inverter restores.
 Ven    ensrc  0      PULSE({en_rise*vdd} {(1-en_rise)*vdd} {t_en-10p} 20p 20p 1u 2u)
 Ren    ensrc  enin   100
-Ne1n   en     enin   0      0      nmos_lvt  l=20n nfin=1    $ logic output of minimum size
-Ne1p   en     enin   vdd    vdd    pmos_lvt  l=20n nfin=1    $ logic output of minimum size
+Ne1n   en     enin   0      0      nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ logic output of minimum size
+Ne1p   en     enin   vdd    vdd    pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ logic output of minimum size
 Cenin  enin   0      {cwire}
 
 * ----------------------------------------------------------------------------

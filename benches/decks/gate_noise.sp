@@ -21,10 +21,10 @@ Noise of a PFD path gate held at its switching point
 * The gate has the fins of the PFD's output inverters and drives a copy of
 * itself. Its input is tied to its output, which holds it at its trip point.
 Vsup   vdd    0      {vdd}
-Ngp    trip   trip   vdd    vdd    pmos_lvt  l=20n nfin=2
-Ngn    trip   trip   0      0      nmos_lvt  l=20n nfin=2
-Nlp    load   trip   vdd    vdd    pmos_lvt  l=20n nfin=2
-Nln    load   trip   0      0      nmos_lvt  l=20n nfin=2
+Ngp    trip   trip   vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Ngn    trip   trip   0      0      nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Nlp    load   trip   vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Nln    load   trip   0      0      nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
 Cwt    trip   0      {cwire}
 Cwl    load   0      {cwire}
 Iin    0      trip   dc 0 ac 1

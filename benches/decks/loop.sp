@@ -27,8 +27,8 @@ PLL closed loop on transistors, started and watched by the real logic
 * Bench inverter
 * ----------------------------------------------------------------------------
 .subckt bench_inv vdd vss a y
-Nbp y a vdd vdd pmos_lvt l=20n nfin=4
-Nbn y a vss vss nmos_lvt l=20n nfin=3
+Nbp y a vdd vdd pmos_lvt l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n
+Nbn y a vss vss nmos_lvt l=20n nfin=3   asej=2.754e-15 adej=2.754e-15 psej=285n   pdej=285n
 .ends bench_inv
 
 * ----------------------------------------------------------------------------

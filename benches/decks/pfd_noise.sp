@@ -32,8 +32,8 @@ Vbench vdd    0      {vdd}
 Vpfd   vdd_p  0      {vdd}
 
 .subckt bench_inv in out vdd vss
-Nip    out    in     vdd    vdd    pmos_lvt  l=20n nfin=2
-Nin    out    in     vss    vss    nmos_lvt  l=20n nfin=2
+Nip    out    in     vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
+Nin    out    in     vss    vss    nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n
 .ends bench_inv
 
 Vref   ref_src   0   PULSE(0 {vdd} {1n} {edge} {edge} {period/2-edge} {period})

@@ -38,28 +38,28 @@ Vtune   vsrc   0      {vtune}
 Rtune   vsrc   vctrl  {1k*rscale}
 
 Ven     enin   0      0
-Nenp    en     enin   vddl   vddl   pmos_lvt l=20n nfin=1
-Nenn    en     enin   0      0      nmos_lvt l=20n nfin=1
+Nenp    en     enin   vddl   vddl   pmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nenn    en     enin   0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 
 Vrst    rstin  0      PULSE(0 {vdd} 0.3n 20p 20p 1 2)
-Nrstp   rst    rstin  vddl   vddl   pmos_lvt l=20n nfin=1
-Nrstn   rst    rstin  0      0      nmos_lvt l=20n nfin=1
+Nrstp   rst    rstin  vddl   vddl   pmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nrstn   rst    rstin  0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 
 Vb4     b4in   0      {vdd*(1-b4)}
 Vb3     b3in   0      {vdd*(1-b3)}
 Vb2     b2in   0      {vdd*(1-b2)}
 Vb1     b1in   0      {vdd*(1-b1)}
 Vb0     b0in   0      {vdd*(1-b0)}
-Nb4p    band4  b4in   vddl   vddl   pmos_lvt l=20n nfin=1
-Nb4n    band4  b4in   0      0      nmos_lvt l=20n nfin=1
-Nb3p    band3  b3in   vddl   vddl   pmos_lvt l=20n nfin=1
-Nb3n    band3  b3in   0      0      nmos_lvt l=20n nfin=1
-Nb2p    band2  b2in   vddl   vddl   pmos_lvt l=20n nfin=1
-Nb2n    band2  b2in   0      0      nmos_lvt l=20n nfin=1
-Nb1p    band1  b1in   vddl   vddl   pmos_lvt l=20n nfin=1
-Nb1n    band1  b1in   0      0      nmos_lvt l=20n nfin=1
-Nb0p    band0  b0in   vddl   vddl   pmos_lvt l=20n nfin=1
-Nb0n    band0  b0in   0      0      nmos_lvt l=20n nfin=1
+Nb4p    band4  b4in   vddl   vddl   pmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb4n    band4  b4in   0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb3p    band3  b3in   vddl   vddl   pmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb3n    band3  b3in   0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb2p    band2  b2in   vddl   vddl   pmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb2n    band2  b2in   0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb1p    band1  b1in   vddl   vddl   pmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb1n    band1  b1in   0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb0p    band0  b0in   vddl   vddl   pmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nb0n    band0  b0in   0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 
 * ============================================================================
 * Oscillator

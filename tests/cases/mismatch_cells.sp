@@ -3,7 +3,7 @@
 * ============================================================================
 .subckt cp vdd vss in out
 Rbias  vdd       bias      {10k*rscale}                  $ bias
-Nsrc   out       bias      vdd       vdd   pmos_lvt  l=20n nfin=4   $ source
+Nsrc   out       bias      vdd       vdd   pmos_lvt  l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n  $ source
 Nsnk   out       in        vss       vss   nmos_slvt l=20n
 +      nfin=2                                             $ sink, continued
 Nkeep  out       out       vss       vss   nmos_rvt  l = 20n nfin = 1
@@ -12,13 +12,13 @@ Cw2    out       vss       {cwire}
 .ends cp
 
 .subckt pfd vdd vss a y
-Nap    y         a         vdd       vdd   pmos_lvt  l=20n nfin=2   $ inverter
-Nan    y         a         vss       vss   nmos_lvt  l=20n nfin=2   $ inverter
+Nap    y         a         vdd       vdd   pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ inverter
+Nan    y         a         vss       vss   nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n  $ inverter
 Xbuf   vdd vss y a inv
 Cw1    y         vss       {cwire}
 .ends pfd
 
 .subckt inv vdd vss a y
-Nip    y         a         vdd       vdd   pmos_lvt  l=20n nfin=1
-Nin    y         a         vss       vss   nmos_lvt  l=20n nfin=1
+Nip    y         a         vdd       vdd   pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
+Nin    y         a         vss       vss   nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 .ends inv
