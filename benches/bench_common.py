@@ -14,6 +14,7 @@ import rundir
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "decks"
+BIAS_DECK = "bias_op.sp"
 CELLS = ["bias", "vco_stage", "d2s", "prescaler", "counter", "pfd", "cp", "filter", "clock_gate"]
 
 # Parallel ngspice runs of one bench. BENCH_WORKERS=1 lets several corners
@@ -102,6 +103,7 @@ class Corner:
             self.name = args.corner
             self.vdd = float(table[args.corner]["vdd"])
         self.work.mkdir(parents=True, exist_ok=True)
+        self.vbn_start = None
         self.top = rundir.top_text(exclude=[name for name in rundir.TOP if name not in tops])
         check_transistor_netlist(self.cells + "\n" + self.top, list(cells) + list(tops))
         if self.stand_ins:
@@ -114,7 +116,18 @@ class Corner:
             self.cells += stand_in_text(self.stand_ins)
 
     def folder(self, name):
-        """A clean run folder holding the corner's header, cells and top."""
+        """A clean run folder holding the corner's header, cells, top and the
+        bias's settled vbn."""
+        path = self._bare_folder(name)
+        (path / "bias.spice").write_text(self.bias_spice())
+        return path
+
+    def bias_spice(self):
+        if self.vbn_start is None:
+            self.vbn_start = self._settled_vbn()
+        return f".param vbn_start={self.vbn_start:.6f}\n"
+
+    def _bare_folder(self, name):
         path = self.work / name
         if path.exists():
             shutil.rmtree(path)
@@ -124,6 +137,22 @@ class Corner:
         (path / "top.spice").write_text(self.top)
         (path / ".spiceinit").write_text(rundir.spiceinit_text())
         return path
+
+    def _settled_vbn(self):
+        """vbn of the enabled bias from an operating point.
+
+        Decks that start from zero would otherwise wait out the vbn filter's
+        microseconds, so they set vbn to this value at the start."""
+        folder = self._bare_folder("bias_op")
+        (folder / BIAS_DECK).write_text((DECKS / BIAS_DECK).read_text())
+        try:
+            figures = measure.parse_figures(measure.run_ngspice(BIAS_DECK, folder))
+        except measure.MeasureError as error:
+            raise BenchError(f"bias operating point: {error}") from None
+        level = figures.get("vbn_op_v")
+        if not isinstance(level, float) or not 0.0 < level < self.vdd:
+            raise BenchError(f"bias operating point gives vbn = {level!r}")
+        return level
 
 
 def render(deck, params):

@@ -512,6 +512,7 @@ def run_folder(corner, work, name):
     (folder / "header.spice").write_text(corner.header)
     (folder / "cells.spice").write_text(corner.cells)
     (folder / "top.spice").write_text(corner.top)
+    (folder / "bias.spice").write_text(corner.bias_spice())
     (folder / ".spiceinit").write_text(rundir.spiceinit_text())
     return folder
 

@@ -95,6 +95,45 @@ The blocks are listed in the table below.
      - Sequencer, band search, pump trim, lock and loss-of-reference
        detection, registers
 
+2.1 Junction areas
+------------------
+
+The ASAP7 model cards leave their junction section empty, so a device has
+junction capacitance only where its instance gives ``asej``, ``adej``,
+``psej`` and ``pdej``, and the model then takes them as totals for the
+device. Every device in ``spice/`` and in the bench decks carries them,
+worked out per fin from the ASAP7 design rule manual, sections 3.3 to 3.5:
+a fin pitch of 27 nm (FIN.S.1), a gate pitch of 54 nm with a 20 nm gate
+(GATE.S.1, GATE.W.1), so 34 nm of diffusion between two gates, and an
+active width that grows by 27 nm a fin (ACTIVE.W.2). Each diffusion is
+drawn between two gates on the pitch, real or dummy, so it is 34 nm long
+and never shorter than the 25 nm of GATE.ACTIVE.EX.2. The values per fin
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diffusion
+     - Area per fin (m²)
+     - Perimeter per fin (nm)
+     - Used for
+   * - End
+     - 9.18e-16 (27 nm × 34 nm)
+     - 95 (27 + 2 × 34, the edges that do not face the gate)
+     - either side of a device of up to four fins, drawn as one finger
+   * - Shared
+     - 4.59e-16 (half the region)
+     - 34 (half of the two 34 nm edges)
+     - the node between two devices of a series stack, and both sides of a
+       device above four fins, drawn as fingers that share their diffusions
+
+A value is the figure per fin times ``nfin``. ``benches/netrules.py`` fails
+a device without the four values or with values that fit neither row, in
+the cells and in the bench decks. With the model's default junction
+densities (5e-4 F/m² of area and 5e-10 F/m of sidewall at zero bias) an end
+diffusion holds 0.46 aF of area and 48 aF of sidewall a fin, so the
+perimeter sets the junction load.
+
 3 Ports
 =======
 

@@ -6,6 +6,7 @@ PLL closed loop on transistors, started and watched by the real logic
 .include header.spice
 .include cells.spice
 .include top.spice
+.include bias.spice
 
 .param tstop=600n  $ set by the bench
 .param tmax=4p     $ set by the bench
@@ -121,6 +122,7 @@ Cout clk_out 0 {10f*cscale}
 * vctrl and the filter's integrating node start at the middle force level,
 * where the logic holds them until the release.
 .ic v(vctrl)={0.5*vdd} v(xpll.xlf.zero)={0.5*vdd}
+.ic v(xpll.vbn)={vbn_start}   $ vbn starts settled, its filter takes microseconds
 
 .options method=trap
 .tran 1p {tstop} 0 {tmax} uic

@@ -5,6 +5,7 @@ ring_isf  Free-running ring with injected charge or noise current
 .include header.spice
 .include cells.spice
 .include top.spice
+.include bias.spice
 
 * ============================================================================
 * Operating point
@@ -104,6 +105,8 @@ Cw3n    ph3n   0      {4*cwire}
 * less CPU (doc/notes/blocks-bench-cost.md).
 .options method=trap klu
 .save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(vbn) i(vddv)
+* vbn starts settled, since its filter takes microseconds.
+.ic v(vbn)={vbn_start}
 .control
 tran 0.1p $&t_stop $&t_start $&t_max uic
 set wr_singlescale

@@ -5,6 +5,7 @@ vco_sweep  VCO frequency over stepped band codes and control voltages
 .include header.spice
 .include cells.spice
 .include top.spice
+.include bias.spice
 
 * ============================================================================
 * vco_sweep.sp  Stepped band and vctrl run of the ring
@@ -83,6 +84,8 @@ Cw3n    ph3n   0      {4*cwire}
 * stage-1 lag of each step from sweep.dat.
 * KLU gives the same time points as Sparse on this deck at about a fifth
 * less CPU (doc/notes/blocks-bench-cost.md).
+* vbn starts settled, since its filter takes microseconds.
+.ic v(vbn)={vbn_start}
 .options method=trap klu
 .save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(vctrl)
 .control

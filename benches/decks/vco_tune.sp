@@ -5,6 +5,7 @@ vco_tune  VCO tuning point with bias and buffer loads
 .include header.spice
 .include cells.spice
 .include top.spice
+.include bias.spice
 
 * ============================================================================
 * Operating point
@@ -90,6 +91,8 @@ Cw3n    ph3n   0      {4*cwire}
 .options method=trap
 * The run starts from zero because the buffers' self-biased inputs have no
 * operating point at ff and -40 C.
+* vbn starts settled, since its filter takes microseconds.
+.ic v(vbn)={vbn_start}
 .tran 1p 8n 3n 2p uic
 .control
 run
