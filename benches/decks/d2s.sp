@@ -23,7 +23,10 @@ Ring buffer bench
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-Vdd    vdd    0      {vdd}
+* The prescaler's supply rises from zero after the operating point. With its
+* clock held, the TSPC's dynamic nodes connect to the rest only through off
+* devices, and at -40 C their leakage is too small for the DC solver.
+Vpre   vpre   0      PWL(0 0 200p {vdd})
 Vbuf   vbuf   0      {vdd}
 
 * ----------------------------------------------------------------------------
@@ -44,7 +47,7 @@ Cln    ph0n   0      2f
 * Vin measures the charge the buffer draws from the ring stage.
 Vin    ph0p   inp    0
 Xbuf   vbuf   0      inp    ph0n   clk_div   d2s
-Xpre   vdd    0      clk_div pq    pqb       prescaler
+Xpre   vpre   0      clk_div pq    pqb       prescaler
 Cwck   clk_div 0     {6*cwire}
 
 .options method=trap
