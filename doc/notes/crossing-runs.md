@@ -24,6 +24,8 @@ In the second runs the ring table was measured at both crossings. The lowest fre
 
 At ss, 0.665 V and -40 °C the pump deck (`benches/decks/cp.sp`) stopped after codes 0 to 27 with "cp: codes 28 and up solved at fewer than six points". The DC sweep of the pair 28 and 29 ended with "Timestep too small; vtune = 0.2: vt0 = 0: trouble with node lo" and "dc simulation(s) aborted". The bench therefore stopped before the PFD, the divider and the model rows. The first and the second run failed alike. Codes 28 to 31 are in use, so the pump at its highest codes, or the deck's DC sweep, has no solution at this crossing. No circuit or deck was changed, and the cause has not been looked into.
 
+On commit 89b3b04 the run blocks-ss-cold solved every pump code, codes 2 and 3 and codes 24 and 25 under Sparse, and then the buffer deck ran, which had found no operating point at this crossing on commit 466beb3 (doc/notes/d2s-operating-point-cold.md). The bench stopped in the model's cold start at N = 12 with band 0 in fault.
+
 ## Fast with high passives: the model's cold start at N = 12 ends in fault
 
 At ff with rscale and cscale at 1.2 the pump, the PFD and the divider rows were measured (compliance 0.075 to 0.570 V, PFD reset 26.7 ps, divider capped at 16 GHz), and then the bench stopped with "model cold start at N = 12 did not lock (band 1, trim 16, fault True)". The ring table at this crossing differs from those of the three corners in two ways. Band 0 falls from 2.759 GHz at 0.20 V to 1.348 GHz at 0.45 V, about 5.6 GHz/V, against 2.647 to 2.042 GHz at the ff corner, and within each group of four bands the order is reversed at 0.20 V (bands 0 to 3 at 2.759, 2.731, 2.713 and 2.679 GHz) while it is in order at 0.45 V. The model's band search was not traced, so which of these ends the cold start in fault is not known. The rows bandwidth, phase_margin and relock have no figure at this crossing. No circuit was changed.
