@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
 import model_fit  # noqa: E402
-from bench_common import BenchError, Corner, bits, run_deck  # noqa: E402
+from bench_common import BenchError, Corner, band_params, bits, run_deck, split_subcircuits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model import noise  # noqa: E402
@@ -28,6 +28,13 @@ POINTS_PER_DECADE = 40
 MIN_POINTS        = 20
 BOLTZMANN         = 1.380649e-23
 FILTER_TOLERANCE  = 0.05
+BIAS_PORTS        = ["vdd", "vss", "en", "vbn", "vbp"]
+
+# The ring's noise and sensitivities are read with vbn held at its mean in
+# the ring's own transient. 1 mV of vbn moves the ring by 0.5 to 1.1% over
+# the corners, so a level further than that from the bias cell's DC point
+# puts the ring's figures off the lock point.
+VBN_TOLERANCE     = 1e-3
 
 # ----------------------------------------------------------------------------
 # Edge paths
@@ -41,9 +48,10 @@ REF_PATH      = ["xpfd.ref_y", "xpfd.ref_q", "xpfd.up_1", "up", "xcp.up_on_n"]
 DIV_PATH      = ["xpfd.div_y", "xpfd.div_q", "xpfd.dn_1", "dn", "xcp.dn_on"]
 DIVIDER_GATES = 11
 
-STATEMENT = ("The reference is taken as noiseless. jitter_ps and its parts are estimates from simulated "
-             "sensitivities and device noise (the ring's ISF, .noise runs of the pump, filter and a PFD gate, and "
-             "the loop model at the trimmed code), not the jitter of a noiseless transient.")
+STATEMENT = ("The reference and the supply are taken as noiseless. jitter_ps and its parts are estimates from "
+             "simulated sensitivities and device noise (the ring's ISF and its frequency steps, .noise runs of the "
+             "bias, pump, filter and a PFD gate, and the loop model at the trimmed code), not the jitter of a "
+             "noiseless transient.")
 
 
 # ----------------------------------------------------------------------------
@@ -79,6 +87,28 @@ def pump_figures(text):
 def filter_figures(text):
     f, s = spectrum(measure.parse_figures(text))
     return {"f": f, "s": s}
+
+
+def bias_figures(text):
+    figures = measure.parse_figures(text)
+    f, s = spectrum(figures)
+    vbn = number(figures, "vbn_dc_v")
+    if vbn <= 0:
+        raise MeasureError(f"vbn sits at {vbn:g} V, the bias is off")
+    return {"f": f, "s": s, "vbn_v": vbn}
+
+
+def subckt_ports(cells, name):
+    """Port names of a subcircuit, continuation lines included."""
+    block = split_subcircuits(cells).get(name)
+    if block is None:
+        raise BenchError(f"the netlist holds no subcircuit {name}")
+    words = []
+    for index, line in enumerate(block.splitlines()):
+        if index and not line.startswith("+"):
+            break
+        words += line.lstrip("+").split("$")[0].split()
+    return [word.lower() for word in words[2:] if "=" not in word]
 
 
 def slew_figures(text):
@@ -147,10 +177,16 @@ def vco_noise(corner, band, vctrl, work):
 
 
 def check_ring(ring):
-    for name in ("f_osc_hz", "power_w"):
+    for name in ("f_osc_hz", "power_w", "vbn_v"):
         value = getattr(ring, name, None)
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise BenchError(f"ring noise gives {name} = {value!r}")
+    sensitivities = getattr(ring, "sensitivities", None)
+    if not isinstance(sensitivities, dict) or sorted(sensitivities) != ["vbn", "vctrl", "vdd"]:
+        raise BenchError(f"ring noise gives sensitivities {sensitivities!r}, needs vbn, vctrl and vdd")
+    for name, value in sensitivities.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value == 0:
+            raise BenchError(f"ring noise gives a {name} sensitivity of {value!r} Hz/V")
     nodes = getattr(ring, "nodes", None)
     if not nodes or not all(isinstance(node, noise.NodeNoise) for node in nodes):
         raise BenchError("ring noise gives no list of NodeNoise")
@@ -176,6 +212,21 @@ def filter_noise(corner, vlock, work):
                          f"4kTR gives {expected:.4g} V^2/Hz")
     result["expected"] = expected
     return result
+
+
+def bias_noise(corner, band, vctrl, work):
+    """Noise on vbn of the bias cell, with the ring at the lock point as its load."""
+    ports = subckt_ports(corner.cells, "bias")
+    if ports != BIAS_PORTS:
+        raise BenchError(f"the bias cell's ports are {' '.join(ports)}, bias_noise.sp joins {' '.join(BIAS_PORTS)}")
+    _, log = run_deck(corner, work / "bias", "bias_noise.sp", band_params(band) | {"vlock": f"{vctrl:.5f}"})
+    return bias_figures(log)
+
+
+def check_bias_level(ring, bias):
+    if abs(ring.vbn_v - bias["vbn_v"]) > VBN_TOLERANCE:
+        raise BenchError(f"vbn sits at {ring.vbn_v:.4f} V in the ring's runs and at {bias['vbn_v']:.4f} V at the "
+                         f"bias cell's DC point, so the ring was not measured at the lock point")
 
 
 def pfd_timing(corner, work):
@@ -208,12 +259,13 @@ def level_at(f, s, point):
     return math.sqrt(float(on_grid(np.array([point]), f, s)[0]))
 
 
-def budget(loop, ring, pump, resistor, timing, f_ref, reset_s):
+def budget(loop, ring, bias, pump, resistor, timing, f_ref, reset_s):
     """Output phase noise by source and the jitter of each."""
     f = grid()
     duty = reset_s * f_ref
     sources = {
         "vco":         noise.ring_phase_noise(f, ring.f_osc_hz, ring.nodes),
+        "bias":        noise.tuning_phase_noise(f, on_grid(f, bias["f"], bias["s"]), ring.sensitivities["vbn"]),
         "pump":        noise.gated_noise(f, pump["f"], pump["s"], duty, f_ref),
         "resistor":    on_grid(f, resistor["f"], resistor["s"]),
         "pfd_divider": np.full(f.size, noise.edge_phase_noise(timing["edge_s"], f_ref)),
@@ -237,34 +289,54 @@ def jitter_figures(corner, params, start, work):
 
     ring = vco_noise(corner, band, vctrl, work / "ring")
     started = cpu_s()
+    bias = bias_noise(corner, band, vctrl, work)
+    check_bias_level(ring, bias)
     pump = pump_noise(corner, trim, vctrl, work)
     resistor = filter_noise(corner, vctrl, work)
     timing = pfd_timing(corner, work)
 
     f_ref, reset = params["f_ref_hz"], params["pfd_reset_s"]
     try:
-        f, sources, shaped, jitter = budget(loop, ring, pump, resistor, timing, f_ref, reset)
+        f, sources, shaped, jitter = budget(loop, ring, bias, pump, resistor, timing, f_ref, reset)
         l_offset = float(noise.phase_noise_dbchz(noise.ring_phase_noise([noise.FOM_OFFSET], ring.f_osc_hz,
                                                                          ring.nodes))[0])
         fom = noise.vco_fom_dbchz(l_offset, ring.f_osc_hz, noise.FOM_OFFSET, ring.power_w)
+        total = math.sqrt(sum(value ** 2 for value in jitter.values()))
+        jitter_fom = noise.jitter_fom_db(total, ring.power_w)
     except loop_model.ModelError as error:
         raise BenchError(f"noise budget: {error}") from None
-    write_spectra(work / "phase_noise.csv", f, sources["vco"], shaped)
+    write_spectra(work / "phase_noise.csv", f, {"vco": sources["vco"], "bias": sources["bias"]}, shaped)
 
+    sensitivity = ring.sensitivities
     figures = {
-        "jitter_ps":             math.sqrt(sum(value ** 2 for value in jitter.values())) * 1e12,
-        "jitter_vco_ps":         jitter["vco"] * 1e12,
-        "jitter_pump_ps":        jitter["pump"] * 1e12,
-        "jitter_resistor_ps":    jitter["resistor"] * 1e12,
-        "jitter_pfd_divider_ps": jitter["pfd_divider"] * 1e12,
-        "vco_pn_1mhz_dbchz":     l_offset,
-        "vco_fom_dbchz":         fom,
-        "noise_budget_cpu_s":    cpu_s() - started,
+        "jitter_ps":                   total * 1e12,
+        "jitter_fom_db":               jitter_fom,
+        "jitter_vco_ps":               jitter["vco"] * 1e12,
+        "jitter_bias_ps":              jitter["bias"] * 1e12,
+        "jitter_pump_ps":              jitter["pump"] * 1e12,
+        "jitter_resistor_ps":          jitter["resistor"] * 1e12,
+        "jitter_pfd_divider_ps":       jitter["pfd_divider"] * 1e12,
+        "vbn_sensitivity_ghz_per_v":   sensitivity["vbn"] / 1e9,
+        "vctrl_sensitivity_ghz_per_v": sensitivity["vctrl"] / 1e9,
+        "vdd_sensitivity_ghz_per_v":   sensitivity["vdd"] / 1e9,
+        "vco_pn_1mhz_dbchz":           l_offset,
+        "vco_fom_dbchz":               fom,
+        "noise_budget_cpu_s":          cpu_s() - started,
     }
     lines = list(ring.lines) + [
         f"noise loop: band {band} trim {trim} vctrl {vctrl:.4f} V, kvco {loop.kvco / 1e9:.3f} GHz/V, "
         f"icp {loop.icp * 1e6:.2f} uA, bandwidth {bandwidth / 1e6:.2f} MHz",
         f"noise ring: {ring.f_osc_hz / 1e9:.3f} GHz at {ring.power_w * 1e3:.3f} mW, {len(ring.nodes)} nodes",
+        f"noise bias: {level_at(bias['f'], bias['s'], 1e4) * 1e9:.2f} nV/rtHz on vbn at 10 kHz and "
+        f"{level_at(bias['f'], bias['s'], 1e6) * 1e9:.2f} at 1 MHz, with the ring at band {band} as its load, "
+        f"DC level {bias['vbn_v']:.4f} V against {ring.vbn_v:.4f} V held in the ring's runs, "
+        f"through the ring's vbn sensitivity of {sensitivity['vbn'] / 1e9:.3f} GHz/V and shaped like its own noise",
+        f"noise sensitivities: vctrl {sensitivity['vctrl'] / 1e9:.3f} GHz/V in the ring's runs against the model's "
+        f"Kvco of {loop.kvco / 1e9:.3f} GHz/V at the lock point, the pump and filter reach the ring through the "
+        f"model's Kvco, supply {sensitivity['vdd'] / 1e9:.3f} GHz/V with vbn and vctrl held, "
+        f"the supplies are ideal sources and supply noise is not in the budget",
+        f"noise figure of merit: jitter_fom_db from jitter_ps and the ring core's {ring.power_w * 1e3:.3f} mW "
+        f"in the ring noise run, the PLL's total power comes from the loop bench",
         f"noise pump: UP and DN on, {level_at(pump['f'], pump['s'], 1e5) * 1e12:.2f} pA/rtHz at 100 kHz, "
         f"{level_at(pump['f'], pump['s'], 1e7) * 1e12:.2f} at 10 MHz, "
         f"{level_at(pump['f'], pump['s'], 1e10) * 1e12:.2f} at 10 GHz, net {pump['net_a'] * 1e9:.2f} nA, "
@@ -282,8 +354,9 @@ def jitter_figures(corner, params, start, work):
 
 
 def write_spectra(path, f, free, shaped):
+    """Free-running spectra as NAME_free columns, then the output phase noise by source."""
     total = sum(shaped.values())
-    columns = {"f_hz": f, "vco_free": free} | shaped | {"total": total}
+    columns = {"f_hz": f} | {f"{name}_free": value for name, value in free.items()} | shaped | {"total": total}
     rows = ["# S_phi in rad^2/Hz, single-sided, written by benches/noise_budget.py", " ".join(columns)]
     rows += [" ".join(f"{column[index]:.5e}" for column in columns.values()) for index in range(f.size)]
     Path(path).write_text("\n".join(rows) + "\n")

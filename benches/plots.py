@@ -70,12 +70,14 @@ def lock_plot(run, out, corner):
 
 
 SOURCES = [
-    ("vco_free",    "ring, free-running", "grey",       ":"),
-    ("vco",         "ring",               "tab:blue",   "-"),
-    ("pump",        "pump and bias",      "tab:orange", "-"),
-    ("resistor",    "filter resistor",    "tab:green",  "-"),
-    ("pfd_divider", "PFD and divider",    "tab:purple", "-"),
-    ("total",       "total",              "black",      "-"),
+    ("vco_free",    "ring, free-running",           "grey",       ":"),
+    ("bias_free",   "bias on vbn, free-running",    "tab:red",    ":"),
+    ("vco",         "ring",                         "tab:blue",   "-"),
+    ("bias",        "bias on vbn",                  "tab:red",    "-"),
+    ("pump",        "pump",                         "tab:orange", "-"),
+    ("resistor",    "filter resistor",              "tab:green",  "-"),
+    ("pfd_divider", "PFD and divider",              "tab:purple", "-"),
+    ("total",       "total",                        "black",      "--"),
 ]
 
 

@@ -5,6 +5,7 @@
 
 import argparse
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -94,6 +95,23 @@ NOISE_SOLVER = "sparse"
 CAP_SOLVER = "klu"
 
 # ----------------------------------------------------------------------------
+# Sensitivity runs
+# ----------------------------------------------------------------------------
+# The ring's frequency against vbn, vctrl and the supply at the lock point,
+# with vbn and vctrl held by ideal sources at their levels of the placing
+# run. At tt a step of 1 mV on vbn moves the ring by 0.7%, and the slopes of
+# the two signs differ by 0.8%. Two cycles after a step the frequency lies
+# within 0.15% of the step's move of its value four cycles later, and three
+# cycles of crossings fit a grid within 1.2 fs
+# (doc/notes/noise-sensitivity-runs.md).
+STEP_SIZES = {"vbn": 1e-3, "vctrl": 5e-3, "vdd": 1e-3}
+STEP_SETTLE = 2.0
+STEP_CYCLES = 3.0
+STEP_RAMP = 10e-12
+STEP_LINEARITY = 0.05
+STEPPED = [("base", 0, 0), ("vbn+", 1, 0), ("vbn-", -1, 0), ("vctrl+", 0, 1), ("vctrl-", 0, -1)]
+
+# ----------------------------------------------------------------------------
 # Jitter cross-check
 # ----------------------------------------------------------------------------
 JITTER_CYCLES = 400
@@ -110,6 +128,27 @@ class RingNoise:
     nodes: list
     power_w: float
     lines: list
+    vbn_v: float
+    sensitivities: dict
+
+
+@dataclass
+class RingMeasure:
+    f_osc_hz: float
+    records: list
+    power_w: float
+    lines: list
+    steps: object
+
+
+@dataclass(frozen=True)
+class Window:
+    label: str
+    vbn: float
+    vctrl: float
+    start: float
+    read_from: float
+    end: float
 
 
 @dataclass(frozen=True)
@@ -503,25 +542,25 @@ def check_generators(names, values, what):
 # ----------------------------------------------------------------------------
 # Run folders and decks
 # ----------------------------------------------------------------------------
-def run_folder(corner, work, name):
+def run_folder(corner, work, name, header=None):
     folder = Path(work) / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.iterdir():
         if stale.is_file():
             stale.unlink()
-    (folder / "header.spice").write_text(corner.header)
+    (folder / "header.spice").write_text(corner.header if header is None else header)
     (folder / "cells.spice").write_text(corner.cells)
     (folder / "top.spice").write_text(corner.top)
     (folder / ".spiceinit").write_text(rundir.spiceinit_text())
     return folder
 
 
-def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus):
+def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, header=None):
     """Runs ring_isf.sp with the stimulus text and returns its vectors.
 
     The control block hands the times to ngspice with six digits, so they
     are rounded up to six digits here, and the end check uses the same."""
-    folder = run_folder(corner, work, name)
+    folder = run_folder(corner, work, name, header)
     t_stop = six_digits_up(t_stop)
     params = band_params(band) | {"vtune": f"{vctrl:.4f}", "t_stop": f"{t_stop:.5e}",
                                   "t_start": f"{t_start:.5e}", "t_max": f"{t_max:.5e}"}
@@ -606,6 +645,153 @@ def noise_outputs(count, first):
 
 
 # ----------------------------------------------------------------------------
+# Sensitivity to vbn, vctrl and the supply
+# ----------------------------------------------------------------------------
+def mean_level(time, values, t_from, t_to):
+    """Time average of a waveform from t_from to t_to."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{time.size} times against {values.size} finite values")
+    if not time[0] <= t_from < t_to <= time[-1]:
+        raise MeasureError(f"{t_from:g} to {t_to:g} s lies outside the run's {time[0]:g} to {time[-1]:g} s")
+    inside = (time > t_from) & (time < t_to)
+    points = np.concatenate(([t_from], time[inside], [t_to]))
+    level = np.interp(points, time, values)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(points)) / (t_to - t_from))
+
+
+def lock_vbn(data, period, t_from):
+    """Mean vbn over the whole cycles from t_from to the run's end."""
+    t_to = float(data["time"][-1])
+    cycles = math.floor((t_to - t_from) / period)
+    if cycles < 1:
+        raise MeasureError(f"{t_from:g} to {t_to:g} s holds no whole cycle")
+    return mean_level(data["time"], data["v(vbn)"], t_to - cycles * period, t_to)
+
+
+def step_windows(vbn, vctrl, period, first):
+    """The windows of the stepped run, one for each level of STEPPED. The
+    base window needs no settling, because the ring has held its levels
+    since the start."""
+    windows = []
+    start = first
+    for label, vbn_sign, vctrl_sign in STEPPED:
+        read_from = start + (STEP_SETTLE * period if windows else 0.0)
+        end = read_from + STEP_CYCLES * period
+        windows.append(Window(label, vbn + vbn_sign * STEP_SIZES["vbn"], vctrl + vctrl_sign * STEP_SIZES["vctrl"],
+                              start, read_from, end))
+        start = end
+    return windows
+
+
+def held_text(windows, t_stop):
+    """Ideal sources holding vbn and vctrl at each window's levels. vctrl's
+    own source sits behind a resistor, so the two sources do not clash."""
+    parts = []
+    for name, node in (("Vhvbn", "vbn"), ("Vhvctrl", "vctrl")):
+        levels = [getattr(window, node) for window in windows]
+        pairs = [(0.0, levels[0])]
+        for window, before, level in zip(windows[1:], levels[:-1], levels[1:]):
+            pairs += [(window.start, before), (window.start + STEP_RAMP, level)]
+        pairs.append((t_stop, levels[-1]))
+        lines = [f"{name} {node} 0 PWL("]
+        lines += [f"+ {time * 1e9:.7f}n {value:.7f}" for time, value in pairs]
+        parts.append("\n".join(lines + ["+ )"]))
+    return "\n".join(parts)
+
+
+def window_frequency(times, kinds, period, window):
+    """Frequency of the crossings in a window's read span, which must fit
+    one grid as closely as the lead-in of the kick run."""
+    _, fitted, spread = grid(times, kinds, period, window.read_from, window.end)
+    if spread > LEAD_TOLERANCE:
+        raise MeasureError(f"window {window.label}: crossings scatter {spread * 1e15:.2f} fs about their grid, "
+                           f"the ring has not settled {STEP_SETTLE:g} cycles after its step")
+    return 1.0 / fitted
+
+
+def step_sensitivity(f_base, f_up, f_down, step, what, limit=STEP_LINEARITY):
+    """(Hz/V, linearity) of a node stepped by +-step from its base level.
+
+    The sensitivity is the central difference. The linearity is the
+    difference of the two one-sided slopes over the larger of them, held to
+    limit unless limit is None."""
+    if not all(isinstance(value, float) and math.isfinite(value) and value > 0 for value in (f_base, f_up, f_down)):
+        raise MeasureError(f"{what}: frequencies {f_base!r}, {f_up!r} and {f_down!r}")
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"{what}: step of {step!r} V")
+    up = (f_up - f_base) / step
+    down = (f_base - f_down) / step
+    larger = max(abs(up), abs(down))
+    if larger == 0:
+        raise MeasureError(f"{what}: the ring's frequency does not move with the step")
+    linearity = abs(up - down) / larger
+    if limit is not None and linearity > limit:
+        raise MeasureError(f"{what}: slopes of {up / 1e9:.4f} and {down / 1e9:.4f} GHz/V for the two signs "
+                           f"differ by {linearity * 100:.1f}%")
+    return 0.5 * (up + down), linearity
+
+
+def supply_header(header, vdd):
+    """The corner's header with every supply of the deck at vdd."""
+    pattern = re.compile(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", re.M | re.I)
+    found = pattern.findall(header)
+    if len(found) != 1:
+        raise BenchError(f"the corner's header sets vdd {len(found)} times, the supply runs need it once")
+    return pattern.sub(f".param vdd={vdd:.6g}", header)
+
+
+def measure_sensitivities(corner, work, band, vctrl, period, vbn):
+    """Frequency against vbn, vctrl and the supply at the held levels.
+
+    vbn and vctrl are stepped in one run. Every supply of ring_isf.sp comes
+    from the header's vdd, so the supply takes a run at each sign, with vbn
+    and vctrl held."""
+    vbn = round(vbn, 6)
+    step = max_step(period)
+    windows = step_windows(vbn, vctrl, period, LEAD_FROM)
+
+    def stepped():
+        t_stop = windows[-1].end
+        data = ring_run(corner, work, "ring_steps", band, vctrl, t_stop, SAVE_FROM, step, held_text(windows, t_stop))
+        times, kinds = crossing_record(data)
+        return {window.label: window_frequency(times, kinds, period, window) for window in windows}
+
+    def supply(sign, name):
+        window = Window(f"vdd{name}", vbn, vctrl, 0.0, LEAD_FROM, LEAD_FROM + STEP_CYCLES * period)
+        header = supply_header(corner.header, corner.vdd + sign * STEP_SIZES["vdd"])
+        data = ring_run(corner, work, f"ring_supply{name}", band, vctrl, window.end, SAVE_FROM, step,
+                        held_text([window], window.end), header)
+        times, kinds = crossing_record(data)
+        return {window.label: window_frequency(times, kinds, period, window)}
+
+    frequencies = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(stepped), pool.submit(supply, 1, "+"), pool.submit(supply, -1, "-")]
+        for job in jobs:
+            frequencies.update(job.result())
+
+    # At ff the ring's frequency peaks about 5 mV above the nominal supply,
+    # so the supply's two signs differ by a third there, and the supply,
+    # which the budget does not take, is read without the two-sign check.
+    sensitivities, linearity = {}, {}
+    for node in ("vbn", "vctrl", "vdd"):
+        sensitivities[node], linearity[node] = step_sensitivity(
+            frequencies["base"], frequencies[f"{node}+"], frequencies[f"{node}-"], STEP_SIZES[node], node,
+            None if node == "vdd" else STEP_LINEARITY)
+    return SimpleNamespace(vbn_v=vbn, vctrl_v=vctrl, base_hz=frequencies["base"], sensitivities=sensitivities,
+                           linearity=linearity)
+
+
+def sensitivity_line(steps):
+    parts = [f"{node} {steps.sensitivities[node] / 1e9:+.3f} GHz/V ({STEP_SIZES[node] * 1e3:g} mV steps, "
+             f"signs {steps.linearity[node] * 100:.2f}% apart)" for node in ("vbn", "vctrl", "vdd")]
+    return (f"ring sensitivity at vbn {steps.vbn_v:.6f} V and vctrl {steps.vctrl_v:.4f} V held, "
+            f"{steps.base_hz / 1e9:.5f} GHz: " + ", ".join(parts))
+
+
+# ----------------------------------------------------------------------------
 # Measurement at one point
 # ----------------------------------------------------------------------------
 def kick_run(corner, work, band, vctrl, origin, period, first, step):
@@ -633,10 +819,9 @@ def split_points(count):
     return [part.tolist() for part in np.array_split(np.arange(count), WORKERS) if part.size]
 
 
-def measure_ring(corner, band, vctrl, work):
-    """Impulse sensitivity, noise and power of the ring at one point.
-
-    Returns (f_osc_hz, records, power_w, lines)."""
+def measure_ring(corner, band, vctrl, work, sensitivities=False):
+    """Impulse sensitivity, noise and power of the ring at one point, and
+    with sensitivities its frequency against vbn, vctrl and the supply."""
     if "vco" in getattr(corner, "stand_ins", []) or "d2s" in getattr(corner, "stand_ins", []):
         raise BenchError("ring noise needs the transistor ring and buffers")
     work = Path(work)
@@ -647,6 +832,12 @@ def measure_ring(corner, band, vctrl, work):
     times, kinds = crossing_record(pre)
     offsets, period, _ = grid(times, kinds, period_guess(times, kinds), PRE_FIT_FROM, PRE_STOP)
     step = max_step(period)
+    cpu.append(children_cpu())
+
+    # sensitivity runs
+    steps = None
+    if sensitivities:
+        steps = measure_sensitivities(corner, work, band, vctrl, period, lock_vbn(pre, period, PRE_FIT_FROM))
     cpu.append(children_cpu())
 
     # kicks
@@ -743,10 +934,11 @@ def measure_ring(corner, band, vctrl, work):
         f"largest window scatter {scatter * 1e15:.2f} fs, "
         f"linearity at {LINEARITY_FACTOR:g} times {linearity * 100:.2f}%",
         f"ring noise CPU: {cpu[-1] - cpu[0]:.0f} s, of which {cpu[1] - cpu[0]:.0f} s placing the kicks, "
-        f"{cpu[2] - cpu[1]:.0f} s in the kick run, {cpu[3] - cpu[2]:.0f} s in the capacitance runs and "
-        f"{cpu[4] - cpu[3]:.0f} s in the .noise runs at {BIAS_POINTS} bias points",
-    ] + lines
-    return f_osc, records, power_w, lines
+        f"{cpu[2] - cpu[1]:.0f} s in the sensitivity runs, "
+        f"{cpu[3] - cpu[2]:.0f} s in the kick run, {cpu[4] - cpu[3]:.0f} s in the capacitance runs and "
+        f"{cpu[5] - cpu[4]:.0f} s in the .noise runs at {BIAS_POINTS} bias points",
+    ] + ([sensitivity_line(steps)] if steps else []) + lines
+    return RingMeasure(f_osc_hz=f_osc, records=records, power_w=power_w, lines=lines, steps=steps)
 
 
 def printed(figures, name):
@@ -760,10 +952,11 @@ def ring_noise(corner, band, vctrl, work):
     """RingNoise of the ring at the band and control voltage, runs in work."""
     from model.noise import NodeNoise
 
-    f_osc, records, power_w, lines = measure_ring(corner, band, vctrl, work)
+    found = measure_ring(corner, band, vctrl, work, sensitivities=True)
     nodes = [NodeNoise(gamma=record.gamma, q_max=record.q_max, white=record.white, flicker=record.flicker)
-             for record in records]
-    return RingNoise(f_osc_hz=f_osc, nodes=nodes, power_w=power_w, lines=lines)
+             for record in found.records]
+    return RingNoise(f_osc_hz=found.f_osc_hz, nodes=nodes, power_w=found.power_w, lines=found.lines,
+                     vbn_v=found.steps.vbn_v, sensitivities=dict(found.steps.sensitivities))
 
 
 # ----------------------------------------------------------------------------
@@ -838,7 +1031,8 @@ def jitter_check(corner, band, vctrl, work):
     except ImportError as error:
         raise BenchError(f"the noise model does not import ({error})") from None
 
-    f_osc, records, power_w, lines = measure_ring(corner, band, vctrl, work)
+    found = measure_ring(corner, band, vctrl, work)
+    f_osc, records, lines = found.f_osc_hz, found.records, found.lines
     cpu_before = children_cpu()
 
     period = 1.0 / f_osc
@@ -897,7 +1091,7 @@ def main(argv=None):
     band, vctrl = (args.band, args.vctrl) if args.band is not None else lock_point(corner)
     try:
         if args.mode == "run":
-            _, _, _, lines = measure_ring(corner, band, vctrl, work)
+            lines = measure_ring(corner, band, vctrl, work, sensitivities=True).lines
         else:
             lines = jitter_check(corner, band, vctrl, work)
     except (BenchError, MeasureError) as error:

@@ -99,6 +99,16 @@ def ring_phase_noise(f_offset, f_osc, nodes):
     return (white + flicker / f) / (4 * np.pi ** 2 * f ** 2)
 
 
+def tuning_phase_noise(f_offset, s_node, sensitivity):
+    """S_phi(f) = K^2 S_node(f) / f^2 of a free-running ring whose frequency
+    moves by sensitivity Hz/V with a node of voltage noise S_node."""
+    f = _frequencies(f_offset)
+    s_node = _spectrum(s_node, f.size, "node noise")
+    if not (isinstance(sensitivity, (int, float, np.floating)) and math.isfinite(sensitivity) and sensitivity != 0):
+        raise NoiseError(f"sensitivity must be a finite, nonzero number of Hz/V, is {sensitivity!r}")
+    return float(sensitivity) ** 2 * s_node / f ** 2
+
+
 def phase_noise_dbchz(s_phi):
     return 10 * np.log10(np.asarray(s_phi) / 2)
 
@@ -109,6 +119,11 @@ def vco_fom_dbchz(l_dbchz, f_osc, f_offset, power_w):
         raise NoiseError(f"phase noise {l_dbchz!r} dBc/Hz")
     ratio = _positive(f_osc, "oscillation frequency") / _positive(f_offset, "offset")
     return l_dbchz - 20 * math.log10(ratio) + 10 * math.log10(_positive(power_w, "power") / 1e-3)
+
+
+def jitter_fom_db(sigma_s, power_w):
+    """FOM = 10 log10((sigma / 1 s)^2 P / 1 mW) of a PLL's integrated jitter."""
+    return 10 * math.log10(_positive(sigma_s, "jitter") ** 2 * _positive(power_w, "power") / 1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -150,8 +165,9 @@ def edge_phase_noise(sigma_t, f_ref):
 # Loop shaping
 # ----------------------------------------------------------------------------
 # G is the open-loop gain of model/loop.py with the PFD's sampling delay.
-# The ring's own phase sees 1 - H, the phase at the PFD input sees N H, and
-# pump current and vctrl noise enter behind the PFD, so they skip its delay.
+# The ring's own phase and the phase that vbn noise gives it see 1 - H, the
+# phase at the PFD input sees N H, and pump current and vctrl noise enter
+# behind the PFD, so they skip its delay.
 def vco_transfer(loop, f):
     return 1 / (1 + open_loop(loop, f))
 
@@ -172,6 +188,7 @@ def reference_transfer(loop, f):
 
 TRANSFERS = {
     "vco":         vco_transfer,         # rad/rad, free-running ring phase
+    "bias":        vco_transfer,         # rad/rad, free-running phase from vbn
     "pump":        pump_transfer,        # rad/A, pump current into the filter
     "resistor":    vctrl_transfer,       # rad/V, open-circuit filter noise on vctrl
     "pfd_divider": reference_transfer,   # rad/rad, phase at the PFD input

@@ -128,6 +128,48 @@ def test_fom_garbled_power_fails(power):
         noise.vco_fom_dbchz(-90.0, 4e9, 1e6, power)
 
 
+def test_jitter_fom_known():
+    assert noise.jitter_fom_db(1e-12, 1e-3) == pytest.approx(-240.0, abs=1e-9)
+    assert noise.jitter_fom_db(2e-12, 10e-3) == pytest.approx(-223.9794, abs=1e-4)
+    assert noise.jitter_fom_db(4e-12, 0.8e-3) == pytest.approx(-228.9279, abs=1e-4)
+
+
+@pytest.mark.parametrize("sigma, power", [(0.0, 1e-3), (-1e-12, 1e-3), (float("nan"), 1e-3), (1e-12, 0.0),
+                                          (1e-12, -1e-3), (1e-12, float("inf"))])
+def test_jitter_fom_garbled_fails(sigma, power):
+    with pytest.raises(NoiseError):
+        noise.jitter_fom_db(sigma, power)
+
+
+# ----------------------------------------------------------------------------
+# Tuning node noise
+# ----------------------------------------------------------------------------
+def test_tuning_noise_closed_form():
+    """30.7 GHz/V and 23.2 nV/rtHz: L(1 MHz) = 20 log10(712.24 / (1e6 sqrt 2)) = -65.958 dBc/Hz."""
+    s_phi = noise.tuning_phase_noise(OFFSETS, np.full(OFFSETS.size, 23.2e-9 ** 2), 30.7e9)
+    assert s_phi == pytest.approx((30.7e9 * 23.2e-9) ** 2 / OFFSETS ** 2, rel=1e-12, abs=0)
+    assert noise.phase_noise_dbchz(s_phi)[1] == pytest.approx(-65.958, abs=0.001)
+
+
+def test_tuning_noise_sign_of_sensitivity():
+    level = np.full(OFFSETS.size, 1e-16)
+    assert noise.tuning_phase_noise(OFFSETS, level, -4.4e9) == pytest.approx(
+        noise.tuning_phase_noise(OFFSETS, level, 4.4e9), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("level, sensitivity", [
+    (np.full(3, 1e-16), 0.0),
+    (np.full(3, 1e-16), float("nan")),
+    (np.full(3, 1e-16), "high"),
+    (np.full(3, -1e-16), 30e9),
+    (np.full(2, 1e-16), 30e9),
+    (np.array([1e-16, np.nan, 1e-16]), 30e9),
+])
+def test_garbled_tuning_noise_fails(level, sensitivity):
+    with pytest.raises(NoiseError):
+        noise.tuning_phase_noise(OFFSETS, level, sensitivity)
+
+
 # ----------------------------------------------------------------------------
 # Integration
 # ----------------------------------------------------------------------------
@@ -190,6 +232,48 @@ def test_in_loop_transfers_at_low_offset():
     assert abs(noise.reference_transfer(loop, f)[0]) == pytest.approx(loop.ratio, rel=0.01)
     vctrl = 2 * math.pi * loop.ratio * (loop.c1 + loop.c2) * 2 * math.pi * f[0] / loop.icp
     assert abs(noise.vctrl_transfer(loop, f)[0]) == pytest.approx(vctrl, rel=0.02)
+
+
+# A type-II loop without C2 and delay has 1/(1+G) = s^2 / (s^2 + 2 zeta wn s
+# + wn^2). Through it a free-running A/f^2 integrates over all offsets to
+# A pi / (4 zeta f_n). At 200 kHz and zeta 0.7 the band of 10 kHz to 100 MHz
+# leaves out 0.18% above and 4e-5 below.
+NATURAL = 200e3
+ZETA = 0.7
+SHAPING_GRID = np.logspace(4, 8, 401)
+
+
+def second_order():
+    kvco, ratio, c1 = 2.5e9, 16, 16e-12
+    wn = 2 * math.pi * NATURAL
+    return Loop(icp=wn ** 2 * ratio * c1 / kvco, r=2 * ZETA / (wn * c1), c1=c1, c2=0.0, kvco=kvco, ratio=ratio,
+                delay=0.0)
+
+
+def shaped_phase_variance(source, spectrum):
+    shaped = noise.loop_shaped(SHAPING_GRID, second_order(), {source: spectrum})[source]
+    return noise.band_power(SHAPING_GRID, shaped, noise.F_LOW, noise.F_HIGH)
+
+
+def test_ring_noise_through_second_order_loop():
+    a = 1e3
+    expected = a * math.pi / (4 * ZETA * NATURAL)
+    assert shaped_phase_variance("vco", a / SHAPING_GRID ** 2) == pytest.approx(expected, rel=0.02, abs=0)
+
+
+def test_bias_term_through_second_order_loop():
+    """K^2 S_vbn / f^2 from 20 nV/rtHz white and 28.5 GHz/V integrates to K^2 S_vbn pi / (4 zeta f_n)."""
+    level, sensitivity = 20e-9 ** 2, 28.5e9
+    free = noise.tuning_phase_noise(SHAPING_GRID, np.full(SHAPING_GRID.size, level), sensitivity)
+    expected = sensitivity ** 2 * level * math.pi / (4 * ZETA * NATURAL)
+    assert shaped_phase_variance("bias", free) == pytest.approx(expected, rel=0.02, abs=0)
+
+
+def test_second_order_loop_values():
+    loop = second_order()
+    wn = math.sqrt(loop.icp * loop.kvco / (loop.ratio * loop.c1))
+    assert wn / (2 * math.pi) == pytest.approx(NATURAL, rel=1e-12)
+    assert loop.r * loop.c1 * wn / 2 == pytest.approx(ZETA, rel=1e-12)
 
 
 def test_shaped_sources_keep_their_names():

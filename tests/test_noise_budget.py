@@ -107,6 +107,54 @@ def test_garbled_slews_fail(old, new):
         noise_budget.slew_figures(case("noise_pfd_tt.log").replace(old, new))
 
 
+def test_bias_case_read():
+    bias = noise_budget.bias_figures(case("noise_bias_tt.log"))
+    assert bias["vbn_v"] == pytest.approx(0.357173, rel=1e-6, abs=0)
+    assert bias["f"][0] == 1000 and bias["f"].size == 61
+    assert noise_budget.level_at(bias["f"], bias["s"], 1e6) == pytest.approx(2.32034e-08, rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vbn_dc_v = 0.357173", "vbn_dc = 0.357173"),
+    ("vbn_dc_v = 0.357173", "vbn_dc_v = -0.357173"),
+    ("noise_s_10 = ", "noise_s_10 = -"),
+    ("noise_points = 61", "noise_points = 62"),
+])
+def test_garbled_bias_fails(old, new):
+    text = case("noise_bias_tt.log")
+    assert old in text
+    with pytest.raises(MeasureError):
+        noise_budget.bias_figures(text.replace(old, new, 1))
+
+
+def test_bias_ports_from_the_cell():
+    cells = (ROOT / "spice" / "bias.sp").read_text()
+    assert noise_budget.subckt_ports(cells, "bias") == noise_budget.BIAS_PORTS
+    wrapped = ".subckt bias vdd vss\n+ en vbn $ enable and output\n+ vbp\nR1 vdd vss 1k\n.ends bias\n"
+    assert noise_budget.subckt_ports(wrapped, "bias") == noise_budget.BIAS_PORTS
+    with pytest.raises(BenchError):
+        noise_budget.subckt_ports(wrapped, "vco")
+
+
+def test_bias_with_other_ports_fails(monkeypatch, tmp_path):
+    cells = ".subckt bias vdd vss en fast vbn vbp\nR1 vdd vss 1k\n.ends bias\n"
+    monkeypatch.setattr(noise_budget, "run_deck", lambda *args, **kwargs: pytest.fail("deck run"))
+    with pytest.raises(BenchError, match="ports"):
+        noise_budget.bias_noise(SimpleNamespace(cells=cells), 16, 0.375, tmp_path)
+
+
+@pytest.mark.parametrize("held, passes", [(0.3572, True), (0.3579, True), (0.3565, True), (0.3585, False),
+                                          (0.3559, False)])
+def test_bias_level_against_the_ring(held, passes):
+    ring = SimpleNamespace(vbn_v=held)
+    bias = {"vbn_v": 0.3572}
+    if passes:
+        noise_budget.check_bias_level(ring, bias)
+    else:
+        with pytest.raises(BenchError, match="lock point"):
+            noise_budget.check_bias_level(ring, bias)
+
+
 def test_spectrum_outside_its_span_fails():
     with pytest.raises(BenchError):
         noise_budget.on_grid(np.array([1e3, 1e8]), np.array([1e4, 1e9]), np.array([1.0, 1.0]))
@@ -137,6 +185,8 @@ def params():
 def hooked(monkeypatch):
     standin = standin_module()
     monkeypatch.setattr(noise_budget, "vco_noise", lambda corner, band, vctrl, work: standin.standin())
+    monkeypatch.setattr(noise_budget, "bias_noise",
+                        lambda corner, band, vctrl, work: noise_budget.bias_figures(case("noise_bias_tt.log")))
     monkeypatch.setattr(noise_budget, "pump_noise",
                         lambda corner, code, vlock, work: noise_budget.pump_figures(case("noise_cp_tt.log")))
     monkeypatch.setattr(noise_budget, "filter_noise",
@@ -150,11 +200,45 @@ def hooked(monkeypatch):
 
 def test_hook_figures(hooked, tmp_path):
     figures, lines = noise_budget.jitter_figures(SimpleNamespace(name="tt"), params(), START, tmp_path)
-    parts = [figures[f"jitter_{name}_ps"] for name in ("vco", "pump", "resistor", "pfd_divider")]
+    parts = [figures[f"jitter_{name}_ps"] for name in ("vco", "bias", "pump", "resistor", "pfd_divider")]
     assert figures["jitter_ps"] == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-12)
     assert all(0 < part < figures["jitter_ps"] for part in parts)
     assert noise_budget.STATEMENT in lines
     assert not any(" = " in line for line in lines)
+
+
+def test_hook_sensitivities_and_fom(hooked, tmp_path):
+    figures, lines = noise_budget.jitter_figures(SimpleNamespace(name="tt"), params(), START, tmp_path)
+    values = hooked.read_case()
+    assert figures["vbn_sensitivity_ghz_per_v"] == pytest.approx(28.5, rel=1e-12)
+    assert figures["vctrl_sensitivity_ghz_per_v"] == pytest.approx(-4.4, rel=1e-12)
+    assert figures["vdd_sensitivity_ghz_per_v"] == pytest.approx(3.4, rel=1e-12)
+    fom = 10 * math.log10((figures["jitter_ps"] * 1e-12) ** 2 * values["power_w"] / 1e-3)
+    assert figures["jitter_fom_db"] == pytest.approx(fom, abs=1e-9)
+    assert list(figures)[:2] == ["jitter_ps", "jitter_fom_db"]
+    assert any("156.68 nV/rtHz on vbn at 10 kHz and 23.20 at 1 MHz" in line for line in lines)
+
+
+def test_hook_bias_free_running_known(hooked, tmp_path, monkeypatch):
+    """20 nV/rtHz on vbn and 28.5 GHz/V give S_phi = (570 rad/s)^2 / f^2 before the loop."""
+    monkeypatch.setattr(noise_budget, "bias_noise",
+                        lambda corner, band, vctrl, work: noise_budget.bias_figures(case("noise_bias_flat.log")))
+    noise_budget.jitter_figures(SimpleNamespace(name="tt"), params(), START, tmp_path)
+    lines = (tmp_path / "phase_noise.csv").read_text().splitlines()
+    names = lines[1].split()
+    table = np.loadtxt(lines[2:])
+    free = table[:, names.index("bias_free")]
+    assert free == pytest.approx(570.0 ** 2 / table[:, 0] ** 2, rel=1e-4, abs=0)
+    shaped = table[:, names.index("bias")]
+    assert shaped[0] < 1e-6 * free[0] and shaped[-1] == pytest.approx(free[-1], rel=0.05)
+
+
+def test_hook_ring_off_the_lock_point_fails(hooked, tmp_path, monkeypatch):
+    ring = hooked.standin()
+    ring.vbn_v += 2e-3
+    monkeypatch.setattr(noise_budget, "vco_noise", lambda corner, band, vctrl, work: ring)
+    with pytest.raises(BenchError, match="lock point"):
+        noise_budget.jitter_figures(SimpleNamespace(name="tt"), params(), START, tmp_path)
 
 
 def test_hook_ring_figures_known(hooked, tmp_path):
@@ -171,13 +255,14 @@ def test_hook_ring_figures_known(hooked, tmp_path):
 def test_hook_spectra_file(hooked, tmp_path):
     figures, _ = noise_budget.jitter_figures(SimpleNamespace(name="tt"), params(), START, tmp_path)
     lines = (tmp_path / "phase_noise.csv").read_text().splitlines()
-    assert lines[1].split() == ["f_hz", "vco_free", "vco", "pump", "resistor", "pfd_divider", "total"]
+    assert lines[1].split() == ["f_hz", "vco_free", "bias_free", "vco", "bias", "pump", "resistor", "pfd_divider",
+                                "total"]
     table = np.loadtxt(lines[2:])
     assert table[0, 0] == pytest.approx(10e3) and table[-1, 0] == pytest.approx(100e6)
-    assert np.allclose(table[:, 6], table[:, 2:6].sum(axis=1), rtol=1e-4)
+    assert np.allclose(table[:, 8], table[:, 3:8].sum(axis=1), rtol=1e-4)
     free = noise.integrated_jitter_s(table[:, 0], table[:, 1], 4e9)
     assert figures["jitter_vco_ps"] < 0.5 * free * 1e12
-    total = noise.integrated_jitter_s(table[:, 0], table[:, 6], 4e9)
+    total = noise.integrated_jitter_s(table[:, 0], table[:, 8], 4e9)
     assert total * 1e12 == pytest.approx(figures["jitter_ps"], rel=1e-3)
 
 
@@ -193,6 +278,11 @@ def test_hook_without_ring_noise_fails(monkeypatch, tmp_path):
     {"power_w": 0.0},
     {"nodes": ["node"]},
     {"lines": [None]},
+    {"vbn_v": float("nan")},
+    {"sensitivities": {"vbn": 28.5e9, "vctrl": -4.4e9}},
+    {"sensitivities": {"vbn": 0.0, "vctrl": -4.4e9, "vdd": 3.4e9}},
+    {"sensitivities": {"vbn": 28.5e9, "vctrl": float("nan"), "vdd": 3.4e9}},
+    {"sensitivities": None},
 ])
 def test_garbled_ring_fails(change):
     ring = standin_module().standin()

@@ -475,3 +475,206 @@ def test_split_points_cover_each_point_once(monkeypatch, count, workers):
 def test_split_points_refuses_no_points():
     with pytest.raises(MeasureError):
         ring_noise.split_points(0)
+
+
+# ----------------------------------------------------------------------------
+# Sensitivity runs
+# ----------------------------------------------------------------------------
+F_BASE = 4.0e9
+VBN_HELD = 0.357173
+VCTRL_HELD = 0.3751
+VDD = 0.7
+
+
+def pwl_levels(text, name):
+    """(times, values) of the PWL source name in a stimulus text."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[0] == name)
+    pairs = []
+    for line in lines[start + 1:]:
+        if line.strip() == "+ )":
+            break
+        time, value = line.lstrip("+ ").split()
+        pairs.append((float(time.rstrip("n")) * 1e-9, float(value)))
+    return np.array(pairs).T
+
+
+def ring_record(frequency, t_from, t_stop):
+    """(times, kinds) of a ring whose frequency follows frequency(t), one
+    crossing every eighth of a cycle."""
+    t = np.arange(t_from, t_stop + PERIOD / 400, PERIOD / 400)
+    f = frequency(t)
+    cycles = np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
+    eighths = 8 * cycles + 0.3
+    counts = np.arange(math.ceil(eighths[0]), math.floor(eighths[-1]) + 1)
+    return np.interp(counts, eighths, t), counts % 8
+
+
+def fake_ring(monkeypatch, vbn_gain=28.5e9, vctrl_gain=-4.4e9, vdd_gain=3.4e9, curvature=0.0, settle=0.0):
+    """ring_run and crossing_record of a ring that follows its held levels,
+    with a quadratic term in vbn and a settling time constant after a step."""
+    runs = []
+
+    def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, header=None):
+        vdd = float(re.search(r"^\.param vdd=(\S+)", header or corner.header, re.M).group(1))
+        vbn_times, vbn_values = pwl_levels(stimulus, "Vhvbn")
+        vctrl_times, vctrl_values = pwl_levels(stimulus, "Vhvctrl")
+
+        def target(t):
+            dvbn = np.interp(t, vbn_times, vbn_values) - VBN_HELD
+            dvctrl = np.interp(t, vctrl_times, vctrl_values) - VCTRL_HELD
+            return F_BASE + vbn_gain * dvbn + curvature * dvbn ** 2 + vctrl_gain * dvctrl + vdd_gain * (vdd - VDD)
+
+        def frequency(t):
+            level = target(t)
+            if settle == 0.0:
+                return level
+            steps = np.concatenate((vbn_times[1::2], vctrl_times[1::2]))
+            result = level.copy()
+            for step in steps[(steps > 0) & (steps < t_stop)]:
+                jump = target(np.array([step + ring_noise.STEP_RAMP]))[0] - target(np.array([step]))[0]
+                later = t > step
+                result[later] -= jump * np.exp(-(t[later] - step) / settle)
+            return result
+
+        runs.append((name, vdd, t_stop))
+        return {"record": ring_record(frequency, t_start, t_stop)}
+
+    monkeypatch.setattr(ring_noise, "ring_run", ring_run)
+    monkeypatch.setattr(ring_noise, "crossing_record", lambda data: data["record"])
+    return runs
+
+
+def corner_at(vdd=VDD):
+    header = f"* tt\n.temp 25\n.param vdd={vdd}\n.param rscale=1.0\n"
+    return type("Corner", (), {"vdd": vdd, "header": header})()
+
+
+def test_sensitivities_of_a_known_ring(monkeypatch, tmp_path):
+    runs = fake_ring(monkeypatch)
+    steps = ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+    assert steps.sensitivities["vbn"] == pytest.approx(28.5e9, rel=1e-4, abs=0)
+    assert steps.sensitivities["vctrl"] == pytest.approx(-4.4e9, rel=1e-4, abs=0)
+    assert steps.sensitivities["vdd"] == pytest.approx(3.4e9, rel=1e-4, abs=0)
+    assert steps.base_hz == pytest.approx(F_BASE, rel=1e-7, abs=0)
+    assert steps.vbn_v == VBN_HELD
+    assert sorted((name, vdd) for name, vdd, _ in runs) == [("ring_steps", VDD), ("ring_supply+", VDD + 1e-3),
+                                                           ("ring_supply-", VDD - 1e-3)]
+    assert "vbn +28.500 GHz/V" in ring_noise.sensitivity_line(steps)
+
+
+def test_sensitivity_runs_are_short(monkeypatch, tmp_path):
+    runs = fake_ring(monkeypatch)
+    ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+    stops = {name: t_stop for name, _, t_stop in runs}
+    windows = 1 + len(ring_noise.STEPPED) * ring_noise.STEP_CYCLES + (len(ring_noise.STEPPED) - 1) * ring_noise.STEP_SETTLE
+    assert stops["ring_steps"] == pytest.approx(ring_noise.LEAD_FROM + (windows - 1) / F_BASE, rel=1e-9)
+    assert stops["ring_supply+"] == pytest.approx(ring_noise.LEAD_FROM + ring_noise.STEP_CYCLES / F_BASE, rel=1e-9)
+
+
+@pytest.mark.parametrize("curvature", [2e12, -2e12])
+def test_bent_vbn_response_fails(monkeypatch, tmp_path, curvature):
+    """A quadratic term of 2e12 Hz/V^2 moves the two one-sided slopes by
+    2 GHz/V each, 14% of 28.5 GHz/V, in either direction."""
+    fake_ring(monkeypatch, curvature=curvature)
+    with pytest.raises(MeasureError, match="vbn: slopes"):
+        ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+
+
+def test_unsettled_step_fails(monkeypatch, tmp_path):
+    fake_ring(monkeypatch, settle=2.0 / F_BASE)
+    with pytest.raises(MeasureError, match="not settled"):
+        ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+
+
+def test_step_windows_follow_each_other():
+    windows = ring_noise.step_windows(VBN_HELD, VCTRL_HELD, PERIOD, 3.5e-9)
+    assert [window.label for window in windows] == ["base", "vbn+", "vbn-", "vctrl+", "vctrl-"]
+    assert windows[0].start == windows[0].read_from == 3.5e-9
+    assert windows[0].end == pytest.approx(3.5e-9 + ring_noise.STEP_CYCLES * PERIOD, rel=1e-12)
+    for before, window in zip(windows, windows[1:]):
+        assert window.start == before.end
+        assert window.read_from == pytest.approx(window.start + ring_noise.STEP_SETTLE * PERIOD, rel=1e-12)
+        assert window.end == pytest.approx(window.read_from + ring_noise.STEP_CYCLES * PERIOD, rel=1e-12)
+    assert [window.vbn - VBN_HELD for window in windows] == pytest.approx([0, 1e-3, -1e-3, 0, 0], abs=1e-12)
+    assert [window.vctrl - VCTRL_HELD for window in windows] == pytest.approx([0, 0, 0, 5e-3, -5e-3], abs=1e-12)
+
+
+def test_held_sources_step_at_each_window():
+    windows = ring_noise.step_windows(VBN_HELD, VCTRL_HELD, PERIOD, 3.5e-9)
+    text = ring_noise.held_text(windows, windows[-1].end)
+    for name, node in (("Vhvbn", "vbn"), ("Vhvctrl", "vctrl")):
+        assert any(line.startswith(f"{name} {node} 0 PWL(") for line in text.splitlines())
+        times, values = pwl_levels(text, name)
+        assert np.all(np.diff(times) >= 0)
+        for before, window in zip(windows, windows[1:]):
+            assert np.interp(window.start, times, values) == pytest.approx(getattr(before, node), abs=1e-7)
+            for at in (window.start + ring_noise.STEP_RAMP, window.read_from, window.end):
+                assert np.interp(at, times, values) == pytest.approx(getattr(window, node), abs=1e-7)
+
+
+def test_window_frequency_of_a_grid():
+    times, kinds = ring_record(lambda t: np.full(t.size, 1 / PERIOD), 0.0, 20 * PERIOD)
+    window = ring_noise.Window("base", VBN_HELD, VCTRL_HELD, 0.0, 5 * PERIOD, 8 * PERIOD)
+    assert ring_noise.window_frequency(times, kinds, PERIOD, window) == pytest.approx(1 / PERIOD, rel=1e-7)
+    short = ring_noise.Window("base", VBN_HELD, VCTRL_HELD, 0.0, 5 * PERIOD, 5.1 * PERIOD)
+    with pytest.raises(MeasureError):
+        ring_noise.window_frequency(times, kinds, PERIOD, short)
+
+
+@pytest.mark.parametrize("up, down, sensitivity, linearity", [
+    (28.5e6, 28.5e6, 28.5e9, 0.0),
+    (28.6e6, 28.4e6, 28.5e9, 0.2 / 28.6),
+    (28.4e6, 28.6e6, 28.5e9, 0.2 / 28.6),
+    (-22e6, -22e6, -4.4e9 * 5, 0.0),
+])
+def test_step_sensitivity_known(up, down, sensitivity, linearity):
+    value, found = ring_noise.step_sensitivity(F_BASE, F_BASE + up, F_BASE - down, 1e-3, "node")
+    assert value == pytest.approx(sensitivity, rel=1e-9, abs=0)
+    assert found == pytest.approx(linearity, rel=1e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("up, down", [(30e6, 27e6), (27e6, 30e6), (28.5e6, -28.5e6)])
+def test_step_sensitivity_two_signs_apart_fails(up, down):
+    with pytest.raises(MeasureError, match="two signs"):
+        ring_noise.step_sensitivity(F_BASE, F_BASE + up, F_BASE - down, 1e-3, "vbn")
+    value, linearity = ring_noise.step_sensitivity(F_BASE, F_BASE + up, F_BASE - down, 1e-3, "vdd", None)
+    assert value == pytest.approx(0.5 * (up + down) / 1e-3, rel=1e-9, abs=0)
+    assert linearity > ring_noise.STEP_LINEARITY
+
+
+@pytest.mark.parametrize("base, up, down, step", [
+    (F_BASE, F_BASE, F_BASE, 1e-3),
+    (float("nan"), F_BASE, F_BASE, 1e-3),
+    (F_BASE, -F_BASE, F_BASE, 1e-3),
+    (F_BASE, F_BASE + 1e6, F_BASE - 1e6, 0.0),
+    (F_BASE, None, F_BASE - 1e6, 1e-3),
+])
+def test_garbled_steps_fail(base, up, down, step):
+    with pytest.raises(MeasureError):
+        ring_noise.step_sensitivity(base, up, down, step, "vbn")
+
+
+def test_supply_header():
+    header = corner_at().header
+    changed = ring_noise.supply_header(header, 0.701)
+    assert ".param vdd=0.701\n" in changed and ".param vdd=0.7\n" not in changed
+    assert changed.replace(".param vdd=0.701", ".param vdd=0.7") == header
+    for broken in (header.replace(".param vdd=0.7\n", ""), header + ".param vdd=0.7\n"):
+        with pytest.raises(ring_noise.BenchError):
+            ring_noise.supply_header(broken, 0.701)
+
+
+def test_lock_vbn_over_whole_cycles():
+    time = np.linspace(1.6e-9, 2.3e-9, 7001)
+    vbn = VBN_HELD + 2e-4 * np.sin(2 * np.pi * time / PERIOD + 0.4)
+    assert ring_noise.lock_vbn({"time": time, "v(vbn)": vbn}, PERIOD, 1.6e-9) == pytest.approx(
+        VBN_HELD, rel=1e-6, abs=0)
+    assert ring_noise.mean_level(time, 0.3 + 1e8 * (time - 1.6e-9), 1.7e-9, 1.9e-9) == pytest.approx(
+        0.3 + 1e8 * 0.2e-9, rel=1e-9)
+    with pytest.raises(MeasureError):
+        ring_noise.mean_level(time, vbn, 1.5e-9, 2.0e-9)
+    with pytest.raises(MeasureError):
+        ring_noise.lock_vbn({"time": time, "v(vbn)": vbn}, PERIOD, 2.2e-9)
+    with pytest.raises(MeasureError):
+        ring_noise.mean_level(time, np.where(time > 2e-9, np.nan, vbn), 1.7e-9, 1.9e-9)

@@ -19,10 +19,12 @@ CASE = Path(__file__).resolve().parent.parent / "noise_ring_standin.txt"
 
 @dataclass
 class RingNoise:
-    f_osc_hz: float
-    nodes:    list
-    power_w:  float
-    lines:    list
+    f_osc_hz:      float
+    nodes:         list
+    power_w:       float
+    lines:         list
+    vbn_v:         float
+    sensitivities: dict
 
 
 def read_case(path=CASE):
@@ -41,8 +43,10 @@ def standin(path=CASE):
     phases = 2 * np.pi * np.arange(samples) / samples
     node = NodeNoise(gamma=values["gamma_dc"] + values["gamma_amp"] * np.sin(phases), q_max=values["q_max_c"],
                      white=np.full(samples, values["white_a2hz"]), flicker=np.full(samples, values["flicker_a2"]))
+    sensitivities = {name: values[f"sens_{name}"] for name in ("vbn", "vctrl", "vdd")}
     return RingNoise(f_osc_hz=values["f_osc_hz"], nodes=[node] * int(values["nodes"]), power_w=values["power_w"],
-                     lines=[f"noise ring: synthetic stand-in from {Path(path).name}, not a simulation"])
+                     lines=[f"noise ring: synthetic stand-in from {Path(path).name}, not a simulation"],
+                     vbn_v=values["vbn_v"], sensitivities=sensitivities)
 
 
 def ring_noise(corner, band, vctrl, work):

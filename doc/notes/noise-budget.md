@@ -9,7 +9,8 @@ The sources and their transfers to the output phase are listed in the table belo
 | Source | Spectrum | Transfer |
 |---|---|---|
 | Ring | ISF and node noise from `benches/ring_noise.py`, white part through the rms of the effective ISF, flicker through its DC term | 1/(1+G) |
-| Pump and bias | `cp_noise.sp`, short-circuit output current with UP and DN on at the trim code and the lock vctrl, folded through a window of the PFD's reset pulse in each reference period | Z(s) 2 pi Kvco / s / (1+G) |
+| Bias | `bias_noise.sp`, noise on vbn of the bias cell with the ring at the lock point as its load, through K_vbn^2 / f^2 with K_vbn from the ring's own stepped runs | 1/(1+G) |
+| Pump | `cp_noise.sp`, short-circuit output current with UP and DN on at the trim code and the lock vctrl, folded through a window of the PFD's reset pulse in each reference period | Z(s) 2 pi Kvco / s / (1+G) |
 | Filter resistor | `filter_noise.sp`, open-circuit noise on vctrl, held within 5% of 4kTR (C1/(C1+C2))^2 at the corner's rscale and temperature | 2 pi Kvco / s / (1+G) |
 | PFD and divider | `gate_noise.sp` and `pfd_noise.sp`, edge timing noise per reference cycle, flat up to half the reference frequency | N G/(1+G) |
 
@@ -29,6 +30,10 @@ These figures were taken before the ring's ISF bench was in place, so the ring w
 
 The ring's figure describes the stand-in only. The figures with the ring's own ISF and noise are in doc/notes/ring-noise-corners.md and doc/notes/ring-noise-cost.md. The decks and the folding take 5 to 7 s of CPU a corner. The whole blocks bench at tt ran with the stand-in on the path and printed the same figures.
 
+The bias term is the free-running phase noise K_vbn^2 S_vbn(f) / f^2, where K_vbn is the ring's frequency step over its vbn step in Hz/V. It reaches the output like the ring's own noise. The ring's sensitivities to vctrl and to the supply come from the same runs (doc/notes/noise-sensitivity-runs.md). The vctrl figure is printed beside the model's Kvco, through which the pump and filter noise reach the ring. The supplies of every bench are ideal sources, so supply noise is not in the budget, and the supply sensitivity is printed only. The bench stops where the vbn held in the ring's runs lies more than 1 mV from the bias cell's DC point.
+
+The figure of merit jitter_fom_db is 10 log10(sigma^2 P / 1 mW), with sigma the integrated jitter in seconds and P the ring core's power from the ring noise run. The PLL's total power comes from the loop bench.
+
 ## Open points
 
-The beta-multiplier's noise on vbn moves the ring's tail current. It is part of the ring's figure only where the ring's noise bench includes the bias. The flicker noise of the PFD and divider gates is not in the edge estimate.
+The flicker noise of the PFD and divider gates is not in the edge estimate. The supply noise is not in the budget.
