@@ -42,9 +42,9 @@ Vb0     band0  0      {vdd*b0}
 * ----------------------------------------------------------------------------
 * Bias and its load
 * ----------------------------------------------------------------------------
-* The ring at the lock band and vctrl is the load of vbn. Held at its DC
-* point it is the tail and fixed-load gates, a capacitance. The wire loads
-* are the top's routes of vbn and vbp.
+* The ring at the lock band and vctrl is the load of vbn. At its DC operating
+* point it loads vbn with its tail and fixed-load gates, a capacitance. The
+* wire loads are the top's routes of vbn and vbp.
 Xbias   vdd    0      en     vbn    vbp    bias
 Xvco    vdd    0      vctrl  band4  band3  band2  band1  band0  rst    vbn
 +       ph0p   ph0n   ph1p   ph1n   ph2p   ph2n   ph3p   ph3n   vco

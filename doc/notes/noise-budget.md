@@ -34,6 +34,29 @@ The bias term is the free-running phase noise K_vbn^2 S_vbn(f) / f^2, where K_vb
 
 The figure of merit jitter_fom_db is 10 log10(sigma^2 P / 1 mW), with sigma the integrated jitter in seconds and P the ring core's power from the ring noise run. The PLL's total power comes from the loop bench.
 
+## Bias term at tt
+
+The blocks bench of commit 4deebb3 at tt (`make blocks CORNER=tt`, schematic noise runs through the loop model, the present bias cell without a filter on vbn) printed the figures in the table below. The lock point was band 16, trim 11 and vctrl 0.3751 V.
+
+| Figure | Value |
+|---|---|
+| jitter_ps | 13.05 |
+| jitter_vco_ps | 3.90 |
+| jitter_bias_ps | 12.42 |
+| jitter_pump_ps | 0.27 |
+| jitter_resistor_ps | 0.87 |
+| jitter_pfd_divider_ps | 0.10 |
+| jitter_fom_db | -218.23 |
+| vbn noise at 10 kHz and 1 MHz | 156.68 and 23.20 nV/rtHz |
+| vbn_sensitivity_ghz_per_v | +28.48 |
+| vctrl_sensitivity_ghz_per_v | -4.386, against the model's Kvco of 4.239 |
+| vdd_sensitivity_ghz_per_v | +3.377 |
+| sensitivity runs | 39 s of CPU |
+| noise_budget_cpu_s | 5.38 |
+| bench_cpu_min | 10.71 |
+
+The bias term alone exceeds the 5 ps limit until vbn is filtered before the ring's tails.
+
 ## Open points
 
 The flicker noise of the PFD and divider gates is not in the edge estimate. The supply noise is not in the budget.
