@@ -98,8 +98,8 @@ CAP_SOLVER = "klu"
 # Sensitivity runs
 # ----------------------------------------------------------------------------
 # The ring's frequency against vbn, vctrl and the supply at the lock point,
-# with vbn and vctrl held by ideal sources at their levels of the placing
-# run. At tt a step of 1 mV on vbn moves the ring by 0.7%, and the slopes of
+# with vbn held by an ideal source at its mean in the placing run and vctrl
+# by one at the lock point. At tt a step of 1 mV on vbn moves the ring by 0.7%, and the slopes of
 # the two signs differ by 0.8%. Two cycles after a step the frequency lies
 # within 0.15% of the step's move of its value four cycles later, and three
 # cycles of crossings fit a grid within 1.2 fs
