@@ -8,7 +8,7 @@ VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
 .PHONY: all build test loop timing blocks trim gate model-params band-table logic standin signoff pending plots clean jitter-check
-.PHONY: wires crossings
+.PHONY: wires crossings bias-step
 
 all: build test
 
@@ -87,6 +87,11 @@ signoff: $(VENV)/ready
 
 pending:
 	@cat signoff/pending
+
+# Outside CI: the bias and ring from the bias's enable through the logic's
+# bias wait, the ring's release and a band step, at the corner.
+bias-step: $(VENV)/ready
+	$(PYTHON) benches/bias_step.py --corner $(CORNER) --dir $(BUILD)/bias_step/$(CORNER)
 
 # Outside CI: the ring's accumulated jitter under seeded noise currents
 # against the ISF prediction of model/noise.py, at tt and the searched band.
