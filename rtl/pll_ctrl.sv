@@ -4,10 +4,12 @@
 `timescale 1ps / 1fs
 
 // The two waits and the lock count are shortened only by the transistor loop
-// bench, whose run cannot afford a microsecond of bias settling or 64 clean
-// cycles before its own lock window.
+// bench, whose run cannot afford ten microseconds of bias settling or 64
+// clean cycles before its own lock window. The bias wait of 10.24 us holds
+// five time constants of the vbn filter with its R and C both at 1.2 times
+// nominal (9.4 us).
 module pll_ctrl #(
-    parameter int BIAS_CYCLES   = 250,
+    parameter int BIAS_CYCLES   = 2560,
     parameter int SETTLE_CYCLES = 64,
     parameter int LOCK_CYCLES   = 64
 ) (

@@ -4,7 +4,7 @@
 `timescale 1ps / 1fs
 
 module sequencer #(
-    parameter int BIAS_CYCLES   = 250,
+    parameter int BIAS_CYCLES   = 2560,
     parameter int SETTLE        = 64,
     parameter int GATE_CLOSE    = 4,
     parameter int LOCK_TIMEOUT  = 500,
@@ -82,7 +82,7 @@ module sequencer #(
     localparam logic [2:0] CAUSE_REACH = 3'd3;
     localparam logic [2:0] CAUSE_LOCK  = 3'd4;
 
-    logic [9:0] timer;
+    logic [11:0] timer;
     logic [3:0] slips;
     logic [1:0] searches;
     logic       moved;
@@ -132,7 +132,7 @@ module sequencer #(
             end else begin
                 case (state)
                     BIAS: begin
-                        if (timer == 10'(BIAS_CYCLES - 1))
+                        if (timer == 12'(BIAS_CYCLES - 1))
                             state <= START;
                     end
 
@@ -185,14 +185,14 @@ module sequencer #(
                     end
 
                     PRESET: begin
-                        if (timer == 10'(SETTLE - 1)) begin
+                        if (timer == 12'(SETTLE - 1)) begin
                             timer <= '0;
                             state <= RELEASE;
                         end
                     end
 
                     RELEASE: begin
-                        if (timer == 10'(ALIGN_CYCLES + 1)) begin
+                        if (timer == 12'(ALIGN_CYCLES + 1)) begin
                             timer <= '0;
                             state <= ACQUIRE;
                         end
@@ -204,7 +204,7 @@ module sequencer #(
                             lor_arm  <= 1'b1;
                             searches <= '0;
                             state    <= LOCKED;
-                        end else if (timer == 10'(LOCK_TIMEOUT - 1)) begin
+                        end else if (timer == 12'(LOCK_TIMEOUT - 1)) begin
                             timer <= '0;
                             if (give_up) begin
                                 fault_cause <= CAUSE_LOCK;
@@ -237,7 +237,7 @@ module sequencer #(
                         end else if (lock) begin
                             gate_en <= 1'b1;
                             state   <= LOCKED;
-                        end else if (timer == 10'(LOCK_TIMEOUT - 1) || slips == 4'(SLIP_LIMIT)) begin
+                        end else if (timer == 12'(LOCK_TIMEOUT - 1) || slips == 4'(SLIP_LIMIT)) begin
                             gate_en <= 1'b0;
                             timer   <= '0;
                             if (give_up) begin
@@ -255,14 +255,14 @@ module sequencer #(
                     // let go, and the loop is released once lor has fallen.
                     LOSS: begin
                         gate_en <= 1'b0;
-                        if (timer == 10'(REF_RETURN - 1))
+                        if (timer == 12'(REF_RETURN - 1))
                             recover <= 1'b1;
 
                         if (recover && !lor) begin
                             recover <= 1'b0;
                             timer   <= '0;
                             state   <= RECOVER;
-                        end else if (timer == 10'(LOCK_TIMEOUT - 1)) begin
+                        end else if (timer == 12'(LOCK_TIMEOUT - 1)) begin
                             recover <= 1'b0;
                             timer   <= '0;
                             state   <= RESTART;
@@ -270,7 +270,7 @@ module sequencer #(
                     end
 
                     RECOVER: begin
-                        if (timer == 10'(ALIGN_CYCLES + 1)) begin
+                        if (timer == 12'(ALIGN_CYCLES + 1)) begin
                             timer <= '0;
                             slips <= '0;
                             state <= RELOCK;
@@ -280,7 +280,7 @@ module sequencer #(
                     RESTART: begin
                         gate_en <= 1'b0;
                         lor_arm <= 1'b0;
-                        if (timer == 10'(GATE_CLOSE - 1))
+                        if (timer == 12'(GATE_CLOSE - 1))
                             state <= START;
                     end
 
@@ -329,7 +329,7 @@ module sequencer #(
                 RESTART: ring_reset <= ring_reset;
                 START:   ring_reset <= !manual_mode && ring_reset;
                 RELEASE,
-                RECOVER: ring_reset <= timer < 10'(ALIGN_CYCLES);
+                RECOVER: ring_reset <= timer < 12'(ALIGN_CYCLES);
                 default: ring_reset <= 1'b0;
             endcase
 
@@ -358,8 +358,8 @@ module sequencer #(
 
             case (state)
                 RELEASE, RECOVER: begin
-                    pfd_rst <= timer < 10'(ALIGN_CYCLES);
-                    hold    <= timer < 10'(ALIGN_CYCLES + 1);
+                    pfd_rst <= timer < 12'(ALIGN_CYCLES);
+                    hold    <= timer < 12'(ALIGN_CYCLES + 1);
                 end
                 ACQUIRE, LOCKED, RELOCK: begin
                     pfd_rst <= 1'b0;
