@@ -33,8 +33,9 @@ T_ON          = 20e-9
 ON_TAUS       = 15
 OFF_TAUS      = 10
 
-# The start-up fails to converge with a largest step of 1 ns or more, and
-# passes at 100 ps at every corner (doc/notes/bias-start-step.md).
+# With a largest step of 300 ps or more the start-up or the disable edge
+# stops at some corners. 100 ps runs through at the corners and crossings
+# (doc/notes/bias-start-step.md).
 T_STEP        = "100p"
 
 # The filtered vbn must hold within FLAT_SHARE over the last time constant
