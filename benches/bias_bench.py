@@ -33,10 +33,9 @@ T_ON          = 20e-9
 ON_TAUS       = 15
 OFF_TAUS      = 10
 
-# With a largest step of 300 ps or more the start-up or the disable edge
-# stops at some corners. 100 ps runs through at the corners and crossings
-# (doc/notes/bias-start-step.md).
-T_STEP        = "100p"
+# Breakpoints in the deck hold the step short near the enable edges, so the
+# largest step only sets the filter's settling (doc/notes/bias-start-step.md).
+T_STEP        = "1n"
 
 # The filtered vbn must hold within FLAT_SHARE over the last time constant
 # before the bias is disabled, meet the DC operating point within DC_SHARE,

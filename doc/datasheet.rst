@@ -52,8 +52,8 @@ The blocks are listed in the table below.
      - Design
    * - Bias
      - bias.sp
-     - 25
-     - Beta multiplier (K = 4, 5.4 kΩ·rscale) plus a gate voltage across 14 kΩ·rscale, summed at the output diode, with start-up, enable and a 10 kΩ, 130 pF vbn filter
+     - 27
+     - Beta multiplier (K = 4, 6.5 kΩ·rscale) plus a gate voltage across 14 kΩ·rscale, summed at the output diode, with start-up, enable and a 10 kΩ, 130 pF vbn filter
    * - Ring
      - vco.sp, vco_stage.sp
      - 196

@@ -8,7 +8,7 @@ Bias start-up from enable and disable
 .param t_on        = 20n    $ set by the bench
 .param t_off       = 20u    $ set by the bench
 .param t_stop      = 40u    $ set by the bench
-.param t_step      = 300p   $ set by the bench
+.param t_step      = 1n     $ set by the bench
 .csparam t_stop = {t_stop}
 .csparam t_step = {t_step}
 
@@ -26,6 +26,18 @@ Cwen   en     0      {20*cwire}                              $ bias_en route, as
 Nip    out    in     vdd    vdd    pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 Nin    out    in     vss    vss    nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 .ends bench_inv
+
+* ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* The bias switches within a few nanoseconds of each enable edge, and the
+* run stops there with steps of 50 ps and more. Each source below places a
+* breakpoint every 3 ps for 30 ns from an edge, which holds the step short
+* there while the filter's slow settling takes long steps.
+Vgrid1 grid1  0      PULSE(0 1 {t_on-0.2n} 2p 2p 1p 6p 5000)
+Vgrid2 grid2  0      PULSE(0 1 {t_off-0.2n} 2p 2p 1p 6p 5000)
+Rgrid1 grid1  0      1meg
+Rgrid2 grid2  0      1meg
 
 * ----------------------------------------------------------------------------
 * Bias and the ring's tail gates
@@ -54,9 +66,11 @@ if t_last < t_stop - 1n
 end
 
 * The bench reads every level from bias.dat, because a failed meas would
-* keep an old value.
+* keep an old value. Twelve digits keep the 3 ps steps near the disable edge
+* apart in time.
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata bias.dat v(vbn) v(en)
 quit 0
 .endc
