@@ -5,11 +5,11 @@
 
 // The two waits and the lock count are shortened only by the transistor loop
 // bench, whose run cannot afford ten microseconds of bias settling or 64
-// clean cycles before its own lock window. The bias wait of 10.24 us holds
-// five time constants of the vbn filter with its R and C both at 1.2 times
-// nominal (9.4 us).
+// clean cycles before its own lock window. The bias wait of 12.29 us covers
+// the vbn filter's settling to 1% with its R and C both at 1.2 times nominal
+// (10.8 us at ss, six of its 1.87 us time constants).
 module pll_ctrl #(
-    parameter int BIAS_CYCLES   = 2560,
+    parameter int BIAS_CYCLES   = 3072,
     parameter int SETTLE_CYCLES = 64,
     parameter int LOCK_CYCLES   = 64
 ) (

@@ -4,7 +4,7 @@
 `timescale 1ps / 1fs
 
 module sequencer #(
-    parameter int BIAS_CYCLES   = 2560,
+    parameter int BIAS_CYCLES   = 3072,
     parameter int SETTLE        = 64,
     parameter int GATE_CLOSE    = 4,
     parameter int LOCK_TIMEOUT  = 500,
