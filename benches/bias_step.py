@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -29,6 +30,8 @@ MOVE_LIMIT_PCT = 1.0
 MIN_SAMPLES    = 20
 MIN_PERIODS    = 20
 CONTROL        = ROOT / "rtl" / "pll_ctrl.sv"
+GRID_STEP      = 6e-12
+GRID_LEAD      = 0.2e-9
 
 
 # ----------------------------------------------------------------------------
@@ -95,6 +98,7 @@ def plan(wait_cycles):
 
 def deck_params(times):
     params = {name: f"{value * 1e9:.4f}n" for name, value in times.items()}
+    params["grid_count"] = str(math.ceil((times["t_stop"] - times["t_release"] + GRID_LEAD) / GRID_STEP))
     for position, (before, after) in enumerate(zip(bits(BAND_BEFORE, 5), bits(BAND_AFTER, 5))):
         params[f"b{4 - position}a"] = str(before)
         params[f"b{4 - position}b"] = str(after)

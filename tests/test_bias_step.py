@@ -106,3 +106,4 @@ def test_plan_follows_the_wait():
     params = bias_step.deck_params(times)
     assert [params[f"b{bit}a"] for bit in (4, 3, 2, 1, 0)] == ["0", "1", "1", "1", "1"]
     assert [params[f"b{bit}b"] for bit in (4, 3, 2, 1, 0)] == ["1", "0", "0", "0", "0"]
+    assert int(params["grid_count"]) * 6e-12 >= times["t_stop"] - times["t_release"]

@@ -13,6 +13,7 @@ Bias and ring through the bias wait and a band step
 .param t_release=1u    $ set by the bench
 .param t_step=2u       $ set by the bench
 .param t_stop=3u       $ set by the bench
+.param grid_count=1000 $ set by the bench
 .param b4a=0           $ set by the bench
 .param b3a=1           $ set by the bench
 .param b2a=1           $ set by the bench
@@ -64,6 +65,19 @@ Nb1n    band1  b1in   0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=
 Nb0p    band0  b0in   vddl   vddl   pmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 Nb0n    band0  b0in   0      0      nmos_lvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n
 
+* ----------------------------------------------------------------------------
+* Step control
+* ----------------------------------------------------------------------------
+* Each source places a breakpoint every 6 ps, for 30 ns from the enable edge
+* and from the ring's release to the end, which holds the step short where
+* the bias switches and while the ring runs, and leaves the quiet wait to
+* long steps. Without the second grid the run stopped 30 ns after the release
+* with a time step too small.
+Vgrid1  grid1  0      PULSE(0 1 {t_enable-0.2n} 2p 2p 1p 6p 5000)
+Vgrid2  grid2  0      PULSE(0 1 {t_release-0.2n} 2p 2p 1p 6p {grid_count})
+Rgrid1  grid1  0      1meg
+Rgrid2  grid2  0      1meg
+
 * ============================================================================
 * Oscillator
 * ============================================================================
@@ -95,13 +109,13 @@ Cw3n    ph3n   0      {4*cwire}
 * Analysis
 * ============================================================================
 * Everything starts from zero, the bias too, so the run holds the whole
-* start-up of the filtered vbn. The time step is left to the truncation
-* error, because a fixed limit fine enough for the ring's edges takes over
-* a million steps through the quiet wait. Gear integration, because the
-* trapezoidal rule rang on the bias's stacked mirror nodes at such steps
-* and stopped with a time step too small.
+* start-up of the filtered vbn. Outside the breakpoint grids the time step is
+* left to the truncation error, because a fixed limit fine enough for the
+* ring's edges takes over a million steps through the quiet wait. Gear
+* integration, because the trapezoidal rule rang on the bias's stacked
+* mirror nodes at long steps and stopped with a time step too small.
 .options method=gear
-.tran 50p {t_stop} 0 50p
+.tran 1n {t_stop} 0 1n
 .control
 run
 set wr_singlescale
