@@ -22,6 +22,7 @@ from measure import MeasureError  # noqa: E402
 CODES = range(32)
 CODES_IN_USE = range(4, 32)
 COMPLIANCE_CODE = 16
+UNIT_CODE = 16
 WINDOW_LOW, WINDOW_MID, WINDOW_HIGH = 0.20, 0.325, 0.45
 POINTS = ("lo", "mid", "hi")
 COMPLIANCE_SHARE = 0.10
@@ -63,6 +64,13 @@ def mismatch(up, down):
     if up <= 0 or down <= 0:
         raise MeasureError(f"pump currents must be positive (up {up:g} A, dn {down:g} A)")
     return 2 * (up - down) / (up + down)
+
+
+def unit_current(up, down, code=UNIT_CODE):
+    """The pump's unit current, the mean of UP and DN at the code over the code."""
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"pump currents at code {code} must be positive (up {up:g} A, dn {down:g} A)")
+    return 0.5 * (up + down) / code
 
 
 def worst(values):
@@ -138,6 +146,8 @@ def pump_figures(text, codes=CODES, codes_in_use=CODES_IN_USE, with_compliance=T
         "icp_up_a": [currents[code]["mid"][0] for code in codes],
         "icp_dn_a": [currents[code]["mid"][1] for code in codes],
     }
+    if UNIT_CODE in currents:
+        result["unit_a"] = unit_current(*currents[UNIT_CODE]["mid"])
     table = {}
     for code in codes_in_use:
         if code not in currents:

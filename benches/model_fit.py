@@ -95,6 +95,31 @@ def filter_values(cells, header):
 
 
 # ----------------------------------------------------------------------------
+# Pump reference
+# ----------------------------------------------------------------------------
+def pump_unit_target(cells, header, vdd):
+    """The unit current that the pump's reference amplifier sets, the divider's
+    share of vdd across Rset, from the cp subcircuit at the corner."""
+    block = split_subcircuits(cells).get("cp")
+    if block is None:
+        raise BenchError("the netlist holds no cp subcircuit")
+    params = header_params(header)
+    values = {}
+    for line in block.splitlines()[1:]:
+        fields = line.split("$")[0].split()
+        if len(fields) >= 4 and fields[0].lower() in ("rdt", "rdb", "rset"):
+            if fields[0].lower() in values:
+                raise BenchError(f"cp holds {fields[0]} twice")
+            values[fields[0].lower()] = element_value(fields[3], params)
+    missing = sorted({"rdt", "rdb", "rset"} - set(values))
+    if missing:
+        raise BenchError(f"cp lacks the reference resistors {missing}")
+    if min(values.values()) <= 0 or not vdd > 0:
+        raise BenchError("the pump reference needs positive resistors and vdd")
+    return vdd * values["rdb"] / (values["rdt"] + values["rdb"]) / values["rset"]
+
+
+# ----------------------------------------------------------------------------
 # Parameter set
 # ----------------------------------------------------------------------------
 def parameters(corner_name, vdd, header, cells, ring_table, unwanted, pump, pfd, divider):

@@ -502,7 +502,11 @@ def run_blocks(corner):
     print_figures({f"icp_dn_c{code}_ua": pump["icp_dn_a"][code] * 1e6 for code in blockdecks.CODES})
     print_figures({f"pump_mismatch_{name}_pct": 100 * blockdecks.worst(row[index] for row in pump["mismatch_by_code"].values())
                    for name, index in ends.items()})
+    target = model_fit.pump_unit_target(corner.cells, corner.header, corner.vdd)
     print_figures({
+        "pump_unit_ua": pump["unit_a"] * 1e6,
+        "pump_unit_target_ua": target * 1e6,
+        "pump_unit_error_pct": 100 * (pump["unit_a"] / target - 1),
         "pump_mismatch_pct": 100 * pump["pump_mismatch"],
         "pump_compliance_low_v": pump["compliance_v"][0],
         "pump_compliance_high_v": pump["compliance_v"][1],

@@ -7,22 +7,27 @@
 * ----------------------------------------------------------------------------
 * Unit current reference
 * ----------------------------------------------------------------------------
-* The unit source stays at one fin a device. Its threshold spread moves
-* the UP and DN currents alike and adds no mismatch between them.
-* A quarter of vdd is forced across Rset, so Icp follows vdd and rscale
-* in the same way as the calibration step and the filter resistor.
-Rdt    vdd       quarter   {300k*rscale}                 $ divider top, 1.75 uA
-Rdb    quarter   vss       {100k*rscale}                 $ divider bottom, 0.25 vdd
-Rset   setpoint  vss       {70k*rscale}                  $ 0.25 vdd / 70k = 2.5 uA
-Nm0a   master    vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=4.59e-16  psej=95n    pdej=34n    $ unit source, top of stack
-Nm0b   setpoint  vbp       master    vdd   pmos_lvt  l=20n nfin=1   asej=4.59e-16  adej=9.18e-16  psej=34n    pdej=95n    $ unit source, bottom of stack
+* Half of vdd is forced across Rset, 140k, which sets the same unit current
+* as a quarter across 70k. Icp follows vdd and rscale in the same way as the
+* calibration step and the filter resistor. At a quarter of vdd the PMOS
+* input pair sat within 50 mV of triode at ss and -40 C, and the unit
+* current came out 13% low. The unit source is drawn and loaded like a trim
+* unit, with its closed switch, so the units copy it at mid window.
+Rdt    vdd       half      {200k*rscale}                 $ divider top, 1.75 uA at tt
+Rdb    half      vss       {200k*rscale}                 $ divider bottom, 0.5 vdd
+Rset   setpoint  vss       {140k*rscale}                 $ 0.5 vdd / 140k = 2.5 uA
+Nm0a   master_2  vbp       vdd       vdd   pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=9.18e-16  psej=190n   pdej=68n    $ 1 unit at 2 fins, like the trim units
+Nm0c   master_1  vbp       master_2  vdd   pmos_lvt  l=20n nfin=2   asej=9.18e-16  adej=9.18e-16  psej=68n    pdej=68n    $ 1 unit at 2 fins, like the trim units
+Nm0d   master    vbp       master_1  vdd   pmos_lvt  l=20n nfin=2   asej=9.18e-16  adej=9.18e-16  psej=68n    pdej=68n    $ 1 unit at 2 fins, like the trim units
+Nm0b   master_s  vbp       master    vdd   pmos_lvt  l=20n nfin=2   asej=9.18e-16  adej=1.836e-15 psej=68n    pdej=190n   $ 1 unit at 2 fins, like the trim units
+Nm0s   setpoint  vss       master_s  vdd   pmos_slvt l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n    $ closed switch, 1 fin per unit
 
 * reference amplifier
 * The load is a stack of three so that its diode level sits within a few mV
 * of vbp. With a stack of two the 20 mV between them gave 22 mV of offset at ss.
-Rat    vdd       amp_tail  {100k*rscale}                 $ tail near 2.5 uA, starts unaided
-Nama   amp_left  setpoint  amp_tail  vdd   pmos_slvt l=20n nfin=2   asej=9.18e-16  adej=1.836e-15 psej=68n    pdej=190n   $ input pair at 0.18 V common mode
-Namb   vbp       quarter   amp_tail  vdd   pmos_slvt l=20n nfin=2   asej=9.18e-16  adej=1.836e-15 psej=68n    pdej=190n   $ input pair at 0.18 V common mode
+Rat    vdd       amp_tail  {60k*rscale}                  $ tail near 2.5 uA at tt, starts unaided
+Nama   amp_left  setpoint  amp_tail  vdd   pmos_slvt l=20n nfin=2   asej=9.18e-16  adej=1.836e-15 psej=68n    pdej=190n   $ input pair at 0.35 V common mode
+Namb   vbp       half      amp_tail  vdd   pmos_slvt l=20n nfin=2   asej=9.18e-16  adej=1.836e-15 psej=68n    pdej=190n   $ input pair at 0.35 V common mode
 Namc   amp_left  amp_left  amp_lm    vss   nmos_lvt  l=20n nfin=1   asej=4.59e-16  adej=9.18e-16  psej=34n    pdej=95n    $ load of three, diode level near vbp
 Name   amp_lm    amp_left  amp_ln    vss   nmos_lvt  l=20n nfin=1   asej=4.59e-16  adej=4.59e-16  psej=34n    pdej=34n    $ load of three, diode level near vbp
 Nami   amp_ln    amp_left  vss       vss   nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=4.59e-16  psej=95n    pdej=34n    $ load of three, diode level near vbp
@@ -276,9 +281,12 @@ Nfhp   vctrl     force_hi_n  tap_hi  vdd   pmos_lvt  l=20n nfin=6   asej=2.754e-
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-Cw01   quarter      vss  {cwire}
+Cw01   half         vss  {cwire}
 Cw02   setpoint     vss  {cwire}
 Cw03   master       vss  {cwire}
+Cx25   master_1     vss  {cwire}
+Cx26   master_2     vss  {cwire}
+Cx27   master_s     vss  {cwire}
 Cw04   vbp          vss  {cwire}
 Cw05   amp_tail     vss  {cwire}
 Cw06   amp_left     vss  {cwire}

@@ -121,6 +121,39 @@ def test_pump_unfinished_run_fails():
         pump_case(text)
 
 
+def unit_case(text=None):
+    return blockdecks.pump_figures(text or case("blockdecks_cp_unit.log"), codes=[16, 17], codes_in_use=[16, 17],
+                                   with_compliance=False)
+
+
+def test_pump_unit_current_known():
+    assert unit_case()["unit_a"] == pytest.approx(39.0e-6 / 16, rel=1e-9)
+
+
+def test_pump_unit_current_only_with_its_code():
+    assert "unit_a" not in pump_case()
+
+
+@pytest.mark.parametrize("line", ["iup_mid_c16 = 4.0E-05", "idn_mid_c16 = 3.8E-05"])
+def test_pump_unit_current_missing_fails(line):
+    text = case("blockdecks_cp_unit.log").replace(line + "\n", "")
+    with pytest.raises(MeasureError):
+        unit_case(text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("iup_mid_c16 = 4.0E-05", "iup_mid_c16 = 4.0E-0S"),
+    ("idn_mid_c16 = 3.8E-05", "idn_mid_c16 = nan"),
+    ("idn_mid_c16 = 3.8E-05", "idn_mid_c16 = -3.8E-05"),
+    ("iup_mid_c16 = 4.0E-05", "iup_mid_c16 = 0"),
+])
+def test_pump_unit_current_garbled_fails(old, new):
+    text = case("blockdecks_cp_unit.log").replace(old, new)
+    assert text != case("blockdecks_cp_unit.log")
+    with pytest.raises(MeasureError):
+        unit_case(text)
+
+
 def test_pump_currents_runs_the_pair(monkeypatch):
     calls = []
 

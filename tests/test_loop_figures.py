@@ -365,6 +365,32 @@ def test_filter_values_refuse(change):
         model_fit.filter_values(cells, HEADER)
 
 
+def test_pump_unit_target_known():
+    cells = (CASES / "pump_reference.sp").read_text()
+    assert model_fit.pump_unit_target(cells, HEADER, 0.7) == pytest.approx(0.25 * 0.7 / 84e3, rel=1e-9)
+
+
+def test_pump_unit_target_follows_the_divider():
+    cells = (CASES / "pump_reference.sp").read_text().replace("{300k*rscale}", "{100k*rscale}")
+    assert model_fit.pump_unit_target(cells, HEADER, 0.7) == pytest.approx(0.5 * 0.7 / 84e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    ("Rset   setpoint  vss       {70k*rscale}     $ set resistor\n", ""),
+    ("Rdb    quarter   vss       {100k*rscale}    $ divider bottom, 0.25 vdd\n", ""),
+    ("{70k*rscale}", "{70q*rscale}"),
+    ("{70k*rscale}", "{70k*nokit}"),
+    ("{70k*rscale}", "{-70k*rscale}"),
+    ("Rat    vdd", "Rset   vdd"),
+    (".subckt cp", ".subckt other"),
+])
+def test_pump_unit_target_refuses(change):
+    cells = (CASES / "pump_reference.sp").read_text().replace(*change)
+    assert cells != (CASES / "pump_reference.sp").read_text()
+    with pytest.raises(BenchError):
+        model_fit.pump_unit_target(cells, HEADER, 0.7)
+
+
 def test_spice_number():
     assert model_fit.spice_number("6.0k") == pytest.approx(6e3)
     assert model_fit.spice_number("0.9p") == pytest.approx(0.9e-12, rel=1e-6, abs=0)
