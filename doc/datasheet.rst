@@ -79,12 +79,12 @@ The blocks are listed in the table below.
      - cp.sp
      - 148
      - Current steering, replica buffer on the dump node, 5-bit trim with a
-       switch pair for each bit, unit current 0.25·vdd across 70 kΩ·rscale,
+       switch pair for each bit, unit current 0.5·vdd across 140 kΩ·rscale,
        hold and three force levels
    * - Filter
      - filter.sp
      - 3 passives
-     - 6.0 kΩ in series with 16 pF, 0.9 pF across
+     - 6.0 kΩ in series with 18 pF, 0.7 pF across
    * - Clock gate
      - clock_gate.sp
      - 52
@@ -127,7 +127,7 @@ digital input is 0.7 V CMOS and active high.
      - Ring band code
    * - trim[4:0]
      - input
-     - Pump current in units of 0.25·vdd/(70 kΩ·rscale), 2.37 µA at tt
+     - Pump current in units of 0.5·vdd/(140 kΩ·rscale), 2.51 µA at tt
    * - load[3:0]
      - input
      - Counter load, 6 to 9, for N = 12 to 18
@@ -281,8 +281,8 @@ table below (``make logic``, model).
 In lock the PFD compares the reference with the divided ring clock. Because
 the ring's gain is negative, the PFD's dn pulse drives the pump's sourcing
 switch and its up pulse the sinking switch, so a lagging divider lowers vctrl
-and speeds the ring up. The pump's unit current is 0.25·vdd across a resistor
-that scales with the filter's resistor, so the product Icp·R holds over
+and speeds the ring up. The pump's unit current is half of vdd across a
+resistor that scales with the filter's resistor, so the product Icp·R holds over
 process, temperature and the passive spread.
 
 4.3 Supervision
@@ -783,7 +783,7 @@ comparison starts from a phase error of 20 ps plus a gain times the
 divider's drift per reference cycle. A ring that is slow at the force level
 makes the error grow by that drift every cycle, and a first error set ahead
 in the same direction lets the pump deliver the integrator's charge from the
-first cycle, so the slow tail of the loop (R·C1 of 96 to 138 ns) stays small.
+first cycle, so the slow tail of the loop (R·C1 of 108 to 156 ns) stays small.
 The bench picks the gain, from 0 to 24 cycles, by starting the loop model at
 each gain with the offset that the band's curve predicts at the force level
 and taking the one that stays soonest within 20 ps. The logic releases the

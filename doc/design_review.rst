@@ -481,9 +481,11 @@ doc/notes/mismatch-pump-budget.md.
      - At ss with the passives at 0.8 the model gives a bandwidth of 5.80 MHz
        and a phase margin of 48.2° at N = 18.
      - Medium
-     - Not fixed.
-     - ``make crossings`` (run blocks-ss-passives-low). Pending as
-       crossing_ss_passives_low.
+     - The pump's reference keeps its gain there (row 55), and the filter is
+       6.0 kΩ, 18 pF and 0.7 pF. The blocks bench at this crossing then gave
+       8.34 to 10.00 MHz and 58.2° (model) on commit 2224d31.
+     - Blocks and trim benches at ss with rscale and cscale at 0.8
+       (doc/notes/filter-zero-passives.md).
    * - 41
      - At ff with the passives at 1.2 the model's cold start at N = 12 ends
        in fault. The band order reverses at a control voltage of 0.20 V.
@@ -642,3 +644,14 @@ below.
      - Not fixed.
      - ``make crossings`` on commit 466beb3 (run blocks-ss-cold). Pending as
        crossing_ss_cold.
+   * - 55
+     - At ss, 0.665 V and -40 °C the pump's reference amplifier has 48 mV
+       across its input devices, and the unit current at code 16 is 13% low.
+       At ss with the passives at 0.8 it is 41% low.
+     - Medium
+     - Half of vdd is forced across 140 kΩ, and the unit source is drawn like
+       a trim unit with its closed switch. The unit current is within 1.4% of
+       0.25·vdd/(70 kΩ·rscale) at every corner and crossing but ss with the
+       passives at 0.8 (-3.0%).
+     - The blocks bench prints pump_unit_ua and pump_unit_error_pct at every
+       corner (doc/notes/cp-reference-headroom.md); tests/test_blockdecks.py.
