@@ -84,7 +84,7 @@ The blocks are listed in the table below.
    * - Filter
      - filter.sp
      - 3 passives
-     - 6.0 kΩ in series with 18 pF, 0.7 pF across
+     - 6.0 kΩ in series with 20 pF, 0.5 pF across
    * - Clock gate
      - clock_gate.sp
      - 52
@@ -783,7 +783,7 @@ comparison starts from a phase error of 20 ps plus a gain times the
 divider's drift per reference cycle. A ring that is slow at the force level
 makes the error grow by that drift every cycle, and a first error set ahead
 in the same direction lets the pump deliver the integrator's charge from the
-first cycle, so the slow tail of the loop (R·C1 of 108 to 156 ns) stays small.
+first cycle, so the slow tail of the loop (R·C1 of 120 to 173 ns) stays small.
 The bench picks the gain, from 0 to 24 cycles, by starting the loop model at
 each gain with the offset that the band's curve predicts at the force level
 and taking the one that stays soonest within 20 ps. The logic releases the
