@@ -482,8 +482,8 @@ doc/notes/mismatch-pump-budget.md.
        and a phase margin of 48.2° at N = 18.
      - Medium
      - The pump's reference keeps its gain there (row 55), and the filter is
-       6.0 kΩ, 18 pF and 0.7 pF. The blocks bench at this crossing then gave
-       8.34 to 10.00 MHz and 58.2° (model) on commit 2224d31.
+       6.0 kΩ, 20 pF and 0.5 pF. The blocks bench at this crossing then gave
+       8.05 to 9.64 MHz and 61.7° (model) on commit 1552a1e.
      - Blocks and trim benches at ss with rscale and cscale at 0.8
        (doc/notes/filter-zero-passives.md).
    * - 41

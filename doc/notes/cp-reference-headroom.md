@@ -40,4 +40,4 @@ At ss with the passives at 0.8 the worst nominal mismatch is 7.75%, at 0.45 V, a
 
 ## Planted pump fault
 
-`tests/faults/cp_rset_half.patch` no longer applied once the reference lines changed, and its context is now that of the new reference. It still halves Rset, now from 140k to 70k. On a copy of commit 1552a1e with the patch applied, the code 16 current rose by 1.98 times at tt, 1.96 at ss and 1.98 at ff (schematic, `blockdecks.pump_currents`), and the trim bench gave bandwidth_max_mhz 23.67 at tt, 21.34 at ss and 20.89 at ff (model from schematic runs), so trim_bandwidth_high fails at every corner. The clean runs of the same commit gave 10.24, 9.49 and 9.71 MHz.
+`tests/faults/cp_rset_half.patch` did not apply to commit 3b6b213, whose junction areas changed its context lines, and its context is now that of the new reference. It still halves Rset, now from 140k to 70k. On a copy of commit 1552a1e with the patch applied, the code 16 current rose by 1.98 times at tt, 1.96 at ss and 1.98 at ff (schematic, `blockdecks.pump_currents`), and the trim bench gave bandwidth_max_mhz 23.67 at tt, 21.34 at ss and 20.89 at ff (model from schematic runs), so trim_bandwidth_high fails at every corner. The clean runs of the same commit gave 10.24, 9.49 and 9.71 MHz.

@@ -44,7 +44,16 @@ The filter is now 6.0k, 20p and 0.5p (commit 1552a1e). The zero is at 8.3e6 rad/
 | ff | 9.832 | 10.422 | 55.56 | 9.164 | 9.712 | 62.91 |
 | ss, R and C at 0.8 | 8.226 | 10.752 | 53.78 | 7.669 | 10.019 | 61.10 |
 
-BLOCKS_FINAL
+`make blocks` at tt, ss and ff and the blocks bench at ss with rscale and cscale at 0.8, all on commit 1552a1e, gave the rows in the table below (model, N = 12 to 18, jitter from the model over schematic noise runs). Every row of the blocks bench passed in each of the four runs.
+
+| Corner | bandwidth_min_mhz | bandwidth_max_mhz | phase_margin_deg | relock_us | jitter_ps |
+|---|---|---|---|---|---|
+| tt | 7.731 | 10.235 | 66.61 | 0.500 | 3.621 |
+| ss | 7.532 | 9.840 | 67.50 | 0.348 | 3.963 |
+| ff | 7.952 | 13.621 | 61.53 | 0.424 | 3.429 |
+| ss, R and C at 0.8 | 8.048 | 9.638 | 61.66 | 0.364 | 3.734 |
+
+The model's start at N = 16 is one of the trim bench's starts at each of the four, with the same band and code.
 
 ## Trim target
 
