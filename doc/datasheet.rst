@@ -56,9 +56,10 @@ The blocks are listed in the table below.
      - Beta multiplier (K = 4, 2.7 kΩ·rscale) with start-up and enable
    * - Ring
      - vco.sp, vco_stage.sp
-     - 196
-     - (4,2,+) ring, 96-fin main and 32-fin feed-forward pairs, banked
-       tail, load branches of a tuning and a fixed device per band group
+     - 225
+     - (4,2,+) ring, 192-fin main and 64-fin feed-forward pairs, banked
+       tail switched at its sources, load branches of a tuning and a fixed
+       device per band group
    * - Ring buffer
      - d2s.sp
      - 18 (four copies)
