@@ -434,17 +434,24 @@ def mode_outcome(frequency, lag, wanted_hz):
 
 def mode_run(corner, band, vtune):
     """(frequency, lag) at the end of a run started in the unwanted pattern,
-    repeated at 2 ps like run_sweep when it stops with a time step too small."""
-    for max_step in step_sizes(corner.name):
-        params = band_params(band) | {"vtune": f"{vtune:.4f}", "tmax": max_step}
+    repeated at 2 ps like run_sweep when it stops with a time step too small.
+
+    At ff with the compensated bias, KLU stopped band 31 at its first time
+    point at 2 ps while Sparse ran through, so a run that stops at 2 ps is
+    repeated once more under Sparse."""
+    tries = [(max_step, 0) for max_step in step_sizes(corner.name)] + [(RETRY_STEP, 1)]
+    for max_step, sparse in tries:
+        params = band_params(band) | {"vtune": f"{vtune:.4f}", "tmax": max_step, "sparse": sparse}
         try:
-            folder, _ = run_deck(corner, f"mode_b{band}", "vco_mode.sp", params,
-                                 t_stop=MODE_STOP, outputs=["mode.dat"])
+            folder, log = run_deck(corner, f"mode_b{band}", "vco_mode.sp", params,
+                                   t_stop=MODE_STOP, outputs=["mode.dat"])
             break
         except measure.MeasureError as error:
             log = corner.work / f"mode_b{band}" / "vco_mode.sp.log"
-            if max_step == RETRY_STEP or "timestep too small" not in log.read_text(errors="replace").lower():
+            if sparse or "timestep too small" not in log.read_text(errors="replace").lower():
                 raise error
+    if sparse and ("Using SPARSE" not in log or "Using KLU" in log):
+        raise BenchError(f"mode run of band {band} did not run under Sparse alone")
     return window_figures(measure.read_wrdata(folder / "mode.dat"), MODE_FROM, MODE_STOP)
 
 

@@ -478,6 +478,70 @@ def test_mode_run_at_ff_asks_for_2ps(monkeypatch, tmp_path):
     assert lag == pytest.approx(0.125, abs=0.01)
 
 
+def mode_deck(asked, logs, tmp_path):
+    """run_deck of the mode deck that fails while logs hold a failure."""
+
+    def run_deck(corner, name, deck, params, t_stop=None, outputs=()):
+        asked.append((params["tmax"], params["sparse"]))
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        failure, log = logs.pop(0)
+        (folder / "vco_mode.sp.log").write_text(log + "\n")
+        if failure:
+            raise measure.MeasureError(f"{deck}: ngspice exit code 1")
+        write_wrdata(folder / "mode.dat", ring_data(4e9, 0.125, t_stop=ring.MODE_STOP + 1e-10))
+        return folder, log
+
+    return run_deck
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node \"xbias.p1\""
+
+
+def test_mode_run_repeats_under_sparse_at_ff(monkeypatch, tmp_path):
+    asked = []
+    logs = [(True, "Using KLU as Direct Linear Solver\n" + STOPPED), (False, "Using SPARSE 1.3 as Direct Linear Solver")]
+    monkeypatch.setattr(ring, "run_deck", mode_deck(asked, logs, tmp_path))
+    frequency, lag = ring.mode_run(SimpleNamespace(name="ff", work=tmp_path), 31, 0.3675)
+    assert asked == [("2p", 0), ("2p", 1)]
+    assert frequency == pytest.approx(4e9, rel=1e-4)
+    assert lag == pytest.approx(0.125, abs=0.01)
+
+
+def test_mode_run_tries_4ps_2ps_and_sparse_at_tt(monkeypatch, tmp_path):
+    asked = []
+    logs = [(True, STOPPED), (True, STOPPED), (False, "Using SPARSE 1.3 as Direct Linear Solver")]
+    monkeypatch.setattr(ring, "run_deck", mode_deck(asked, logs, tmp_path))
+    ring.mode_run(SimpleNamespace(name="tt", work=tmp_path), 31, 0.35)
+    assert asked == [("4p", 0), ("2p", 0), ("2p", 1)]
+
+
+def test_mode_run_fails_when_sparse_stops_too(monkeypatch, tmp_path):
+    asked = []
+    logs = [(True, STOPPED), (True, "Using SPARSE 1.3 as Direct Linear Solver\n" + STOPPED)]
+    monkeypatch.setattr(ring, "run_deck", mode_deck(asked, logs, tmp_path))
+    with pytest.raises(measure.MeasureError):
+        ring.mode_run(SimpleNamespace(name="ff", work=tmp_path), 31, 0.3675)
+    assert asked == [("2p", 0), ("2p", 1)]
+
+
+def test_mode_run_does_not_repeat_other_failures(monkeypatch, tmp_path):
+    asked = []
+    logs = [(True, "Error: unknown subckt")]
+    monkeypatch.setattr(ring, "run_deck", mode_deck(asked, logs, tmp_path))
+    with pytest.raises(measure.MeasureError):
+        ring.mode_run(SimpleNamespace(name="ff", work=tmp_path), 31, 0.3675)
+    assert asked == [("2p", 0)]
+
+
+def test_mode_run_fails_a_repeat_that_kept_klu(monkeypatch, tmp_path):
+    asked = []
+    logs = [(True, STOPPED), (False, "Using KLU as Direct Linear Solver")]
+    monkeypatch.setattr(ring, "run_deck", mode_deck(asked, logs, tmp_path))
+    with pytest.raises(BenchError, match="Sparse alone"):
+        ring.mode_run(SimpleNamespace(name="ff", work=tmp_path), 31, 0.3675)
+
+
 # ----------------------------------------------------------------------------
 # Windows longer than the lowest bands' periods
 # ----------------------------------------------------------------------------
@@ -623,7 +687,7 @@ def test_middle_table_fails_without_its_column(monkeypatch, tmp_path):
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("deck, params", [
     ("vco_sweep.sp", {}),
-    ("vco_mode.sp", {"b4": 1, "b3": 0, "b2": 0, "b1": 0, "b0": 0, "vtune": 0.35, "tmax": "4p"}),
+    ("vco_mode.sp", {"b4": 1, "b3": 0, "b2": 0, "b1": 0, "b0": 0, "vtune": 0.35, "tmax": "4p", "sparse": 0}),
     ("ring_isf.sp", {"b4": 0, "b3": 1, "b2": 1, "b1": 0, "b0": 0, "vtune": 0.35, "t_stop": "2.4n",
                      "t_start": "1.2n", "t_max": "1.25p"}),
 ])

@@ -16,6 +16,8 @@ vco_mode  VCO started from the unwanted-mode pattern
 .param b0=0    $ set by the bench
 .param vtune=0.325    $ set by the bench
 .param tmax=4p        $ set by the bench
+.param sparse=0       $ set by the bench
+.csparam sparse = {sparse}
 
 * ============================================================================
 * Supplies and bias
@@ -107,6 +109,9 @@ Cw3n    ph3n   0      {4*cwire}
 .tran 1p 8n 0 {tmax}
 .save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(vctrl)
 .control
+if sparse > 0
+  option sparse
+end
 run
 set wr_singlescale
 set wr_vecnames
