@@ -10,4 +10,4 @@ Every fin count of `vco_stage.sp` is now doubled, which doubles the current and 
 | ss     | 17, 0.332 V | 1.252 mW   | -82.4 dBc/Hz | -153.5 dBc/Hz | 2.99 ps | 2.82 ps       |
 | ff     | 13, 0.377 V | 2.234 mW   | -85.0 dBc/Hz | -153.5 dBc/Hz | 2.04 ps | 1.86 ps       |
 
-The phase noise at 1 MHz fell by 3.8 dB at tt, 4.3 dB at ss and 6.0 dB at ff, a little more than the 3 dB of the doubled power, because the lock points moved with the junction capacitance and the new bias. At ff the core also draws more than twice its earlier power.
+The phase noise at 1 MHz fell by 3.8 dB at tt, 4.3 dB at ss and 6.0 dB at ff, more than the 3 dB of the doubled power, because the lock points moved with the junction capacitance and the new bias. At ff the core also draws more than twice its earlier power.
