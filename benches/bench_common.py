@@ -6,6 +6,7 @@ import os
 import re
 import resource
 import shutil
+import threading
 from pathlib import Path
 
 import measure
@@ -104,6 +105,7 @@ class Corner:
             self.vdd = float(table[args.corner]["vdd"])
         self.work.mkdir(parents=True, exist_ok=True)
         self.vbn_start = None
+        self._bias_lock = threading.Lock()
         self.top = rundir.top_text(exclude=[name for name in rundir.TOP if name not in tops])
         check_transistor_netlist(self.cells + "\n" + self.top, list(cells) + list(tops))
         if self.stand_ins:
@@ -123,8 +125,11 @@ class Corner:
         return path
 
     def bias_spice(self):
-        if self.vbn_start is None:
-            self.vbn_start = self._settled_vbn()
+        # Parallel runs of one bench share the corner, so the first to ask
+        # runs the operating point and the others wait for it.
+        with self._bias_lock:
+            if self.vbn_start is None:
+                self.vbn_start = self._settled_vbn()
         return f".param vbn_start={self.vbn_start:.6f}\n"
 
     def _bare_folder(self, name):

@@ -11,6 +11,7 @@ import pytest
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 
+import bench_common  # noqa: E402
 from bench_common import BenchError, check_transistor_netlist, render, split_subcircuits  # noqa: E402
 from ring import voltage_for  # noqa: E402
 
@@ -112,3 +113,28 @@ def test_corner_takes_the_trim_cells_and_the_ring(monkeypatch, tmp_path):
 def test_corner_without_a_trim_cell_fails(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="cp"):
         signoff_corner(monkeypatch, tmp_path, [cell for cell in TRIM_CELLS if cell != "cp"])
+
+
+def test_settled_vbn_runs_once_for_parallel_folders(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    calls = []
+
+    def slow_point(self):
+        calls.append(1)
+        time.sleep(0.05)
+        return 0.39
+
+    monkeypatch.setattr(bench_common.Corner, "_settled_vbn", slow_point)
+    corner = object.__new__(bench_common.Corner)
+    corner.vbn_start = None
+    corner._bias_lock = threading.Lock()
+    texts = []
+    threads = [threading.Thread(target=lambda: texts.append(corner.bias_spice())) for _ in range(4)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert calls == [1]
+    assert texts == [".param vbn_start=0.390000\n"] * 4
