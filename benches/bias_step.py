@@ -23,7 +23,11 @@ from measure import MeasureError  # noqa: E402
 DECK           = "bias_step.sp"
 DATA           = "step.dat"
 REF_PERIOD     = 4e-9
-COUNT_CYCLES   = 128
+# The ring runs for the first 20 reference cycles of two counts, before and
+# after the band step. A switch's kick lands at the step, and the filter
+# takes microseconds, so the largest move falls inside them. Whole counts of
+# 128 cycles took over three CPU hours with the ring's time steps.
+COUNT_CYCLES   = 20
 BAND_BEFORE    = 15
 BAND_AFTER     = 16
 MOVE_LIMIT_PCT = 1.0
@@ -105,6 +109,31 @@ def deck_params(times):
     return params
 
 
+def without_repeats(path):
+    """wrdata vectors with the rows that repeat the time before them left out.
+
+    The breakpoint grids meet the PWL corners, where ngspice writes a time
+    point twice."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path}: too few rows")
+    kept, last = [lines[0]], None
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            time = float(fields[0])
+        except ValueError:
+            raise BenchError(f"{path}: garbled row {line[:40]!r}") from None
+        if time != last:
+            kept.append(line)
+        last = time
+    clean = Path(path).with_suffix(".clean.dat")
+    clean.write_text("\n".join(kept) + "\n")
+    return measure.read_wrdata(clean)
+
+
 def figures(data, times, settled):
     missing = [name for name in ("time", "v(vbn)", "v(ph0p)", "v(ph0n)") if name not in data]
     if missing:
@@ -130,7 +159,7 @@ def report(corner):
     settled = corner.vbn_start
     started = children_cpu()
     folder, log = run_deck(corner, "step", DECK, deck_params(times), t_stop=times["t_stop"], outputs=[DATA])
-    result = figures(measure.read_wrdata(folder / DATA), times, settled)
+    result = figures(without_repeats(folder / DATA), times, settled)
     result["bias_wait_us"] = wait * REF_PERIOD * 1e6
     result["bias_step_cpu_s"] = children_cpu() - started
     print(f"bias enabled at {times['t_enable'] * 1e9:g} ns, ring held in reset for {wait} reference cycles, "

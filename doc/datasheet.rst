@@ -85,7 +85,7 @@ The blocks are listed in the table below.
    * - Filter
      - filter.sp
      - 3 passives
-     - 6.0 kΩ in series with 20 pF, 0.5 pF across
+     - 6.0 kΩ in series with 16 pF, 0.9 pF across
    * - Clock gate
      - clock_gate.sp
      - 52
@@ -954,7 +954,20 @@ white and flicker parts (``benches/ring_noise.py``). The pump, the filter
 resistor and a PFD gate have .noise runs of their own. ``model/noise.py``
 shapes each source with the loop's transfer functions at the trimmed code
 of the model's cold start at N = 16, and integrates the output phase noise
-from 10 kHz to 100 MHz. The reference is taken as noiseless. The figures of
+from 10 kHz to 100 MHz.
+
+Every node that reaches the ring is in the budget. vctrl carries the pump's
+and the filter resistor's noise through the loop model's Kvco. vbn carries
+the bias's noise, taken from a .noise run of the bias cell at its filtered
+output with the ring as its load, through the ring's sensitivity to vbn.
+That sensitivity, and the ones to vctrl and to the supply, come from short
+stepped runs of the ring at the lock point (``benches/ring_noise.py``), and
+the vctrl figure is checked against the model's Kvco. The supply is an
+ideal source in every bench, and no supply noise is in the budget, because
+the specification gives none. Its sensitivity is printed for the
+supply-regulated variant. The reference is taken as noiseless. The
+jitter-power figure of merit is 10·log10(σ²·P/1 mW), with σ the jitter in
+seconds and P the ring core's power from the same noise run. The figures of
 the blocks bench in the sign-off run of commit 039fddb are listed in the table
 below.
 

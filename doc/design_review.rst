@@ -481,9 +481,11 @@ doc/notes/mismatch-pump-budget.md.
      - At ss with the passives at 0.8 the model gives a bandwidth of 5.80 MHz
        and a phase margin of 48.2° at N = 18.
      - Medium
-     - The pump's reference keeps its gain there (row 55), and the filter is
-       6.0 kΩ, 20 pF and 0.5 pF. The blocks bench at this crossing then gave
-       8.05 to 9.64 MHz and 61.7° (model) on commit 1552a1e.
+     - The pump's reference keeps its gain there (row 55), and the filter
+       stays at 6.0 kΩ, 16 pF and 0.9 pF. The trim bench at this crossing
+       then gave 8.23 to 10.75 MHz and 53.8° (model, pump of commit
+       2224d31). A filter of 20 pF and 0.5 pF gave 61.1° but slowed the
+       transistor loop's settling at tt past its lock window.
      - Blocks and trim benches at ss with rscale and cscale at 0.8
        (doc/notes/filter-zero-passives.md).
    * - 41
@@ -644,6 +646,25 @@ below.
      - Not fixed.
      - ``make crossings`` on commit 466beb3 (run blocks-ss-cold). Pending as
        crossing_ss_cold.
+
+
+9 Findings of the review of the loop with its noise budget
+==========================================================
+
+A review of the loop at commit 62ce415, made by reading the circuits and
+the budget and by small runs of its own, found the cases listed in the
+table below. Each was mended in the analog blocks or the budget, and the
+figures name the run that gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
    * - 55
      - At ss, 0.665 V and -40 °C the pump's reference amplifier has 48 mV
        across its input devices, and the unit current at code 16 is 13% low.
@@ -655,3 +676,57 @@ below.
        passives at 0.8 (-3.0%).
      - The blocks bench prints pump_unit_ua and pump_unit_error_pct at every
        corner (doc/notes/cp-reference-headroom.md); tests/test_blockdecks.py.
+   * - 56
+     - The beta multiplier leaves about 17 nV/√Hz of white noise on vbn, and
+       the ring moves about 30 GHz/V with vbn, near eight times its Kvco.
+       Through the trimmed loop that alone gives about 13 ps, and the budget
+       held vbn with an ideal source and had no bias term.
+     - Critical
+     - vbn reaches the tails through 10 kΩ·rscale and 130 pF·cscale (122 kHz,
+       191 kHz at ff). The budget adds a bias term from the bias cell's own
+       .noise at vbn, loaded by the ring, times the ring's sensitivity to
+       vbn measured in its own runs at the lock point, and prints the
+       ring's sensitivities to vctrl and the supply beside it. The first
+       run of the budget with the term, on the unfiltered bias, gave 12.42
+       ps from the bias alone at tt.
+     - Blocks bench at every corner (jitter_bias_ps, the sensitivity lines);
+       tests/test_noise.py and tests/test_noise_budget.py hold the bias term
+       and the loop's shaping of A/f² to within 2% of Aπ/(4ζfn), and fail
+       when the shaping is changed to 1/(1+0.5G) or 1/(1+2G).
+   * - 57
+     - No device carried junction areas, so no node held junction
+       capacitance.
+     - High
+     - Every device carries asej, adej, psej and pdej per fin from the
+       design rules (datasheet section 2.1). At tt the ring ran about 8%
+       slower on the same circuit (blocks bench on commit 3b6b213).
+     - benches/netrules.py and tests/test_netrules.py fail a device without
+       them, in the cells and the bench decks; doc/notes/junction-areas.md.
+   * - 58
+     - At ff, 0.665 V and 125 °C the multiplier's current rose 30% above its
+       ff value, band 0 started at 3.305 GHz and the bands overlapped by
+       3.9%.
+     - High
+     - A current that falls with temperature is summed with the
+       multiplier's at the output diode, so the output holds within +4.7%
+       and -6.9% over supply and temperature at every process and passives
+       setting, and the ring's base fixed loads were cut from 16 to 12 fins.
+       The ring table at the crossing then gave 2.837 to 7.093 GHz with
+       33.9% overlap (schematic, ring runs outside signoff).
+     - ``make crossings`` (run blocks-ff-hot-low); benches/bias_bench.py
+       (doc/notes/bias-temperature.md, doc/notes/vco-ff-hot-low-overlap.md).
+   * - 59
+     - A vbn filter of 200 kHz or below takes about a microsecond per time
+       constant, so after a 1 µs bias wait the first counts ran 30 to 60%
+       slow, and band switches that moved tail gates between vbn and vss
+       shared charge with the filter's capacitor.
+     - High
+     - The sequencer waits 3072 reference cycles (12.29 µs), past the 10.84
+       µs that vbn took to settle to 1% at ss. Every tail gate sits on vbn
+       for good, and each tail has a source switch with its mirror's fins.
+     - ``make bias-step CORNER=ss`` (bias and ring through the wait, the
+       release and a band step from 15 to 16, schematic, main at commit
+       1d948c0): vbn within 0.54% of its operating point at the release
+       and within 0.55% through both counts, the ring at 3.70 GHz on band
+       15 and 3.93 GHz on band 16;
+       doc/notes/vco-band-switch-charge.md, doc/notes/bias-wait.md.

@@ -102,8 +102,21 @@ def test_figures_fail_without_vbn():
 def test_plan_follows_the_wait():
     times = bias_step.plan(2560)
     assert times["t_release"] - times["t_enable"] == pytest.approx(2560 * 4e-9)
-    assert times["t_stop"] - times["t_step"] == pytest.approx(128 * 4e-9)
+    assert times["t_stop"] - times["t_step"] == pytest.approx(20 * 4e-9)
     params = bias_step.deck_params(times)
     assert [params[f"b{bit}a"] for bit in (4, 3, 2, 1, 0)] == ["0", "1", "1", "1", "1"]
     assert [params[f"b{bit}b"] for bit in (4, 3, 2, 1, 0)] == ["1", "0", "0", "0", "0"]
     assert int(params["grid_count"]) * 6e-12 >= times["t_stop"] - times["t_release"]
+
+
+def test_repeated_time_rows_are_dropped(tmp_path):
+    path = tmp_path / "step.dat"
+    path.write_text("time v(vbn)\n0 0.1\n1e-9 0.2\n1e-9 0.2\n2e-9 0.3\n")
+    data = bias_step.without_repeats(path)
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+    path.write_text("time v(vbn)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n")
+    with pytest.raises(Exception):
+        bias_step.without_repeats(path)
+    path.write_text("time v(vbn)\n0 0.1\nx 0.2\n1e-9 0.3\n")
+    with pytest.raises(BenchError):
+        bias_step.without_repeats(path)

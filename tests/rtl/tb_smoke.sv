@@ -14,8 +14,8 @@ module tb_smoke;
     localparam real V_CENTRE   = 0.35;
     localparam real UNIT_AMP   = 2.5e-6;
     localparam real R_FILTER   = 6.0e3;
-    localparam real C1         = 20.0e-12;
-    localparam real C2         = 0.5e-12;
+    localparam real C1         = 16.0e-12;
+    localparam real C2         = 0.9e-12;
 
     logic       ref_clk = 1'b0;
     logic       div = 1'b0;

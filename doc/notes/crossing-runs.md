@@ -37,3 +37,16 @@ The run printed f_low_ghz = 3.305, f_high_ghz = 8.031 and band_overlap_pct = 3.9
 ## Slow devices with passives at 0.8: the loop's damping
 
 The run completed. The ring rows held (f_low_ghz = 2.671, f_high_ghz = 6.463, band_overlap_pct = 43.09), and relock took 0.468 µs. The model gave bandwidth_min_mhz = 5.800 against at least 6 MHz and phase_margin_deg = 48.22 against at least 50°, both at N = 18 (band 15, trim code 16, lock point 0.325 V, local gain 2.73 GHz/V). The other ratios gave 50.6° to 51.2° and 6.6 to 6.9 MHz. The pump's unit current scales as 1/rscale, so the damping of the loop scales as the square root of rscale times cscale, and at 0.8 it is two thirds of the ss corner's. At N = 18 the lock point also lies where the local gain is close to the chord gain that the pump trim counts (about 1.0 of it, against about 1.3 at the ss corner), so the trim sets less bandwidth. The pump trim and the filter, which set the loop's damping, are the blocks with the thin margin. At the ff corner, which has the same passives, the phase margin is already the least of the corners (52.7°). No circuit was changed.
+
+## Rerun on the redrawn bias, ring and pump
+
+On commit de4ae2f (junction areas, the filtered and compensated bias, the doubled ring with source-switched tails, the pump reference with headroom and the filter at 6.0 kΩ, 16 pF and 0.9 pF) the four runs of `make crossings` gave the figures in the table below (schematic). Every ring and pump row held at every crossing. Each run then stopped in the model's cold start at N = 12 with "did not lock (band 0, trim 16, fault True)", so no model or noise row was printed.
+
+| Run | f_low_ghz | f_high_ghz | band_overlap_pct | pump_unit_error_pct | pfd_reset_ps | CPU |
+|---|---|---|---|---|---|---|
+| blocks-ss-cold | 1.666 | 5.373 | 75.0 | -0.47 | 57.0 | 6.4 min |
+| blocks-ff-hot-low | 2.837 | 7.093 | 33.9 | -0.71 | 46.4 | 9.7 min |
+| blocks-ss-passives-low | 2.603 | 6.258 | 44.1 | -3.01 | 66.3 | 5.8 min |
+| blocks-ff-passives-high | 1.496 | 5.587 | 87.5 | 1.43 | 36.3 | 10.4 min |
+
+The band search rejects a count outside the band's expected range, and the ranges are the least and greatest band-0 frequency of the tt, ss and ff ring tables with a 15% margin (2.24 to 2.32 GHz at band 0 before the margin). At the crossings band 0 runs from 1.50 GHz (ff with the passives at 1.2) to 2.84 GHz (ff, 0.665 V, 125 °C), outside those ranges, so the ring is reset three times and the search ends in fault. A table that took the four crossing ring tables in as well (band 0 from 1.5 to 3.0 GHz) made the logic bench's case out_of_reach_2pct end without a fault, so it was not kept. The count ranges and the reach check need to be drawn again together.

@@ -66,3 +66,7 @@ At ff with rscale and cscale at 1.2 the trim bench stops in its ring runs with "
 ## Load on vctrl
 
 An AC run of the node vctrl at tt with bias, ring (band 16, not started) and pump (code 16, both switches open) on it and no filter gave 8.4 fF from 10 MHz to 1 GHz (`build/cnode`, schematic). The ring's tuning gates and the pump's output add little small-signal load beside C2, so the 1 to 2 pF that the loop bench reads from its first pump pulse is not a linear capacitance on the node. The running ring was not measured.
+
+## Back to 16p and 0.9p
+
+The transistor loop under the logic at tt, on the doubled ring and the redrawn bias and pump with 20p and 0.5p (loop bench on commit 1d948c0), still moved 46 ps from its lock point when the logic declared lock, and the bench failed it with "error never settles within 2e-11". The error had fallen from a 400 ps excursion at the release with a time constant near 150 ns, slower than with 16p, because the zero sits lower and the margin of 66.6° leaves a slow pole-zero tail. The filter went back to 6.0k, 16p and 0.9p, whose row in the table above holds 53.8° at ss with R and C at 0.8 on the pump with headroom. The loop at tt with it settled to a flat error within the run (commit de4ae2f), which leaves the pump's offset at tt as the figure to mend (doc/notes/loop-tt-static-offset.md).
