@@ -443,6 +443,15 @@ from addr. They are listed in the table below, and unlisted addresses read 0.
 6 Characteristics
 =================
 
+The tables of this section come from the sign-off run of commit 039fddb,
+whose circuits had no junction areas, an unfiltered bias and the ring at
+half its present size. The present circuits (junction areas, the filtered
+and compensated bias, the doubled ring and the pump reference with
+headroom) have not had a sign-off run. Their own runs so far are in
+doc/notes/junction-areas.md, doc/notes/crossing-runs.md and
+doc/notes/loop-tt-static-offset.md, and the loop under the logic misses
+the lock row at tt and ff on them (signoff/pending).
+
 6.1 Rows of the specification
 -----------------------------
 

@@ -43,7 +43,10 @@ is in `model/`.
 
 The rows of the specification are listed in the table below. A figure is
 the worst over the corners it names, from the sign-off run of `.ci/run` on a
-clean clone of commit 039fddb. "Schematic" means the transistor netlists of
+clean clone of commit 039fddb. The circuits have changed since (junction
+areas, a filtered and compensated bias, a doubled ring), no sign-off run has
+been made on them, and on them the loop under the logic misses the lock row
+at tt and ff (signoff/pending, doc/notes/loop-tt-static-offset.md). "Schematic" means the transistor netlists of
 `spice/` with estimated wire loads, and "mismatched" that the loop ran with
 the worst of ten pump mismatch seeds on cp and pfd. "Model" means the real
 logic around the real-number model, fitted at each corner from that
