@@ -160,6 +160,24 @@ class Corner:
         return level
 
 
+def set_header(header, passives=None, temp=None, vdd=None):
+    """header with rscale and cscale, the temperature or the supply replaced,
+    each line found exactly once."""
+    changes = []
+    if passives is not None:
+        changes += [(r"\.param\s+rscale\s*=\s*\S+", f".param rscale={passives}"),
+                    (r"\.param\s+cscale\s*=\s*\S+", f".param cscale={passives}")]
+    if temp is not None:
+        changes.append((r"\.temp\s+\S+", f".temp {temp}"))
+    if vdd is not None:
+        changes.append((r"\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd}"))
+    for pattern, line in changes:
+        header, count = re.subn(rf"^{pattern}[ \t]*$", line, header, flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"header holds {count} lines that match {pattern}")
+    return header
+
+
 def render(deck, params):
     """The deck with each `$ set by the bench` parameter set to params."""
     text = (DECKS / deck).read_text()

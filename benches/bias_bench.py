@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
-from bench_common import BenchError, Corner, children_cpu, run_deck  # noqa: E402
+from bench_common import BenchError, Corner, children_cpu, run_deck, set_header  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -152,23 +152,6 @@ def start_figures(data, tau, vbn_dc, share=SETTLE_SHARE):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def set_header(header, passives=None, temp=None, vdd=None):
-    """header with rscale and cscale, the temperature or the supply replaced."""
-    changes = []
-    if passives is not None:
-        changes += [(r"\.param rscale=\S+", f".param rscale={passives}"),
-                    (r"\.param cscale=\S+", f".param cscale={passives}")]
-    if temp is not None:
-        changes.append((r"\.temp \S+", f".temp {temp}"))
-    if vdd is not None:
-        changes.append((r"\.param vdd=\S+", f".param vdd={vdd}"))
-    for pattern, line in changes:
-        header, count = re.subn(rf"^{pattern}$", line, header, flags=re.M)
-        if count != 1:
-            raise BenchError(f"header holds {count} lines that match {pattern}")
-    return header
-
-
 def report(corner, step=T_STEP):
     before = children_cpu()
     _, log = run_deck(corner, "bias_dc", DC_DECK, {})

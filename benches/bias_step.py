@@ -80,13 +80,14 @@ def value_pct(time, values, level, at):
 
 
 def frequency(time, wave, t_from, t_to):
-    """Mean frequency in Hz from the rising crossings inside the window."""
+    """Mean frequency in Hz from the rising crossings inside the window, once
+    the ring has run MIN_PERIODS periods there."""
     found = measure.crossings(time, wave, 0.0, "rise")
     found = found[(found >= t_from) & (found <= t_to)]
     if found.size < MIN_PERIODS + 1:
         raise BenchError(f"{found.size} rising crossings from {t_from:g} to {t_to:g} s, "
                          f"the ring did not run {MIN_PERIODS} periods")
-    return (found.size - 1) / (found[-1] - found[0])
+    return measure.frequency(time, wave, 0.0, t_from, t_to)
 
 
 # ----------------------------------------------------------------------------

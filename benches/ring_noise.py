@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -20,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import ring  # noqa: E402
 import rundir  # noqa: E402
-from bench_common import WORKERS, BenchError, Corner, band_params, children_cpu, render  # noqa: E402
+from bench_common import WORKERS, BenchError, Corner, band_params, children_cpu, render, set_header  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NODES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n"]
@@ -736,11 +735,7 @@ def step_sensitivity(f_base, f_up, f_down, step, what, limit=STEP_LINEARITY):
 
 def supply_header(header, vdd):
     """The corner's header with every supply of the deck at vdd."""
-    pattern = re.compile(r"^\.param\s+vdd\s*=\s*\S+[ \t]*$", re.M | re.I)
-    found = pattern.findall(header)
-    if len(found) != 1:
-        raise BenchError(f"the corner's header sets vdd {len(found)} times, the supply runs need it once")
-    return pattern.sub(f".param vdd={vdd:.6g}", header)
+    return set_header(header, vdd=f"{vdd:.6g}")
 
 
 def measure_sensitivities(corner, work, band, vctrl, period, vbn):
