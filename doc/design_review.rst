@@ -730,3 +730,26 @@ figures name the run that gave them.
        and within 0.55% through both counts, the ring at 3.70 GHz on band
        15 and 3.93 GHz on band 16;
        doc/notes/vco-band-switch-charge.md, doc/notes/bias-wait.md.
+   * - 60
+     - On the doubled ring and the filtered bias the loop under the logic
+       holds a static phase error of -32 ps at tt and -48 ps at ff, with
+       the DN pulse 27 to 41 ps wider than UP, against the lock row's 20
+       ps. The earlier pump gives the same error at tt, and the running
+       ring draws no net current from vctrl.
+     - High
+     - Not fixed. The next suspect is unequal switch charge in the pump at
+       the lower trim codes that the ring's higher gain asks for.
+     - ``make loop`` at tt and ff on commit de4ae2f, and at tt with the
+       earlier pump (doc/notes/loop-tt-static-offset.md). Pending as
+       loop_static_offset.
+   * - 61
+     - At all four crossings band 0 runs from 1.50 to 2.84 GHz, outside the
+       band-search count ranges taken from the three corners, so the
+       model's cold start at N = 12 ends in fault and no model row is
+       printed there.
+     - Medium
+     - Not fixed. Ranges widened to the crossing ring tables made the logic
+       case out_of_reach_2pct end without a fault, so the ranges and the
+       reach check must be drawn again together.
+     - ``make crossings`` on commit de4ae2f (doc/notes/crossing-runs.md).
+       Pending as the four crossing rows.
