@@ -104,6 +104,7 @@ class Corner:
             self.name = args.corner
             self.vdd = float(table[args.corner]["vdd"])
         self.work.mkdir(parents=True, exist_ok=True)
+        self.has_bias = "bias" in cells
         self.vbn_start = None
         self._bias_lock = threading.Lock()
         self.top = rundir.top_text(exclude=[name for name in rundir.TOP if name not in tops])
@@ -118,10 +119,13 @@ class Corner:
             self.cells += stand_in_text(self.stand_ins)
 
     def folder(self, name):
-        """A clean run folder holding the corner's header, cells, top and the
-        bias's settled vbn."""
+        """A clean run folder holding the corner's header, cells, top and,
+        where the bench takes the bias cell, the bias's settled vbn. A bench
+        without the bias (the clock gate's) gets no bias.spice, so a deck of
+        it that includes one stops on the missing file."""
         path = self._bare_folder(name)
-        (path / "bias.spice").write_text(self.bias_spice())
+        if self.has_bias:
+            (path / "bias.spice").write_text(self.bias_spice())
         return path
 
     def bias_spice(self):

@@ -88,7 +88,7 @@ def test_worker_count_refuses_bad_values(value):
 TRIM_CELLS = ["bias", "vco_stage", "d2s", "cp", "filter"]
 
 
-def signoff_corner(monkeypatch, tmp_path, cells):
+def signoff_corner(monkeypatch, tmp_path, cells, corner_cells=TRIM_CELLS, tops=("vco",)):
     from types import SimpleNamespace
 
     from bench_common import Corner
@@ -101,7 +101,7 @@ def signoff_corner(monkeypatch, tmp_path, cells):
                         "SIGNOFF_VDD": "0.7"}.items():
         monkeypatch.setenv(name, str(value))
     args = SimpleNamespace(stand_in=None, max_step=None)
-    return Corner(args, TRIM_CELLS, ["vco"])
+    return Corner(args, corner_cells, list(tops))
 
 
 def test_corner_takes_the_trim_cells_and_the_ring(monkeypatch, tmp_path):
@@ -138,3 +138,21 @@ def test_settled_vbn_runs_once_for_parallel_folders(tmp_path, monkeypatch):
         thread.join()
     assert calls == [1]
     assert texts == [".param vbn_start=0.390000\n"] * 4
+
+
+def test_folder_without_the_bias_cell_writes_no_bias_file(tmp_path, monkeypatch):
+    def no_point(self):
+        raise AssertionError("a bench without the bias cell ran its operating point")
+
+    monkeypatch.setattr(bench_common.Corner, "_settled_vbn", no_point)
+    corner = signoff_corner(monkeypatch, tmp_path, ["clock_gate"], corner_cells=["clock_gate"], tops=())
+    folder = corner.folder("gate_run")
+    assert (folder / "cells.spice").exists()
+    assert not (folder / "bias.spice").exists()
+
+
+def test_folder_with_the_bias_cell_writes_its_vbn(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench_common.Corner, "_settled_vbn", lambda self: 0.41)
+    corner = signoff_corner(monkeypatch, tmp_path, TRIM_CELLS)
+    folder = corner.folder("trim_run")
+    assert (folder / "bias.spice").read_text() == ".param vbn_start=0.410000\n"
