@@ -8,7 +8,7 @@ VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
 .PHONY: all build test loop timing blocks trim gate model-params band-table logic standin signoff pending plots clean jitter-check
-.PHONY: wires crossings bias-step
+.PHONY: wires crossings bias-step cp-offset
 
 all: build test
 
@@ -92,6 +92,11 @@ pending:
 # bias wait, the ring's release and a band step, at the corner.
 bias-step: $(VENV)/ready
 	$(PYTHON) benches/bias_step.py --corner $(CORNER) --dir $(BUILD)/bias_step/$(CORNER)
+
+# Outside CI: the static phase error of the PFD and the pump alone, on one
+# mismatch seed (0 for none) at a trim code and a held vctrl.
+cp-offset: $(VENV)/ready
+	$(PYTHON) benches/cp_offset.py --corner $(CORNER) --seed $(SEED) --code $(CODE) --vctrl $(VCTRL) --dir $(BUILD)/cp_offset/$(CORNER)_s$(SEED)
 
 # Outside CI: the ring's accumulated jitter under seeded noise currents
 # against the ISF prediction of model/noise.py, at tt and the searched band.

@@ -106,7 +106,8 @@ def logic_events(data, level):
     """(release, lock) times from the logic's own outputs in a loop run.
 
     The release is the last fall of pfd_rst before lock. Raises when lock
-    never rose or when lor or fault rose anywhere in the run."""
+    never rose, when lor or fault rose anywhere in the run, or when the
+    logic's bias_en was not high from before the release to the end."""
     for name in ("v(lor)", "v(fault)"):
         risen = measure.crossings(data["time"], data[name], level, "rise")
         if risen.size or data[name][0] > level:
@@ -118,7 +119,18 @@ def logic_events(data, level):
     falls = falls[falls < locks[0]]
     if not falls.size:
         raise BenchError("pfd_rst never fell before the logic declared lock")
-    return float(falls[-1]), float(locks[0])
+    release = float(falls[-1])
+
+    # The deck enables the bias from the start; the logic's own bias_en,
+    # which drives a bench inverter alone, must rise before the release and
+    # stay high.
+    enable = data["v(bias_en_logic)"]
+    rises = measure.crossings(data["time"], enable, level, "rise")
+    if not rises.size or rises[0] > release:
+        raise BenchError("the logic did not raise bias_en before the release")
+    if measure.crossings(data["time"], enable, level, "fall").size or enable[-1] < level:
+        raise BenchError("the logic's bias_en fell during the run")
+    return release, float(locks[0])
 
 
 def run_end(log, data):

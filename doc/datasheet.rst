@@ -78,8 +78,9 @@ The blocks are listed in the table below.
      - TSPC flip-flops with keepers, NAND reset through a delay chain
    * - Charge pump
      - cp.sp
-     - 148
-     - Current steering, replica buffer on the dump node, 5-bit trim with a
+     - 175
+     - Current steering, replica buffer on the dump node (about 15 µA a
+       half, so that it takes a die's UP and DN difference), 5-bit trim with a
        switch pair for each bit, unit current 0.5·vdd across 140 kΩ·rscale,
        hold and three force levels
    * - Filter

@@ -737,11 +737,24 @@ figures name the run that gave them.
        ps. The earlier pump gives the same error at tt, and the running
        ring draws no net current from vctrl.
      - High
-     - Not fixed. The next suspect is unequal switch charge in the pump at
-       the lower trim codes that the ring's higher gain asks for.
-     - ``make loop`` at tt and ff on commit de4ae2f, and at tt with the
-       earlier pump (doc/notes/loop-tt-static-offset.md). Pending as
-       loop_static_offset.
+     - The cause was the dump buffer. With the worst pump seed, the die's UP
+       and DN difference (1.2 µA at tt) flows into the dump node, and the
+       buffer's 1.25 µA tails could not take it. The dump node drifted from
+       vctrl, and each pulse then shared the same charge. The buffer now has
+       12-fin tails of about 15 µA a half, 24-fin input pairs and 12-fin
+       loads. The second cause lay in the loop deck: the logic held the
+       bias off for the first nanosecond of reset, and vbn then rose
+       through its 1.3 µs filter for the whole run, a frequency ramp that
+       the loop tracked with a steady error. On the chip the 12.29 µs bias
+       wait settles the filter, so the deck now enables the bias from the
+       start, and the bench checks the logic's own bias_en.
+     - ``make cp-offset CORNER=tt SEED=4 CODE=10 VCTRL=0.3669`` (PFD and pump
+       alone, vctrl held): before the fix the dump node moved 18.6 mV within
+       the window; after it the dump settled within 2.12 mV of vctrl and the
+       zero of the net charge lay at -5.07 ps. Runs of the tt loop deck
+       with the bias enabled from the start ended at -9.5 ps (seed 4) and
+       -12.2 ps (no mismatch), against -26.0 ps with the bias from the
+       logic (doc/notes/loop-tt-static-offset.md).
    * - 61
      - At all four crossings band 0 runs from 1.50 to 2.84 GHz, outside the
        band-search count ranges taken from the three corners, so the

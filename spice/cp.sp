@@ -87,21 +87,28 @@ Cvbn   vbn       vss       {1p*cscale}                   $ dominant pole of the 
 * ----------------------------------------------------------------------------
 * Dump buffer
 * ----------------------------------------------------------------------------
+* While a side is idle its current flows into dump, so the buffer takes the
+* UP and DN difference of a die, and the source nodes of the steering pairs
+* swing by the buffer's offset at every pulse. That charge sets the loop's
+* static phase error: at 1 and 2 fins the worst pump seed held dump 37 mV
+* below vctrl and gave -53 ps at tt (doc/notes/loop-tt-static-offset.md).
+* Twelve times the fins cut the random offset by about 3.5 and the tail of
+* about 15 uA a half cuts the offset that the current difference makes.
 * n input half
-Nbt1   buf_nt1   vbn_tail  vss       vss   nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=4.59e-16  psej=95n    pdej=34n    $ tail, 2.5 uA
-Nbt2   buf_nt    vbn_tail  buf_nt1   vss   nmos_lvt  l=20n nfin=1   asej=4.59e-16  adej=9.18e-16  psej=34n    pdej=95n    $ tail, 2.5 uA
-Nbn1   buf_nl    vctrl     buf_nt    vss   nmos_slvt l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n   $ input pair, upper common mode
-Nbn2   dump      dump      buf_nt    vss   nmos_slvt l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n   $ input pair, upper common mode
-Nbp3   buf_nl    buf_nl    vdd       vdd   pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n    $ mirror load
-Nbp4   dump      buf_nl    vdd       vdd   pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n    $ mirror load
+Nbt1   buf_nt1   vbn_tail  vss       vss   nmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n   $ tail, about 15 uA, twelve unit fins
+Nbt2   buf_nt    vbn_tail  buf_nt1   vss   nmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n   $ tail, about 15 uA, twelve unit fins
+Nbn1   buf_nl    vctrl     buf_nt    vss   nmos_slvt l=20n nfin=24  asej=1.1016e-14 adej=1.1016e-14 psej=816n  pdej=816n  $ input pair, upper common mode, 24 fins for offset
+Nbn2   dump      dump      buf_nt    vss   nmos_slvt l=20n nfin=24  asej=1.1016e-14 adej=1.1016e-14 psej=816n  pdej=816n  $ input pair, upper common mode, 24 fins for offset
+Nbp3   buf_nl    buf_nl    vdd       vdd   pmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n   $ mirror load, 12 fins for offset
+Nbp4   dump      buf_nl    vdd       vdd   pmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n   $ mirror load, 12 fins for offset
 
 * p input half
-Nbt3   buf_pt1   vbp       vdd       vdd   pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=4.59e-16  psej=95n    pdej=34n    $ tail, 2.5 uA
-Nbt4   buf_pt    vbp       buf_pt1   vdd   pmos_lvt  l=20n nfin=1   asej=4.59e-16  adej=9.18e-16  psej=34n    pdej=95n    $ tail, 2.5 uA
-Nbp1   buf_pl    vctrl     buf_pt    vdd   pmos_slvt l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n   $ input pair, lower common mode
-Nbp2   dump      dump      buf_pt    vdd   pmos_slvt l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n   $ input pair, lower common mode
-Nbn3   buf_pl    buf_pl    vss       vss   nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n    $ mirror load
-Nbn4   dump      buf_pl    vss       vss   nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n    $ mirror load
+Nbt3   buf_pt1   vbp       vdd       vdd   pmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n   $ tail, about 15 uA, twelve unit fins
+Nbt4   buf_pt    vbp       buf_pt1   vdd   pmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n   $ tail, about 15 uA, twelve unit fins
+Nbp1   buf_pl    vctrl     buf_pt    vdd   pmos_slvt l=20n nfin=24  asej=1.1016e-14 adej=1.1016e-14 psej=816n  pdej=816n  $ input pair, lower common mode, 24 fins for offset
+Nbp2   dump      dump      buf_pt    vdd   pmos_slvt l=20n nfin=24  asej=1.1016e-14 adej=1.1016e-14 psej=816n  pdej=816n  $ input pair, lower common mode, 24 fins for offset
+Nbn3   buf_pl    buf_pl    vss       vss   nmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n   $ mirror load, 12 fins for offset
+Nbn4   dump      buf_pl    vss       vss   nmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n   $ mirror load, 12 fins for offset
 Cdump  dump      vss       {0.2p*cscale}                 $ absorbs the charge of one pulse
 
 * ----------------------------------------------------------------------------

@@ -544,7 +544,7 @@ def test_check_align_reads_the_deck():
 # ----------------------------------------------------------------------------
 # Logic outputs in the loop run
 # ----------------------------------------------------------------------------
-def logic_run(pfd_falls=(51e-9,), lock_at=320e-9, lor_at=None, fault_at=None, t_end=412e-9):
+def logic_run(pfd_falls=(51e-9,), lock_at=320e-9, lor_at=None, fault_at=None, t_end=412e-9, bias_at=1.2e-9):
     """Logic outputs of a loop run: pfd_rst high from 1 ns with the given
     falls, and lock, lor and fault rising where given, as 20 ps ramps."""
     t = np.arange(0.0, t_end, 10e-12)
@@ -561,6 +561,7 @@ def logic_run(pfd_falls=(51e-9,), lock_at=320e-9, lor_at=None, fault_at=None, t_
     data["v(lock)"] = step_up(lock_at)
     data["v(lor)"] = step_up(lor_at)
     data["v(fault)"] = step_up(fault_at)
+    data["v(bias_en_logic)"] = step_up(bias_at)
     return data
 
 
@@ -597,6 +598,22 @@ def test_no_lock_or_no_release_fails():
         pll_bench.logic_events(logic_run(pfd_falls=()), 0.5 * VDD)
     with pytest.raises(BenchError, match="pfd_rst"):
         pll_bench.logic_events(logic_run(pfd_falls=(330e-9,)), 0.5 * VDD)
+
+
+def test_bias_enable_late_or_falling_fails():
+    with pytest.raises(BenchError, match="did not raise bias_en"):
+        pll_bench.logic_events(logic_run(bias_at=None), 0.5 * VDD)
+    with pytest.raises(BenchError, match="did not raise bias_en"):
+        pll_bench.logic_events(logic_run(bias_at=60e-9), 0.5 * VDD)
+    data = logic_run()
+    data["v(bias_en_logic)"] = np.where(data["time"] > 200e-9, 0.0, data["v(bias_en_logic)"])
+    with pytest.raises(BenchError, match="fell"):
+        pll_bench.logic_events(data, 0.5 * VDD)
+
+
+def test_bias_enable_before_the_release_passes():
+    release, _ = pll_bench.logic_events(logic_run(bias_at=40e-9), 0.5 * VDD)
+    assert release == pytest.approx(51.01e-9, abs=1e-12)
 
 
 def test_logic_vectors_missing_fails():

@@ -100,7 +100,17 @@ xil2   vbench 0 load2_a      load2      bench_inv
 xil1   vbench 0 load1_a      load1      bench_inv
 xil0   vbench 0 load0_a      load0      bench_inv
 xiring vbench 0 ring_reset_a ring_reset bench_inv
-xien   vbench 0 bias_en_a    bias_en    bench_inv
+xien   vbench 0 bias_en_a    bias_en_logic bench_inv
+
+* The bench cuts the logic's bias wait to a few cycles. On the chip the wait
+* of 3072 reference cycles (12.29 us) lets the vbn filter (1.3 us) settle
+* with the bias enabled, so here the bias is enabled from the start and vbn
+* starts at its operating point. Driven from the logic, the bias was off
+* for the first nanosecond of reset; vbn then rose through the filter for
+* the whole run, and the ring's drift held the tt loop 15 ps off
+* (doc/notes/loop-tt-static-offset.md). The logic's own bias_en drives
+* bias_en_logic, which the bench checks.
+Vbiasen bias_en 0 {vdd}
 xihd   vbench 0 hold_a       hold       bench_inv
 xiflo  vbench 0 force_lo_a   force_lo   bench_inv
 xifmi  vbench 0 force_mid_a  force_mid  bench_inv
@@ -198,7 +208,7 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) v(up) v(dn) i(vdd)
-+ v(pfd_rst) v(ring_reset) v(gate_en) v(lock) v(lor) v(fault)
++ v(pfd_rst) v(ring_reset) v(gate_en) v(lock) v(lor) v(fault) v(bias_en_logic)
 rusage time
 .endc
 .end

@@ -109,8 +109,11 @@ ngspice jobs at once, and `BENCH_WORKERS=1` in the environment keeps it to
 one, for several corners side by side. Outside CI, `make wires CORNER=ss`
 runs the benches with every wire load doubled, `make crossings` runs the
 blocks bench (or, with `CROSSING_BENCHES=gate`, the gate bench) at the
-crossings of the ranges, and `make jitter-check` compares a noisy ring
-transient with the jitter estimate. `.ci/run` installs what the project
+crossings of the ranges, `make jitter-check` compares a noisy ring
+transient with the jitter estimate, `make bias-step CORNER=ss` follows vbn
+through the bias wait and a band step, and `make cp-offset CORNER=tt SEED=4
+CODE=10 VCTRL=0.3669` finds the static phase error of the PFD and the pump
+alone on one mismatch seed. `.ci/run` installs what the project
 uses, elaborates the top, lints the logic, runs the tests and then `signoff
 run signoff/pll.toml` over every corner, two benches at a time. Its last run, on a clean clone of commit 039fddb, took 61 min of wall time
 and 137.8 min of CPU time (user and system), under the 150 minutes allowed
