@@ -123,12 +123,16 @@ def logic_events(data, level):
 
     # The deck enables the bias from the start; the logic's own bias_en,
     # which drives a bench inverter alone, must rise before the release and
-    # stay high.
+    # stay high. The inverter's output may cross the level in the first
+    # picoseconds of the run, before the logic leaves reset, so only its
+    # last rise before the release counts.
     enable = data["v(bias_en_logic)"]
     rises = measure.crossings(data["time"], enable, level, "rise")
-    if not rises.size or rises[0] > release:
+    rises = rises[rises < release]
+    if not rises.size:
         raise BenchError("the logic did not raise bias_en before the release")
-    if measure.crossings(data["time"], enable, level, "fall").size or enable[-1] < level:
+    falls = measure.crossings(data["time"], enable, level, "fall")
+    if np.any(falls > rises[-1]) or enable[-1] < level:
         raise BenchError("the logic's bias_en fell during the run")
     return release, float(locks[0])
 

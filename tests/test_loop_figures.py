@@ -616,6 +616,15 @@ def test_bias_enable_before_the_release_passes():
     assert release == pytest.approx(51.01e-9, abs=1e-12)
 
 
+def test_bias_enable_glitch_at_the_start_passes():
+    # the ss run's bench inverter crossed the level up and down within 34 ps
+    data = logic_run(bias_at=9e-9)
+    data["v(bias_en_logic)"] = np.where(data["time"] < 30e-12, VDD, data["v(bias_en_logic)"])
+    data["v(bias_en_logic)"][0] = 0.0
+    release, _ = pll_bench.logic_events(data, 0.5 * VDD)
+    assert release == pytest.approx(51.01e-9, abs=1e-12)
+
+
 def test_logic_vectors_missing_fails():
     data = logic_run()
     del data["v(lock)"]
