@@ -8,7 +8,7 @@ VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 
 .PHONY: all build test loop timing blocks trim gate model-params band-table logic standin signoff pending plots clean jitter-check
-.PHONY: wires crossings bias-step cp-offset
+.PHONY: wires crossings bias-step cp-offset results-tables
 
 all: build test
 
@@ -92,6 +92,11 @@ pending:
 # bias wait, the ring's release and a band step, at the corner.
 bias-step: $(VENV)/ready
 	$(PYTHON) benches/bias_step.py --corner $(CORNER) --dir $(BUILD)/bias_step/$(CORNER)
+
+# The datasheet's sections 6.1 and 6.2 and the README's results table from
+# one sign-off run: make results-tables RUN=path/to/build/signoff/pll LABEL="..."
+results-tables: $(VENV)/ready
+	$(PYTHON) benches/results_tables.py $(RUN) "$(LABEL)"
 
 # Outside CI: the static phase error of the PFD and the pump alone, on one
 # mismatch seed (0 for none) at a trim code and a held vctrl.

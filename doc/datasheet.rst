@@ -32,9 +32,10 @@ with the estimated wire loads of ``spice/pll.sp``. Figures marked model come
 from the real-number model in ``model/`` around the real logic, fitted at
 the same corner from the block runs. No analog layout is drawn. The logic
 is placed and routed by the stock ORFS flow, and its figures are marked
-layout. A table that names no other run holds the figures of ``signoff run
-signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit 039fddb
-(section 9.1).
+layout. Sections 6.1 and 6.2 and section 9.1 hold the figures of ``signoff
+run signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit dd5b40d.
+The other tables name their run; those of sections 6.3 to 6.8 are of the
+earlier sign-off run of commit 039fddb.
 
 2 Blocks
 ========
@@ -444,365 +445,28 @@ from addr. They are listed in the table below, and unlisted addresses read 0.
 6 Characteristics
 =================
 
-The tables of this section come from the sign-off run of commit 039fddb,
-whose circuits had no junction areas, an unfiltered bias and the ring at
-half its present size. The present circuits (junction areas, the filtered
-and compensated bias, the doubled ring and the pump reference with
-headroom) have not had a sign-off run. Their own runs so far are in
-doc/notes/junction-areas.md, doc/notes/crossing-runs.md and
-doc/notes/loop-tt-static-offset.md, and the loop under the logic misses
-the lock row at tt and ff on them (signoff/pending).
+Sections 6.1 and 6.2 are generated from the sign-off run named in them and
+hold the present design. Sections 6.3 to 6.8 still hold the detail tables of the
+sign-off run of commit 039fddb, whose circuits had no junction areas, an
+unfiltered bias and the ring at half its present size; each says so where
+it gives a figure.
 
 6.1 Rows of the specification
 -----------------------------
 
-The figures of the specification's rows are listed in the table below, each
-the worst over the corners it names, from the sign-off run of commit
-039fddb in CI (section 9.1). The margin is the distance inside the limit at
-the worst corner, negative for a miss. The last column gives how that margin
-moves when every wire load is doubled (cwire from 0.15 to 0.30 fF), from the
-runs of ``make wires`` listed in section 8: the blocks and gate benches on
-commits 62ce415, 466beb3 and 46e3001, whose circuits are those of the
-sign-off run, and the loop under the logic on commit ce60cf2, whose
-circuits, benches and logic are those of the sign-off run as well. A row
-marked pending stands in ``signoff/pending`` with its reason. "Mismatched"
-means the loop ran with the worst of ten pump mismatch seeds on cp and pfd,
-and "model" the real logic around the real-number model, fitted at each
-corner from that corner's block runs.
+.. include:: results.rst
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 22 12 10 12 8 22
-
-   * - Row
-     - Limit
-     - Figure (worst, and by corner)
-     - Margin (worst corner)
-     - Corners
-     - Source
-     - Bench and run
-     - Margin's move at twice the wire loads
-   * - range_low
-     - at most 3.0 GHz
-     - 2.452 GHz (tt 2.312, ss 2.452, ff 2.042)
-     - +0.548 GHz (ss)
-     - tt, ss, ff
-     - schematic
-     - blocks, CI 039fddb
-     - +0.098 GHz (ss 2.354 GHz)
-   * - range_high
-     - at least 4.5 GHz
-     - 6.067 GHz (tt 6.562, ss 6.067, ff 6.290)
-     - +1.567 GHz (ss)
-     - tt, ss, ff
-     - schematic
-     - blocks, CI 039fddb
-     - -0.238 GHz (ss 5.829 GHz)
-   * - band_overlap
-     - at least 30%
-     - 43.5% (tt 46.4, ss 43.5, ff 54.5)
-     - +13.5% (ss)
-     - tt, ss, ff
-     - schematic
-     - blocks, CI 039fddb
-     - +2.8% (ss 46.3%)
-   * - bandwidth_low
-     - at least 6 MHz
-     - 7.07 MHz (tt 7.07, ss 7.71, ff 7.31)
-     - +1.07 MHz (tt)
-     - tt, ss, ff
-     - model
-     - blocks, CI 039fddb
-     - +0.12 MHz (tt 7.18 MHz)
-   * - bandwidth_high
-     - at most 15 MHz
-     - 10.88 MHz (tt 9.97, ss 10.36, ff 10.88)
-     - +4.12 MHz (ff)
-     - tt, ss, ff
-     - model
-     - blocks, CI 039fddb
-     - +0.92 MHz (ff 9.96 MHz)
-   * - phase_margin
-     - at least 50°
-     - 52.2° (tt 58.4, ss 59.1, ff 52.2)
-     - +2.2° (ff)
-     - tt, ss, ff
-     - model
-     - blocks, CI 039fddb
-     - +0.2° (ff 52.4°)
-   * - jitter
-     - at most 5 ps rms
-     - 4.74 ps (tt 3.91, ss 4.74, ff 3.66)
-     - +0.26 ps (ss)
-     - tt, ss, ff
-     - model from schematic noise
-     - blocks, CI 039fddb
-     - +0.16 ps (ss 4.58 ps)
-   * - jitter_stretch
-     - at most 4 ps rms (stretch)
-     - 4.74 ps (tt 3.91, ss 4.74, ff 3.66), unmet, pending
-     - -0.74 ps (ss)
-     - tt, ss, ff
-     - model from schematic noise
-     - blocks, CI 039fddb
-     - +0.16 ps (ss 4.58 ps), still unmet
-   * - relock
-     - at most 2 µs
-     - 0.440 µs (tt 0.356, ss 0.368, ff 0.440)
-     - +1.56 µs (ff)
-     - tt, ss, ff
-     - model
-     - blocks, CI 039fddb
-     - +0.04 µs (ff 0.404 µs)
-   * - lock_typical
-     - at most 20 ps
-     - 13.45 ps
-     - +6.55 ps (tt)
-     - tt
-     - schematic, mismatched
-     - loop, CI 039fddb
-     - not known: the tt run at 2x failed its slope check (section 8)
-   * - lock
-     - at most 20 ps
-     - 13.45 ps (tt 13.45, ss 8.83, ff 5.87)
-     - +6.55 ps (tt)
-     - tt, ss, ff
-     - schematic, mismatched
-     - loop, CI 039fddb
-     - not known: tt and ff failed at 2x; ss moved -0.06 ps to 8.89 ps (section 8)
-   * - spur
-     - at most -35 dBc
-     - -60.7 dBc (tt -79.5, ss -73.8, ff -60.7)
-     - +25.3 dB (ff)
-     - tt, ss, ff
-     - schematic, mismatched, noiseless
-     - loop, CI 039fddb
-     - not known at ff; ss moved +6.8 dB to -80.6 dBc (section 8)
-   * - spur_stretch
-     - at most -40 dBc (stretch)
-     - -60.7 dBc (tt -79.5, ss -73.8, ff -60.7)
-     - +20.7 dB (ff)
-     - tt, ss, ff
-     - schematic, mismatched, noiseless
-     - loop, CI 039fddb
-     - as spur
-   * - power
-     - at most 12 mW
-     - 1.111 mW
-     - +10.89 mW (tt)
-     - tt
-     - schematic, mismatched
-     - loop, CI 039fddb
-     - not known: the tt run at 2x failed before printing it
-   * - model_agreement
-     - at most 20%
-     - 199.8% (tt 199.8, ss 23.3, ff 8.7), unmet, pending
-     - -179.8% (tt)
-     - tt, ss, ff
-     - model against schematic
-     - loop, CI 039fddb
-     - not known at tt and ff; ss 68.4% at 2x against 23.3%
-   * - gate_pulse
-     - at least 100 ps
-     - 120.53 ps (tt 123.94, ss 120.53, ff 123.69)
-     - +20.53 ps (ss)
-     - tt, ss, ff
-     - schematic, nominal and mismatch seeds 1 to 5
-     - gate, CI 039fddb
-     - -1.67 ps (ss 118.9 ps)
-   * - logic_bench
-     - 0 failures
-     - 0
-     - met
-     - none (no transistor corner)
-     - model
-     - logic, CI 039fddb
-     - does not bear: no wire load in the model
-   * - reset_test
-     - 0 unknown outputs
-     - 0
-     - met
-     - none (no transistor corner)
-     - RTL
-     - logic, CI 039fddb
-     - does not bear: RTL alone
-   * - setup_slack
-     - at least 0 ns
-     - 0.258 ns, worst of the slow and fast libraries (at the slow)
-     - +0.258 ns
-     - flow's slow and fast libraries
-     - layout
-     - flow, CI 039fddb
-     - does not bear: the flow's own wire estimates, which cwire does not touch
-   * - hold_slack
-     - at least 0 ns
-     - 0.021 ns, worst of the slow and fast libraries (at the fast)
-     - +0.021 ns
-     - flow's slow and fast libraries
-     - layout
-     - flow, CI 039fddb
-     - as setup_slack
-   * - route_violations
-     - 0
-     - 0 (routing DRC 0, unrouted nets 0, antenna nets 0)
-     - met
-     - flow's slow and fast libraries
-     - layout
-     - flow, CI 039fddb
-     - as setup_slack
-
-The trim bench's three rows are the project's own, with the
-specification's bandwidth and margin limits, and hold the loop at N = 16
-after the pump trim (section 6.6). Their figures in the same run are listed
-in the table below. The trim bench was not run at twice the wire loads.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Figure (worst, and by corner)
-     - Margin (worst corner)
-     - Source
-   * - trim_bandwidth_low
-     - at least 6 MHz
-     - 7.232 MHz (tt 9.967, ss 7.232, ff 8.443)
-     - +1.232 MHz (ss)
-     - model from schematic runs
-   * - trim_bandwidth_high
-     - at most 15 MHz
-     - 10.463 MHz (tt 9.967, ss 10.010, ff 10.463)
-     - +4.537 MHz (ff)
-     - model from schematic runs
-   * - trim_phase_margin
-     - at least 50°
-     - 54.09° (tt 59.31, ss 59.35, ff 54.09)
-     - +4.09° (ff)
-     - model from schematic runs
+The margins at twice the wire loads are in section 8, from runs of earlier
+circuits.
 
 6.2 Figures by corner
 ---------------------
 
-The figures of the blocks bench at each corner, from the sign-off run of
-commit 039fddb, are listed in the table below. The ring, pump, PFD, divider and
-buffer figures come from the schematic, and the jitter from the model
-shaped over schematic noise runs. The bench CPU was measured with two benches
-at a time on the machine.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-   * - Lowest band's lowest frequency (GHz)
-     - 2.312
-     - 2.452
-     - 2.042
-   * - Highest band's highest frequency (GHz)
-     - 6.562
-     - 6.067
-     - 6.290
-   * - Least overlap of adjacent bands (%)
-     - 46.4
-     - 43.5
-     - 54.5
-   * - Pump current at code 16, up and down (µA)
-     - 36.80, 36.80
-     - 30.31, 29.97
-     - 48.11, 48.11
-   * - Worst UP/DN mismatch without offsets, 0.20 to 0.45 V (%)
-     - -0.02
-     - 2.56
-     - -0.02
-   * - Pump compliance at code 16 (V)
-     - 0.092, 0.544
-     - 0.103, 0.476
-     - 0.085, 0.596
-   * - PFD reset pulse (ps)
-     - 34.1
-     - 45.6
-     - 26.7
-   * - Divider at ÷18, highest input divided (GHz)
-     - 16.0
-     - 16.0
-     - 16.0
-   * - Output buffer delay (ps)
-     - 30.1
-     - 40.4
-     - 21.2
-   * - Worst pump mismatch over seeds 1 to 10, codes 4 to 7 (%), and its seed
-     - -8.39, 5
-     - 7.23, 8
-     - -9.61, 5
-   * - Worst PFD skew over seeds 1 to 10 (ps)
-     - 2.20
-     - 3.13
-     - 1.69
-   * - Jitter, 10 kHz to 100 MHz (ps rms)
-     - 3.91
-     - 4.74
-     - 3.66
-   * - Jitter from the ring, pump, filter resistor, PFD and divider (ps rms)
-     - 3.83, 0.19, 0.74, 0.09
-     - 4.69, 0.21, 0.64, 0.13
-     - 3.63, 0.14, 0.39, 0.06
-   * - Free-running ring phase noise at 1 MHz (dBc/Hz)
-     - -78.8
-     - -78.1
-     - -79.0
-   * - Ring figure of merit (dBc/Hz)
-     - -151.8
-     - -152.4
-     - -150.7
-   * - Blocks bench CPU (min)
-     - 10.5
-     - 9.9
-     - 13.2
-
-The model's cold starts at each ratio, from the blocks bench of the same
-run, are listed in the table below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Cold start in the model and loop figures at the lock point
-   * - tt
-     - N=12: band 4 trim 18 counts 1054/976 vctrl 0.3422 V kvco 1.378 GHz/V bandwidth 7.067 MHz margin 58.36 deg lock 13.75 us
-   * - tt
-     - N=14: band 8 trim 15 counts 1071/977 vctrl 0.3602 V kvco 2.669 GHz/V bandwidth 9.826 MHz margin 59.32 deg lock 16.15 us
-   * - tt
-     - N=16: band 12 trim 13 counts 1072/961 vctrl 0.3506 V kvco 3.568 GHz/V bandwidth 9.968 MHz margin 59.31 deg lock 18.62 us
-   * - tt
-     - N=18: band 16 trim 12 counts 1070/951 vctrl 0.3419 V kvco 3.271 GHz/V bandwidth 7.445 MHz margin 58.66 deg lock 21.72 us
-   * - tt
-     - relock N=16: 0.356 us, lowest vctrl in the loss 0.3503 V
-   * - ss
-     - N=12: band 4 trim 21 counts 1084/1015 vctrl 0.3846 V kvco 1.755 GHz/V bandwidth 10.363 MHz margin 59.10 deg lock 13.75 us
-   * - ss
-     - N=14: band 8 trim 19 counts 1077/1000 vctrl 0.3632 V kvco 2.252 GHz/V bandwidth 10.305 MHz margin 59.14 deg lock 16.27 us
-   * - ss
-     - N=16: band 12 trim 17 counts 1058/973 vctrl 0.3264 V kvco 2.197 GHz/V bandwidth 7.713 MHz margin 60.54 deg lock 18.71 us
-   * - ss
-     - N=18: band 18 trim 15 counts 1070/977 vctrl 0.3389 V kvco 3.471 GHz/V bandwidth 9.715 MHz margin 59.55 deg lock 22.31 us
-   * - ss
-     - relock N=16: 0.368 us, lowest vctrl in the loss 0.3264 V
-   * - ff
-     - N=12: band 7 trim 23 counts 1078/1016 vctrl 0.4181 V kvco 0.989 GHz/V bandwidth 7.312 MHz margin 52.20 deg lock 15.60 us
-   * - ff
-     - N=14: band 10 trim 24 counts 1043/983 vctrl 0.3328 V kvco 1.701 GHz/V bandwidth 10.824 MHz margin 56.23 deg lock 18.07 us
-   * - ff
-     - N=16: band 15 trim 19 counts 1071/997 vctrl 0.3951 V kvco 2.372 GHz/V bandwidth 10.463 MHz margin 56.02 deg lock 20.52 us
-   * - ff
-     - N=18: band 19 trim 17 counts 1067/983 vctrl 0.3826 V kvco 3.103 GHz/V bandwidth 10.876 MHz margin 56.25 deg lock 22.98 us
-   * - ff
-     - relock N=16: 0.440 us, lowest vctrl in the loss 0.3687 V
+.. include:: results_by_corner.rst
 
 The ring's tuning curves at tt are plotted below
-(``doc/plots/tuning_curves.png``, from the blocks run at tt of the same
-sign-off run, schematic).
+(``doc/plots/tuning_curves.png``, from the blocks run at tt of the sign-off
+run of commit dd5b40d, schematic).
 
 .. image:: plots/tuning_curves.png
    :width: 400px
@@ -947,8 +611,8 @@ start from the restarted divider's own phase (about 870 ps at tt, commit
 5091bbf) gave 38.6% at tt (``doc/notes/loop-model-agreement.md``).
 
 The phase error after the release at tt is plotted below
-(``doc/plots/lock_transient.png``, from the loop run at tt of the same
-sign-off run, schematic, worst pump seed).
+(``doc/plots/lock_transient.png``, from the loop run at tt of the sign-off
+run of commit dd5b40d, schematic, worst pump seed).
 
 .. image:: plots/lock_transient.png
    :width: 400px
@@ -1020,8 +684,10 @@ below.
 The output phase noise by source at ss, the corner with the most jitter, is
 plotted in ``doc/plots/phase_noise.png``, drawn by ``benches/plots.py``
 (``make plots CORNER=ss PLOTS=phase_noise``) from the blocks run at ss of
-the sign-off run of commit 039fddb (model from schematic noise runs). The ring sets the total from about 200 kHz up, and
-the pump and its bias below that.
+the sign-off run of commit dd5b40d (model from schematic noise runs). The
+bias's noise on vbn sets the total below about 500 kHz, the filter
+resistor and the ring share it around the loop bandwidth, and the ring sets
+it from about 5 MHz up.
 
 .. image:: plots/phase_noise.png
    :width: 400px
@@ -1377,7 +1043,7 @@ shortened run, which is cut to the settling that the 1x start needs (section
 9.1 Sign-off run in CI
 ----------------------
 
-``.ci/run`` on a clean clone of commit 039fddb, with an empty HOME and the
+``.ci/run`` on a clean clone of commit dd5b40d, with an empty HOME and the
 locked limits beside it, ran ``signoff run -j 2 signoff/pll.toml``, two
 benches at a time, and ended SIGNOFF OPEN pll (not signed off): 2 passed;
 open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals.
@@ -1385,20 +1051,21 @@ Its groups were as printed below.
 
 ::
 
-   N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
-   N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
-   N/A   rebuilt      no [[rebuilt]] view is listed
    N/A   liberty      no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
+   N/A   reference    no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
    N/A   arcs         no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
+   N/A   rebuilt      no [[rebuilt]] view is listed
+   N/A   logic        no Liberty is given, and [[spec]] rows judge the model: the PLL is judged by its own transistor benches and its loop model, which hold no Liberty timing
    PASS  lock         2 of 2 items passed, 0 s
-   OPEN  spec         21 of 22 items passed, 3170 s
+   OPEN  spec         21 of 22 items passed, 3667 s
    N/A   goals        no [[goal]] has a bound
-   PASS  faults       4 of 4 items passed, 474 s
+   PASS  faults       4 of 4 items passed, 516 s
 
-The one open item is model_agreement (199.8% at tt), which stands on the
-pending list. The stretch row jitter_stretch is missed at ss (4.74 ps) and
-printed as a note, and spur_stretch is met. The four planted faults were
-each caught by the row named for them, as listed in the table below.
+The one open item is model_agreement (49.4% at ss, 19.1% at tt and 20.2% at
+ff), which stands on the pending list. The stretch rows jitter_stretch
+(2.93 ps at ss) and spur_stretch (-58.9 dBc at ff) are met. The four planted
+faults were each caught by the row named for them, as listed in the table
+below.
 
 .. list-table::
    :header-rows: 1
@@ -1414,22 +1081,23 @@ each caught by the row named for them, as listed in the table below.
    * - ``tests/faults/cp_rset_half.patch``
      - the pump's set resistor at half its value
      - trim_bandwidth_high
-     - bandwidth_max 21.52 MHz at ff and 18.15 MHz at tt (12.11 MHz at ss)
+     - bandwidth_max 20.02 to 25.46 MHz, 25.46 MHz at ff
    * - ``tests/faults/gate_latch_phase.patch``
      - the clock gate's latch transparent on the wrong clock phase
      - gate_pulse
-     - shortest pulse 36.65 ps at ff, at most 48.89 ps at every corner
+     - shortest pulse 13.66 to 61.91 ps, 13.66 ps at ss
    * - ``tests/faults/flow_ref_period.patch``
      - the reference period written in ns into the flow's ps constraints
      - setup_slack
-     - setup slack -1.411 ns
+     - setup slack -1.424 ns
 
-The whole ``.ci/run`` took 61.4 min of wall time and 137.8 min of CPU time
-(135.7 min user and 2.1 min system of its children, from the shell's
-``times`` at its end) on eight cores with two benches at a time, under the
-150 minutes that keep CI inside two hours on a two-core machine. The CPU
-time of each bench, from its own ``bench_cpu_min``, is listed in the table
-below.
+The whole ``.ci/run`` took 70.5 min of wall time (4228 s) and 149.9 min of
+CPU time (147.8 min user and 2.1 min system of its children, from the
+shell's ``times`` at its end) on eight cores with two benches at a time.
+That is under the 150 minutes that keep CI inside two hours on a two-core
+machine, by 0.1 minute, so the next block or bench added must take its
+time back elsewhere. The CPU time of each bench, from its own
+``bench_cpu_min``, is listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1440,65 +1108,54 @@ below.
      - ff
      - Total (min)
    * - blocks
-     - 10.49
-     - 9.86
-     - 13.21
-     - 33.56
+     - 11.88
+     - 10.79
+     - 15.88
+     - 38.55
    * - loop
-     - 19.52
-     - 20.75
-     - 30.25
-     - 70.52
+     - 25.99
+     - 17.66
+     - 31.44
+     - 75.09
    * - trim
-     - 0.84
-     - 0.65
-     - 1.08
-     - 2.57
+     - 0.97
+     - 0.69
+     - 1.17
+     - 2.83
    * - gate
-     - 1.79
      - 1.89
-     - 1.84
-     - 5.52
+     - 1.92
+     - 1.87
+     - 5.68
    * - flow (no corner)
-     - 7.49
+     - 7.55
      -
      -
-     - 7.49
+     - 7.55
    * - trim under the pump fault
-     - 0.83
-     - 0.59
-     - 1.03
-     - 2.45
+     - 0.97
+     - 0.76
+     - 1.38
+     - 3.11
    * - gate under the latch fault
-     - 1.83
-     - 1.77
-     - 1.78
-     - 5.38
+     - 2.25
+     - 2.04
+     - 2.26
+     - 6.55
    * - flow under the period fault
-     - 8.79
+     - 8.78
      -
      -
-     - 8.79
+     - 8.78
 
-The rest, about 1.5 minutes, went to the packages, the Python environment,
-the elaboration, the lint, the tests and the logic bench. The earlier run
-of commit ce81ffc took 161.6 CPU minutes with every bench of all three
-corners side by side and wire-load runs beside it, and the blocks bench
-under the planted pump fault at every corner. The trim bench took that
-fault over (section 6.6). With two benches at a time in place of all of
-them side by side, the blocks and loop benches took 11 to 14% less CPU time
-than in the run of commit ce81ffc on the same circuits and benches, and
-their printed figures were the same.
-The loop bench at ff took 30.25 CPU minutes, of which its loop run took
-22.6 (329.8 ns at 4.11 s a ns) and the ring, pump, PFD and divider runs
-that fit its model the rest.
-
-After the benches' CPU-time helper was taken into ``bench_common.py`` and
-the loop bench's local gain into the model's ``curve_kvco``, ``.ci/run`` was
-run again, whole, on a clean clone of commit bf2274c. It ended SIGNOFF OPEN
-with the same groups, every figure that the benches and the four fault runs
-printed was the same (526 figures, CPU times aside), and it took 61.2 min of
-wall time and 136.2 min of CPU time (134.2 user and 2.0 system).
+The rest, about 1.7 minutes, went to the packages, the Python environment,
+the elaboration, the lint, the tests and the logic bench. The loop bench at
+ff took 31.44 CPU minutes, of which its loop run took 23.1 (298.0 ns at
+4.66 s a ns), within the 30 minutes a corner allowed to one loop run, and
+the ring, pump, PFD and divider runs that fit its model the rest. At tt the
+loop run took 20.5 minutes (374.7 ns at 3.29 s a ns). Against the run of
+commit 039fddb (137.8 min), the blocks bench took 5.0 minutes more on the
+doubled ring with its bias and the loop bench 4.6 more.
 
 9.2 Release run
 ---------------

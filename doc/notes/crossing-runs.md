@@ -50,3 +50,13 @@ On commit de4ae2f (junction areas, the filtered and compensated bias, the double
 | blocks-ff-passives-high | 1.496 | 5.587 | 87.5 | 1.43 | 36.3 | 10.4 min |
 
 The band search rejects a count outside the band's expected range, and the ranges are the least and greatest band-0 frequency of the tt, ss and ff ring tables with a 15% margin (2.24 to 2.32 GHz at band 0 before the margin). At the crossings band 0 runs from 1.50 GHz (ff with the passives at 1.2) to 2.84 GHz (ff, 0.665 V, 125 °C), outside those ranges, so the ring is reset three times and the search ends in fault. A table that took the four crossing ring tables in as well (band 0 from 1.5 to 3.0 GHz) made the logic bench's case out_of_reach_2pct end without a fault, so it was not kept. The count ranges and the reach check need to be drawn again together.
+
+## Trim bench at the four crossings
+
+`make crossings CROSSING_BENCHES=trim` was run on the circuits of commit 80faa77 (the dump buffer drawn again; schematic, model from this bench's pump and ring runs). Three crossings meet the trimmed loop's rows:
+
+- ss-cold: 8.39 to 8.50 MHz and 60.2 deg.
+- ff-hot-low: 8.56 to 11.26 MHz and 54.2 deg.
+- ss-passives-low: 8.63 to 9.15 MHz and 54.3 deg.
+
+ff-passives-high misses all three rows: the bandwidth runs from 2.36 to 15.74 MHz and the margin is 48.2 deg. There, with rscale and cscale at 1.2, each ring band falls steeply from 0.20 to 0.37 V and then flattens. Band 12, for example, reads 3.94, 3.30, 2.74, 2.62 and 2.63 GHz at 0.200, 0.294, 0.3675, 0.441 and 0.45 V. The bands also step down in groups of four at 0.20 V: band 15 reads 3.83 GHz and band 16 4.38 GHz. Different starts therefore count gains from 1.04 to 5.24 GHz/V. The cause in the ring's tuning loads has not been found. The row stays pending as crossing_ff_passives_high.
