@@ -8,13 +8,13 @@
 # the pump give the loop, without the ring or the divider. Outside CI.
 
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import measure  # noqa: E402
 import mismatch  # noqa: E402
 from bench_common import WORKERS, BenchError, Corner, bits, run_deck  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -32,28 +32,18 @@ DUMP_DRIFT_V = 0.5e-3
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-def printed(log, name):
-    """The deck's figure name, printed exactly once as a finite number."""
-    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise BenchError(f"{DECK} printed {name} {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BenchError(f"{DECK} printed {name} = {found[0]!r}, not a number") from None
-    if value != value or abs(value) == float("inf"):
-        raise BenchError(f"{DECK} printed {name} = {found[0]!r}")
-    return value
-
-
 def charge_per_cycle(log):
     """Net charge per cycle in fC, once the dump node has settled, and the
     dump node's level at the end of the window."""
-    first, last = printed(log, "dump_first_v"), printed(log, "dump_last_v")
+    try:
+        first, last = measure.figure(log, "dump_first_v"), measure.figure(log, "dump_last_v")
+        charge = measure.figure(log, "q_cycle_fc")
+    except MeasureError as error:
+        raise BenchError(f"{DECK}: {error}") from None
     if abs(last - first) > DUMP_DRIFT_V:
         raise BenchError(f"the dump node moved {1e3 * (last - first):.2f} mV within the window, "
                          f"more than {1e3 * DUMP_DRIFT_V:.1f} mV")
-    return printed(log, "q_cycle_fc"), last
+    return charge, last
 
 
 def zero_skew(points):

@@ -14,10 +14,13 @@
 
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
 
 ROOT    = Path(__file__).resolve().parent.parent
 LIMITS  = ROOT / "signoff" / "pll.limits.toml"
@@ -99,15 +102,13 @@ def read_values(path):
 
 
 def read_figures(path):
-    """{name: text} of the 'name = value' lines a bench printed."""
+    """{name: value} of the 'name = value' lines a bench printed."""
     if not path.is_file():
         raise TableError(f"no bench log {path}")
-    figures = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"([a-z][a-z0-9_]*) = (\S+)", line.strip())
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures
+    try:
+        return measure.parse_figures(path.read_text())
+    except measure.MeasureError as error:
+        raise TableError(f"{path}: {error}") from None
 
 
 def pending_keys(path):
