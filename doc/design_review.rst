@@ -766,3 +766,24 @@ figures name the run that gave them.
        reach check must be drawn again together.
      - ``make crossings`` on commit de4ae2f (doc/notes/crossing-runs.md).
        Pending as the four crossing rows.
+   * - 62
+     - At ff with rscale and cscale at 1.2 each ring band falls steeply from
+       0.20 to 0.37 V and then flattens, so the trim bench's starts count
+       gains from 1.04 to 5.24 GHz/V, and the trimmed loop at N = 16 gives
+       2.36 to 15.74 MHz and 48.2 deg.
+     - High
+     - Not fixed; the cause in the ring's tuning loads is not found. The
+       other three crossings meet the trimmed loop's rows.
+     - ``make crossings CROSSING_BENCHES=trim`` on the circuits of commit
+       80faa77 (doc/notes/crossing-runs.md). Pending as
+       crossing_ff_passives_high.
+   * - 63
+     - Every run folder ran the bias operating point, so the gate bench,
+       whose netlist holds no bias cell, stopped at tt in CI and the
+       planted latch fault could catch nothing.
+     - High
+     - A corner writes bias.spice only where its bench takes the bias
+       cell.
+     - tests/test_bench.py (a case with the bias and one without); the
+       sign-off run of commit dd5b40d gave gate_pulse 121.5 ps and caught
+       gate_latch_phase (doc/notes/gate-bench-bias-op.md).
