@@ -13,12 +13,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
+PROJECT_ROWS = ROOT / "signoff" / "pll.toml"
 PENDING = ROOT / "signoff" / "pending"
 RUNS = ROOT / "build" / "wires"
 WIRE_DOC = ROOT / "doc" / "wire_loads.rst"
 CROSSING_DOC = ROOT / "doc" / "crossings.rst"
 
-BENCHES = ("blocks", "loop", "gate")
+BENCHES = ("blocks", "trim", "loop", "gate")
+DOCUMENTS = ("wires", "crossings")
 SCALES = (1, 2)
 RUN_KEYS = ("bench", "corner", "changes", "commit", "command", "exit")
 FIGURE_LINE = re.compile(r"^(\w+) = (.*)$")
@@ -70,6 +72,8 @@ class Row:
 def row_source(about):
     if about.endswith("(model)"):
         return "model"
+    if re.search(r"\(model from [^()]*\)$", about):
+        return "model"
     if about.endswith("(transistors)"):
         return "schematic"
     if "model" in about and "transistor" in about:
@@ -77,17 +81,25 @@ def row_source(about):
     raise TableError(f"the row description {about!r} names neither the model nor the transistors")
 
 
-def read_limits(path, benches=BENCHES):
+def read_toml(path):
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: {error}") from None
+
+
+def read_limits(path, benches=BENCHES, project=None):
+    """Corners of the limits file, and its rows with those of the project's own file."""
+    data = read_toml(path)
     corners = {corner["name"]: corner for corner in data.get("corner", [])}
     if not corners:
         raise TableError(f"{path}: no corners")
+    specs = list(data.get("spec", []))
+    if project is not None:
+        specs += read_toml(project).get("spec", [])
     rows = []
-    for spec in data.get("spec", []):
+    for spec in specs:
         bench, _, quantity = spec.get("figure", "").partition(".")
         if bench not in benches:
             continue
@@ -297,6 +309,29 @@ def rows_in_scope(rows, runs, pending):
                              "and no row with that figure stands pending")
         absent.append(row)
     return kept, absent
+
+
+def crossing_rows(rows, runs, pending):
+    """Rows of the benches that ran at the crossings. A row that no run printed
+    stays as a failure where a run of its bench failed, is left out where it
+    stands pending, and stops the table otherwise."""
+    printed = printed_quantities(runs)
+    ran = {run.bench for run in runs}
+    failed = {run.bench for run in runs if not run.completed}
+    kept = []
+    for row in rows:
+        if row.bench not in ran:
+            continue
+        if row.quantity in printed:
+            kept.append(row)
+        elif any(other.quantity == row.quantity and other.name in pending for other in rows):
+            continue
+        elif row.bench in failed:
+            kept.append(row)
+        else:
+            raise TableError(f"no crossing run printed {row.bench}.{row.quantity} for row {row.name}, "
+                             "and no row with that figure stands pending")
+    return kept
 
 
 def number(value):
@@ -547,29 +582,42 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--project", default=str(PROJECT_ROWS),
+                        help="the project's own file of benches, whose rows are added to the limits")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--wires", default=str(WIRE_DOC))
     parser.add_argument("--crossings", default=str(CROSSING_DOC))
     parser.add_argument("--benches", default="blocks,loop",
-                        help="comma-separated benches whose rows the wire table holds, each run at 1x and 2x")
+                        help="comma-separated benches whose rows the tables hold; the wire table needs each at 1x and 2x")
+    parser.add_argument("--documents", default="wires,crossings",
+                        help="comma-separated documents to write, from wires and crossings")
     args = parser.parse_args(argv)
     benches = tuple(name for name in args.benches.split(",") if name)
     unknown = [name for name in benches if name not in BENCHES]
     if not benches or unknown:
         print(f"wire_table failed: --benches takes names from {', '.join(BENCHES)}", file=sys.stderr)
         return 1
+    documents = tuple(name for name in args.documents.split(",") if name)
+    if not documents or any(name not in DOCUMENTS for name in documents):
+        print(f"wire_table failed: --documents takes names from {', '.join(DOCUMENTS)}", file=sys.stderr)
+        return 1
     command = " ".join(["python3 benches/wire_table.py"] + list(sys.argv[1:] if argv is None else argv))
     try:
-        corners, rows = read_limits(args.limits, benches)
+        corners, rows = read_limits(args.limits, benches, args.project or None)
         runs = [run for run in read_runs(args.runs) if run.bench in benches]
-        kept, absent = rows_in_scope(rows, runs, read_pending(args.pending))
-        wires = wire_document(kept, absent, runs, corners, command, benches)
-        crossings = crossing_document(kept, runs, corners, command)
+        written = {}
+        if "wires" in documents:
+            kept, absent = rows_in_scope(rows, runs, read_pending(args.pending))
+            written[args.wires] = wire_document(kept, absent, runs, corners, command, benches)
+        if "crossings" in documents:
+            crossings = crossing_runs(runs, corners)
+            kept = crossing_rows(rows, crossings, read_pending(args.pending))
+            written[args.crossings] = crossing_document(kept, crossings, corners, command)
     except (TableError, OSError, KeyError) as error:
         print(f"wire_table failed: {error}", file=sys.stderr)
         return 1
-    Path(args.wires).write_text(wires)
-    Path(args.crossings).write_text(crossings)
+    for path, text in written.items():
+        Path(path).write_text(text)
     return 0
 
 

@@ -286,3 +286,68 @@ def test_chosen_bench_without_runs_fails(tmp_path):
 
 def test_unknown_bench_fails(tmp_path):
     assert generate_benches(write_runs(tmp_path / "runs"), tmp_path, "blocks,nobench")[0] == 1
+
+
+# ----------------------------------------------------------------------------
+# Crossings alone, and the trim bench's project rows
+# ----------------------------------------------------------------------------
+PROJECT = CASES / "wire_project.toml"
+
+
+def write_crossings(root, trim_figures=None):
+    write_run(root / "blocks-ss-cold", "blocks", "ss", "vdd=0.665 temp=-40", {"f_low_ghz": 3.2, "f_high_ghz": 5.9})
+    write_run(root / "trim-ss-cold", "trim", "ss", "vdd=0.665 temp=-40",
+              trim_figures if trim_figures is not None else {"phase_margin_deg": 48.2, "bandwidth_min_mhz": 8.4})
+    write_run(root / "trim-ss-passives-low", "trim", "ss", "rscale=0.8 cscale=0.8",
+              {"phase_margin_deg": 54.3, "bandwidth_min_mhz": 5.9})
+    return root
+
+
+def generate_crossings(root, tmp_path, benches="blocks,trim", documents="crossings"):
+    wires, crossings = tmp_path / "wires.rst", tmp_path / "crossings.rst"
+    status = wire_table.main(["--runs", str(root), "--limits", str(LIMITS), "--project", str(PROJECT),
+                              "--pending", str(PENDING), "--wires", str(wires), "--crossings", str(crossings),
+                              "--benches", benches, "--documents", documents])
+    return status, wires, crossings
+
+
+def test_crossings_alone_need_no_wire_runs(tmp_path):
+    status, wires, crossings = generate_crossings(write_crossings(tmp_path / "runs"), tmp_path)
+    assert status == 0
+    assert not wires.exists()
+    text = crossings.read_text()
+    assert table_line(text, "trim_phase_margin") == ["at least 50 deg", "not run", "48.2, fail", "54.3, pass"]
+    assert table_line(text, "trim_bandwidth_low") == ["at least 6 MHz", "not run", "8.4, pass", "5.9, fail"]
+    assert table_line(text, "range_low") == ["at most 3 GHz", "3.2, fail", "not run", "not run"]
+    assert "the blocks and trim benches, ran" in text
+
+
+def test_wire_table_still_needs_its_runs(tmp_path):
+    assert generate_crossings(write_crossings(tmp_path / "runs"), tmp_path, documents="wires,crossings")[0] == 1
+
+
+def test_crossing_row_printed_by_no_run_fails(tmp_path):
+    root = write_crossings(tmp_path / "runs", trim_figures={"bandwidth_min_mhz": 8.4})
+    shutil.rmtree(root / "trim-ss-passives-low")
+    assert generate_crossings(root, tmp_path)[0] == 1
+
+
+def test_crossing_row_of_a_failed_run_is_a_failure(tmp_path):
+    root = write_crossings(tmp_path / "runs")
+    shutil.rmtree(root / "trim-ss-passives-low")
+    shutil.rmtree(root / "trim-ss-cold")
+    write_run(root / "trim-ss-cold", "trim", "ss", "vdd=0.665 temp=-40", {}, "ring table stopped")
+    status, _, crossings = generate_crossings(root, tmp_path)
+    assert status == 0
+    assert table_line(crossings.read_text(), "trim_phase_margin") == [
+        "at least 50 deg", "not run", "fail, the run failed before printing it"]
+
+
+def test_unknown_document_fails(tmp_path):
+    assert generate_crossings(write_crossings(tmp_path / "runs"), tmp_path, documents="crossings,nodoc")[0] == 1
+
+
+def test_source_of_a_model_row_that_names_its_runs():
+    assert wire_table.row_source("Phase margin (model from this bench's pump and ring runs)") == "model"
+    with pytest.raises(TableError):
+        wire_table.row_source("Phase margin (from this bench's runs)")
