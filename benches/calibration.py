@@ -91,9 +91,26 @@ def window_count(frequency, cycles, ratio, f_ref):
 
 def count_choices(count, spread=COUNT_SPREAD):
     """Whole counts that the logic can hold for an unrounded count."""
-    if not (math.isfinite(count) and count > 0):
-        raise BenchError(f"unrounded count {count!r} is not a positive number")
+    check_count(count)
     return list(range(math.floor(count - spread), math.floor(count + spread) + 2))
+
+
+def likely_count(count):
+    """The whole count that the counter holds most often, as a list of one
+    in the form of count_choices.
+
+    A window of c divider periods holds floor(c) + 1 counted edges with a
+    chance equal to the fraction of c, and floor(c) otherwise, when the
+    divider's phase at the window's start is spread evenly. The nearer whole
+    count is therefore the likelier, and a fraction of exactly one half is
+    taken upward."""
+    check_count(count)
+    return [math.floor(count + 0.5)]
+
+
+def check_count(count):
+    if not (isinstance(count, (int, float)) and math.isfinite(count) and count > 0):
+        raise BenchError(f"unrounded count {count!r} is not a positive number")
 
 
 def trim_code(gain, rules):
@@ -127,7 +144,7 @@ def level_index(voltages, level):
 # ----------------------------------------------------------------------------
 # Band search
 # ----------------------------------------------------------------------------
-def search(middles, ratio, rules, f_ref):
+def search(middles, ratio, rules, f_ref, choices=count_choices):
     """Bands that the band search can keep, from the run bands' frequencies at force_mid.
 
     The search walks up from band 0 until a count reaches the target and
@@ -143,13 +160,13 @@ def search(middles, ratio, rules, f_ref):
     counts = [window_count(middles[band], rules.search_window, ratio, f_ref) for band in bands]
     if any(not later > earlier for earlier, later in zip(counts, counts[1:])):
         raise BenchError(f"the frequency at force_mid does not rise over bands {bands}")
-    choices = [count_choices(count) for count in counts]
+    held = [choices(count) for count in counts]
     target = rules.search_target
-    if bands[0] > 0 and max(choices[0]) >= target:
+    if bands[0] > 0 and max(held[0]) >= target:
         return None, bands[0] - 1
 
     kept, previous = set(), []
-    for band, counts in zip(bands, choices):
+    for band, counts in zip(bands, held):
         for count in counts:
             if count < target:
                 continue
@@ -181,17 +198,20 @@ def span(band, below, above):
 # ----------------------------------------------------------------------------
 # Cold start
 # ----------------------------------------------------------------------------
-def calibrate(curves_for, hint, voltages, vdd, ratio, rules, f_ref):
+def calibrate(curves_for, hint, voltages, vdd, ratio, rules, f_ref, choices=count_choices):
     """Every band and trim code that the logic can reach at the ratio.
 
     curves_for(bands) runs the ring at those bands and returns {band:
     frequencies in Hz at voltages}. The first run holds the hint band and
     its neighbours, and a search that leaves them runs EXTEND more bands
-    that way. Returns (sorted Starts, every curve run)."""
+    that way. choices(count) gives the whole counts taken for an unrounded
+    count, and with likely_count one start is left. Returns (sorted Starts,
+    every curve run)."""
     curves = dict(curves_for(span(hint, NEIGHBOURS, NEIGHBOURS)))
     middle = level_index(voltages, 0.5 * vdd)
     while True:
-        kept, missing = search({band: curve[middle] for band, curve in curves.items()}, ratio, rules, f_ref)
+        kept, missing = search({band: curve[middle] for band, curve in curves.items()}, ratio, rules, f_ref,
+                               choices)
         if kept is not None:
             break
         down = missing < min(curves)
@@ -207,8 +227,8 @@ def calibrate(curves_for, hint, voltages, vdd, ratio, rules, f_ref):
             curves |= curves_for([band])
         count_lo, count_hi = (window_count(curves[band][index], rules.trim_window, ratio, f_ref)
                               for index in (low, high))
-        for lo in count_choices(count_lo):
-            for hi in count_choices(count_hi):
+        for lo in choices(count_lo):
+            for hi in choices(count_hi):
                 code = trim_code(lo - hi, rules)
                 move = band_move(lo, hi, rules)
                 if move == 0:

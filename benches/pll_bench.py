@@ -23,7 +23,6 @@ import noise_budget  # noqa: E402
 import ring  # noqa: E402
 from bench_common import MAX_STEP, BenchError, Corner, children_cpu, render  # noqa: E402
 from model import loop as loop_model  # noqa: E402
-from model import run_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import model_agreement, step_response  # noqa: E402
 
@@ -354,32 +353,70 @@ def check_align(log):
 
 
 # ----------------------------------------------------------------------------
+# Ring runs near the committed table
+# ----------------------------------------------------------------------------
+RING_TABLES = ROOT / "rtl" / "ring_tables"
+
+
+def committed_hint(corner):
+    """The band that the committed ring table of the corner points to."""
+    table = RING_TABLES / f"{corner.name}.txt"
+    if not table.is_file():
+        raise BenchError(f"no ring table {table.name} to start the band runs from")
+    return calibration.hint_band(table.read_text(), table.name, F_TARGET)
+
+
+def band_runs(corner, runs):
+    """curves_for of calibration.calibrate, each stepped ring run's bands appended to runs.
+
+    The table runs start at bands 0 and 16 and take even bands upward in
+    vctrl. At ff a band's figures moved by up to 0.1% with the direction,
+    so these runs take every band the same way."""
+    def curves_for(bands):
+        runs.append(bands)
+        return ring.band_curves(corner, f"bands{len(runs)}", bands, reverse_first=bands[0] % 2 == 1)
+
+    return curves_for
+
+
+def print_runs(runs, hint, voltages, curves):
+    print(f"ring runs: {' '.join(','.join(map(str, bands)) for bands in runs)} (committed table at band {hint})")
+    for band in sorted(curves):
+        print(f"ring band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in curves[band]) + " GHz at "
+              + " ".join(f"{v:.4f}" for v in voltages) + " V")
+
+
+# ----------------------------------------------------------------------------
 # Loop bench
 # ----------------------------------------------------------------------------
-def fit_model(corner, ring_data, unwanted, pump, pfd, divider):
-    """Model parameters fitted from the corner's block runs, also written to its work folder."""
-    params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, ring_data, unwanted,
-                                  pump, pfd, divider)
-    model_fit.write_parameters(params, corner.work / "model_params.json")
-    return params
+def loop_start(corner):
+    """The start that the logic reaches at RATIO on this bench's ring runs,
+    its lock voltage, and the PFD's reset pulse.
 
-
-def model_start(corner):
-    """The model's cold start at RATIO, fitted from this corner's block runs.
-
-    Returns the start (band, trim, lock voltage) that the logic reached in
-    the model, and the PFD's reset pulse. The blocks bench runs the same fit, but benches share no
-    results, so the loop bench runs it again."""
-    voltages, table = ring.ring_table(corner)
-    unwanted = ring.unwanted_ratios(corner)
-    params = fit_model(corner, (voltages, table), unwanted, blockdecks.pump(corner), blockdecks.pfd(corner),
-                       blockdecks.divider(corner))
-    try:
-        run_model.build(corner.work / "model")
-    except run_model.ModelError as error:
-        raise BenchError(f"model build: {error}") from None
-    start, _ = model_fit.calibrated_loop(params, RATIO, corner.work / "model")
-    return start, params["pfd_reset_s"]
+    The logic's band search, pump trim and band move are applied to the
+    curves of a few ring runs near the band of the committed table, and at
+    every window the count is the one that the counter holds most often.
+    The lock voltage is the 4.0 GHz point of the band's curve. Returns
+    (Start, lock voltage, reset pulse in s)."""
+    voltages = ring.table_voltages(corner.vdd)
+    rules = calibration.logic_rules()
+    hint = committed_hint(corner)
+    runs = []
+    starts, curves = calibration.calibrate(band_runs(corner, runs), hint, voltages, corner.vdd, RATIO, rules,
+                                           F_REF, choices=calibration.likely_count)
+    print_runs(runs, hint, voltages, curves)
+    if len(starts) != 1:
+        raise BenchError(f"the likeliest counts left {len(starts)} starts, not one")
+    start = starts[0]
+    curve = curves[start.band]
+    vlock = ring.voltage_for(voltages, [f / 1e9 for f in curve], F_TARGET / 1e9)
+    counts = [calibration.window_count(curve[calibration.level_index(voltages, level * corner.vdd)],
+                                       rules.trim_window, RATIO, F_REF)
+              for level in (calibration.FORCE_LO, calibration.FORCE_HI)]
+    print(f"loop start N={RATIO}: band {start.band} trim {start.code} moved {start.moved} counts "
+          f"{calibration.likely_count(counts[0])[0]}/{calibration.likely_count(counts[1])[0]} "
+          f"(unrounded {counts[0]:.2f}/{counts[1]:.2f}) vctrl {vlock:.4f} V")
+    return start, vlock, blockdecks.pfd(corner)["pfd_reset_s"]
 
 
 def loop_deck_params(t_max, max_step, gain=0):
@@ -409,17 +446,21 @@ def loop_step(corner_name, max_step=None):
 
 
 def run_loop(corner, t_max=None, timing_only=False, max_step=None):
-    start, model_reset = model_start(corner)
-    band, code = start["band"], start["trim"]
+    start, start_vctrl, pfd_reset = loop_start(corner)
+    band, code = start.band, start.code
     voltages, frequencies = ring.tuning_curve(corner, band)
     vlock = ring.voltage_for(voltages, frequencies, F_TARGET / 1e9)
     kvco = local_gain(voltages, frequencies, vlock) * 1e9
     write_curve(corner, band, voltages, frequencies)
     print(f"model_band = {band}")
     print(f"model_trim_code = {code}")
-    print(f"model_lock_vctrl_v = {start['vctrl_lock_v']:.4f}")
+    print(f"model_lock_vctrl_v = {start_vctrl:.4f}")
     print(f"curve_vctrl_v = {vlock:.4f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"model_band and model_trim_code are the start that the band search, pump trim and band move of rtl/ "
+          f"reach at N={RATIO} on this bench's ring runs, taking in every window the count that the counter holds "
+          "most often, and model_lock_vctrl_v is that band's 4.0 GHz point on those runs. curve_vctrl_v and "
+          "kvco_ghz_per_v come from the band's tuning curve run.")
 
     # worst pump seed at the code, near the lock voltage
     seed, worst = mismatch.worst_seed(corner, code, corner.work, vctrl=vlock)
@@ -432,7 +473,7 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
     pump = blockdecks.pump_currents(die, [code])[code]
     filter_parts = model_fit.filter_values(die.cells, die.header)
     predicted = force_offset(voltages, frequencies, corner.vdd)
-    gain = align_gain(kvco, pump, filter_parts, model_reset, predicted)
+    gain = align_gain(kvco, pump, filter_parts, pfd_reset, predicted)
     print(f"force_offset_mhz = {predicted / 1e6:.4f}")
     print(f"align_gain_cycles = {gain}")
 
@@ -502,6 +543,14 @@ def write_errors(corner, times, errors):
 # ----------------------------------------------------------------------------
 # Blocks
 # ----------------------------------------------------------------------------
+def fit_model(corner, ring_data, unwanted, pump, pfd, divider):
+    """Model parameters fitted from the corner's block runs, also written to its work folder."""
+    params = model_fit.parameters(corner.name, corner.vdd, corner.header, corner.cells, ring_data, unwanted,
+                                  pump, pfd, divider)
+    model_fit.write_parameters(params, corner.work / "model_params.json")
+    return params
+
+
 def run_blocks(corner):
     voltages, table = ring.ring_table(corner)
     print_figures(measure.band_figures(ring.band_rows(voltages, table)))
@@ -548,7 +597,6 @@ def run_blocks(corner):
 # ----------------------------------------------------------------------------
 # Trimmed loop at N = 16
 # ----------------------------------------------------------------------------
-RING_TABLES = ROOT / "rtl" / "ring_tables"
 TRIM_CELLS  = ["bias", "vco_stage", "d2s", "cp", "filter"]
 TRIM_TOPS   = ["vco"]
 
@@ -559,26 +607,13 @@ def run_trim(corner):
     pump = blockdecks.pump_currents(corner, blockdecks.CODES)
 
     # ring runs, started at the band of the committed table
-    table = RING_TABLES / f"{corner.name}.txt"
-    if not table.is_file():
-        raise BenchError(f"no ring table {table.name} to start the band runs from")
-    hint = calibration.hint_band(table.read_text(), table.name, F_TARGET)
+    hint = committed_hint(corner)
     voltages = ring.table_voltages(corner.vdd)
     rules = calibration.logic_rules()
     runs = []
-
-    # The table runs start at bands 0 and 16 and take even bands upward in
-    # vctrl. At ff a band's figures moved by up to 0.1% with the direction,
-    # so these runs take every band the same way.
-    def curves_for(bands):
-        runs.append(bands)
-        return ring.band_curves(corner, f"bands{len(runs)}", bands, reverse_first=bands[0] % 2 == 1)
-
-    starts, curves = calibration.calibrate(curves_for, hint, voltages, corner.vdd, RATIO, rules, F_REF)
-    print(f"ring runs: {' '.join(','.join(map(str, bands)) for bands in runs)} (committed table at band {hint})")
-    for band in sorted(curves):
-        print(f"ring band {band}: " + " ".join(f"{f / 1e9:.4f}" for f in curves[band]) + " GHz at "
-              + " ".join(f"{v:.4f}" for v in voltages) + " V")
+    starts, curves = calibration.calibrate(band_runs(corner, runs), hint, voltages, corner.vdd, RATIO, rules,
+                                           F_REF)
+    print_runs(runs, hint, voltages, curves)
 
     # loop at each start's lock point
     filter_parts = model_fit.filter_values(corner.cells, corner.header)

@@ -483,9 +483,19 @@ delay and dac_bridge models with 20 ps edges. Each output that drives the
 top reaches it through one bench inverter on the bench supply, so power is
 still read from the analog supply alone.
 
-The band and trim code are those of the model's cold start at N = 16. The
-bench fits the model from its own ring table, pump, PFD and divider runs at
-the corner, as the blocks bench does, because benches share no results. A
+The band and trim code are the start that the logic reaches at N = 16 on
+the bench's own ring runs at the corner. As in the trim bench (section 6.6),
+a stepped ring run takes the band that ``rtl/ring_tables`` names for the
+corner and its two neighbours, and more bands if the search leaves them. The
+logic's band search, pump trim and band move, with the windows, targets and
+trim constant read from ``rtl/``, are then applied to the counts of those
+curves. A window of c divider periods holds the whole count above c with a
+chance equal to the fraction of c, so in every window the bench takes the
+nearer whole count, the one that the counter holds most often, and one start
+is left. The lock voltage is the 4.0 GHz point of that band's curve, and the
+PFD deck gives the reset pulse for the choice of the start gain. These runs
+take 0.5 to 0.8 CPU minutes a corner, where the model's cold start that gave
+the start before took 5.0 to 9.6 (``doc/notes/loop-start-cost.md``). A
 short fixed sequence of register writes after reset then sets manual band and
 trim with the override bit. vctrl and the filter's integrating node start at
 0.50·vdd, where the logic holds them with force_mid through its PRESET state.
@@ -545,7 +555,7 @@ are listed in the table below.
      - tt
      - ss
      - ff
-   * - Band and trim code of the model's cold start
+   * - Band and trim code of the start, from the model's cold start in this run
      - 12, 13
      - 12, 17
      - 15, 19

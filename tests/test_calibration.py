@@ -100,6 +100,36 @@ def test_count_choices_of_a_bad_count_fail(count):
         calibration.count_choices(count)
 
 
+@pytest.mark.parametrize("count, likely", [(126.19, 126), (126.5, 127), (126.51, 127), (129.96, 130),
+                                           (1072.49, 1072), (0.6, 1)])
+def test_likely_count_known_answers(count, likely):
+    assert calibration.likely_count(count) == [likely]
+
+
+@pytest.mark.parametrize("count", [float("nan"), float("inf"), -126.19, 0.0, "126.19", None])
+def test_likely_count_of_a_bad_count_fails(count):
+    with pytest.raises(BenchError, match="not a positive number"):
+        calibration.likely_count(count)
+
+
+def counter_holds(count, phases=1000):
+    """Whole counts of divider edges in a window of count periods, over evenly spread phases."""
+    held = [sum(1 for edge in range(int(count) + 2) if 0 <= edge + phase / phases < count) for phase in range(phases)]
+    return {value: held.count(value) for value in set(held)}
+
+
+@pytest.mark.parametrize("count", [126.19, 126.4, 126.6, 129.96, 1072.49, 1072.51, 973.16])
+def test_likely_count_is_the_count_held_most_often(count):
+    held = counter_holds(count)
+    assert sorted(held) == [math.floor(count), math.floor(count) + 1]
+    assert calibration.likely_count(count) == [max(held, key=held.get)]
+
+
+def test_likely_count_is_one_of_the_choices():
+    for count in [0.6 + 0.37 * index for index in range(3000)]:
+        assert calibration.likely_count(count)[0] in calibration.count_choices(count)
+
+
 @pytest.mark.parametrize("gain, code", [(90, 16), (111, 13), (85, 17), (74, 19), (180, 8), (46, 31), (1500, 1)])
 def test_trim_code_known_answers(gain, code):
     assert calibration.trim_code(gain, RULES) == code
@@ -151,6 +181,20 @@ def test_search_keeps_both_bands_of_a_near_tie():
     # the ff bands 13 to 15 of the trim bench, 1.81 and 1.96 counts from the target
     assert calibration.search(middles([3.8123, 3.9435, 4.0614], 13), 16, RULES, F_REF) == ([14, 15], None)
     assert calibration.search(middles([3.90, 3.9375, 4.0625], 10), 16, RULES, F_REF) == ([11, 12], None)
+
+
+@pytest.mark.parametrize("values, kept", [
+    # counts 126.19 and 129.96, held as 126 and 130: equally near, the upper band
+    ([3.8123, 3.9435, 4.0614], [15]),
+    # counts 126.60 and 129.96, held as 127 and 130: the lower band
+    ([3.8123, 3.9563, 4.0614], [14]),
+    # counts 126.40 and 129.40, held as 126 and 129: the upper band
+    ([3.8123, 3.9500, 4.0438], [15]),
+    # counts 126.60 and 129.40, held as 127 and 129: a tie, the upper band
+    ([3.8123, 3.9563, 4.0438], [15]),
+])
+def test_search_on_likely_counts_keeps_one_band(values, kept):
+    assert calibration.search(middles(values, 13), 16, RULES, F_REF, calibration.likely_count) == (kept, None)
 
 
 def test_search_runs_a_lower_band_when_the_lowest_can_pass():
@@ -251,6 +295,24 @@ def test_start_moves_a_fast_band_down_once():
     assert starts == [calibration.Start(11, 13, -1), calibration.Start(11, 14, -1)]
 
 
+def test_likely_start_at_the_hint():
+    record = []
+    starts, _ = calibration.calibrate(fake_runs(record), 12, VOLTAGES, VDD, 16, RULES, F_REF,
+                                      calibration.likely_count)
+    # counts 1085.44 and 977.92, held as 1085 and 978, gain 107
+    assert starts == [calibration.Start(12, 13, 0)]
+    assert record == [[11, 12, 13]]
+
+
+# gains of 1126 - 1021 = 105 and 978 - 870 = 108 counts
+@pytest.mark.parametrize("table, start", [(SLOW_BAND, calibration.Start(13, 14, 1)),
+                                          (FAST_BAND, calibration.Start(11, 13, -1))])
+def test_likely_start_moves_the_band_once(table, start):
+    starts, _ = calibration.calibrate(table_runs([], table), 12, VOLTAGES, VDD, 16, RULES, F_REF,
+                                      calibration.likely_count)
+    assert starts == [start]
+
+
 def test_a_band_that_moves_twice_fails():
     table = dict(SLOW_BAND)
     table[13] = [4.45, 4.35, 4.20, 4.05, 4.00]
@@ -277,7 +339,7 @@ def trim_bench(monkeypatch, tmp_path, name="tt", pump_scale=1.0, slope=2.5e9):
     import ring
 
     tables = tmp_path / "tables"
-    tables.mkdir()
+    tables.mkdir(parents=True)
     shutil.copy(CASES / "ring_middle_good.txt", tables / "tt.txt")
     monkeypatch.setattr(pll_bench, "RING_TABLES", tables)
     monkeypatch.setattr(pll_bench.blockdecks, "pump_currents", lambda corner, codes: {
@@ -333,3 +395,66 @@ def test_trim_bench_follows_the_pump(monkeypatch, tmp_path, capsys):
 def test_trim_bench_without_a_committed_table_fails(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="no ring table"):
         trim_bench(monkeypatch, tmp_path, name="nokit")
+
+
+# ----------------------------------------------------------------------------
+# Loop start
+# ----------------------------------------------------------------------------
+def loop_start(monkeypatch, tmp_path, table="ring_middle_good.txt", name="tt", slope=2.5e9):
+    import pll_bench
+    import ring
+
+    tables = tmp_path / "tables"
+    tables.mkdir(parents=True)
+    shutil.copy(CASES / table, tables / "tt.txt")
+    monkeypatch.setattr(pll_bench, "RING_TABLES", tables)
+    monkeypatch.setattr(pll_bench.blockdecks, "pfd", lambda corner: {"pfd_reset_s": 40e-12})
+    runs = []
+
+    def band_curves(corner, run, bands, reverse_first):
+        runs.append((run, bands, reverse_first))
+        return {band: [4.0e9 + 0.3e9 * (band - 12) - slope * (v - 0.35) for v in VOLTAGES] for band in bands}
+
+    monkeypatch.setattr(ring, "band_curves", band_curves)
+    corner = SimpleNamespace(name=name, vdd=VDD, work=tmp_path, cells="", header="")
+    return pll_bench.loop_start(corner), runs
+
+
+def test_loop_start_known_answer(monkeypatch, tmp_path):
+    # counts 1068.8 and 979.2, held as 1069 and 979, gain 90
+    (start, vlock, reset), runs = loop_start(monkeypatch, tmp_path)
+    assert start == calibration.Start(12, 16, 0)
+    assert vlock == pytest.approx(0.35, abs=1e-6)
+    assert reset == 40e-12
+    assert runs == [("bands1", [11, 12, 13], True)]
+
+
+def test_loop_start_takes_the_likely_code_of_two(monkeypatch, tmp_path, capsys):
+    # counts 1067.72 and 980.28, held as 1068 and 980, gain 88; the trim
+    # bench also allows gains of 86 to 90 and code 17
+    (start, _, _), _ = loop_start(monkeypatch, tmp_path, slope=2.44e9)
+    assert start == calibration.Start(12, 16, 0)
+    assert "loop start N=16: band 12 trim 16 moved 0 counts 1068/980 (unrounded 1067.72/980.28)" in \
+        capsys.readouterr().out
+
+
+def test_loop_start_is_among_the_trim_bench_starts(monkeypatch, tmp_path, capsys):
+    found = []
+    for slope in (2.2e9, 2.44e9, 2.5e9, 3.1e9):
+        (start, _, _), _ = loop_start(monkeypatch, tmp_path / f"loop{slope:g}", slope=slope)
+        trim_bench(monkeypatch, tmp_path / f"trim{slope:g}", slope=slope)
+        lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("trim N=16:")]
+        codes = {int(line.split()[5]) for line in lines}
+        assert start.code in codes
+        found.append(start.code)
+    assert found == sorted(found, reverse=True) and len(set(found)) > 2
+
+
+def test_loop_start_without_a_committed_table_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="no ring table"):
+        loop_start(monkeypatch, tmp_path, name="nokit")
+
+
+def test_loop_start_from_a_garbled_table_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError):
+        loop_start(monkeypatch, tmp_path, table="ring_middle_garbled.txt")

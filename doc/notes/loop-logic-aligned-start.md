@@ -1,6 +1,6 @@
 # Loop under the logic from an aligned start
 
-The loop deck keeps the logic's own sequence: band and trim from the model's cold start, vctrl and the filter's integrating node at the middle force level until the logic lifts hold. Where the logic stops the ring for the release, the control block reads the divider period at the force level. It stops again on the counter's early div edge after the restart and moves the reference, so that the first comparison starts from
+The loop deck keeps the logic's own sequence: band and trim from the start that the logic reaches on the bench's ring runs (the model's cold start when the runs below were made, doc/notes/loop-start-cost.md), vctrl and the filter's integrating node at the middle force level until the logic lifts hold. Where the logic stops the ring for the release, the control block reads the divider period at the force level. It stops again on the counter's early div edge after the restart and moves the reference, so that the first comparison starts from
 
     first error = align + gain x (divider period - 4 ns)
 

@@ -39,3 +39,5 @@ The loop deck now starts the first comparison ahead along the ring's drift at th
 | 0bcb12b | ff | 3 ps | 329.8 ns | 5.03 s | 36.8 min | figures |
 
 The runs are 44% shorter at tt, 35% at ss and 39% at ff, and every lock check now passes at every corner. The cost per ns rose with the load of the machine rather than with the deck, so the bench saved 30% at tt. Outside the loop run the bench spends about 6 CPU minutes at tt and ss (the model's cold start, the tuning curve, ten pump decks for the seed search and the pump at the code) and about 9 at ff. Under this load no corner meets the 15 CPU minutes a corner that CI's budget needs. At the 2.44 s per ns of the 70 ns probe above, the tt loop run would cost about 10 minutes, but no run on a quiet machine was made. At ff the 3 ps step and the 63 MHz offset of the ring at the force level keep the run near 330 ns.
+
+The loop bench no longer runs the model's cold start. Its start now comes from the trim bench's ring runs near the committed table's band, which took 0.5 to 0.8 CPU minutes a corner where the cold start took 5.0 to 9.6 (doc/notes/loop-start-cost.md).
