@@ -59,11 +59,29 @@ model-params: $(VENV)/ready
 	$(PYTHON) model/run_model.py typical --fit $(BUILD)/blocks/tt/model_params.json > model/params_typical.json
 
 # Ring tables at the middle force level and the logic's band count ranges.
-# Needs `make blocks` at tt, ss and ff first.
+# Needs `make blocks` at tt, ss and ff and `make crossings` first. Each table
+# is written to a part file first, so a missing run leaves the old one.
+CROSSING_FOLDERS := ss-cold=ss_temp_-40.0_vdd_0.665 ff-hot-low=ff_temp_125.0_vdd_0.665 \
+                    ss-passives-low=ss_cscale_0.8_rscale_0.8 ff-passives-high=ff_cscale_1.2_rscale_1.2
+CROSSING_VDD     := ss-cold=0.665 ff-hot-low=0.665 ss-passives-low=0.665 ff-passives-high=0.735
+TABLE_CROSSINGS  := $(patsubst %=,%,$(foreach pair,$(CROSSING_VDD),$(word 1,$(subst =, ,$(pair)))))
+
+# ring_table NAME LABEL VDD BANDS_TXT
+define RING_TABLE
+ring_table() { \
+	$(PYTHON) benches/ring.py middle "$$2" $$3 $$4 > rtl/ring_tables/$$1.part && \
+	mv rtl/ring_tables/$$1.part rtl/ring_tables/$$1.txt || { rm -f rtl/ring_tables/$$1.part; exit 1; }; \
+}
+endef
+
 band-table: $(VENV)/ready
-	$(PYTHON) benches/ring.py middle tt 0.70 $(BUILD)/blocks/tt/bands.txt > rtl/ring_tables/tt.txt
-	$(PYTHON) benches/ring.py middle ss 0.665 $(BUILD)/blocks/ss/bands.txt > rtl/ring_tables/ss.txt
-	$(PYTHON) benches/ring.py middle ff 0.735 $(BUILD)/blocks/ff/bands.txt > rtl/ring_tables/ff.txt
+	@$(RING_TABLE); set -e; \
+	ring_table tt tt 0.70 $(BUILD)/blocks/tt/bands.txt; \
+	ring_table ss ss 0.665 $(BUILD)/blocks/ss/bands.txt; \
+	ring_table ff ff 0.735 $(BUILD)/blocks/ff/bands.txt; \
+	$(foreach crossing,$(TABLE_CROSSINGS),ring_table $(crossing) "$(crossing) ($($(crossing)))" \
+		$(patsubst $(crossing)=%,%,$(filter $(crossing)=%,$(CROSSING_VDD))) \
+		$(WIRES)/blocks-$(crossing)/signoff/spec/blocks/$(patsubst $(crossing)=%,%,$(filter $(crossing)=%,$(CROSSING_FOLDERS)))/bands.txt;)
 	$(PYTHON) rtl/band_limits.py table
 	$(PYTHON) rtl/band_limits.py header
 

@@ -109,8 +109,8 @@ def trim_code(gain, rules):
 
 def band_move(count_lo, count_hi, rules):
     """lock_point.sv's move: +1 when the counts extrapolate short of the
-    target at 0.30 of vdd, -1 when the count at 0.60 of vdd passes it."""
-    if 3 * count_lo - count_hi < 2 * rules.lock_target:
+    target at 0.35 of vdd, -1 when the count at 0.60 of vdd passes it."""
+    if 5 * count_lo - count_hi < 4 * rules.lock_target:
         return 1
     if count_hi > rules.lock_target:
         return -1

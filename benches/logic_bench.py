@@ -18,6 +18,9 @@ sys.path.insert(0, str(ROOT / "model"))
 import run_model  # noqa: E402
 from run_model import ModelError  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from rtl import band_limits  # noqa: E402
+
 RESET_TEST = ROOT / "tests" / "rtl" / "run_reset_test.py"
 WORKERS = 2
 
@@ -38,6 +41,7 @@ LONG_LOSS_LEAK_A = 100e-9
 
 # fault causes in the logic's register
 CAUSES = {0: "no cause", 1: "count out of range three times", 2: "gain", 3: "reach", 4: "no lock"}
+RANGE, REACH = 1, 3
 
 
 class Case:
@@ -73,6 +77,26 @@ def top_band_hz(params):
     return row[-1]
 
 
+def search_causes(params, ratio, scale, table):
+    """Fault causes that a search of a ring scaled from the typical one can
+    end in, when no band reaches the target: range where a band's count
+    falls outside its range, reach where every band passes. The logic's
+    count lies within one of the unrounded count, so a count within one of
+    a limit allows both."""
+    volts = params["vctrl_v"]
+    column = min(range(len(volts)), key=lambda k: abs(volts[k] - params["force_v"][1]))
+    causes = set()
+    for band in range(len(params["freq_hz"])):
+        count = (band_limits.WINDOW * scale * params["freq_hz"][band][column]
+                 / (ratio * params["f_ref_hz"]))
+        low, high = band_limits.count_range(*table[band], ratio)
+        if count < low - 1 or count > high + 1:
+            return causes | {RANGE}
+        if count < low + 1 or count > high - 1:
+            causes.add(RANGE)
+    return causes | {REACH}
+
+
 def ns(seconds):
     return f"{seconds * 1e9:.1f} ns" if seconds >= 0 else "none"
 
@@ -105,13 +129,15 @@ def check_cold(params, ratio):
     return check
 
 
-def check_fault(expect):
+def check_fault(expect, causes):
     def check(f):
         misses = []
         if f["lock_seen"]:
             misses.append("lock shown")
         if not f["fault_seen"]:
             misses.append("no fault")
+        elif int(f["fault_cause"]) not in causes:
+            misses.append("cause not " + " or ".join(CAUSES[code] for code in sorted(causes)))
         if f["lor_rises"]:
             misses.append("lor rose")
         cause = CAUSES.get(int(f["fault_cause"]), f"code {int(f['fault_cause'])}")
@@ -225,8 +251,9 @@ def check_slip(f):
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
-def cases(params):
+def cases(params, rtl_dir=run_model.RTL):
     listed = []
+    table = band_limits.read_table((Path(rtl_dir) / "band_table.txt").read_text())
 
     # cold start
     for ratio in run_model.RATIOS:
@@ -236,22 +263,26 @@ def cases(params):
     # rejects the ring three times and raises fault before any lock
     for scale, label in ((0.5, "half"), (2.0, "double")):
         listed.append(Case(f"cold_start_ring_{label}",
-                           check_fault(f"ring at {scale}x typical, expected fault with lor low"),
+                           check_fault(f"ring at {scale}x typical, expected fault with lor low", {RANGE}),
                            ring_scale=scale))
 
     # wrong mode
     for starts in (1, 2):
         listed.append(Case(f"wrong_mode_{starts}", check_wrong_mode(starts), wrong_starts=starts))
-    listed.append(Case("wrong_mode_all", check_fault("three starts in the unwanted mode, expected fault"),
+    listed.append(Case("wrong_mode_all", check_fault("three starts in the unwanted mode, expected fault", {RANGE}),
                        wrong_starts=99))
 
-    # search that cannot succeed, at N = 18
+    # search that cannot succeed, at N = 18: a ring slower than every band's
+    # range is rejected by the search, and one that passes every range must
+    # end in the reach check, never in a released loop
     top = top_band_hz(params)
     for miss in MISSES:
-        scale = target_hz(params, 18) * (1.0 - miss) / top
+        scale = round(target_hz(params, 18) * (1.0 - miss) / top, 6)
+        causes = search_causes(params, 18, scale, table)
         listed.append(Case(f"out_of_reach_{round(miss * 100)}pct",
-                           check_fault(f"top band {miss:.0%} short of 4.5 GHz (ring x{scale:.3f}), expected fault"),
-                           ratio=18, ring_scale=round(scale, 6)))
+                           check_fault(f"top band {miss:.0%} short of 4.5 GHz (ring x{scale:.3f}), expected fault",
+                                       causes),
+                           ratio=18, ring_scale=scale))
 
     # loss of reference
     # In lock the stop phase moves only the last, cut reference pulse, so the
@@ -354,7 +385,11 @@ def main(argv=None):
         return 1
     print(f"build: verilator {seconds:.1f} s" if seconds else "build: verilator model up to date")
 
-    listed = cases(params)
+    try:
+        listed = cases(params, args.rtl)
+    except (OSError, band_limits.TableError) as error:
+        print(f"logic_bench: {error}", file=sys.stderr)
+        return 1
     if args.only:
         wanted = set(args.only.split(","))
         listed = [case for case in listed if case.name in wanted]

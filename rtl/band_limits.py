@@ -12,8 +12,10 @@ BANDS = 32
 RATIOS = (12, 14, 16, 18)
 REFERENCE_GHZ = 0.25
 WINDOW = 128
-MARGIN = 0.15          # the crossings lie outside the three corners
+MARGIN = 0.10          # wire loads, mismatch and settling outside the tables
 COUNT_BITS = 10
+REJECTED_SCALES = (0.5, 2.0)
+TYPICAL = "tt"
 
 HERE = Path(__file__).resolve().parent
 
@@ -106,6 +108,22 @@ def count_range(f_min, f_max, ratio):
     return low, high
 
 
+def rejection_misses(ranges, typical):
+    """Bands and ratios whose range would take the typical ring at a scale
+    of REJECTED_SCALES, or a ring that makes no edge."""
+    misses = []
+    for band in range(BANDS):
+        for ratio in RATIOS:
+            low, high = count_range(*ranges[band], ratio)
+            if low < 1:
+                misses.append(f"band {band} at N = {ratio} takes a count of 0")
+            for scale in REJECTED_SCALES:
+                count = WINDOW * scale * typical[band] / (ratio * REFERENCE_GHZ)
+                if low - 1 < count < high + 1:
+                    misses.append(f"band {band} at N = {ratio} takes the ring at {scale} times {TYPICAL}")
+    return misses
+
+
 def header(ranges, source):
     width = COUNT_BITS
     lines = [
@@ -160,6 +178,10 @@ def main(argv=None):
             out = args.out or HERE / "band_table.txt"
         else:
             ranges = read_table(args.table.read_text())
+            typical = read_corner((HERE / "ring_tables" / f"{TYPICAL}.txt").read_text(), TYPICAL)
+            misses = rejection_misses(ranges, typical)
+            if misses:
+                raise TableError("; ".join(misses))
             text = header(ranges, f"rtl/{args.table.name}")
             out = args.out or HERE / "band_limits.svh"
     except (OSError, TableError) as error:

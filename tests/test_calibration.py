@@ -121,6 +121,7 @@ def test_gain_outside_the_logic_range_fails(gain):
 
 @pytest.mark.parametrize("low, high, move", [
     (1072.3, 960.4, 0), (1000, 960, 1), (1150, 1030, -1), (1030, 1150, 1), (1024, 1024, 0),
+    (1005, 950, 1), (954, 801, 1), (1010, 950, 0),
 ])
 def test_band_move_known_answers(low, high, move):
     assert calibration.band_move(low, high, RULES) == move
@@ -224,16 +225,17 @@ def table_runs(record, table):
 
 
 # GHz at VOLTAGES. Band 12 is nearer the target at force_mid but extrapolates
-# short of it at 0.30 of vdd, and band 13 reaches.
+# short of it at 0.35 of vdd, and band 13 reaches.
 SLOW_BAND = {
     11: [3.54, 3.49, 3.45, 3.30, 3.25],
     12: [3.94, 3.89, 3.85, 3.70, 3.65],
     13: [4.50, 4.40, 4.25, 3.99, 3.95],
 }
 
-# Band 12 passes the target at force_mid and still passes it at 0.60 of vdd.
+# Band 12 passes the target at force_mid and still passes it at 0.60 of vdd,
+# and band 11 reaches it above 0.20 V.
 FAST_BAND = {
-    11: [3.95, 3.82, 3.60, 3.40, 3.35],
+    11: [4.15, 3.95, 3.75, 3.53, 3.48],
     12: [4.45, 4.30, 4.03, 4.02, 4.00],
     13: [4.80, 4.60, 4.40, 4.30, 4.20],
 }
@@ -249,6 +251,15 @@ def test_start_moves_a_slow_band_up_once():
 def test_start_moves_a_fast_band_down_once():
     starts, _ = calibration.calibrate(table_runs([], FAST_BAND), 12, VOLTAGES, VDD, 16, RULES, F_REF)
     assert starts == [calibration.Start(11, 13, -1), calibration.Start(11, 14, -1)]
+
+
+def test_a_band_moved_down_that_falls_short_at_the_window_end_fails():
+    # Band 11 reads 3.95 GHz at 0.20 V, short of 4.0 GHz, while a line
+    # through its counts at 0.40 and 0.60 of vdd passes 4.0 GHz at 0.30 of vdd.
+    table = dict(FAST_BAND)
+    table[11] = [3.95, 3.82, 3.60, 3.40, 3.35]
+    with pytest.raises(BenchError, match="miss the target"):
+        calibration.calibrate(table_runs([], table), 12, VOLTAGES, VDD, 16, RULES, F_REF)
 
 
 def test_a_band_that_moves_twice_fails():

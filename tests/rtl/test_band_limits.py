@@ -17,7 +17,9 @@ from band_limits import (  # noqa: E402
     header,
     main,
     measured_table,
+    read_corner,
     read_table,
+    rejection_misses,
 )
 
 CASES = ROOT / "tests" / "cases"
@@ -33,16 +35,16 @@ def committed_corners():
 # ----------------------------------------------------------------------------
 
 def test_band_15_at_16():
-    # 128 * 3.22 / 4 * 0.85 = 87.6 and 128 * 4.62875 / 4 * 1.15 = 170.3
-    assert count_range(3.22, 4.62875, 16) == (87, 171)
+    # 128 * 3.22 / 4 * 0.90 = 92.7 and 128 * 4.62875 / 4 * 1.10 = 162.9
+    assert count_range(3.22, 4.62875, 16) == (92, 163)
 
 
 def test_range_scales_with_ratio():
     low_12, high_12 = count_range(3.0, 4.0, 12)
     low_18, high_18 = count_range(3.0, 4.0, 18)
     assert low_12 > low_18 and high_12 > high_18
-    assert (low_12, high_12) == (108, 197)
-    assert (low_18, high_18) == (72, 131)
+    assert (low_12, high_12) == (115, 188)
+    assert (low_18, high_18) == (76, 126)
 
 
 def test_header_row_order():
@@ -55,6 +57,38 @@ def test_header_row_order():
         low, high = count_range(*ranges[15], ratio)
         expected += [high, low]
     assert values == expected
+
+
+def test_committed_ranges_reject_half_double_and_dead_rings():
+    ranges = read_table((ROOT / "rtl" / "band_table.txt").read_text())
+    typical = read_corner((RING_TABLES / "tt.txt").read_text(), "tt")
+    assert rejection_misses(ranges, typical) == []
+
+
+def test_range_that_takes_a_half_ring_is_a_miss():
+    typical = {band: 2.0 + 0.1 * band for band in range(32)}
+    wide = {band: (0.5 * value, value) for band, value in typical.items()}
+    misses = rejection_misses(wide, typical)
+    assert any("0.5 times" in miss for miss in misses)
+    assert not any("2.0 times" in miss for miss in misses)
+    narrow = {band: (value, value) for band, value in typical.items()}
+    assert rejection_misses(narrow, typical) == []
+
+
+def test_range_that_takes_a_double_ring_is_a_miss():
+    typical = {band: 2.0 + 0.1 * band for band in range(32)}
+    wide = {band: (value, 2.0 * value) for band, value in typical.items()}
+    misses = rejection_misses(wide, typical)
+    assert any("2.0 times" in miss for miss in misses)
+    assert not any("0.5 times" in miss for miss in misses)
+
+
+def test_header_fails_when_the_ranges_take_a_half_ring(tmp_path):
+    lines = ["band f_min f_max"] + [f"{band} 1.0 6.0" for band in range(32)]
+    (tmp_path / "wide.txt").write_text("\n".join(lines) + "\n")
+    out = tmp_path / "out.svh"
+    assert main(["header", "--table", str(tmp_path / "wide.txt"), "--out", str(out)]) != 0
+    assert not out.exists()
 
 
 def test_committed_header_matches_table():
