@@ -761,11 +761,17 @@ figures name the run that gave them.
        model's cold start at N = 12 ends in fault and no model row is
        printed there.
      - Medium
-     - Not fixed. Ranges widened to the crossing ring tables made the logic
-       case out_of_reach_2pct end without a fault, so the ranges and the
-       reach check must be drawn again together.
-     - ``make crossings`` on commit de4ae2f (doc/notes/crossing-runs.md).
-       Pending as the four crossing rows.
+     - The ranges are taken over the corners and the four crossing ring
+       tables with a 10% margin, and the generator fails unless they reject
+       the typical ring at half and double speed and a dead ring. The lock
+       point check extrapolates to 0.35 of vdd instead of 0.30, because the
+       flattening curves had let a top band 2% short pass as reaching and
+       the loop ran to the rail. At ff, 0.665 V and 125 °C the cold start
+       at N = 12 still ends in fault, now with cause gain on band 0.
+     - Logic bench cases out_of_reach_2pct (cause reach),
+       cold_start_ring_half and cold_start_ring_double (cause range),
+       tests/rtl/test_band_limits.py, and ``make crossings`` on commit
+       b7d08f4 (doc/notes/band-search-crossings.md).
    * - 62
      - At ff with rscale and cscale at 1.2 each ring band falls steeply from
        0.20 to 0.37 V and then flattens, so the trim bench's starts count

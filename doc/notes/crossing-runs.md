@@ -60,3 +60,7 @@ The band search rejects a count outside the band's expected range, and the range
 - ss-passives-low: 8.63 to 9.15 MHz and 54.3 deg.
 
 ff-passives-high misses all three rows: the bandwidth runs from 2.36 to 15.74 MHz and the margin is 48.2 deg. There, with rscale and cscale at 1.2, each ring band falls steeply from 0.20 to 0.37 V and then flattens. Band 12, for example, reads 3.94, 3.30, 2.74, 2.62 and 2.63 GHz at 0.200, 0.294, 0.3675, 0.441 and 0.45 V. The bands also step down in groups of four at 0.20 V: band 15 reads 3.83 GHz and band 16 4.38 GHz. Different starts therefore count gains from 1.04 to 5.24 GHz/V. The cause in the ring's tuning loads has not been found. The row stays pending as crossing_ff_passives_high.
+
+## Rerun on the count ranges of the crossings
+
+After the count ranges were drawn over the corners and the four crossing ring tables and the reach check was moved to 0.35 of vdd (doc/notes/band-search-crossings.md), `make crossings` was run again on commits b7d08f4 (ff) and a18b20b (ss). The model's cold start locked at every ratio at ss and -40 °C, at ss with the passives at 0.8 and at ff with the passives at 1.2. At ff, 0.665 V and 125 °C it still ends in fault at N = 12, now with cause gain, because band 0 counts a gain of 36 against the logic's least of 46. Only the run with ss devices and the passives at 0.8 went through every row, with jitter_ps = 2.33. The figures are in the note.
