@@ -213,6 +213,37 @@ def test_long_loss_needs_force_mid():
     assert not check(loss_figures(vctrl_return_v=0.30))[0]
 
 
+def middle_table(params, scale=1.0):
+    column = params["vctrl_v"].index(0.35)
+    return {band: (scale * row[column] / 1e9,) * 2 for band, row in enumerate(params["freq_hz"])}
+
+
+def test_search_causes_at_the_range_limits():
+    params = synthetic_params()
+    table = middle_table(params)
+    assert logic_bench.search_causes(params, 18, 1.0, table) == {logic_bench.REACH}
+    assert logic_bench.search_causes(params, 18, 0.5, table) == {logic_bench.RANGE}
+    assert logic_bench.search_causes(params, 18, 2.0, table) == {logic_bench.RANGE}
+    # at the margin's edge the logic's count may fall either side
+    edge = 1.0 - logic_bench.band_limits.MARGIN
+    assert logic_bench.search_causes(params, 18, edge, table) == {logic_bench.RANGE, logic_bench.REACH}
+
+
+def test_search_causes_from_one_band_out_of_range():
+    params = synthetic_params()
+    table = middle_table(params)
+    table[20] = (table[20][0] * 1.5, table[20][0] * 1.5)
+    assert logic_bench.search_causes(params, 18, 1.0, table) == {logic_bench.RANGE}
+
+
+def test_fault_check_takes_the_cause():
+    check = logic_bench.check_fault("top band short", {logic_bench.REACH})
+    assert check(loss_figures(lock_seen=0, fault_seen=1, fault_cause=3))[0]
+    assert not check(loss_figures(lock_seen=0, fault_seen=1, fault_cause=1))[0]
+    assert not check(loss_figures(lock_seen=0, fault_seen=0, fault_cause=0))[0]
+    assert not check(loss_figures(lock_seen=1, fault_seen=1, fault_cause=3))[0]
+
+
 def test_slip_check():
     assert logic_bench.check_slip(loss_figures(lock_seen=0, sim_time_s=40e-6))[0]
     assert not logic_bench.check_slip(loss_figures(lock_seen=1, sim_time_s=40e-6))[0]
