@@ -945,14 +945,23 @@ and loop benches ran at all three in the sign-off run.
 
 The crossings of the ranges that the three corners do not reach (slow and
 cold, fast and hot at low supply, and passives against transistors) ran
-outside CI through ``make crossings``, which records each run under
-build/wires. The tables below are generated from those runs by
-``benches/wire_table.py``. The blocks bench ran on commit 466beb3 and the
-gate bench on commit 46e3001, whose circuits are those of the sign-off run.
-The gate bench met its row at all four crossings. The blocks bench passed
-every row at none of them, and each failure stands on the pending list and
-in rows 38 to 41 and 54 of doc/design_review.rst. All figures come from the
-schematic, and the loop rows from the model fitted at the crossing.
+outside CI through ``make crossings CROSSING_BENCHES="blocks trim"``, which
+records each run under build/wires. The tables below are generated from
+those runs by ``benches/wire_table.py --benches blocks,trim --documents
+crossings``. The blocks bench ran on commits b7d08f4 (ff) and a18b20b (ss),
+and the trim bench on commit c0c2c54. Their circuits are those of the
+design, and the logic's count ranges are those drawn over the corners and
+these crossings (doc/notes/band-search-crossings.md).
+
+With ss devices and the passives at 0.8 the blocks bench met every row. At
+ss, 0.665 V and -40 °C it met every row it printed and stopped in the noise
+budget. At ff, 0.665 V and 125 °C the model's cold start at N = 12 ended in
+the gain fault, and at ff with the passives at 1.2 the highest bandwidth
+missed 15 MHz and the noise budget stopped. The trim bench met its rows at
+three crossings and missed them with the passives at 1.2. Each miss stands
+on the pending list and in rows 61 and 62 of doc/design_review.rst. The
+ring and pump rows come from the schematic, and the loop rows from the model
+fitted at the crossing.
 
 .. include:: crossings.rst
    :start-line: 6

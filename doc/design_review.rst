@@ -778,11 +778,16 @@ figures name the run that gave them.
        gains from 1.04 to 5.24 GHz/V, and the trimmed loop at N = 16 gives
        2.36 to 15.74 MHz and 48.2 deg.
      - High
-     - Not fixed; the cause in the ring's tuning loads is not found. The
-       other three crossings meet the trimmed loop's rows.
-     - ``make crossings CROSSING_BENCHES=trim`` on the circuits of commit
-       80faa77 (doc/notes/crossing-runs.md). Pending as
-       crossing_ff_passives_high.
+     - Not fixed after three attempts. The tuning devices carry a current
+       set by vdd - vctrl alone, 0.85 of the tail at 0.2 V there against
+       0.56 at ff. Feeding them from a degenerated pair whose tails follow
+       the bias met the trim rows there (10.94 to 11.49 MHz, 58.2 deg), but
+       the blocks bench at ff then stopped before its jitter row, so the
+       change is not kept. The other three crossings meet the trimmed
+       loop's rows.
+     - ``make crossings CROSSING_BENCHES=trim`` on commit c0c2c54 (doc/crossings.rst)
+       and the attempts of doc/notes/vco-tuning-passives-high.md. Pending
+       as crossing_ff_passives_high.
    * - 63
      - Every run folder ran the bias operating point, so the gate bench,
        whose netlist holds no bias cell, stopped at tt in CI and the

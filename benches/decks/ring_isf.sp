@@ -111,6 +111,9 @@ Cw3n    ph3n   0      {4*cwire}
 tran 0.1p $&t_stop $&t_start $&t_max uic
 set wr_singlescale
 set wr_vecnames
+* Twelve digits, since at eight a step of 0.1 fs at 88 ns printed one time
+* twice at ss.
+set numdgt=12
 wrdata ring.dat v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n) v(vbn) i(vddv)
 .endc
 .end

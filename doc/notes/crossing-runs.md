@@ -64,3 +64,5 @@ ff-passives-high misses all three rows: the bandwidth runs from 2.36 to 15.74 MH
 ## Rerun on the count ranges of the crossings
 
 After the count ranges were drawn over the corners and the four crossing ring tables and the reach check was moved to 0.35 of vdd (doc/notes/band-search-crossings.md), `make crossings` was run again on commits b7d08f4 (ff) and a18b20b (ss). The model's cold start locked at every ratio at ss and -40 °C, at ss with the passives at 0.8 and at ff with the passives at 1.2. At ff, 0.665 V and 125 °C it still ends in fault at N = 12, now with cause gain, because band 0 counts a gain of 36 against the logic's least of 46. Only the run with ss devices and the passives at 0.8 went through every row, with jitter_ps = 2.33. The figures are in the note.
+
+The tuning loads were then fed, in three attempts, from a pair whose tails follow the bias (doc/notes/vco-tuning-passives-high.md). With the third the trim bench at ff with the passives at 1.2 gave 10.94 to 11.49 MHz and 58.2 deg and the other three crossings still met the trimmed loop's rows, but the blocks bench at ff stopped before its jitter row, so none of the attempts is kept and the row stays pending.
