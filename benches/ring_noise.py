@@ -8,6 +8,7 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -108,6 +109,18 @@ STEP_SETTLE = 2.0
 STEP_CYCLES = 3.0
 STEP_RAMP = 10e-12
 STEP_LINEARITY = 0.05
+
+# At ss, 0.665 V and -40 C the crossings of a settled ring scatter 3 to 4 fs
+# about their grid at 150 steps a cycle and below 1.2 fs at 300, from two to
+# nine cycles after a step (doc/notes/noise-step-settling.md). A run whose
+# window fails its grid check is made again with twice the settling and half
+# the step, so either cause is mended, and a run that passes first is the
+# only run.
+STEP_TRIES = 3
+
+# The kick run's lead-in at ss, 0.665 V and -40 C scatters 3.5 fs at 150
+# steps a cycle. Its one retry at 300 steps doubles the kick run's CPU.
+KICK_TRIES = 2
 STEPPED = [("base", 0, 0), ("vbn+", 1, 0), ("vbn-", -1, 0), ("vctrl+", 0, 1), ("vctrl-", 0, -1)]
 
 # ----------------------------------------------------------------------------
@@ -175,6 +188,10 @@ class NodeRecord:
 # ----------------------------------------------------------------------------
 # Crossing grid
 # ----------------------------------------------------------------------------
+class WindowScatter(MeasureError):
+    """Crossings lie further from their grid than a settled ring's."""
+
+
 def crossing_record(data):
     """(times, kinds) of the ring's eight differential crossings in time
     order. Kind 2k is stage k rising and 2k+1 stage k falling."""
@@ -353,11 +370,11 @@ def check_settled(shifts, spread):
     """Raise where a window's crossings disagree by more than the numerical
     scatter and a small share of the kick's shift."""
     if spread[0] > LEAD_TOLERANCE:
-        raise MeasureError(f"lead-in crossings scatter {spread[0] * 1e15:.2f} fs, the ring has not settled")
+        raise WindowScatter(f"lead-in crossings scatter {spread[0] * 1e15:.2f} fs, the ring has not settled")
     allowed = SETTLE_TOLERANCE + SETTLE_SHARE * np.abs(shifts)
     worst = int(np.argmax(spread[1:] / allowed))
     if spread[1 + worst] > allowed[worst]:
-        raise MeasureError(
+        raise WindowScatter(
             f"kick {worst}: settled crossings scatter {spread[1 + worst] * 1e15:.2f} fs "
             f"against a shift of {shifts[worst] * 1e15:.2f} fs, not settled")
 
@@ -575,9 +592,9 @@ def six_digits_up(value):
     return math.ceil(value / 10.0 ** exponent) * 10.0 ** exponent
 
 
-def max_step(period):
-    """The largest step giving STEPS_PER_CYCLE steps a cycle, in whole fs."""
-    return math.floor(period / STEPS_PER_CYCLE * 1e15) * 1e-15
+def max_step(period, steps=STEPS_PER_CYCLE):
+    """The largest step giving steps a cycle, in whole fs."""
+    return math.floor(period / steps * 1e15) * 1e-15
 
 
 def held_lines(point):
@@ -670,14 +687,14 @@ def lock_vbn(data, period, t_from):
     return mean_level(data["time"], data["v(vbn)"], t_to - cycles * period, t_to)
 
 
-def step_windows(vbn, vctrl, period, first):
-    """The windows of the stepped run, one for each level of STEPPED. The
-    base window needs no settling, because the ring has held its levels
-    since the start."""
+def step_windows(vbn, vctrl, period, first, settle=STEP_SETTLE):
+    """The windows of the stepped run, one for each level of STEPPED, each
+    read settle cycles after its step. The base window needs no settling,
+    because the ring has held its levels since the start."""
     windows = []
     start = first
     for label, vbn_sign, vctrl_sign in STEPPED:
-        read_from = start + (STEP_SETTLE * period if windows else 0.0)
+        read_from = start + (settle * period if windows else 0.0)
         end = read_from + STEP_CYCLES * period
         windows.append(Window(label, vbn + vbn_sign * STEP_SIZES["vbn"], vctrl + vctrl_sign * STEP_SIZES["vctrl"],
                               start, read_from, end))
@@ -706,9 +723,38 @@ def window_frequency(times, kinds, period, window):
     one grid as closely as the lead-in of the kick run."""
     _, fitted, spread = grid(times, kinds, period, window.read_from, window.end)
     if spread > LEAD_TOLERANCE:
-        raise MeasureError(f"window {window.label}: crossings scatter {spread * 1e15:.2f} fs about their grid, "
-                           f"the ring has not settled {STEP_SETTLE:g} cycles after its step")
+        raise WindowScatter(f"window {window.label}: crossings scatter {spread * 1e15:.2f} fs about their grid, "
+                            "the ring has not settled")
     return 1.0 / fitted
+
+
+@dataclass(frozen=True)
+class Settling:
+    settle: float
+    steps: int
+    runs: int
+
+
+def settled_run(attempt, settle, tries=STEP_TRIES):
+    """(frequencies, Settling) of the first run whose windows all pass
+    their grid check.
+
+    attempt(settle, steps, number) makes run number with its windows read
+    settle cycles after their steps at steps a cycle, and returns the
+    frequencies of its windows. A run that fails a grid check is made again
+    with twice the settling and half the step. Any other fault stops at
+    once."""
+    if tries < 1:
+        raise MeasureError(f"{tries} tries")
+    steps = STEPS_PER_CYCLE
+    for number in range(1, tries + 1):
+        try:
+            return attempt(settle, steps, number), Settling(settle, steps, number)
+        except WindowScatter as error:
+            last = error
+        settle, steps = 2 * settle, 2 * steps
+    read = f" read {settle / 2:g} cycles after its step" if settle else ""
+    raise MeasureError(f"{last} in each of {tries} runs, the last{read} at {steps // 2} steps a cycle")
 
 
 def step_sensitivity(f_base, f_up, f_down, step, what, limit=STEP_LINEARITY):
@@ -745,28 +791,35 @@ def measure_sensitivities(corner, work, band, vctrl, period, vbn):
     from the header's vdd, so the supply takes a run at each sign, with vbn
     and vctrl held."""
     vbn = round(vbn, 6)
-    step = max_step(period)
-    windows = step_windows(vbn, vctrl, period, LEAD_FROM)
 
-    def stepped():
+    def folder(name, number):
+        return name if number == 1 else f"{name}_try{number}"
+
+    def stepped(settle, steps, number):
+        windows = step_windows(vbn, vctrl, period, LEAD_FROM, settle)
         t_stop = windows[-1].end
-        data = ring_run(corner, work, "ring_steps", band, vctrl, t_stop, SAVE_FROM, step, held_text(windows, t_stop))
+        data = ring_run(corner, work, folder("ring_steps", number), band, vctrl, t_stop, SAVE_FROM,
+                        max_step(period, steps), held_text(windows, t_stop))
         times, kinds = crossing_record(data)
         return {window.label: window_frequency(times, kinds, period, window) for window in windows}
 
-    def supply(sign, name):
+    # The supply runs have no step, so a retry only halves their time step.
+    def supply(sign, name, settle, steps, number):
         window = Window(f"vdd{name}", vbn, vctrl, 0.0, LEAD_FROM, LEAD_FROM + STEP_CYCLES * period)
         header = supply_header(corner.header, corner.vdd + sign * STEP_SIZES["vdd"])
-        data = ring_run(corner, work, f"ring_supply{name}", band, vctrl, window.end, SAVE_FROM, step,
-                        held_text([window], window.end), header)
+        data = ring_run(corner, work, folder(f"ring_supply{name}", number), band, vctrl, window.end, SAVE_FROM,
+                        max_step(period, steps), held_text([window], window.end), header)
         times, kinds = crossing_record(data)
         return {window.label: window_frequency(times, kinds, period, window)}
 
-    frequencies = {}
+    frequencies, settling = {}, {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(stepped), pool.submit(supply, 1, "+"), pool.submit(supply, -1, "-")]
-        for job in jobs:
-            frequencies.update(job.result())
+        jobs = {"steps": pool.submit(settled_run, stepped, STEP_SETTLE)}
+        for sign, name in ((1, "+"), (-1, "-")):
+            jobs[f"vdd{name}"] = pool.submit(settled_run, partial(supply, sign, name), 0.0)
+        for label, job in jobs.items():
+            found, settling[label] = job.result()
+            frequencies.update(found)
 
     # At ff the ring's frequency peaks about 5 mV above the nominal supply,
     # so the supply's two signs differ by a third there, and the supply,
@@ -777,29 +830,46 @@ def measure_sensitivities(corner, work, band, vctrl, period, vbn):
             frequencies["base"], frequencies[f"{node}+"], frequencies[f"{node}-"], STEP_SIZES[node], node,
             None if node == "vdd" else STEP_LINEARITY)
     return SimpleNamespace(vbn_v=vbn, vctrl_v=vctrl, base_hz=frequencies["base"], sensitivities=sensitivities,
-                           linearity=linearity)
+                           linearity=linearity, settling=settling)
+
+
+def settling_text(settling):
+    """How long the stepped run settled and how many runs each part took."""
+    steps = settling["steps"]
+    supply = [settling[label] for label in ("vdd+", "vdd-")]
+    return (f"stepped run read {steps.settle:g} cycles after each step at {steps.steps} steps a cycle "
+            f"in run {steps.runs} of up to {STEP_TRIES}, supply runs at "
+            + " and ".join(f"{part.steps}" for part in supply)
+            + f" steps a cycle in {sum(part.runs for part in supply)} runs")
 
 
 def sensitivity_line(steps):
     parts = [f"{node} {steps.sensitivities[node] / 1e9:+.3f} GHz/V ({STEP_SIZES[node] * 1e3:g} mV steps, "
              f"signs {steps.linearity[node] * 100:.2f}% apart)" for node in ("vbn", "vctrl", "vdd")]
     return (f"ring sensitivity at vbn {steps.vbn_v:.6f} V and vctrl {steps.vctrl_v:.4f} V held, "
-            f"{steps.base_hz / 1e9:.5f} GHz: " + ", ".join(parts))
+            f"{steps.base_hz / 1e9:.5f} GHz: " + ", ".join(parts) + f" ({settling_text(steps.settling)})")
 
 
 # ----------------------------------------------------------------------------
 # Measurement at one point
 # ----------------------------------------------------------------------------
-def kick_run(corner, work, band, vctrl, origin, period, first, step):
-    """(kicks, vectors, fit) of the run that kicks every node in turn."""
+def kick_run(corner, work, band, vctrl, origin, period, first):
+    """(kicks, vectors, fit, Settling) of the run that kicks every node in
+    turn, made again at half the step where its crossings scatter."""
     kicks = plan_kicks(origin, period, first, kick_list(NODES))
     t_stop = kicks[-1].centre + (KICK_SPACING + TAIL_CYCLES) * period
     stimulus = "\n".join(pulse_text(kicks, node, t_stop) for node in NODES)
-    data = ring_run(corner, work, "ring_isf", band, vctrl, t_stop, SAVE_FROM, step, stimulus)
-    times, kinds = crossing_record(data)
-    fit = kick_shifts(times, kinds, kicks, period, LEAD_FROM)
-    check_settled(fit.shifts, fit.spread)
-    return kicks, data, fit
+
+    def attempt(settle, steps, number):
+        name = "ring_isf" if number == 1 else f"ring_isf_try{number}"
+        data = ring_run(corner, work, name, band, vctrl, t_stop, SAVE_FROM, max_step(period, steps), stimulus)
+        times, kinds = crossing_record(data)
+        fit = kick_shifts(times, kinds, kicks, period, LEAD_FROM)
+        check_settled(fit.shifts, fit.spread)
+        return data, fit
+
+    (data, fit), settling = settled_run(attempt, 0.0, KICK_TRIES)
+    return kicks, data, fit, settling
 
 
 def snapshot(data, at):
@@ -827,7 +897,6 @@ def measure_ring(corner, band, vctrl, work, sensitivities=False):
     pre = ring_run(corner, work, "ring_pre", band, vctrl, PRE_STOP, PRE_FIT_FROM, PRE_STEP, "* no stimulus")
     times, kinds = crossing_record(pre)
     offsets, period, _ = grid(times, kinds, period_guess(times, kinds), PRE_FIT_FROM, PRE_STOP)
-    step = max_step(period)
     cpu.append(children_cpu())
 
     # sensitivity runs
@@ -838,7 +907,8 @@ def measure_ring(corner, band, vctrl, work, sensitivities=False):
 
     # kicks
     first = LEAD_FROM + LEAD_CYCLES * period
-    kicks, data, fit = kick_run(corner, work, band, vctrl, offsets[0], period, first, step)
+    kicks, data, fit, kick_settling = kick_run(corner, work, band, vctrl, offsets[0], period, first)
+    step = max_step(period, kick_settling.steps)
     phases = fit.phases
     slopes = sensitivity(fit.shifts, fit.period, [kick.charge for kick in kicks])
     period = fit.period
@@ -922,16 +992,18 @@ def measure_ring(corner, band, vctrl, work, sensitivities=False):
                          f"{linearity * 100:.1f}% of the largest sensitivity")
 
     f_osc = 1.0 / period
+    kick_part = "the kick run" if kick_settling.runs == 1 else f"{kick_settling.runs} kick runs"
     lines = [
         f"ring noise at {corner.name} band {band} vctrl {vctrl:.4f} V: f_osc {f_osc / 1e9:.4f} GHz, "
         f"core power {power_w * 1e3:.3f} mW",
         f"ring kicks: {len(kicks)} of {KICK_CHARGE * 1e18:.0f} aC ({KICKS_PER_NODE} a node) in one run, "
-        f"{KICK_SPACING:g} cycles or more apart, step {step * 1e12:.3f} ps, "
+        f"{KICK_SPACING:g} cycles or more apart, step {step * 1e12:.3f} ps "
+        f"({kick_settling.steps} steps a cycle, run {kick_settling.runs} of up to {KICK_TRIES}), "
         f"largest window scatter {scatter * 1e15:.2f} fs, "
         f"linearity at {LINEARITY_FACTOR:g} times {linearity * 100:.2f}%",
         f"ring noise CPU: {cpu[-1] - cpu[0]:.0f} s, of which {cpu[1] - cpu[0]:.0f} s placing the kicks, "
         f"{cpu[2] - cpu[1]:.0f} s in the sensitivity runs, "
-        f"{cpu[3] - cpu[2]:.0f} s in the kick run, {cpu[4] - cpu[3]:.0f} s in the capacitance runs and "
+        f"{cpu[3] - cpu[2]:.0f} s in {kick_part}, {cpu[4] - cpu[3]:.0f} s in the capacitance runs and "
         f"{cpu[5] - cpu[4]:.0f} s in the .noise runs at {BIAS_POINTS} bias points",
     ] + ([sensitivity_line(steps)] if steps else []) + lines
     return RingMeasure(f_osc_hz=f_osc, records=records, power_w=power_w, lines=lines, steps=steps)

@@ -510,9 +510,12 @@ def ring_record(frequency, t_from, t_stop):
     return np.interp(counts, eighths, t), counts % 8
 
 
-def fake_ring(monkeypatch, vbn_gain=28.5e9, vctrl_gain=-4.4e9, vdd_gain=3.4e9, curvature=0.0, settle=0.0):
+def fake_ring(monkeypatch, vbn_gain=28.5e9, vctrl_gain=-4.4e9, vdd_gain=3.4e9, curvature=0.0, settle=0.0,
+              floor=0.0, drop=()):
     """ring_run and crossing_record of a ring that follows its held levels,
-    with a quadratic term in vbn and a settling time constant after a step."""
+    with a quadratic term in vbn, a settling time constant after a step, a
+    seeded scatter of floor at 150 steps a cycle that falls with the square
+    of the step, and crossing kinds in drop missing from the record."""
     runs = []
 
     def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, header=None):
@@ -537,8 +540,13 @@ def fake_ring(monkeypatch, vbn_gain=28.5e9, vctrl_gain=-4.4e9, vdd_gain=3.4e9, c
                 result[later] -= jump * np.exp(-(t[later] - step) / settle)
             return result
 
-        runs.append((name, vdd, t_stop))
-        return {"record": ring_record(frequency, t_start, t_stop)}
+        runs.append((name, vdd, t_stop, t_max))
+        times, kinds = ring_record(frequency, t_start, t_stop)
+        if floor:
+            scale = (t_max / ring_noise.max_step(1 / F_BASE)) ** 2
+            times = times + floor * scale * np.random.default_rng(7).uniform(-1.0, 1.0, times.size)
+        keep = ~np.isin(kinds, drop)
+        return {"record": (times[keep], kinds[keep])}
 
     monkeypatch.setattr(ring_noise, "ring_run", ring_run)
     monkeypatch.setattr(ring_noise, "crossing_record", lambda data: data["record"])
@@ -558,7 +566,7 @@ def test_sensitivities_of_a_known_ring(monkeypatch, tmp_path):
     assert steps.sensitivities["vdd"] == pytest.approx(3.4e9, rel=1e-4, abs=0)
     assert steps.base_hz == pytest.approx(F_BASE, rel=1e-7, abs=0)
     assert steps.vbn_v == VBN_HELD
-    assert sorted((name, vdd) for name, vdd, _ in runs) == [("ring_steps", VDD), ("ring_supply+", VDD + 1e-3),
+    assert sorted((name, vdd) for name, vdd, _, _ in runs) == [("ring_steps", VDD), ("ring_supply+", VDD + 1e-3),
                                                            ("ring_supply-", VDD - 1e-3)]
     assert "vbn +28.500 GHz/V" in ring_noise.sensitivity_line(steps)
 
@@ -566,7 +574,7 @@ def test_sensitivities_of_a_known_ring(monkeypatch, tmp_path):
 def test_sensitivity_runs_are_short(monkeypatch, tmp_path):
     runs = fake_ring(monkeypatch)
     ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
-    stops = {name: t_stop for name, _, t_stop in runs}
+    stops = {name: t_stop for name, _, t_stop, _ in runs}
     windows = 1 + len(ring_noise.STEPPED) * ring_noise.STEP_CYCLES + (len(ring_noise.STEPPED) - 1) * ring_noise.STEP_SETTLE
     assert stops["ring_steps"] == pytest.approx(ring_noise.LEAD_FROM + (windows - 1) / F_BASE, rel=1e-9)
     assert stops["ring_supply+"] == pytest.approx(ring_noise.LEAD_FROM + ring_noise.STEP_CYCLES / F_BASE, rel=1e-9)
@@ -582,9 +590,96 @@ def test_bent_vbn_response_fails(monkeypatch, tmp_path, curvature):
 
 
 def test_unsettled_step_fails(monkeypatch, tmp_path):
-    fake_ring(monkeypatch, settle=2.0 / F_BASE)
-    with pytest.raises(MeasureError, match="not settled"):
+    """A time constant of two cycles leaves 20 fs of scatter 8 cycles after
+    the step, so every try fails."""
+    runs = fake_ring(monkeypatch, settle=2.0 / F_BASE)
+    with pytest.raises(MeasureError, match="not settled in each of 3 runs, the last read 8 cycles after its step at 600 steps a cycle"):
         ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+    assert [name for name, *_ in runs if name.startswith("ring_steps")] == [
+        "ring_steps", "ring_steps_try2", "ring_steps_try3"]
+
+
+def stepped_runs(runs):
+    return [(name, t_stop, t_max) for name, _, t_stop, t_max in runs if name.startswith("ring_steps")]
+
+
+def test_settled_step_takes_one_run(monkeypatch, tmp_path):
+    runs = fake_ring(monkeypatch)
+    steps = ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+    assert sorted(name for name, *_ in runs) == ["ring_steps", "ring_supply+", "ring_supply-"]
+    assert {t_max for *_, t_max in runs} == {ring_noise.max_step(1 / F_BASE)}
+    assert ring_noise.max_step(1 / F_BASE) == pytest.approx(1.666e-12, abs=1e-18)
+    assert steps.settling["steps"] == ring_noise.Settling(ring_noise.STEP_SETTLE, ring_noise.STEPS_PER_CYCLE, 1)
+    assert "read 2 cycles after each step at 150 steps a cycle in run 1 of up to 3" in ring_noise.sensitivity_line(
+        steps)
+
+
+def test_step_settling_half_a_cycle_takes_one_retry(monkeypatch, tmp_path):
+    """A time constant of half a cycle leaves 24 fs of scatter 2 cycles after
+    a step and 0.5 fs after 4."""
+    runs = fake_ring(monkeypatch, settle=0.5 / F_BASE)
+    steps = ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+    (first, first_stop, first_step), (second, second_stop, second_step) = stepped_runs(runs)
+    assert (first, second) == ("ring_steps", "ring_steps_try2")
+    assert second_step == pytest.approx(first_step / 2, abs=1e-15)
+    assert second_stop - first_stop == pytest.approx(4 * ring_noise.STEP_SETTLE / F_BASE, rel=1e-6)
+    assert steps.settling["steps"] == ring_noise.Settling(4.0, 300, 2)
+    assert sorted(name for name, *_ in runs if "supply" in name) == ["ring_supply+", "ring_supply-"]
+    assert steps.sensitivities["vbn"] == pytest.approx(28.5e9, rel=1e-3, abs=0)
+    assert steps.sensitivities["vctrl"] == pytest.approx(-4.4e9, rel=1e-3, abs=0)
+
+
+def test_step_scatter_floor_takes_one_retry(monkeypatch, tmp_path):
+    """A scatter of 3.5 fs at 150 steps a cycle falls to 0.9 fs at 300, in
+    the stepped and in the supply runs."""
+    runs = fake_ring(monkeypatch, floor=3.5e-15)
+    steps = ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+    assert sorted(name for name, *_ in runs) == [
+        "ring_steps", "ring_steps_try2", "ring_supply+", "ring_supply+_try2", "ring_supply-", "ring_supply-_try2"]
+    assert steps.settling["vdd+"] == steps.settling["vdd-"] == ring_noise.Settling(0.0, 300, 2)
+    assert "at 300 and 300 steps a cycle in 4 runs" in ring_noise.sensitivity_line(steps)
+    assert steps.sensitivities["vdd"] == pytest.approx(3.4e9, rel=2e-3, abs=0)
+
+
+def test_step_record_missing_a_crossing_kind_fails_at_once(monkeypatch, tmp_path):
+    runs = fake_ring(monkeypatch, drop=[5])
+    with pytest.raises(MeasureError, match="every crossing kind"):
+        ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
+    assert all("try" not in name for name, *_ in runs)
+
+
+def test_settled_run_doubles_settling_and_halves_step():
+    seen = []
+
+    def attempt(settle, steps, number):
+        seen.append((settle, steps, number))
+        if number < 3:
+            raise ring_noise.WindowScatter("window vbn+: crossings scatter 3.71 fs about their grid")
+        return {"vbn+": 4.0e9}
+
+    found, settling = ring_noise.settled_run(attempt, 2.0)
+    assert found == {"vbn+": 4.0e9}
+    assert seen == [(2.0, 150, 1), (4.0, 300, 2), (8.0, 600, 3)]
+    assert settling == ring_noise.Settling(8.0, 600, 3)
+    seen.clear()
+    with pytest.raises(MeasureError, match="3.71 fs about their grid in each of 2 runs, the last read 4 cycles"):
+        ring_noise.settled_run(attempt, 2.0, tries=2)
+    assert len(seen) == 2
+
+
+@pytest.mark.parametrize("fault", [MeasureError("crossing kind 3 has 1 crossings"), ValueError("garbled")])
+def test_settled_run_stops_on_other_faults(fault):
+    seen = []
+
+    def attempt(settle, steps, number):
+        seen.append(number)
+        raise fault
+
+    with pytest.raises(type(fault)):
+        ring_noise.settled_run(attempt, 2.0)
+    assert seen == [1]
+    with pytest.raises(MeasureError, match="0 tries"):
+        ring_noise.settled_run(attempt, 2.0, tries=0)
 
 
 def test_step_windows_follow_each_other():
