@@ -132,6 +132,57 @@ def test_unsettled_kick_fails():
         ring_noise.check_settled(fit.shifts, fit.spread)
 
 
+def fake_kick_runs(monkeypatch, floor):
+    """ring_run and crossing_record of the synthetic kicked ring with a
+    seeded scatter of floor at 150 steps a cycle that falls with the square
+    of the step."""
+    runs = []
+
+    def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, header=None):
+        runs.append((name, t_max))
+        kicks = ring_noise.plan_kicks(ORIGIN + KIND_OFFSETS[0], PERIOD, ring_noise.LEAD_FROM + 2.2 * PERIOD,
+                                      ring_noise.kick_list(ring_noise.NODES))
+        times, kinds, _ = synthetic_record(kicks)
+        scale = (t_max / ring_noise.max_step(PERIOD)) ** 2
+        times = times + floor * scale * np.random.default_rng(3).uniform(-1.0, 1.0, times.size)
+        return {"record": (times, kinds)}
+
+    monkeypatch.setattr(ring_noise, "ring_run", ring_run)
+    monkeypatch.setattr(ring_noise, "crossing_record", lambda data: data["record"])
+    return runs
+
+
+def kick_run_of_synthetic_ring():
+    return ring_noise.kick_run(None, None, 16, 0.375, ORIGIN + KIND_OFFSETS[0], PERIOD,
+                               ring_noise.LEAD_FROM + 2.2 * PERIOD)
+
+
+def test_settled_kick_run_is_the_only_run(monkeypatch):
+    runs = fake_kick_runs(monkeypatch, 0.0)
+    *_, settling = kick_run_of_synthetic_ring()
+    assert runs == [("ring_isf", ring_noise.max_step(PERIOD))]
+    assert settling == ring_noise.Settling(0.0, ring_noise.STEPS_PER_CYCLE, 1)
+
+
+def test_kick_run_scatter_floor_takes_one_retry(monkeypatch):
+    """4 fs of scatter at 150 steps a cycle fails the lead-in, and 1 fs at
+    300 passes."""
+    runs = fake_kick_runs(monkeypatch, 4e-15)
+    kicks, _, fit, settling = kick_run_of_synthetic_ring()
+    assert [name for name, _ in runs] == ["ring_isf", "ring_isf_try2"]
+    assert runs[1][1] == pytest.approx(runs[0][1] / 2, abs=1e-15)
+    assert settling == ring_noise.Settling(0.0, 300, 2)
+    assert fit.period == pytest.approx(PERIOD, rel=1e-6, abs=0)
+    assert fit.spread[0] < 1.5e-15
+
+
+def test_kick_run_scatter_above_both_tries_fails(monkeypatch):
+    runs = fake_kick_runs(monkeypatch, 16e-15)
+    with pytest.raises(MeasureError, match="not settled in each of 2 runs, the last at 300 steps a cycle"):
+        kick_run_of_synthetic_ring()
+    assert [name for name, _ in runs] == ["ring_isf", "ring_isf_try2"]
+
+
 @pytest.mark.parametrize("worst", [0, 2])
 def test_settle_check_names_the_worst_kick(worst):
     shifts = np.array([100e-15, 100e-15, 100e-15])

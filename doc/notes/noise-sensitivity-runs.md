@@ -4,7 +4,7 @@
 
 `benches/ring_noise.py` measures the ring's frequency against vbn, vctrl and the supply at the lock point, after the placing run and before the kick run. The deck is `ring_isf.sp` with no kicks. vbn is held by an ideal source at its mean over the whole cycles of the placing run, and vctrl by an ideal source at the lock vctrl. The stepped run holds each of five levels for a window (the base level, vbn up and down by 1 mV, vctrl up and down by 5 mV). The supply of every source in the deck comes from the header's vdd, so the supply takes a run of its own at each sign, with vbn and vctrl held at the base level.
 
-Each window's frequency comes from a grid fit of its crossings over three cycles, read from two cycles after its step. The base window starts at 3.5 ns, where the kick run's lead-in starts. A window whose crossings lie further than 3 fs from their grid fails the bench, as does a vbn or vctrl step whose two one-sided slopes differ by more than 5% of the larger. The sensitivity is the central difference.
+Each window's frequency comes from a grid fit of its crossings over three cycles, read in the first stepped run from two cycles after its step. The base window starts at 3.5 ns, where the kick run's lead-in starts. A run with a window whose crossings lie further than 3 fs from their grid is made again, the stepped run with twice the settling and half the step and a supply run with half the step, up to three runs each (doc/notes/noise-step-settling.md). A window that fails in the last run fails the bench, as does a vbn or vctrl step whose two one-sided slopes differ by more than 5% of the larger. The sensitivity is the central difference.
 
 ## Settling and step size
 
@@ -17,7 +17,7 @@ A first stepped run at tt (band 16, vctrl 0.3751 V) held each level for 12 cycle
 | vctrl +5 mV | 3.978519 GHz, 1.64 fs | 3.978487 GHz, 1.06 fs | 3.978475 GHz, 0.96 fs | 3.978468 GHz, 0.49 fs |
 | vctrl -5 mV | 4.022319 GHz, 1.75 fs | 4.022358 GHz, 1.08 fs | 4.022375 GHz, 1.01 fs | 4.022387 GHz, 0.63 fs |
 
-The base window read 4.000444 GHz. From two cycles on, each frequency lies within 0.15% of its step's move from the value read from six cycles on, and the crossings fit their grid within 1.2 fs. The bench reads from two cycles.
+The base window read 4.000444 GHz. From two cycles on, each frequency lies within 0.15% of its step's move from the value read from six cycles on, and the crossings fit their grid within 1.2 fs. The first stepped run reads from two cycles. These runs were made at tt only. At ss, 0.665 V and -40 °C the crossings of a settled ring scattered 3 to 4 fs about their grid at 150 steps a cycle from two to nine cycles after a step, and below 1.2 fs at 300 steps, which the retry of the stepped run reaches.
 
 ## Supply steps too large
 
