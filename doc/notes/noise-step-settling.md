@@ -53,3 +53,5 @@ The whole blocks bench was then run again at the crossing (`make crossings CROSS
 | kick run 2 | 300 | lead-in 1.39 fs, kick windows 1.32 fs | passed |
 
 The bench went through every row with jitter_ps 3.3069 (jitter_vco_ps 2.9483, jitter_resistor_ps 1.3815, jitter_bias_ps 0.4257, jitter_pump_ps 0.3810, jitter_pfd_divider_ps 0.0902) against its limits of 5 and 4 ps. It read vbn +19.103 GHz/V, vctrl -7.668 GHz/V and vdd +8.180 GHz/V, and the ring at 3.9994 GHz with 1.445 mW in its core. The ring noise part took 1008 s of CPU, of which 187 s went to the sensitivity runs and 770 s to the two kick runs, and the bench took 25.34 minutes of CPU (bench_cpu_min). The failed run of a18b20b had stopped after 10.4 minutes.
+
+A call of `ring_noise.measure_ring` with the sensitivity runs at tt (band 16, vctrl 0.3751 V, outside the bench, schematic) passed each part in its first run. It made one placing run, one stepped run read 2 cycles after each step, two supply runs and one kick run, all at 150 steps a cycle. The decks of these five runs were the same byte for byte as those the code before the change writes from the same placing run, so the figures and the CPU at a corner that passes at once are those of before. That run read f_osc 4.0007 GHz, vbn +18.826 GHz/V, vctrl -4.601 GHz/V and vdd +4.252 GHz/V, a largest kick window scatter of 0.89 fs, and 373 s of CPU for the ring noise part.
