@@ -109,6 +109,7 @@ STEP_SETTLE = 2.0
 STEP_CYCLES = 3.0
 STEP_RAMP = 10e-12
 STEP_LINEARITY = 0.05
+STEPPED = [("base", 0, 0), ("vbn+", 1, 0), ("vbn-", -1, 0), ("vctrl+", 0, 1), ("vctrl-", 0, -1)]
 
 # At ss, 0.665 V and -40 C the crossings of a settled ring scatter 3 to 4 fs
 # about their grid at 150 steps a cycle and below 1.2 fs at 300, from two to
@@ -121,7 +122,6 @@ STEP_TRIES = 3
 # The kick run's lead-in at ss, 0.665 V and -40 C scatters 3.5 fs at 150
 # steps a cycle. Its one retry at 300 steps doubles the kick run's CPU.
 KICK_TRIES = 2
-STEPPED = [("base", 0, 0), ("vbn+", 1, 0), ("vbn-", -1, 0), ("vctrl+", 0, 1), ("vctrl-", 0, -1)]
 
 # ----------------------------------------------------------------------------
 # Jitter cross-check
@@ -736,12 +736,12 @@ class Settling:
 
 
 def settled_run(attempt, settle, tries=STEP_TRIES):
-    """(frequencies, Settling) of the first run whose windows all pass
-    their grid check.
+    """(result, Settling) of the first run whose crossings all pass their
+    grid check.
 
     attempt(settle, steps, number) makes run number with its windows read
-    settle cycles after their steps at steps a cycle, and returns the
-    frequencies of its windows. A run that fails a grid check is made again
+    settle cycles after their steps at steps a cycle, and returns its
+    result. A run that fails a grid check is made again
     with twice the settling and half the step. Any other fault stops at
     once."""
     if tries < 1:
