@@ -948,14 +948,14 @@ cold, fast and hot at low supply, and passives against transistors) ran
 outside CI through ``make crossings CROSSING_BENCHES="blocks trim"``, which
 records each run under build/wires. The tables below are generated from
 those runs by ``benches/wire_table.py --benches blocks,trim --documents
-crossings``. The blocks bench ran on commits b7d08f4 (ff) and a18b20b (ss),
-and the trim bench on commit c0c2c54. Their circuits are those of the
+crossings``. The blocks bench ran on commits b7d08f4 (ff), a18b20b (ss with
+the passives at 0.8) and bdbadbe (ss, 0.665 V and -40 °C), and the trim bench
+on commit c0c2c54. Their circuits are those of the
 design, and the logic's count ranges are those drawn over the corners and
 these crossings (doc/notes/band-search-crossings.md).
 
-With ss devices and the passives at 0.8 the blocks bench met every row. At
-ss, 0.665 V and -40 °C it met every row it printed and stopped in the noise
-budget. At ff, 0.665 V and 125 °C the model's cold start at N = 12 ended in
+With ss devices, both at 0.665 V and -40 °C and with the passives at 0.8,
+the blocks bench met every row. At ff, 0.665 V and 125 °C the model's cold start at N = 12 ended in
 the gain fault, and at ff with the passives at 1.2 the highest bandwidth
 missed 15 MHz and the noise budget stopped. The trim bench met its rows at
 three crossings and missed them with the passives at 1.2. Each miss stands

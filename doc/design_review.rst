@@ -465,10 +465,10 @@ doc/notes/mismatch-pump-budget.md.
      - At ss, 0.665 V and -40 °C the pump deck finds no DC point at codes 28
        and 29.
      - Medium
-     - The redrawn pump solves there (row 36). The ring table is met (f_low
-       1.587 GHz, overlap 82.5%), and the run now stops at the buffer deck
-       (row 54).
-     - ``make crossings`` (run blocks-ss-cold). Pending as crossing_ss_cold.
+     - Fixed. The redrawn pump solves there (row 36), and the blocks bench
+       at this crossing meets every row (rows 54 and 64).
+     - ``make crossings`` (run blocks-ss-cold on commit bdbadbe,
+       doc/crossings.rst).
    * - 39
      - At ff, 0.665 V and 125 °C the lowest band starts at 3.305 GHz and the
        bands overlap by 3.9%, so range_low and band_overlap are missed, and
@@ -643,9 +643,10 @@ below.
        deck finds no operating point for its input capacitance, so the
        crossing prints no pump, model or noise row.
      - Medium
-     - Not fixed.
-     - ``make crossings`` on commit 466beb3 (run blocks-ss-cold). Pending as
-       crossing_ss_cold.
+     - Fixed. The buffer deck solves on the circuits since commit 89b3b04
+       (doc/notes/crossing-runs.md), and the whole bench meets every row.
+     - ``make crossings`` (run blocks-ss-cold on commit bdbadbe,
+       doc/crossings.rst).
 
 
 9 Findings of the review of the loop with its noise budget
@@ -798,3 +799,15 @@ figures name the run that gave them.
      - tests/test_bench.py (a case with the bias and one without); the
        sign-off run of commit dd5b40d gave gate_pulse 121.5 ps and caught
        gate_latch_phase (doc/notes/gate-bench-bias-op.md).
+   * - 64
+     - At ss, 0.665 V and -40 °C the ring noise bench's stepped, supply and
+       kick runs scattered 3.1 to 4.0 fs about their grid at 150 steps a
+       cycle, past the 3 fs check, although the ring had settled, so the
+       blocks bench stopped before its jitter row.
+     - Medium
+     - A run that fails its grid check is made again at half the step (and
+       the stepped run with twice the settling), up to a fixed count. At
+       tt every part passed on its first run, with decks byte-equal to
+       those before. jitter_ps at this crossing is 3.31.
+     - tests/test_ring_noise.py, ``make crossings`` (run blocks-ss-cold on
+       commit bdbadbe, doc/notes/noise-step-settling.md).

@@ -33,6 +33,6 @@ The run with ss devices and the passives at 0.8 went through every row. The othe
 
 At ff, 0.665 V and 125 °C the search keeps band 0 at N = 12, whose count at `force_mid` of about 125 lies nearer the target of 128 than the 132 of band 1. The trim then counts 1019 and 983, a gain of 36 counts below the logic's least of 46, so the fault is cause gain. Band 1 would give about 44 counts. The cause is the flat tuning of the lowest bands at that crossing (0.82 GHz/V between 0.40 and 0.60 of vdd on band 0), not the band search. In the same fitted model the cold starts at N = 14, 16 and 18 lock on bands 4, 7 and 11. The status of this crossing stays open.
 
-At ss, 0.665 V and -40 °C the bench stopped in the noise budget with "window vbn+: crossings scatter 3.71 fs about their grid, the ring has not settled 2 cycles after its step", so no jitter_ps was printed. At ff with the passives at 1.2, bandwidth_max_mhz misses its 15 MHz limit on the ring's flat tuning there (doc/notes/crossing-runs.md), and the noise budget stopped with "vctrl: slopes of -1.8165 and -2.2748 GHz/V for the two signs differ by 20.1%". Neither stop has been looked into.
+At ss, 0.665 V and -40 °C the bench stopped in the noise budget with "window vbn+: crossings scatter 3.71 fs about their grid, the ring has not settled 2 cycles after its step", so no jitter_ps was printed. At ff with the passives at 1.2, bandwidth_max_mhz misses its 15 MHz limit on the ring's flat tuning there (doc/notes/crossing-runs.md), and the noise budget stopped with "vctrl: slopes of -1.8165 and -2.2748 GHz/V for the two signs differ by 20.1%". The stop at ss, 0.665 V and -40 °C came from the time step of the noise runs, and with the retry of doc/notes/noise-step-settling.md the run made again on commit bdbadbe met every row, with jitter_ps = 3.31. The stop at ff with the passives at 1.2 has not been looked into.
 
 The bands tables of the kept runs differ in the fourth decimal on some of bands 16 to 31 from those of the first runs on commit e1b164b, which ran with another number of parallel ngspice jobs (BENCH_WORKERS). The cause was not isolated. The ss runs made twice on the new logic with the same number of jobs gave the same tables, and the committed crossing tables are those of the kept runs.
