@@ -1230,19 +1230,25 @@ and doc/wire_loads.rst (sections 7.1 and 8).
      - schematic, mismatched
      - section 8; pending as wire_load_2x
    * - Blocks bench at the four crossings (4 runs)
-     - ``make crossings``, 466beb3
-     - ss-cold failed in d2s.sp (no operating point); ff-hot-low failed
-       (range_low 3.305 GHz, overlap 4.4%, cold start at N = 12 in
-       fault); ss-passives-low completed with bandwidth_low 5.75 MHz and
-       phase margin 48.06 deg missed; ff-passives-high failed (cold start
-       at N = 12 in fault)
+     - ``make crossings``, b7d08f4 (ff), a18b20b and bdbadbe (ss)
+     - ss-cold and ss-passives-low completed with every row met; ff-hot-low
+       failed (cold start at N = 12 in the gain fault); ff-passives-high
+       failed (bandwidth_high 17.19 MHz missed, noise budget stopped)
      - schematic and model
-     - section 7.1, doc/crossings.rst; pending as crossing_*
+     - section 7.1, doc/crossings.rst; pending as crossing_ff_hot_low and
+       crossing_ff_passives_high
+   * - Trim bench at the four crossings (4 runs)
+     - ``make crossings CROSSING_BENCHES=trim``, c0c2c54
+     - three met every row; ff-passives-high missed bandwidth_low (2.36
+       MHz), bandwidth_high (15.74 MHz) and the margin (48.2 deg)
+     - model from the schematic's pump and ring runs
+     - section 7.1, doc/crossings.rst; pending as crossing_ff_passives_high
    * - Gate bench at the four crossings (4 runs)
      - ``make crossings CROSSING_BENCHES=gate``, 46e3001
      - all completed; gate_pulse met, least 120.5 ps (ss-passives-low)
      - schematic
-     - section 7.1, doc/crossings.rst
+     - not in the present doc/crossings.rst, which was generated from the
+       blocks and trim runs alone
    * - Free-running ring with seeded noise currents, tt (1 run)
      - ``make jitter-check``, a4e1f8b
      - completed; accumulated jitter against the ISF estimate, ratio of
