@@ -1110,13 +1110,13 @@ below.
      - setup_slack
      - setup slack -1.424 ns
 
-The whole ``.ci/run`` took 70.5 min of wall time (4228 s) and 149.9 min of
-CPU time (147.8 min user and 2.1 min system of its children, from the
-shell's ``times`` at its end) on eight cores with two benches at a time.
-That is under the 150 minutes that keep CI inside two hours on a two-core
-machine, by 0.1 minute, so the next block or bench added must take its
-time back elsewhere. The CPU time of each bench, from its own
-``bench_cpu_min``, is listed in the table below.
+The whole ``.ci/run`` on a clean clone of commit d896233 took 72.0 min of
+wall time (4320 s) and 157.5 min of CPU time (155.8 min user and 1.7 min
+system of its children, from the shell's ``times`` at its end) on eight
+cores with two benches at a time. That is 7.5 minutes over the 150 minutes
+that keep CI inside two hours on a two-core machine, and the figure stands
+on the pending list as ci_cpu_time. The CPU time of each bench, from its
+own ``bench_cpu_min``, is listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1127,54 +1127,58 @@ time back elsewhere. The CPU time of each bench, from its own
      - ff
      - Total (min)
    * - blocks
-     - 11.88
-     - 10.79
-     - 15.88
-     - 38.55
+     - 14.16
+     - 12.76
+     - 21.17
+     - 48.09
    * - loop
-     - 25.99
-     - 17.66
-     - 31.44
-     - 75.09
+     - 26.52
+     - 16.23
+     - 27.29
+     - 70.04
    * - trim
-     - 0.97
-     - 0.69
-     - 1.17
-     - 2.83
-   * - gate
-     - 1.89
-     - 1.92
-     - 1.87
-     - 5.68
-   * - flow (no corner)
-     - 7.55
-     -
-     -
-     - 7.55
-   * - trim under the pump fault
-     - 0.97
+     - 1.01
      - 0.76
-     - 1.38
-     - 3.11
+     - 1.36
+     - 3.13
+   * - gate
+     - 2.76
+     - 2.70
+     - 2.19
+     - 7.65
+   * - flow (no corner)
+     - 11.15
+     -
+     -
+     - 11.15
+   * - trim under the pump fault
+     - 0.84
+     - 0.65
+     - 1.08
+     - 2.57
    * - gate under the latch fault
-     - 2.25
-     - 2.04
-     - 2.26
-     - 6.55
+     - 1.70
+     - 1.71
+     - 1.70
+     - 5.11
    * - flow under the period fault
-     - 8.78
+     - 7.97
      -
      -
-     - 8.78
+     - 7.97
 
-The rest, about 1.7 minutes, went to the packages, the Python environment,
-the elaboration, the lint, the tests and the logic bench. The loop bench at
-ff took 31.44 CPU minutes, of which its loop run took 23.1 (298.0 ns at
-4.66 s a ns), within the 30 minutes a corner allowed to one loop run, and
-the ring, pump, PFD and divider runs that fit its model the rest. At tt the
-loop run took 20.5 minutes (374.7 ns at 3.29 s a ns). Against the run of
-commit 039fddb (137.8 min), the blocks bench took 5.0 minutes more on the
-doubled ring with its bias and the loop bench 4.6 more.
+The rest, about 1.8 minutes, went to the packages, the Python environment,
+the elaboration, the lint, the tests and the logic bench. The loop bench no
+longer fits the model for its start (doc/notes/loop-start-cost.md), and at
+ff it took 27.29 CPU minutes against 31.44 in the run of commit dd5b40d,
+of which its loop run took 25.8 (290.0 ns at 5.34 s a ns), within the 30
+minutes a corner allowed to one loop run. At tt the loop run took 24.9
+minutes (374.7 ns at 3.98 s a ns) against 20.5 minutes (3.29 s a ns) for
+the same run of the same deck in the run of commit dd5b40d, so the
+simulator took about a fifth more CPU time a step on this machine. The same
+benches moved in both directions between the spec and the fault groups of
+this run (the gate bench took 7.65 minutes in the spec group and 5.11 under
+its fault), so the figures of each bench carry a spread of that order.
 
 9.2 Release run
 ---------------
