@@ -195,6 +195,12 @@ def span(band, below, above):
     return list(range(max(band - below, 0), min(band + above, ring.BANDS - 1) + 1))
 
 
+def trim_counts(curve, voltages, vdd, rules, ratio, f_ref):
+    """Unrounded trim-window counts of a band's curve at force_lo and force_hi."""
+    return tuple(window_count(curve[level_index(voltages, level * vdd)], rules.trim_window, ratio, f_ref)
+                 for level in (FORCE_LO, FORCE_HI))
+
+
 # ----------------------------------------------------------------------------
 # Cold start
 # ----------------------------------------------------------------------------
@@ -218,15 +224,13 @@ def calibrate(curves_for, hint, voltages, vdd, ratio, rules, f_ref, choices=coun
         curves |= curves_for(span(missing, EXTEND - 1 if down else 0, 0 if down else EXTEND - 1))
 
     # trim, then one band move and trim again
-    low, high = level_index(voltages, FORCE_LO * vdd), level_index(voltages, FORCE_HI * vdd)
     waiting = [(band, 0) for band in kept]
     starts, queued = set(), set(waiting)
     while waiting:
         band, moved = waiting.pop(0)
         if band not in curves:
             curves |= curves_for([band])
-        count_lo, count_hi = (window_count(curves[band][index], rules.trim_window, ratio, f_ref)
-                              for index in (low, high))
+        count_lo, count_hi = trim_counts(curves[band], voltages, vdd, rules, ratio, f_ref)
         for lo in choices(count_lo):
             for hi in choices(count_hi):
                 code = trim_code(lo - hi, rules)

@@ -410,9 +410,7 @@ def loop_start(corner):
     start = starts[0]
     curve = curves[start.band]
     vlock = ring.voltage_for(voltages, [f / 1e9 for f in curve], F_TARGET / 1e9)
-    counts = [calibration.window_count(curve[calibration.level_index(voltages, level * corner.vdd)],
-                                       rules.trim_window, RATIO, F_REF)
-              for level in (calibration.FORCE_LO, calibration.FORCE_HI)]
+    counts = calibration.trim_counts(curve, voltages, corner.vdd, rules, RATIO, F_REF)
     print(f"loop start N={RATIO}: band {start.band} trim {start.code} moved {start.moved} counts "
           f"{calibration.likely_count(counts[0])[0]}/{calibration.likely_count(counts[1])[0]} "
           f"(unrounded {counts[0]:.2f}/{counts[1]:.2f}) vctrl {vlock:.4f} V")
@@ -617,8 +615,6 @@ def run_trim(corner):
 
     # loop at each start's lock point
     filter_parts = model_fit.filter_values(corner.cells, corner.header)
-    low = calibration.level_index(voltages, calibration.FORCE_LO * corner.vdd)
-    high = calibration.level_index(voltages, calibration.FORCE_HI * corner.vdd)
     loops = []
     for start in starts:
         curve = curves[start.band]
@@ -626,7 +622,7 @@ def run_trim(corner):
         kvco = loop_model.curve_kvco(voltages, curve, vlock, f"band {start.band}")
         icp = 0.5 * sum(pump[start.code])
         figures = loop_model.figures(bench_loop(-kvco, pump[start.code], filter_parts)[0])
-        counts = [calibration.window_count(curve[index], rules.trim_window, RATIO, F_REF) for index in (low, high)]
+        counts = calibration.trim_counts(curve, voltages, corner.vdd, rules, RATIO, F_REF)
         print(f"trim N={RATIO}: band {start.band} trim {start.code} moved {start.moved} counts "
               f"{counts[0]:.1f}/{counts[1]:.1f} vctrl {vlock:.4f} V kvco {kvco / 1e9:.3f} GHz/V "
               f"icp {icp * 1e6:.3f} uA bandwidth {figures.bandwidth_hz / 1e6:.3f} MHz "

@@ -88,6 +88,14 @@ def test_window_count_known_answer():
     assert calibration.window_count(3.75e9, 1024, 12, F_REF) == pytest.approx(1280)
 
 
+def test_trim_counts_read_force_lo_then_force_hi():
+    # 0.40 and 0.60 of 0.7 V are the points at 0.28 and 0.42 V
+    curve = [4.4e9, 4.2e9, 4.0e9, 3.8e9, 3.7e9]
+    low, high = calibration.trim_counts(curve, VOLTAGES, VDD, RULES, 16, F_REF)
+    assert low == pytest.approx(4.2e9 * 1024 / (16 * F_REF))
+    assert high == pytest.approx(3.8e9 * 1024 / (16 * F_REF))
+
+
 @pytest.mark.parametrize("count, choices", [(126.19, [125, 126, 127]), (1024.0, [1023, 1024, 1025]),
                                             (127.5, [127, 128, 129]), (0.6, [0, 1, 2])])
 def test_count_choices_known_answers(count, choices):
