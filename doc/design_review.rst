@@ -811,3 +811,16 @@ figures name the run that gave them.
        those before. jitter_ps at this crossing is 3.31.
      - tests/test_ring_noise.py, ``make crossings`` (run blocks-ss-cold on
        commit bdbadbe, doc/notes/noise-step-settling.md).
+   * - 65
+     - The loop bench ran the whole ring table, the unwanted modes, the
+       pump at every code and the model's cold start only to find its
+       start, about 5 to 10 CPU minutes a corner, and CI stood at 149.9 of
+       its 150 CPU minutes.
+     - Medium
+     - The start comes from the logic's rules on three ring runs near the
+       committed table's band. The loop bench at ff took 27.29 minutes
+       against 31.44, but the whole run took 157.5 CPU minutes on a machine
+       that took a fifth more CPU a simulated step. Not fixed.
+     - tests/test_calibration.py, the sign-off run of commit d896233
+       (datasheet section 9.1, doc/notes/loop-start-cost.md). Pending as
+       ci_cpu_time.
