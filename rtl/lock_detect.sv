@@ -4,7 +4,7 @@
 `timescale 1ps / 1fs
 
 module lock_detect #(
-    parameter int LOCK_CYCLES = 64,
+    parameter int LOCK_CYCLES = 256,
     parameter int DELAY_PS    = 200
 ) (
     input  logic ref_clk,
@@ -32,7 +32,12 @@ module lock_detect #(
     logic [2:0] edges_previous;
     logic [2:0] edges_delta;
     logic       clean;
-    logic [6:0] run;
+
+    // The run counter holds LOCK_CYCLES without wrapping. It is never
+    // narrower than nine bits, so the product count of 256 cannot truncate.
+    localparam int RUN_BITS = ($clog2(LOCK_CYCLES + 1) > 9) ? $clog2(LOCK_CYCLES + 1) : 9;
+
+    logic [RUN_BITS-1:0] run;
 
     function automatic logic [2:0] gray_to_binary(input logic [2:0] gray);
         gray_to_binary = {gray[2], gray[2] ^ gray[1], gray[2] ^ gray[1] ^ gray[0]};
@@ -57,8 +62,8 @@ module lock_detect #(
     // ------------------------------------------------------------------------
     // Wide pulse flags
     // ------------------------------------------------------------------------
-    // Each flop samples its own pulse about 200 ps after the pulse rose and
-    // toggles when the pulse is still high. A toggle is an event that the
+    // Each flop samples its own pulse one chain delay after the pulse rose
+    // and toggles when the pulse is still high. A toggle is an event that the
     // reference side cannot miss, however short the flag stays.
     pulse_delay #(.DELAY_PS(DELAY_PS)) u_up_delay (
         .pulse   (up),
@@ -129,7 +134,7 @@ module lock_detect #(
                 if (!clean) begin
                     run  <= '0;
                     lock <= 1'b0;
-                end else if (run == 7'(LOCK_CYCLES - 1)) begin
+                end else if (run == RUN_BITS'(LOCK_CYCLES - 1)) begin
                     lock <= 1'b1;
                 end else begin
                     run <= run + 1'b1;

@@ -4,14 +4,16 @@
 `timescale 1ps / 1fs
 
 // The two waits and the lock count are shortened only by the transistor loop
-// bench, whose run cannot afford ten microseconds of bias settling or 64
+// bench, whose run cannot afford ten microseconds of bias settling or 256
 // clean cycles before its own lock window. The bias wait of 12.29 us covers
 // the vbn filter's settling to 1% with its R and C both at 1.2 times nominal
-// (10.8 us at ss, six of its 1.87 us time constants).
+// (10.8 us at ss, six of its 1.87 us time constants). DELAY_PS sets the
+// pulse-width chain in simulation only, and the synthesised chain has its own.
 module pll_ctrl #(
     parameter int BIAS_CYCLES   = 3072,
     parameter int SETTLE_CYCLES = 64,
-    parameter int LOCK_CYCLES   = 64
+    parameter int LOCK_CYCLES   = 256,
+    parameter int DELAY_PS      = 200
 ) (
     input  logic       ref_clk,
     input  logic       div_mid,
@@ -85,6 +87,8 @@ module pll_ctrl #(
     logic        lor_hold;
     logic        lor_flag;
     logic        lor_sync;
+    logic        lock_sync;
+    logic        manual;
 
     logic        seq_hold;
     logic        seq_pfd_rst;
@@ -129,7 +133,7 @@ module pll_ctrl #(
         .wdata       (wdata),
         .we          (we),
         .rdata       (rdata),
-        .lock        (lock),
+        .lock        (lock_sync),
         .lor         (lor_sync),
         .fault       (fault),
         .fault_cause (fault_cause),
@@ -209,14 +213,16 @@ module pll_ctrl #(
         .preset_hi (preset_hi)
     );
 
-    assign band = manual_mode ? manual_band : search_band;
-    assign trim = manual_mode ? manual_trim : trim_code;
+    // The mode in use is the one the sequencer took at its start.
+    assign band = manual ? manual_band : search_band;
+    assign trim = manual ? manual_trim : trim_code;
 
     // ------------------------------------------------------------------------
     // Lock and loss of reference
     // ------------------------------------------------------------------------
     lock_detect #(
-        .LOCK_CYCLES (LOCK_CYCLES)
+        .LOCK_CYCLES (LOCK_CYCLES),
+        .DELAY_PS    (DELAY_PS)
     ) u_lock_detect (
         .ref_clk   (ref_clk),
         .ref_rst_n (ref_rst_n),
@@ -246,6 +252,15 @@ module pll_ctrl #(
         .rst_n (ref_rst_n),
         .d     (lor_flag),
         .q     (lor_sync)
+    );
+
+    // The lock output mixes in lor from the divider domain, so the register
+    // read takes it through its own synchroniser.
+    sync_bit u_lock_sync (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .d     (lock),
+        .q     (lock_sync)
     );
 
     // ------------------------------------------------------------------------
@@ -292,6 +307,7 @@ module pll_ctrl #(
         .lock_enable       (lock_enable),
         .lor_arm           (lor_arm),
         .recover           (recover),
+        .manual            (manual),
         .fault             (fault),
         .fault_cause       (fault_cause),
         .state             (state)

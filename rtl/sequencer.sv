@@ -7,9 +7,10 @@ module sequencer #(
     parameter int BIAS_CYCLES   = 3072,
     parameter int SETTLE        = 64,
     parameter int GATE_CLOSE    = 4,
-    parameter int LOCK_TIMEOUT  = 500,
+    parameter int LOCK_TIMEOUT  = 1000,
     parameter int SLIP_LIMIT    = 8,
     parameter int SEARCH_LIMIT  = 3,
+    parameter int SEARCH_CLEAR  = 65536,
     parameter int REF_RETURN    = 4,
     parameter int ALIGN_CYCLES  = 2
 ) (
@@ -53,6 +54,7 @@ module sequencer #(
     output logic       lock_enable,
     output logic       lor_arm,
     output logic       recover,
+    output logic       manual,
     output logic       fault,
     output logic [2:0] fault_cause,
     output logic [3:0] state
@@ -83,16 +85,22 @@ module sequencer #(
     localparam logic [2:0] CAUSE_LOCK  = 3'd4;
 
     logic [11:0] timer;
-    logic [3:0] slips;
-    logic [1:0] searches;
-    logic       moved;
-    logic       preset_low;
-    logic       preset_high;
-    logic       request;
-    logic       give_up;
+    logic [15:0] held;
+    logic [3:0]  slips;
+    logic [1:0]  searches;
+    logic        moved;
+    logic        preset_low;
+    logic        preset_high;
+    logic        mode_change;
+    logic        request;
+    logic        give_up;
 
-    assign request = ratio_write || restart;
-    assign give_up = searches == 2'(SEARCH_LIMIT - 1);
+    // The mode in use is the one taken at START. A different value in the
+    // register restarts the sequence, except while the sequence is on its
+    // way to START anyway.
+    assign mode_change = manual_mode != manual && state != BIAS && state != START && state != RESTART;
+    assign request     = ratio_write || restart || mode_change;
+    assign give_up     = searches == 2'(SEARCH_LIMIT - 1);
 
     // ------------------------------------------------------------------------
     // State
@@ -101,6 +109,7 @@ module sequencer #(
         if (!rst_n) begin
             state       <= BIAS;
             timer       <= '0;
+            held        <= '0;
             slips       <= '0;
             searches    <= '0;
             moved       <= 1'b0;
@@ -111,6 +120,7 @@ module sequencer #(
             step_down   <= 1'b0;
             lor_arm     <= 1'b0;
             recover     <= 1'b0;
+            manual      <= 1'b0;
             gate_en     <= 1'b0;
             fault       <= 1'b0;
             fault_cause <= CAUSE_NONE;
@@ -118,6 +128,7 @@ module sequencer #(
             step_up   <= 1'b0;
             step_down <= 1'b0;
             timer     <= timer + 1'b1;
+            held      <= '0;
 
             if (request && state != BIAS) begin
                 // The gate closes before anything else moves.
@@ -136,8 +147,11 @@ module sequencer #(
                             state <= START;
                     end
 
+                    // The ring has been in reset since the restart's gate
+                    // wait, so the new load reaches a held counter.
                     START: begin
                         load        <= ratio_load;
+                        manual      <= manual_mode;
                         moved       <= 1'b0;
                         preset_low  <= 1'b0;
                         preset_high <= 1'b0;
@@ -200,10 +214,9 @@ module sequencer #(
 
                     ACQUIRE: begin
                         if (lock) begin
-                            gate_en  <= 1'b1;
-                            lor_arm  <= 1'b1;
-                            searches <= '0;
-                            state    <= LOCKED;
+                            gate_en <= 1'b1;
+                            lor_arm <= 1'b1;
+                            state   <= LOCKED;
                         end else if (timer == 12'(LOCK_TIMEOUT - 1)) begin
                             timer <= '0;
                             if (give_up) begin
@@ -216,9 +229,19 @@ module sequencer #(
                         end
                     end
 
+                    // A brief lock does not clear the count of failed
+                    // searches, so a loop that keeps slipping still ends in
+                    // fault.
                     LOCKED: begin
                         timer <= '0;
                         slips <= '0;
+                        if (held == 16'(SEARCH_CLEAR - 1)) begin
+                            held     <= held;
+                            searches <= '0;
+                        end else begin
+                            held <= held + 1'b1;
+                        end
+
                         if (lor)
                             state <= LOSS;
                         else if (!lock)
@@ -322,12 +345,16 @@ module sequencer #(
             // The ring and the counter restart on the reference edge that
             // releases the PFD, so the first comparison after a release starts
             // near zero phase error instead of anywhere in the period.
+            //
+            // A restart or a fault keeps the ring running for two cycles after
+            // gate_en falls, because the clock gate's synchroniser runs on the
+            // ring and cannot close the gate once the ring has stopped.
             case (state)
                 SEARCH:  ring_reset <= search_ring_reset;
                 BIAS,
-                FAULT:   ring_reset <= 1'b1;
-                RESTART: ring_reset <= ring_reset;
-                START:   ring_reset <= !manual_mode && ring_reset;
+                START:   ring_reset <= 1'b1;
+                RESTART,
+                FAULT:   ring_reset <= ring_reset || timer >= 12'(GATE_CLOSE - 2);
                 RELEASE,
                 RECOVER: ring_reset <= timer < 12'(ALIGN_CYCLES);
                 default: ring_reset <= 1'b0;
@@ -356,10 +383,12 @@ module sequencer #(
                 end
             endcase
 
+            // hold falls with the ring's release, half a cycle before the PFD
+            // leaves reset, so the first pump pulse reaches the filter.
             case (state)
                 RELEASE, RECOVER: begin
                     pfd_rst <= timer < 12'(ALIGN_CYCLES);
-                    hold    <= timer < 12'(ALIGN_CYCLES + 1);
+                    hold    <= timer < 12'(ALIGN_CYCLES);
                 end
                 ACQUIRE, LOCKED, RELOCK: begin
                     pfd_rst <= 1'b0;
