@@ -36,10 +36,13 @@ package model_params;
   // --------------------------------------------------------------------------
   // Scenario settings
   // --------------------------------------------------------------------------
-  real ring_scale  = 1.0;
-  int  wrong_starts = 0;
-  real pin_hz      = 0.0;
-  real leak_sign   = 1.0;
+  real ring_scale   = 1.0;
+  int  wrong_starts  = 0;
+  real pin_hz        = 0.0;
+  real fixed_hz      = 0.0;
+  real leak_sign     = 1.0;
+  real bias_tau_s    = 0.0;
+  real bias_gain     = 0.0;
 
   int  loaded_keys = 0;
 

@@ -3,7 +3,9 @@
 // ============================================================================
 `timescale 1ps/1fs
 
-module pll_model;
+module pll_model #(
+  parameter int CHAIN_PS = 200
+);
   import model_params::*;
 
   // --------------------------------------------------------------------------
@@ -49,13 +51,17 @@ module pll_model;
   real  loss_ps;
   real  offset_ps;
   real  drop_at_ps;
+  real  step_at_ps;
+  real  step_ps;
   real  first_missing_ps;
   real  first_return_ps;
   real  dropped_ps;
 
   assign forced = force_lo | force_mid | force_hi;
 
-  pll_ctrl u_ctrl (
+  pll_ctrl #(
+    .DELAY_PS (CHAIN_PS)
+  ) u_ctrl (
     .ref_clk    (ref_clk),
     .div_mid    (div_mid),
     .rst_n      (rst_n),
@@ -87,6 +93,8 @@ module pll_model;
     .loss_ps          (loss_ps),
     .offset_ps        (offset_ps),
     .drop_at_ps       (drop_at_ps),
+    .step_at_ps       (step_at_ps),
+    .step_ps          (step_ps),
     .ref_clk          (ref_clk),
     .first_missing_ps (first_missing_ps),
     .first_return_ps  (first_return_ps),
@@ -141,7 +149,12 @@ module pll_model;
   real    stop_phase    = 0.0;
   real    loss_ns       = 200.0;
   real    return_ps     = 0.0;
-  real    gate_grace_ns = 2100.0;
+  real    gate_grace_ns = 4100.0;
+  real    hit_ps        = 100.0;
+  real    mode_at_us    = -1.0;
+  int     mode_band     = -1;
+  int     mode_step     = 0;
+  int     mode_trim     = -1;
   int     ratio_addr    = 0;
   int     count_addr    = -1;
   int     cause_addr    = -1;
@@ -178,7 +191,19 @@ module pll_model;
   int     lor_rises         = 0;
   int     lor_rises_action  = 0;
   int     lock_rises_action = 0;
+  int     lock_falls_action = 0;
   int     lor_before_lock   = 0;
+  int     releases          = 0;
+  int     calibrations      = 0;
+  int     state_action      = -1;
+  int     band_written      = -1;
+  int     trim_written      = -1;
+  real    band_move_ps      = -1.0;
+  real    gate_fall_ps      = -1.0;
+  real    last_unclean_ps   = -1.0;
+  real    lock_cycles       = -1.0;
+  real    clean_run_max     = 0.0;
+  real    released_ps       = -1.0;
   int     model_lo          = -1;
   int     logic_lo          = -1;
   int     logic_hi          = -1;
@@ -201,6 +226,9 @@ module pll_model;
   int     fail_hold_force   = 0;
   int     fail_compliance   = 0;
   int     fail_outputs      = 0;
+  int     fail_release      = 0;
+  int     fail_gate_order   = 0;
+  int     fail_load         = 0;
   int     hold_force_reset  = 0;
 
   // --------------------------------------------------------------------------
@@ -291,7 +319,20 @@ module pll_model;
     $display("figure fail_hold_force %0d", fail_hold_force);
     $display("figure fail_compliance %0d", fail_compliance);
     $display("figure fail_outputs %0d", fail_outputs);
+    $display("figure fail_release %0d", fail_release);
+    $display("figure fail_gate_order %0d", fail_gate_order);
+    $display("figure fail_load %0d", fail_load);
     $display("figure hold_force_reset %0d", hold_force_reset);
+    $display("figure lock_falls_action %0d", lock_falls_action);
+    $display("figure releases %0d", releases);
+    $display("figure calibrations %0d", calibrations);
+    $display("figure bias_error_start %.6e", (u_ring.first_share < 0.0) ? -1.0 : 1.0 - u_ring.first_share);
+    $display("figure lock_cycles %.3f", lock_cycles);
+    $display("figure clean_run_max %.3f", clean_run_max);
+    $display("figure state_action %0d", state_action);
+    $display("figure band_written %0d", band_written);
+    $display("figure trim_written %0d", trim_written);
+    $display("figure band_move_time_s %.6e", seconds(band_move_ps));
     $display("figure wakes_ref %0d", u_ref.wakes);
     $display("figure wakes_ring %0d", u_ring.wakes);
     $display("figure wakes_pfd %0d", u_pfd.wakes);
@@ -313,6 +354,21 @@ module pll_model;
     we    = 1'b0;
   endtask
 
+  // Manual band and trim, then the mode bit. A negative mode_band writes the
+  // band in use moved by mode_step, and a negative mode_trim the trim in use.
+  task automatic write_mode();
+    addr = 4'h4;
+    #1 state_action = int'(rdata[7:4]);
+    band_written = (mode_band >= 0) ? mode_band : int'(band) + mode_step;
+    trim_written = (mode_trim >= 0) ? mode_trim : int'(trim);
+    action_ps    = $realtime;
+    band_action  = int'(band);
+    trim_action  = int'(trim);
+    write_reg(2, band_written);
+    write_reg(3, trim_written);
+    write_reg(0, 2);
+  endtask
+
   // --------------------------------------------------------------------------
   // Scenario
   // --------------------------------------------------------------------------
@@ -326,6 +382,8 @@ module pll_model;
     loss_ps    = 0.0;
     offset_ps  = 0.0;
     drop_at_ps = -1.0;
+    step_at_ps = -1.0;
+    step_ps    = 0.0;
     if (!$value$plusargs("params=%s", params_path)) params_path = "params.txt";
     if (!$value$plusargs("action=%s", action)) action = "none";
     void'($value$plusargs("stop_us=%g", stop_us));
@@ -336,6 +394,11 @@ module pll_model;
     void'($value$plusargs("loss_ns=%g", loss_ns));
     void'($value$plusargs("return_ps=%g", return_ps));
     void'($value$plusargs("gate_grace_ns=%g", gate_grace_ns));
+    void'($value$plusargs("hit_ps=%g", hit_ps));
+    void'($value$plusargs("mode_at_us=%g", mode_at_us));
+    void'($value$plusargs("mode_band=%d", mode_band));
+    void'($value$plusargs("mode_step=%d", mode_step));
+    void'($value$plusargs("mode_trim=%d", mode_trim));
     void'($value$plusargs("ratio_addr=%d", ratio_addr));
     void'($value$plusargs("count_addr=%d", count_addr));
     void'($value$plusargs("cause_addr=%d", cause_addr));
@@ -345,6 +408,9 @@ module pll_model;
     void'($value$plusargs("ring_scale=%g", ring_scale));
     void'($value$plusargs("wrong_starts=%d", wrong_starts));
     void'($value$plusargs("pin_hz=%g", pin_hz));
+    void'($value$plusargs("fixed_hz=%g", fixed_hz));
+    void'($value$plusargs("bias_tau_s=%g", bias_tau_s));
+    void'($value$plusargs("bias_gain=%g", bias_gain));
     void'($value$plusargs("leak_sign=%g", leak_sign));
     trace = $test$plusargs("trace");
     if (load_file(params_path) == 0) begin
@@ -363,6 +429,22 @@ module pll_model;
     repeat (8) @(posedge ref_clk);
     if (ratio_data >= 0) write_reg(ratio_addr, ratio_data);
 
+    // mode write at a set time, before any lock
+    if (mode_at_us >= 0.0)
+      fork
+        begin
+          #(mode_at_us * 1.0e6 - $realtime);
+          write_mode();
+        end
+      join_none
+
+    // a run that must end in fault goes on past any brief lock
+    if (action == "fault") begin
+      wait (fault);
+      #(fault_tail_ns * 1000.0);
+      finish_run("done");
+    end
+
     wait (lock || fault);
     if (!lock) begin
       #(fault_tail_ns * 1000.0);
@@ -370,8 +452,10 @@ module pll_model;
     end
 
     #(settle_ns * 1000.0);
-    band_action = int'(band);
-    trim_action = int'(trim);
+    if (action_ps < 0.0) begin
+      band_action = int'(band);
+      trim_action = int'(trim);
+    end
 
     // loss of reference
     if (action == "stop") begin
@@ -383,7 +467,8 @@ module pll_model;
       wait (first_return_ps >= 0.0);
       #(first_return_ps - $realtime);
       lock_at_return = lock;
-      wait (lock);
+      // relock counts until the output gate opens again
+      wait (lock && gate_en);
       relock_ps = $realtime - first_return_ps;
     end
 
@@ -400,6 +485,22 @@ module pll_model;
         wait (lock);
       end
       relock_ps = $realtime - dropped_ps;
+    end
+
+    // reference phase step, applied in the low phase
+    if (action == "hit") begin
+      @(posedge ref_clk);
+      action_ps  = $realtime;
+      step_ps    = hit_ps;
+      step_at_ps = $realtime + 0.75 * period_ps;
+    end
+
+    // manual mode written in lock
+    if (action == "mode") begin
+      write_mode();
+      wait (!lock);
+      wait (lock && gate_en);
+      relock_ps = $realtime - action_ps;
     end
 
     // new divide ratio
@@ -428,6 +529,7 @@ module pll_model;
     lock_rises++;
     if (lock_ps < 0.0) begin
       lock_ps   = $realtime;
+      if (last_unclean_ps >= 0.0) lock_cycles = (lock_ps - last_unclean_ps) / period_ps;
       band_lock = int'(band);
       trim_lock = int'(trim);
     end
@@ -437,6 +539,7 @@ module pll_model;
   always @(negedge lock) begin
     lock_falls++;
     lock_samples = 0;
+    if (action_ps >= 0.0) lock_falls_action++;
   end
 
   always @(posedge fault)
@@ -454,16 +557,52 @@ module pll_model;
   always @(posedge hold)
     if (action_ps >= 0.0 && hold_ps < 0.0) hold_ps = $realtime;
 
-  always @(negedge gate_en)
+  always @(negedge gate_en) begin
+    gate_fall_ps = $realtime;
     if (action_ps >= 0.0 && gate_low_ps < 0.0) gate_low_ps = $realtime;
+  end
 
-  real up_rise_ps;
-  real dn_rise_ps;
+  always @(band or trim)
+    if (action_ps >= 0.0 && band_move_ps < 0.0 && $realtime > action_ps) band_move_ps = $realtime;
+
+  // A gain count holds force_hi for over 1024 reference cycles, a preset for
+  // far fewer.
+  real force_hi_rise_ps = -1.0;
+
+  always @(posedge force_hi) force_hi_rise_ps = $realtime;
+
+  always @(negedge force_hi)
+    if (lock_ps < 0.0 && force_hi_rise_ps >= 0.0 && $realtime - force_hi_rise_ps > 1000.0 * period_ps) calibrations++;
+
+  real up_rise_ps = 0.0;
+  real dn_rise_ps = 0.0;
 
   always @(posedge up) up_rise_ps = $realtime;
   always @(posedge dn) dn_rise_ps = $realtime;
   always @(negedge up) if (trace) $display("trace_pfd %.4f up %.1f ps", $realtime * 1.0e-6, $realtime - up_rise_ps);
   always @(negedge dn) if (trace) $display("trace_pfd %.4f dn %.1f ps", $realtime * 1.0e-6, $realtime - dn_rise_ps);
+
+  // Clean cycles as the lock detector judges them: no PFD pulse as wide as
+  // the chain, and one div_mid edge in the reference period. A pulse counts
+  // against the cycle in which it rose.
+  int mids = 0;
+
+  always @(negedge up)
+    if ($realtime - up_rise_ps >= real'(CHAIN_PS) && up_rise_ps > last_unclean_ps) last_unclean_ps = up_rise_ps;
+
+  always @(negedge dn)
+    if ($realtime - dn_rise_ps >= real'(CHAIN_PS) && dn_rise_ps > last_unclean_ps) last_unclean_ps = dn_rise_ps;
+
+  always @(posedge div_mid) mids++;
+
+  // The longest clean run counts only while the PFD runs.
+  always @(posedge ref_clk) begin
+    if (mids != 1) last_unclean_ps = $realtime;
+    mids = 0;
+    if (!pfd_rst && released_ps >= 0.0)
+      if (($realtime - ((last_unclean_ps > released_ps) ? last_unclean_ps : released_ps)) / period_ps > clean_run_max)
+        clean_run_max = ($realtime - ((last_unclean_ps > released_ps) ? last_unclean_ps : released_ps)) / period_ps;
+  end
 
   always @(posedge div) begin
     div_count++;
@@ -511,6 +650,7 @@ module pll_model;
   logic [4:0] band_seen;
   logic [4:0] trim_seen;
   logic       lock_seen;
+  logic       gate_seen;
   logic       bad_hold_force;
   logic       bad_gate;
   logic       bad_outputs;
@@ -527,10 +667,56 @@ module pll_model;
       $display("assert %t: gate_en opened without lock", $realtime);
     end
 
+  // The first comparison after a release must reach the filter, so hold is
+  // low by the time the PFD leaves reset.
+  always @(negedge pfd_rst) begin
+    releases++;
+    released_ps = $realtime;
+    assert (!(release_ps >= 0.0 && hold && !lor))
+    else begin
+      fail_release++;
+      $display("assert %t: the PFD left reset with hold high", $realtime);
+    end
+  end
+
+  // The clock gate's synchroniser runs on the ring, so the ring keeps running
+  // for two reference cycles after gate_en falls.
+  always @(posedge ring_reset)
+    assert (!(release_ps >= 0.0 && (gate_en || (gate_fall_ps >= 0.0 && $realtime - gate_fall_ps < 2.0 * period_ps - 1.0))))
+    else begin
+      fail_gate_order++;
+      $display("assert %t: ring_reset rose %.1f ns after gate_en fell", $realtime,
+               gate_en ? 0.0 : ($realtime - gate_fall_ps) / 1000.0);
+    end
+
+  // The divider's load changes only while the counter is held, and a change
+  // on the edge on which ring_reset moves counts as outside it.
+  real ring_rise_ps   = -1.0;
+  real load_change_ps = -1.0;
+
+  always @(posedge ring_reset) ring_rise_ps = $realtime;
+
+  always @(load) begin
+    assert (!(release_ps >= 0.0 && (!ring_reset || ring_rise_ps == $realtime)))
+    else begin
+      fail_load++;
+      $display("assert %t: load changed to %0d with the counter running", $realtime, load);
+    end
+    load_change_ps = $realtime;
+  end
+
+  always @(negedge ring_reset)
+    assert (!(release_ps >= 0.0 && load_change_ps == $realtime))
+    else begin
+      fail_load++;
+      $display("assert %t: ring_reset fell on the edge that changed load", $realtime);
+    end
+
   initial begin
     band_seen      = 5'd0;
     trim_seen      = 5'd0;
     lock_seen      = 1'b0;
+    gate_seen      = 1'b0;
     bad_hold_force = 1'b0;
     bad_gate       = 1'b0;
     bad_outputs    = 1'b0;
@@ -542,10 +728,10 @@ module pll_model;
     forever begin
       #(500.0);
       if (release_ps >= 0.0 && $realtime > release_ps + 20000.0) begin
-        assert (!(lock && lock_seen && (band != band_seen || trim != trim_seen)))
+        assert (!(((lock && lock_seen) || (gate_en && gate_seen)) && (band != band_seen || trim != trim_seen)))
         else begin
           fail_band_in_lock++;
-          $display("assert %t: band or trim changed in lock (%0d,%0d to %0d,%0d)",
+          $display("assert %t: band or trim changed in lock or with the gate open (%0d,%0d to %0d,%0d)",
                    $realtime, band_seen, trim_seen, band, trim);
         end
 
@@ -608,6 +794,7 @@ module pll_model;
       band_seen = band;
       trim_seen = trim;
       lock_seen = lock;
+      gate_seen = gate_en;
     end
   end
 

@@ -9,6 +9,8 @@ module ref_source (
   input  real  loss_ps,
   input  real  offset_ps,
   input  real  drop_at_ps,
+  input  real  step_at_ps,
+  input  real  step_ps,
   output logic ref_clk,
   output real  first_missing_ps,
   output real  first_return_ps,
@@ -18,7 +20,7 @@ module ref_source (
   // Edges lie on a grid of half periods from time zero. At stop_at_ps the
   // clock falls, cutting a high phase short, and stays low. It returns on the
   // first rising grid edge at least loss_ps later, moved by offset_ps from
-  // then on.
+  // then on. Every edge from step_at_ps on is moved by step_ps, a phase step.
 
   longint k;
   longint wakes = 0;
@@ -51,6 +53,8 @@ module ref_source (
       when = grid;
       if (resume >= 0.0 && grid >= resume - half)
         when = grid + offset_ps;
+      if (step_at_ps >= 0.0 && grid >= step_at_ps)
+        when = when + step_ps;
       if (stop_at_ps >= 0.0 && !stopped && stop_at_ps <= when) begin
         if (stop_at_ps > $realtime)
           #(stop_at_ps - $realtime);

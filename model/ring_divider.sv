@@ -31,6 +31,7 @@ module ring_divider
   longint wakes = 0;
   longint timer = 0;
   longint fired = 0;
+  real first_share = -1.0;
   real phase;
   real target;
   real rate;
@@ -39,15 +40,34 @@ module ring_divider
   bit  running;
 
   // --------------------------------------------------------------------------
+  // Bias filter
+  // --------------------------------------------------------------------------
+  // vbn settles from zero after bias_en rises, with the effective time
+  // constant bias_tau_s. The ring's frequency moves by bias_gain times the
+  // relative error of vbn, and a ring whose tails carry no current yet stops.
+  real bias_on_ps = -1.0;
+
+  always @(posedge bias_en) bias_on_ps = $realtime;
+
+  function automatic real bias_share();
+    real share;
+    if (bias_tau_s <= 0.0) return 1.0;
+    share = 1.0 - bias_gain * $exp(-($realtime - bias_on_ps) * 1.0e-12 / bias_tau_s);
+    return (share > 0.0) ? share : 0.0;
+  endfunction
+
+  // --------------------------------------------------------------------------
   // Ring and divider rates
   // --------------------------------------------------------------------------
   function automatic real ring_hz();
     real f;
     if (!bias_en || ring_reset) return 0.0;
-    f = wanted_hz(int'(band), vctrl) * ring_scale;
+    f = wanted_hz(int'(band), vctrl) * ring_scale * bias_share();
     if (unwanted) f = f * unwanted_ratio_at(int'(band));
-    // the pinned ring cannot pass pin_hz once the loop runs on its own
+    // the pinned ring cannot pass pin_hz once the loop runs on its own, and
+    // the fixed ring ignores vctrl then
     if (pin_hz > 0.0 && !forced && f > pin_hz) f = pin_hz;
+    if (fixed_hz > 0.0 && !forced) f = fixed_hz;
     return f;
   endfunction
 
@@ -116,6 +136,7 @@ module ring_divider
       end else if (!running) begin
         running  = 1'b1;
         starts++;
+        if (starts == 1) first_share = bias_share();
         unwanted = (starts <= wrong_starts);
         // The transistor counter raises div on its first prescaler cycle after
         // reset, one prescaler cycle or 1/load of a divider period.

@@ -39,6 +39,11 @@ STOP_US = 80.0
 MAX_EVENTS = 20_000_000
 REASONS_DONE = ("done", "stop_time")
 
+# Delay of the logic's pulse-width chain in the model's build, in ps. The flow
+# places the chain between these two at the fast and slow corners.
+CHAIN_FAST_PS = 200
+CHAIN_SLOW_PS = 450
+
 FIGURES = (
     "lock", "lock_seen", "fault", "fault_seen", "fault_cause", "lor", "lor_rises", "lor_before_lock", "lock_rises",
     "lock_falls", "lock_time_s", "fault_time_s", "band", "trim", "load", "gate_en", "band_lock", "trim_lock",
@@ -46,9 +51,14 @@ FIGURES = (
     "ring_starts", "unwanted", "lock_at_return", "action_time_s", "first_missing_s", "first_return_s", "dropped_s", "lor_time_s",
     "hold_time_s", "gate_low_time_s", "relock_time_s", "band_action", "trim_action", "band_lor_changes",
     "trim_lor_changes", "gate_in_lor", "lor_rises_action", "lock_rises_action", "loss_min_v", "loss_max_v",
-    "fail_band_in_lock", "fail_gate", "fail_hold_force", "fail_compliance", "fail_outputs", "hold_force_reset", "vctrl_return_v", "wakes_ref", "wakes_ring", "wakes_pfd", "wakes_pump",
+    "fail_band_in_lock", "fail_gate", "fail_hold_force", "fail_compliance", "fail_outputs", "fail_release",
+    "fail_gate_order", "fail_load", "hold_force_reset", "lock_falls_action", "releases", "lock_cycles",
+    "clean_run_max", "state_action", "band_written", "trim_written", "band_move_time_s", "calibrations", "bias_error_start",
+    "vctrl_return_v", "wakes_ref", "wakes_ring",
+    "wakes_pfd", "wakes_pump",
 )
-ASSERTIONS = ("fail_band_in_lock", "fail_gate", "fail_hold_force", "fail_compliance", "fail_outputs")
+ASSERTIONS = ("fail_band_in_lock", "fail_gate", "fail_hold_force", "fail_compliance", "fail_outputs", "fail_release",
+              "fail_gate_order", "fail_load")
 
 KEYS = {
     "corner": str, "vdd": float, "f_ref_hz": float, "vctrl_v": list, "freq_hz": list,
@@ -159,18 +169,19 @@ def sources(rtl_dir):
     return rtl + [MODEL / name for name in MODEL_FILES]
 
 
-def build(work, rtl_dir=RTL):
-    """Builds the model once into work/obj, and again only when a source changed."""
+def build(work, rtl_dir=RTL, chain_ps=CHAIN_FAST_PS):
+    """Builds the model with the chain delay once into work/obj_CHAIN, and again
+    only when a source changed."""
     work = Path(work)
-    src = work / "src"
-    obj = work / "obj"
+    src = work / f"src_{chain_ps}"
+    obj = work / f"obj_{chain_ps}"
     binary = obj / "Vpll_model"
     files = sources(rtl_dir)
-    digest = hashlib.sha256()
+    digest = hashlib.sha256(f"chain {chain_ps}\n".encode())
     for path in files:
         digest.update(path.name.encode())
         digest.update(path.read_bytes())
-    stamp = work / "build.stamp"
+    stamp = work / f"build_{chain_ps}.stamp"
     if binary.exists() and stamp.exists() and stamp.read_text() == digest.hexdigest():
         return binary, 0.0
 
@@ -189,17 +200,17 @@ def build(work, rtl_dir=RTL):
     # Package first so that every user finds it.
     local.sort(key=lambda name: 0 if name.endswith("model_params.sv") else 1)
 
-    command = [VERILATOR, "--binary", "--timing", "-Wno-fatal", "--top-module", TOP, f"-I{src}",
-               "-CFLAGS", "-O1", "--Mdir", str(obj), "-o", "Vpll_model", *local]
+    command = [VERILATOR, "--binary", "--timing", "-Wno-fatal", "--top-module", TOP, f"-GCHAIN_PS={int(chain_ps)}",
+               f"-I{src}", "-CFLAGS", "-O1", "--Mdir", str(obj), "-o", "Vpll_model", *local]
     start = time.monotonic()
     result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    (work / "build.log").write_text(result.stdout + result.stderr)
+    (work / f"build_{chain_ps}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not binary.exists():
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
         raise ModelError(f"verilator build failed:\n{tail}")
     stamp.write_text(digest.hexdigest())
-    (work / "build.seconds").write_text(f"{seconds:.1f}\n")
+    (work / f"build_{chain_ps}.seconds").write_text(f"{seconds:.1f}\n")
     return binary, seconds
 
 
@@ -251,8 +262,8 @@ def parse_log(text):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def run(params, work, name, plusargs, rtl_dir=RTL):
-    binary, _ = build(work, rtl_dir)
+def run(params, work, name, plusargs, rtl_dir=RTL, chain_ps=CHAIN_FAST_PS):
+    binary, _ = build(work, rtl_dir, chain_ps)
     folder = Path(work) / "runs" / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -285,9 +296,10 @@ def scenario(ratio, **extra):
     return plusargs
 
 
-def calibrate(params, ratio, work, rtl_dir=RTL, name=None, **extra):
+def calibrate(params, ratio, work, rtl_dir=RTL, name=None, chain_ps=CHAIN_FAST_PS, **extra):
     """Cold start at the ratio until lock (or fault)."""
-    figures = run(params, work, name or f"calibrate_{ratio}", scenario(ratio, tail_ns=600, **extra), rtl_dir)
+    figures = run(params, work, name or f"calibrate_{ratio}", scenario(ratio, **({"tail_ns": 600} | extra)),
+                  rtl_dir, chain_ps)
     return {
         "lock": figures["lock_seen"] > 0,
         "band": int(figures["band_lock"]) if figures["lock_seen"] else int(figures["band"]),
@@ -303,10 +315,12 @@ def calibrate(params, ratio, work, rtl_dir=RTL, name=None, **extra):
     }
 
 
-def relock(params, ratio, work, rtl_dir=RTL, name=None, loss_ns=200.0, **extra):
-    """Lock, stop the reference for loss_ns, return it and wait for lock again."""
-    plusargs = scenario(ratio, action="stop", loss_ns=loss_ns, tail_ns=300, **extra)
-    figures = run(params, work, name or f"relock_{ratio}", plusargs, rtl_dir)
+def relock(params, ratio, work, rtl_dir=RTL, name=None, loss_ns=200.0, chain_ps=CHAIN_FAST_PS, **extra):
+    """Lock, stop the reference for loss_ns, return it and wait for lock again.
+    relock_s runs from the reference's first edge back to the reopening of the
+    output gate."""
+    plusargs = scenario(ratio, **({"action": "stop", "loss_ns": loss_ns, "tail_ns": 300} | extra))
+    figures = run(params, work, name or f"relock_{ratio}", plusargs, rtl_dir, chain_ps)
     relocked = figures["relock_time_s"] >= 0 and figures["lock_rises_action"] > 0
     return {
         "lock": figures["lock_seen"] > 0,

@@ -244,9 +244,168 @@ def test_fault_check_takes_the_cause():
     assert not check(loss_figures(lock_seen=1, fault_seen=1, fault_cause=3))[0]
 
 
-def test_slip_check():
-    assert logic_bench.check_slip(loss_figures(lock_seen=0, sim_time_s=40e-6))[0]
-    assert not logic_bench.check_slip(loss_figures(lock_seen=1, sim_time_s=40e-6))[0]
+def slip_figures(**change):
+    return loss_figures(**(dict(lock_seen=0, fault_seen=1, fault_cause=4, releases=3, clean_run_max=202) | change))
+
+
+def test_slip_check_needs_fault_after_three_searches():
+    check = logic_bench.check_slip("ring fixed 0.1% fast")
+    assert check(slip_figures())[0]
+    assert not check(slip_figures(lock_seen=1))[0]
+    assert not check(slip_figures(fault_seen=0))[0]
+    assert not check(slip_figures(fault_cause=1))[0]
+    assert not check(slip_figures(releases=2))[0]
+    assert not check(slip_figures(releases=4))[0]
+
+
+def test_fault_check_takes_the_band():
+    check = logic_bench.check_fault("top band short", {logic_bench.REACH}, band=31)
+    assert check(loss_figures(lock_seen=0, fault_seen=1, fault_cause=3, band=31))[0]
+    assert not check(loss_figures(lock_seen=0, fault_seen=1, fault_cause=3, band=30))[0]
+
+
+@pytest.mark.parametrize("cycles, passed", [(256, True), (259, True), (260, True), (255, False), (261, False),
+                                            (128, False), (512, False)])
+def test_lock_count(cycles, passed):
+    assert (logic_bench.lock_count_misses(loss_figures(lock_cycles=cycles)) == []) == passed
+
+
+def test_lock_count_needs_a_lock():
+    assert logic_bench.lock_count_misses(loss_figures(lock_seen=0, lock_cycles=-1)) == []
+
+
+def test_hit_check():
+    assert logic_bench.check_hit(loss_figures(gate_low_time_s=-1.0))[0]
+    assert not logic_bench.check_hit(loss_figures(gate_low_time_s=-1.0, lock_falls_action=1))[0]
+    assert not logic_bench.check_hit(loss_figures(gate_low_time_s=31e-6))[0]
+    assert not logic_bench.check_hit(loss_figures(gate_low_time_s=-1.0, lor_rises_action=1))[0]
+
+
+def mode_figures(**change):
+    figures = dict(lock=1, action_time_s=30.0e-6, gate_low_time_s=30.024e-6, band_move_time_s=30.044e-6,
+                   band=17, trim=10, band_written=17, trim_written=10, band_action=16, trim_action=10,
+                   relock_time_s=1.5e-6)
+    figures.update(change)
+    return loss_figures(**figures)
+
+
+def test_mode_in_lock_check():
+    check = logic_bench.check_mode_in_lock
+    assert check(mode_figures())[0]
+    # band moved on the write, with the gate still open
+    assert not check(mode_figures(band_move_time_s=30.016e-6))[0]
+    assert not check(mode_figures(band_move_time_s=30.024e-6))[0]
+    assert not check(mode_figures(gate_low_time_s=-1.0))[0]
+    assert not check(mode_figures(lor_rises_action=1))[0]
+    assert not check(mode_figures(band=16))[0]
+    assert not check(mode_figures(lock=0))[0]
+
+
+def test_mode_written_check():
+    good = dict(state_action=2, band_lock=16, trim_lock=10, band_written=16, trim_written=10, calibrations=0,
+                releases=1, ring_starts=2)
+    check = logic_bench.check_mode_written(2)
+    assert check(loss_figures(**good))[0]
+    assert not check(loss_figures(**(good | {"state_action": 8})))[0]
+    assert not check(loss_figures(**(good | {"band_lock": 15})))[0]
+    assert not check(loss_figures(**(good | {"fault_seen": 1})))[0]
+    assert not check(loss_figures(**(good | {"calibrations": 1})))[0]
+    assert not check(loss_figures(**(good | {"releases": 2})))[0]
+    assert logic_bench.check_mode_written(0)(loss_figures(**(good | {"state_action": 0})))[0]
+    assert not logic_bench.check_mode_written(0)(loss_figures(**good))[0]
+
+
+def test_slip_edge_known_answer():
+    # 2 (450 - 40) ps over 256 periods of 4 ns
+    assert logic_bench.slip_edge(synthetic_params(), 450) == pytest.approx(8.0078e-4, rel=1e-4)
+    assert logic_bench.slip_edge(synthetic_params(), 200) == pytest.approx(3.125e-4, rel=1e-4)
+
+
+def test_tally_of_listed_misses():
+    plain = logic_bench.Case("plain", None)
+    listed = logic_bench.Case("listed", None, miss="known")
+    assert logic_bench.tally(plain, True, 0) == ("pass", 0, 0)
+    assert logic_bench.tally(plain, False, 0) == ("fail", 1, 0)
+    assert logic_bench.tally(plain, True, 2) == ("fail", 2, 0)
+    assert logic_bench.tally(listed, False, 0) == ("listed miss (known)", 0, 1)
+    assert logic_bench.tally(listed, True, 1) == ("listed miss (known)", 0, 1)
+    assert logic_bench.tally(listed, True, 0) == ("fail (listed miss passed)", 1, 0)
+
+
+# ----------------------------------------------------------------------------
+# Constructed parameter sets
+# ----------------------------------------------------------------------------
+def typical_table():
+    return logic_bench.band_limits.read_table((ROOT / "rtl" / "band_table.txt").read_text())
+
+
+def test_counts_and_gain_known_answers():
+    params = synthetic_params()
+    # 4.0 GHz at N = 16 counts 1024, and band 0 falls 1.5 GHz/V over 0.14 V
+    assert logic_bench.counts(params, 4.0e9, 16) == pytest.approx(1024)
+    assert logic_bench.gain_counts(params, params["freq_hz"][0], 16) == pytest.approx(1024 * 0.21 / 4.0, rel=1e-6)
+    row = params["freq_hz"][31]
+    low = logic_bench.counts(params, logic_bench.at_voltage(params, row, 0.28), 16)
+    high = logic_bench.counts(params, logic_bench.at_voltage(params, row, 0.42), 16)
+    assert logic_bench.reach_counts(params, row, 16) == pytest.approx(1.25 * low - 0.25 * high)
+    assert logic_bench.reach_counts(params, row, 16) > low
+
+
+def test_move_params_place_the_target():
+    params = run_model.load_params()
+    moved = logic_bench.move_params(params, typical_table())
+    band, ratio = logic_bench.MOVE_BAND, logic_bench.MOVE_RATIO
+    middle = params["force_v"][1]
+    upper = logic_bench.counts(moved, logic_bench.at_voltage(moved, moved["freq_hz"][band], middle), ratio)
+    lower = logic_bench.counts(moved, logic_bench.at_voltage(moved, moved["freq_hz"][band - 1], middle), ratio)
+    assert upper == pytest.approx(1024 + logic_bench.MOVE_ABOVE)
+    assert lower == pytest.approx(1024 - logic_bench.MOVE_BELOW)
+    assert logic_bench.gain_counts(moved, moved["freq_hz"][band], ratio) == pytest.approx(logic_bench.WEAK_GAIN)
+
+
+def test_move_params_refuse_a_bad_placement(monkeypatch):
+    monkeypatch.setattr(logic_bench, "MOVE_ABOVE", 20)
+    with pytest.raises(ModelError, match="above the target at force_hi"):
+        logic_bench.move_params(run_model.load_params(), typical_table())
+
+
+def test_reach_params_fall_short():
+    params = run_model.load_params()
+    short, scale = logic_bench.reach_params(params, typical_table())
+    assert logic_bench.reach_counts(short, short["freq_hz"][31], 18) == pytest.approx(
+        1024 * (1 - logic_bench.REACH_SHORT))
+    assert 0.5 < scale < 1.0
+
+
+def test_weak_gain_params():
+    weak = logic_bench.weak_gain_params(run_model.load_params(), typical_table())
+    assert logic_bench.gain_counts(weak, weak["freq_hz"][16], 16) < 46
+
+
+def test_ss_passives_high_params():
+    params = run_model.load_params()
+    derived = logic_bench.ss_passives_high_params(params)
+    assert derived["r_ohm"] == pytest.approx(1.2 * params["r_ohm"])
+    assert derived["c1_f"] == pytest.approx(1.2 * params["c1_f"])
+    # Icp R holds, scaled only by the ss pump
+    assert derived["icp_up_a"][16] * derived["r_ohm"] == pytest.approx(
+        params["icp_up_a"][16] * params["r_ohm"] * 31.70 / 40.15)
+    assert derived["force_v"][1] == pytest.approx(0.5 * 0.665)
+
+
+def test_searched_in_range_refuses_a_dead_band():
+    params = copy.deepcopy(run_model.load_params())
+    params["freq_hz"][3] = [f * 0.5 for f in params["freq_hz"][3]]
+    with pytest.raises(ModelError, match="band 3"):
+        logic_bench.searched_in_range(params, 16, typical_table(), 16)
+
+
+def test_manual_setting_is_the_nearest_band():
+    params = run_model.load_params()
+    band, trim = logic_bench.manual_setting(params, 16)
+    middles, _ = logic_bench.typical_lines(params)
+    assert abs(middles[band] - 4.0e9) <= min(abs(f - 4.0e9) for f in middles)
+    assert 1 <= trim <= 31
 
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,9 @@
 // ============================================================================
 `timescale 1ps/1fs
 
-module pll_ctrl (
+module pll_ctrl #(
+  parameter int DELAY_PS = 200
+) (
   input  logic       ref_clk,
   input  logic       div_mid,
   input  logic       rst_n,
