@@ -255,38 +255,70 @@ the table below.
      - 1 each
      - Status. lock is low while lor is set.
 
+The top's parameters are listed in the table below. Every run uses the
+defaults except the transistor loop bench, which builds the logic with
+shorter waits and a shorter lock count and states them in section 6.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Function
+   * - BIAS_CYCLES
+     - 3072
+     - Bias wait in reference cycles (12.3 µs)
+   * - SETTLE_CYCLES
+     - 64
+     - Cycles at the preset force level before the release
+   * - LOCK_CYCLES
+     - 256
+     - Consecutive clean reference cycles that declare lock
+   * - DELAY_PS
+     - 200
+     - Delay of the pulse-width chain in simulation. The synthesised chain
+       of kit buffers sets its own.
+
 4 Operation
 ===========
 
 4.1 Start-up and calibration
 ----------------------------
 
-After reset the sequencer enables the bias and waits 1 µs. It then releases
-the ring on band 0 with vctrl forced to 0.50·vdd and counts div_mid over 128
-reference cycles. A count outside the band's expected range resets the ring
-and repeats the count, and the third failure raises fault. The search steps
-up one band at a time until the count passes 128 and keeps the nearer of the
-last two bands, so no probe runs the divider more than one band above the
-target.
+After reset the sequencer enables the bias and waits 3072 reference cycles
+(12.3 µs), which covers the settling of the vbn filter to 1% with its R and
+C at 1.2 (10.8 µs at ss). It then releases the ring on band 0 with vctrl
+forced to 0.50·vdd and counts div_mid over 128 reference cycles. A count
+outside the band's expected range resets the ring and repeats the count, and
+the third failure raises fault. The search steps up one band at a time until
+the count passes 128 and keeps the nearer of the last two bands, so no probe
+runs the divider more than one band above the target.
 
 On that band the pump trim counts div_mid over 1024 reference cycles at
 0.40·vdd and at 0.60·vdd. The difference is Kvco·ΔV·T/N in counts, and the
 trim code is round(1434/difference) within 1 to 31, which holds the loop
 bandwidth because both the forced step and the unit current follow vdd. A
 difference below 46 counts, where the code would stop at 31, raises fault.
-The lock point is then extrapolated from the two counts. When it lies outside
-0.30 to 0.60 of vdd the band moves one step and the trim is counted again
-once, and fault is raised if neither band reaches.
+The lock point is then extrapolated from the two counts. When the count
+extrapolated to 0.35·vdd falls short of the target the band moves one step
+up, and when the count at 0.60·vdd is still above the target it moves one
+step down. The trim is then counted again once, and fault is raised if the
+new band does not reach either or the move would leave the band range.
 
 The force level nearest the predicted lock point is closed for 64 reference
-cycles. The release then holds the ring and the counter in reset for two
-reference cycles and lets both go on the reference edge that releases the
-PFD, so the loop starts near zero phase error. The pump follows one cycle
-later. Lock is declared after 64 consecutive clean reference cycles, and the
+cycles. The release then opens the force switches and holds the ring and the
+counter in reset for two reference cycles. On the reference edge that lets
+them go the pump's hold falls, and the PFD leaves reset half a period later,
+so the first comparison reaches the filter and not the pump's dump node.
+Lock is declared after 256 consecutive clean reference cycles, and the
 output gate opens one cycle after that.
 
+The manual-mode bit is taken when the sequence starts. In manual mode the
+search and the trim are skipped, and the loop is released from force_mid on
+the band and trim codes of MANUAL_BAND and MANUAL_TRIM.
+
 The cold starts of the logic bench on the tt fit took the times listed in the
-table below (``make logic``, model).
+table below (``make logic``, model, commit 905fc46).
 
 .. list-table::
    :header-rows: 1
@@ -297,25 +329,25 @@ table below (``make logic``, model).
      - Counts at 0.40 and 0.60 of vdd
      - Lock after reset
    * - 12
-     - 4
-     - 18
-     - 1054, 976
-     - 13.8 µs
+     - 7
+     - 11
+     - 1096, 968
+     - 27.6 µs
    * - 14
-     - 8
-     - 15
-     - 1071, 978
-     - 16.1 µs
+     - 11
+     - 10
+     - 1084, 947
+     - 30.7 µs
    * - 16
-     - 12
-     - 13
-     - 1072, 961
-     - 18.6 µs
-   * - 18
      - 16
-     - 12
-     - 1070, 951
-     - 21.8 µs
+     - 10
+     - 1117, 973
+     - 33.2 µs
+   * - 18
+     - 20
+     - 9
+     - 1092, 939
+     - 35.6 µs
 
 4.2 Loop
 --------
@@ -331,11 +363,25 @@ process, temperature and the passive spread.
 ---------------
 
 A reference cycle is clean when it holds exactly one div_mid edge and
-neither up nor dn is still high about 200 ps after it rose. The first
-unclean cycle clears lock, so a slipping loop is never declared locked.
-After lock is lost with the reference present, eight cycle slips or 2 µs
-without lock close the output gate and restart the search, and the third
-search in a row that ends without lock raises fault.
+neither up nor dn is still high when its copy through a chain of kit buffers
+rises. The flow places the chain between 200 ps at the fast corner and
+450 ps at the slow one. Lock is declared after 256 consecutive clean cycles,
+counted on a nine-bit run counter, and lost on the first unclean cycle. A
+loop whose phase error passes through zero at a slip of 0.1% stays clean for
+at most 202 cycles with the chain at 450 ps, so it is never declared locked.
+
+If lock is not declared within 4 µs of a release while the reference is
+present, or within 4 µs of its loss, or the loop makes eight cycle slips
+after the loss, the sequencer closes the output gate and restarts from the
+band search. The gate stays open while lock is lost until lock returns or
+the restart comes. The count of failed searches clears only after lock has
+held for 65536 reference cycles (262 µs), so a loop that locks briefly and
+slips again ends in fault after three searches. A write of a new divide
+ratio, of the restart bit or of a new manual-mode bit also restarts the
+sequence. Every restart and every fault closes gate_en and keeps the ring
+running for three reference cycles before it raises ring_reset, because the
+clock gate's synchroniser runs on the ring, and the divider's load changes
+only while the counter is held in reset.
 
 The loss-of-reference detector samples a flop toggled by the reference on
 every div_mid edge. It is armed once lock is first declared and stays armed
@@ -344,14 +390,57 @@ hold, which the next toggle clears. Two samples in a row without a toggle
 raise lor, which freezes band and trim, closes force_mid so that leakage
 cannot walk vctrl away, and drops gate_en from the divider's domain. When
 four reference edges have been seen again, the loop is released as after
-calibration. A write of a new divide ratio, or of the restart bit, closes
-the gate and starts again from the band search.
+calibration. Relock is measured from the reference's first edge back to the
+reopening of the output gate.
+
+The supervision cases of the logic bench gave the results listed in the
+table below (``make logic``, model on the tt fit, commit 905fc46).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Chain
+     - Result
+   * - 200 ns loss of reference at N = 16, eight stop phases
+     - 200 ps
+     - lor 6.2 ns after the first missing edge, gate open again 1.26 µs
+       after the return
+   * - The same at N = 12 and N = 18
+     - 200 ps
+     - Gate open again after 1.24 µs and 1.13 µs
+   * - One missing reference edge
+     - 200 ps
+     - Lock lost once and declared again after 1.28 µs, no lor
+   * - 100 ps reference phase step at N = 16 (both signs) and N = 18
+     - 200 ps
+     - Lock held
+   * - Ring fixed 0.1% and 0.5% fast, error through zero
+     - 450 ps
+     - Longest clean run 202 and 42 cycles, no lock, fault after three
+       searches
+   * - Ring fixed 0.05% fast, error through zero
+     - 200 ps
+     - Longest clean run 152 cycles, no lock, fault after three searches
+   * - Ring fixed 0.05% fast, error through zero
+     - 450 ps
+     - Longest clean run 402 cycles, lock shown, fault after three searches
+
+A slip of 0.05% passes through zero at 2 ps a cycle, so with the chain at
+450 ps and a 48 ps reset pulse it stays clean for about 400 cycles and is
+declared locked, and the output gate opens until the restart. The rule
+rejects every slip through zero of 0.079% or more at the slow bound and
+0.030% or more at the fast one. A count of 512 would reject 0.05% at the slow
+bound but take relock to about 2.3 µs, over the 2 µs limit. The bench keeps
+this case as a listed miss (``doc/notes/logic-slow-slip.md``).
 
 5 Registers
 ===========
 
 The registers are written on ref_clk while we is high, and rdata is decoded
-from addr. They are listed in the table below, and unlisted addresses read 0.
+from addr. The lock output combines the lock detector with lor from the
+divider's domain, so STATUS reads it through its own synchroniser. The
+registers are listed in the table below, and unlisted addresses read 0.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +462,8 @@ from addr. They are listed in the table below, and unlisted addresses read 0.
      - 1
      - RW
      - 0
-     - Manual band and trim
+     - Manual band and trim. The sequence takes the bit when it starts,
+       and a write that changes it restarts the sequence.
    * - 0x1
      - RATIO
      - 4:0
@@ -386,19 +476,26 @@ from addr. They are listed in the table below, and unlisted addresses read 0.
      - 4:0
      - RW
      - 0
-     - Band used in manual mode
+     - Band used in manual mode, taken at once while manual mode is in use
    * - 0x3
      - MANUAL_TRIM
      - 4:0
      - RW
      - 16
-     - Trim code used in manual mode
+     - Trim code used in manual mode, taken at once while manual mode is in
+       use
    * - 0x4
      - STATUS
-     - 0, 1, 2
+     - 0, 1
      - R
      - 0
-     - lock, lor, fault
+     - lock, lor, each through a two-flop synchroniser on ref_clk
+   * - 0x4
+     - STATUS
+     - 2
+     - R
+     - 0
+     - fault
    * - 0x4
      - STATUS
      - 3
