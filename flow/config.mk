@@ -34,18 +34,6 @@ export SKIP_LAST_GASP       = 1
 # ----------------------------------------------------------------------------
 # Delay chain of the lock detector
 # ----------------------------------------------------------------------------
-# The kit's list takes every *xp* cell, the chain's HB4xp67 with them. The
-# same list is written out here by first letter, less that one cell, and
-# override keeps the platform's later assignment from replacing it. Hold
-# repair may take HB4xp67 as well, which is what the cell is made for, but
-# the port buffers stay the stock BUFx2.
-override export DONT_USE_CELLS = *x1p*_ASAP7* \
-                                 A*xp*_ASAP7* I*xp*_ASAP7* M*xp*_ASAP7* \
-                                 N*xp*_ASAP7* O*xp*_ASAP7* X*xp*_ASAP7* \
-                                 HAxp*_ASAP7* HB1xp*_ASAP7* HB2xp*_ASAP7* \
-                                 HB3xp*_ASAP7* SDF* ICG*
-
-export BUFFER_PORTS_ARGS    = -buffer_cell BUFx2_ASAP7_75t_R
 export PRE_FLOORPLAN_TCL    = $(PLL_ROOT)/flow/dont_touch.tcl
 
 # The tree builder would buffer the PFD pulse nets ahead of the chains, which

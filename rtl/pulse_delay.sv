@@ -5,7 +5,7 @@
 
 module pulse_delay #(
     parameter int DELAY_PS = 200,
-    /* verilator lint_off UNUSEDPARAM */ parameter int STAGES = 4  // used under SYNTHESIS only
+    /* verilator lint_off UNUSEDPARAM */ parameter int STAGES = 14  // used under SYNTHESIS only
     /* verilator lint_on UNUSEDPARAM */
 ) (
     input  logic pulse,
@@ -14,14 +14,18 @@ module pulse_delay #(
 
 `ifdef SYNTHESIS
 
-    // Hold buffers of about 50 ps each at tt (70 ps at ss). The chain must
-    // stay as drawn, so the flow has to keep these instances untouched.
+    // Fourteen BUFx12 give about 213 ps at the fast and 405 ps at the slow
+    // library corner, inside the 200 to 450 ps window. Their delay ratio of
+    // 1.90 between the corners leaves margin at both ends, where the hold
+    // buffers at 2.07 would not, and their strong drive keeps wire load from
+    // moving it. The flow removes buffers, so it holds these stages with
+    // set_dont_touch.
     logic [STAGES:0] chain;
 
     assign chain[0] = pulse;
 
     for (genvar i = 0; i < STAGES; i++) begin : g_stage
-        HB4xp67_ASAP7_75t_R u_stage (
+        BUFx12_ASAP7_75t_R u_stage (
             .A (chain[i]),
             .Y (chain[i+1])
         );
