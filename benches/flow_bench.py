@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"
 DESIGN = Path("asap7") / "pll_ctrl" / "base"
 CORNERS = ("slow", "fast")
+CHAINS = ("u_lock_detect.u_up_delay", "u_lock_detect.u_dn_delay")
 TIME_UNITS_NS = {"ps": 1e-3, "ns": 1.0}
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
@@ -36,14 +37,19 @@ def read(path):
 # Corner report (flow/corner_report.tcl)
 # ----------------------------------------------------------------------------
 def corner_report(text):
-    """Worst slack (ns) by corner and check, rising chain delays (ps) by
-    corner and chain, and the count of unrouted nets."""
+    """Worst slack (ns) by corner and check, the rising delay (ps) of every
+    chain stage by corner and stage, and the count of unrouted nets."""
     scale = None
     slack = {}
-    chains = {}
+    stages = {}
     unrouted = None
     section = None
     stage = None
+    rising = False
+
+    def close_stage():
+        if stage is not None and stages[stage] is None:
+            raise FlowError(f"corner report: no rising delay of {stage[1]} at {stage[0]}")
 
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -55,14 +61,20 @@ def corner_report(text):
                 raise FlowError(f"line {number}: unknown time unit {words[2]}")
             scale = TIME_UNITS_NS[words[2]]
         elif words[0] == "corner" and len(words) == 3 and words[2] in ("setup", "hold"):
+            close_stage()
             section = (words[1], words[2])
             slack[section] = None
             stage = None
         elif words[0] == "stage" and len(words) == 4 and words[2] == "corner":
-            chain = words[1].split(".g_stage")[0]
-            stage = [words[3], chain, False]
+            close_stage()
+            stage = (words[3], words[1])
+            if stage in stages:
+                raise FlowError(f"line {number}: stage {words[1]} reported twice at {words[3]}")
+            stages[stage] = None
+            rising = False
             section = None
         elif words[:2] == ["unrouted", "nets"] and len(words) == 3:
+            close_stage()
             unrouted = int(words[2])
             section = stage = None
         elif section is not None:
@@ -74,16 +86,20 @@ def corner_report(text):
             if slack[section] is None or value < slack[section]:
                 slack[section] = value
         elif stage is not None:
-            if line.strip() == "A ^ -> Y ^":
-                stage[2] = True
-            elif stage[2] and words[:2] == ["Delay", "="]:
+            # Each arc's heading opens its own block, so the falling arc's
+            # delay can never stand in for a missing rising one.
+            if re.fullmatch(r"\S+ [v^] -> \S+ [v^]", line.strip()):
+                rising = line.strip() == "A ^ -> Y ^"
+                if rising and stages[stage] is not None:
+                    raise FlowError(f"line {number}: second rising arc of {stage[1]}")
+            elif rising and words[:2] == ["Delay", "="]:
                 if len(words) != 3 or not re.fullmatch(NUMBER, words[2]):
                     raise FlowError(f"line {number}: unparsed delay line: {line.strip()}")
-                key = (stage[0], stage[1])
-                chains[key] = chains.get(key, 0.0) + float(words[2])
-                stage[2] = False
+                stages[stage] = float(words[2])
+                rising = False
         else:
             raise FlowError(f"line {number}: unparsed line: {line.strip()}")
+    close_stage()
 
     if scale is None:
         raise FlowError("corner report: no time unit")
@@ -93,12 +109,32 @@ def corner_report(text):
         for check in ("setup", "hold"):
             if slack.get((corner, check)) is None:
                 raise FlowError(f"corner report: no {check} slack at {corner}")
-        if not any(key[0] == corner for key in chains):
-            raise FlowError(f"corner report: no delay chain stages at {corner}")
 
     slack_ns = {key: value * scale for key, value in slack.items()}
-    chain_ps = {key: value * scale * 1e3 for key, value in chains.items()}
-    return slack_ns, chain_ps, unrouted
+    stage_ps = {key: value * scale * 1e3 for key, value in stages.items()}
+    return slack_ns, stage_ps, unrouted
+
+
+def chain_delays(stage_ps, netlist_stages):
+    """Rising delay (ps) of each chain at each corner, the sum of its stages.
+    Both chains must be in the netlist, and every stage of the netlist must
+    be reported at every corner, and no other."""
+    names = set(netlist_stages)
+    found = {name.split(".g_stage")[0] for name in names}
+    if found != set(CHAINS):
+        raise FlowError(f"delay chains in the netlist: {sorted(found)}, expected {list(CHAINS)}")
+
+    delays = {}
+    for corner in CORNERS:
+        reported = {name for where, name in stage_ps if where == corner}
+        if reported != names:
+            missing = sorted(names - reported)
+            extra = sorted(reported - names)
+            raise FlowError(f"corner report at {corner}: chain stages missing {missing}, not in the netlist {extra}")
+        for name in names:
+            key = (corner, name.split(".g_stage")[0])
+            delays[key] = delays.get(key, 0.0) + stage_ps[(corner, name)]
+    return delays
 
 
 # ----------------------------------------------------------------------------
@@ -174,8 +210,10 @@ def power_uw(text):
     return power
 
 
-def chain_cells(netlist):
-    return len(re.findall(r"^\s*HB4xp67_ASAP7_75t_R\s+\S*\.u_stage\b", netlist, re.M))
+def chain_stages(netlist):
+    """Cell of every delay chain stage (u_stage instance) by instance name."""
+    found = re.findall(r"^\s*(\w+)\s+\\?(\S+\.u_stage)\s*\(", netlist, re.M)
+    return {name: cell for cell, name in found}
 
 
 # ----------------------------------------------------------------------------
@@ -186,15 +224,20 @@ def figures(work):
     logs = work / "logs" / DESIGN
     results = work / "results" / DESIGN
 
-    slack, chains, unrouted = corner_report(read(reports / "6_corners.rpt"))
+    slack, stage_ps, unrouted = corner_report(read(reports / "6_corners.rpt"))
     drc, antenna = route_violations(read(logs / "5_2_route.log"))
     cells, area = cell_usage(read(logs / "6_report.log"))
     power = power_uw(read(reports / "6_finish.rpt"))
 
-    drawn = chain_cells(read(results / "1_2_yosys.v"))
-    routed = chain_cells(read(results / "6_final.v"))
-    if drawn == 0 or routed != drawn:
-        raise FlowError(f"delay chain stages: {drawn} synthesised, {routed} routed")
+    # A stage that the flow removed or resized shows up as a difference
+    # between the synthesised and the routed netlist.
+    drawn = chain_stages(read(results / "1_2_yosys.v"))
+    routed = chain_stages(read(results / "6_final.v"))
+    if not drawn or routed != drawn:
+        changed = sorted(name for name in drawn.keys() | routed.keys() if drawn.get(name) != routed.get(name))
+        raise FlowError(f"delay chain stages: {len(drawn)} synthesised, {len(routed)} routed, "
+                        f"first changed {changed[:2]}")
+    chains = chain_delays(stage_ps, routed)
 
     values = {
         "setup_slack_ns": min(slack[(corner, "setup")] for corner in CORNERS),
@@ -206,11 +249,13 @@ def figures(work):
         "logic_area_um2": area,
         "logic_cells": cells,
         "logic_power_uw": max(power.values()),
-        "chain_cells": routed,
+        "chain_cells": len(routed),
     }
-    for corner in CORNERS:
-        values[f"chain_delay_{corner}_ps"] = max(
-            delay for (where, _), delay in chains.items() if where == corner)
+
+    # The fast bound is a floor and the slow bound a ceiling, so each corner
+    # reports its own worst chain.
+    values["chain_delay_slow_ps"] = max(delay for (where, _), delay in chains.items() if where == "slow")
+    values["chain_delay_fast_ps"] = min(delay for (where, _), delay in chains.items() if where == "fast")
     return values
 
 

@@ -1,12 +1,12 @@
 module pll_ctrl (ref_clk, up, dn);
- HB4xp67_ASAP7_75t_R \u_lock_detect.u_dn_delay.g_stage[0].u_stage  (.A(dn),
+ BUFx12_ASAP7_75t_R \u_lock_detect.u_dn_delay.g_stage[0].u_stage  (.A(dn),
     .Y(\u_lock_detect.u_dn_delay.chain[1] ));
- HB4xp67_ASAP7_75t_R \u_lock_detect.u_dn_delay.g_stage[1].u_stage  (.A(\u_lock_detect.u_dn_delay.chain[1] ),
+ BUFx12_ASAP7_75t_R \u_lock_detect.u_dn_delay.g_stage[1].u_stage  (.A(\u_lock_detect.u_dn_delay.chain[1] ),
     .Y(\u_lock_detect.dn_late ));
- HB4xp67_ASAP7_75t_R \u_lock_detect.u_up_delay.g_stage[0].u_stage  (.A(up),
+ BUFx12_ASAP7_75t_R \u_lock_detect.u_up_delay.g_stage[0].u_stage  (.A(up),
     .Y(\u_lock_detect.u_up_delay.chain[1] ));
- HB4xp67_ASAP7_75t_R \u_lock_detect.u_up_delay.g_stage[1].u_stage  (.A(\u_lock_detect.u_up_delay.chain[1] ),
+ BUFx12_ASAP7_75t_R \u_lock_detect.u_up_delay.g_stage[1].u_stage  (.A(\u_lock_detect.u_up_delay.chain[1] ),
     .Y(\u_lock_detect.up_late ));
- HB4xp67_ASAP7_75t_R hold451 (.A(net12),
+ BUFx2_ASAP7_75t_R hold451 (.A(net12),
     .Y(net13));
 endmodule
