@@ -874,10 +874,24 @@ delay chains, and the four clocks are asynchronous groups joined only
 through the synchronisers of rtl/README.md section 3. A late derate of 1.05
 and an early derate of 0.95 apply to every path. Timing is judged at the
 platform's slow library (SS, 0.63 V, 100 °C) and fast library (FF, 0.77 V,
-25 °C), which are the flow's corners, not the specification's. The eight
-buffers of the two pulse-width chains are held with ``set_dont_touch``.
-The figures of the flow bench in the sign-off run of commit 039fddb are
-listed in the table below, all from the layout.
+25 °C), which are the flow's corners, not the specification's. The flow
+keeps the platform's own list of cells barred from use, so hold repair and
+the port buffers take BUFx2.
+
+Each pulse-width chain of the lock detector is fourteen BUFx12 buffers,
+held with ``set_dont_touch`` so that the flow neither removes nor resizes
+them. A cycle is clean only if its UP and DN pulses are narrower than the
+chain's delay, which must be at least 200 ps at the fast library and at most
+450 ps at the slow one. The window allows a slow-to-fast ratio of 2.25.
+The ratio of a BUFx12 chain is about 1.90, against 2.07 for the kit's hold
+buffers, which would leave less than 10 ps of margin at the fast end. The
+flow bench adds the rising delays of every stage, as timed on the extracted
+layout, for each chain and corner. The rows take the smaller delay of the
+two chains at the fast library and the larger one at the slow library.
+
+The figures of ``signoff sim signoff/pll.toml flow`` on commit 32c7e3e are
+listed in the table below, all from the routed and extracted layout at the
+flow's library corners.
 
 .. list-table::
    :header-rows: 1
@@ -885,27 +899,34 @@ listed in the table below, all from the layout.
    * - Figure
      - Value
    * - Worst setup slack, slow and fast (ns)
-     - 0.258 (slow, register port addr to rdata)
+     - 0.267 (slow, register port addr to rdata)
    * - Worst hold slack, slow and fast (ns)
-     - 0.021 (fast)
+     - 0.024 (fast, reference-domain synchroniser)
    * - Violations: routing DRC, unrouted nets, antenna nets
      - 0, 0, 0
-   * - Standard-cell area (µm²) and cells, without fill and tap cells
-     - 312.1, 2577
-   * - Core area (µm²) and utilisation, from the flow run of commit 5857efe
-     - 823.7, 39%
-   * - Power with the flow's default activity (µW)
-     - 223 (fast library), 142 at the slow library in the flow run of
-       commit 5857efe
-   * - Pulse-width chain delay, slow and fast library (ps)
-     - 324.3, 156.4
+   * - Pulse-width chain delay at the slow library, longer chain (ps)
+     - 405.0 (UP chain, DN chain 404.7)
+   * - Pulse-width chain delay at the fast library, shorter chain (ps)
+     - 212.6 (DN chain, UP chain 213.0)
    * - Chain stages after routing
-     - 8 of 8
+     - 28 of 28, each a BUFx12
+   * - Standard-cell area (µm²) and cells, without fill and tap cells
+     - 321.0, 2672
+   * - Core area (µm²) and utilisation
+     - 840.9, 39%
+   * - Power with the flow's default activity (µW)
+     - 266 (fast library), 168 (slow library)
    * - Flow bench CPU (min)
-     - 7.49
+     - 8.0
+
+The planted reference-period fault (``tests/faults/flow_ref_period.patch``)
+was applied to an export of commit 32c7e3e and caught by
+``python3 benches/flow_bench.py`` there, with a setup slack of -1.586 ns and
+a hold slack of -0.096 ns in 9.4 CPU minutes. Both chains kept all their
+stages under the fault.
 
 The routed layout is shown below (``doc/plots/logic_layout.png``, drawn by
-``make logic-layout`` from the GDS of the flow run on commit a8c6458).
+``make logic-layout`` from the GDS of the same run on commit 32c7e3e).
 
 .. image:: plots/logic_layout.png
    :width: 320px
