@@ -75,6 +75,8 @@ def corner_report(text):
             section = None
         elif words[:2] == ["unrouted", "nets"] and len(words) == 3:
             close_stage()
+            if not words[2].isdigit():
+                raise FlowError(f"line {number}: unparsed net count: {line.strip()}")
             unrouted = int(words[2])
             section = stage = None
         elif section is not None:

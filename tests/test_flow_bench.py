@@ -156,6 +156,7 @@ def test_corner_without_slack_fails(build):
     ("reports/{}/6_corners.rpt", "time unit ps", "time unit furlongs"),
     ("reports/{}/6_corners.rpt", "unrouted nets 0\n", ""),
     ("reports/{}/6_corners.rpt", "corner fast hold", "corner fast slew"),
+    ("reports/{}/6_corners.rpt", "unrouted nets 0", "unrouted nets none"),
     ("reports/{}/6_corners.rpt", "Delay = 79.90", "Delay = 79.9O"),
     ("reports/{}/6_corners.rpt", "Delay = 36.50\nA v", "Delay = 36.50 ps\nA v"),
     ("reports/{}/6_corners.rpt", "stage u_lock_detect.u_dn_delay.g_stage[1].u_stage corner slow",
