@@ -201,10 +201,9 @@ def model_rows(params, work, workers=2):
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda ratio: calibrated_loop(params, ratio, work), RATIOS))
     lines = []
-    bandwidths, margins = [], []
+    loops = {}
     for ratio, (start, figures) in zip(RATIOS, results):
-        bandwidths.append(figures.bandwidth_hz)
-        margins.append(figures.phase_margin_deg)
+        loops[ratio] = (figures.bandwidth_hz, figures.phase_margin_deg)
         lines.append(f"model N={ratio}: band {start['band']} trim {start['trim']} "
                      f"counts {start['count_lo']}/{start['count_hi']} vctrl {start['vctrl_lock_v']:.4f} V "
                      f"kvco {figures.kvco_hz_per_v / 1e9:.3f} GHz/V bandwidth {figures.bandwidth_hz / 1e6:.3f} MHz "
@@ -219,10 +218,35 @@ def model_rows(params, work, workers=2):
     lines.append(f"model relock N={RELOCK_RATIO}: {again['relock_s'] * 1e6:.3f} us, "
                  f"lowest vctrl in the loss {again['vctrl_min_loss_v']:.4f} V")
 
-    rows = {
+    rows = row_figures(loops, again["relock_s"])
+    return rows, lines, {ratio: start for ratio, (start, _) in zip(RATIOS, results)}
+
+
+def row_figures(loops, relock_s):
+    """The model rows from {ratio: (bandwidth_hz, phase_margin_deg)} over
+    every ratio and the relock time in seconds."""
+    missing = [ratio for ratio in RATIOS if ratio not in loops]
+    if missing:
+        raise BenchError(f"model rows lack N = {missing}")
+    unknown = sorted(set(loops) - set(RATIOS))
+    if unknown:
+        raise BenchError(f"model rows hold N = {unknown}, outside {RATIOS}")
+    for ratio in RATIOS:
+        try:
+            bandwidth, margin = (float(value) for value in loops[ratio])
+        except (TypeError, ValueError):
+            raise BenchError(f"model figures at N = {ratio} are {loops[ratio]!r}") from None
+        if not (math.isfinite(bandwidth) and bandwidth > 0 and math.isfinite(margin)):
+            raise BenchError(f"model figures at N = {ratio} are {bandwidth:g} Hz and {margin:g} deg")
+    if not (isinstance(relock_s, (int, float)) and math.isfinite(relock_s) and relock_s > 0):
+        raise BenchError(f"model relock time is {relock_s!r}")
+
+    bandwidths = [float(loops[ratio][0]) for ratio in RATIOS]
+    margins = [float(loops[ratio][1]) for ratio in RATIOS]
+    return {
         "bandwidth_min_mhz": min(bandwidths) / 1e6,
         "bandwidth_max_mhz": max(bandwidths) / 1e6,
         "phase_margin_deg": min(margins),
-        "relock_us": again["relock_s"] * 1e6,
+        "relock_us": relock_s * 1e6,
     }
-    return rows, lines, {ratio: start for ratio, (start, _) in zip(RATIOS, results)}
+
