@@ -53,9 +53,11 @@ trim: $(VENV)/ready
 gate: $(VENV)/ready
 	$(PYTHON) benches/gate_bench.py --corner $(CORNER) --dir $(BUILD)/gate/$(CORNER)
 
-# The logic bench's typical model set, fitted by the blocks bench at tt.
+# The logic bench's typical model set, fitted by the blocks bench at tt. The
+# run takes --refit, because the set that it replaces is usually stale and
+# would otherwise stop the run before the new set is written.
 model-params: $(VENV)/ready
-	$(PYTHON) benches/pll_bench.py blocks --corner tt --dir $(BUILD)/blocks/tt
+	$(PYTHON) benches/pll_bench.py blocks --corner tt --dir $(BUILD)/blocks/tt --refit
 	$(PYTHON) model/run_model.py typical --fit $(BUILD)/blocks/tt/model_params.json > model/params_typical.json
 
 # Ring tables at the middle force level and the logic's band count ranges.

@@ -1,5 +1,5 @@
 # ============================================================================
-# model_fit.py  Model parameters from block runs, and the model rows
+# model_fit.py  Model parameters, model rows and the typical set check
 # ============================================================================
 
 import json
@@ -250,3 +250,97 @@ def row_figures(loops, relock_s):
         "relock_us": relock_s * 1e6,
     }
 
+
+# ----------------------------------------------------------------------------
+# Committed typical set
+# ----------------------------------------------------------------------------
+TYPICAL_CORNER = "tt"
+
+# The ring tables of one circuit differ by up to 1e-4 between one and two
+# stepped runs, while the tuning passives tried on the ring moved the
+# middle-force frequencies by about 3e-3 at tt. The bound sits ten times above
+# the one and three times below the other.
+TYPICAL_BOUND = 1e-3
+
+# The pump mismatch is itself a share of the pump current and lies near zero,
+# so its plain difference is taken.
+SHARES = ("pump_mismatch",)
+
+
+def flat_values(name, value):
+    """{label: number} of one parameter, lists unrolled by index."""
+    if isinstance(value, list):
+        values = {}
+        for index, item in enumerate(value):
+            values |= flat_values(f"{name}[{index}]", item)
+        return values
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise BenchError(f"model parameter {name} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise BenchError(f"model parameter {name} is {value}")
+    return {name: float(value)}
+
+
+def typical_difference(fit, committed):
+    """Largest relative difference between a fit and the committed set over
+    every parameter of the model's set, and where it lies (None when the two
+    sets are equal)."""
+    for side, params in (("fit", fit), ("committed set", committed)):
+        if not isinstance(params, dict):
+            raise BenchError(f"the {side} is not a parameter set")
+        missing = [key for key in run_model.KEYS if key not in params]
+        if missing:
+            raise BenchError(f"the {side} lacks {', '.join(missing)}")
+
+    worst, where = 0.0, None
+    for key, kind in run_model.KEYS.items():
+        if kind is str:
+            if fit[key] != committed[key]:
+                raise BenchError(f"{key} is {fit[key]!r} in the fit and {committed[key]!r} in the committed set")
+            continue
+        ours, theirs = flat_values(key, fit[key]), flat_values(key, committed[key])
+        if ours.keys() != theirs.keys():
+            raise BenchError(f"{key} holds {len(ours)} values in the fit and {len(theirs)} in the committed set")
+        for label, value in ours.items():
+            other = theirs[label]
+            scale = 1.0 if key in SHARES else max(abs(value), abs(other))
+            difference = abs(value - other) / scale if scale > 0 else 0.0
+            if difference > worst:
+                worst, where = difference, label
+    return worst, where
+
+
+def committed_parameters(path=run_model.PARAMS_TYPICAL):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"committed model set {path}: {error}") from None
+
+
+def typical_report(fit, path=run_model.PARAMS_TYPICAL, refit=False):
+    """(figures, lines, failure) of the fit against the committed set. A run
+    with refit makes the committed set, so it prints and does not judge."""
+    refit_line = "typical_set_diff_pct is not judged in this run, which makes the committed set (--refit)."
+    try:
+        difference, where = typical_difference(fit, committed_parameters(path))
+    except BenchError as error:
+        # An unreadable old set must not stop a refit, for example one left
+        # empty by a failed make model-params.
+        if not refit:
+            raise
+        return {}, [f"typical_set_diff_pct is not printed, because the committed set cannot be compared ({error}).",
+                    refit_line], None
+
+    bound = 100 * TYPICAL_BOUND
+    place = f"It lies at {where}" if where else "Every parameter is equal"
+    lines = ["typical_set_diff_pct is the largest relative difference between this run's fit and the committed "
+             "model/params_typical.json over every parameter of the model's set, with the pump mismatch taken as "
+             f"a plain difference of its share. {place}. It is printed at tt only because the committed set is "
+             f"the typical one, and fails above {bound:g}%."]
+    failure = None
+    if refit:
+        lines.append(refit_line)
+    elif difference > TYPICAL_BOUND:
+        failure = (f"the committed model/params_typical.json differs from this run's fit by {100 * difference:.4f}% "
+                   f"at {where}, above {bound:g}%, so make model-params is due")
+    return {"typical_set_diff_pct": 100 * difference}, lines, failure

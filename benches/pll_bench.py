@@ -549,7 +549,7 @@ def fit_model(corner, ring_data, unwanted, pump, pfd, divider):
     return params
 
 
-def run_blocks(corner):
+def run_blocks(corner, refit=False):
     voltages, table = ring.ring_table(corner)
     print_figures(measure.band_figures(ring.band_rows(voltages, table)))
     bands, ratios = ring.unwanted_ratios(corner)
@@ -582,6 +582,13 @@ def run_blocks(corner):
 
     # model
     params = fit_model(corner, (voltages, table), (bands, ratios), pump, pfd, divider)
+    stale = None
+    if corner.name == model_fit.TYPICAL_CORNER:
+        figures, notes, stale = model_fit.typical_report(params, refit=refit)
+        print_figures(figures)
+        for line in notes:
+            print(line)
+
     rows, lines, starts = model_fit.model_rows(params, corner.work / "model")
     for line in lines:
         print(line)
@@ -590,6 +597,10 @@ def run_blocks(corner):
           "the real logic around real-number blocks fitted from this bench's runs at the corner.")
     noise_budget.report(corner, params, starts[noise_budget.RATIO])
     print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
+
+    # Stale set fails last, so that every other row is still printed.
+    if stale:
+        raise BenchError(stale)
 
 
 # ----------------------------------------------------------------------------
@@ -663,11 +674,12 @@ def main(argv=None):
     parser.add_argument("--stand-in", help="blocks replaced by behavioural stand-ins (bring-up only)")
     parser.add_argument("--stop-ns", type=float)
     parser.add_argument("--max-step", help="loop deck's largest time step, for step-size studies")
+    parser.add_argument("--refit", action="store_true", help="blocks run that makes model/params_typical.json")
     args = parser.parse_args(argv)
     try:
         corner = Corner(args, TRIM_CELLS, TRIM_TOPS) if args.mode == "trim" else Corner(args)
         if args.mode == "blocks":
-            run_blocks(corner)
+            run_blocks(corner, args.refit)
         elif args.mode == "trim":
             run_trim(corner)
         elif args.mode == "elaborate":
