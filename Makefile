@@ -58,7 +58,8 @@ gate: $(VENV)/ready
 # would otherwise stop the run before the new set is written.
 model-params: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py blocks --corner tt --dir $(BUILD)/blocks/tt --refit
-	$(PYTHON) model/run_model.py typical --fit $(BUILD)/blocks/tt/model_params.json > model/params_typical.json
+	$(PYTHON) model/run_model.py typical --fit $(BUILD)/blocks/tt/model_params.json > model/params_typical.part \
+		&& mv model/params_typical.part model/params_typical.json || { rm -f model/params_typical.part; exit 1; }
 
 # Ring tables at the middle force level and the logic's band count ranges.
 # Needs `make blocks` at tt, ss and ff and `make crossings` first. Each table

@@ -21,7 +21,7 @@ import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
 import ring  # noqa: E402
-from bench_common import MAX_STEP, BenchError, Corner, children_cpu, render  # noqa: E402
+from bench_common import MAX_STEP, BenchError, Corner, at_locked_corner, children_cpu, render  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import model_agreement, step_response  # noqa: E402
@@ -583,7 +583,10 @@ def run_blocks(corner, refit=False):
     # model
     params = fit_model(corner, (voltages, table), (bands, ratios), pump, pfd, divider)
     stale = None
-    if corner.name == model_fit.TYPICAL_CORNER:
+    if corner.name == model_fit.TYPICAL_CORNER and not at_locked_corner(corner.header, corner.name):
+        print("typical_set_diff_pct is not printed, because this run changes the typical corner's "
+              "temperature, vdd or params, and the committed set belongs to the corner as locked.")
+    elif corner.name == model_fit.TYPICAL_CORNER:
         figures, notes, stale = model_fit.typical_report(params, refit=refit)
         print_figures(figures)
         for line in notes:

@@ -156,3 +156,47 @@ def test_folder_with_the_bias_cell_writes_its_vbn(tmp_path, monkeypatch):
     corner = signoff_corner(monkeypatch, tmp_path, TRIM_CELLS)
     folder = corner.folder("trim_run")
     assert (folder / "bias.spice").read_text() == ".param vbn_start=0.410000\n"
+
+
+# ----------------------------------------------------------------------------
+# Locked corner conditions
+# ----------------------------------------------------------------------------
+TT_HEADER = """* tt
+.include /pdk/models/7nm_TT.pm
+.option seed=1
+.temp 25
+.param vdd=0.7
+.param rscale=1.0
+.param cscale=1.0
+.param cwire=1.5e-16
+.param sigma_vt_fin=0.01
+"""
+
+
+def test_locked_corner_as_locked():
+    assert bench_common.at_locked_corner(TT_HEADER, "tt")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("cwire=1.5e-16", "cwire=3e-16"),
+    ("rscale=1.0", "rscale=1.2"),
+    (".temp 25", ".temp -40"),
+    ("vdd=0.7", "vdd=0.665"),
+])
+def test_locked_corner_changed(old, new):
+    assert not bench_common.at_locked_corner(TT_HEADER.replace(old, new), "tt")
+
+
+@pytest.mark.parametrize("old, new", [
+    (".temp 25\n", ""),
+    ("cwire=1.5e-16", "cwire"),
+    ("vdd=0.7", "vdd=high"),
+])
+def test_locked_corner_garbled_header_fails(old, new):
+    with pytest.raises(BenchError):
+        bench_common.at_locked_corner(TT_HEADER.replace(old, new), "tt")
+
+
+def test_locked_corner_unknown_name_fails():
+    with pytest.raises(BenchError):
+        bench_common.at_locked_corner(TT_HEADER, "corner_that_is_not_locked")

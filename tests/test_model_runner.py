@@ -414,8 +414,8 @@ def test_manual_setting_is_the_nearest_band():
 # A fixed-band controller stands in for the logic. Band 23 of the typical
 # ring reaches 4.0 GHz at 0.360 V, so a lock elsewhere means a wrong ring,
 # pump sign or filter.
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 def test_standin_locks_at_the_table_voltage(tmp_path):
+    assert shutil.which("verilator") is not None, "verilator is not on the PATH, the model cannot run"
     params = synthetic_params()
     result = run_model.calibrate(params, 16, tmp_path, rtl_dir=STANDIN)
     figures = result["figures"]
