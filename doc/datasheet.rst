@@ -975,7 +975,7 @@ platform's slow library (SS, 0.63 V, 100 °C) and fast library (FF, 0.77 V,
 keeps the platform's own list of cells barred from use, so hold repair and
 the port buffers take BUFx2.
 
-Each pulse-width chain of the lock detector is fourteen BUFx12 buffers,
+Each pulse-width chain of the lock detector is fifteen BUFx12 buffers,
 held with ``set_dont_touch`` so that the flow neither removes nor resizes
 them. A cycle is clean only if its UP and DN pulses are narrower than the
 chain's delay, which must be at least 200 ps at the fast library and at most
@@ -986,9 +986,12 @@ flow bench adds the rising delays of every stage, as timed on the extracted
 layout, for each chain and corner. The rows take the smaller delay of the
 two chains at the fast library and the larger one at the slow library.
 
-The figures of ``signoff sim signoff/pll.toml flow`` on commit 32c7e3e are
-listed in the table below, all from the routed and extracted layout at the
-flow's library corners.
+The XNOR and the flop's setup take about 30 ps off the chain, so fourteen
+stages (212.6 ps at the fast library, commit 32c7e3e) left the widest clean
+pulse at 184 to 194 ps, and a fifteenth stage brings it near 200 ps
+(``doc/notes/lock-chain-delay.md``). The figures of ``signoff sim
+signoff/pll.toml flow`` on commit 97472b6 are listed in the table below, all
+from the routed and extracted layout at the flow's library corners.
 
 .. list-table::
    :header-rows: 1
@@ -996,25 +999,25 @@ flow's library corners.
    * - Figure
      - Value
    * - Worst setup slack, slow and fast (ns)
-     - 0.267 (slow, register port addr to rdata)
+     - 0.286 (slow)
    * - Worst hold slack, slow and fast (ns)
-     - 0.024 (fast, reference-domain synchroniser)
+     - 0.026 (fast)
    * - Violations: routing DRC, unrouted nets, antenna nets
      - 0, 0, 0
    * - Pulse-width chain delay at the slow library, longer chain (ps)
-     - 405.0 (UP chain, DN chain 404.7)
+     - 434.2
    * - Pulse-width chain delay at the fast library, shorter chain (ps)
-     - 212.6 (DN chain, UP chain 213.0)
+     - 228.2
    * - Chain stages after routing
-     - 28 of 28, each a BUFx12
+     - 30 of 30, each a BUFx12
    * - Standard-cell area (µm²) and cells, without fill and tap cells
-     - 321.0, 2672
-   * - Core area (µm²) and utilisation
-     - 840.9, 39%
+     - 334.1, 2747
+   * - Utilisation of the core
+     - 39%
    * - Power with the flow's default activity (µW)
-     - 266 (fast library), 168 (slow library)
+     - 272 (fast library)
    * - Flow bench CPU (min)
-     - 8.0
+     - 11.8 (on a machine loaded with other runs; 8.0 alone on commit 32c7e3e)
 
 The planted reference-period fault (``tests/faults/flow_ref_period.patch``)
 was applied to an export of commit 32c7e3e and caught by
@@ -1435,8 +1438,8 @@ with the worst pump seed's offsets on cp and pfd. The measured fine range of
 each band over 0.20 to 0.45 V is ±4.1% to ±12.9% over the bands and
 corners, below the plan's ±8% on the low bands, while the overlap of
 adjacent bands stays at 43% or more. The lock detector's pulse-width chain
-delays 156 ps at the flow's fast library, below the 200 ps that a 100 ps
-phase hit needs to leave a cycle clean there. The flow's timing corners are
+delays 228.2 ps at the flow's fast library and 434.2 ps at its slow library
+(section 6.8), inside the 200 to 450 ps window. The flow's timing corners are
 the platform's libraries, not the specification's corners. The trim rows
 hold N = 16 alone, and the blocks bench's rows hold every ratio. The loop under the logic is
 built with a lock count of 24 and starts from a first error that the loop

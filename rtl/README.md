@@ -224,7 +224,7 @@ place, and then regenerates `band_table.txt` and `band_limits.svh`. It needs
 `make lint` runs Verilator's lint with all warnings on the top and on every
 module as a top of its own, then reads the synthesis view into Yosys and
 synthesises it, which gave 2422 cells at commit cdad4b0. The delay chain of `pulse_delay.sv`
-under `SYNTHESIS` instantiates four `HB4xp67_ASAP7_75t_R` hold buffers, so
+under `SYNTHESIS` instantiates fifteen `BUFx12_ASAP7_75t_R` buffers, so
 Yosys reads the kit's INVBUF library as blackboxes first, and the flow must
 keep the chain from being removed or resized. `make reset-test` compiles the
 top with Icarus, runs 4 µs after reset with both clocks and the PFD pulses

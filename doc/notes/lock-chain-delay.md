@@ -31,3 +31,7 @@ Both chains are 12.6 ps or more above the fast bound and 45 ps or more below the
 ## 3 Bench
 
 The bench took the longer of the two chains at both corners, so a short chain at the fast library would have been hidden behind the other one. It now takes the smaller delay at the fast library and the larger at the slow library. A new test showed that a stage whose rising delay was missing took the falling arc's delay in its place. Each arc heading now opens its own block, every stage needs exactly one rising delay, and every stage of the routed netlist must be reported at both corners.
+
+## 4 Fifteenth stage
+
+The routed layout of commit 32c7e3e gave about 216 to 220 ps from the `up` port to the wide-pulse flop's clock pin at the fast library, and the XNOR in the data path (about 18.5 ps) and the flop's setup (3 to 13 ps) come off that. The widest pulse that still leaves a cycle clean was therefore 184 to 194 ps, against the 184.5 ps of a 60 ps reset pulse, a 24.5 ps static error and a 100 ps hit. A fifteenth BUFx12 was added to each chain. `signoff sim signoff/pll.toml flow` on commit 97472b6, with the logic's 256-cycle lock rule, kept all 30 stages and gave 228.2 ps at the fast and 434.2 ps at the slow library (layout), with setup and hold slack of 0.286 and 0.026 ns and no routing violation. The effective limit at the fast library is then near 200 ps, and the slow chain keeps 15.8 ps below its bound. The effective limit was read from one-off timing reports and is not a bench figure.
