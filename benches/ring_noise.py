@@ -90,9 +90,12 @@ CAP_FREQUENCY = 1e9
 FIT_TOLERANCE = 0.1
 
 # KLU gives wrong .noise results, and the same capacitances as Sparse at a
-# third less CPU.
+# third less CPU. At ff with twice the wire loads KLU found no operating
+# point at one bias point where Sparse converged, so a capacitance run that
+# fails under KLU is made again under Sparse.
 NOISE_SOLVER = "sparse"
 CAP_SOLVER = "klu"
+CAP_FALLBACK = "sparse"
 
 # ----------------------------------------------------------------------------
 # Sensitivity runs
@@ -629,10 +632,10 @@ def noise_text(points, first):
     return "\n".join(lines) + "\n"
 
 
-def capacitance_text(points, first):
+def capacitance_text(points, first, solver=CAP_SOLVER):
     """Solver and control block of ring_noise.sp with an AC run of every
     node's capacitance at the bias points, numbered from first."""
-    lines = [f".options {CAP_SOLVER}", ".control"]
+    lines = [f".options {solver}", ".control"]
     for offset, point in enumerate(points):
         number = first + offset
         for node in NODES:
@@ -654,6 +657,18 @@ def held_run(corner, work, name, band, vctrl, control, outputs=()):
     (folder / "points.spice").write_text(control)
     log = measure.run_ngspice(NOISE_DECK, folder, outputs=outputs)
     return folder, log
+
+
+def capacitance_run(corner, work, band, vctrl, points, first, run=None):
+    """Log of the capacitance run at the points, under KLU or, where KLU
+    stops, under Sparse. A failure under Sparse stops the bench."""
+    run = run or held_run
+    name = f"ring_cap{first}"
+    try:
+        return run(corner, work, name, band, vctrl, capacitance_text(points, first))[1]
+    except MeasureError as error:
+        print(f"{name} made again under {CAP_FALLBACK}: {error}", file=sys.stderr)
+    return run(corner, work, name, band, vctrl, capacitance_text(points, first, CAP_FALLBACK))[1]
 
 
 def noise_outputs(count, first):
@@ -930,8 +945,8 @@ def measure_ring(corner, band, vctrl, work, sensitivities=False):
     parts = split_points(BIAS_POINTS)
     with ThreadPoolExecutor(WORKERS) as pool:
         logs = list(pool.map(
-            lambda part: held_run(corner, work, f"ring_cap{part[0]}", band, vctrl,
-                                  capacitance_text([points[index] for index in part], part[0]))[1], parts))
+            lambda part: capacitance_run(corner, work, band, vctrl, [points[index] for index in part], part[0]),
+            parts))
     figures = {}
     for log in logs:
         figures.update(measure.parse_figures(log))

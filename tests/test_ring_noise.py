@@ -824,3 +824,47 @@ def test_lock_vbn_over_whole_cycles():
         ring_noise.lock_vbn({"time": time, "v(vbn)": vbn}, PERIOD, 2.2e-9)
     with pytest.raises(MeasureError):
         ring_noise.mean_level(time, np.where(time > 2e-9, np.nan, vbn), 1.7e-9, 1.9e-9)
+
+
+# ----------------------------------------------------------------------------
+# Capacitance run and its solver fallback
+# ----------------------------------------------------------------------------
+POINT = {"vbn": 0.3, **{node: 0.35 for node in ring_noise.NODES}}
+
+
+def test_capacitance_text_names_its_solver():
+    assert ring_noise.capacitance_text([POINT], 0).startswith(".options klu\n")
+    assert ring_noise.capacitance_text([POINT], 0, "sparse").startswith(".options sparse\n")
+
+
+def test_capacitance_run_falls_back_to_sparse():
+    solvers = []
+
+    def run(corner, work, name, band, vctrl, control):
+        solvers.append(control.splitlines()[0])
+        if "klu" in control.splitlines()[0]:
+            raise ring_noise.MeasureError("no operating point")
+        return None, "c_0_a = 1e-15"
+
+    log = ring_noise.capacitance_run(None, None, 0, 0.35, [POINT], 0, run=run)
+    assert log == "c_0_a = 1e-15"
+    assert solvers == [".options klu", ".options sparse"]
+
+
+def test_capacitance_run_keeps_klu_when_it_converges():
+    solvers = []
+
+    def run(corner, work, name, band, vctrl, control):
+        solvers.append(control.splitlines()[0])
+        return None, "c_0_a = 1e-15"
+
+    ring_noise.capacitance_run(None, None, 0, 0.35, [POINT], 0, run=run)
+    assert solvers == [".options klu"]
+
+
+def test_capacitance_run_fails_when_both_solvers_fail():
+    def run(corner, work, name, band, vctrl, control):
+        raise ring_noise.MeasureError("no operating point")
+
+    with pytest.raises(ring_noise.MeasureError):
+        ring_noise.capacitance_run(None, None, 0, 0.35, [POINT], 0, run=run)
