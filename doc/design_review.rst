@@ -824,3 +824,119 @@ figures name the run that gave them.
      - tests/test_calibration.py, the sign-off run of commit d896233
        (datasheet section 9.1, doc/notes/loop-start-cost.md). Pending as
        ci_cpu_time.
+
+10 Findings on lock, release and the model comparison
+=====================================================
+
+A reading of the loop and its logic at commit 78945e5, with short runs of
+single blocks, mutations of the logic and the measurement code in a copy,
+and loop runs under the logic, found the cases listed in the table below.
+Each row names the test or run that covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 66
+     - The stock flow's remove_buffers deleted an unprotected pulse-width
+       chain, and the kept chain of four HB4xp67 delayed 156.4 ps at the
+       fast library, below the 184.5 ps that a 60 ps reset pulse, a 24.5
+       ps static error and a 100 ps phase hit add up to.
+     - High
+     - Fifteen BUFx12 stages a chain (slow-to-fast ratio 1.90 against 2.07
+       for the hold buffers), held with set_dont_touch. Fourteen stages
+       gave 212.6 ps, but the XNOR and the flop's setup take about 30 ps
+       off the chain, so the widest clean pulse stayed at 184 to 194 ps.
+       The flow bench takes the shorter chain at the fast library and the
+       longer at the slow one, and fails when a stage is removed, resized
+       or not reported.
+     - Rows chain_delay_fast (228.2 ps, at least 200) and chain_delay_slow
+       (434.2 ps, at most 450) of ``signoff sim signoff/pll.toml flow`` on
+       commit 97472b6 (layout); tests/test_flow_bench.py;
+       doc/notes/lock-chain-delay.md.
+   * - 67
+     - A loop 0.1% off frequency stays clean for about 83 cycles as its
+       error passes through zero, so a 64-cycle rule declared it locked,
+       each brief lock cleared the count of failed searches, and the
+       sequencer never raised fault. The run counter was seven bits
+       compared with 7'(LOCK_CYCLES-1), so a count of 256 would have
+       locked after 128 cycles. A qualification by divider counts was
+       proposed in the wrong unit.
+     - High
+     - Lock after 256 consecutive clean cycles on a nine-bit run counter,
+       lost on the first unclean cycle, no count qualification, and the
+       count of failed searches cleared only after 65536 cycles of held
+       lock.
+     - Logic bench (``make logic``, model, commit 905fc46): slip cases at
+       0.1% and 0.5% and at the edge of 0.0808% whose error passes through
+       zero, with the chain at 450 ps, never show lock and end in fault
+       with cause no lock after three searches; every cold start asserts
+       lock 259 cycles after its last unclean cycle. With the threshold at
+       500 ps in a copy, 8 cases failed; with a seven-bit counter in a
+       copy, lock came after 131 cycles and two slip cases showed lock.
+       The 0.05% slip with the chain at 450 ps stays clean for 402 cycles
+       and shows lock, a listed miss (doc/notes/logic-slow-slip.md),
+       pending as logic_slow_slip.
+   * - 68
+     - hold fell one reference edge after the PFD left reset, so a leading
+       divider's first DN pulse went to the dump node (470 ps lost at ff),
+       in the cold start and in the relock after a loss of reference.
+     - Medium
+     - hold falls on the edge that releases the ring, and pfd_rst falls
+       half a reference period later (commit cdad4b0).
+     - The model asserts at every release that the PFD left reset with
+       hold low; with the old order in a copy, 40 of 49 logic bench cases
+       failed on that assertion (doc/notes/logic-release-order.md). The
+       loop bench's first-pulse check on transistors is in row 71.
+   * - 69
+     - A write of the manual-mode bit in lock moved the band to 0 on the
+       write edge with lock and the gate still up, and a false loss of
+       reference followed 18 ns later.
+     - Medium
+     - The mode is taken at START, a change of it restarts the sequence,
+       the load bits are written at START with the counter held in reset,
+       and STATUS reads lock through a synchroniser.
+     - Logic bench cases manual_mode_in_lock, manual_mode_in_search and
+       manual_mode_in_bias_wait. With the band following the mode
+       register at once in a copy, manual_mode_in_lock failed.
+   * - 70
+     - 16 ns of edges, about 0.8 µs of settling, 64 clean cycles and a
+       count qualification reopened the gate about 5.2 µs after the
+       reference returned, against the 2 µs relock row.
+     - High
+     - 256 clean cycles without a count qualification, a restart timer of
+       1000 reference cycles (4 µs), and relock measured in the model from
+       the reference's return to the reopening of the output gate.
+     - Logic bench loss-of-reference cases reopen the gate 1.13 to 1.26 µs
+       after the return; relock_us of the blocks bench (model).
+   * - 72
+     - Nothing compared the committed model set that the logic bench runs
+       on with the blocks bench's own fit, so a changed ring or pump would
+       be judged on blocks that no longer exist. The reduction of the
+       model rows over the ratios had no test: max in place of min over
+       the margins, N = 18 left out of the bandwidths, or half the relock
+       time passed every test.
+     - Medium
+     - The blocks bench at the locked tt conditions prints
+       typical_set_diff_pct, the largest relative difference between its
+       fit and model/params_typical.json, and fails above 0.1%. The
+       reduction over the ratios is one function, model_fit.row_figures.
+     - tests/test_model_rows.py (each of the three mutations in a copy
+       failed 3, 2 and 1 tests); ``make model-params`` on commit 78945e5
+       wrote a set equal to the committed one, and ``signoff sim
+       signoff/pll.toml blocks --corner tt`` on commit 3912ce6 printed
+       typical_set_diff_pct 0.0000 (schematic).
+   * - 73
+     - At ff with every wire load doubled the blocks bench stopped in the
+       ring's capacitance runs, where KLU found no operating point at one
+       bias point, so no jitter was printed.
+     - Medium
+     - A capacitance run that fails under KLU is made again under Sparse,
+       which converged at all 32 analyses in a copy of the deck.
+     - tests/test_ring_noise.py (fallback cases) and ``make wires
+       CORNER=ff CWIRE=0.3e-15 WIRE_BENCHES=blocks`` (section 8).
