@@ -1093,33 +1093,32 @@ fitted at the crossing.
 No analog block is drawn, so the margins are stated at the floorplan
 estimate of the wire loads (cwire of 0.15 fF per local net and per
 micrometre of route) and at twice that. The blocks and gate benches were
-run at 0.15 and 0.30 fF at tt, ss and ff on commit 78945e5, outside CI,
-with ``make wires CORNER=C CWIRE=X WIRE_BENCHES=B`` for each corner, load
-and bench. The tables below are generated from those twelve runs by
+run at 0.15 and 0.30 fF at tt, ss and ff outside CI, with ``make wires
+CORNER=C CWIRE=X WIRE_BENCHES=B`` for each corner, load and bench, on
+commit 78945e5 except the blocks run at ff and 0.30 fF, which was made on
+commit ff973ea. The tables below are generated from those twelve runs by
 ``benches/wire_table.py --benches blocks,gate --documents wires``. The ring,
 pump and gate rows are schematic figures. The bandwidth, phase margin,
 jitter and relock rows come from the model that each run fits to its own
 schematic runs of the pump and the ring.
 
-At tt and ss every row of both benches is met at twice the loads. Both
+Every row of both benches is met at twice the loads at every corner. Both
 ends of the range fall by 0.03 to 0.10 GHz, and the top of the range at ss
-keeps 0.89 GHz of margin. The bandwidth moves by less than 0.12 MHz and the
-phase margin by less than 0.04 deg. The jitter falls by 0.12 ps at tt and
-by 0.18 ps at ss. At every corner the shortest gate pulse moves by 1.7 ps or
-less, to 119.8 ps at ss.
+keeps 0.89 GHz of margin. At tt and ss the bandwidth moves by less than
+0.12 MHz and the phase margin by less than 0.04 deg, and the jitter falls
+by 0.12 ps at tt and by 0.18 ps at ss. At ff the least bandwidth falls from
+9.00 to 8.09 MHz and the phase margin from 54.8 to 53.6 deg, because the
+band and trim that the model's cold start picks move with the ring. At
+every corner the shortest gate pulse moves by 1.7 ps or less, to 119.8 ps
+at ss.
 
-The blocks run at ff and 0.30 fF failed, so every row of the blocks bench
-counts as failed at ff at twice the loads. It stopped in the ring's noise
-runs, where the KLU solver found no operating point for bias point 3 of the
-capacitance deck (``ring_cap0``), and so it printed no jitter. The rows it
-printed before the stop were inside their limits and are listed in the
-second table. Against the run at ff and 0.15 fF, the least bandwidth falls
-from 9.00 to 8.09 MHz and the phase margin from 54.8 to 53.6 deg. The same
-deck, run again with ngspice from a copy of the failed run folder with the
-Sparse solver in place of KLU, reached all 32 operating points by gmin
-stepping in 13.5 s of CPU, so the stop lies in the KLU solver at that bias
-point and not in the ring's circuit. The ff jitter at twice the loads is
-not known, and the failure stands on the pending list as wire_load_2x.
+The first blocks run at ff and 0.30 fF, on commit 78945e5, stopped in the
+ring's noise runs, where the KLU solver found no operating point for bias
+point 3 of the capacitance deck (``ring_cap0``), so it printed no jitter.
+The same deck under the Sparse solver reached all 32 operating points, so
+the bench now makes a capacitance run again under Sparse where KLU stops
+(design review row 73). The rerun on commit ff973ea did so for
+``ring_cap0`` and met every row.
 
 The trim bench was not run at twice the loads, and its rows are the N = 16
 part of the blocks bench's bandwidth and margin rows. The loop under the
