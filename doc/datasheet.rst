@@ -1363,13 +1363,14 @@ and doc/wire_loads.rst (sections 7.1 and 8).
      - Figures in
    * - Blocks bench at 0.15 and 0.30 fF, tt, ss and ff (6 runs)
      - ``make wires CORNER=C WIRE_BENCHES=blocks``, CWIRE 0.15e-15 and
-       0.3e-15; tt on 62ce415, ss and ff on 466beb3
-     - all completed; every row met at both loads
+       0.3e-15, on 78945e5, and ff at 0.3e-15 again on ff973ea
+     - every row met at both loads; the first ff run at 0.30 fF stopped
+       under KLU in the ring's capacitance runs (design review row 73)
      - schematic and model
      - section 8, doc/wire_loads.rst
    * - Gate bench at 0.15 and 0.30 fF, tt, ss and ff (6 runs)
-     - ``make wires CORNER=C WIRE_BENCHES=gate``, 46e3001
-     - all completed; gate_pulse met, least 118.9 ps (ss, 0.30 fF)
+     - ``make wires CORNER=C WIRE_BENCHES=gate``, 78945e5
+     - all completed; gate_pulse met, least 119.8 ps (ss, 0.30 fF)
      - schematic
      - section 8, doc/wire_loads.rst
    * - Loop under the logic at 0.30 fF, tt, ss and ff (3 runs)

@@ -456,9 +456,10 @@ doc/notes/mismatch-pump-budget.md.
        then failed in the model comparison and the ff run settled too late
        for its lock window.
      - High
-     - Not fixed. The margin of the lock row is thin at doubled loads. The
-       blocks and gate benches, rerun at twice the loads on the present
-       design, meet every row (doc/wire_loads.rst).
+     - Not fixed for the loop under the logic, which has not been run at
+       twice the loads since. The blocks and gate benches, rerun at twice
+       the loads on commits 78945e5 and ff973ea, meet every row at every
+       corner (doc/wire_loads.rst).
      - ``make wires`` at tt, ss and ff (doc/wire_loads.rst). Pending as
        wire_load_2x.
    * - 38
