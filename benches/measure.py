@@ -107,6 +107,59 @@ def read_wrdata(path):
     return data
 
 
+RAW_FIELDS = ("Flags", "No. Variables", "No. Points")
+
+
+def read_raw(path):
+    """Vectors of a binary raw file of one real plot, as ngspice's write gives it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no raw file {path}")
+    content = path.read_bytes()
+    marker = content.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: no binary section")
+    lines = content[:marker].decode(errors="replace").splitlines()
+
+    # header
+    fields = {}
+    names = []
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            names = [entry.split()[1] for entry in lines[index + 1:] if len(entry.split()) >= 3]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    missing = [field for field in RAW_FIELDS if field not in fields]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)} in the header")
+    if fields["Flags"] != "real":
+        raise MeasureError(f"{path}: flags {fields['Flags']!r}, only real data is read")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except ValueError:
+        raise MeasureError(f"{path}: garbled sizes in the header") from None
+    if len(names) != count or not names or names[0] != "time":
+        raise MeasureError(f"{path}: {len(names)} variables listed for {count}, or no time first")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated vector names")
+
+    # data
+    body = content[marker + len(b"Binary:\n"):]
+    if points < 2 or len(body) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(body)} data bytes for {points} points of {count} variables")
+    rows = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    data = Vectors()
+    for column, name in enumerate(names):
+        values = rows[:, column].copy()
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path}: {name} holds NaN or infinite values")
+        data[name] = values
+    if np.any(np.diff(data["time"]) <= 0):
+        raise MeasureError(f"{path}: time is not strictly increasing")
+    return data
+
+
 def check_end(data, t_stop, rel=1e-6):
     """Raise unless the run reached t_stop."""
     if "time" not in data:
@@ -342,16 +395,25 @@ def settle_time(times, errors, tolerance):
     return float(times[outside[-1] + 1])
 
 
-def edges_per_interval(ref_edges, clock_edges):
-    """Clock edges in each interval from one reference edge to the next.
+def edges_per_period(boundaries, clock_edges):
+    """Clock edges in each period from one boundary to the next.
 
-    An interval holds the clock edges at or after its first reference edge
-    and before the next one."""
-    reference = _increasing(_array(ref_edges, "reference edges", 2), "reference edges")
-    clock = _increasing(_array(clock_edges, "clock edges", 1), "clock edges")
-    if clock[0] > reference[0] or clock[-1] < reference[-1]:
-        raise MeasureError("clock edges do not span the reference edges")
-    return np.diff(np.searchsorted(clock, reference, side="left"))
+    Boundaries are the divider's edges, which the clock's edges follow at a
+    fixed delay. A clock edge that lies on a boundary could be counted in
+    either period, so every boundary is moved by the same amount into the
+    middle of the gap between clock edges: half a clock period past the
+    clock edges' mean phase after the boundaries."""
+    boundaries = _increasing(_array(boundaries, "boundaries", 2), "boundaries")
+    clock = _increasing(_array(clock_edges, "clock edges", 2), "clock edges")
+    period = float(np.median(np.diff(clock)))
+    if clock[0] > boundaries[0] or clock[-1] < boundaries[-1] + period:
+        raise MeasureError("clock edges do not span the boundaries")
+
+    # shift into the gap
+    following = clock[np.searchsorted(clock, boundaries, side="left")] - boundaries
+    angle = np.angle(np.mean(np.exp(2j * np.pi * following / period)))
+    shift = (angle / (2 * np.pi) + 0.5) % 1.0 * period
+    return np.diff(np.searchsorted(clock, boundaries + shift, side="left"))
 
 
 def phase_drift(times, errors, horizon):

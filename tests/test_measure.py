@@ -18,7 +18,7 @@ from measure import (  # noqa: E402
     check_end,
     crossings,
     differential,
-    edges_per_interval,
+    edges_per_period,
     figure,
     frequency,
     lock_error_ps,
@@ -313,27 +313,60 @@ def test_settle_time():
 # Lock checks
 # ----------------------------------------------------------------------------
 
-def test_edges_per_interval():
-    reference = 1e-9 + REFERENCE_PERIOD * np.arange(6)
+def test_edges_per_period():
+    divider = 1e-9 + REFERENCE_PERIOD * np.arange(6)
     clock = clock_edges(16 * 7, start=1e-9 - 30e-12)
-    assert edges_per_interval(reference, clock).tolist() == [16] * 5
+    assert edges_per_period(divider, clock).tolist() == [16] * 5
 
     for extra, missing in ((20, 50), (50, 20)):
         changed = np.sort(np.append(np.delete(clock, missing), clock[extra] + 0.5 * CLOCK_PERIOD))
-        counts = edges_per_interval(reference, changed).tolist()
+        counts = edges_per_period(divider, changed).tolist()
         assert sorted(counts) == [15, 16, 16, 16, 17]
-        assert counts[extra // 16] == 17 and counts[missing // 16] == 15
+        assert counts[(extra - 1) // 16] == 17 and counts[(missing - 1) // 16] == 15
 
 
-def test_edges_per_interval_failures():
-    reference = 1e-9 + REFERENCE_PERIOD * np.arange(6)
+def test_edges_per_period_with_an_edge_on_the_boundary():
+    # at N = 18 one clock edge sits on every divider edge, alternately 1 fs
+    # before and after it, so counting from the boundaries themselves would
+    # give 17 and 19 in turn
+    period = REFERENCE_PERIOD / 18
+    divider = 1e-9 + REFERENCE_PERIOD * np.arange(9)
+    clock = 1e-9 - period + period * np.arange(18 * 9 + 3)
+    clock[1::18] += 1e-15 * (-1) ** np.arange(clock[1::18].size)
+    plain = np.diff(np.searchsorted(clock, divider, side="left")).tolist()
+    assert sorted(set(plain)) == [17, 19]
+    assert edges_per_period(divider, clock).tolist() == [18] * 8
+
+
+def test_edges_per_period_against_a_moving_reference():
+    # the divider's phase moves 3 ps a cycle against the reference, so the
+    # clock edge that starts at a reference edge passes it; every divider
+    # period still holds 18 clock periods while one reference period holds 17
+    period = REFERENCE_PERIOD / 18
+    reference = 1e-9 + REFERENCE_PERIOD * np.arange(9)
+    divider = reference - 12e-12 + 3e-12 * np.arange(9)
+    clock = np.concatenate([start + period * np.arange(18) for start in divider[:-1]] + [divider[-1:]])
+    clock = np.concatenate([[divider[0] - period], clock, divider[-1] + period * np.arange(1, 3)])
+    by_reference = np.diff(np.searchsorted(clock, reference, side="left")).tolist()
+    assert 17 in by_reference
+    assert edges_per_period(divider, clock).tolist() == [18] * 8
+
+
+def test_edges_per_period_failures():
+    divider = 1e-9 + REFERENCE_PERIOD * np.arange(6)
     clock = clock_edges(16 * 7, start=1e-9 - 30e-12)
     with pytest.raises(MeasureError):
-        edges_per_interval(reference, clock[20:])
+        edges_per_period(divider, clock[20:])
     with pytest.raises(MeasureError):
-        edges_per_interval(reference[:1], clock)
+        edges_per_period(divider, clock[:-40])
     with pytest.raises(MeasureError):
-        edges_per_interval(reference[::-1], clock)
+        edges_per_period(divider[:1], clock)
+    with pytest.raises(MeasureError):
+        edges_per_period(divider[::-1], clock)
+    garbled = clock.copy()
+    garbled[7] = np.nan
+    with pytest.raises(MeasureError):
+        edges_per_period(divider, garbled)
 
 
 def test_phase_drift():
