@@ -4,6 +4,7 @@
 # ============================================================================
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -342,6 +343,96 @@ def d2s_figures(text):
 def d2s(corner):
     _, log = run_deck(corner, "d2s", "d2s.sp", {"fin_ghz": 4.0, "v_cm": 0.35, "v_pp": 0.3})
     return d2s_figures(log)
+
+
+# ----------------------------------------------------------------------------
+# Capacitance on vctrl
+# ----------------------------------------------------------------------------
+NODE_SPREAD = 0.10
+
+
+def ring_mean(t, v, at, period):
+    """Mean of v over one ring period centred on at."""
+    start, end = at - 0.5 * period, at + 0.5 * period
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / period)
+
+
+def resistor_charge(t, node, zero, r, start, end):
+    """Charge that leaves vctrl through the filter resistor between start and end."""
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    current = (np.interp(times, t, node) - np.interp(times, t, zero)) / r
+    return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times)))
+
+
+def step_capacitance(data, r, charge, at, period, cycles):
+    """Capacitance on vctrl from one charge step that starts at `at`.
+
+    The window with the step and an equal window just before it each hold
+    `cycles` ring periods. In each the charge that vctrl kept is the charge
+    given less what left through r, and the window before removes any steady
+    current of the ring or the pump."""
+    t, node, zero = data["time"], data["v(vctrl)"], data["v(xlf.zero)"]
+    length = cycles * period
+    start = at - period
+    marks = (start - length, start, start + length)
+    if marks[0] - period < t[0] or marks[2] + period > t[-1]:
+        raise MeasureError(f"the windows around the charge step at {at:g} s leave the run")
+    means = [ring_mean(t, node, mark, period) for mark in marks]
+    before = means[1] - means[0]
+    during = means[2] - means[1]
+    kept = charge - (resistor_charge(t, node, zero, r, marks[1], marks[2])
+                     - resistor_charge(t, node, zero, r, marks[0], marks[1]))
+    if not abs(during - before) > 0:
+        raise MeasureError(f"vctrl did not move with the charge step at {at:g} s")
+    return kept / (during - before)
+
+
+def node_figures(text, data, r):
+    """Capacitance on vctrl from the two charge steps of benches/decks/vctrl_node.sp.
+
+    Raises when the two signs disagree by more than NODE_SPREAD."""
+    figures = measure.parse_figures(text)
+    check_end(figures)
+    measure.check_end(data, number(figures, "sim_stop_s"))
+    if not r > 0:
+        raise MeasureError(f"filter resistor {r:g} ohm is not positive")
+    charge = number(figures, "charge_c")
+    first, second = number(figures, "first_at_s"), number(figures, "second_at_s")
+
+    # ring period over the run after the first nanoseconds
+    swing = measure.differential(data, "ph0p", "ph0n")
+    rises = measure.crossings(data["time"], swing, 0.0, "rise")
+    rises = rises[rises > first - 3e-9]
+    if rises.size < 8:
+        raise MeasureError(f"{rises.size} ring cycles around the charge steps, the ring did not run")
+    period = float(np.median(np.diff(rises)))
+    cycles = max(1, math.ceil(0.8e-9 / period))
+
+    rising = step_capacitance(data, r, charge, first, period, cycles)
+    falling = step_capacitance(data, r, -charge, second, period, cycles)
+    if min(rising, falling) <= 0 or abs(rising - falling) > NODE_SPREAD * 0.5 * (rising + falling):
+        raise MeasureError(f"the charge steps read {rising * 1e12:.4f} and {falling * 1e12:.4f} pF on vctrl")
+    return {"node_f": 0.5 * (rising + falling), "node_rising_f": rising, "node_falling_f": falling,
+            "node_ring_hz": 1 / period}
+
+
+def vctrl_node(corner, band, code, vlock, r):
+    """Capacitance on vctrl with the pump at code, the filter and the ring on band at vlock."""
+    params = {f"b{bit}": value for bit, value in zip((4, 3, 2, 1, 0), bits_of(band))}
+    params |= {f"t{bit}": value for bit, value in zip((4, 3, 2, 1, 0), bits_of(code))}
+    params |= {"vlock": f"{vlock:.5f}", "tmax": STEP}
+    folder, log = run_deck(corner, "vctrl_node", "vctrl_node.sp", params, outputs=["node.raw"])
+    return node_figures(log, measure.read_raw(folder / "node.raw"), r)
+
+
+def bits_of(code):
+    if code not in range(32):
+        raise BenchError(f"code {code} outside 0 to 31")
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
 # ----------------------------------------------------------------------------
