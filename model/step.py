@@ -13,6 +13,8 @@ PHASE_STEP = 100e-12
 CYCLES = 90
 BISECTIONS = 100
 MINIMUM_WINDOW = 3
+LOCK_RUN = 400
+LOCK_SETTLED = 1e-15
 
 
 @dataclass(frozen=True)
@@ -122,6 +124,20 @@ def step_response(loop, f_ref, reset_s, step_s=PHASE_STEP, cycles=CYCLES, mismat
     return references, np.asarray(dividers) - references
 
 
+def locked_step_response(loop, f_ref, reset_s, step_s, cycles=CYCLES, mismatch=0.0):
+    """Response to step_s from the model's own lock, less its static error.
+
+    With a pump mismatch the model locks at a static error of its own, which
+    LOCK_RUN cycles without a step find. The step is then applied from that
+    error. Returns (times, errors less the static error, static error)."""
+    _, settled = step_response(loop, f_ref, reset_s, 0.0, LOCK_RUN, mismatch=mismatch)
+    static = float(settled[-1])
+    if not abs(settled[-1] - settled[-2]) <= LOCK_SETTLED:
+        raise ModelError(f"the model has not settled after {LOCK_RUN} cycles without a step")
+    times, errors = step_response(loop, f_ref, reset_s, static + step_s, cycles, mismatch=mismatch)
+    return times, errors - static, static
+
+
 def step_from_params(params, band, vctrl_lock, trim_code, ratio, step_s=PHASE_STEP, cycles=CYCLES):
     loop = loop_at(params, band, vctrl_lock, trim_code, ratio)
     up = _table(params, "icp_up_a", (BANDS,))[trim_code]
@@ -152,6 +168,8 @@ def _half_time(times, share, what):
     """First time after the response's peak at which it falls to half the scale, interpolated."""
     peak = int(np.argmax(share))
     below = np.flatnonzero(share[peak:] <= 0.5)
+    if not share[peak] > 0.5:
+        raise ModelError(f"{what} response never reaches half the step")
     if below.size == 0:
         raise ModelError(f"{what} response never falls to half the step")
     i = peak + below[0]
@@ -163,11 +181,8 @@ def _half_time(times, share, what):
 def model_agreement(t_model, e_model, t_meas, e_meas, step):
     """Model and measured responses to one disturbance, both scaled by step.
 
-    step is the size of the disturbance. For a phase step alone it is the
-    step, and for a start that also carries a frequency offset it is the
-    model's largest error, which may come some cycles after the start. The
-    window ends at the model's first zero crossing after its peak, or with
-    the measured record where the model does not cross."""
+    The window ends at the model's first zero crossing after its peak, or
+    with the measured record where the model does not cross."""
     t_model, e_model = _response(t_model, e_model, "model")
     t_meas, e_meas = _response(t_meas, e_meas, "measured")
     if not (math.isfinite(step) and step != 0):
@@ -176,9 +191,6 @@ def model_agreement(t_model, e_model, t_meas, e_meas, step):
     measured = e_meas / step
 
     # window up to the model's zero crossing
-    # A start led by a frequency offset decays onto its tail without crossing
-    # within the run, so the window then takes the model's record as far as
-    # the measured one reaches.
     peak = int(np.argmax(model))
     crossed = peak + np.flatnonzero(model[peak:] <= 0)
     if crossed.size:
@@ -200,6 +212,25 @@ def model_agreement(t_model, e_model, t_meas, e_meas, step):
 
     return Agreement(float(max(rms_pct, half_time_pct)), rms_pct, float(half_time_pct), float(half_model),
                      float(half_measured), float(t_model[end - 1]))
+
+
+def step_agreement(loop, f_ref, reset_s, step_s, before, times, errors, mismatch=0.0):
+    """The model's response to step_s from lock against a measured response.
+
+    before holds the measured errors of the cycles before the step, and
+    times and errors the reference edges from the first one after it. The
+    mean of before is taken off the measured errors, so that a static
+    offset moves neither figure. The model runs CYCLES cycles at least, so
+    that its window ends at its own zero crossing however short the
+    measured record. Returns (Agreement, the model's own static error)."""
+    before = np.asarray(before, dtype=float)
+    if before.ndim != 1 or before.size < MINIMUM_WINDOW or not np.all(np.isfinite(before)):
+        raise ModelError(f"the errors before the step must be at least {MINIMUM_WINDOW} finite values")
+    times, errors = _response(times, errors, "measured")
+    cycles = max(CYCLES, times.size)
+    model_times, model_errors, static = locked_step_response(loop, f_ref, reset_s, step_s, cycles, mismatch)
+    agreement = model_agreement(model_times, model_errors, times - times[0], errors - np.mean(before), step_s)
+    return agreement, static
 
 
 def model_error_pct(t_model, e_model, t_meas, e_meas, step):

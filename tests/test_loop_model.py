@@ -22,7 +22,15 @@ from model.loop import (  # noqa: E402
     open_loop,
     phase_margin_deg,
 )
-from model.step import _advance, model_agreement, model_error_pct, step_from_params, step_response  # noqa: E402
+from model.step import (  # noqa: E402
+    _advance,
+    locked_step_response,
+    model_agreement,
+    model_error_pct,
+    step_agreement,
+    step_from_params,
+    step_response,
+)
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -403,3 +411,49 @@ def test_later_peak_with_the_sign_swapped_fails():
     times, model = hump(8e-9)
     with pytest.raises(ModelError, match="half the step"):
         model_error_pct(times, model, times, -model, STEP)
+
+
+# ----------------------------------------------------------------------------
+# Step from the model's own lock
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mismatch", [0.1, -0.1])
+def test_locked_step_starts_from_the_static_error(mismatch):
+    times, errors, static = locked_step_response(nominal(), F_REF, RESET, -STEP, 300, mismatch=mismatch)
+    up, down = 1 + mismatch / 2, 1 - mismatch / 2
+    expected = -RESET * (up / down - 1) if mismatch > 0 else RESET * (down / up - 1)
+    assert static == pytest.approx(expected, rel=1e-3)
+    assert errors[0] == pytest.approx(-STEP, rel=1e-3)
+    assert abs(errors[-1]) < 1e-3 * STEP
+
+
+def test_locked_step_without_mismatch_is_the_plain_step():
+    _, plain = step_response(nominal(), F_REF, RESET, STEP, 60)
+    _, locked, static = locked_step_response(nominal(), F_REF, RESET, STEP, 60)
+    assert static == pytest.approx(0.0, abs=1e-18)
+    assert locked == pytest.approx(plain, abs=1e-16)
+
+
+def test_step_agreement_takes_off_the_mean_before_the_step():
+    times, errors, static = locked_step_response(nominal(), F_REF, RESET, -STEP, 25, mismatch=0.05)
+    offset = -13.4e-12
+    before = np.full(20, static + offset) + 1e-12 * np.sin(np.arange(20))
+    agreement, model_static = step_agreement(nominal(), F_REF, RESET, -STEP, before, times + 1e-7,
+                                             errors + static + offset + np.mean(before - static - offset),
+                                             mismatch=0.05)
+    assert model_static == pytest.approx(static, abs=1e-18)
+    assert agreement.figure_pct == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_agreement_sees_twice_the_gain():
+    times, errors, _ = locked_step_response(nominal(icp=80e-6), F_REF, RESET, -STEP, 25)
+    agreement, _ = step_agreement(nominal(), F_REF, RESET, -STEP, np.zeros(20), times, errors)
+    assert agreement.figure_pct > 20
+    assert agreement.half_measured_s < agreement.half_model_s
+
+
+@pytest.mark.parametrize("before", [[], [0.0, 0.0], [0.0, float("nan"), 0.0, 0.0], [[0.0, 0.0, 0.0]]])
+def test_step_agreement_refuses_bad_errors_before_the_step(before):
+    times, errors, _ = locked_step_response(nominal(), F_REF, RESET, -STEP, 25)
+    with pytest.raises(ModelError):
+        step_agreement(nominal(), F_REF, RESET, -STEP, before, times, errors)
