@@ -4,6 +4,8 @@
 # ============================================================================
 
 import argparse
+import math
+import re
 import shutil
 import subprocess
 import sys
@@ -24,7 +26,8 @@ import ring  # noqa: E402
 from bench_common import MAX_STEP, BenchError, Corner, children_cpu, render  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
-from model.step import model_agreement, step_response  # noqa: E402
+from model.step import locked_step_response, step_agreement, step_response  # noqa: E402
+from spice_pipe import SpiceSession  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Loop settings
@@ -46,10 +49,30 @@ ROOT             = Path(__file__).resolve().parent.parent
 LOGIC_WRAPPER    = ROOT / "benches" / "cosim" / "pll_ctrl_cosim.sv"
 LOGIC_LIBRARY    = "pll_ctrl_cosim.so"
 LOGIC_STOP       = 600e-9
-GATE_ALLOWANCE   = 3 / F_REF
+GATE_CYCLES      = 3
 BIAS_CYCLES      = 3
 SETTLE_CYCLES    = 4
 LOCK_COUNT       = 24
+
+# ----------------------------------------------------------------------------
+# Settling steps, phase step and budget
+# ----------------------------------------------------------------------------
+# The reference's edges move PHASE_STEP later, so the divider leads and the
+# step in the model is negative. Stops fall LOW_PHASE after a reference rise,
+# in the middle of its low phase, where the step is applied.
+STEP_CYCLES      = 20
+PHASE_STEP       = 100e-12
+AFTER_CYCLES     = 25
+LOW_PHASE        = 3e-9
+STEP_TOLERANCE   = 1e-12
+FIRST_SHARE      = 0.5
+BENCH_BUDGET     = 24 * 60
+RUN_LIMIT        = 30 * 60
+LOOP_STOP        = 1e-6
+EDGE             = 20e-12
+LOOP_VECTORS     = ("v(ref)", "v(div)", "v(div_mid)", "v(clk_out)", "v(vctrl)", "v(up)", "v(dn)", "i(vdd)",
+                    "v(hold)", "v(pfd_rst)", "v(ring_reset)", "v(gate_en)", "v(lock)", "v(lor)", "v(fault)",
+                    "v(bias_en_logic)")
 
 # ----------------------------------------------------------------------------
 # Aligned start
@@ -136,11 +159,11 @@ def logic_events(data, level):
     return release, float(locks[0])
 
 
-def run_end(log, data):
-    """The time the deck meant to stop at, checked against the data's end."""
-    stop = measure.figure(log, "window_stop_s")
-    measure.check_end(data, stop)
-    return stop
+def lock_kept(data, level, locked):
+    """The first fall of lock after `locked`, or None where lock held to the end."""
+    falls = measure.crossings(data["time"], data["v(lock)"], level, "fall")
+    falls = falls[falls > locked]
+    return float(falls[0]) if falls.size else None
 
 
 # ----------------------------------------------------------------------------
@@ -157,23 +180,28 @@ def step_errors(data, release, level):
     return measure.phase_errors(reference, divider)
 
 
-def lock_checks(data, level, times, errors):
-    """Figures of lock over the last LOCK_CYCLES reference cycles.
+def settle_misses(data, level, times, errors):
+    """Checks of a settled loop over the last LOCK_CYCLES reference cycles.
 
-    Raises with every miss when the clock does not run at RATIO times the
-    reference, the phase error's slope would carry it out of the lock band
-    within DRIFT_CYCLES, or vctrl still moves."""
+    Returns the misses, empty when the clock runs at exactly RATIO clk_out
+    periods in every divider period, the phase error's slope cannot carry
+    it out of the lock band within DRIFT_CYCLES, and vctrl is still, and
+    the figures of the checks."""
     if times.size < LOCK_CYCLES + 1:
-        raise BenchError(f"{times.size} phase errors after the release, the lock checks need {LOCK_CYCLES + 1}")
+        raise BenchError(f"{times.size} phase errors after the release, the checks need {LOCK_CYCLES + 1}")
     window = times[-(LOCK_CYCLES + 1):]
-    counts = measure.edges_per_interval(window, edges(data, "v(clk_out)", level))
+    divider = edges(data, "v(div)", level)
+    divider = divider[(divider > window[0] - 0.5 / F_REF) & (divider < window[-1] + 0.5 / F_REF)]
+    if divider.size != LOCK_CYCLES + 1:
+        raise BenchError(f"{divider.size} divider edges beside the last {LOCK_CYCLES + 1} reference edges")
+    counts = measure.edges_per_period(divider, edges(data, "v(clk_out)", level))
     drift = measure.phase_drift(times[-LOCK_CYCLES:], errors[-LOCK_CYCLES:], DRIFT_CYCLES / F_REF)
     spread = measure.spread_at(data["time"], data["v(vctrl)"], window)
 
     misses = []
     wrong = counts[counts != RATIO]
     if wrong.size:
-        misses.append(f"{wrong.size} of {counts.size} reference periods hold {sorted(set(wrong.tolist()))} "
+        misses.append(f"{wrong.size} of {counts.size} divider periods hold {sorted(set(wrong.tolist()))} "
                       f"clock periods instead of {RATIO}")
     if not drift < LOCK_TOLERANCE:
         misses.append(f"the phase error's slope reaches {drift * 1e12:.1f} ps within {DRIFT_CYCLES} "
@@ -181,44 +209,102 @@ def lock_checks(data, level, times, errors):
     if not spread <= VCTRL_SPREAD:
         misses.append(f"vctrl spreads {spread * 1e3:.2f} mV over the last {LOCK_CYCLES} reference cycles, "
                       f"over {VCTRL_SPREAD * 1e3:.0f} mV")
+    return misses, {"lock_drift_ps": drift * 1e12, "vctrl_spread_mv": spread * 1e3}
+
+
+def lock_checks(data, level, times, errors):
+    """The figures of settle_misses, raising with every miss."""
+    misses, figures = settle_misses(data, level, times, errors)
     if misses:
-        raise BenchError("the loop is not locked: " + "; ".join(misses))
-    return {"lock_drift_ps": drift * 1e12, "vctrl_spread_mv": spread * 1e3}
+        raise BenchError("the loop is not settled: " + "; ".join(misses))
+    return figures
 
 
-def loop_figures(corner, data, release, t_stop):
+def loop_figures(corner, data, release, t_step):
+    """Lock figures over the last LOCK_CYCLES reference cycles before t_step.
+
+    Returns the figures and the phase errors up to t_step. The static
+    offset is their mean, and spur and power are read over the same
+    window."""
     level = 0.5 * corner.vdd
     times, errors = step_errors(data, release, level)
-    settle = measure.settle_time(times, errors, LOCK_TOLERANCE)
-    figures = {"step_ps": float(errors[0]) * 1e12, "settle_ns": (settle - release) * 1e9}
-
-    # The lock checks, the spur and the power need a settled window.
-    window_start = t_stop - LOCK_WINDOW
-    if times.size > LOCK_CYCLES:
-        window_start = min(window_start, times[-(LOCK_CYCLES + 1)])
-    if settle > window_start:
-        raise BenchError(f"the loop settles {figures['settle_ns']:.1f} ns after the release, "
-                         f"inside the last {LOCK_CYCLES} reference cycles")
-
+    before = times < t_step
+    times, errors = times[before], errors[before]
+    figures = {"first_error_ps": float(errors[0]) * 1e12}
     figures |= lock_checks(data, level, times, errors)
     figures["lock_error_ps"] = measure.lock_error_ps(errors, last=LOCK_CYCLES)
+    figures["static_offset_ps"] = float(np.mean(errors[-LOCK_CYCLES:])) * 1e12
     out_edges = edges(data, "v(clk_out)", level)
-    figures["spur_dbc"] = measure.spur_dbc(out_edges, F_REF, t_stop - LOCK_WINDOW, t_stop)
+    figures["spur_dbc"] = measure.spur_dbc(out_edges, F_REF, t_step - LOCK_WINDOW, t_step)
     if not corner.stand_ins:
         figures["power_mw"] = measure.mean_power_mw(data["time"], data["i(vdd)"], corner.vdd,
-                                                    t_stop - LOCK_WINDOW, t_stop)
+                                                    t_step - LOCK_WINDOW, t_step)
     return figures, times, errors
 
 
-def reset_pulse(data, level, t_from):
-    """Median width of the PFD's reset pulse, the overlap of up and dn, after t_from."""
+def step_response_of(data, release, level, t_step, cycles=AFTER_CYCLES):
+    """(times, errors) of the reference edges after t_step, and the step that the reference made."""
+    times, errors = step_errors(data, release, level)
+    after = np.flatnonzero(times > t_step)
+    if after.size < cycles or after[0] < 1:
+        raise BenchError(f"{after.size} phase errors after the phase step, the comparison needs {cycles}")
+    first = after[0]
+    moved = times[first] - times[first - 1] - 1 / F_REF
+    if not abs(moved - PHASE_STEP) < STEP_TOLERANCE:
+        raise BenchError(f"the reference moved {moved * 1e12:.2f} ps at the step, not {PHASE_STEP * 1e12:.0f} ps")
+    return times[after[:cycles]], errors[after[:cycles]], moved
+
+
+def reset_pulse(data, level, t_from, t_to=None):
+    """Median width of the PFD's reset pulse, the overlap of up and dn, between t_from and t_to."""
     inside = data["time"] >= t_from
+    if t_to is not None:
+        inside &= data["time"] <= t_to
     widths = measure.overlap_widths(data["time"][inside], data["v(up)"][inside], data["v(dn)"][inside], level)
     return float(np.median(widths))
 
 
+def first_pulse(data, level, release, ring_period=1 / F_TARGET):
+    """The first comparison after the release and the change of vctrl across it.
+
+    Returns (start, net width, change of vctrl). The net width is the dn
+    pulse less the up pulse, because dn drives the pump's sourcing side, so
+    a positive net width must raise vctrl. vctrl is averaged over one ring
+    period before the first edge and after the reset."""
+    t = data["time"]
+    ups = [measure.crossings(t, data[name], level, kind) for name in ("v(up)",) for kind in ("rise", "fall")]
+    downs = [measure.crossings(t, data[name], level, kind) for name in ("v(dn)",) for kind in ("rise", "fall")]
+    widths = []
+    starts = []
+    for rises, falls in (ups, downs):
+        rises = rises[rises > release]
+        if not rises.size:
+            raise BenchError("no pump pulse after the release")
+        falls = falls[falls > rises[0]]
+        if not falls.size:
+            raise BenchError("a pump pulse after the release never ended")
+        starts.append(float(rises[0]))
+        widths.append(float(falls[0] - rises[0]))
+    start = min(starts)
+    if max(starts) - start > 0.5 / F_REF:
+        raise BenchError("the first up and dn pulses after the release belong to different comparisons")
+    end = max(s + w for s, w in zip(starts, widths))
+    before = blockdecks.ring_mean(t, data["v(vctrl)"], start - 0.6 * ring_period, ring_period)
+    after = blockdecks.ring_mean(t, data["v(vctrl)"], end + 0.6 * ring_period, ring_period)
+    return start, widths[1] - widths[0], after - before
+
+
+def check_first_pulse(net_width, change, expected):
+    """Raises unless vctrl moved with the pump's sign by at least FIRST_SHARE
+    of the change that the pulse's charge gives on the vctrl node."""
+    if not (net_width * change > 0 and abs(change) >= FIRST_SHARE * abs(expected)):
+        raise BenchError(f"vctrl moved {change * 1e3:.3f} mV over the first pump pulse, whose dn pulse is "
+                         f"{net_width * 1e12:.1f} ps longer than its up pulse, against {expected * 1e3:.3f} mV "
+                         f"from its charge")
+
+
 # ----------------------------------------------------------------------------
-# Model from the loop bench's own measurements
+# Model from the loop bench's block runs
 # ----------------------------------------------------------------------------
 def local_gain(voltages, frequencies, vctrl):
     """Signed slope of the curve segment that holds vctrl, in units of frequencies per volt (curve_kvco)."""
@@ -226,45 +312,6 @@ def local_gain(voltages, frequencies, vctrl):
         return -loop_model.curve_kvco(voltages, frequencies, vctrl)
     except ModelError as error:
         raise BenchError(f"local gain: {error}") from None
-
-
-def node_capacitance(data, level, icp, first_reference, step, reset):
-    """Capacitance on vctrl from the first pump pulse after the release.
-
-    The pulse carries icp x |step| in well under the R x C2 time, so nearly
-    all of it stays on the node, which holds C2 and the loads of the pump's
-    output and the ring's tuning gates. The pulse runs from the earlier of
-    the reference and divider edges to the later one plus the reset. A
-    positive step (divider late) speeds the ring, so it pumps vctrl down."""
-    before = min(first_reference, first_reference + step) - 0.2e-9
-    after = max(first_reference, first_reference + step) + reset + 0.3e-9
-    change = float(np.interp(after, data["time"], data["v(vctrl)"]) - np.interp(before, data["time"], data["v(vctrl)"]))
-    if not abs(change) > 0:
-        raise BenchError("vctrl did not move over the first pump pulse")
-    if change * step > 0:
-        raise BenchError(f"vctrl moved {change * 1e3:.2f} mV over the first pump pulse, against its "
-                         f"{step * 1e12:.1f} ps step")
-    return icp * abs(step) / abs(change)
-
-
-def ring_stop(data, level, release):
-    """The last rise of ring_reset before the release, where the logic stops
-    the ring that ran at the force level to restart it with the PFD."""
-    rises = measure.crossings(data["time"], data["v(ring_reset)"], level, "rise")
-    rises = rises[rises < release]
-    if not rises.size:
-        raise BenchError("ring_reset never rose before the release")
-    return float(rises[-1])
-
-
-def start_offset(data, level, before):
-    """The ring's frequency over its target from the last two divider edges
-    before `before`, the time at which the ring stopped."""
-    divider = edges(data, "v(div)", level)
-    divider = divider[divider < before]
-    if divider.size < 2:
-        raise BenchError("fewer than two divider edges before the ring stopped")
-    return RATIO / (divider[-1] - divider[-2]) - RATIO * F_REF
 
 
 def bench_loop(kvco, pump, filter_parts, node=None):
@@ -280,27 +327,23 @@ def bench_loop(kvco, pump, filter_parts, node=None):
     return loop, (up - down) / icp
 
 
-def model_figures(kvco, pump, filter_parts, reset, times, errors, node=None, offset_hz=0.0):
-    """The model's response to the measured start against the measured response.
+def model_figures(kvco, pump, filter_parts, node, reset, before, times, errors, step=-PHASE_STEP):
+    """The model's response to the phase step from lock against the measured one.
 
-    kvco is the ring's gain in Hz/V, whose magnitude the model takes. The
-    measured response starts at the first reference edge after the release,
-    which is where the model places its step. node, when given, replaces C2
-    by the capacitance measured on vctrl, and offset_hz starts the ring that
-    far from its lock frequency. Both responses are scaled by the model's
-    largest error, so that a start led by the offset is compared as well as
-    one led by the step."""
+    kvco is the ring's gain in Hz/V, node the capacitance on vctrl from its
+    block deck, and reset the PFD deck's reset pulse. before holds the
+    measured errors of the cycles before the step, whose mean is taken off
+    the measured errors from the first reference edge after the step."""
     loop, mismatch = bench_loop(kvco, pump, filter_parts, node)
-    step = float(errors[0])
-    model_times, model_errors = step_response(loop, F_REF, reset, step, len(errors), mismatch=mismatch,
-                                              offset_v=offset_hz / loop.kvco)
-    peak = float(model_errors[np.argmax(np.abs(model_errors))])
-    agreement = model_agreement(model_times, model_errors, np.asarray(times) - times[0], errors, peak)
+    agreement, model_offset = step_agreement(loop, F_REF, reset, step, before, times, errors, mismatch=mismatch)
     return {
-        "model_peak_ps": peak * 1e12,
         "model_error_pct": agreement.figure_pct,
         "model_rms_pct": agreement.rms_pct,
         "model_half_time_pct": agreement.half_time_pct,
+        "model_half_ns": agreement.half_model_s * 1e9,
+        "measured_half_ns": agreement.half_measured_s * 1e9,
+        "model_window_ns": agreement.window_end_s * 1e9,
+        "model_offset_ps": model_offset * 1e12,
     }
 
 
@@ -316,7 +359,8 @@ def align_gain(kvco, pump, filter_parts, reset, offset_hz):
     The model is started at ALIGN_STEP plus each gain times the drift of the
     divider per reference cycle, and the gain that keeps it soonest within
     LOCK_TOLERANCE is taken, the smaller on a tie. The gain belongs to the
-    loop, so an offset under ALIGN_OFFSET_MIN is taken at that size."""
+    loop, so an offset under ALIGN_OFFSET_MIN is taken at that size. Raises
+    when no gain settles within ALIGN_CYCLES."""
     loop, mismatch = bench_loop(kvco, pump, filter_parts)
     if abs(offset_hz) < ALIGN_OFFSET_MIN:
         offset_hz = ALIGN_OFFSET_MIN if offset_hz >= 0 else -ALIGN_OFFSET_MIN
@@ -329,8 +373,11 @@ def align_gain(kvco, pump, filter_parts, reset, offset_hz):
         _, errors = step_response(loop, F_REF, reset, start, ALIGN_CYCLES, mismatch=mismatch,
                                   offset_v=offset_hz / loop.kvco)
         cycles = settle_cycles(errors, LOCK_TOLERANCE)
-        if best is None or cycles < best[0]:
+        if cycles < ALIGN_CYCLES and (best is None or cycles < best[0]):
             best = (cycles, gain)
+    if best is None:
+        raise BenchError(f"no start gain settles the model within {ALIGN_CYCLES} reference cycles "
+                         f"at an offset of {offset_hz / 1e6:.2f} MHz")
     return best[1]
 
 
@@ -387,8 +434,77 @@ def print_runs(runs, hint, voltages, curves):
 
 
 # ----------------------------------------------------------------------------
-# Loop bench
+# Loop run through ngspice's pipe mode
 # ----------------------------------------------------------------------------
+class LoopRun:
+    """The loop deck in one ngspice session, stopped and stepped by the bench."""
+
+    def __init__(self, folder, vdd, t_max):
+        self.folder = folder
+        self.level = 0.5 * vdd
+        self.t_max = t_max
+        self.session = SpiceSession("loop.sp", folder, "loop_ready")
+        self.time = 0.0
+        self.pulse = self.reference_pulse()
+        self.reference = self.pulse[2]
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            self.session.kill()
+        return False
+
+    def reference_pulse(self):
+        """The reference source's pulse values, read at twelve digits."""
+        text = self.session.command("set numdgt=12", "print @vref[pulse]")
+        found = re.search(r"@vref\[pulse\]\s*=\s*\(([^)]*)\)", text)
+        try:
+            values = [float(value) for value in found.group(1).split()] if found else []
+        except ValueError:
+            values = []
+        if len(values) != 7:
+            raise BenchError("the reference source's pulse could not be read from the loop deck")
+        return values
+
+    def run_to(self, at, lock=False):
+        """Resumes to `at`, or to an earlier lock where lock is True, and returns the vectors."""
+        if at > self.t_max:
+            raise BenchError(f"a stop at {at * 1e9:.1f} ns lies past the deck's end at {self.t_max * 1e9:.0f} ns")
+        lines = ["delete all", f"stop when time > {at!r}"]
+        if lock:
+            lines.append(f"stop when v(lock) > {self.level!r}")
+        self.session.command(*lines, "resume")
+        data = self.vectors()
+        self.time = float(data["time"][-1])
+        if self.time < at and not (lock and data["v(lock)"][-1] > self.level):
+            raise BenchError(f"the loop run stopped at {self.time * 1e9:.3f} ns, short of {at * 1e9:.3f} ns")
+        return data
+
+    def vectors(self):
+        self.session.command("set filetype=binary", f"write loop.raw {' '.join(LOOP_VECTORS)}")
+        return measure.read_raw(self.folder / "loop.raw")
+
+    def step_reference(self, shift):
+        """Moves every later reference edge by shift. Called in the reference's
+        low phase, the source stays low across the change."""
+        pulse = list(self.pulse)
+        pulse[2] = self.reference + shift
+        self.session.command(f"alter @vref[pulse] = [ {' '.join(repr(value) for value in pulse)} ]")
+
+    def low_phase_after(self, at):
+        """The first middle of a reference low phase at or after `at`."""
+        cycles = math.ceil((at - self.reference - LOW_PHASE) * F_REF - 1e-9)
+        return self.reference + cycles / F_REF + LOW_PHASE
+
+    def cpu(self):
+        return self.session.cpu_seconds()
+
+    def close(self):
+        self.session.close()
+
+
 def loop_start(corner):
     """The start that the logic reaches at RATIO on this bench's ring runs,
     its lock voltage, and the PFD's reset pulse.
@@ -421,21 +537,17 @@ def loop_deck_params(t_max, max_step, gain=0):
     return {
         "tstop": f"{t_max * 1e12:.2f}p",
         "tmax": max_step,
-        "window": f"{(LOCK_WINDOW + GATE_ALLOWANCE) * 1e12:.2f}p",
         "align": f"{ALIGN_STEP * 1e12:.2f}p",
         "gain": f"{gain:d}",
     }
 
 
-def run_logic_loop(corner, band, code, t_max, max_step, gain=0):
-    """The loop deck under the logic. Returns (folder, log, data, CPU seconds of the run)."""
+def open_loop_run(corner, band, code, t_max, max_step, gain=0):
+    """The loop deck under the logic, stopped where the deck hands over to the bench."""
     folder = corner.folder("loop")
     build_logic(folder, band, code)
     (folder / "loop.sp").write_text(render("loop.sp", loop_deck_params(t_max, max_step, gain)))
-    started = children_cpu()
-    log = measure.run_ngspice("loop.sp", folder, outputs=["loop.dat"])
-    cpu = children_cpu() - started
-    return folder, log, measure.read_wrdata(folder / "loop.dat"), cpu
+    return LoopRun(folder, corner.vdd, t_max)
 
 
 def loop_step(corner_name, max_step=None):
@@ -443,7 +555,52 @@ def loop_step(corner_name, max_step=None):
     return max_step or LOOP_MAX_STEP.get(corner_name, MAX_STEP)
 
 
-def run_loop(corner, t_max=None, timing_only=False, max_step=None):
+def run_timing(corner, t_max, max_step=None):
+    """CPU seconds per simulated ns of the loop deck to t_max, at the corner's band and trim."""
+    start, _, _ = loop_start(corner)
+    with open_loop_run(corner, start.band, start.code, t_max, loop_step(corner.name, max_step)) as run:
+        run.session.command("resume")
+        data = run.vectors()
+        cpu = run.cpu()
+        run.close()
+    measure.check_end(data, t_max)
+    print(f"loop_cpu_s_per_ns = {cpu / (t_max * 1e9):.3f}")
+
+
+def settle(run, level, locked, rate):
+    """Stops every STEP_CYCLES reference cycles from the first window after
+    the output gate opens until the settling checks pass, while the corner's
+    budget leaves room for one more step and the response to the phase step.
+
+    rate is the run's CPU seconds per simulated ns so far. Returns
+    (vectors, release, stop time, settling steps taken)."""
+    at = run.low_phase_after(locked + (GATE_CYCLES + LOCK_CYCLES) / F_REF)
+    ahead = (STEP_CYCLES + AFTER_CYCLES) / F_REF
+    steps = 0
+    while True:
+        cpu_before, time_before = run.cpu(), run.time
+        data = run.run_to(at)
+        rate = (run.cpu() - cpu_before) / ((run.time - time_before) * 1e9)
+        release, _ = logic_events(data, level)
+        times, errors = step_errors(data, release, level)
+        misses, figures = settle_misses(data, level, times, errors)
+        print(f"settling check at {at * 1e9:.1f} ns: " + ("; ".join(misses) if misses else "passed")
+              + f" (slope reach {figures['lock_drift_ps']:.2f} ps, vctrl {figures['vctrl_spread_mv']:.3f} mV, "
+              f"{rate:.2f} CPU s a ns)")
+        if not misses:
+            return data, release, at, steps
+
+        bench = children_cpu() + run.cpu() + rate * ahead * 1e9
+        alone = run.cpu() + rate * ahead * 1e9
+        if bench > BENCH_BUDGET or alone > RUN_LIMIT or at + ahead > run.t_max:
+            raise BenchError(f"the loop did not settle within the corner's budget after {steps} settling steps, "
+                             f"since one more step and the phase step's response would take the bench to "
+                             f"{bench / 60:.1f} CPU minutes and the run to {alone / 60:.1f}: " + "; ".join(misses))
+        steps += 1
+        at += STEP_CYCLES / F_REF
+
+
+def run_loop(corner, max_step=None):
     start, start_vctrl, pfd_reset = loop_start(corner)
     band, code = start.band, start.code
     voltages, frequencies = ring.tuning_curve(corner, band)
@@ -467,60 +624,89 @@ def run_loop(corner, t_max=None, timing_only=False, max_step=None):
     print(f"mismatch_point_v = {worst['vctrl_v']:.4f}")
     die = mismatch.seeded(corner, seed)
 
-    # aligned start
+    # pump, filter and the capacitance on vctrl
     pump = blockdecks.pump_currents(die, [code])[code]
     filter_parts = model_fit.filter_values(die.cells, die.header)
+    node = blockdecks.vctrl_node(die, band, code, vlock, filter_parts[0])
+    print_figures({
+        "pump_up_ua": pump[0] * 1e6, "pump_dn_ua": pump[1] * 1e6, "pfd_reset_ps": pfd_reset * 1e12,
+        "filter_r_kohm": filter_parts[0] / 1e3, "filter_c1_pf": filter_parts[1] * 1e12,
+        "filter_c2_pf": filter_parts[2] * 1e12, "vctrl_node_pf": node["node_f"] * 1e12,
+        "vctrl_node_rising_pf": node["node_rising_f"] * 1e12,
+        "vctrl_node_falling_pf": node["node_falling_f"] * 1e12,
+    })
+
+    # aligned start
     predicted = force_offset(voltages, frequencies, corner.vdd)
     gain = align_gain(kvco, pump, filter_parts, pfd_reset, predicted)
     print(f"force_offset_mhz = {predicted / 1e6:.4f}")
     print(f"align_gain_cycles = {gain}")
 
-    # loop run
-    t_max = t_max or LOGIC_STOP
-    folder, log, data, cpu = run_logic_loop(die, band, code, t_max, loop_step(corner.name, max_step), gain)
+    # loop run to lock, by a deadline that leaves the run's limit room for the rest
     level = 0.5 * corner.vdd
-    if "window_stop_s" not in measure.parse_figures(log):
-        measure.check_end(data, t_max)
-        if timing_only:
-            print(f"loop_cpu_s_per_ns = {cpu / (t_max * 1e9):.3f}")
-            return
-        locks = measure.crossings(data["time"], data["v(lock)"], level, "rise")
-        if locks.size:
-            raise BenchError(f"the logic declared lock at {locks[0] * 1e9:.1f} ns, but the deck did not stop on it")
-        raise BenchError(f"the logic never declared lock within {t_max * 1e9:.0f} ns")
-    t_stop = run_end(log, data)
-    print(f"align_error_ps = {check_align(log) * 1e12:.3f}")
-    release, locked = logic_events(data, level)
-    print(f"loop_cpu_s_per_ns = {cpu / (t_stop * 1e9):.3f}")
-    print(f"loop_stop_ns = {t_stop * 1e9:.3f}")
-    print(f"release_ns = {release * 1e9:.3f}")
-    print(f"logic_lock_ns = {locked * 1e9:.3f}")
-    if timing_only:
-        return
+    with open_loop_run(die, band, code, LOOP_STOP, loop_step(corner.name, max_step), gain) as run:
+        print(f"align_error_ps = {check_align(run.session.first) * 1e12:.3f}")
+        run.time = float(run.vectors()["time"][-1])
+        rate = run.cpu() / (run.time * 1e9)
+        reach = run.time + (RUN_LIMIT - run.cpu()) / rate * 1e-9
+        deadline = min(LOGIC_STOP, reach - (GATE_CYCLES + LOCK_CYCLES + AFTER_CYCLES + 1) / F_REF)
+        data = run.run_to(deadline, lock=True)
+        if not data["v(lock)"][-1] > level:
+            raise BenchError(f"the logic never declared lock within {deadline * 1e9:.0f} ns, the corner's limit")
 
-    figures, times, errors = loop_figures(die, data, release, t_stop)
-    write_errors(corner, times, errors)
+        # settling steps, then the phase step and its response
+        data, release, t_step, steps = settle(run, level, run.time, rate)
+        figures, times, errors = loop_figures(die, data, release, t_step)
+        run.step_reference(PHASE_STEP)
+        data = run.run_to(t_step + AFTER_CYCLES / F_REF)
+        run_cpu = run.cpu()
+        run.close()
+
+    t_end = float(data["time"][-1])
+    release, locked = logic_events(data, level)
+    dropped = lock_kept(data, level, locked)
+    after_times, after_errors, moved = step_response_of(data, release, level, t_step)
+    write_errors(corner, *step_errors(data, release, level))
+    print_figures({
+        "release_ns": release * 1e9, "logic_lock_ns": locked * 1e9, "settle_steps": steps,
+        "phase_step_at_ns": t_step * 1e9, "loop_stop_ns": t_end * 1e9,
+    })
     print_figures(figures)
+    print_figures({
+        "phase_step_ps": moved * 1e12, "step_lock_held": float(dropped is None),
+        "reset_pulse_ps": reset_pulse(data, level, t_step - LOCK_WINDOW, t_step) * 1e12,
+    })
+    if dropped is not None:
+        print(f"The logic dropped lock at {dropped * 1e9:.3f} ns, {(dropped - t_step) * 1e9:.1f} ns after the "
+              "phase step.")
+
+    # first comparison after the release
+    pulse_start, net_width, change = first_pulse(data, level, release)
+    expected = 0.5 * (pump[0] + pump[1]) * net_width / node["node_f"]
+    print_figures({
+        "first_pulse_ns": pulse_start * 1e9, "first_pulse_net_ps": net_width * 1e12,
+        "first_pulse_vctrl_mv": change * 1e3, "first_pulse_expected_mv": expected * 1e3,
+        "first_pulse_hold_v": float(np.interp(pulse_start, data["time"], data["v(hold)"])),
+    })
 
     # model
-    reset = reset_pulse(data, level, t_stop - LOCK_WINDOW)
-    print_figures({
-        "pump_up_ua": pump[0] * 1e6, "pump_dn_ua": pump[1] * 1e6, "reset_pulse_ps": reset * 1e12,
-        "filter_r_kohm": filter_parts[0] / 1e3, "filter_c1_pf": filter_parts[1] * 1e12,
-        "filter_c2_pf": filter_parts[2] * 1e12,
-    })
-    icp = 0.5 * (pump[0] + pump[1])
-    # Where the divider leads, the first pulse starts before the reference
-    # edge that lifts hold, so the pump dumps most of it. The second one is
-    # read instead.
-    pulse = 0 if errors[0] > 0 else 1
-    node = node_capacitance(data, level, icp, times[pulse], float(errors[pulse]), reset)
-    offset = start_offset(data, level, ring_stop(data, level, release))
-    print_figures({"vctrl_node_pf": node * 1e12, "start_offset_mhz": offset / 1e6})
-    print_figures(model_figures(kvco, pump, filter_parts, reset, times, errors, node, offset))
-    print("The model figures compare the loop model, fitted from this bench's ring, pump and filter values, "
-          "with the transistor schematic's response to the same start, phase step and frequency offset.")
+    before = errors[-LOCK_CYCLES:]
+    print_figures(model_figures(kvco, pump, filter_parts, node["node_f"], pfd_reset, before, after_times,
+                                after_errors))
+    write_response(corner, after_times, after_errors - np.mean(before),
+                   model_response(kvco, pump, filter_parts, node["node_f"], pfd_reset, after_times.size))
+    print(f"The model figures compare the loop model, built from this bench's ring, pump, filter and vctrl node "
+          f"runs, with the transistor schematic's response to the reference's {PHASE_STEP * 1e12:.0f} ps step, "
+          f"less its mean error over the {LOCK_CYCLES} reference cycles before the step.")
+    print_figures({"loop_cpu_s_per_ns": run_cpu / (t_end * 1e9), "loop_run_cpu_min": run_cpu / 60})
     print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
+    check_first_pulse(net_width, change, expected)
+
+
+def model_response(kvco, pump, filter_parts, node, reset, cycles, step=-PHASE_STEP):
+    """The model's errors for the plot, from lock and less its own offset."""
+    loop, mismatch = bench_loop(kvco, pump, filter_parts, node)
+    return locked_step_response(loop, F_REF, reset, step, cycles, mismatch=mismatch)[1]
 
 
 def print_figures(figures):
@@ -536,6 +722,12 @@ def write_curve(corner, band, voltages, frequencies):
 def write_errors(corner, times, errors):
     lines = ["time_ns error_ps"] + [f"{t * 1e9:.4f} {e * 1e12:.3f}" for t, e in zip(times, errors)]
     (corner.work / "phase_error.txt").write_text("\n".join(lines) + "\n")
+
+
+def write_response(corner, times, measured, model):
+    lines = ["time_ns measured_ps model_ps"] + [
+        f"{t * 1e9:.4f} {m * 1e12:.3f} {e * 1e12:.3f}" for t, m, e in zip(times, measured, model)]
+    (corner.work / "step_response.txt").write_text("\n".join(lines) + "\n")
 
 
 # ----------------------------------------------------------------------------
@@ -650,7 +842,9 @@ def run_trim(corner):
 def run_elaborate(corner):
     """A 0.2 ns run of the whole top under the logic, so that every block parses and joins."""
     t_stop = 0.2e-9
-    _, _, data, _ = run_logic_loop(corner, 16, 16, t_stop, corner.max_step)
+    with open_loop_run(corner, 16, 16, t_stop, corner.max_step) as run:
+        data = run.vectors()
+        run.close()
     measure.check_end(data, t_stop)
     print("elaborated = 1")
 
@@ -673,9 +867,9 @@ def main(argv=None):
         elif args.mode == "elaborate":
             run_elaborate(corner)
         elif args.mode == "timing":
-            run_loop(corner, (args.stop_ns or TIMING_STOP * 1e9) * 1e-9, timing_only=True, max_step=args.max_step)
+            run_timing(corner, (args.stop_ns or TIMING_STOP * 1e9) * 1e-9, max_step=args.max_step)
         else:
-            run_loop(corner, args.stop_ns * 1e-9 if args.stop_ns else None, max_step=args.max_step)
+            run_loop(corner, max_step=args.max_step)
     except (BenchError, measure.MeasureError, ModelError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -57,14 +57,29 @@ def tuning_plot(blocks, out, corner):
 
 def lock_plot(run, out, corner):
     rows = table(run / "phase_error.txt")
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.plot([row[0] for row in rows], [row[1] for row in rows], ".-", markersize=3)
+    response = table(run / "step_response.txt")
+    step_at = response[0][0]
+    figure, (whole, step) = plt.subplots(2, 1, figsize=(5, 5.2), dpi=100)
+
+    # run after the release
+    whole.plot([row[0] for row in rows], [row[1] for row in rows], ".-", markersize=2, linewidth=0.8)
     for limit in (20, -20):
-        axes.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("PFD phase error (ps)")
-    axes.set_title(f"Phase error after the release, {corner}, schematic", fontsize=9)
-    axes.grid(True, linewidth=0.3)
+        whole.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
+    whole.axvline(step_at, color="tab:red", linewidth=0.8, linestyle=":")
+    whole.set_xlabel("time (ns)")
+    whole.set_ylabel("PFD phase error (ps)")
+    whole.set_title(f"Phase error after the release, {corner}, schematic", fontsize=9)
+    whole.grid(True, linewidth=0.3)
+
+    # response to the phase step
+    after = [row[0] - step_at for row in response]
+    step.plot(after, [row[1] for row in response], "o", markersize=3, label="transistors, less the offset")
+    step.plot(after, [row[2] for row in response], "-", linewidth=1.0, label="model")
+    step.axhline(0, color="grey", linewidth=0.6)
+    step.set_xlabel("time after the reference's 100 ps step (ns)")
+    step.set_ylabel("phase error (ps)")
+    step.legend(fontsize=7)
+    step.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "lock_transient.png", metadata=STAMP)
 

@@ -41,10 +41,9 @@ def test_transistor_netlist_missing_cell():
 
 
 def test_render_sets_marked_parameters():
-    text = render("loop.sp", {"tstop": "450000.00p", "tmax": "3p", "window": "92000.00p", "align": "20.00p",
-                              "gain": "13"})
+    text = render("loop.sp", {"tstop": "450000.00p", "tmax": "3p", "align": "20.00p", "gain": "13"})
     assert ".param tstop=450000.00p" in text and ".param tmax=3p" in text
-    assert ".param window=92000.00p" in text and ".param align=20.00p" in text and ".param gain=13" in text
+    assert ".param align=20.00p" in text and ".param gain=13" in text
 
 
 def test_render_refuses_unknown_or_missing():

@@ -19,7 +19,7 @@ import pll_bench  # noqa: E402
 from bench_common import BenchError  # noqa: E402
 from measure import MeasureError, Vectors, lock_error_ps  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
-from model.step import step_response  # noqa: E402
+from model.step import locked_step_response, step_response  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 0.7
@@ -126,9 +126,10 @@ def test_locked_run_figures(good):
     spur = 20 * math.log10(math.pi * 16 * SPUR_TIME / PERIOD)
 
     assert times.size == MEASURED and times[0] == pytest.approx(53e-9)
-    assert figures["step_ps"] == pytest.approx(100.0, abs=0.2)
-    assert figures["settle_ns"] == pytest.approx(81.0 - 50.25, abs=0.01)
+    assert figures["first_error_ps"] == pytest.approx(100.0, abs=0.2)
     assert figures["lock_error_ps"] == pytest.approx(11.0, abs=0.05)
+    # eighteen errors of 3 ps with 9 and -11 ps
+    assert figures["static_offset_ps"] == pytest.approx(2.6, abs=0.05)
     # the slope of -10/665 ps a cycle carries the 3 ps tail through zero to 0 ps
     assert figures["lock_drift_ps"] == pytest.approx(TAIL, abs=0.05)
     assert figures["vctrl_spread_mv"] == pytest.approx(spread * 1e3, abs=0.005)
@@ -140,6 +141,7 @@ def test_extremes_in_both_orders(good):
     swapped = synthetic_run(settled_errors(first=-11.0, second=9.0))
     figures, _, _ = pll_bench.loop_figures(CORNER, swapped, RELEASE, T_STOP)
     assert figures["lock_error_ps"] == pytest.approx(11.0, abs=0.05)
+    assert figures["static_offset_ps"] == pytest.approx(2.6, abs=0.05)
     # here the slope of +10/665 ps a cycle carries the tail away from zero
     assert figures["lock_drift_ps"] == pytest.approx(TAIL + 10 / 665 * 200, abs=0.05)
 
@@ -153,7 +155,7 @@ def test_phase_error_sign():
     """A divider that leads gives a negative step."""
     after = -settled_errors()
     figures, _, errors = pll_bench.loop_figures(CORNER, synthetic_run(after), RELEASE, T_STOP)
-    assert figures["step_ps"] == pytest.approx(-100.0, abs=0.2)
+    assert figures["first_error_ps"] == pytest.approx(-100.0, abs=0.2)
     assert errors[1] == pytest.approx(-80e-12, abs=0.2e-12)
 
 
@@ -176,7 +178,7 @@ def test_frequency_offset_fails():
 
 
 def test_wrong_ratio_fails():
-    with pytest.raises(BenchError, match=r"\[17\] clock periods instead of 16"):
+    with pytest.raises(BenchError, match=r"20 of 20 divider periods hold \[17\] clock periods instead of 16"):
         pll_bench.loop_figures(CORNER, synthetic_run(ratio=17), RELEASE, T_STOP)
 
 
@@ -187,7 +189,7 @@ def test_missing_and_extra_clock_edge_fail(extra_first):
     base = REFERENCES[0] - CLOCK_LEAD + PERIOD / 16 * np.arange(16 * (REFERENCES.size - 1))
     extra = base[extra_at] + 0.5 * PERIOD / 16 + TAIL * 1e-12
     data = synthetic_run(extra_clock=[extra], missing_clock=[missing_at])
-    with pytest.raises(BenchError, match=r"2 of 20 reference periods hold \[15, 17\]"):
+    with pytest.raises(BenchError, match=r"2 of 20 divider periods hold \[15, 17\]"):
         pll_bench.loop_figures(CORNER, data, RELEASE, T_STOP)
 
 
@@ -206,7 +208,7 @@ def test_every_miss_is_named():
 def test_late_settling_fails():
     after = settled_errors()
     after[20] = 25.0
-    with pytest.raises(BenchError, match="settles"):
+    with pytest.raises(BenchError, match="slope"):
         pll_bench.loop_figures(CORNER, synthetic_run(after), RELEASE, T_STOP)
 
 
@@ -259,80 +261,106 @@ KVCO = -3.8e9
 RESET = 30e-12
 
 
-def measured_response(icp_scale=1.0, kvco=KVCO, cycles=MEASURED):
+NODE = 0.92e-12
+STEP_BEFORE = 20
+STEP_AFTER = 25
+FIRST_AFTER = 301.1e-9
+
+
+def loop_of(icp_scale=1.0, kvco=KVCO, node=NODE):
     up, down = (current * icp_scale for current in PUMP)
     icp = 0.5 * (up + down)
-    loop = Loop(icp=icp, r=FILTER[0], c1=FILTER[1], c2=FILTER[2], kvco=-kvco, ratio=16, delay=0.5 * PERIOD)
-    times, errors = step_response(loop, 1 / PERIOD, RESET, 100e-12, cycles, mismatch=(up - down) / icp)
-    return times + 53e-9, errors
+    loop = Loop(icp=icp, r=FILTER[0], c1=FILTER[1], c2=node, kvco=-kvco, ratio=16, delay=0.5 * PERIOD)
+    return loop, (up - down) / icp
+
+
+def measured_step(icp_scale=1.0, kvco=KVCO, offset=0.0, step=-100e-12, cycles=STEP_AFTER):
+    """A loop's errors over STEP_BEFORE cycles in lock and after a reference
+    step, with a static offset of its own added to both."""
+    loop, mismatch = loop_of(icp_scale, kvco)
+    times, errors, static = locked_step_response(loop, 1 / PERIOD, RESET, step, cycles, mismatch=mismatch)
+    before = np.full(STEP_BEFORE, static + offset)
+    return before, times + FIRST_AFTER, errors + static + offset
+
+
+def figures_of(before, times, errors, node=NODE, kvco=KVCO):
+    return pll_bench.model_figures(kvco, PUMP, FILTER, node, RESET, before, times, errors)
 
 
 def test_model_agrees_with_its_own_response():
-    times, errors = measured_response()
-    figures = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors)
+    figures = figures_of(*measured_step())
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.5)
+    assert 20 < figures["model_window_ns"] < 80
 
 
-def test_model_sees_doubled_and_halved_gain():
-    for scale in (2.0, 0.5):
-        times, errors = measured_response(icp_scale=scale)
-        figures = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors)
-        assert figures["model_error_pct"] > 20
-
-
-def offset_response(offset_hz, start=20e-12, cycles=MEASURED, icp_scale=1.0):
-    """A start led by the ring's frequency offset, as the aligned start gives it."""
-    up, down = (current * icp_scale for current in PUMP)
-    icp = 0.5 * (up + down)
-    loop = Loop(icp=icp, r=FILTER[0], c1=FILTER[1], c2=FILTER[2], kvco=-KVCO, ratio=16, delay=0.5 * PERIOD)
-    times, errors = step_response(loop, 1 / PERIOD, RESET, start, cycles, mismatch=(up - down) / icp,
-                                  offset_v=offset_hz / loop.kvco)
-    return times + 53e-9, errors
-
-
-def test_model_follows_an_offset_led_start():
-    # 15 MHz slow carries the error from 20 ps past 50 ps before it falls
-    times, errors = offset_response(-15e6)
-    assert np.max(errors) > 2.5 * errors[0]
-    figures = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors, offset_hz=-15e6)
+def test_static_offset_scores_zero():
+    # the review's case: the model's own response carried 13.4 ps low
+    figures = figures_of(*measured_step(offset=-13.4e-12))
     assert figures["model_error_pct"] == pytest.approx(0.0, abs=0.5)
-    assert figures["model_peak_ps"] == pytest.approx(np.max(errors) * 1e12, rel=1e-3)
+    assert figures["model_rms_pct"] == pytest.approx(0.0, abs=0.5)
 
 
-@pytest.mark.parametrize("offset_hz", [15e6, -15e6])
-def test_model_with_the_offset_swapped_fails(offset_hz):
-    times, errors = offset_response(offset_hz)
-    try:
-        figure = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors, offset_hz=-offset_hz)["model_error_pct"]
-    except ModelError:
-        figure = math.inf
-    assert figure > 20
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_twice_or_half_the_gain_fails(scale):
+    assert figures_of(*measured_step(icp_scale=scale))["model_error_pct"] > 20
 
 
-def test_model_sees_halved_gain_on_an_offset_led_start():
-    times, errors = offset_response(-15e6, cycles=60, icp_scale=0.5)
-    figures = pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors, offset_hz=-15e6)
+def test_gain_within_a_fifth_passes():
+    figure = figures_of(*measured_step(icp_scale=1.2))["model_error_pct"]
+    assert 5 < figure < 20
+
+
+def test_pump_error_is_scored_against_the_step():
+    # a pump 1.5 times the block deck's moves both figures, and the node
+    # from its own deck cannot take it up
+    figures = figures_of(*measured_step(icp_scale=1.5))
     assert figures["model_error_pct"] > 20
+    assert figures["model_rms_pct"] > 10
+    assert figures["measured_half_ns"] < figures["model_half_ns"]
 
 
-def test_model_refuses_garbled_offset_led_start():
-    times, errors = offset_response(-15e6)
-    errors = errors.copy()
-    errors[5] = np.nan
+def test_ring_gain_error_in_both_directions():
+    slow = figures_of(*measured_step(kvco=KVCO / 1.5))
+    fast = figures_of(*measured_step(kvco=KVCO * 1.5))
+    assert slow["measured_half_ns"] > slow["model_half_ns"]
+    assert fast["measured_half_ns"] < fast["model_half_ns"]
+    assert min(slow["model_error_pct"], fast["model_error_pct"]) > 20
+
+
+def test_step_of_the_wrong_sign_fails():
+    with pytest.raises(ModelError, match="half the step"):
+        figures_of(*measured_step(step=100e-12))
+
+
+def test_model_refuses_garbled_or_missing_input():
+    before, times, errors = measured_step()
+    garbled = errors.copy()
+    garbled[5] = np.nan
     with pytest.raises(ModelError):
-        pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors, offset_hz=-15e6)
+        figures_of(before, times, garbled)
+    with pytest.raises(ModelError):
+        figures_of(np.array([]), times, errors)
+    bad = before.copy()
+    bad[3] = np.inf
+    with pytest.raises(ModelError):
+        figures_of(bad, times, errors)
+    with pytest.raises(ModelError):
+        figures_of(before, times[:2], errors[:2])
+    with pytest.raises(ModelError):
+        figures_of(before, times[::-1], errors)
+    with pytest.raises(ModelError):
+        figures_of(before, times, errors[:-1])
 
 
 def test_model_refuses_rising_ring_gain():
-    times, errors = measured_response()
     with pytest.raises(BenchError):
-        pll_bench.model_figures(-KVCO, PUMP, FILTER, RESET, times, errors)
+        figures_of(*measured_step(), kvco=-KVCO)
 
 
-def test_model_refuses_a_short_response():
-    times, errors = measured_response(cycles=2)
+def test_model_refuses_a_response_short_of_its_window():
+    before, times, errors = measured_step(cycles=5)
     with pytest.raises(ModelError):
-        pll_bench.model_figures(KVCO, PUMP, FILTER, RESET, times, errors)
+        figures_of(before, times, errors)
 
 
 # ----------------------------------------------------------------------------
@@ -410,69 +438,8 @@ def test_local_gain():
 
 
 # ----------------------------------------------------------------------------
-# Model fits from the run
+# Step model
 # ----------------------------------------------------------------------------
-def test_node_capacitance_from_the_first_pulse():
-    # 40 uA for 100 ps is 4 fC, and 2 mV on the node gives 2 pF
-    t = np.linspace(0.0, 10e-9, 10001)
-    for sign in (1.0, -1.0):
-        data = Vectors()
-        data["time"] = t
-        data["v(vctrl)"] = 0.35 - sign * 2e-3 * np.clip((t - 5.0e-9) / 0.1e-9, 0, 1)
-        node = pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, sign * 100e-12, 30e-12)
-        assert node == pytest.approx(2e-12, rel=1e-6, abs=0)
-    data["v(vctrl)"] = np.full(t.size, 0.35)
-    with pytest.raises(BenchError):
-        pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, 100e-12, 30e-12)
-
-
-def test_node_capacitance_from_a_leading_divider():
-    # the divider 400 ps ahead of the reference at 5 ns starts the DN pulse at 4.6 ns:
-    # 40 uA for 400 ps is 16 fC, and 8 mV gives 2 pF
-    t = np.linspace(0.0, 10e-9, 10001)
-    data = Vectors()
-    data["time"] = t
-    data["v(vctrl)"] = 0.35 + 8e-3 * np.clip((t - 4.6e-9) / 0.4e-9, 0, 1)
-    assert pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, -400e-12, 30e-12) == pytest.approx(2e-12, rel=1e-6)
-    with pytest.raises(BenchError, match="against"):
-        pll_bench.node_capacitance(data, 0.35, 40e-6, 5.0e-9, 400e-12, 30e-12)
-
-
-def test_start_offset_from_the_divider():
-    # a divider period of 4.004 ns is 16 / 4.004 ns = 3.996 GHz, 4.0 MHz slow
-    t = np.arange(0.0, 60e-9, 1e-12)
-    slow = clock_wave(t, 1e-9 + 4.004e-9 * np.arange(15))
-    fast = clock_wave(t, 1e-9 + 3.996e-9 * np.arange(15))
-    for wave, expected in ((slow, 16 / 4.004e-9 - 4e9), (fast, 16 / 3.996e-9 - 4e9)):
-        data = Vectors()
-        data["time"] = t
-        data["v(div)"] = wave
-        assert pll_bench.start_offset(data, 0.5 * VDD, 55e-9) == pytest.approx(expected, rel=1e-3)
-    with pytest.raises(BenchError):
-        pll_bench.start_offset(data, 0.5 * VDD, 4e-9)
-
-
-def test_ring_stop_before_the_release():
-    t = np.arange(0.0, 60e-9, 10e-12)
-    data = Vectors()
-    data["time"] = t
-    data["v(ring_reset)"] = VDD * (((t > 1e-9) & (t < 21e-9)) | ((t > 41e-9) & (t < 49e-9)))
-    assert pll_bench.ring_stop(data, 0.5 * VDD, 51e-9) == pytest.approx(41e-9, abs=10e-12)
-    assert pll_bench.ring_stop(data, 0.5 * VDD, 30e-9) == pytest.approx(1e-9, abs=10e-12)
-    with pytest.raises(BenchError):
-        pll_bench.ring_stop(data, 0.5 * VDD, 0.5e-9)
-
-
-def test_start_offset_ignores_the_restart_edge():
-    # the counter's early edge after the restart must not enter the offset
-    t = np.arange(0.0, 60e-9, 1e-12)
-    rising = np.concatenate([1e-9 + 4.004e-9 * np.arange(9), [49.9e-9]])
-    data = Vectors()
-    data["time"] = t
-    data["v(div)"] = clock_wave(t, rising)
-    assert pll_bench.start_offset(data, 0.5 * VDD, 41e-9) == pytest.approx(16 / 4.004e-9 - 4e9, rel=1e-3)
-
-
 def test_step_model_start_offset():
     # with a pump too weak to act, a ring 4 MHz fast, 0.1% of 4 GHz, gains 0.1% of 4 ns = 4 ps a cycle
     loop = Loop(icp=1e-12, r=6e3, c1=16e-12, c2=0.9e-12, kvco=2.5e9, ratio=16, delay=2e-9)
@@ -521,6 +488,13 @@ def test_align_gain_takes_a_small_offset_at_the_minimum():
         KVCO, PUMP, FILTER, RESET, pll_bench.ALIGN_OFFSET_MIN)
     with pytest.raises(BenchError):
         pll_bench.align_gain(-KVCO, PUMP, FILTER, RESET, 20e6)
+
+
+def test_align_gain_fails_where_no_gain_settles():
+    # a pump a thousand times too weak leaves every start outside 20 ps
+    weak = tuple(current * 1e-3 for current in PUMP)
+    with pytest.raises(BenchError, match="no start gain settles"):
+        pll_bench.align_gain(KVCO, weak, FILTER, RESET, 30e6)
 
 
 def test_force_offset_from_the_curve():
@@ -632,21 +606,9 @@ def test_logic_vectors_missing_fails():
         pll_bench.logic_events(data, 0.5 * VDD)
 
 
-def test_run_end_against_the_data():
-    data = logic_run(t_end=412e-9)
-    log = "lock_stop_s = 3.2E-07\nwindow_stop_s = 4.12E-07\n"
-    assert pll_bench.run_end(log, Vectors({"time": np.append(data["time"], 412e-9)})) == pytest.approx(412e-9)
-    with pytest.raises(MeasureError):
-        pll_bench.run_end(log.replace("4.12E-07", "4.5E-07"), data)
-    with pytest.raises(MeasureError):
-        pll_bench.run_end("lock_stop_s = 3.2E-07\n", data)
-    with pytest.raises(MeasureError):
-        pll_bench.run_end("window_stop_s = nan\n", data)
-
-
 def test_deck_parameters_on_the_picosecond_grid():
     params = pll_bench.loop_deck_params(500e-9, "4p", 13)
-    assert params == {"tstop": "500000.00p", "tmax": "4p", "window": "92000.00p", "align": "20.00p", "gain": "13"}
+    assert params == {"tstop": "500000.00p", "tmax": "4p", "align": "20.00p", "gain": "13"}
 
 
 def test_loop_step_by_corner():
@@ -673,3 +635,130 @@ def test_logic_build_failure_is_named(tmp_path, monkeypatch):
         pytest.fail("ngspice and verilator are needed for this test")
     with pytest.raises(BenchError, match="not built"):
         pll_bench.build_logic(folder, 12, 13)
+
+
+# ----------------------------------------------------------------------------
+# Settling steps, phase step and first pulse
+# ----------------------------------------------------------------------------
+def test_settle_misses_are_returned():
+    misses, figures = pll_bench.settle_misses(synthetic_run(drifting_errors(), vctrl_ramp=4e-3), 0.5 * VDD,
+                                              *pll_bench.step_errors(synthetic_run(drifting_errors(), vctrl_ramp=4e-3),
+                                                                     RELEASE, 0.5 * VDD))
+    assert len(misses) == 2 and "slope" in misses[0] and "vctrl" in misses[1]
+    assert figures["vctrl_spread_mv"] > 3
+    good_misses, _ = pll_bench.settle_misses(synthetic_run(), 0.5 * VDD,
+                                             *pll_bench.step_errors(synthetic_run(), RELEASE, 0.5 * VDD))
+    assert good_misses == []
+
+
+def test_low_phase_stops():
+    run = SimpleNamespace(reference=51.234e-9)
+    at = pll_bench.LoopRun.low_phase_after(run, 200e-9)
+    assert at >= 200e-9 and at - 200e-9 < PERIOD
+    assert (at - 51.234e-9 - 3e-9) / PERIOD == pytest.approx(round((at - 51.234e-9 - 3e-9) / PERIOD), abs=1e-6)
+    exact = 51.234e-9 + 40 * PERIOD + 3e-9
+    assert pll_bench.LoopRun.low_phase_after(run, exact) == pytest.approx(exact, abs=1e-15)
+
+
+def stepped_run(shift=100e-12, lock_falls=None, after=pll_bench.AFTER_CYCLES + 2):
+    """Reference and divider edges from 53 ns, the reference moved by shift
+    from the edge after 150 ns on and the divider following it with the
+    model's response, lock high from 60 ns."""
+    references = 53e-9 + PERIOD * np.arange(25 + after)
+    references[references > 150e-9] += shift
+    loop, mismatch = loop_of()
+    _, response, _ = locked_step_response(loop, 1 / PERIOD, RESET, -shift, after, mismatch=mismatch)
+    divider = references.copy()
+    moved = np.flatnonzero(references > 150e-9)
+    divider[moved] = references[moved] + response[:moved.size]
+    t = np.union1d(np.arange(50e-9, references[-1] + 2e-9, 5e-12), np.concatenate([references, divider]))
+    data = Vectors()
+    data["time"] = t
+    data["v(ref)"] = clock_wave(t, np.concatenate([[references[0] - PERIOD], references]))
+    data["v(div)"] = clock_wave(t, np.concatenate([[divider[0] - PERIOD], divider]))
+    lock = VDD * np.clip((t - 60e-9) / 20e-12, 0, 1)
+    if lock_falls is not None:
+        lock = np.where(t > lock_falls, 0.0, lock)
+    data["v(lock)"] = lock
+    return data, response
+
+
+def test_step_response_of_the_run():
+    data, response = stepped_run()
+    times, errors, moved = pll_bench.step_response_of(data, 52e-9, 0.5 * VDD, 150e-9)
+    assert moved == pytest.approx(100e-12, abs=0.05e-12)
+    assert times.size == pll_bench.AFTER_CYCLES and times[0] > 150e-9
+    assert errors == pytest.approx(response[:times.size], abs=0.05e-12)
+
+
+@pytest.mark.parametrize("shift", [-100e-12, 50e-12, 0.0])
+def test_step_response_of_a_wrong_step_fails(shift):
+    data, _ = stepped_run(shift=shift)
+    with pytest.raises(BenchError, match="moved"):
+        pll_bench.step_response_of(data, 52e-9, 0.5 * VDD, 150e-9)
+
+
+def test_step_response_of_a_short_run_fails():
+    data, _ = stepped_run(after=10)
+    with pytest.raises(BenchError, match="after the phase step"):
+        pll_bench.step_response_of(data, 52e-9, 0.5 * VDD, 150e-9)
+
+
+def test_lock_kept_through_the_step():
+    data, _ = stepped_run()
+    assert pll_bench.lock_kept(data, 0.5 * VDD, 60.01e-9) is None
+    dropped, _ = stepped_run(lock_falls=154e-9)
+    assert pll_bench.lock_kept(dropped, 0.5 * VDD, 60.01e-9) == pytest.approx(154e-9, abs=10e-12)
+
+
+def pulse_run(up_width, dn_width, vctrl_change, start=52e-9):
+    """One PFD comparison after a release at 50 ns, vctrl moving across it
+    with a 4 GHz ripple of 1 mV."""
+    t = np.arange(45e-9, 60e-9, 1e-12)
+    data = Vectors()
+    data["time"] = t
+
+    def pulse(begin, width):
+        return VDD * np.clip((t - begin) / 5e-12, 0, 1) * np.clip((begin + width - t) / 5e-12, 0, 1)
+
+    data["v(up)"] = pulse(start + max(0.0, dn_width - up_width), up_width)
+    data["v(dn)"] = pulse(start + max(0.0, up_width - dn_width), dn_width)
+    end = start + max(up_width, dn_width)
+    data["v(vctrl)"] = (0.35 + vctrl_change * np.clip((t - start) / (end - start), 0, 1)
+                        + 1e-3 * np.sin(2 * np.pi * 4e9 * t))
+    return data
+
+
+@pytest.mark.parametrize("up, dn, change", [(40e-12, 440e-12, 4e-3), (440e-12, 40e-12, -4e-3)])
+def test_first_pulse_known_answer_in_both_directions(up, dn, change):
+    start, net, moved = pll_bench.first_pulse(pulse_run(up, dn, change), 0.5 * VDD, 50e-9)
+    assert start == pytest.approx(52e-9, abs=3e-12)
+    assert net == pytest.approx(dn - up, abs=1e-12)
+    assert moved == pytest.approx(change, abs=0.05e-3)
+    pll_bench.check_first_pulse(net, moved, change)
+    pll_bench.check_first_pulse(net, moved, 1.9 * change)
+
+
+@pytest.mark.parametrize("up, dn, change", [(40e-12, 440e-12, -4e-3), (440e-12, 40e-12, 4e-3),
+                                            (40e-12, 440e-12, 0.0)])
+def test_first_pulse_against_the_pump_fails(up, dn, change):
+    start, net, moved = pll_bench.first_pulse(pulse_run(up, dn, change), 0.5 * VDD, 50e-9)
+    with pytest.raises(BenchError, match="first pump pulse"):
+        pll_bench.check_first_pulse(net, moved, np.sign(dn - up) * 4e-3)
+
+
+def test_first_pulse_lost_to_the_dump_node_fails():
+    # the review's ff case: 0.05 mV where the pulse's charge gives 18 mV
+    start, net, moved = pll_bench.first_pulse(pulse_run(40e-12, 415e-12, 0.05e-3), 0.5 * VDD, 50e-9)
+    assert net * moved > 0
+    with pytest.raises(BenchError, match="first pump pulse"):
+        pll_bench.check_first_pulse(net, moved, 18e-3)
+
+
+def test_first_pulse_missing_fails():
+    data = pulse_run(40e-12, 440e-12, 4e-3)
+    with pytest.raises(BenchError, match="no pump pulse"):
+        pll_bench.first_pulse(data, 0.5 * VDD, 55e-9)
+    del data["v(dn)"]
+    with pytest.raises(MeasureError):
+        pll_bench.first_pulse(data, 0.5 * VDD, 50e-9)

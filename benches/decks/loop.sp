@@ -8,15 +8,13 @@ PLL closed loop on transistors, started and watched by the real logic
 .include top.spice
 .include bias.spice
 
-.param tstop=600n  $ set by the bench
+.param tstop=1u    $ set by the bench
 .param tmax=4p     $ set by the bench
-.param window=92n  $ set by the bench
 .param align=20p   $ set by the bench
 .param gain=0      $ set by the bench
 
 .param edge=20p
 .csparam level={0.5*vdd}
-.csparam window={window}
 .csparam tstop={tstop}
 .csparam align={align}
 .csparam gain={gain}
@@ -50,13 +48,6 @@ Rref   refsrc refa 1k
 Cref   refa   0 10f
 xrefa  vbench 0 refa refb bench_inv
 xrefb  vbench 0 refb ref  bench_inv
-
-* ----------------------------------------------------------------------------
-* Window stop
-* ----------------------------------------------------------------------------
-* Moved by the control block to rise at the end of the lock window, where the
-* run stops on it. A stop on time alone missed that point at ff.
-Vwin   win 0 pulse(0 {vdd} {2*tstop} {edge} {edge} {tstop} {4*tstop})
 
 * ----------------------------------------------------------------------------
 * Logic
@@ -134,6 +125,10 @@ Cout clk_out 0 {10f*cscale}
 .ic v(vctrl)={0.5*vdd} v(xpll.xlf.zero)={0.5*vdd}
 .ic v(xpll.vbn)={vbn_start}   $ vbn starts settled, its filter takes microseconds
 
+* Only the vectors that the deck and the bench read are kept.
+.save v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) v(up) v(dn) i(vdd) v(hold)
++     v(pfd_rst) v(ring_reset) v(gate_en) v(lock) v(lor) v(fault) v(bias_en_logic)
+
 .options method=trap
 .tran 1p {tstop} 0 {tmax} uic
 
@@ -184,31 +179,11 @@ else
   echo "align_reference_s = $&reference"
   alter @vref[pulse] = [ 0 $&high $&reference $&edge $&edge $&pulse_high 4n ]
   delete all
-
-* ----------------------------------------------------------------------------
-* Lock and window
-* ----------------------------------------------------------------------------
-* The run stops when the logic declares lock, and again one lock window
-* later. Without lock it runs to tstop, and the bench fails it.
-  stop when v(lock) > $&level
-  resume
-  let last = length(time) - 1
-  let tnow = time[last]
-  echo "lock_stop_s = $&tnow"
-  if v(lock)[last] gt level
-    let tend = tnow + window
-    let rise_at = tend - 0.5*edge
-    echo "window_stop_s = $&tend"
-    delete all
-    alter @vwin[pulse] = [ 0 $&high $&rise_at $&edge $&edge 1u 2u ]
-    stop when v(win) > $&level
-    resume
-  end
 end
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) v(up) v(dn) i(vdd)
-+ v(pfd_rst) v(ring_reset) v(gate_en) v(lock) v(lor) v(fault) v(bias_en_logic)
-rusage time
+
+* The bench takes over from here through ngspice's pipe mode. It waits for
+* lock, stops every 20 reference cycles until its checks pass, steps the
+* reference and writes the vectors.
+echo loop_ready
 .endc
 .end
