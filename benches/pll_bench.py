@@ -264,43 +264,49 @@ def reset_pulse(data, level, t_from, t_to=None):
     return float(np.median(widths))
 
 
-def first_pulse(data, level, release, ring_period=1 / F_TARGET):
-    """The first comparison after the release and the change of vctrl across it.
+def pump_pulse(data, level, after, ring_period=1 / F_TARGET):
+    """The first comparison of the PFD after `after` and the change of vctrl across it.
 
-    Returns (start, net width, change of vctrl). The net width is the dn
-    pulse less the up pulse, because dn drives the pump's sourcing side, so
-    a positive net width must raise vctrl. vctrl is averaged over one ring
-    period before the first edge and after the reset."""
+    Returns (start, end, net width, change of vctrl). The net width is the
+    dn pulse less the up pulse, because dn drives the pump's sourcing side,
+    so a positive net width must raise vctrl. vctrl is averaged over one
+    ring period before the first edge and after the reset."""
     t = data["time"]
-    ups = [measure.crossings(t, data[name], level, kind) for name in ("v(up)",) for kind in ("rise", "fall")]
-    downs = [measure.crossings(t, data[name], level, kind) for name in ("v(dn)",) for kind in ("rise", "fall")]
     widths = []
     starts = []
-    for rises, falls in (ups, downs):
-        rises = rises[rises > release]
+    for name in ("v(up)", "v(dn)"):
+        rises = measure.crossings(t, data[name], level, "rise")
+        falls = measure.crossings(t, data[name], level, "fall")
+        rises = rises[rises > after]
         if not rises.size:
-            raise BenchError("no pump pulse after the release")
+            raise BenchError(f"no pump pulse after {after * 1e9:.3f} ns")
         falls = falls[falls > rises[0]]
         if not falls.size:
-            raise BenchError("a pump pulse after the release never ended")
+            raise BenchError(f"a pump pulse after {after * 1e9:.3f} ns never ended")
         starts.append(float(rises[0]))
         widths.append(float(falls[0] - rises[0]))
     start = min(starts)
     if max(starts) - start > 0.5 / F_REF:
-        raise BenchError("the first up and dn pulses after the release belong to different comparisons")
-    end = max(s + w for s, w in zip(starts, widths))
+        raise BenchError(f"the up and dn pulses after {after * 1e9:.3f} ns belong to different comparisons")
+    end = max(begin + width for begin, width in zip(starts, widths))
     before = blockdecks.ring_mean(t, data["v(vctrl)"], start - 0.6 * ring_period, ring_period)
-    after = blockdecks.ring_mean(t, data["v(vctrl)"], end + 0.6 * ring_period, ring_period)
-    return start, widths[1] - widths[0], after - before
+    later = blockdecks.ring_mean(t, data["v(vctrl)"], end + 0.6 * ring_period, ring_period)
+    return start, end, widths[1] - widths[0], later - before
 
 
-def check_first_pulse(net_width, change, expected):
-    """Raises unless vctrl moved with the pump's sign by at least FIRST_SHARE
-    of the change that the pulse's charge gives on the vctrl node."""
-    if not (net_width * change > 0 and abs(change) >= FIRST_SHARE * abs(expected)):
-        raise BenchError(f"vctrl moved {change * 1e3:.3f} mV over the first pump pulse, whose dn pulse is "
-                         f"{net_width * 1e12:.1f} ps longer than its up pulse, against {expected * 1e3:.3f} mV "
-                         f"from its charge")
+def check_first_pulse(first, second):
+    """Raises unless vctrl moved with the pump's sign over the first
+    comparison after the release, by at least FIRST_SHARE of the change per
+    net width that the second comparison gives.
+
+    Each is (net width, change of vctrl). A pump that is still held during
+    the first comparison sends its charge to the dump node, so vctrl moves
+    far less than in the next one, where the pump is free."""
+    (width, change), (next_width, next_change) = first, second
+    if not (width * change > 0 and change / width >= FIRST_SHARE * max(next_change / next_width, 0.0)):
+        raise BenchError(f"vctrl moved {change * 1e3:.3f} mV over the first pump pulse after the release, whose "
+                         f"dn pulse is {width * 1e12:.1f} ps longer than its up pulse, against "
+                         f"{next_change * 1e3:.3f} mV over the next one for {next_width * 1e12:.1f} ps")
 
 
 # ----------------------------------------------------------------------------
@@ -680,13 +686,15 @@ def run_loop(corner, max_step=None):
         print(f"The logic dropped lock at {dropped * 1e9:.3f} ns, {(dropped - t_step) * 1e9:.1f} ns after the "
               "phase step.")
 
-    # first comparison after the release
-    pulse_start, net_width, change = first_pulse(data, level, release)
-    expected = 0.5 * (pump[0] + pump[1]) * net_width / node["node_f"]
+    # first comparisons after the release
+    pulse_start, pulse_end, net_width, change = pump_pulse(data, level, release)
+    _, _, next_width, next_change = pump_pulse(data, level, pulse_end)
+    icp = 0.5 * (pump[0] + pump[1])
     print_figures({
         "first_pulse_ns": pulse_start * 1e9, "first_pulse_net_ps": net_width * 1e12,
-        "first_pulse_vctrl_mv": change * 1e3, "first_pulse_expected_mv": expected * 1e3,
+        "first_pulse_vctrl_mv": change * 1e3, "first_pulse_charge_mv": icp * net_width / node["node_f"] * 1e3,
         "first_pulse_hold_v": float(np.interp(pulse_start, data["time"], data["v(hold)"])),
+        "second_pulse_net_ps": next_width * 1e12, "second_pulse_vctrl_mv": next_change * 1e3,
     })
 
     # model
@@ -700,7 +708,7 @@ def run_loop(corner, max_step=None):
           f"less its mean error over the {LOCK_CYCLES} reference cycles before the step.")
     print_figures({"loop_cpu_s_per_ns": run_cpu / (t_end * 1e9), "loop_run_cpu_min": run_cpu / 60})
     print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
-    check_first_pulse(net_width, change, expected)
+    check_first_pulse((net_width, change), (next_width, next_change))
 
 
 def model_response(kvco, pump, filter_parts, node, reset, cycles, step=-PHASE_STEP):

@@ -711,54 +711,64 @@ def test_lock_kept_through_the_step():
     assert pll_bench.lock_kept(dropped, 0.5 * VDD, 60.01e-9) == pytest.approx(154e-9, abs=10e-12)
 
 
-def pulse_run(up_width, dn_width, vctrl_change, start=52e-9):
-    """One PFD comparison after a release at 50 ns, vctrl moving across it
-    with a 4 GHz ripple of 1 mV."""
-    t = np.arange(45e-9, 60e-9, 1e-12)
+def pulse_run(up_width, dn_width, vctrl_change, start=52e-9, next_change=None):
+    """Two PFD comparisons after a release at 50 ns, 4 ns apart, vctrl moving
+    across each with a 4 GHz ripple of 1 mV."""
+    t = np.arange(45e-9, 62e-9, 1e-12)
+    next_change = vctrl_change if next_change is None else next_change
     data = Vectors()
     data["time"] = t
+    up = np.zeros(t.size)
+    dn = np.zeros(t.size)
+    vctrl = 0.35 + 1e-3 * np.sin(2 * np.pi * 4e9 * t)
 
     def pulse(begin, width):
         return VDD * np.clip((t - begin) / 5e-12, 0, 1) * np.clip((begin + width - t) / 5e-12, 0, 1)
 
-    data["v(up)"] = pulse(start + max(0.0, dn_width - up_width), up_width)
-    data["v(dn)"] = pulse(start + max(0.0, up_width - dn_width), dn_width)
-    end = start + max(up_width, dn_width)
-    data["v(vctrl)"] = (0.35 + vctrl_change * np.clip((t - start) / (end - start), 0, 1)
-                        + 1e-3 * np.sin(2 * np.pi * 4e9 * t))
+    for begin, change in ((start, vctrl_change), (start + PERIOD, next_change)):
+        up += pulse(begin + max(0.0, dn_width - up_width), up_width)
+        dn += pulse(begin + max(0.0, up_width - dn_width), dn_width)
+        end = begin + max(up_width, dn_width)
+        vctrl += change * np.clip((t - begin) / (end - begin), 0, 1)
+    data["v(up)"], data["v(dn)"], data["v(vctrl)"] = up, dn, vctrl
     return data
 
 
 @pytest.mark.parametrize("up, dn, change", [(40e-12, 440e-12, 4e-3), (440e-12, 40e-12, -4e-3)])
-def test_first_pulse_known_answer_in_both_directions(up, dn, change):
-    start, net, moved = pll_bench.first_pulse(pulse_run(up, dn, change), 0.5 * VDD, 50e-9)
+def test_pump_pulse_known_answer_in_both_directions(up, dn, change):
+    data = pulse_run(up, dn, change)
+    start, end, net, moved = pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9)
     assert start == pytest.approx(52e-9, abs=3e-12)
+    assert end == pytest.approx(52.44e-9, abs=3e-12)
     assert net == pytest.approx(dn - up, abs=1e-12)
     assert moved == pytest.approx(change, abs=0.05e-3)
-    pll_bench.check_first_pulse(net, moved, change)
-    pll_bench.check_first_pulse(net, moved, 1.9 * change)
+    later = pll_bench.pump_pulse(data, 0.5 * VDD, end)
+    assert later[0] == pytest.approx(56e-9, abs=3e-12)
+    pll_bench.check_first_pulse((net, moved), later[2:])
 
 
 @pytest.mark.parametrize("up, dn, change", [(40e-12, 440e-12, -4e-3), (440e-12, 40e-12, 4e-3),
                                             (40e-12, 440e-12, 0.0)])
 def test_first_pulse_against_the_pump_fails(up, dn, change):
-    start, net, moved = pll_bench.first_pulse(pulse_run(up, dn, change), 0.5 * VDD, 50e-9)
+    data = pulse_run(up, dn, change, next_change=np.sign(dn - up) * 4e-3)
+    _, end, net, moved = pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9)
     with pytest.raises(BenchError, match="first pump pulse"):
-        pll_bench.check_first_pulse(net, moved, np.sign(dn - up) * 4e-3)
+        pll_bench.check_first_pulse((net, moved), pll_bench.pump_pulse(data, 0.5 * VDD, end)[2:])
 
 
 def test_first_pulse_lost_to_the_dump_node_fails():
-    # the review's ff case: 0.05 mV where the pulse's charge gives 18 mV
-    start, net, moved = pll_bench.first_pulse(pulse_run(40e-12, 415e-12, 0.05e-3), 0.5 * VDD, 50e-9)
+    # the review's ff case: 0.05 mV over the first pulse, the next one free
+    data = pulse_run(40e-12, 415e-12, 0.05e-3, next_change=16e-3)
+    _, end, net, moved = pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9)
     assert net * moved > 0
     with pytest.raises(BenchError, match="first pump pulse"):
-        pll_bench.check_first_pulse(net, moved, 18e-3)
+        pll_bench.check_first_pulse((net, moved), pll_bench.pump_pulse(data, 0.5 * VDD, end)[2:])
 
 
 def test_first_pulse_missing_fails():
     data = pulse_run(40e-12, 440e-12, 4e-3)
     with pytest.raises(BenchError, match="no pump pulse"):
-        pll_bench.first_pulse(data, 0.5 * VDD, 55e-9)
+        pll_bench.pump_pulse(data, 0.5 * VDD, 57e-9)
     del data["v(dn)"]
     with pytest.raises(MeasureError):
-        pll_bench.first_pulse(data, 0.5 * VDD, 50e-9)
+        pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9)
