@@ -159,10 +159,12 @@ def logic_events(data, level):
     return release, float(locks[0])
 
 
-def lock_kept(data, level, locked):
-    """The first fall of lock after `locked`, or None where lock held to the end."""
+def lock_fall(data, level, after):
+    """The first fall of lock after `after`, or None where lock held from there to the end."""
+    if not np.interp(after, data["time"], data["v(lock)"]) > level:
+        return float(after)
     falls = measure.crossings(data["time"], data["v(lock)"], level, "fall")
-    falls = falls[falls > locked]
+    falls = falls[falls > after]
     return float(falls[0]) if falls.size else None
 
 
@@ -199,6 +201,9 @@ def settle_misses(data, level, times, errors):
     spread = measure.spread_at(data["time"], data["v(vctrl)"], window)
 
     misses = []
+    dropped = lock_fall(data, level, window[0])
+    if dropped is not None:
+        misses.append(f"lock is low at {dropped * 1e9:.1f} ns, inside the last {LOCK_CYCLES} reference cycles")
     wrong = counts[counts != RATIO]
     if wrong.size:
         misses.append(f"{wrong.size} of {counts.size} divider periods hold {sorted(set(wrong.tolist()))} "
@@ -579,7 +584,7 @@ def settle(run, level, locked, rate):
     budget leaves room for one more step and the response to the phase step.
 
     rate is the run's CPU seconds per simulated ns so far. Returns
-    (vectors, release, stop time, settling steps taken)."""
+    (vectors, release, stop time, settling steps taken, the last step's rate)."""
     at = run.low_phase_after(locked + (GATE_CYCLES + LOCK_CYCLES) / F_REF)
     ahead = (STEP_CYCLES + AFTER_CYCLES) / F_REF
     steps = 0
@@ -594,7 +599,7 @@ def settle(run, level, locked, rate):
               + f" (slope reach {figures['lock_drift_ps']:.2f} ps, vctrl {figures['vctrl_spread_mv']:.3f} mV, "
               f"{rate:.2f} CPU s a ns)")
         if not misses:
-            return data, release, at, steps
+            return data, release, at, steps, rate
 
         bench = children_cpu() + run.cpu() + rate * ahead * 1e9
         alone = run.cpu() + rate * ahead * 1e9
@@ -661,8 +666,12 @@ def run_loop(corner, max_step=None):
             raise BenchError(f"the logic never declared lock within {deadline * 1e9:.0f} ns, the corner's limit")
 
         # settling steps, then the phase step and its response
-        data, release, t_step, steps = settle(run, level, run.time, rate)
+        data, release, t_step, steps, rate = settle(run, level, run.time, rate)
         figures, times, errors = loop_figures(die, data, release, t_step)
+        projected = run.cpu() + rate * AFTER_CYCLES / F_REF * 1e9
+        if projected > RUN_LIMIT:
+            raise BenchError(f"the phase step's response would take the loop run to {projected / 60:.1f} CPU "
+                             f"minutes, past its limit of {RUN_LIMIT / 60:.0f}")
         run.step_reference(PHASE_STEP)
         data = run.run_to(t_step + AFTER_CYCLES / F_REF)
         run_cpu = run.cpu()
@@ -670,7 +679,7 @@ def run_loop(corner, max_step=None):
 
     t_end = float(data["time"][-1])
     release, locked = logic_events(data, level)
-    dropped = lock_kept(data, level, locked)
+    dropped = lock_fall(data, level, t_step)
     after_times, after_errors, moved = step_response_of(data, release, level, t_step)
     write_errors(corner, *step_errors(data, release, level))
     print_figures({

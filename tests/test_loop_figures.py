@@ -74,7 +74,7 @@ def clock_wave(t, rising):
     return 0.5 * VDD * (1 + np.clip(8 * distance, -1, 1))
 
 
-def synthetic_run(after=None, ratio=16, vctrl_ramp=0.0, extra_clock=(), missing_clock=()):
+def synthetic_run(after=None, ratio=16, vctrl_ramp=0.0, extra_clock=(), missing_clock=(), lock_low=None):
     after = settled_errors() if after is None else after
     errors = np.full(REFERENCES.size, PRE_RELEASE)
     errors[REFERENCES > RELEASE] = np.asarray(after) * 1e-12
@@ -102,6 +102,10 @@ def synthetic_run(after=None, ratio=16, vctrl_ramp=0.0, extra_clock=(), missing_
     data["v(clk_out)"] = clock_wave(t, clock)
     data["v(vctrl)"] = vctrl
     data["i(vdd)"] = np.where(t >= WINDOW_START, -3e-3, -2e-3)
+    lock = VDD * np.clip((t - 100e-9) / 20e-12, 0, 1)
+    if lock_low is not None:
+        lock = np.where((t > lock_low) & (t < lock_low + 4e-9), 0.0, lock)
+    data["v(lock)"] = lock
     return data
 
 
@@ -191,6 +195,13 @@ def test_missing_and_extra_clock_edge_fail(extra_first):
     data = synthetic_run(extra_clock=[extra], missing_clock=[missing_at])
     with pytest.raises(BenchError, match=r"2 of 20 divider periods hold \[15, 17\]"):
         pll_bench.loop_figures(CORNER, data, RELEASE, T_STOP)
+
+
+def test_lock_low_in_the_window_fails():
+    with pytest.raises(BenchError, match="lock is low at 150"):
+        pll_bench.loop_figures(CORNER, synthetic_run(lock_low=150e-9), RELEASE, T_STOP)
+    with pytest.raises(BenchError, match="lock is low at 117"):
+        pll_bench.loop_figures(CORNER, synthetic_run(lock_low=114e-9), RELEASE, T_STOP)
 
 
 def test_moving_vctrl_fails():
@@ -704,11 +715,12 @@ def test_step_response_of_a_short_run_fails():
         pll_bench.step_response_of(data, 52e-9, 0.5 * VDD, 150e-9)
 
 
-def test_lock_kept_through_the_step():
+def test_lock_held_through_the_step():
     data, _ = stepped_run()
-    assert pll_bench.lock_kept(data, 0.5 * VDD, 60.01e-9) is None
+    assert pll_bench.lock_fall(data, 0.5 * VDD, 150e-9) is None
     dropped, _ = stepped_run(lock_falls=154e-9)
-    assert pll_bench.lock_kept(dropped, 0.5 * VDD, 60.01e-9) == pytest.approx(154e-9, abs=10e-12)
+    assert pll_bench.lock_fall(dropped, 0.5 * VDD, 150e-9) == pytest.approx(154e-9, abs=10e-12)
+    assert pll_bench.lock_fall(dropped, 0.5 * VDD, 160e-9) == pytest.approx(160e-9)
 
 
 def pulse_run(up_width, dn_width, vctrl_change, start=52e-9, next_change=None):
