@@ -75,11 +75,13 @@ LOOP_VECTORS     = ("v(ref)", "v(div)", "v(div_mid)", "v(clk_out)", "v(vctrl)", 
                     "v(bias_en_logic)")
 
 # ----------------------------------------------------------------------------
-# Aligned start
+# Start near the lock point
 # ----------------------------------------------------------------------------
-# The first comparison starts ALIGN_STEP plus a number of cycles of the
-# ring's drift at the force level from zero, the model's choice among
-# ALIGN_GAINS.
+# The logic closes force_mid 9.1 ns into the loop deck and opens it at the
+# release 32.0 ns later. The first comparison starts ALIGN_STEP plus a number
+# of cycles of the ring's drift after the release from zero, the model's
+# choice among ALIGN_GAINS.
+FORCE_TIME       = 32e-9
 ALIGN_STEP       = 20e-12
 ALIGN_GAINS      = range(0, 25)
 ALIGN_LIMIT      = 1.2e-9
@@ -392,22 +394,60 @@ def align_gain(kvco, pump, filter_parts, reset, offset_hz):
     return best[1]
 
 
-def force_offset(voltages, frequencies, vdd):
-    """The ring's frequency over its target at the middle force level, from the band's curve (GHz)."""
-    middle = 0.5 * vdd
-    if not voltages[0] <= middle <= voltages[-1]:
-        raise BenchError(f"the middle force level {middle:.4f} V lies outside the curve's "
-                         f"{voltages[0]} to {voltages[-1]} V")
-    return float(np.interp(middle, voltages, frequencies)) * 1e9 - F_TARGET
+def start_preset(vlock, vdd, filter_parts, node, rscale):
+    """The starting voltage of the filter's integrating node.
+
+    For FORCE_TIME before the release the logic holds vctrl at the middle
+    force level, which pulls the integrating node towards it through R and
+    the force path, with (R + FORCE_R) x C1 as the time constant. The node
+    starts that much further out, so that at the release C1 holds the charge
+    that puts vctrl at vlock once C1 and the vctrl node share it."""
+    tap = 0.5 * vdd
+    r, c1, _ = filter_parts
+    target = vlock + (vlock - tap) * node / c1
+    tau = (r + model_fit.FORCE_R * rscale) * c1
+    return tap + (target - tap) * math.exp(FORCE_TIME / tau)
 
 
-def check_align(log):
-    """The first error that the deck set, which must lie well inside the PFD's range."""
-    start = measure.figure(log, "align_error_s")
-    if not abs(start) <= ALIGN_LIMIT + 0.1e-9:
-        raise BenchError(f"the deck set the first error to {start * 1e12:.1f} ps, beyond "
-                         f"{ALIGN_LIMIT * 1e12:.0f} ps")
-    return start
+def release_alignment(data, level, source_delay, voltages, frequencies, c1, node):
+    """The ring's state at the release, from the run up to the counter's early div edge.
+
+    When the ring stops for the release the force opens, and C1 and the vctrl
+    node then share their charge through R within a few R x C2, before the
+    ring restarts. The band's curve at the shared voltage gives the ring's
+    frequency after the restart and so the divider period to come. Returns
+    (shared voltage, divider period, early div edge, delay of the reference
+    from its source to the PFD)."""
+    t = data["time"]
+    stops = measure.crossings(t, data["v(ring_reset)"], level, "rise")
+    if not stops.size:
+        raise BenchError("the ring never stopped for the release")
+    restarts = measure.crossings(t, data["v(ring_reset)"], level, "fall")
+    restarts = restarts[restarts > stops[-1]]
+    divider = edges(data, "v(div)", level)
+    if not restarts.size or not np.any(divider > restarts[0]):
+        raise BenchError("no early div edge after the ring's restart")
+    early = float(divider[divider > restarts[0]][0])
+
+    ring_period = 1 / F_TARGET
+    held = blockdecks.ring_mean(t, data["v(vctrl)"], stops[-1] - 0.6 * ring_period, ring_period)
+    integrating = float(np.interp(stops[-1], t, data["v(xpll.xlf.zero)"]))
+    shared = (c1 * integrating + node * held) / (c1 + node)
+    if not voltages[0] <= shared <= voltages[-1]:
+        raise BenchError(f"vctrl after the release, {shared:.4f} V, lies outside the band's curve")
+    period = RATIO / (float(np.interp(shared, voltages, frequencies)) * 1e9)
+
+    references = edges(data, "v(ref)", level)
+    if not references.size:
+        raise BenchError("no reference edge before the release")
+    return shared, period, early, float(references[0]) - source_delay
+
+
+def check_align(lead):
+    """The first error aimed at, which must lie well inside the PFD's range."""
+    if not abs(lead) <= ALIGN_LIMIT + 0.1e-9:
+        raise BenchError(f"the first error would be {lead * 1e12:.1f} ps, beyond {ALIGN_LIMIT * 1e12:.0f} ps")
+    return lead
 
 
 # ----------------------------------------------------------------------------
@@ -497,12 +537,12 @@ class LoopRun:
         self.session.command("set filetype=binary", f"write loop.raw {' '.join(LOOP_VECTORS)}")
         return measure.read_raw(self.folder / "loop.raw")
 
-    def step_reference(self, shift):
-        """Moves every later reference edge by shift. Called in the reference's
-        low phase, the source stays low across the change."""
+    def move_reference(self, delay):
+        """Gives the reference source's pulse a new delay from the present time on."""
         pulse = list(self.pulse)
-        pulse[2] = self.reference + shift
+        pulse[2] = delay
         self.session.command(f"alter @vref[pulse] = [ {' '.join(repr(value) for value in pulse)} ]")
+        self.pulse, self.reference = pulse, delay
 
     def low_phase_after(self, at):
         """The first middle of a reference low phase at or after `at`."""
@@ -544,20 +584,19 @@ def loop_start(corner):
     return start, vlock, blockdecks.pfd(corner)["pfd_reset_s"]
 
 
-def loop_deck_params(t_max, max_step, gain=0):
-    return {
-        "tstop": f"{t_max * 1e12:.2f}p",
-        "tmax": max_step,
-        "align": f"{ALIGN_STEP * 1e12:.2f}p",
-        "gain": f"{gain:d}",
-    }
+def loop_deck_params(t_max, max_step, preset):
+    return {"tstop": f"{t_max * 1e12:.2f}p", "tmax": max_step, "preset": f"{preset:.5f}"}
 
 
-def open_loop_run(corner, band, code, t_max, max_step, gain=0):
-    """The loop deck under the logic, stopped where the deck hands over to the bench."""
+def open_loop_run(corner, band, code, t_max, max_step, preset=None):
+    """The loop deck under the logic, stopped where the deck hands over to the bench.
+
+    preset is the starting voltage of the filter's integrating node, by
+    default the middle force level."""
     folder = corner.folder("loop")
     build_logic(folder, band, code)
-    (folder / "loop.sp").write_text(render("loop.sp", loop_deck_params(t_max, max_step, gain)))
+    preset = 0.5 * corner.vdd if preset is None else preset
+    (folder / "loop.sp").write_text(render("loop.sp", loop_deck_params(t_max, max_step, preset)))
     return LoopRun(folder, corner.vdd, t_max)
 
 
@@ -647,17 +686,23 @@ def run_loop(corner, max_step=None):
         "vctrl_node_falling_pf": node["node_falling_f"] * 1e12,
     })
 
-    # aligned start
-    predicted = force_offset(voltages, frequencies, corner.vdd)
-    gain = align_gain(kvco, pump, filter_parts, pfd_reset, predicted)
-    print(f"force_offset_mhz = {predicted / 1e6:.4f}")
-    print(f"align_gain_cycles = {gain}")
-
-    # loop run to lock, by a deadline that leaves the run's limit room for the rest
+    # start near the lock point, and the first comparison aimed along the drift after the release
     level = 0.5 * corner.vdd
-    with open_loop_run(die, band, code, LOOP_STOP, loop_step(corner.name, max_step), gain) as run:
-        print(f"align_error_ps = {check_align(run.session.first) * 1e12:.3f}")
-        run.time = float(run.vectors()["time"][-1])
+    rscale = model_fit.spice_number(model_fit.header_params(die.header).get("rscale", "1"))
+    preset = start_preset(vlock, corner.vdd, filter_parts, node["node_f"], rscale)
+    with open_loop_run(die, band, code, LOOP_STOP, loop_step(corner.name, max_step), preset) as run:
+        data = run.vectors()
+        shared, period, early, delay = release_alignment(data, level, run.reference, voltages, frequencies,
+                                                         filter_parts[1], node["node_f"])
+        offset = RATIO / period - F_TARGET
+        gain = align_gain(kvco, pump, filter_parts, pfd_reset, offset)
+        lead = check_align(ALIGN_STEP + gain * (period - 1 / F_REF))
+        run.move_reference(early + period - lead - delay)
+        print_figures({"start_preset_v": preset, "release_vctrl_v": shared, "release_offset_mhz": offset / 1e6,
+                       "align_gain_cycles": gain, "align_error_ps": lead * 1e12})
+
+        # loop run to lock, by a deadline that leaves the run's limit room for the rest
+        run.time = float(data["time"][-1])
         rate = run.cpu() / (run.time * 1e9)
         reach = run.time + (RUN_LIMIT - run.cpu()) / rate * 1e-9
         deadline = min(LOGIC_STOP, reach - (GATE_CYCLES + LOCK_CYCLES + AFTER_CYCLES + 1) / F_REF)
@@ -672,7 +717,7 @@ def run_loop(corner, max_step=None):
         if projected > RUN_LIMIT:
             raise BenchError(f"the phase step's response would take the loop run to {projected / 60:.1f} CPU "
                              f"minutes, past its limit of {RUN_LIMIT / 60:.0f}")
-        run.step_reference(PHASE_STEP)
+        run.move_reference(run.reference + PHASE_STEP)
         data = run.run_to(t_step + AFTER_CYCLES / F_REF)
         run_cpu = run.cpu()
         run.close()

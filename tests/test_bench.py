@@ -41,9 +41,8 @@ def test_transistor_netlist_missing_cell():
 
 
 def test_render_sets_marked_parameters():
-    text = render("loop.sp", {"tstop": "450000.00p", "tmax": "3p", "align": "20.00p", "gain": "13"})
-    assert ".param tstop=450000.00p" in text and ".param tmax=3p" in text
-    assert ".param align=20.00p" in text and ".param gain=13" in text
+    text = render("loop.sp", {"tstop": "450000.00p", "tmax": "3p", "preset": "0.38400"})
+    assert ".param tstop=450000.00p" in text and ".param tmax=3p" in text and ".param preset=0.38400" in text
 
 
 def test_render_refuses_unknown_or_missing():

@@ -508,22 +508,72 @@ def test_align_gain_fails_where_no_gain_settles():
         pll_bench.align_gain(KVCO, weak, FILTER, RESET, 30e6)
 
 
-def test_force_offset_from_the_curve():
-    voltages = [0.30, 0.35, 0.40]
-    frequencies = [4.10, 4.02, 3.94]
-    assert pll_bench.force_offset(voltages, frequencies, 0.70) == pytest.approx(20e6, rel=1e-9)
-    assert pll_bench.force_offset(voltages, frequencies, 0.76) == pytest.approx(-28e6, rel=1e-9)
-    with pytest.raises(BenchError):
-        pll_bench.force_offset(voltages, frequencies, 0.9)
+def test_start_preset_known_answer():
+    # tap 0.35 V, lock 0.3754 V, C1 16 pF with 0.92 pF beside it, and
+    # (6.0 + 2.6) kohm x 16 pF = 137.6 ns against 32 ns of force
+    target = 0.3754 + 0.0254 * 0.92 / 16
+    expected = 0.35 + (target - 0.35) * math.exp(32e-9 / 137.6e-9)
+    preset = pll_bench.start_preset(0.3754, 0.7, FILTER_START, 0.92e-12, 1.0)
+    assert preset == pytest.approx(expected, rel=1e-9)
+    assert preset == pytest.approx(0.38389, abs=1e-5)
+    below = pll_bench.start_preset(0.3246, 0.7, FILTER_START, 0.92e-12, 1.0)
+    assert below - 0.35 == pytest.approx(-(preset - 0.35), rel=1e-9)
+    assert pll_bench.start_preset(0.35, 0.7, FILTER_START, 0.92e-12, 1.2) == pytest.approx(0.35)
 
 
-def test_check_align_reads_the_deck():
-    assert pll_bench.check_align("align_error_s = -4.5e-10\n") == pytest.approx(-450e-12)
+FILTER_START = (6.0e3, 16e-12, 0.9e-12)
+
+
+def release_run(integrating=0.3770, held=0.3600, restart=49.1e-9, early=49.6e-9):
+    """The loop deck up to the early div edge: the ring stopped at 41.09 ns
+    and restarted at `restart`, vctrl held with a ripple before the stop."""
+    t = np.arange(0.0, early + 0.3e-9, 1e-12)
+    data = Vectors()
+    data["time"] = t
+    reset = np.where(((t > 0.5e-9) & (t < 1.0e-9)) | ((t > 41.09e-9) & (t < restart)), VDD, 0.0)
+    data["v(ring_reset)"] = reset
+    data["v(xpll.xlf.zero)"] = np.where(t < 41.5e-9, integrating, integrating - 1e-3)
+    data["v(vctrl)"] = np.where(t < 41.09e-9, held, integrating) + 1e-3 * np.sin(2 * np.pi * 4e9 * t)
+    divider = np.concatenate([1.3e-9 + 3.93e-9 * np.arange(10), [early]])
+    data["v(div)"] = clock_wave(t, divider)
+    data["v(ref)"] = clock_wave(t, 1.035e-9 + PERIOD * np.arange(-1, 13))
+    return data
+
+
+def test_release_alignment_known_answer():
+    voltages = [0.20, 0.30, 0.35, 0.40, 0.45]
+    frequencies = [4.60, 4.20, 4.10, 3.90, 3.80]
+    c1, node = 16e-12, 0.92e-12
+    shared, period, early, delay = pll_bench.release_alignment(release_run(), 0.5 * VDD, 1e-9, voltages, frequencies,
+                                                               c1, node)
+    expected = (c1 * 0.3770 + node * 0.3600) / (c1 + node)
+    assert shared == pytest.approx(expected, abs=0.05e-3)
+    assert period == pytest.approx(16 / ((4.10 - 4.0 * (expected - 0.35)) * 1e9), rel=1e-4)
+    assert early == pytest.approx(49.6e-9, abs=2e-12)
+    assert delay == pytest.approx(35e-12, abs=2e-12)
+
+
+def test_release_alignment_refuses():
+    voltages = [0.20, 0.30, 0.35, 0.40, 0.45]
+    frequencies = [4.60, 4.20, 4.10, 3.90, 3.80]
+    with pytest.raises(BenchError, match="outside the band's curve"):
+        pll_bench.release_alignment(release_run(integrating=0.47, held=0.47), 0.5 * VDD, 1e-9, voltages,
+                                    frequencies, 16e-12, 0.92e-12)
+    with pytest.raises(BenchError, match="early div edge"):
+        pll_bench.release_alignment(release_run(restart=49.8e-9), 0.5 * VDD, 1e-9, voltages, frequencies,
+                                    16e-12, 0.92e-12)
+    data = release_run()
+    del data["v(xpll.xlf.zero)"]
+    with pytest.raises(MeasureError):
+        pll_bench.release_alignment(data, 0.5 * VDD, 1e-9, voltages, frequencies, 16e-12, 0.92e-12)
+
+
+def test_check_align_limits_the_first_error():
+    assert pll_bench.check_align(-450e-12) == pytest.approx(-450e-12)
     with pytest.raises(BenchError):
-        pll_bench.check_align("align_error_s = 2.1e-09\n")
-    for text in ("", "align_error_s = nan\n", "align_error_s = fast\n"):
-        with pytest.raises(MeasureError):
-            pll_bench.check_align(text)
+        pll_bench.check_align(2.1e-9)
+    with pytest.raises(BenchError):
+        pll_bench.check_align(float("nan"))
 
 
 # ----------------------------------------------------------------------------
@@ -618,8 +668,8 @@ def test_logic_vectors_missing_fails():
 
 
 def test_deck_parameters_on_the_picosecond_grid():
-    params = pll_bench.loop_deck_params(500e-9, "4p", 13)
-    assert params == {"tstop": "500000.00p", "tmax": "4p", "align": "20.00p", "gain": "13"}
+    params = pll_bench.loop_deck_params(500e-9, "4p", 0.384)
+    assert params == {"tstop": "500000.00p", "tmax": "4p", "preset": "0.38400"}
 
 
 def test_loop_step_by_corner():

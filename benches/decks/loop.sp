@@ -8,19 +8,13 @@ PLL closed loop on transistors, started and watched by the real logic
 .include top.spice
 .include bias.spice
 
-.param tstop=1u    $ set by the bench
-.param tmax=4p     $ set by the bench
-.param align=20p   $ set by the bench
-.param gain=0      $ set by the bench
+.param tstop=1u      $ set by the bench
+.param tmax=4p       $ set by the bench
+.param preset=0.35   $ set by the bench
 
 .param edge=20p
 .csparam level={0.5*vdd}
 .csparam tstop={tstop}
-.csparam align={align}
-.csparam gain={gain}
-.csparam edge={edge}
-.csparam pulse_high={2n-edge}
-.csparam period_ref=4n
 
 * ----------------------------------------------------------------------------
 * Bench inverter
@@ -120,31 +114,28 @@ xpll vdd 0 ref ring_reset bias_en
 + vctrl clk_out up dn div div_mid pll
 Cout clk_out 0 {10f*cscale}
 
-* vctrl and the filter's integrating node start at the middle force level,
-* where the logic holds them until the release.
-.ic v(vctrl)={0.5*vdd} v(xpll.xlf.zero)={0.5*vdd}
+* vctrl starts at the middle force level, where the logic holds it until the
+* release. The filter's integrating node starts above or below it by the
+* bench's preset, so that the force's pull through R leaves it near the
+* lock point at the release.
+.ic v(vctrl)={0.5*vdd} v(xpll.xlf.zero)={preset}
 .ic v(xpll.vbn)={vbn_start}   $ vbn starts settled, its filter takes microseconds
 
 * Only the vectors that the deck and the bench read are kept.
 .save v(ref) v(div) v(div_mid) v(clk_out) v(vctrl) v(up) v(dn) i(vdd) v(hold)
-+     v(pfd_rst) v(ring_reset) v(gate_en) v(lock) v(lor) v(fault) v(bias_en_logic)
++     v(pfd_rst) v(ring_reset) v(gate_en) v(lock) v(lor) v(fault) v(bias_en_logic) v(xpll.xlf.zero)
 
 .options method=trap
 .tran 1p {tstop} 0 {tmax} uic
 
 .control
 * ----------------------------------------------------------------------------
-* Aligned start
+* Release
 * ----------------------------------------------------------------------------
 * The run stops where the ring stops for the release (the second rise of
-* ring_reset), at its restart, and at the counter's early div edge. The
-* divider period before the stop gives the ring's drift at the force level.
-* The reference is then moved so that the first comparison starts from
-* align + gain x (period - 4 ns), ahead along the drift to come.
-* Moving the reference ends its high phase at once, so the logic releases
-* the PFD there and that one reference period is stretched.
-* A run too short for the release (the 0.2 ns elaboration) runs straight
-* through.
+* ring_reset), and then on the counter's early div edge after its restart,
+* where the bench moves the reference for the first comparison. A run too
+* short for the release (the 0.2 ns elaboration) runs straight through.
 if tstop lt 100n
   run
 else
@@ -156,34 +147,18 @@ else
   delete all
   stop when v(ring_reset) > $&level
   resume
-  meas tran ring_last when v(div)=$&level rise=last
-  let ring_from = ring_last - 6n
-  meas tran ring_before when v(div)=$&level rise=1 td=$&ring_from
-  let period = ring_last - ring_before
   delete all
   stop when v(ring_reset) < $&level
   resume
-  let restart = time[length(time) - 1]
   delete all
   stop when v(div) > $&level
   resume
-  meas tran early when v(div)=$&level rise=1 td=$&restart
-  meas tran first when v(ref)=$&level rise=1
-  let delay = first - 1n
-  let target = early + period
-  let lead = align + gain * (period - period_ref)
-  let reference = target - lead - delay
-  let high = 2*level
-  echo "align_period_s = $&period"
-  echo "align_error_s = $&lead"
-  echo "align_reference_s = $&reference"
-  alter @vref[pulse] = [ 0 $&high $&reference $&edge $&edge $&pulse_high 4n ]
   delete all
 end
 
-* The bench takes over from here through ngspice's pipe mode. It waits for
-* lock, stops every 20 reference cycles until its checks pass, steps the
-* reference and writes the vectors.
+* The bench takes over from here through ngspice's pipe mode. It aligns the
+* reference, waits for lock, stops every 20 reference cycles until its
+* checks pass, steps the reference and writes the vectors.
 echo loop_ready
 .endc
 .end
