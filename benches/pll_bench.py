@@ -72,7 +72,7 @@ LOOP_STOP        = 1e-6
 EDGE             = 20e-12
 LOOP_VECTORS     = ("v(ref)", "v(div)", "v(div_mid)", "v(clk_out)", "v(vctrl)", "v(up)", "v(dn)", "i(vdd)",
                     "v(hold)", "v(pfd_rst)", "v(ring_reset)", "v(gate_en)", "v(lock)", "v(lor)", "v(fault)",
-                    "v(bias_en_logic)")
+                    "v(bias_en_logic)", "v(xpll.xlf.zero)")
 
 # ----------------------------------------------------------------------------
 # Start near the lock point

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -670,6 +671,17 @@ def test_logic_vectors_missing_fails():
 def test_deck_parameters_on_the_picosecond_grid():
     params = pll_bench.loop_deck_params(500e-9, "4p", 0.384)
     assert params == {"tstop": "500000.00p", "tmax": "4p", "preset": "0.38400"}
+
+
+def test_written_vectors_are_kept_by_the_deck():
+    deck = (Path(pll_bench.__file__).parent / "decks" / "loop.sp").read_text()
+    saved = " ".join(line.lstrip("+").split(None, 1)[-1] if line.startswith(".save") else line.lstrip("+")
+                     for line in deck.splitlines() if line.startswith((".save", "+     v(")))
+    kept = set(saved.lower().split())
+    assert set(name.lower() for name in pll_bench.LOOP_VECTORS) <= kept
+    source = Path(pll_bench.__file__).read_text()
+    read = set(re.findall(r'data\["(v\([\w.]+\)|i\(\w+\))"\]', source))
+    assert read <= set(pll_bench.LOOP_VECTORS)
 
 
 def test_loop_step_by_corner():
