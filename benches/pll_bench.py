@@ -80,9 +80,11 @@ LOOP_VECTORS     = ("v(ref)", "v(div)", "v(div_mid)", "v(clk_out)", "v(vctrl)", 
 # The logic closes force_mid 9.1 ns into the loop deck and opens it at the
 # release 32.0 ns later. The first comparison starts ALIGN_STEP plus a number
 # of cycles of the ring's drift after the release from zero, the model's
-# choice among ALIGN_GAINS.
+# choice among ALIGN_GAINS. From a start near the lock point a first error of
+# 20 ps left the first pump pulse too small to show its sign, so the loop
+# starts 100 ps off.
 FORCE_TIME       = 32e-9
-ALIGN_STEP       = 20e-12
+ALIGN_STEP       = 100e-12
 ALIGN_GAINS      = range(0, 25)
 ALIGN_LIMIT      = 1.2e-9
 ALIGN_OFFSET_MIN = 10e6
@@ -271,13 +273,16 @@ def reset_pulse(data, level, t_from, t_to=None):
     return float(np.median(widths))
 
 
-def pump_pulse(data, level, after, ring_period=1 / F_TARGET):
-    """The first comparison of the PFD after `after` and the change of vctrl across it.
+def pump_pulse(data, level, after, r, node, ring_period=1 / F_TARGET):
+    """The first comparison of the PFD after `after` and the charge that it put on vctrl.
 
-    Returns (start, end, net width, change of vctrl). The net width is the
-    dn pulse less the up pulse, because dn drives the pump's sourcing side,
-    so a positive net width must raise vctrl. vctrl is averaged over one
-    ring period before the first edge and after the reset."""
+    Returns (start, end, net width, change of vctrl, charge kept on the node
+    as a voltage). The net width is the dn pulse less the up pulse, because
+    dn drives the pump's sourcing side, so a positive net width must raise
+    vctrl. vctrl is averaged over one ring period before the first edge and
+    after the reset, and the charge that left through the filter resistor r
+    in between is added back on the node's capacitance, because vctrl still
+    settles onto C1 after the release."""
     t = data["time"]
     widths = []
     starts = []
@@ -296,24 +301,26 @@ def pump_pulse(data, level, after, ring_period=1 / F_TARGET):
     if max(starts) - start > 0.5 / F_REF:
         raise BenchError(f"the up and dn pulses after {after * 1e9:.3f} ns belong to different comparisons")
     end = max(begin + width for begin, width in zip(starts, widths))
-    before = blockdecks.ring_mean(t, data["v(vctrl)"], start - 0.6 * ring_period, ring_period)
-    later = blockdecks.ring_mean(t, data["v(vctrl)"], end + 0.6 * ring_period, ring_period)
-    return start, end, widths[1] - widths[0], later - before
+    marks = (start - 0.6 * ring_period, end + 0.6 * ring_period)
+    before, later = (blockdecks.ring_mean(t, data["v(vctrl)"], mark, ring_period) for mark in marks)
+    through = blockdecks.resistor_charge(t, data["v(vctrl)"], data["v(xpll.xlf.zero)"], r, *marks)
+    return start, end, widths[1] - widths[0], later - before, later - before + through / node
 
 
 def check_first_pulse(first, second):
-    """Raises unless vctrl moved with the pump's sign over the first
-    comparison after the release, by at least FIRST_SHARE of the change per
-    net width that the second comparison gives.
+    """Raises unless the first comparison after the release put charge on
+    vctrl with the pump's sign, at least FIRST_SHARE of the charge per net
+    width that the second comparison puts there.
 
-    Each is (net width, change of vctrl). A pump that is still held during
-    the first comparison sends its charge to the dump node, so vctrl moves
-    far less than in the next one, where the pump is free."""
-    (width, change), (next_width, next_change) = first, second
-    if not (width * change > 0 and change / width >= FIRST_SHARE * max(next_change / next_width, 0.0)):
-        raise BenchError(f"vctrl moved {change * 1e3:.3f} mV over the first pump pulse after the release, whose "
-                         f"dn pulse is {width * 1e12:.1f} ps longer than its up pulse, against "
-                         f"{next_change * 1e3:.3f} mV over the next one for {next_width * 1e12:.1f} ps")
+    Each is (net width, charge kept on vctrl as a voltage). A pump that is
+    still held during the first comparison sends its charge to the dump
+    node, so vctrl takes far less than in the next one, where the pump is
+    free."""
+    (width, kept), (next_width, next_kept) = first, second
+    if not (width * kept > 0 and kept / width >= FIRST_SHARE * max(next_kept / next_width, 0.0)):
+        raise BenchError(f"the first pump pulse after the release put {kept * 1e3:.3f} mV on vctrl, its dn pulse "
+                         f"{width * 1e12:.1f} ps longer than its up pulse, against {next_kept * 1e3:.3f} mV from "
+                         f"the next one for {next_width * 1e12:.1f} ps")
 
 
 # ----------------------------------------------------------------------------
@@ -741,14 +748,16 @@ def run_loop(corner, max_step=None):
               "phase step.")
 
     # first comparisons after the release
-    pulse_start, pulse_end, net_width, change = pump_pulse(data, level, release)
-    _, _, next_width, next_change = pump_pulse(data, level, pulse_end)
+    pulse_start, pulse_end, net_width, change, kept = pump_pulse(data, level, release, filter_parts[0],
+                                                                 node["node_f"])
+    _, _, next_width, _, next_kept = pump_pulse(data, level, pulse_end, filter_parts[0], node["node_f"])
     icp = 0.5 * (pump[0] + pump[1])
     print_figures({
         "first_pulse_ns": pulse_start * 1e9, "first_pulse_net_ps": net_width * 1e12,
-        "first_pulse_vctrl_mv": change * 1e3, "first_pulse_charge_mv": icp * net_width / node["node_f"] * 1e3,
+        "first_pulse_vctrl_mv": change * 1e3, "first_pulse_kept_mv": kept * 1e3,
+        "first_pulse_ideal_mv": icp * net_width / node["node_f"] * 1e3,
         "first_pulse_hold_v": float(np.interp(pulse_start, data["time"], data["v(hold)"])),
-        "second_pulse_net_ps": next_width * 1e12, "second_pulse_vctrl_mv": next_change * 1e3,
+        "second_pulse_net_ps": next_width * 1e12, "second_pulse_kept_mv": next_kept * 1e3,
     })
 
     # model
@@ -762,7 +771,7 @@ def run_loop(corner, max_step=None):
           f"less its mean error over the {LOCK_CYCLES} reference cycles before the step.")
     print_figures({"loop_cpu_s_per_ns": run_cpu / (t_end * 1e9), "loop_run_cpu_min": run_cpu / 60})
     print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
-    check_first_pulse((net_width, change), (next_width, next_change))
+    check_first_pulse((net_width, kept), (next_width, next_kept))
 
 
 def model_response(kvco, pump, filter_parts, node, reset, cycles, step=-PHASE_STEP):

@@ -785,9 +785,10 @@ def test_lock_held_through_the_step():
     assert pll_bench.lock_fall(dropped, 0.5 * VDD, 160e-9) == pytest.approx(160e-9)
 
 
-def pulse_run(up_width, dn_width, vctrl_change, start=52e-9, next_change=None):
+def pulse_run(up_width, dn_width, vctrl_change, start=52e-9, next_change=None, through=0.0):
     """Two PFD comparisons after a release at 50 ns, 4 ns apart, vctrl moving
-    across each with a 4 GHz ripple of 1 mV."""
+    across each with a 4 GHz ripple of 1 mV, and the filter's integrating
+    node `through` x 6 kohm below vctrl."""
     t = np.arange(45e-9, 62e-9, 1e-12)
     next_change = vctrl_change if next_change is None else next_change
     data = Vectors()
@@ -805,44 +806,55 @@ def pulse_run(up_width, dn_width, vctrl_change, start=52e-9, next_change=None):
         end = begin + max(up_width, dn_width)
         vctrl += change * np.clip((t - begin) / (end - begin), 0, 1)
     data["v(up)"], data["v(dn)"], data["v(vctrl)"] = up, dn, vctrl
+    data["v(xpll.xlf.zero)"] = vctrl - through * 6e3
     return data
+
+
+def pulses(data, r=6e3, node=1e-12):
+    first = pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9, r, node)
+    return first, pll_bench.pump_pulse(data, 0.5 * VDD, first[1], r, node)
 
 
 @pytest.mark.parametrize("up, dn, change", [(40e-12, 440e-12, 4e-3), (440e-12, 40e-12, -4e-3)])
 def test_pump_pulse_known_answer_in_both_directions(up, dn, change):
-    data = pulse_run(up, dn, change)
-    start, end, net, moved = pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9)
+    first, second = pulses(pulse_run(up, dn, change))
+    start, end, net, moved, kept = first
     assert start == pytest.approx(52e-9, abs=3e-12)
     assert end == pytest.approx(52.44e-9, abs=3e-12)
     assert net == pytest.approx(dn - up, abs=1e-12)
     assert moved == pytest.approx(change, abs=0.05e-3)
-    later = pll_bench.pump_pulse(data, 0.5 * VDD, end)
-    assert later[0] == pytest.approx(56e-9, abs=3e-12)
-    pll_bench.check_first_pulse((net, moved), later[2:])
+    assert kept == pytest.approx(moved, abs=1e-9)
+    assert second[0] == pytest.approx(56e-9, abs=3e-12)
+    pll_bench.check_first_pulse((net, kept), (second[2], second[4]))
+
+
+def test_pump_pulse_adds_back_the_charge_through_r():
+    # 1 uA through R over the 0.74 ns from 0.15 ns before the pulse to
+    # 0.15 ns after it is 0.74 fC, 0.74 mV on 1 pF
+    first, _ = pulses(pulse_run(40e-12, 440e-12, 4e-3, through=1e-6))
+    assert first[4] - first[3] == pytest.approx(0.74e-3, abs=0.01e-3)
 
 
 @pytest.mark.parametrize("up, dn, change", [(40e-12, 440e-12, -4e-3), (440e-12, 40e-12, 4e-3),
                                             (40e-12, 440e-12, 0.0)])
 def test_first_pulse_against_the_pump_fails(up, dn, change):
-    data = pulse_run(up, dn, change, next_change=np.sign(dn - up) * 4e-3)
-    _, end, net, moved = pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9)
+    first, second = pulses(pulse_run(up, dn, change, next_change=np.sign(dn - up) * 4e-3))
     with pytest.raises(BenchError, match="first pump pulse"):
-        pll_bench.check_first_pulse((net, moved), pll_bench.pump_pulse(data, 0.5 * VDD, end)[2:])
+        pll_bench.check_first_pulse((first[2], first[4]), (second[2], second[4]))
 
 
 def test_first_pulse_lost_to_the_dump_node_fails():
     # the review's ff case: 0.05 mV over the first pulse, the next one free
-    data = pulse_run(40e-12, 415e-12, 0.05e-3, next_change=16e-3)
-    _, end, net, moved = pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9)
-    assert net * moved > 0
+    first, second = pulses(pulse_run(40e-12, 415e-12, 0.05e-3, next_change=16e-3))
+    assert first[2] * first[4] > 0
     with pytest.raises(BenchError, match="first pump pulse"):
-        pll_bench.check_first_pulse((net, moved), pll_bench.pump_pulse(data, 0.5 * VDD, end)[2:])
+        pll_bench.check_first_pulse((first[2], first[4]), (second[2], second[4]))
 
 
 def test_first_pulse_missing_fails():
     data = pulse_run(40e-12, 440e-12, 4e-3)
     with pytest.raises(BenchError, match="no pump pulse"):
-        pll_bench.pump_pulse(data, 0.5 * VDD, 57e-9)
-    del data["v(dn)"]
+        pll_bench.pump_pulse(data, 0.5 * VDD, 57e-9, 6e3, 1e-12)
+    del data["v(xpll.xlf.zero)"]
     with pytest.raises(MeasureError):
-        pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9)
+        pll_bench.pump_pulse(data, 0.5 * VDD, 50e-9, 6e3, 1e-12)
