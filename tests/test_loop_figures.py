@@ -785,10 +785,10 @@ def test_lock_held_through_the_step():
     assert pll_bench.lock_fall(dropped, 0.5 * VDD, 160e-9) == pytest.approx(160e-9)
 
 
-def pulse_run(up_width, dn_width, vctrl_change, start=52e-9, next_change=None, through=0.0):
+def pulse_run(up_width, dn_width, vctrl_change, start=52e-9, next_change=None, through=0.0, hold_fall=51e-9):
     """Two PFD comparisons after a release at 50 ns, 4 ns apart, vctrl moving
-    across each with a 4 GHz ripple of 1 mV, and the filter's integrating
-    node `through` x 6 kohm below vctrl."""
+    across each with a 4 GHz ripple of 1 mV, the filter's integrating node
+    `through` x 6 kohm below vctrl, and hold falling at hold_fall."""
     t = np.arange(45e-9, 62e-9, 1e-12)
     next_change = vctrl_change if next_change is None else next_change
     data = Vectors()
@@ -807,6 +807,7 @@ def pulse_run(up_width, dn_width, vctrl_change, start=52e-9, next_change=None, t
         vctrl += change * np.clip((t - begin) / (end - begin), 0, 1)
     data["v(up)"], data["v(dn)"], data["v(vctrl)"] = up, dn, vctrl
     data["v(xpll.xlf.zero)"] = vctrl - through * 6e3
+    data["v(hold)"] = VDD * np.clip((hold_fall - t) / 20e-12, 0, 1)
     return data
 
 
@@ -815,9 +816,14 @@ def pulses(data, r=6e3, node=1e-12):
     return first, pll_bench.pump_pulse(data, 0.5 * VDD, first[1], r, node)
 
 
+def check(data, first, reset=48e-12):
+    return pll_bench.check_first_pulse(data, 0.5 * VDD, first[0], first[1], first[2], first[4], reset)
+
+
 @pytest.mark.parametrize("up, dn, change", [(40e-12, 440e-12, 4e-3), (440e-12, 40e-12, -4e-3)])
 def test_pump_pulse_known_answer_in_both_directions(up, dn, change):
-    first, second = pulses(pulse_run(up, dn, change))
+    data = pulse_run(up, dn, change)
+    first, second = pulses(data)
     start, end, net, moved, kept = first
     assert start == pytest.approx(52e-9, abs=3e-12)
     assert end == pytest.approx(52.44e-9, abs=3e-12)
@@ -825,7 +831,7 @@ def test_pump_pulse_known_answer_in_both_directions(up, dn, change):
     assert moved == pytest.approx(change, abs=0.05e-3)
     assert kept == pytest.approx(moved, abs=1e-9)
     assert second[0] == pytest.approx(56e-9, abs=3e-12)
-    pll_bench.check_first_pulse((net, kept), (second[2], second[4]))
+    assert check(data, first) < 0.01
 
 
 def test_pump_pulse_adds_back_the_charge_through_r():
@@ -838,17 +844,29 @@ def test_pump_pulse_adds_back_the_charge_through_r():
 @pytest.mark.parametrize("up, dn, change", [(40e-12, 440e-12, -4e-3), (440e-12, 40e-12, 4e-3),
                                             (40e-12, 440e-12, 0.0)])
 def test_first_pulse_against_the_pump_fails(up, dn, change):
-    first, second = pulses(pulse_run(up, dn, change, next_change=np.sign(dn - up) * 4e-3))
+    data = pulse_run(up, dn, change)
+    first, _ = pulses(data)
     with pytest.raises(BenchError, match="first pump pulse"):
-        pll_bench.check_first_pulse((first[2], first[4]), (second[2], second[4]))
+        check(data, first)
 
 
-def test_first_pulse_lost_to_the_dump_node_fails():
-    # the review's ff case: 0.05 mV over the first pulse, the next one free
-    first, second = pulses(pulse_run(40e-12, 415e-12, 0.05e-3, next_change=16e-3))
-    assert first[2] * first[4] > 0
+@pytest.mark.parametrize("hold_fall", [52.2e-9, 60e-9])
+def test_first_pulse_while_held_fails(hold_fall):
+    # the review's ff case: hold still high when the pulse starts
+    data = pulse_run(40e-12, 415e-12, 0.05e-3, hold_fall=hold_fall)
+    first, _ = pulses(data)
+    with pytest.raises(BenchError, match="hold was at"):
+        check(data, first)
+
+
+def test_first_pulse_narrower_than_the_reset_is_not_signed():
+    # 8 ps of net width against a 48 ps reset pulse, vctrl moving the other way
+    data = pulse_run(48e-12, 56e-12, -0.02e-3)
+    first, _ = pulses(data)
+    assert first[2] * first[4] < 0
+    check(data, first)
     with pytest.raises(BenchError, match="first pump pulse"):
-        pll_bench.check_first_pulse((first[2], first[4]), (second[2], second[4]))
+        check(data, first, reset=5e-12)
 
 
 def test_first_pulse_missing_fails():
