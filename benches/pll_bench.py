@@ -55,18 +55,20 @@ SETTLE_CYCLES    = 4
 LOCK_COUNT       = 24
 
 # ----------------------------------------------------------------------------
-# Settling steps, phase step and budget
+# Settling steps and phase step
 # ----------------------------------------------------------------------------
 # The reference's edges move PHASE_STEP later, so the divider leads and the
 # step in the model is negative. Stops fall LOW_PHASE after a reference rise,
-# in the middle of its low phase, where the step is applied.
+# in the middle of its low phase, where the step is applied. The run goes on
+# AFTER_CYCLES past the step, 20 ns beyond the latest first zero crossing of
+# the model seen at the corners (52 ns at ss), which ends the comparison's
+# window; a longer tail would put the ff run past 30 CPU minutes.
 STEP_CYCLES      = 20
 PHASE_STEP       = 100e-12
-AFTER_CYCLES     = 25
+AFTER_CYCLES     = 18
 LOW_PHASE        = 3e-9
 STEP_TOLERANCE   = 1e-12
-BENCH_BUDGET     = 24 * 60
-RUN_LIMIT        = 30 * 60
+SETTLE_STEPS     = 3
 LOOP_STOP        = 1e-6
 EDGE             = 20e-12
 LOOP_VECTORS     = ("v(ref)", "v(div)", "v(div_mid)", "v(clk_out)", "v(vctrl)", "v(up)", "v(dn)", "i(vdd)",
@@ -626,8 +628,10 @@ def run_timing(corner, t_max, max_step=None):
 
 def settle(run, level, locked, rate):
     """Stops every STEP_CYCLES reference cycles from the first window after
-    the output gate opens until the settling checks pass, while the corner's
-    budget leaves room for one more step and the response to the phase step.
+    the output gate opens until the settling checks pass, for at most
+    SETTLE_STEPS steps after the first window. The limit is a count, so the
+    verdict never hangs on the machine's speed; the run's CPU time is
+    printed and recorded against its 30 minutes instead.
 
     rate is the run's CPU seconds per simulated ns so far. Returns
     (vectors, release, stop time, settling steps taken, the last step's rate)."""
@@ -647,12 +651,9 @@ def settle(run, level, locked, rate):
         if not misses:
             return data, release, at, steps, rate
 
-        bench = children_cpu() + run.cpu() + rate * ahead * 1e9
-        alone = run.cpu() + rate * ahead * 1e9
-        if bench > BENCH_BUDGET or alone > RUN_LIMIT or at + ahead > run.t_max:
-            raise BenchError(f"the loop did not settle within the corner's budget after {steps} settling steps, "
-                             f"since one more step and the phase step's response would take the bench to "
-                             f"{bench / 60:.1f} CPU minutes and the run to {alone / 60:.1f}: " + "; ".join(misses))
+        if steps >= SETTLE_STEPS or at + ahead > run.t_max:
+            raise BenchError(f"the loop did not settle after {steps} settling steps of {STEP_CYCLES} reference "
+                             f"cycles: " + "; ".join(misses))
         steps += 1
         at += STEP_CYCLES / F_REF
 
@@ -708,22 +709,16 @@ def run_loop(corner, max_step=None):
         print_figures({"start_preset_v": preset, "release_vctrl_v": shared, "release_offset_mhz": offset / 1e6,
                        "align_gain_cycles": gain, "align_error_ps": lead * 1e12})
 
-        # loop run to lock, by a deadline that leaves the run's limit room for the rest
+        # loop run to lock
         run.time = float(data["time"][-1])
         rate = run.cpu() / (run.time * 1e9)
-        reach = run.time + (RUN_LIMIT - run.cpu()) / rate * 1e-9
-        deadline = min(LOGIC_STOP, reach - (GATE_CYCLES + LOCK_CYCLES + AFTER_CYCLES + 1) / F_REF)
-        data = run.run_to(deadline, lock=True)
+        data = run.run_to(LOGIC_STOP, lock=True)
         if not data["v(lock)"][-1] > level:
-            raise BenchError(f"the logic never declared lock within {deadline * 1e9:.0f} ns, the corner's limit")
+            raise BenchError(f"the logic never declared lock within {LOGIC_STOP * 1e9:.0f} ns")
 
         # settling steps, then the phase step and its response
         data, release, t_step, steps, rate = settle(run, level, run.time, rate)
         figures, times, errors = loop_figures(die, data, release, t_step)
-        projected = run.cpu() + rate * AFTER_CYCLES / F_REF * 1e9
-        if projected > RUN_LIMIT:
-            raise BenchError(f"the phase step's response would take the loop run to {projected / 60:.1f} CPU "
-                             f"minutes, past its limit of {RUN_LIMIT / 60:.0f}")
         run.move_reference(run.reference + PHASE_STEP)
         data = run.run_to(t_step + AFTER_CYCLES / F_REF)
         run_cpu = run.cpu()
