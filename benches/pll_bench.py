@@ -720,7 +720,9 @@ def run_loop(corner, max_step=None):
         data, release, t_step, steps, rate = settle(run, level, run.time, rate)
         figures, times, errors = loop_figures(die, data, release, t_step)
         run.move_reference(run.reference + PHASE_STEP)
-        data = run.run_to(t_step + AFTER_CYCLES / F_REF)
+        # One cycle more than the comparison takes, because the last divider
+        # edge of a lagging loop can fall past a stop on the reference grid.
+        data = run.run_to(t_step + (AFTER_CYCLES + 1) / F_REF)
         run_cpu = run.cpu()
         run.close()
 
