@@ -717,62 +717,71 @@ def run_loop(corner, max_step=None):
         if not data["v(lock)"][-1] > level:
             raise BenchError(f"the logic never declared lock within {deadline * 1e9:.0f} ns, the corner's limit")
 
-        # settling steps, then the phase step and its response
+        # settled figures and the first comparisons, read before the phase step
         data, release, t_step, steps, rate = settle(run, level, run.time, rate)
+        release, locked = logic_events(data, level)
         figures, times, errors = loop_figures(die, data, release, t_step)
+        print_figures({"release_ns": release * 1e9, "logic_lock_ns": locked * 1e9, "settle_steps": steps,
+                       "phase_step_at_ns": t_step * 1e9})
+        print_figures(figures)
+        print_figures({"reset_pulse_ps": reset_pulse(data, level, t_step - LOCK_WINDOW, t_step) * 1e12})
+        first = first_pulses(data, level, release, pump, filter_parts[0], node["node_f"])
+
+        # phase step and its response, where the run's limit leaves room
         projected = run.cpu() + rate * AFTER_CYCLES / F_REF * 1e9
-        if projected > RUN_LIMIT:
-            raise BenchError(f"the phase step's response would take the loop run to {projected / 60:.1f} CPU "
-                             f"minutes, past its limit of {RUN_LIMIT / 60:.0f}")
-        run.move_reference(run.reference + PHASE_STEP)
-        data = run.run_to(t_step + AFTER_CYCLES / F_REF)
+        stepped = projected <= RUN_LIMIT
+        if stepped:
+            run.move_reference(run.reference + PHASE_STEP)
+            data = run.run_to(t_step + AFTER_CYCLES / F_REF)
         run_cpu = run.cpu()
         run.close()
 
     t_end = float(data["time"][-1])
-    release, locked = logic_events(data, level)
-    dropped = lock_fall(data, level, t_step)
-    after_times, after_errors, moved = step_response_of(data, release, level, t_step)
     write_errors(corner, *step_errors(data, release, level))
-    print_figures({
-        "release_ns": release * 1e9, "logic_lock_ns": locked * 1e9, "settle_steps": steps,
-        "phase_step_at_ns": t_step * 1e9, "loop_stop_ns": t_end * 1e9,
-    })
-    print_figures(figures)
-    print_figures({
-        "phase_step_ps": moved * 1e12, "step_lock_held": float(dropped is None),
-        "reset_pulse_ps": reset_pulse(data, level, t_step - LOCK_WINDOW, t_step) * 1e12,
-    })
-    if dropped is not None:
-        print(f"The logic dropped lock at {dropped * 1e9:.3f} ns, {(dropped - t_step) * 1e9:.1f} ns after the "
-              "phase step.")
+    if stepped:
+        step_figures(corner, data, level, release, t_step, errors[-LOCK_CYCLES:],
+                     (kvco, pump, filter_parts, node["node_f"], pfd_reset))
+    else:
+        print(f"The phase step is not made, because its response would take the loop run to {projected / 60:.1f} "
+              f"CPU minutes, past its limit of {RUN_LIMIT / 60:.0f}. model_error_pct is not printed.")
+    print_figures({"loop_stop_ns": t_end * 1e9, "loop_cpu_s_per_ns": run_cpu / (t_end * 1e9),
+                   "loop_run_cpu_min": run_cpu / 60})
+    print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
+    check_first_pulse(data, level, *first, pfd_reset)
 
-    # first comparisons after the release
-    pulse_start, pulse_end, net_width, change, kept = pump_pulse(data, level, release, filter_parts[0],
-                                                                 node["node_f"])
-    _, _, next_width, _, next_kept = pump_pulse(data, level, pulse_end, filter_parts[0], node["node_f"])
-    icp = 0.5 * (pump[0] + pump[1])
-    inside = (data["time"] >= pulse_start) & (data["time"] <= pulse_end)
+
+def first_pulses(data, level, release, pump, r, node):
+    """Prints the first two comparisons after the release. Returns the
+    first's start, end, net width and kept charge for check_first_pulse."""
+    start, end, width, change, kept = pump_pulse(data, level, release, r, node)
+    _, _, next_width, _, next_kept = pump_pulse(data, level, end, r, node)
+    inside = (data["time"] >= start) & (data["time"] <= end)
     print_figures({
-        "first_pulse_ns": pulse_start * 1e9, "first_pulse_net_ps": net_width * 1e12,
+        "first_pulse_ns": start * 1e9, "first_pulse_net_ps": width * 1e12,
         "first_pulse_vctrl_mv": change * 1e3, "first_pulse_kept_mv": kept * 1e3,
-        "first_pulse_ideal_mv": icp * net_width / node["node_f"] * 1e3,
+        "first_pulse_ideal_mv": 0.5 * (pump[0] + pump[1]) * width / node * 1e3,
         "first_pulse_hold_v": float(np.max(data["v(hold)"][inside])),
         "second_pulse_net_ps": next_width * 1e12, "second_pulse_kept_mv": next_kept * 1e3,
     })
+    return start, end, width, kept
 
-    # model
-    before = errors[-LOCK_CYCLES:]
-    print_figures(model_figures(kvco, pump, filter_parts, node["node_f"], pfd_reset, before, after_times,
-                                after_errors))
+
+def step_figures(corner, data, level, release, t_step, before, model):
+    """Prints the phase step, whether lock held through it, and the model comparison.
+
+    model holds (kvco, pump, filter parts, node, reset) of model_figures."""
+    dropped = lock_fall(data, level, t_step)
+    after_times, after_errors, moved = step_response_of(data, release, level, t_step)
+    print_figures({"phase_step_ps": moved * 1e12, "step_lock_held": float(dropped is None)})
+    if dropped is not None:
+        print(f"The logic dropped lock at {dropped * 1e9:.3f} ns, {(dropped - t_step) * 1e9:.1f} ns after the "
+              "phase step.")
+    print_figures(model_figures(*model, before, after_times, after_errors))
     write_response(corner, after_times, after_errors - np.mean(before),
-                   model_response(kvco, pump, filter_parts, node["node_f"], pfd_reset, after_times.size))
+                   model_response(*model, after_times.size))
     print(f"The model figures compare the loop model, built from this bench's ring, pump, filter and vctrl node "
           f"runs, with the transistor schematic's response to the reference's {PHASE_STEP * 1e12:.0f} ps step, "
           f"less its mean error over the {LOCK_CYCLES} reference cycles before the step.")
-    print_figures({"loop_cpu_s_per_ns": run_cpu / (t_end * 1e9), "loop_run_cpu_min": run_cpu / 60})
-    print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
-    check_first_pulse(data, level, pulse_start, pulse_end, net_width, kept, pfd_reset)
 
 
 def model_response(kvco, pump, filter_parts, node, reset, cycles, step=-PHASE_STEP):
