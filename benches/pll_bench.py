@@ -68,7 +68,6 @@ STEP_TOLERANCE   = 1e-12
 BENCH_BUDGET     = 24 * 60
 RUN_LIMIT        = 30 * 60
 LOOP_STOP        = 1e-6
-EDGE             = 20e-12
 LOOP_VECTORS     = ("v(ref)", "v(div)", "v(div_mid)", "v(clk_out)", "v(vctrl)", "v(up)", "v(dn)", "i(vdd)",
                     "v(hold)", "v(pfd_rst)", "v(ring_reset)", "v(gate_en)", "v(lock)", "v(lor)", "v(fault)",
                     "v(bias_en_logic)", "v(xpll.xlf.zero)")
@@ -503,7 +502,11 @@ class LoopRun:
         self.t_max = t_max
         self.session = SpiceSession("loop.sp", folder, "loop_ready")
         self.time = 0.0
-        self.pulse = self.reference_pulse()
+        try:
+            self.pulse = self.reference_pulse()
+        except BenchError:
+            self.session.kill()
+            raise
         self.reference = self.pulse[2]
 
     def __enter__(self):
@@ -530,9 +533,9 @@ class LoopRun:
         """Resumes to `at`, or to an earlier lock where lock is True, and returns the vectors."""
         if at > self.t_max:
             raise BenchError(f"a stop at {at * 1e9:.1f} ns lies past the deck's end at {self.t_max * 1e9:.0f} ns")
-        lines = ["delete all", f"stop when time > {at!r}"]
+        lines = ["delete all", f"stop when time > {at:.12e}"]
         if lock:
-            lines.append(f"stop when v(lock) > {self.level!r}")
+            lines.append(f"stop when v(lock) > {self.level:.6f}")
         self.session.command(*lines, "resume")
         data = self.vectors()
         self.time = float(data["time"][-1])
@@ -548,7 +551,7 @@ class LoopRun:
         """Gives the reference source's pulse a new delay from the present time on."""
         pulse = list(self.pulse)
         pulse[2] = delay
-        self.session.command(f"alter @vref[pulse] = [ {' '.join(repr(value) for value in pulse)} ]")
+        self.session.command(f"alter @vref[pulse] = [ {' '.join(f'{value:.12e}' for value in pulse)} ]")
         self.pulse, self.reference = pulse, delay
 
     def low_phase_after(self, at):
