@@ -571,79 +571,136 @@ run of commit dd5b40d, schematic).
 6.3 Loop under the logic
 ------------------------
 
-The loop bench now runs the whole transistor loop under the real logic of
-``rtl/``. The logic is built with Verilator through ngspice's vlnggen in the
-bench's run folder and runs inside the deck as one d_cosim instance, with one
-input vector (ref_clk, div_mid, up, dn, rst_n) and one output vector. Its
-inputs pass adc_bridge models with 1 ps delays and its outputs a 20 ps model
-delay and dac_bridge models with 20 ps edges. Each output that drives the
-top reaches it through one bench inverter on the bench supply, so power is
-still read from the analog supply alone.
+The loop bench runs the whole transistor loop at N = 16 under the real logic
+of ``rtl/``. The logic is built with Verilator through ngspice's vlnggen in
+the run folder and runs in the deck as one d_cosim instance, with one input
+vector (ref_clk, div_mid, up, dn, rst_n) and one output vector. Its inputs
+pass adc_bridge models with 1 ps delays, and its outputs a 20 ps model delay
+and dac_bridge models with 20 ps edges. Each output reaches its input of the
+top through one bench inverter on the bench supply, so power is read from
+the analog supply alone. The bench builds the logic with a bias wait of 3
+reference cycles, a PRESET settle of 4 cycles and a lock count of 24 clean
+cycles, where the product uses 3072, 64 and 256, through parameters of
+pll_ctrl whose defaults are the product values. The spur is read on a
+mismatched instance. At the trim code, and at the pump deck's window point
+nearest the band's 4.0 GHz point, the bench picks the seed of seeds 1 to 10
+with the largest UP/DN mismatch, and the deck's cp and pfd carry that seed's
+offsets. The largest time step is 4 ps at tt and ss and 3 ps at ff
+(``doc/notes/loop-logic-ff-step.md``).
+
+6.3.1 Start
+~~~~~~~~~~~
 
 The band and trim code are the start that the logic reaches at N = 16 on
-the bench's own ring runs at the corner. As in the trim bench (section 6.6),
-a stepped ring run takes the band that ``rtl/ring_tables`` names for the
-corner and its two neighbours, and more bands if the search leaves them. The
-logic's band search, pump trim and band move, with the windows, targets and
-trim constant read from ``rtl/``, are then applied to the counts of those
-curves. A window of c divider periods holds the whole count above c with a
-chance equal to the fraction of c, so in every window the bench takes the
-nearer whole count, the one that the counter holds most often, and one start
-is left. The lock voltage is the 4.0 GHz point of that band's curve, and the
-PFD deck gives the reset pulse for the choice of the start gain. These runs
-take 0.5 to 0.8 CPU minutes a corner, where the model's cold start that gave
-the start before took 5.0 to 9.6 (``doc/notes/loop-start-cost.md``). A
-short fixed sequence of register writes after reset then sets manual band and
-trim with the override bit. vctrl and the filter's integrating node start at
-0.50·vdd, where the logic holds them with force_mid through its PRESET state.
-The logic then releases the ring, the counter and the PFD as in section 4.1.
-Where the logic stops the ring for the release, the deck reads the
-divider's period at the force level. It stops again on the counter's early
-div edge after the restart and moves the reference, so that the first
-comparison starts from a phase error of 20 ps plus a gain times the
-divider's drift per reference cycle. A ring that is slow at the force level
-makes the error grow by that drift every cycle, and a first error set ahead
-in the same direction lets the pump deliver the integrator's charge from the
-first cycle, so the slow tail of the loop (R·C1 of 120 to 173 ns) stays small.
-The bench picks the gain, from 0 to 24 cycles, by starting the loop model at
-each gain with the offset that the band's curve predicts at the force level
-and taking the one that stays soonest within 20 ps. The logic releases the
-pump, watches up and dn, and declares lock. The deck stops when lock rises
-and again on a bench pulse placed 92 ns later, which is the lock window of 20
-reference cycles after the output gate has opened. The bench fails when lock
-never rises within 600 ns, or when lor or fault rises at any time in the run.
+the bench's own ring runs near the band of ``rtl/ring_tables`` (section
+6.6), taking in every window the count that the counter holds most often.
+The lock voltage is the 4.0 GHz point of the band's tuning curve. A short
+fixed sequence of register writes after reset sets manual band and trim,
+and the logic holds vctrl at 0.50·vdd with force_mid until it releases the
+ring, the counter and the PFD as in section 4.1.
 
-To keep the run short, the loop bench builds the logic with a bias wait of 3
-reference cycles instead of 250, a PRESET settle of 4 cycles instead of 64
-and a lock count of 24 clean cycles instead of 64, through parameters of
-pll_ctrl whose defaults are the product values. A wait of 1 µs of
-transistor time would cost 50 to 75 minutes of CPU at every corner at the
-3.0 to 4.1 s per simulated ns of these runs, and vctrl starts at the force
-level already.
+vctrl starts at 0.50·vdd, and the filter's integrating node starts at a
+preset. For the 32.0 ns that force_mid is closed before the release, the
+force pulls the integrating node through R and the force path with the time
+constant (R + 2.6 kΩ·rscale)·C1, so the node starts far enough out that it
+holds the lock voltage at the release, with the vctrl node's share of the
+charge added. The deck stops on the counter's early div edge after the
+ring's restart. There the bench takes the integrating node and vctrl at the
+ring's stop, the voltage on which they meet through R, and the band's
+frequency at that voltage, and moves the reference so that the first
+comparison starts 20 ps plus a gain times the divider's drift per cycle
+away from zero. The loop model picks the gain, from 0 to 24 cycles, as the
+one that stays soonest within 20 ps, and the bench stops with an error when
+no gain settles within 60 cycles (``doc/notes/loop-run-length.md``).
 
-The spur is read on a mismatched instance. At the trim code, and at the pump
-deck's window point nearest the band's 4.0 GHz point, the bench picks the
-seed of seeds 1 to 10 with the largest UP/DN mismatch, and the deck's cp and
-pfd, and the pump currents given to the model, carry that seed's offsets.
+The first two comparisons after the release are read: their net width (the
+dn pulse less the up pulse, since dn drives the pump's sourcing side) and
+the charge that each left on vctrl, from the change of vctrl averaged over
+one ring period before and after the pulse, with the charge that left
+through R in between added back. The bench fails when hold is above half of
+vdd at any point of the first comparison, which would send its charge to
+the pump's dump node, or when a first comparison wider than the PFD's reset
+pulse leaves charge against the pump's sign (``doc/notes/loop-first-pulse.md``).
 
-The lock checks read the last 20 reference cycles of the run. They require
-exactly 16 clk_out periods in every reference period, settling within 20 ps
-before that window, a phase-error slope that cannot carry the error out of
-the 20 ps band within 200 reference cycles, and vctrl within 3 mV, before
-any lock figure is printed. The model comparison starts the loop model from
-the same first error and the ring's frequency at the force level, fitted
-from the same run: the band's local gain at its 4.0 GHz point, the
-mismatched pump currents at the code, the filter at the corner and the
-capacitance on vctrl measured from the first pump pulse that reaches it.
-Both responses are scaled by the model's largest error, because an aligned
-start is led by the ring's offset rather than by a phase step.
+6.3.2 Settling, step and budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The largest time step is 4 ps at tt and ss and 3 ps at ff, where a 4 ps step
-stalled (``doc/notes/loop-logic-ff-step.md``). A 5 ps step saved 12 to 16%
-per ns but moved the ring's frequency at the force level by up to 1.2 MHz
-(``doc/notes/loop-logic-aligned-start.md``). The figures of the loop bench
-in the sign-off run of commit 039fddb (schematic, mismatched cp and pfd)
-are listed in the table below.
+The bench runs ngspice in its pipe mode (``benches/spice_pipe.py``). Each
+batch of commands ends with an echo of a numbered marker, and the bench
+reads the output to that marker. A missing marker, an error line or the end
+of the process fails the run, and every wait is bounded by a marker or by
+the process's end. The run resumes to lock, then stops in the middle of a
+reference low phase 23 reference cycles after lock, when the output gate
+has been open for 20 cycles, and again every 20 cycles until the checks
+listed in the table below pass over the last 20 reference cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Requirement
+   * - Output count
+     - Exactly 16 clk_out periods in every divider period. The divider edges
+       are moved together into the gap between clock edges, so an edge on a
+       boundary is counted once.
+   * - Phase-error slope
+     - The slope of the last 20 errors, run on for 200 reference cycles,
+       stays within 20 ps.
+   * - vctrl
+     - Within 3 mV at the 21 reference edges of the window.
+   * - Lock
+     - The logic's lock is high through the window.
+
+The run's budget comes from its own CPU time, read from the ngspice process
+at every stop. Lock must come early enough that the first window and the
+step's response fit in 30 CPU minutes at the rate measured up to the
+release. A further settling step is taken only while the bench's projected
+CPU time, with that step and the step's response, stays within the bench's
+budget of 24 minutes. The specification's two-run form is not built, so a
+corner that does not settle inside these limits fails.
+
+Once the checks pass, lock_error_ps, the static offset (the mean phase error
+over the same 20 cycles), the spur and the power are read over the 20
+reference cycles before the stop, and printed. The bench then gives the
+reference source's pulse a delay 100 ps longer, in the middle of the
+reference's low phase, so every later reference edge comes 100 ps late and
+the divider leads (a step of -100 ps in phase error). The run goes on for 25
+reference cycles (100 ns). The bench measures the step from the reference
+edges and fails unless it is 100 ps within 1 ps, and it reports whether the
+logic's lock stayed high from the step to the end. Where the step's response
+would take the run past 30 CPU minutes at the rate of the last 20 cycles,
+the step is left out and model_error_pct is not printed.
+
+6.3.3 Model comparison
+~~~~~~~~~~~~~~~~~~~~~~
+
+The loop model takes its values from block runs of the bench at the corner,
+never from the run it is compared with: the local gain of the band's tuning
+curve at its 4.0 GHz point, the pump's UP and DN currents at the trim code
+on the mismatch seed, R and C1 of the filter at the corner, the PFD deck's
+reset pulse, and in place of C2 the capacitance on vctrl from
+``benches/decks/vctrl_node.sp``. That deck holds the pump at the trim code
+between pulses, the filter, the route load of the top and the ring running
+on the start's band with its bias and buffers, with vctrl at the lock
+voltage, and puts charges of +4 fC and -4 fC on vctrl
+(``doc/notes/loop-vctrl-node.md``). The model runs 400 cycles to its own
+lock with the pump's mismatch, and is stepped by -100 ps from there, less
+its own static error. The transistor response is the phase error at the 25
+reference edges after the step, less its mean over the 20 cycles before the
+step, so a static offset moves neither figure. The RMS difference of the two
+is taken up to the model's first zero crossing as a share of the step, the
+times to half the step are compared as a share of the model's, and
+model_error_pct is the larger of the two. A response with twice the model's
+gain scores 43.2%, one with 1.2 times its gain 13.9% and one with 1.5 times
+its pump current 27.9% (``tests/test_loop_figures.py``).
+
+6.3.4 Figures
+~~~~~~~~~~~~~
+
+The figures of ``BENCH_WORKERS=1 make loop CORNER=tt`` and ``CORNER=ss`` on
+commit 4306c96 and of ``CORNER=ff`` on commit ed1fb42 are listed in the
+table below. All are schematic, on the worst pump seed, from runs made two
+or three at a time beside the runs of other benches.
 
 .. list-table::
    :header-rows: 1
@@ -652,74 +709,109 @@ are listed in the table below.
      - tt
      - ss
      - ff
-   * - Band and trim code of the start, from the model's cold start in this run
-     - 12, 13
-     - 12, 17
-     - 15, 19
+   * - Band and trim code
+     - 16, 10
+     - 17, 13
+     - 13, 14
    * - Pump seed and its UP/DN mismatch (%)
-     - 4, -3.85
-     - 4, 2.46
-     - 10, -4.59
-   * - Ring's offset at the force level (MHz) and start gain (cycles)
-     - 1.85, 22
-     - -13.75, 24
-     - 63.40, 7
-   * - Largest time step (ps)
-     - 4
-     - 4
-     - 3
-   * - First phase error after the release (ps)
-     - -27.4
-     - 337.1
-     - -449.7
-   * - Lock declared by the logic (ns from the start)
-     - 162.0
-     - 217.7
-     - 237.8
-   * - Settling within 20 ps after the release (ns)
-     - 75.9
-     - 115.6
-     - 132.3
-   * - lock_drift_ps
-     - 10.06
-     - 12.94
-     - 14.29
+     - 4, -4.95
+     - 4, -2.64
+     - 5, -5.98
+   * - Lock voltage of the band's curve (V) and its local gain (GHz/V)
+     - 0.3749, -4.531
+     - 0.3317, -3.221
+     - 0.3756, -3.233
+   * - Capacitance on vctrl from its block deck, and C2 (pF)
+     - 0.919, 0.900
+     - 1.098, 1.080
+     - 0.742, 0.720
+   * - Preset of the integrating node, and vctrl after the release (V)
+     - 0.3832, 0.3750
+     - 0.3314, 0.3317
+     - 0.3798, 0.3757
+   * - Ring's offset after the release (MHz), start gain (cycles), first error aimed at and met (ps)
+     - -0.66, 23, 35.2, 1.1
+     - -0.01, 23, 20.2, -24.8
+     - -0.44, 16, 27.0, 13.6
+   * - Release and logic lock (ns)
+     - 49.78, 161.70
+     - 49.89, 161.81
+     - 49.71, 161.64
+   * - Settling steps taken, and the phase step (ns)
+     - 0, 256.63
+     - 0, 256.73
+     - 0, 256.58
+   * - Slope reach over 200 cycles (ps), vctrl spread (mV)
+     - 9.64, 0.005
+     - 12.25, 0.091
+     - 5.90, 0.060
    * - lock_error_ps
-     - 13.45
-     - 8.83
-     - 5.87
+     - 8.65
+     - 19.68
+     - 12.47
+   * - Static offset (ps)
+     - -8.22
+     - -15.23
+     - -8.17
    * - spur_dbc
-     - -79.5
-     - -73.8
-     - -60.7
+     - -81.9
+     - -69.0
+     - -72.5
    * - power_mw
-     - 1.111
-     - 0.846
-     - 1.476
-   * - model_error_pct
-     - 199.8
-     - 23.3
-     - 8.7
-   * - Run length (ns) and loop run CPU per ns (s)
-     - 254.0, 3.35
-     - 309.7, 3.05
-     - 329.8, 4.11
-   * - Loop bench CPU (min), the loop run and the block runs that fit the model
-     - 19.5
-     - 20.8
-     - 30.3
+     - 2.002
+     - 1.525
+     - 2.687
+   * - First comparison: net width (ps), charge kept on vctrl (mV), hold (V)
+     - -7.6, -0.014, 0.003
+     - 17.6, 0.086, 0.002
+     - -18.3, -1.239, 0.002
+   * - Second comparison: net width (ps), charge kept on vctrl (mV)
+     - -3.3, -0.185
+     - 20.4, 0.131
+     - -11.9, -0.849
+   * - Reference step measured (ps), lock held through it
+     - 100.00, yes
+     - 100.00, yes
+     - not made
+   * - model_error_pct (RMS part, half-time part)
+     - 7.34 (3.20, 7.34)
+     - 6.63 (4.12, 6.63)
+     - not printed
+   * - Time to half the step, model and transistors (ns), and the window (ns)
+     - 18.01, 19.34, 44
+     - 22.32, 20.84, 52
+     - not printed
+   * - Run length (ns), loop run CPU per ns (s) and in all (min)
+     - 356.6, 4.36, 25.94
+     - 356.7, 4.19, 24.89
+     - 256.6, 5.36, 22.93
+   * - Loop bench CPU (min)
+     - 27.72
+     - 26.46
+     - 25.36
 
-Every lock check passes at every corner on the worst seed. The model
-comparison is met at ff only. At tt the start lies within 28 ps, and the
-transistor error sits near a static offset of -11 to -30 ps that the model
-does not have, so the scaled difference is 199.8%. At ss the time to half
-the peak differs by 23.3% while the rms difference is 11.4%. The earlier
-start from the restarted divider's own phase (about 870 ps at tt, commit
-5091bbf) gave 38.6% at tt (``doc/notes/loop-model-agreement.md``).
+Every settling check passed at its first stop, 95 ns after lock, at every
+corner. The logic held lock through the step at tt and ss, and
+model_agreement is met there, at 7.34% and 6.63%, both set by the time to
+half the step. At ff the ring cost 5.89 CPU seconds a simulated ns over the
+last 20 cycles, so the step's response would have taken the run to 32.7 CPU
+minutes, and the step was left out. model_agreement at ff is therefore not
+measured inside the limit. The last comparison at ff, from the earlier start
+at the force level in a run of 39.3 CPU minutes, gave 14.98%
+(``doc/notes/loop-model-agreement.md``). At every corner the loop bench took
+more than its budget of 24 CPU minutes, with the runs themselves inside 30.
 
-The phase error after the release at tt is plotted below
-(``doc/plots/lock_transient.png``, from the loop run at tt of the sign-off
-run of commit dd5b40d, schematic, worst pump seed).
+lock_error_ps at ss is 19.68 ps against the lock row's 20 ps. The preset
+leaves the integrating node about 1.5 mV from the voltage at which the loop
+settles, because the band's curve has six points, and the error was still
+falling at the step (``doc/notes/loop-run-length.md``). From this start the
+first comparisons after the release are narrower than the PFD's reset pulse
+at every corner, so their sign is printed and hold alone is judged. Hold was
+below 3 mV through each.
+
+The phase error after the release and the response to the step at tt are
+plotted below (``doc/plots/lock_transient.png``, generated by
+``benches/plots.py`` from the tt run above, schematic, worst pump seed).
 
 .. image:: plots/lock_transient.png
    :width: 400px
