@@ -30,7 +30,6 @@ class SpiceSession:
             raise MeasureError(f"no deck {self.folder / deck}")
         self.deck = deck
         self.markers = 0
-        self.text = []
         self.log = open(self.folder / f"{Path(deck).name}.log", "w")
         try:
             self.process = subprocess.Popen(
@@ -69,7 +68,6 @@ class SpiceSession:
             if line.strip() == marker:
                 self.log.flush()
                 text = "".join(lines)
-                self.text.append(text)
                 faults = measure._log_faults(text)
                 if faults:
                     raise MeasureError(f"{self.deck}: {faults[0]} (see {self.log.name})")
@@ -105,9 +103,6 @@ class SpiceSession:
             return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
         except (OSError, IndexError, ValueError) as error:
             raise MeasureError(f"the CPU time of ngspice cannot be read ({error})") from None
-
-    def output(self):
-        return "".join(self.text)
 
     # ------------------------------------------------------------------------
     # End
