@@ -32,9 +32,9 @@ with the estimated wire loads of ``spice/pll.sp``. Figures marked model come
 from the real-number model in ``model/`` around the real logic, fitted at
 the same corner from the block runs. No analog layout is drawn. The logic
 is placed and routed by the stock ORFS flow, and its figures are marked
-layout. Sections 6.1 and 6.2 and section 9.1 hold the figures of ``signoff
-run signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit dd5b40d.
-The other tables name their run; those of sections 6.3 to 6.8 are of the
+layout. Sections 6.1 and 6.2 hold the figures of ``signoff run
+signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit dd5b40d.
+Every other table names its run; those of sections 6.4 to 6.7 are of the
 earlier sign-off run of commit 039fddb.
 
 2 Blocks
@@ -1117,7 +1117,7 @@ ring's noise runs, where the KLU solver found no operating point for bias
 point 3 of the capacitance deck (``ring_cap0``), so it printed no jitter.
 The same deck under the Sparse solver reached all 32 operating points, so
 the bench now makes a capacitance run again under Sparse where KLU stops
-(design review row 73). The rerun on commit ff973ea did so for
+(design review row 75). The rerun on commit ff973ea did so for
 ``ring_cap0`` and met every row.
 
 The trim bench was not run at twice the loads, and its rows are the N = 16
@@ -1365,7 +1365,7 @@ and doc/wire_loads.rst (sections 7.1 and 8).
      - ``make wires CORNER=C WIRE_BENCHES=blocks``, CWIRE 0.15e-15 and
        0.3e-15, on 78945e5, and ff at 0.3e-15 again on ff973ea
      - every row met at both loads; the first ff run at 0.30 fF stopped
-       under KLU in the ring's capacitance runs (design review row 73)
+       under KLU in the ring's capacitance runs (design review row 75)
      - schematic and model
      - section 8, doc/wire_loads.rst
    * - Gate bench at 0.15 and 0.30 fF, tt, ss and ff (6 runs)
@@ -1467,6 +1467,6 @@ delays 228.2 ps at the flow's fast library and 434.2 ps at its slow library
 (section 6.8), inside the 200 to 450 ps window. The flow's timing corners are
 the platform's libraries, not the specification's corners. The trim rows
 hold N = 16 alone, and the blocks bench's rows hold every ratio. The loop under the logic is
-built with a lock count of 24 and starts from a first error that the loop
-model picks, so each run is cut to the settling of its own start. At twice
-the wire loads that cut was too short at tt and ff (section 8).
+built with a lock count of 24, runs until its own settling checks pass and
+then takes a 100 ps reference step. It has not been run at twice the wire
+loads since (section 8).

@@ -915,7 +915,52 @@ Each row names the test or run that covers its fix.
        the reference's return to the reopening of the output gate.
      - Logic bench loss-of-reference cases reopen the gate 1.13 to 1.26 µs
        after the return; relock_us of the blocks bench (model).
+   * - 71
+     - model_agreement read 199.8% at tt because the comparison scored the
+       loop's start, led by the ring's offset and a static error of about
+       -13 ps, and not its response to a phase step. The capacitance on
+       vctrl came from one pump pulse of the same run (4.56 pF at ss
+       against C2 of 1.08 pF), so it absorbed pump errors, and the run
+       stopped a fixed 92 ns after the logic's shortened lock.
+     - High
+     - The run goes on in steps of 20 reference cycles until the bench's
+       own checks pass (an exact count in every divider period, a bounded
+       slope and a still vctrl), at most three steps. The reference then
+       moves 100 ps late in its low phase, and the model's response to
+       the same step from lock is compared with the transistor response
+       less its mean error over the 20 cycles before the step. The node
+       capacitance comes from a block deck of the pump, filter and
+       running ring at the lock point, and the static offset is printed
+       as its own figure.
+     - model_error_pct 7.34% at tt in the sign-off run of commit deecba7
+       in CI, and the ss and ff figures of datasheet section 6.3;
+       tests/test_loop_model.py (a pure static offset scores 0, twice the
+       gain fails, 1.2 times passes, a 1.5 times pump error is scored),
+       tests/test_loop_figures.py (a clock edge on a divider boundary),
+       tests/test_vctrl_node.py, tests/test_spice_pipe.py.
    * - 72
+     - The transistor run could not wait for the product's 256 clean
+       cycles and a phase step within 30 CPU minutes a corner, and a
+       budget computed from the run's measured CPU time would have made
+       the verdict hang on the machine's speed.
+     - High
+     - The run's logic is built with a lock count of 24, the settling
+       steps are limited by count, 19 cycles run after the step (20 ns
+       past the latest first zero crossing of the model seen), and the
+       run's CPU time is printed and recorded.
+     - loop_run_cpu_min of the loop bench at each corner (datasheet
+       sections 6.3 and 9.1).
+   * - 73
+     - A 100 ps phase hit adds to the reset pulse and the static offset,
+       and a chain sized only above those two would break lock at the
+       fast corner on the first pulse after the hit.
+     - Medium
+     - The chain of row 66, and the loop bench fails when lock falls
+       between the settling window and the end of the run.
+     - step_lock_held 1 at every corner that was run (datasheet section
+       6.3); logic bench phase_hit cases at ±100 ps with the chain at 200
+       ps.
+   * - 74
      - Nothing compared the committed model set that the logic bench runs
        on with the blocks bench's own fit, so a changed ring or pump would
        be judged on blocks that no longer exist. The reduction of the
@@ -932,7 +977,7 @@ Each row names the test or run that covers its fix.
        wrote a set equal to the committed one, and ``signoff sim
        signoff/pll.toml blocks --corner tt`` on commit 3912ce6 printed
        typical_set_diff_pct 0.0000 (schematic).
-   * - 73
+   * - 75
      - At ff with every wire load doubled the blocks bench stopped in the
        ring's capacitance runs, where KLU found no operating point at one
        bias point, so no jitter was printed.

@@ -20,3 +20,16 @@ The attempts at the model_agreement row are listed below.
 At ss the capacitance read from the first pump pulse came out at 13 pF, which cannot be the node's, so the fit at ss is wrong rather than the loop. Without that fit the figure at ss is 55%. The cause is not found yet, and the row stays pending.
 
 With the start of the logic's aligned release (loop-logic-aligned-start.md) the model follows ff within 8.7% (peak -485.7 ps against a first error of -449.7 ps, start offset +63.4 MHz, node 0.94 pF). At ss it gives 23.3%, held by the time to half the peak, while the RMS difference is 11.4%. The transistor loop there crosses zero about 9 cycles after the model does, and a node of 3 pF instead of the 2.4 pF read would bring the figure to 12%, so the node reading at ss is the first suspect. The sequencer lifts hold on the first comparison's reference edge, so part of the first UP pulse may go to the dump node, which the reading counts as charge on vctrl. At tt the start is only -27.4 ps from a 1.85 MHz offset, and the transistor error then stays between -30 and -11 ps for 40 cycles near its static offset (lock_error 13.4 ps), which the model does not hold, so the comparison measures the offset rather than the response. The row stays unmet at tt and ss.
+
+## Phase step from a settled loop
+
+The comparison now uses a defined disturbance. Once the loop bench's own checks find the loop settled, it moves the reference's edges 100 ps later during the reference's low phase and runs 25 reference cycles more. The model is built from block runs alone, with the capacitance on vctrl from its own deck (loop-vctrl-node.md), is run to its own lock with the pump's mismatch and stepped by -100 ps from there, less its static error. The transistor response is taken less its mean error over the 20 cycles before the step. The RMS difference up to the model's first zero crossing and the difference of the times to half the step are each a share, and model_error_pct is the larger. The records of this comparison are listed in the table below (schematic, worst pump seed).
+
+| Attempt | Run | Start | model_error_pct at tt, ss, ff |
+|---|---|---|---|
+| 5 | `benches/pll_bench.py loop` of commit a2d1aa5 on the logic of commit cdad4b0 | aligned at the force level, runs of 357 to 482 ns, tt and ff past 30 CPU minutes | 1.00, 1.79, 14.98 |
+| 6 | `make loop` of commit 83ab579 | preset near the lock point, 20 ps | 7.34, 6.63, ended before the step |
+| 7 | `make loop` of commit 36d6577 | preset, 100 ps | 2.96, 14.27, run refused at 36.1 CPU minutes projected |
+| 8 | `make loop` of commits 4306c96 (tt, ss) and ed1fb42 (ff) | preset, 20 ps | 7.34, 6.63, step left out at 32.7 CPU minutes projected |
+
+Every figure is under 20%. From the preset start the step comes about 95 ns after lock, while the loop's slow tail still moves the error, by about 0.05 ps a cycle at tt and 0.3 ps at ss. That drift enters the transistor response after the step, and the figures are 7.3% and 6.6% where the longer runs from the force level gave 1.0% and 1.8%.
