@@ -571,79 +571,52 @@ run of commit dd5b40d, schematic).
 6.3 Loop under the logic
 ------------------------
 
-The loop bench now runs the whole transistor loop under the real logic of
-``rtl/``. The logic is built with Verilator through ngspice's vlnggen in the
-bench's run folder and runs inside the deck as one d_cosim instance, with one
-input vector (ref_clk, div_mid, up, dn, rst_n) and one output vector. Its
-inputs pass adc_bridge models with 1 ps delays and its outputs a 20 ps model
-delay and dac_bridge models with 20 ps edges. Each output that drives the
-top reaches it through one bench inverter on the bench supply, so power is
-still read from the analog supply alone.
+The loop bench runs the whole transistor loop under the real logic of
+``rtl/``, built with Verilator through ngspice's vlnggen in the bench's run
+folder and run inside the deck as one d_cosim instance. Its inputs pass
+adc_bridge models with 1 ps delays, and each output reaches the top through
+one bench inverter on the bench supply, so power is read from the analog
+supply alone. The bench drives ngspice in pipe mode (``benches/spice_pipe.py``)
+and reads each batch of commands to its echoed marker, so it can stop the
+run, judge it and go on without starting again from zero.
 
-The band and trim code are the start that the logic reaches at N = 16 on
-the bench's own ring runs at the corner. As in the trim bench (section 6.6),
-a stepped ring run takes the band that ``rtl/ring_tables`` names for the
-corner and its two neighbours, and more bands if the search leaves them. The
-logic's band search, pump trim and band move, with the windows, targets and
-trim constant read from ``rtl/``, are then applied to the counts of those
-curves. A window of c divider periods holds the whole count above c with a
-chance equal to the fraction of c, so in every window the bench takes the
-nearer whole count, the one that the counter holds most often, and one start
-is left. The lock voltage is the 4.0 GHz point of that band's curve, and the
-PFD deck gives the reset pulse for the choice of the start gain. These runs
-take 0.5 to 0.8 CPU minutes a corner, where the model's cold start that gave
-the start before took 5.0 to 9.6 (``doc/notes/loop-start-cost.md``). A
-short fixed sequence of register writes after reset then sets manual band and
-trim with the override bit. vctrl and the filter's integrating node start at
-0.50·vdd, where the logic holds them with force_mid through its PRESET state.
-The logic then releases the ring, the counter and the PFD as in section 4.1.
-Where the logic stops the ring for the release, the deck reads the
-divider's period at the force level. It stops again on the counter's early
-div edge after the restart and moves the reference, so that the first
-comparison starts from a phase error of 20 ps plus a gain times the
-divider's drift per reference cycle. A ring that is slow at the force level
-makes the error grow by that drift every cycle, and a first error set ahead
-in the same direction lets the pump deliver the integrator's charge from the
-first cycle, so the slow tail of the loop (R·C1 of 120 to 173 ns) stays small.
-The bench picks the gain, from 0 to 24 cycles, by starting the loop model at
-each gain with the offset that the band's curve predicts at the force level
-and taking the one that stays soonest within 20 ps. The logic releases the
-pump, watches up and dn, and declares lock. The deck stops when lock rises
-and again on a bench pulse placed 92 ns later, which is the lock window of 20
-reference cycles after the output gate has opened. The bench fails when lock
-never rises within 600 ns, or when lor or fault rises at any time in the run.
+The band and trim code are the start that the logic's band search, pump
+trim and band move reach at N = 16 on the bench's own ring runs near the
+band of ``rtl/ring_tables``. At that code and near the band's 4.0 GHz point
+the bench takes the worst of pump mismatch seeds 1 to 10 on cp and pfd. A
+block deck of the pump, the filter and the running ring at the lock point
+(``benches/decks/vctrl_node.sp``) gives the capacitance on vctrl from a
+charge step of each sign, and the same value goes to the model. The
+filter's integrating node starts at a preset against the pull of
+force_mid, so that vctrl lies near the lock point when the logic releases
+the pump, and the reference is moved so that the first comparison starts
+about 20 ps plus a number of cycles of the ring's drift from zero. hold
+falls before the PFD leaves reset, and the bench checks that hold is low
+through the first pump pulse after the release and that a first pulse wider
+than the reset pulse moves vctrl with the pump's sign.
 
-To keep the run short, the loop bench builds the logic with a bias wait of 3
-reference cycles instead of 250, a PRESET settle of 4 cycles instead of 64
-and a lock count of 24 clean cycles instead of 64, through parameters of
-pll_ctrl whose defaults are the product values. A wait of 1 µs of
-transistor time would cost 50 to 75 minutes of CPU at every corner at the
-3.0 to 4.1 s per simulated ns of these runs, and vctrl starts at the force
-level already.
+The logic is built with a bias wait of 3 reference cycles, a PRESET settle
+of 4 cycles and a lock count of 24 clean cycles, in place of the product's
+3072, 64 and 256, because 256 clean cycles and the step would take over a
+microsecond of transistor time. Once the output gate has been open for 3
+cycles, the bench checks the last 20 reference cycles every 20 cycles:
+exactly 16 clk_out periods in every divider period, a phase-error slope
+that cannot carry the error out of the 20 ps band within 200 cycles, and
+vctrl within 3 mV. The run goes on by at most three such steps. Lock error,
+static offset, spur and power are read over the 20 cycles before the step.
+The reference is then moved 100 ps late in its low phase, and the run goes
+on for 19 reference cycles. model_error_pct compares the first 18 errors
+after the step, less the mean error of the 20 cycles before it, with the
+model's response to the same step from lock. It is the larger of the rms
+difference up to the model's first zero crossing and the difference of the
+times to half the step, both as a share of the step (``model/step.py``).
+The largest time step is 4 ps at tt and ss and 3 ps at ff.
 
-The spur is read on a mismatched instance. At the trim code, and at the pump
-deck's window point nearest the band's 4.0 GHz point, the bench picks the
-seed of seeds 1 to 10 with the largest UP/DN mismatch, and the deck's cp and
-pfd, and the pump currents given to the model, carry that seed's offsets.
-
-The lock checks read the last 20 reference cycles of the run. They require
-exactly 16 clk_out periods in every reference period, settling within 20 ps
-before that window, a phase-error slope that cannot carry the error out of
-the 20 ps band within 200 reference cycles, and vctrl within 3 mV, before
-any lock figure is printed. The model comparison starts the loop model from
-the same first error and the ring's frequency at the force level, fitted
-from the same run: the band's local gain at its 4.0 GHz point, the
-mismatched pump currents at the code, the filter at the corner and the
-capacitance on vctrl measured from the first pump pulse that reaches it.
-Both responses are scaled by the model's largest error, because an aligned
-start is led by the ring's offset rather than by a phase step.
-
-The largest time step is 4 ps at tt and ss and 3 ps at ff, where a 4 ps step
-stalled (``doc/notes/loop-logic-ff-step.md``). A 5 ps step saved 12 to 16%
-per ns but moved the ring's frequency at the force level by up to 1.2 MHz
-(``doc/notes/loop-logic-aligned-start.md``). The figures of the loop bench
-in the sign-off run of commit 039fddb (schematic, mismatched cp and pfd)
-are listed in the table below.
+The figures of the loop bench in the sign-off run of commit deecba7 in CI
+(schematic, worst pump seed) are listed in the table below, with the ss run
+of commit 68ef4d3 made alone with ``make loop CORNER=ss``, because the ss
+run in CI found 17 of the 18 phase errors that its comparison takes (the
+fix of that commit).
 
 .. list-table::
    :header-rows: 1
@@ -652,74 +625,70 @@ are listed in the table below.
      - tt
      - ss
      - ff
-   * - Band and trim code of the start, from the model's cold start in this run
-     - 12, 13
-     - 12, 17
-     - 15, 19
+   * - Band and trim code of the start
+     - 16, 10
+     - 17, 13
+     - 13, 14
    * - Pump seed and its UP/DN mismatch (%)
-     - 4, -3.85
-     - 4, 2.46
-     - 10, -4.59
-   * - Ring's offset at the force level (MHz) and start gain (cycles)
-     - 1.85, 22
-     - -13.75, 24
-     - 63.40, 7
-   * - Largest time step (ps)
-     - 4
-     - 4
-     - 3
-   * - First phase error after the release (ps)
-     - -27.4
-     - 337.1
-     - -449.7
-   * - Lock declared by the logic (ns from the start)
-     - 162.0
-     - 217.7
-     - 237.8
-   * - Settling within 20 ps after the release (ns)
-     - 75.9
-     - 115.6
-     - 132.3
-   * - lock_drift_ps
-     - 10.06
-     - 12.94
-     - 14.29
+     - 4, -4.95
+     - 4, -2.64
+     - 5, -5.98
+   * - Capacitance on vctrl from the block deck (pF)
+     - 0.919
+     - 1.098
+     - 0.742
+   * - Release and lock declared by the logic (ns)
+     - 49.8, 161.7
+     - 49.9, 161.8
+     - 49.7, 161.6
+   * - Settling steps taken, and the step (ns)
+     - 0, 256.6
+     - 0, 256.7
+     - 0, 256.6
    * - lock_error_ps
-     - 13.45
-     - 8.83
-     - 5.87
+     - 8.65
+     - 19.68
+     - 12.47
+   * - static_offset_ps
+     - -8.22
+     - -15.23
+     - -8.17
    * - spur_dbc
-     - -79.5
-     - -73.8
-     - -60.7
+     - -81.9
+     - -69.0
+     - -72.4
    * - power_mw
-     - 1.111
-     - 0.846
-     - 1.476
-   * - model_error_pct
-     - 199.8
-     - 23.3
-     - 8.7
-   * - Run length (ns) and loop run CPU per ns (s)
-     - 254.0, 3.35
-     - 309.7, 3.05
-     - 329.8, 4.11
-   * - Loop bench CPU (min), the loop run and the block runs that fit the model
-     - 19.5
-     - 20.8
-     - 30.3
+     - 2.002
+     - 1.525
+     - 2.687
+   * - Lock held through the step
+     - yes
+     - yes
+     - yes
+   * - First pump pulse: net width (ps) and change of vctrl (mV)
+     - -7.6, 0.084
+     - 17.6, 0.082
+     - -18.3, -1.161
+   * - model_error_pct (rms part, half-time part)
+     - 7.34 (3.20, 7.34)
+     - 6.63 (4.12, 6.63)
+     - 1.02 (1.02, 0.37)
+   * - Loop run CPU (min) and CPU per simulated ns (s)
+     - 25.53, 4.66
+     - 20.24, 3.65
+     - 28.75, 5.25
+   * - Loop bench CPU (min)
+     - 27.34
+     - 21.88
+     - 30.96
 
-Every lock check passes at every corner on the worst seed. The model
-comparison is met at ff only. At tt the start lies within 28 ps, and the
-transistor error sits near a static offset of -11 to -30 ps that the model
-does not have, so the scaled difference is 199.8%. At ss the time to half
-the peak differs by 23.3% while the rms difference is 11.4%. The earlier
-start from the restarted divider's own phase (about 870 ps at tt, commit
-5091bbf) gave 38.6% at tt (``doc/notes/loop-model-agreement.md``).
-
-The phase error after the release at tt is plotted below
-(``doc/plots/lock_transient.png``, from the loop run at tt of the sign-off
-run of commit dd5b40d, schematic, worst pump seed).
+The logic held lock through the step at every corner that was run. The run
+CPU time of the loop at each corner is recorded against the 30 minutes that
+one loop run may take. The phase error after the release at tt is plotted
+below (``doc/plots/lock_transient.png``, from the loop run at tt of the
+sign-off run of commit dd5b40d, which started from the force level and
+had no phase step, schematic, worst pump seed). It was not redrawn from
+the present bench.
 
 .. image:: plots/lock_transient.png
    :width: 400px
