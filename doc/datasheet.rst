@@ -1294,6 +1294,53 @@ benches moved in both directions between the spec and the fault groups of
 this run (the gate bench took 7.65 minutes in the spec group and 5.11 under
 its fault), so the figures of each bench carry a spread of that order.
 
+The later ``.ci/run`` on a clean clone of commit deecba7, with an empty
+HOME, took 77.8 min of wall time and 170.4 min of CPU time (167.9 min user
+and 2.5 min system of its children) on eight cores beside other runs, and
+ended SIGNOFF FAIL pll. Its spec group passed 21 of 24 items, and lock,
+spur and model_agreement gave no value at ss, because the loop bench there
+found 17 of the 18 phase errors that its comparison takes after the step.
+The run now goes one reference cycle further (commit 68ef4d3), and ``make
+loop CORNER=ss`` on that commit met every row of the loop bench (section
+6.3). The four faults were caught in 499 s. The CPU time of each bench,
+from its own ``bench_cpu_min``, is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - blocks
+     - 14.19
+     - 12.46
+     - 20.70
+   * - loop
+     - 27.34
+     - not printed (21.88 alone on 68ef4d3)
+     - 30.96
+   * - trim
+     - 1.15
+     - 0.72
+     - 1.21
+   * - gate
+     - 2.35
+     - 2.23
+     - 2.23
+   * - flow (no corner), and under its fault
+     - 10.75, 8.68
+     -
+     -
+   * - trim under the pump fault
+     - 0.89
+     - 0.73
+     - 1.30
+   * - gate under the latch fault
+     - 1.93
+     - 2.17
+     - 2.14
+
 9.2 Release run
 ---------------
 

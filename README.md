@@ -119,9 +119,15 @@ through the bias wait and a band step, and `make cp-offset CORNER=tt SEED=4
 CODE=10 VCTRL=0.3669` finds the static phase error of the PFD and the pump
 alone on one mismatch seed. `.ci/run` installs what the project
 uses, elaborates the top, lints the logic, runs the tests and then `signoff
-run signoff/pll.toml` over every corner, two benches at a time. Its last run, on a clean clone of commit d896233, took 72.0 min of wall
-time and 157.5 min of CPU time (user and system), 7.5 minutes over the 150
-minutes allowed, which stands pending as ci_cpu_time (datasheet section 9.1).
+run signoff/pll.toml` over every corner, two benches at a time. Its last
+run, on a clean clone of commit deecba7 with an empty HOME, took 77.8 min of
+wall time and 170.4 min of CPU time (user and system), 20.4 minutes over the
+150 minutes allowed, which stands pending as ci_cpu_time, and ended SIGNOFF
+FAIL because the loop bench at ss found 17 of the 18 phase errors that its
+comparison takes after the phase step. Commit 68ef4d3 runs the loop one
+reference cycle further, and `make loop CORNER=ss` on that commit met every
+row (datasheet sections 6.3 and 9.1). The results table below is still
+that of the run of commit d896233.
 
 ## Tools
 
