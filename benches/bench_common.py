@@ -164,40 +164,6 @@ class Corner:
         return level
 
 
-def header_conditions(header):
-    """Temperature, vdd and every .param of a corner header, as numbers."""
-    values = {}
-    for line in header.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".temp":
-            values["temp"] = words[1]
-        elif len(words) >= 2 and words[0].lower() == ".param":
-            for pair in words[1:]:
-                name, _, value = pair.partition("=")
-                if not value:
-                    raise BenchError(f"unparsed .param in the header: {line.strip()}")
-                values[name.lower()] = value
-    try:
-        return {name: float(value) for name, value in values.items()}
-    except ValueError as error:
-        raise BenchError(f"header value is not a number: {error}") from None
-
-
-def at_locked_corner(header, name):
-    """True where the header holds the locked corner's own temperature, vdd
-    and params; False where a run changes one of them (--at, a crossing)."""
-    corner = rundir.corners().get(name)
-    if corner is None:
-        raise BenchError(f"no locked corner {name!r}")
-    held = header_conditions(header)
-    wanted = {"temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
-    wanted |= {key.lower(): float(value) for key, value in corner["params"].items()}
-    missing = sorted(set(wanted) - set(held))
-    if missing:
-        raise BenchError(f"the header holds no {', '.join(missing)}")
-    return all(abs(held[key] - value) <= 1e-9 * max(abs(value), 1e-30) for key, value in wanted.items())
-
-
 def set_header(header, passives=None, temp=None, vdd=None):
     """header with rscale and cscale, the temperature or the supply replaced,
     each line found exactly once."""

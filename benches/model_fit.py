@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import loop, run_model  # noqa: E402
+import rundir  # noqa: E402
 from bench_common import BenchError, split_subcircuits  # noqa: E402
 
 F_REF = 250e6
@@ -44,6 +45,24 @@ def header_params(header):
         for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line) if line.lower().startswith(".param") else []:
             params[name.lower()] = value
     return params
+
+
+def at_locked_corner(header, name):
+    """True where the header holds the locked corner's own temperature, vdd
+    and params; False where a run changes one of them (--at, a crossing)."""
+    corner = rundir.corners().get(name)
+    if corner is None:
+        raise BenchError(f"no locked corner {name!r}")
+    held = {key: spice_number(value) for key, value in header_params(header).items()}
+    temps = [line.split() for line in header.splitlines() if line.lower().startswith(".temp")]
+    if len(temps) == 1 and len(temps[0]) == 2:
+        held["temp"] = spice_number(temps[0][1])
+    wanted = {"temp": float(corner["temp"]), "vdd": float(corner["vdd"])}
+    wanted |= {key.lower(): float(value) for key, value in corner["params"].items()}
+    missing = sorted(set(wanted) - set(held))
+    if missing:
+        raise BenchError(f"the header holds no {', '.join(missing)}")
+    return all(abs(held[key] - value) <= 1e-9 * max(abs(value), 1e-30) for key, value in wanted.items())
 
 
 def element_value(text, params):

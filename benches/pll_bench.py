@@ -23,7 +23,7 @@ import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
 import ring  # noqa: E402
-from bench_common import MAX_STEP, BenchError, Corner, at_locked_corner, children_cpu, render  # noqa: E402
+from bench_common import MAX_STEP, BenchError, Corner, children_cpu, render  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import locked_step_response, step_agreement, step_response  # noqa: E402
@@ -844,7 +844,7 @@ def run_blocks(corner, refit=False):
     # model
     params = fit_model(corner, (voltages, table), (bands, ratios), pump, pfd, divider)
     stale = None
-    if corner.name == model_fit.TYPICAL_CORNER and not at_locked_corner(corner.header, corner.name):
+    if corner.name == model_fit.TYPICAL_CORNER and not model_fit.at_locked_corner(corner.header, corner.name):
         print("typical_set_diff_pct is not printed, because this run changes the typical corner's "
               "temperature, vdd or params, and the committed set belongs to the corner as locked.")
     elif corner.name == model_fit.TYPICAL_CORNER:

@@ -12,6 +12,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 
 import bench_common  # noqa: E402
+import model_fit  # noqa: E402
 from bench_common import BenchError, check_transistor_netlist, render, split_subcircuits  # noqa: E402
 from ring import voltage_for  # noqa: E402
 
@@ -172,7 +173,7 @@ TT_HEADER = """* tt
 
 
 def test_locked_corner_as_locked():
-    assert bench_common.at_locked_corner(TT_HEADER, "tt")
+    assert model_fit.at_locked_corner(TT_HEADER, "tt")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -182,7 +183,7 @@ def test_locked_corner_as_locked():
     ("vdd=0.7", "vdd=0.665"),
 ])
 def test_locked_corner_changed(old, new):
-    assert not bench_common.at_locked_corner(TT_HEADER.replace(old, new), "tt")
+    assert not model_fit.at_locked_corner(TT_HEADER.replace(old, new), "tt")
 
 
 @pytest.mark.parametrize("old, new", [
@@ -192,9 +193,9 @@ def test_locked_corner_changed(old, new):
 ])
 def test_locked_corner_garbled_header_fails(old, new):
     with pytest.raises(BenchError):
-        bench_common.at_locked_corner(TT_HEADER.replace(old, new), "tt")
+        model_fit.at_locked_corner(TT_HEADER.replace(old, new), "tt")
 
 
 def test_locked_corner_unknown_name_fails():
     with pytest.raises(BenchError):
-        bench_common.at_locked_corner(TT_HEADER, "corner_that_is_not_locked")
+        model_fit.at_locked_corner(TT_HEADER, "corner_that_is_not_locked")
