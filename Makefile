@@ -148,13 +148,15 @@ clean:
 WIRES        := $(BUILD)/wires
 CWIRE        ?= 0.3e-15
 WIRE_BENCHES ?= blocks loop
-CROSSINGS    ?= ss-cold ff-hot-low ss-passives-low ff-passives-high
+CROSSINGS    ?= ss-cold ff-hot-low ss-passives-low ff-passives-high tt-hot-high ff-hot-high
 CROSSING_BENCHES ?= blocks
 
 ss-cold          := ss vdd=0.665 temp=-40
 ff-hot-low       := ff vdd=0.665 temp=125
 ss-passives-low  := ss rscale=0.8 cscale=0.8
 ff-passives-high := ff rscale=1.2 cscale=1.2
+tt-hot-high      := tt vdd=0.735 temp=125
+ff-hot-high      := ff temp=125
 
 # record RUN BENCH CORNER NAME=VALUE...
 define RECORD
