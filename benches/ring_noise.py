@@ -123,10 +123,8 @@ STEPPED = [("base", 0, 0), ("vbn+", 1, 0), ("vbn-", -1, 0), ("vctrl+", 0, 1), ("
 STEP_TRIES = 3
 
 # The kick run's lead-in at ss, 0.665 V and -40 C scatters 3.5 fs at 150
-# steps a cycle, and at ff, 0.735 V and 125 C still 3.19 fs at 300. A retry
-# doubles the steps of the run before it, and only a run that fails comes
-# to one.
-KICK_TRIES = 3
+# steps a cycle. Its one retry at 300 steps doubles the kick run's CPU.
+KICK_TRIES = 2
 
 # ----------------------------------------------------------------------------
 # Jitter cross-check

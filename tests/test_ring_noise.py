@@ -176,22 +176,11 @@ def test_kick_run_scatter_floor_takes_one_retry(monkeypatch):
     assert fit.spread[0] < 1.5e-15
 
 
-def test_kick_run_scatter_floor_takes_two_retries(monkeypatch):
-    """16 fs of scatter at 150 steps a cycle fails the lead-in at 150 and
-    300 steps, and 1 fs at 600 passes."""
+def test_kick_run_scatter_above_both_tries_fails(monkeypatch):
     runs = fake_kick_runs(monkeypatch, 16e-15)
-    _, _, fit, settling = kick_run_of_synthetic_ring()
-    assert [name for name, _ in runs] == ["ring_isf", "ring_isf_try2", "ring_isf_try3"]
-    assert runs[2][1] == pytest.approx(runs[0][1] / 4, abs=1e-15)
-    assert settling == ring_noise.Settling(0.0, 600, 3)
-    assert fit.spread[0] < 1.5e-15
-
-
-def test_kick_run_scatter_above_every_try_fails(monkeypatch):
-    runs = fake_kick_runs(monkeypatch, 80e-15)
-    with pytest.raises(MeasureError, match="not settled in each of 3 runs, the last at 600 steps a cycle"):
+    with pytest.raises(MeasureError, match="not settled in each of 2 runs, the last at 300 steps a cycle"):
         kick_run_of_synthetic_ring()
-    assert [name for name, _ in runs] == ["ring_isf", "ring_isf_try2", "ring_isf_try3"]
+    assert [name for name, _ in runs] == ["ring_isf", "ring_isf_try2"]
 
 
 @pytest.mark.parametrize("worst", [0, 2])
