@@ -65,10 +65,8 @@ model-params: $(VENV)/ready
 # Needs `make blocks` at tt, ss and ff and `make crossings` first. Each table
 # is written to a part file first, so a missing run leaves the old one.
 CROSSING_FOLDERS := ss-cold=ss_temp_-40.0_vdd_0.665 ff-hot-low=ff_temp_125.0_vdd_0.665 \
-                    ss-passives-low=ss_cscale_0.8_rscale_0.8 ff-passives-high=ff_cscale_1.2_rscale_1.2 \
-                    tt-hot-high=tt_temp_125.0_vdd_0.735 ff-hot-high=ff_temp_125.0
-CROSSING_VDD     := ss-cold=0.665 ff-hot-low=0.665 ss-passives-low=0.665 ff-passives-high=0.735 \
-                    tt-hot-high=0.735 ff-hot-high=0.735
+                    ss-passives-low=ss_cscale_0.8_rscale_0.8 ff-passives-high=ff_cscale_1.2_rscale_1.2
+CROSSING_VDD     := ss-cold=0.665 ff-hot-low=0.665 ss-passives-low=0.665 ff-passives-high=0.735
 TABLE_CROSSINGS  := $(patsubst %=,%,$(foreach pair,$(CROSSING_VDD),$(word 1,$(subst =, ,$(pair)))))
 
 # ring_table NAME LABEL VDD BANDS_TXT

@@ -80,8 +80,6 @@ MOVE_BAND = 16
 MOVE_ABOVE = 40
 MOVE_BELOW = 80
 REACH_SHORT = 0.015
-REACH_FLOOR = 1.5
-REACH_SPAN = 0.75        # 0.50 to 0.35 of vdd over the 0.20 of vdd of a gain count
 
 # Bias filter at ss with R and C at 1.2. The start-up run of
 # benches/bias_bench.py --corner ss --passives 1.2 (schematic, commit cdad4b0)
@@ -253,31 +251,13 @@ def move_params(params, table):
 
 
 def reach_params(params, table):
-    """A ring whose top band sits REACH_FLOOR counts above its count range at
-    force_mid and tunes just enough that its count extrapolated to 0.35 of
-    vdd falls REACH_SHORT short of the target at N = 18. Every other band is
-    slowed by the top band's factor, but never below REACH_FLOOR counts above
-    its own range. The typical top band tunes so far that a uniform slowing
-    to the reach would take the low bands outside their ranges, and the
-    search would end in the range fault first."""
-    ratio, top = 18, len(params["freq_hz"]) - 1
-    middles, slopes = typical_lines(params)
-
-    def floor_hz(band):
-        low, _ = band_limits.count_range(*table[band], ratio)
-        return (low + REACH_FLOOR) * ratio * params["f_ref_hz"] / band_limits.WINDOW
-
-    scale = floor_hz(top) / middles[top]
-    scales = [max(scale, floor_hz(band) / middle) for band, middle in enumerate(middles)]
-    middles = [f * factor for f, factor in zip(middles, scales)]
-    slopes = [slope * factor for slope, factor in zip(slopes, scales)]
-    gain = ((1 - REACH_SHORT) * COUNT_WINDOW - counts(params, middles[top], ratio)) / REACH_SPAN
-    slopes[top] = slope_for(params, gain, ratio)
-    short = copy.deepcopy(params) | {"freq_hz": linear_rows(params, middles, slopes)}
-    if gain_counts(short, short["freq_hz"][top], ratio) < 46 + 4:
-        raise ModelError(f"reach case construction: the top band's gain of {gain:.1f} counts is under 50")
-    searched_in_range(short, ratio, table, top)
-    return short, scale
+    """The typical ring slowed until the top band's count extrapolated to 0.35
+    of vdd falls REACH_SHORT short of the target at N = 18."""
+    ratio = 18
+    scale = (1 - REACH_SHORT) * COUNT_WINDOW / reach_counts(params, params["freq_hz"][31], ratio)
+    slowed = copy.deepcopy(params) | {"freq_hz": [[f * scale for f in row] for row in params["freq_hz"]]}
+    searched_in_range(slowed, ratio, table, 31)
+    return slowed, scale
 
 
 def weak_gain_params(params, table):

@@ -33,9 +33,9 @@ from the real-number model in ``model/`` around the real logic, fitted at
 the same corner from the block runs. No analog layout is drawn. The logic
 is placed and routed by the stock ORFS flow, and its figures are marked
 layout. Sections 6.1 and 6.2 hold the figures of ``signoff run
-signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit ef338a9.
-Every other table names its run, and several of them are runs of earlier
-circuits.
+signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit dd5b40d.
+Every other table names its run; those of sections 6.4 to 6.7 are of the
+earlier sign-off run of commit 039fddb.
 
 2 Blocks
 ========
@@ -57,10 +57,10 @@ The blocks are listed in the table below.
      - Beta multiplier (K = 4, 6.5 kΩ·rscale) plus a gate voltage across 14 kΩ·rscale, summed at the output diode, with start-up, enable and a 10 kΩ, 130 pF vbn filter
    * - Ring
      - vco.sp, vco_stage.sp
-     - 257
+     - 225
      - (4,2,+) ring, 192-fin main and 64-fin feed-forward pairs, banked
-       tail switched at its sources, load branches of an slvt and an lvt
-       tuning device and a fixed device per band group
+       tail switched at its sources, load branches of a tuning and a fixed
+       device per band group
    * - Ring buffer
      - d2s.sp
      - 18 (four copies)
@@ -318,7 +318,7 @@ search and the trim are skipped, and the loop is released from force_mid on
 the band and trim codes of MANUAL_BAND and MANUAL_TRIM.
 
 The cold starts of the logic bench on the tt fit took the times listed in the
-table below (``make logic``, model, commit ef338a9).
+table below (``make logic``, model, commit 905fc46).
 
 .. list-table::
    :header-rows: 1
@@ -329,25 +329,25 @@ table below (``make logic``, model, commit ef338a9).
      - Counts at 0.40 and 0.60 of vdd
      - Lock after reset
    * - 12
-     - 6
-     - 9
-     - 1094, 940
-     - 27.0 µs
+     - 7
+     - 11
+     - 1096, 968
+     - 27.6 µs
    * - 14
+     - 11
      - 10
-     - 8
-     - 1094, 920
-     - 29.5 µs
+     - 1084, 947
+     - 30.7 µs
    * - 16
-     - 15
-     - 7
-     - 1111, 902
-     - 32.5 µs
+     - 16
+     - 10
+     - 1117, 973
+     - 33.2 µs
    * - 18
-     - 19
-     - 7
-     - 1099, 886
-     - 35.7 µs
+     - 20
+     - 9
+     - 1092, 939
+     - 35.6 µs
 
 4.2 Loop
 --------
@@ -542,11 +542,11 @@ registers are listed in the table below, and unlisted addresses read 0.
 6 Characteristics
 =================
 
-Sections 6.1 and 6.2 are generated from the sign-off run named in them, whose
-circuits are those of the design. Sections 6.3 to 6.8 name their own runs.
-Those of sections 6.4, 6.5 and 6.7 are of the sign-off run of commit 039fddb,
-whose circuits had no junction areas, an unfiltered bias and the ring at
-half its present size, and each says so where it gives a figure.
+Sections 6.1 and 6.2 are generated from the sign-off run named in them and
+hold the present design. Sections 6.3 to 6.8 still hold the detail tables of the
+sign-off run of commit 039fddb, whose circuits had no junction areas, an
+unfiltered bias and the ring at half its present size; each says so where
+it gives a figure.
 
 6.1 Rows of the specification
 -----------------------------
@@ -562,8 +562,8 @@ circuits.
 .. include:: results_by_corner.rst
 
 The ring's tuning curves at tt are plotted below
-(``doc/plots/tuning_curves.png``, from the blocks run at tt of ``make
-model-params`` on commit 3437378, schematic).
+(``doc/plots/tuning_curves.png``, from the blocks run at tt of the sign-off
+run of commit dd5b40d, schematic).
 
 .. image:: plots/tuning_curves.png
    :width: 400px
@@ -759,8 +759,8 @@ below.
 
 The output phase noise by source at ss, the corner with the most jitter, is
 plotted in ``doc/plots/phase_noise.png``, drawn by ``benches/plots.py``
-(``make plots CORNER=ss PLOTS=phase_noise``) from ``make blocks CORNER=ss``
-on commit 3437378 (model from schematic noise runs). The
+(``make plots CORNER=ss PLOTS=phase_noise``) from the blocks run at ss of
+the sign-off run of commit dd5b40d (model from schematic noise runs). The
 bias's noise on vbn sets the total below about 500 kHz, the filter
 resistor and the ring share it around the loop bandwidth, and the ring sets
 it from about 5 MHz up.
@@ -835,11 +835,9 @@ bandwidth and phase margin at N = 16. The logic's counts are whole numbers,
 so where two bands lie nearly equally far from the target every band and
 trim code that whole counts allow is evaluated, and the rows take the least
 and greatest bandwidth and the least margin over them. The three rows are
-the project's own, with the specification's limits. The figures of ``make
-trim`` at each corner on commit 3437378, whose circuits are those of the
-design, are listed in the table below (``BENCH_WORKERS=1``, with the machine
-running about eight benches at once). They come from the model, with the
-gain and the pump current from schematic runs.
+the project's own, with the specification's limits. The figures of the
+sign-off run of commit 039fddb are listed in the table below. They come
+from the model, with the gain and the pump current from schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -850,24 +848,29 @@ gain and the pump current from schematic runs.
      - ff
    * - Starts that whole counts allow
      - 1
-     - 2
-     - 2
+     - 3
+     - 4
    * - Bandwidth, least and greatest (MHz)
-     - 7.957, 7.957
-     - 7.225, 10.890
-     - 9.549, 10.967
+     - 9.967, 9.967
+     - 7.232, 10.010
+     - 8.443, 10.463
    * - Least phase margin (deg)
-     - 58.97
-     - 58.69
-     - 55.32
+     - 59.31
+     - 59.35
+     - 54.09
    * - Start of the greatest bandwidth: band, trim code, Kvco (GHz/V), Icp (µA)
-     - 15, 7, 4.885, 17.57
-     - 16, 9, 5.419, 17.90
-     - 13, 9, 4.774, 29.78
+     - 12, 13, 3.567, 29.90
+     - 13, 16, 2.974, 30.14
+     - 15, 19, 2.372, 57.13
    * - Trim bench CPU (min)
-     - 2.88
-     - 2.17
-     - 2.93
+     - 0.84
+     - 0.65
+     - 1.08
+
+At the start that the blocks bench's model reaches (band 12 with code 13 at
+tt, band 12 with code 17 at ss, band 15 with code 19 at ff) the two benches
+agree within 0.05% in Kvco and 0.03% in bandwidth
+(``doc/notes/trim-bench.md``).
 
 6.7 Clock gate
 --------------
@@ -1030,32 +1033,34 @@ and loop benches ran at all three in the sign-off run.
 7.1 Crossings
 -------------
 
-The crossings of the ranges that the three corners do not reach ran
+The crossings of the ranges that the three corners do not reach (slow and
+cold, fast and hot at low supply, and passives against transistors) ran
 outside CI through ``make crossings CROSSING_BENCHES="blocks trim"``, which
-records each run under build/wires. They are slow devices at 0.665 V and
--40 °C, fast devices at 0.665 V and 125 °C, typical and fast devices at
-0.735 V and 125 °C, and the passives against the transistors. The tables
-below are generated from those runs by ``benches/wire_table.py --benches
-blocks,trim --documents crossings``. Every run was made on commit 3437378
-but the blocks run at 0.735 V and 125 °C with ff devices, which was made on
-commit 922ac3c, the same circuits with a ring noise bench that allowed a
-third kick run. The logic's count ranges are those drawn over the corners
-and these crossings (doc/notes/band-search-crossings.md).
+records each run under build/wires. The tables below are generated from
+those runs by ``benches/wire_table.py --benches blocks,trim --documents
+crossings``. The blocks bench ran on commits b7d08f4 (ff), a18b20b (ss with
+the passives at 0.8) and bdbadbe (ss, 0.665 V and -40 °C), and the trim bench
+on commit c0c2c54. Their circuits are those of the
+design, and the logic's count ranges are those drawn over the corners and
+these crossings (doc/notes/band-search-crossings.md).
 
-The blocks bench met every row at four crossings, and the model's cold start
-locked at every ratio there, including 0.735 V and 125 °C with typical
-devices (doc/notes/vco-tuning-hot-high.md). At 0.735 V and 125 °C with ff
-devices the ring rows held (2.818 to 7.424 GHz, 42.86% overlap) and the
-cold start locked at every ratio (9.13 to 11.65 MHz, 54.91 deg), but the
-noise budget did not finish. Its kick run on commit 3437378 stopped with a
-lead-in scatter of 3.19 fs at 300 steps a cycle against 3 fs, and the third
-kick run at 600 steps on commit 922ac3c took the bench past its 60 minutes,
-so that run fails every row in the table below. With fast devices and the
-passives at 1.2 the ring rows hold, but the loop rows are missed, and the
-trim bench there stops because the frequency at force_mid falls from band
-12 to band 13. The trim bench met its rows at the other five crossings.
-Each miss stands on the pending list. The ring and pump rows come from the
-schematic, and the loop rows from the model fitted at the crossing.
+With ss devices, both at 0.665 V and -40 °C and with the passives at 0.8,
+the blocks bench met every row. At ff, 0.665 V and 125 °C the model's cold start at N = 12 ended in
+the gain fault, and at ff with the passives at 1.2 the highest bandwidth
+missed 15 MHz and the noise budget stopped. The trim bench met its rows at
+three crossings and missed them with the passives at 1.2. Each miss stands
+on the pending list and in rows 61 and 62 of doc/design_review.rst. The
+ring and pump rows come from the schematic, and the loop rows from the model
+fitted at the crossing.
+
+At 0.735 V and 125 °C, with typical and with fast devices, the band overlap
+and the cold start fail. ``make crossings`` now runs both (tt-hot-high and
+ff-hot-high), and on commit 8968b4b they gave a least overlap of 10.74% and
+-7.16%, and the model's cold start at N = 12 ended in the gain fault on
+bands 3 and 1. With fast devices the trim bench stopped on a counted gain of
+38 against 46, and with typical devices it gave 7.48 to 8.15 MHz and
+58.7 deg. These runs are not in the tables below, and both crossings stand
+on the pending list (doc/notes/vco-tuning-hot-high.md).
 
 .. include:: crossings.rst
    :start-line: 6
@@ -1480,10 +1485,9 @@ the ring, pump, filter and a PFD gate, and the loop model at the trimmed
 code (section 6.4). No figure here is the jitter of a noiseless transient.
 The spur figures come from noiseless transients of the loop under the logic,
 with the worst pump seed's offsets on cp and pfd. The measured fine range of
-each band over 0.20 to 0.45 V is ±7.6% to ±17.7% over the bands and
-corners and falls to ±3.5% on the lowest bands at ff, 0.735 V and 125 °C,
-below the plan's ±8%, while the overlap of adjacent bands stays at 42.9%
-or more at the corners and crossings (section 7.1). The lock detector's pulse-width chain
+each band over 0.20 to 0.45 V is ±4.1% to ±12.9% over the bands and
+corners, below the plan's ±8% on the low bands, while the overlap of
+adjacent bands stays at 43% or more. The lock detector's pulse-width chain
 delays 228.2 ps at the flow's fast library and 434.2 ps at its slow library
 (section 6.8), inside the 200 to 450 ps window. The flow's timing corners are
 the platform's libraries, not the specification's corners. The trim rows

@@ -986,10 +986,3 @@ Each row names the test or run that covers its fix.
        which converged at all 32 analyses in a copy of the deck.
      - tests/test_ring_noise.py (fallback cases) and ``make wires
        CORNER=ff CWIRE=0.3e-15 WIRE_BENCHES=blocks`` (section 8).
-   * - 76
-     - At 0.735 V and 125 °C adjacent bands did not overlap (-7.2% at ff)
-       and the cold start ended in the gain fault.
-     - High
-     - An lvt tuning device beside each slvt one, fixed devices at three
-       quarters.
-     - ``make crossings`` (datasheet section 7.1).

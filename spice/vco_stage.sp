@@ -21,49 +21,38 @@ Nauxn   outp   auxn   tail   vss    nmos_slvt l=20n nfin=64  asej=2.938e-14 adej
 Nlatp   outp   outn   vdd    vdd    pmos_lvt  l=20n nfin=6   asej=2.754e-15 adej=2.754e-15 psej=204n   pdej=204n    $ regeneration, eight fins bunched the phases on band 0 at vctrl above 0.6 V
 Nlatn   outn   outp   vdd    vdd    pmos_lvt  l=20n nfin=6   asej=2.754e-15 adej=2.754e-15 psej=204n   pdej=204n    $ cross-coupled pair
 
-* Each load branch is a pair of tuning devices at vctrl and a fixed device at
-* vfix, joined over a switch to the output. Bits 4 to 2 switch in load in step
-* with their tail current, so the ratio of load to tail stays near the same
-* over the bands. Bits 1 and 0 add too little to switch, and their mean sits in
-* the base branch. A switch gate at 0 turns its branch on.
-* At 0.735 V and 125 C the slvt tuning device stays in strong inversion over
-* the whole vctrl window and moves a band by only about +-2%, so an lvt device
-* of the same fins sits beside it. The lvt device still turns off near the
-* top of the window when hot, and the slvt device keeps the tuning at the top
-* of the window when cold. The fixed devices are three quarters of the
-* single-flavour ring's, so the tuning devices carry a larger share of the
-* load.
+* Each load branch is a tuning device at vctrl and a fixed device at vfix,
+* joined over a switch to the output. Bits 4 to 2 switch in load in step with
+* their tail current, so the ratio of load to tail stays near the same over
+* the bands. Bits 1 and 0 add too little to switch, and their mean sits in the
+* base branch. A switch gate at 0 turns its branch on.
+* The fixed devices hold the fine range near +-10% at tt. Bit 2 carries six
+* fixed fins and each higher bit about twice the one below, which keeps the
+* frequency step at every fourth band, where the switched load changes, small
+* enough for 40% band overlap at ss.
 Nlbp    lbp    vctrl  vdd    vdd    pmos_slvt l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ base tuning, low vt keeps it on at vctrl 0.45 V and ss
-Nlbpl   lbp    vctrl  vdd    vdd    pmos_lvt  l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ base tuning, hot
-Nfbp    lbp    vfix   vdd    vdd    pmos_lvt  l=20n nfin=9   asej=4.131e-15 adej=4.131e-15 psej=306n   pdej=306n    $ base fixed, band 1 bunched its phases at 0.45 V, ss, 0.665 V and -40 C with 6 fins and with 12
+Nfbp    lbp    vfix   vdd    vdd    pmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n    $ base fixed, 16 fins left bands 0 and 1 at ff, 0.665 V and 125 C only 28% overlap
 Nlbsp   outp   vss    lbp    vdd    pmos_slvt l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ always on, gives the base the shape of the switched branches
 Nlbn    lbn    vctrl  vdd    vdd    pmos_slvt l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ base tuning
-Nlbnl   lbn    vctrl  vdd    vdd    pmos_lvt  l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ base tuning, hot
-Nfbn    lbn    vfix   vdd    vdd    pmos_lvt  l=20n nfin=9   asej=4.131e-15 adej=4.131e-15 psej=306n   pdej=306n    $ base fixed
+Nfbn    lbn    vfix   vdd    vdd    pmos_lvt  l=20n nfin=12  asej=5.508e-15 adej=5.508e-15 psej=408n   pdej=408n    $ base fixed
 Nlbsn   outn   vss    lbn    vdd    pmos_slvt l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ always on
 Nl4p    l4p    vctrl  vdd    vdd    pmos_slvt l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ bit 4 tuning, tail 64 against base 56
-Nl4pl   l4p    vctrl  vdd    vdd    pmos_lvt  l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ bit 4 tuning, hot
-Nf4p    l4p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=21  asej=9.639e-15 adej=9.639e-15 psej=714n   pdej=714n    $ bit 4 fixed
+Nf4p    l4p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=28  asej=1.285e-14 adej=1.285e-14 psej=952n   pdej=952n    $ bit 4 fixed
 Ns4p    outp   sw4    l4p    vdd    pmos_slvt l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ bit 4 switch
 Nl4n    l4n    vctrl  vdd    vdd    pmos_slvt l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ bit 4 tuning
-Nl4nl   l4n    vctrl  vdd    vdd    pmos_lvt  l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ bit 4 tuning, hot
-Nf4n    l4n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=21  asej=9.639e-15 adej=9.639e-15 psej=714n   pdej=714n    $ bit 4 fixed
+Nf4n    l4n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=28  asej=1.285e-14 adej=1.285e-14 psej=952n   pdej=952n    $ bit 4 fixed
 Ns4n    outn   sw4    l4n    vdd    pmos_slvt l=20n nfin=8   asej=3.672e-15 adej=3.672e-15 psej=272n   pdej=272n    $ bit 4 switch
 Nl3p    l3p    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n    $ bit 3 tuning, half of bit 4
-Nl3pl   l3p    vctrl  vdd    vdd    pmos_lvt  l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n    $ bit 3 tuning, hot
-Nf3p    l3p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=10  asej=4.59e-15  adej=4.59e-15  psej=340n   pdej=340n    $ bit 3 fixed
+Nf3p    l3p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=14  asej=6.426e-15 adej=6.426e-15 psej=476n   pdej=476n    $ bit 3 fixed
 Ns3p    outp   sw3    l3p    vdd    pmos_slvt l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n    $ bit 3 switch
 Nl3n    l3n    vctrl  vdd    vdd    pmos_slvt l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n    $ bit 3 tuning
-Nl3nl   l3n    vctrl  vdd    vdd    pmos_lvt  l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n    $ bit 3 tuning, hot
-Nf3n    l3n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=10  asej=4.59e-15  adej=4.59e-15  psej=340n   pdej=340n    $ bit 3 fixed
+Nf3n    l3n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=14  asej=6.426e-15 adej=6.426e-15 psej=476n   pdej=476n    $ bit 3 fixed
 Ns3n    outn   sw3    l3n    vdd    pmos_slvt l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n    $ bit 3 switch
 Nl2p    l2p    vctrl  vdd    vdd    pmos_slvt l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n    $ bit 2 tuning, two fins are the finest step
-Nl2pl   l2p    vctrl  vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n    $ bit 2 tuning, hot
-Nf2p    l2p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n    $ bit 2 fixed
+Nf2p    l2p    vfix   vdd    vdd    pmos_lvt  l=20n nfin=6   asej=2.754e-15 adej=2.754e-15 psej=204n   pdej=204n    $ bit 2 fixed
 Ns2p    outp   sw2    l2p    vdd    pmos_slvt l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n    $ bit 2 switch
 Nl2n    l2n    vctrl  vdd    vdd    pmos_slvt l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n    $ bit 2 tuning
-Nl2nl   l2n    vctrl  vdd    vdd    pmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n    $ bit 2 tuning, hot
-Nf2n    l2n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=4   asej=3.672e-15 adej=3.672e-15 psej=380n   pdej=380n    $ bit 2 fixed
+Nf2n    l2n    vfix   vdd    vdd    pmos_lvt  l=20n nfin=6   asej=2.754e-15 adej=2.754e-15 psej=204n   pdej=204n    $ bit 2 fixed
 Ns2n    outn   sw2    l2n    vdd    pmos_slvt l=20n nfin=2   asej=1.836e-15 adej=1.836e-15 psej=190n   pdej=190n    $ bit 2 switch
 
 * The floor loads at full gate drive follow the cross-coupled pair over the

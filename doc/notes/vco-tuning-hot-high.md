@@ -29,13 +29,13 @@ Each attempt changed the load branches of a copy of spice/vco_stage.sp in a sepa
 | 4 | slvt and an lvt device of the same fins side by side | half | the blocks bench met every row at tt and ss and at 0.735 V and 125 °C with tt devices, and the ring and model rows with ff devices there (that run was stopped before its noise budget), but the ring table at ss, 0.665 V and -40 °C stopped with band 1 at 0.45 V in a bunched mode (stage-1 lag 0.057 cycle against 0.125) |
 | 5 | as 4, slvt at 1.5 times the fins | half | tt: trim bench 6.17 to 12.94 MHz |
 | 6 | as 4 | unchanged | ss, 0.665 V, -40 °C: band 1 at 0.45 V bunched as in 4 (lag 0.061). ff, 0.735 V, 125 °C: gain 71.0 counts at N = 16 |
-| 7 | as 4 | three quarters | kept, see below |
+| 7 | as 4 | three quarters | met the rows at both hot-high crossings, see Attempt 7 below |
 
 The slvt devices at twice the fins (attempts 1 and 2) raised the gain everywhere, but at tt the curve became steep at the top of the window and flat at the bottom, so the local gain at the lock point fell below the counted chord and the bandwidth dropped towards 6 MHz. The lvt devices alone (attempt 3) tune at 125 °C but turn off below 0.45 V when cold. The pair of flavours keeps the slvt device's tuning at the cold top of the window and adds the lvt device's at the hot end. With the fixed devices at half or at their full size, band 1 at ss, 0.665 V and -40 °C started in a bunched mode at 0.45 V, and at three quarters the whole ring table there passed the mode check on every band. The cause of that difference was not isolated. Attempt 6 also counted more gain at ff, 0.735 V and 125 °C than attempt 4 with its larger fixed load, so the tuning share alone does not explain the hot-end gain.
 
-## Result
+## Attempt 7
 
-The kept ring has an lvt tuning device of the slvt device's fins beside it in every load branch, and its fixed devices at three quarters of their earlier fins (9, 21, 10 and 4 for the base and bits 4, 3 and 2), on commit 3437378. The ring tables, `rtl/band_table.txt`, `rtl/band_limits.svh` (`make band-table`, now over the six crossings) and `model/params_typical.json` (`make model-params`) were made again from it. The blocks bench at the corners and the crossings gave the figures in the table below (`make model-params`, `make blocks` and `make crossings`, each with `BENCH_WORKERS=1` on a machine running about eight benches at once). The blocks run with ff devices at 0.735 V and 125 °C stopped in the noise budget, where the kick run's lead-in still scattered 3.19 fs at 300 steps a cycle against 3 fs. A copy of the ring noise bench that allowed a third kick run at 600 steps (commit 922ac3c) took the bench past its 60 minutes, so that change was taken back (commit c40c96a), and the jitter at this crossing is not known.
+The seventh ring has an lvt tuning device of the slvt device's fins beside it in every load branch, and its fixed devices at three quarters of their earlier fins (9, 21, 10 and 4 for the base and bits 4, 3 and 2), on commit 3437378. For it the ring tables, `rtl/band_table.txt`, `rtl/band_limits.svh` (`make band-table`, now over the six crossings) and `model/params_typical.json` (`make model-params`) were made again from it. The blocks bench at the corners and the crossings gave the figures in the table below (`make model-params`, `make blocks` and `make crossings`, each with `BENCH_WORKERS=1` on a machine running about eight benches at once). The blocks run with ff devices at 0.735 V and 125 °C stopped in the noise budget, where the kick run's lead-in still scattered 3.19 fs at 300 steps a cycle against 3 fs. A copy of the ring noise bench that allowed a third kick run at 600 steps (commit 922ac3c) took the bench past its 60 minutes, so that change was taken back (commit c40c96a), and the jitter at this crossing is not known.
 
 | Run | f_low_ghz | f_high_ghz | band_overlap_pct | Bandwidth (MHz) | Margin (deg) | jitter_ps |
 |---|---|---|---|---|---|---|
@@ -54,3 +54,7 @@ The model's cold start locked at N = 12, 14, 16 and 18 in every run but the last
 The trim bench met its rows at the corners and at five crossings, 7.23 to 12.36 MHz and at least 53.9 deg. With ff devices and the passives at 1.2 it stops, because the frequency at force_mid falls from band 12 (2.963 GHz) to band 13 (2.951 GHz). At that crossing each band falls steeply from 0.20 to about 0.37 V and then flattens, and at low vctrl a band with more tail current runs slower, so the lvt devices, which add most of their current at low vctrl when cold, make the crossing worse than before (the blocks bench gave 14.36 to 17.19 MHz and 52.4 deg on the earlier ring). It stays on the pending list as crossing_ff_passives_high. A next attempt there should make the tuning current follow the tail, as the attempts of doc/notes/vco-tuning-passives-high.md began to, and keep both flavours.
 
 At the corners the least bandwidth fell from 8.13 to 7.38 MHz and the least phase margin from 54.77 to 52.34 deg (ff), against the sign-off run of commit d896233, and the jitter fell at every corner (2.65, 2.93 and 1.95 ps before). The lvt devices add 32 devices to the ring.
+
+## Status
+
+The ring in spice/ is the one before these attempts, and the rows at 0.735 V and 125 °C stay pending as crossing_tt_hot_high and crossing_ff_hot_high. The seventh ring met every row that was printed at the corners and at both hot-high crossings, but it roughly doubled the CPU time of every ring simulation. The blocks bench at ff took 40.88 CPU minutes in `.ci/run` on a clean clone of commit ef338a9 against 20.70 on commit deecba7, and the loop run at tt took 8.04 CPU s a simulated ns against 3.98 (44.58 CPU minutes, against the 30 allowed a corner). That `.ci/run` had not finished its loop benches at ss and ff after 75 minutes, so the whole run would have passed the two hours that CI allows, and the circuits of commit 808a61d were put back in the commit that follows c40c96a. The cause of the slower simulation was not looked into. A next attempt should start from the seventh ring, find what slows the simulation (time step, Newton iterations or the lvt devices near threshold), and also mend the passives-at-1.2 crossing that it made worse.
