@@ -1,10 +1,10 @@
 # Ring tuning at 0.735 V and 125 °C
 
-At the high supply and the hot end together the ring's fine range was too small for the band steps. Neither the three corners nor the earlier crossings reach 0.735 V at 125 °C, so `make crossings` now also runs tt-hot-high (tt devices, passives at 1.0) and ff-hot-high (ff devices, passives at 0.8), both at 0.735 V and 125 °C. All figures here come from the schematic, and the loop figures from the model fitted to the same bench's schematic runs.
+At the high supply and the hot end together the ring's fine range is too small for the band steps. Neither the three corners nor the earlier crossings reach 0.735 V at 125 °C, so `make crossings` now also runs tt-hot-high (tt devices, passives at 1.0) and ff-hot-high (ff devices, passives at 0.8), both at 0.735 V and 125 °C. All figures here come from the schematic, and the loop figures from the model fitted to the same bench's schematic runs.
 
 ## Fault
 
-The runs of commit 8968b4b, before the change, gave the figures in the table below (runs blocks-ff-hot-high, blocks-tt-hot-high, trim-ff-hot-high and trim-tt-hot-high).
+The runs of commit 8968b4b, whose ring is the one in spice/, gave the figures in the table below (runs blocks-ff-hot-high, blocks-tt-hot-high, trim-ff-hot-high and trim-tt-hot-high).
 
 | Crossing | f_low_ghz | f_high_ghz | band_overlap_pct | Model cold start | Trim bench at N = 16 |
 |---|---|---|---|---|---|
