@@ -1054,13 +1054,11 @@ ring and pump rows come from the schematic, and the loop rows from the model
 fitted at the crossing.
 
 At 0.735 V and 125 °C, with typical and with fast devices, the band overlap
-and the cold start fail. ``make crossings`` now runs both (tt-hot-high and
-ff-hot-high), and on commit 8968b4b they gave a least overlap of 10.74% and
--7.16%, and the model's cold start at N = 12 ended in the gain fault on
-bands 3 and 1. With fast devices the trim bench stopped on a counted gain of
-38 against 46, and with typical devices it gave 7.48 to 8.15 MHz and
-58.7 deg. These runs are not in the tables below, and both crossings stand
-on the pending list (doc/notes/vco-tuning-hot-high.md).
+and the model's cold start at N = 12 fail, and with fast devices the trim
+bench stops on too little counted gain. ``make crossings`` runs both
+(tt-hot-high and ff-hot-high). Their runs on commit 8968b4b are not in the
+tables below, and their figures are in doc/notes/vco-tuning-hot-high.md and
+on the pending list.
 
 .. include:: crossings.rst
    :start-line: 6

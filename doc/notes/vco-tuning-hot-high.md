@@ -35,7 +35,7 @@ The slvt devices at twice the fins (attempts 1 and 2) raised the gain everywhere
 
 ## Attempt 7
 
-The seventh ring has an lvt tuning device of the slvt device's fins beside it in every load branch, and its fixed devices at three quarters of their earlier fins (9, 21, 10 and 4 for the base and bits 4, 3 and 2), on commit 3437378. For it the ring tables, `rtl/band_table.txt`, `rtl/band_limits.svh` (`make band-table`, now over the six crossings) and `model/params_typical.json` (`make model-params`) were made again from it. The blocks bench at the corners and the crossings gave the figures in the table below (`make model-params`, `make blocks` and `make crossings`, each with `BENCH_WORKERS=1` on a machine running about eight benches at once). The blocks run with ff devices at 0.735 V and 125 °C stopped in the noise budget, where the kick run's lead-in still scattered 3.19 fs at 300 steps a cycle against 3 fs. A copy of the ring noise bench that allowed a third kick run at 600 steps (commit 922ac3c) took the bench past its 60 minutes, so that change was taken back (commit c40c96a), and the jitter at this crossing is not known.
+The seventh ring has an lvt tuning device of the slvt device's fins beside it in every load branch, and its fixed devices at three quarters of their earlier fins (9, 21, 10 and 4 for the base and bits 4, 3 and 2), on commit 3437378. For it the ring tables, `rtl/band_table.txt`, `rtl/band_limits.svh` (`make band-table`, drawn then over the six crossings) and `model/params_typical.json` (`make model-params`) were made again from it. The blocks bench at the corners and the crossings gave the figures in the table below (`make model-params`, `make blocks` and `make crossings`, each with `BENCH_WORKERS=1` on a machine running about eight benches at once). The blocks run with ff devices at 0.735 V and 125 °C stopped in the noise budget, where the kick run's lead-in still scattered 3.19 fs at 300 steps a cycle against 3 fs. A copy of the ring noise bench that allowed a third kick run at 600 steps (commit 922ac3c) took the bench past its 60 minutes, so that change was taken back (commit c40c96a), and the jitter at this crossing is not known.
 
 | Run | f_low_ghz | f_high_ghz | band_overlap_pct | Bandwidth (MHz) | Margin (deg) | jitter_ps |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The seventh ring has an lvt tuning device of the slvt device's fins beside it in
 | ff, 0.735 V, 125 °C | 2.818 | 7.424 | 42.86 | 9.13 to 11.65 | 54.91 | not finished |
 | ff, passives at 1.2 | 1.493 | 7.047 | 93.76 | 2.34 to 17.60 | 48.03 | stopped |
 
-The model's cold start locked at N = 12, 14, 16 and 18 in every run but the last. With ff devices at 0.735 V and 125 °C it took band 0 at N = 12 with a gain of 92 counts, band 4 at N = 14 with 77, band 7 at N = 16 with 53 and band 11 at N = 18 with 64, so the least is 7 counts above the trim's least of 46. With ff devices at 0.665 V and 125 °C the cold start at N = 12 now locks on band 0 with 59 counts, where the earlier ring ended in the gain fault.
+The model's cold start locked at N = 12, 14, 16 and 18 in every run but the last. With ff devices at 0.735 V and 125 °C it took band 0 at N = 12 with a gain of 92 counts, band 4 at N = 14 with 77, band 7 at N = 16 with 53 and band 11 at N = 18 with 64, so the least is 7 counts above the trim's least of 46. With ff devices at 0.665 V and 125 °C the cold start at N = 12 locked on band 0 with 59 counts, where the ring in spice/ ends in the gain fault.
 
 The trim bench met its rows at the corners and at five crossings, 7.23 to 12.36 MHz and at least 53.9 deg. With ff devices and the passives at 1.2 it stops, because the frequency at force_mid falls from band 12 (2.963 GHz) to band 13 (2.951 GHz). At that crossing each band falls steeply from 0.20 to about 0.37 V and then flattens, and at low vctrl a band with more tail current runs slower, so the lvt devices, which add most of their current at low vctrl when cold, make the crossing worse than before (the blocks bench gave 14.36 to 17.19 MHz and 52.4 deg on the earlier ring). It stays on the pending list as crossing_ff_passives_high. A next attempt there should make the tuning current follow the tail, as the attempts of doc/notes/vco-tuning-passives-high.md began to, and keep both flavours.
 
@@ -57,4 +57,4 @@ At the corners the least bandwidth fell from 8.13 to 7.38 MHz and the least phas
 
 ## Status
 
-The ring in spice/ is the one before these attempts, and the rows at 0.735 V and 125 °C stay pending as crossing_tt_hot_high and crossing_ff_hot_high. The seventh ring met every row that was printed at the corners and at both hot-high crossings, but it roughly doubled the CPU time of every ring simulation. The blocks bench at ff took 40.88 CPU minutes in `.ci/run` on a clean clone of commit ef338a9 against 20.70 on commit deecba7, and the loop run at tt took 8.04 CPU s a simulated ns against 3.98 (44.58 CPU minutes, against the 30 allowed a corner). That `.ci/run` had not finished its loop benches at ss and ff after 75 minutes, so the whole run would have passed the two hours that CI allows, and the circuits of commit 808a61d were put back in the commit that follows c40c96a. The cause of the slower simulation was not looked into. A next attempt should start from the seventh ring, find what slows the simulation (time step, Newton iterations or the lvt devices near threshold), and also mend the passives-at-1.2 crossing that it made worse.
+The ring in spice/ is the one before these attempts, and the rows at 0.735 V and 125 °C stay pending as crossing_tt_hot_high and crossing_ff_hot_high. The seventh ring met every row that was printed at the corners and at both hot-high crossings, but it roughly doubled the CPU time of the blocks and loop benches. The blocks bench at ff took 40.88 CPU minutes in `.ci/run` on a clean clone of commit ef338a9 against 20.70 on commit deecba7, and the loop run at tt took 8.04 CPU s a simulated ns against 3.98 (44.58 CPU minutes, against the 30 allowed a corner). That `.ci/run` had not finished its loop benches at ss and ff after 71 minutes, so the whole run would have passed the two hours that CI allows, and the circuits of commit 808a61d were put back in the commit that follows c40c96a. The cause of the slower simulation was not looked into. A next attempt should start from the seventh ring, find what slows the simulation (time step, Newton iterations or the lvt devices near threshold), and also mend the passives-at-1.2 crossing that it made worse.
