@@ -986,3 +986,10 @@ Each row names the test or run that covers its fix.
        which converged at all 32 analyses in a copy of the deck.
      - tests/test_ring_noise.py (fallback cases) and ``make wires
        CORNER=ff CWIRE=0.3e-15 WIRE_BENCHES=blocks`` (section 8).
+   * - 76
+     - At 0.735 V and 125 °C adjacent bands do not overlap (-7.16% at ff)
+       and the cold start ends in the gain fault.
+     - High
+     - None kept. Paired slvt and lvt tuning devices met the rows but
+       doubled simulation time.
+     - ``make crossings``, tt-hot-high and ff-hot-high (pending).

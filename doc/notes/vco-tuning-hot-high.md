@@ -49,6 +49,8 @@ The seventh ring has an lvt tuning device of the slvt device's fins beside it in
 | ff, 0.735 V, 125 °C | 2.818 | 7.424 | 42.86 | 9.13 to 11.65 | 54.91 | not finished |
 | ff, passives at 1.2 | 1.493 | 7.047 | 93.76 | 2.34 to 17.60 | 48.03 | stopped |
 
+The logic bench's case reach_top_band_short could not be built on the seventh ring's typical set, because slowing the whole ring until its top band fell short at 0.35 of vdd took band 0 below its count range. Commit ef338a9 built it instead with the top band at its range floor and a tuning slope set for the reach, and `make logic` then passed its 49 cases. That change went back with the ring.
+
 The model's cold start locked at N = 12, 14, 16 and 18 in every run but the last. With ff devices at 0.735 V and 125 °C it took band 0 at N = 12 with a gain of 92 counts, band 4 at N = 14 with 77, band 7 at N = 16 with 53 and band 11 at N = 18 with 64, so the least is 7 counts above the trim's least of 46. With ff devices at 0.665 V and 125 °C the cold start at N = 12 locked on band 0 with 59 counts, where the ring in spice/ ends in the gain fault.
 
 The trim bench met its rows at the corners and at five crossings, 7.23 to 12.36 MHz and at least 53.9 deg. With ff devices and the passives at 1.2 it stops, because the frequency at force_mid falls from band 12 (2.963 GHz) to band 13 (2.951 GHz). At that crossing each band falls steeply from 0.20 to about 0.37 V and then flattens, and at low vctrl a band with more tail current runs slower, so the lvt devices, which add most of their current at low vctrl when cold, make the crossing worse than before (the blocks bench gave 14.36 to 17.19 MHz and 52.4 deg on the earlier ring). It stays on the pending list as crossing_ff_passives_high. A next attempt there should make the tuning current follow the tail, as the attempts of doc/notes/vco-tuning-passives-high.md began to, and keep both flavours.
