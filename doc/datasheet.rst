@@ -376,7 +376,11 @@ after the loss, the sequencer closes the output gate and restarts from the
 band search. The gate stays open while lock is lost until lock returns or
 the restart comes. The count of failed searches clears only after lock has
 held for 65536 reference cycles (262 µs), so a loop that locks briefly and
-slips again ends in fault after three searches. A write of a new divide
+slips again ends in fault after three searches. The band and the pump trim
+are chosen only at calibration. A temperature change after calibration moves
+the lock point. Where the lock point leaves the band's control range, lock
+is lost, and the restart described above closes the output gate and runs the
+band search again. A write of a new divide
 ratio, of the restart bit or of a new manual-mode bit also restarts the
 sequence. Every restart and every fault closes gate_en and keeps the ring
 running for three reference cycles before it raises ring_reset, because the
@@ -542,8 +546,10 @@ registers are listed in the table below, and unlisted addresses read 0.
 6 Characteristics
 =================
 
-Sections 6.1 and 6.2 are generated from the sign-off run named in them and
-hold the present design. Sections 6.3 to 6.8 still hold the detail tables of the
+Sections 6.1 and 6.2 are generated from the sign-off run of commit d896233.
+Its circuits are those of the present design, but its logic declared lock
+after 64 clean cycles and its relock was timed to lock, so the relock row
+there is shorter than that of the present logic (section 4.3). Sections 6.3 to 6.8 still hold the detail tables of the
 sign-off run of commit 039fddb, whose circuits had no junction areas, an
 unfiltered bias and the ring at half its present size; each says so where
 it gives a figure.
@@ -552,6 +558,11 @@ it gives a figure.
 -----------------------------
 
 .. include:: results.rst
+
+The relock row above is of the logic of commit d896233. The present logic
+reopens the output gate 1.26 µs after the reference returns at N = 16
+(section 4.3, and relock_us of the blocks bench at tt on commit ea2d805,
+model).
 
 The margins at twice the wire loads are in section 8, from runs of earlier
 circuits.

@@ -991,5 +991,11 @@ Each row names the test or run that covers its fix.
        and the cold start ends in the gain fault.
      - High
      - None kept. Paired slvt and lvt tuning devices met the rows but
-       doubled simulation time.
+       widened ff with passives at 1.2 and cost 30% more simulation.
      - ``make crossings``, tt-hot-high and ff-hot-high (pending).
+   * - 77
+     - The results tables give relock as 0.488 µs, of older logic. Nothing
+       said that heating after calibration can lose lock.
+     - Low
+     - Noted beside the figure. Section 4.3 gives 1.26 µs and the restart.
+     - ``make logic``, relock_us of the blocks bench.

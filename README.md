@@ -82,6 +82,11 @@ From the sign-off run of commit d896233 in CI.
 
 <!-- end of the results table -->
 
+The relock row is of the logic of commit d896233, which declared lock after
+64 clean cycles and was timed to lock. The present logic reopens the output
+gate 1.26 µs after the reference returns at N = 16 (datasheet section 4.3,
+model).
+
 The project's own trim rows hold the loop at N = 16 after the pump trim
 with the same limits: trim_bandwidth_low 7.23 MHz (ss), trim_bandwidth_high
 10.46 MHz (ff) and trim_phase_margin 54.1° (ff), model from schematic runs.

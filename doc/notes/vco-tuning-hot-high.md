@@ -59,4 +59,8 @@ At the corners the least bandwidth fell from 8.13 to 7.38 MHz and the least phas
 
 ## Status
 
-The ring in spice/ is the one before these attempts, and the rows at 0.735 V and 125 °C stay pending as crossing_tt_hot_high and crossing_ff_hot_high. The seventh ring met every row that was printed at the corners and at both hot-high crossings, but it roughly doubled the CPU time of the blocks and loop benches. The blocks bench at ff took 40.88 CPU minutes in `.ci/run` on a clean clone of commit ef338a9 against 20.70 on commit deecba7, and the loop run at tt took 8.04 CPU s a simulated ns against 3.98 (44.58 CPU minutes, against the 30 allowed a corner). That `.ci/run` had not finished its loop benches at ss and ff after 71 minutes, so the whole run would have passed the two hours that CI allows, and the circuits of commit 808a61d were put back in the commit that follows c40c96a. The cause of the slower simulation was not looked into. A next attempt should start from the seventh ring, find what slows the simulation (time step, Newton iterations or the lvt devices near threshold), and also mend the passives-at-1.2 crossing that it made worse.
+The ring in spice/ is the one before these attempts, and the rows at 0.735 V and 125 °C stay pending as crossing_tt_hot_high and crossing_ff_hot_high. The seventh ring met every row that was printed at the corners and at both hot-high crossings, but it made the crossing with ff devices and the passives at 1.2 worse, its noise budget at ff, 0.735 V and 125 °C did not finish, and it costs more simulation time.
+
+The cost was first judged from runs on different days. The blocks bench at ff took 40.88 CPU minutes in `.ci/run` on a clean clone of commit ef338a9 against 20.70 on commit deecba7, and the loop run at tt took 8.04 CPU s a simulated ns against 3.98, so the whole run looked set to pass the two hours that CI allows, and the circuits of commit 808a61d were put back in the commit that follows c40c96a. The machines of those runs differed in speed. On one machine, one run after the other and each alone, `pll_bench.py timing --corner tt --stop-ns 70` took 11.95 CPU s a simulated ns on commit ea2d805 (the ring in spice/) and 15.52 on commit ef338a9 (the seventh ring), so the seventh ring costs the loop deck 1.30 times as much. On that machine the blocks bench at tt of commit ea2d805 took 27.69 CPU minutes, against 14.19 in the CI run of commit deecba7.
+
+A next attempt should start from the seventh ring, mend the passives-at-1.2 crossing that it made worse and the noise budget's lead-in at ff, 0.735 V and 125 °C, and take back part of the 30% that the lvt devices add to the loop deck.
