@@ -546,10 +546,8 @@ registers are listed in the table below, and unlisted addresses read 0.
 6 Characteristics
 =================
 
-Sections 6.1 and 6.2 are generated from the sign-off run of commit d896233.
-Its circuits are those of the present design, but its logic declared lock
-after 64 clean cycles and its relock was timed to lock, so the relock row
-there is shorter than that of the present logic (section 4.3). Sections 6.3 to 6.8 still hold the detail tables of the
+Sections 6.1 and 6.2 are generated from the sign-off run named in them, whose
+circuits, logic and benches are those of the present design. Sections 6.3 to 6.8 still hold the detail tables of the
 sign-off run of commit 039fddb, whose circuits had no junction areas, an
 unfiltered bias and the ring at half its present size; each says so where
 it gives a figure.
@@ -558,11 +556,6 @@ it gives a figure.
 -----------------------------
 
 .. include:: results.rst
-
-The relock row above is of the logic of commit d896233. The present logic
-reopens the output gate 1.26 µs after the reference returns at N = 16
-(section 4.3, and relock_us of the blocks bench at tt on commit ea2d805,
-model).
 
 The margins at twice the wire loads are in section 8, from runs of earlier
 circuits.
@@ -1358,6 +1351,55 @@ from its own ``bench_cpu_min``, is listed in the table below.
      - 1.93
      - 2.17
      - 2.14
+
+The latest ``.ci/run``, on a clean clone of commit 1d36c7b with an empty
+HOME and the locked limits beside it, ran four benches at a time
+(SIGNOFF_JOBS=4) on eight cores to shorten its wall time, and ended SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals. Its spec group passed 24 of 24 items in 5185 s
+and its faults group 4 of 4 in 671 s. It took 99.6 min of wall time and
+356.6 min of CPU time (352.6 min user and 4.1 min system of its children).
+Its loop figures other than CPU time equal those of section 6.3 to the
+digits printed there,
+but the machine was slower. The loop deck ran 8.80 CPU s a simulated
+ns at tt against 3.98 in the run of commit d896233, and each loop run took
+more than the 30 CPU minutes allowed to one loop run a corner. The CPU time
+of each bench, from its own ``bench_cpu_min``, is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - blocks
+     - 32.08
+     - 31.11
+     - 43.19
+   * - loop, and its loop run
+     - 52.96, 48.81
+     - 47.94, 45.26
+     - 62.41, 58.14
+   * - trim
+     - 1.94
+     - 1.40
+     - 3.80
+   * - gate
+     - 4.47
+     - 4.58
+     - 4.42
+   * - flow (no corner), and under its fault
+     - 25.51, 18.01
+     -
+     -
+   * - trim under the pump fault
+     - 2.04, 2.51 and 1.29 over the three corners
+     -
+     -
+   * - gate under the latch fault
+     - 4.23, 3.84 and 3.64 over the three corners
+     -
+     -
 
 9.2 Release run
 ---------------

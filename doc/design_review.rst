@@ -997,5 +997,6 @@ Each row names the test or run that covers its fix.
      - The results tables give relock as 0.488 µs, of older logic. Nothing
        said that heating after calibration can lose lock.
      - Low
-     - Noted beside the figure. Section 4.3 gives 1.26 µs and the restart.
+     - Tables made again from the run of commit 1d36c7b (1.26 µs).
+       Section 4.3 states the restart.
      - ``make logic``, relock_us of the blocks bench.
