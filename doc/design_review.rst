@@ -991,7 +991,7 @@ Each row names the test or run that covers its fix.
        and the cold start ends in the gain fault.
      - High
      - None kept. Paired slvt and lvt tuning devices met the rows but
-       widened ff with passives at 1.2 and cost 30% more simulation.
+       widened ff with passives at 1.2 and cost about 30% more simulation.
      - ``make crossings``, tt-hot-high and ff-hot-high (pending).
    * - 77
      - The results tables give relock as 0.488 µs, of older logic. Nothing

@@ -61,6 +61,6 @@ At the corners the least bandwidth fell from 8.13 to 7.38 MHz and the least phas
 
 The ring in spice/ is the one before these attempts, and the rows at 0.735 V and 125 °C stay pending as crossing_tt_hot_high and crossing_ff_hot_high. The seventh ring met every row that was printed at the corners and at both hot-high crossings, but it made the crossing with ff devices and the passives at 1.2 worse, its noise budget at ff, 0.735 V and 125 °C did not finish, and it costs more simulation time.
 
-The cost was first judged from runs on different days. The blocks bench at ff took 40.88 CPU minutes in `.ci/run` on a clean clone of commit ef338a9 against 20.70 on commit deecba7, and the loop run at tt took 8.04 CPU s a simulated ns against 3.98, so the whole run looked set to pass the two hours that CI allows, and the circuits of commit 808a61d were put back in the commit that follows c40c96a. The machines of those runs differed in speed. On one machine, one run after the other and each alone, `pll_bench.py timing --corner tt --stop-ns 70` took 11.95 CPU s a simulated ns on commit ea2d805 (the ring in spice/) and 15.52 on commit ef338a9 (the seventh ring), so the seventh ring costs the loop deck 1.30 times as much. On that machine the blocks bench at tt of commit ea2d805 took 27.69 CPU minutes, against 14.19 in the CI run of commit deecba7.
+The cost was first judged from runs on different days. The blocks bench at ff took 40.88 CPU minutes in `.ci/run` on a clean clone of commit ef338a9 against 20.70 on commit deecba7, and the loop run at tt took 8.04 CPU s a simulated ns against 3.98, so the whole run looked set to pass the two hours that CI allows, and the circuits of commit 808a61d were put back in the commit that follows c40c96a. The machines of those runs differed in speed. On one machine, one run after the other, `pll_bench.py timing --corner tt --stop-ns 70` took 11.95 CPU s a simulated ns on commit ea2d805 (the ring in spice/) and 15.52 on commit ef338a9 (the seventh ring), so the seventh ring costs the loop deck about 1.30 times as much. The first run shared the machine with a flow run for part of its time and the second ran alone, so the ratio may be somewhat larger. On that machine the blocks bench at tt of commit ea2d805 took 27.69 CPU minutes, against 14.19 in the CI run of commit deecba7.
 
 A next attempt should start from the seventh ring, mend the passives-at-1.2 crossing that it made worse and the noise budget's lead-in at ff, 0.735 V and 125 °C, and take back part of the 30% that the lvt devices add to the loop deck.
