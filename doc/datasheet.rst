@@ -546,11 +546,12 @@ registers are listed in the table below, and unlisted addresses read 0.
 6 Characteristics
 =================
 
-Sections 6.1 and 6.2 are generated from the sign-off run named in them, whose
-circuits, logic and benches are those of the present design. Sections 6.3 to 6.8 still hold the detail tables of the
-sign-off run of commit 039fddb, whose circuits had no junction areas, an
-unfiltered bias and the ring at half its present size; each says so where
-it gives a figure.
+Sections 6.1 and 6.2 are generated from the sign-off run named in them,
+whose circuits, logic and benches are those of the present design. The
+tables of sections 6.3 to 6.8 come from older runs, each named where it
+gives a figure. Some of them, from the sign-off run of commit 039fddb, are
+of circuits that had no junction areas, an unfiltered bias and the ring at
+half its present size.
 
 6.1 Rows of the specification
 -----------------------------
@@ -1354,13 +1355,13 @@ from its own ``bench_cpu_min``, is listed in the table below.
 
 The latest ``.ci/run``, on a clean clone of commit 1d36c7b with an empty
 HOME and the locked limits beside it, ran four benches at a time
-(SIGNOFF_JOBS=4) on eight cores to shorten its wall time, and ended SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs,
-reference, rebuilt, goals. Its spec group passed 24 of 24 items in 5185 s
-and its faults group 4 of 4 in 671 s. It took 99.6 min of wall time and
-356.6 min of CPU time (352.6 min user and 4.1 min system of its children).
-Its loop figures other than CPU time equal those of section 6.3 to the
-digits printed there,
-but the machine was slower. The loop deck ran 8.80 CPU s a simulated
+(SIGNOFF_JOBS=4) on eight cores to shorten its wall time, and ended SIGNOFF
+PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference,
+rebuilt, goals. Its spec group passed 24 of 24 items in 5185 s and its
+faults group 4 of 4 in 671 s. It took 99.6 min of wall time and 356.6 min of
+CPU time (352.6 min user and 4.1 min system of its children). Its loop
+figures other than CPU time equal those of section 6.3 to the digits printed
+there, but the machine was slower. The loop deck ran 8.80 CPU s a simulated
 ns at tt against 3.98 in the run of commit d896233, and each loop run took
 more than the 30 CPU minutes allowed to one loop run a corner. The CPU time
 of each bench, from its own ``bench_cpu_min``, is listed in the table below.
