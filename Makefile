@@ -38,8 +38,11 @@ test: $(VENV)/ready
 # ----------------------------------------------------------------------------
 # Benches at one corner
 # ----------------------------------------------------------------------------
+# FORM=whole runs the settling run on transistors too, outside CI, at 45 to 60
+# CPU minutes a corner.
+FORM ?= split
 loop: $(VENV)/ready
-	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
+	$(PYTHON) benches/pll_bench.py loop --corner $(CORNER) --form $(FORM) --dir $(BUILD)/loop/$(CORNER)
 
 timing: $(VENV)/ready
 	$(PYTHON) benches/pll_bench.py timing --corner $(CORNER) --dir $(BUILD)/timing/$(CORNER)

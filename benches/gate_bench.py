@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blockdecks  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
-from bench_common import WORKERS, BenchError, Corner, children_cpu, run_deck, split_subcircuits  # noqa: E402
+from bench_common import WORKERS, BenchError, Corner, children_cpu, render, split_subcircuits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -28,10 +28,13 @@ CELL           = "clock_gate"
 FLOP           = "clock_gate_flop"
 DECK           = "gate_sweep.sp"
 DATA           = "gate.dat"
+ENABLE         = "enable.spice"
 FCLK_GHZ       = 4.0
 PERIOD         = 1e-9 / FCLK_GHZ
 PHASES         = 20
-PHASE_STEP     = PERIOD / (2 * PHASES)
+POINTS         = 2 * PHASES
+PHASE_STEP     = PERIOD / POINTS
+PERIOD_STEPS   = POINTS
 LEAD_PERIODS   = 6
 SEEDS          = (1, 2, 3, 4, 5)
 NOMINAL        = 0
@@ -45,7 +48,11 @@ T_STEP         = "2p"
 # logic's own edge adds up to 0.43 period at ss with the wire loads doubled.
 # Each window must then still hold a whole high and low pulse, and end with
 # a period in which out has settled, so it is one period longer than these.
-HOLD           = 5 * PERIOD + PHASE_STEP
+HOLD_STEPS     = 5 * PERIOD_STEPS + 1
+HOLD           = HOLD_STEPS * PHASE_STEP
+
+# Ramp of the gate_en source, centred on each toggle
+EN_EDGE        = 20e-12
 
 # gate_en must follow its source edge within one clock period. Its own
 # delay only shifts every phase alike, and the toggles lie HOLD apart, so a
@@ -53,28 +60,128 @@ HOLD           = 5 * PERIOD + PHASE_STEP
 # doubled the minimum logic inverter takes 107 ps.
 EN_DELAY_MAX   = PERIOD
 
-# Toggles rerun alone for the comparison with the combined run, and the
+# The first run takes every COARSE-th phase of each direction. Responses
+# that differ by more than SAME_EDGE come from different clock edges, and
+# the phases between them are run next (doc/notes/gate-bench-phase-search.md).
+COARSE         = 4
+SAME_EDGE      = 1e-12
+
+# Pulses within TIE of the shortest cannot be told apart at a 2 ps step, so
+# the lowest seed and earliest phase among them are named.
+TIE            = 0.05e-12
+
+# Points rerun alone for the comparison with the coarse run, and the
 # largest difference allowed there.
-COMPARE_AT     = (0, 7, 14, 21, 28, 35)
+COMPARE_AT     = (0, 9, 16, 25, 32, 33)
 COMPARE_BOUND  = 0.1e-12
 
 
 # ----------------------------------------------------------------------------
-# Toggle plan
+# Sweep points
 # ----------------------------------------------------------------------------
-def plan():
-    """(time, phase, rising) of every toggle of the combined run.
-
-    Rising and falling toggles alternate, and each lands one PHASE_STEP
-    later in the clock period than the one before, so the rising ones take
-    the even steps and the falling ones the odd steps."""
-    t_first = LEAD_PERIODS * PERIOD
-    return [(t_first + index * HOLD, index * PHASE_STEP, index % 2 == 0) for index in range(2 * PHASES)]
+# Point p toggles gate_en p phase steps after the start of a clock source
+# rising edge, rising at even and falling at odd points.
+def phase_of(point):
+    return point * PHASE_STEP
 
 
-def deck_params(t_first, toggles, rising, step):
-    return {"fclk_ghz": FCLK_GHZ, "t_first": t_first, "hold": HOLD, "en_first": int(rising),
-            "t_stop": t_first + toggles * HOLD, "t_step": step}
+def rises_at(point):
+    return point % 2 == 0
+
+
+def coarse_points():
+    return [point for point in range(POINTS) if (point // 2) % COARSE == 0]
+
+
+def schedule(points):
+    """(time, phase, rising) of each point in run order, and the run's end.
+
+    Each toggle lands at its own phase, the first after LEAD_PERIODS and
+    each later one at least HOLD after the one before. The run ends HOLD
+    after the last toggle. Times are counted in phase steps, so every
+    toggle sits exactly on its phase."""
+    if not points:
+        raise BenchError("no sweep points")
+    toggles, at = [], None
+    for index, point in enumerate(points):
+        if not 0 <= point < POINTS:
+            raise BenchError(f"sweep point {point} lies outside 0 to {POINTS - 1}")
+        if index and rises_at(point) == rises_at(points[index - 1]):
+            raise BenchError("rising and falling points do not alternate")
+        if at is None:
+            at = LEAD_PERIODS * PERIOD_STEPS + point
+        else:
+            at += HOLD_STEPS + (point - at - HOLD_STEPS) % PERIOD_STEPS
+        toggles.append((at * PHASE_STEP, phase_of(point), rises_at(point)))
+    return toggles, (at + HOLD_STEPS) * PHASE_STEP
+
+
+def enable_source(toggles):
+    """PWL source of the inverse of gate_en through the planned toggles."""
+    level = int(toggles[0][2])
+    points = [("0", level)]
+    for time, _, rising in toggles:
+        points.append((f"{(time - EN_EDGE / 2) * 1e12:.4f}p", level))
+        level = 1 - int(rising)
+        points.append((f"{(time + EN_EDGE / 2) * 1e12:.4f}p", level))
+    lines = ["Ven    ensrc  0      PWL("] + [f"+ {time:>14} {{{level}*vdd}}" for time, level in points] + ["+ )"]
+    return "\n".join(lines) + "\n"
+
+
+def refined_points(offsets):
+    """Points to run after the coarse ones, from {point: response offset}.
+
+    Away from the first flop's sampling instant, neighbouring coarse points
+    of one direction are answered on the same clock edge, so their offsets
+    agree. Where two neighbours differ by more than SAME_EDGE, every point
+    of that direction between them is returned, wrapping round the period."""
+    found = []
+    for rising in (True, False):
+        ran = sorted(point for point in offsets if rises_at(point) == rising)
+        if len(ran) < 2:
+            raise BenchError(f"{len(ran)} coarse points in one direction, at least 2 are needed")
+        for index, point in enumerate(ran):
+            following, gap = ran[(index + 1) % len(ran)], 0.0
+            if following <= point:
+                following, gap = following + POINTS, PERIOD
+            if abs(offsets[following % POINTS] + gap - offsets[point]) > SAME_EDGE:
+                found += [(point + step) % POINTS for step in range(2, following - point, 2)]
+    return sorted(set(found))
+
+
+def run_order(points, taken):
+    """points in an order that alternates direction from a rising one.
+
+    The shorter direction is filled up with points of its own that are in
+    neither points nor taken, nearest to the others first. Of the rotations
+    of either direction, the one with the shortest run is kept."""
+    if not points:
+        raise BenchError("no points to order")
+    rising = sorted(point for point in points if rises_at(point))
+    falling = sorted(point for point in points if not rises_at(point))
+    fill_rising = len(rising) < len(falling)
+    short, long = (rising, falling) if fill_rising else (falling, rising)
+    spare = [point for point in range(POINTS)
+             if rises_at(point) == fill_rising and point not in points and point not in taken]
+
+    def distance(point):
+        return min(min(abs(point - other), POINTS - abs(point - other)) for other in long)
+
+    spare.sort(key=lambda point: (distance(point), point))
+    if len(long) - len(short) > len(spare):
+        raise BenchError("too few sweep points left to pair the refined ones")
+    short += spare[:len(long) - len(short)]
+    short.sort()
+
+    best = None
+    for first in range(len(rising)):
+        for second in range(len(falling)):
+            order = [point for pair in zip(rising[first:] + rising[:first], falling[second:] + falling[:second])
+                     for point in pair]
+            end = schedule(order)[1]
+            if best is None or end < best[0]:
+                best = (end, order)
+    return best[1]
 
 
 # ----------------------------------------------------------------------------
@@ -128,6 +235,20 @@ def toggle_minima(t, v, level, toggles, t_stop, period=PERIOD):
     return minima
 
 
+def toggle_responses(t, v, level, toggles, t_stop):
+    """Time of out's first crossing in each rising toggle's window and of its
+    last crossing in each falling toggle's window."""
+    edges, _ = crossing_times(t, v, level)
+    starts = [time for time, _ in toggles]
+    responses = []
+    for index, ((start, rising), end) in enumerate(zip(toggles, starts[1:] + [t_stop])):
+        inside = edges[(edges >= start) & (edges < end)]
+        if inside.size == 0:
+            raise MeasureError(f"toggle {index}: out does not cross in its window")
+        responses.append(float(inside[0] if rising else inside[-1]))
+    return responses
+
+
 def check_enable(t, en, level, toggles, period=PERIOD):
     """Raise unless en follows the plan from a period before the first toggle on.
 
@@ -147,10 +268,11 @@ def check_enable(t, en, level, toggles, period=PERIOD):
             raise MeasureError(f"toggle {index}: gate_en did not follow its source at {time:g} s")
 
 
-def worst_of(minima):
-    """(seed, toggle, value) of the shortest pulse over {seed: [minimum per toggle]}.
+def worst_of(minima, tie=TIE):
+    """(seed, index, value) of the shortest pulse over {seed: [minimum per point]}.
 
-    Equal values go to the lower seed, then the earlier toggle."""
+    value is the shortest pulse of all. Of the pulses within tie of it, the
+    lowest seed and then the earliest index is named."""
     if not minima:
         raise MeasureError("no seeds to pick from")
     entries = []
@@ -161,7 +283,8 @@ def worst_of(minima):
             if not isinstance(value, float) or not math.isfinite(value) or value <= 0:
                 raise MeasureError(f"seed {seed}, toggle {index} gave {value!r}")
             entries.append((value, seed, index))
-    value, seed, index = min(entries)
+    value = min(entries)[0]
+    seed, index = min((seed, index) for found, seed, index in entries if found <= value + tie)
     return seed, index, value
 
 
@@ -214,42 +337,64 @@ def label(seed):
     return "nominal" if seed == NOMINAL else f"s{seed}"
 
 
-def file_minima(path, level, toggles, t_stop):
-    """Shortest pulse per toggle, in seconds, from a wrdata file of out and en."""
+def file_results(path, level, toggles, t_stop):
+    """(shortest pulse, response) per toggle, in seconds, from a wrdata file of out and en."""
     data = measure.read_wrdata(path)
     check_enable(data["time"], data["v(en)"], level, toggles)
-    return toggle_minima(data["time"], data["v(out)"], level, toggles, t_stop)
+    minima = toggle_minima(data["time"], data["v(out)"], level, toggles, t_stop)
+    return minima, toggle_responses(data["time"], data["v(out)"], level, toggles, t_stop)
 
 
-def run_toggles(corner, name, cells, params, toggles):
-    """Shortest pulse per toggle of one run, in seconds."""
+def file_minima(path, level, toggles, t_stop):
+    """Shortest pulse per toggle, in seconds, from a wrdata file of out and en."""
+    return file_results(path, level, toggles, t_stop)[0]
+
+
+def run_points(corner, name, cells, points, step):
+    """{point: (shortest pulse, response offset)} of one run, in seconds.
+
+    The offset is the response of toggle_responses taken from the start of
+    the clock period in which the toggle lands."""
+    toggles, t_stop = schedule(points)
     die = copy.copy(corner)
     die.cells = cells
-    folder, _ = run_deck(die, name, DECK, params, t_stop=params["t_stop"], outputs=[DATA])
-    return file_minima(folder / DATA, corner.vdd / 2, [(time, rising) for time, _, rising in toggles],
-                       params["t_stop"])
+    folder = die.folder(name)
+    (folder / DECK).write_text(render(DECK, {"fclk_ghz": FCLK_GHZ, "t_stop": t_stop, "t_step": step}))
+    (folder / ENABLE).write_text(enable_source(toggles))
+    measure.run_ngspice(DECK, folder, outputs=[DATA])
+    minima, responses = file_results(folder / DATA, corner.vdd / 2, [(time, rising) for time, _, rising in toggles],
+                                     t_stop)
+    return {point: (minimum, response - time + phase)
+            for point, (time, phase, _), minimum, response in zip(points, toggles, minima, responses)}
+
+
+def circuit_sweep(corner, name, cells, step):
+    """{point: shortest pulse} of one circuit, from the coarse run and the refined one."""
+    coarse = run_points(corner, name, cells, coarse_points(), step)
+    fine = refined_points({point: offset for point, (_, offset) in coarse.items()})
+    found = run_points(corner, f"{name}_fine", cells, run_order(fine, coarse), step)
+    found.update(coarse)
+    return {point: minimum for point, (minimum, _) in sorted(found.items())}
 
 
 def sweep(corner, seeds=SEEDS, step=T_STEP):
-    """{seed: [shortest pulse per toggle]} over the nominal circuit and the seeds."""
+    """{seed: {point: shortest pulse}} over the nominal circuit and the seeds."""
     sigma = mismatch.sigma_vt_fin(corner.header)
-    toggles = plan()
-    params = deck_params(toggles[0][0], len(toggles), True, step)
     names = (NOMINAL,) + tuple(seeds)
     texts = {seed: seeded_cells(corner.cells, seed, sigma) for seed in names}
 
     def run(seed):
-        return run_toggles(corner, f"gate_{label(seed)}", texts[seed], params, toggles)
+        return circuit_sweep(corner, f"gate_{label(seed)}", texts[seed], step)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         return dict(zip(names, pool.map(run, names)))
 
 
 def write_table(path, minima):
-    lines = ["toggle phase_ps en " + " ".join(label(seed) for seed in minima)]
-    for index, (_, phase, rising) in enumerate(plan()):
-        values = " ".join(f"{minima[seed][index] * 1e12:.2f}" for seed in minima)
-        lines.append(f"{index} {phase * 1e12:.2f} {'rise' if rising else 'fall'} {values}")
+    lines = ["point phase_ps en " + " ".join(label(seed) for seed in minima)]
+    for point in range(POINTS):
+        values = " ".join(f"{minima[seed][point] * 1e12:.2f}" if point in minima[seed] else "-" for seed in minima)
+        lines.append(f"{point} {phase_of(point) * 1e12:.2f} {'rise' if rises_at(point) else 'fall'} {values}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -258,46 +403,44 @@ def report(corner, step, seeds=SEEDS):
     sigma = mismatch.sigma_vt_fin(corner.header)
     devices = len(mismatch.offsets(seeded_cells(corner.cells, seeds[0], sigma))) if seeds else 0
     minima = sweep(corner, seeds, step)
-    seed, index, value = worst_of(minima)
-    _, phase, rising = plan()[index]
+    seed, index, value = worst_of({item: list(values.values()) for item, values in minima.items()})
+    point = list(minima[seed])[index]
     write_table(corner.work / "gate_phases.txt", minima)
 
     print(f"min_pulse_ps = {value * 1e12:.3f}")
     print(f"min_pulse_seed = {seed}")
-    print(f"min_pulse_phase_ps = {phase * 1e12:.2f}")
-    print(f"min_pulse_en_rising = {int(rising)}")
+    print(f"min_pulse_phase_ps = {phase_of(point) * 1e12:.2f}")
+    print(f"min_pulse_en_rising = {int(rises_at(point))}")
     for item, values in minima.items():
-        print(f"min_pulse_{label(item)}_ps = {min(values) * 1e12:.3f}")
-    print(f"gate_toggles = {len(plan())}")
+        print(f"min_pulse_{label(item)}_ps = {min(values.values()) * 1e12:.3f}")
+    print(f"gate_toggles = {sum(len(values) for values in minima.values())}")
     print(f"gate_offset_devices = {devices}")
-    print(f"gate_en toggled {2 * PHASES} times per run at {FCLK_GHZ:g} GHz, rising at even and falling at odd "
-          f"steps of {PHASE_STEP * 1e12:g} ps after the start of a clock source rising edge, "
+    print(f"gate_en toggled at {FCLK_GHZ:g} GHz on a grid of {POINTS} phases, rising at even and falling at odd "
+          f"steps of {PHASE_STEP * 1e12:g} ps after the start of a clock source rising edge, at least "
           f"{HOLD * 1e12:g} ps apart, with a {step} step.")
+    counts = ", ".join(f"{label(item)} {len(values)}" for item, values in minima.items())
+    print(f"Each circuit ran every {COARSE}th phase of each direction first and then every phase between two whose "
+          f"out responded on different clock edges, {counts} toggles in all.")
     print(f"Seed 0 is the nominal circuit. Seeds {', '.join(map(str, seeds))} put delvtrand on every device of "
           f"{CELL} at sigma_vt_fin {sigma * 1e3:g} mV over the root of its fins.")
     print(f"bench_cpu_min = {(children_cpu() - started) / 60:.2f}")
 
 
 def compare(corner, step, at=COMPARE_AT):
-    """Each listed toggle of the nominal combined run against a run of that toggle alone."""
-    combined = sweep(corner, seeds=(), step=step)[NOMINAL]
-    toggles = plan()
+    """Each listed point of the nominal coarse run against a run of that point alone."""
+    combined = run_points(corner, "gate_nominal", corner.cells, coarse_points(), step)
 
-    def run(index):
-        _, phase, rising = toggles[index]
-        params = deck_params(LEAD_PERIODS * PERIOD + phase, 1, rising, step)
-        alone = [(params["t_first"], phase, rising)]
-        return run_toggles(corner, f"gate_alone_{index}", corner.cells, params, alone)[0]
+    def run(point):
+        return run_points(corner, f"gate_alone_{point}", corner.cells, [point], step)[point][0]
 
     with ThreadPoolExecutor(WORKERS) as pool:
         alone = list(pool.map(run, at))
-    for index, value in zip(at, alone):
-        _, phase, rising = toggles[index]
-        label = "rise" if rising else "fall"
-        print(f"alone_t{index}_{label}_ps = {value * 1e12:.3f}")
-        print(f"combined_t{index}_{label}_ps = {combined[index] * 1e12:.3f}")
-        print(f"phase_t{index}_ps = {phase * 1e12:.2f}")
-    difference = max(abs(value - combined[index]) for index, value in zip(at, alone))
+    for point, value in zip(at, alone):
+        label = "rise" if rises_at(point) else "fall"
+        print(f"alone_t{point}_{label}_ps = {value * 1e12:.3f}")
+        print(f"combined_t{point}_{label}_ps = {combined[point][0] * 1e12:.3f}")
+        print(f"phase_t{point}_ps = {phase_of(point) * 1e12:.2f}")
+    difference = max(abs(value - combined[point][0]) for point, value in zip(at, alone))
     print(f"alone_combined_max_diff_ps = {difference * 1e12:.3f}")
     if difference > COMPARE_BOUND:
         raise BenchError(f"a toggle alone and in the combined run differ by {difference * 1e12:.3f} ps")

@@ -481,8 +481,12 @@ def overlap_widths(t, first, second, level):
 # Reference spur
 # ----------------------------------------------------------------------------
 
-def spur_dbc(edges, f_ref, t_from, t_to):
-    """Single-sideband reference spur of a clock from its rising edges."""
+def spur_dbc(edges, f_ref, t_from, t_to, degree=1):
+    """Single-sideband reference spur of a clock from its rising edges.
+
+    The ideal clock is a polynomial fit of the edge times of the given
+    degree, 1 for a settled clock. A higher degree takes off a loop's slow
+    correction, which lies well below f_ref."""
     edges = _increasing(_array(edges, "clock edges", 2), "clock edges")
     if not t_from < t_to:
         raise MeasureError(f"empty window {t_from:g} to {t_to:g}")
@@ -505,10 +509,12 @@ def spur_dbc(edges, f_ref, t_from, t_to):
         raise MeasureError("clock edge missing or doubled in the spur window")
 
     # ideal clock fit
+    if degree not in (1, 2, 3):
+        raise MeasureError(f"the ideal clock's degree must be 1 to 3, not {degree}")
     index = np.arange(inside.size)
-    slope, offset = np.polyfit(index, inside, 1)
-    time_error = inside - (offset + slope * index)
-    phase = 2 * np.pi * time_error / slope
+    fit = np.polyfit(index, inside, degree)
+    time_error = inside - np.polyval(fit, index)
+    phase = 2 * np.pi * time_error / np.polyfit(index, inside, 1)[0]
 
     # f_ref component of the phase
     amplitude = 2 * np.abs(np.sum(phase * np.exp(-2j * np.pi * f_ref * inside))) / inside.size

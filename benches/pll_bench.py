@@ -23,7 +23,8 @@ import mismatch  # noqa: E402
 import model_fit  # noqa: E402
 import noise_budget  # noqa: E402
 import ring  # noqa: E402
-from bench_common import MAX_STEP, BenchError, Corner, children_cpu, render  # noqa: E402
+import settling  # noqa: E402
+from bench_common import MAX_STEP, BenchError, Corner, children_cpu, render, run_deck  # noqa: E402
 from model import loop as loop_model  # noqa: E402
 from model.loop import Loop, ModelError  # noqa: E402
 from model.step import locked_step_response, step_agreement, step_response  # noqa: E402
@@ -93,6 +94,29 @@ ALIGN_CYCLES     = 60
 # stalls at 4 ps (doc/notes/loop-logic-ff-step.md), so ff runs at 3 ps, and a
 # corner not listed runs at the 2 ps of the other decks.
 LOOP_MAX_STEP    = {"tt": "4p", "ss": "4p", "ff": "3p"}
+
+# The settling run's largest step. With d_osc following a moving vctrl the
+# run stopped on a time step too small at 10 and 20 ps at tt and at 8 ps at
+# ff, and 6 ps ran 350 ns at both (doc/notes/loop-split-form.md).
+MODEL_MAX_STEP   = "6p"
+
+# ----------------------------------------------------------------------------
+# Ten cycles on transistors
+# ----------------------------------------------------------------------------
+# The split form's transistor run starts at the settling run's vctrl with the
+# divider CYCLES_ERROR behind the reference, large against the static offset
+# and small against the PFD's range. The ring leaves reset at CYCLES_START,
+# after the pump's bias has come up from zero.
+CYCLES           = 10
+CYCLES_ERROR     = 50e-12
+CYCLES_STOP      = 120e-9
+CYCLES_START     = 44e-9
+ALIGN_MISS       = 15e-12
+RING_OFFSET      = 0.02
+GAIN_SPAN_MIN    = 0.3e-3
+GAIN_RATIOS      = (0.7, 1.3)
+CYCLE_VECTORS    = ("v(ref)", "v(div)", "v(clk_out)", "v(vctrl)", "v(up)", "v(dn)", "i(vdd)", "v(hold)",
+                    "v(pfd_rst)", "v(ring_reset)", "v(xpll.xlf.zero)")
 
 
 # ----------------------------------------------------------------------------
@@ -228,7 +252,7 @@ def lock_checks(data, level, times, errors):
     return figures
 
 
-def loop_figures(corner, data, release, t_step):
+def loop_figures(corner, data, release, t_step, power=True):
     """Lock figures over the last LOCK_CYCLES reference cycles before t_step.
 
     Returns the figures and the phase errors up to t_step. The static
@@ -244,7 +268,7 @@ def loop_figures(corner, data, release, t_step):
     figures["static_offset_ps"] = float(np.mean(errors[-LOCK_CYCLES:])) * 1e12
     out_edges = edges(data, "v(clk_out)", level)
     figures["spur_dbc"] = measure.spur_dbc(out_edges, F_REF, t_step - LOCK_WINDOW, t_step)
-    if not corner.stand_ins:
+    if power and not corner.stand_ins:
         figures["power_mw"] = measure.mean_power_mw(data["time"], data["i(vdd)"], corner.vdd,
                                                     t_step - LOCK_WINDOW, t_step)
     return figures, times, errors
@@ -499,13 +523,14 @@ def print_runs(runs, hint, voltages, curves):
 class LoopRun:
     """The loop deck in one ngspice session, stopped and stepped by the bench."""
 
-    def __init__(self, folder, vdd, t_max):
+    def __init__(self, folder, vdd, t_max, deck="loop.sp", saved=LOOP_VECTORS):
         self.folder = folder
         self.level = 0.5 * vdd
         self.t_max = t_max
-        self.session = SpiceSession("loop.sp", folder, "loop_ready")
+        self.saved = saved
+        self.session = SpiceSession(deck, folder, "loop_ready")
         self.time = 0.0
-        self.pulse = self.reference_pulse()
+        self.pulse = self.pulse_values("vref")
         self.reference = self.pulse[2]
 
     def __enter__(self):
@@ -516,16 +541,16 @@ class LoopRun:
             self.session.kill()
         return False
 
-    def reference_pulse(self):
-        """The reference source's pulse values, read at twelve digits."""
-        text = self.session.command("set numdgt=12", "print @vref[pulse]")
-        found = re.search(r"@vref\[pulse\]\s*=\s*\(([^)]*)\)", text)
+    def pulse_values(self, source):
+        """A pulse source's values, read at twelve digits."""
+        text = self.session.command("set numdgt=12", f"print @{source}[pulse]")
+        found = re.search(rf"@{source}\[pulse\]\s*=\s*\(([^)]*)\)", text)
         try:
             values = [float(value) for value in found.group(1).split()] if found else []
         except ValueError:
             values = []
         if len(values) != 7:
-            raise BenchError("the reference source's pulse could not be read from the loop deck")
+            raise BenchError(f"the pulse of {source} could not be read from the loop deck")
         return values
 
     def run_to(self, at, lock=False):
@@ -542,16 +567,30 @@ class LoopRun:
             raise BenchError(f"the loop run stopped at {self.time * 1e9:.3f} ns, short of {at * 1e9:.3f} ns")
         return data
 
+    def run_to_rise(self, name):
+        """Resumes to the next rise of the vector `name` through half the supply, and returns the vectors."""
+        self.session.command("delete all", f"stop when {name} < {self.level!r}", "resume",
+                             "delete all", f"stop when {name} > {self.level!r}", "resume")
+        data = self.vectors()
+        if float(data["time"][-1]) >= self.t_max:
+            raise BenchError(f"{name} did not rise before the deck's end")
+        self.time = float(data["time"][-1])
+        return data
+
     def vectors(self):
-        self.session.command("set filetype=binary", f"write loop.raw {' '.join(LOOP_VECTORS)}")
+        self.session.command("set filetype=binary", f"write loop.raw {' '.join(self.saved)}")
         return measure.read_raw(self.folder / "loop.raw")
+
+    def move_pulse(self, source, delay):
+        """Gives a pulse source a new delay from the present time on, and returns its values."""
+        pulse = self.pulse_values(source)
+        pulse[2] = delay
+        self.session.command(f"alter @{source}[pulse] = [ {' '.join(repr(value) for value in pulse)} ]")
+        return pulse
 
     def move_reference(self, delay):
         """Gives the reference source's pulse a new delay from the present time on."""
-        pulse = list(self.pulse)
-        pulse[2] = delay
-        self.session.command(f"alter @vref[pulse] = [ {' '.join(repr(value) for value in pulse)} ]")
-        self.pulse, self.reference = pulse, delay
+        self.pulse, self.reference = self.move_pulse("vref", delay), delay
 
     def low_phase_after(self, at):
         """The first middle of a reference low phase at or after `at`."""
@@ -658,7 +697,7 @@ def settle(run, level, locked, rate):
         at += STEP_CYCLES / F_REF
 
 
-def run_loop(corner, max_step=None):
+def run_loop(corner, max_step=None, form="split"):
     start, start_vctrl, pfd_reset = loop_start(corner)
     band, code = start.band, start.code
     voltages, frequencies = ring.tuning_curve(corner, band)
@@ -693,15 +732,45 @@ def run_loop(corner, max_step=None):
         "vctrl_node_rising_pf": node["node_rising_f"] * 1e12,
         "vctrl_node_falling_pf": node["node_falling_f"] * 1e12,
     })
+    parts = (voltages, frequencies, kvco, pump, filter_parts, node["node_f"], pfd_reset)
+
+    if form == "whole":
+        print("loop_form = whole: the settling run, the step and its response run on transistors alone")
+        closed_loop(corner, die, band, code, parts, loop_step(corner.name, max_step), "transistors")
+    else:
+        # the settling run around the behavioural ring, then ten cycles on transistors
+        states = settling.write_divider(corner.work / "divider_model")
+        cwire = model_fit.spice_number(model_fit.header_params(die.header).get("cwire", "0"))
+        ctune = node["node_f"] - filter_parts[2] - settling.route_load(die.top) * cwire
+        model = settling.model_corner(die, voltages, [f * 1e9 for f in frequencies], ctune, states)
+        print(f"loop_form = split: the settling run, the step and its response run with the ring, buffers, "
+              f"dividers and clock gate as the band's tuning curve and an ideal divide by {RATIO} (behavioural), "
+              f"the bias, PFD, pump and filter on transistors; ten reference cycles then run on transistors "
+              f"alone from the settled vctrl")
+        print_figures({"model_ctune_ff": ctune * 1e15})
+        settled = closed_loop(corner, model, band, code, parts, max_step or MODEL_MAX_STEP, "behavioural ring")
+        cycles_spur = run_cycles(corner, die, band, code, parts, settled, loop_step(corner.name, max_step))
+        print_figures({"spur_dbc": max(settled[3], cycles_spur)})
+        print("spur_dbc is the larger of settling_spur_dbc and cycles_spur_dbc.")
+    print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
+
+
+def closed_loop(corner, die, band, code, parts, max_step, label):
+    """The loop run under the logic to lock, settling steps, the phase step
+    and the model comparison. Returns the settled vctrl and integrating
+    node over the window before the step, and the run's length."""
+    voltages, frequencies, kvco, pump, filter_parts, node, pfd_reset = parts
+    transistors = label == "transistors"
+    vlock = ring.voltage_for(voltages, frequencies, F_TARGET / 1e9)
 
     # start near the lock point, and the first comparison aimed along the drift after the release
     level = 0.5 * corner.vdd
     rscale = model_fit.spice_number(model_fit.header_params(die.header).get("rscale", "1"))
-    preset = start_preset(vlock, corner.vdd, filter_parts, node["node_f"], rscale)
-    with open_loop_run(die, band, code, LOOP_STOP, loop_step(corner.name, max_step), preset) as run:
+    preset = start_preset(vlock, corner.vdd, filter_parts, node, rscale)
+    with open_loop_run(die, band, code, LOOP_STOP, max_step, preset) as run:
         data = run.vectors()
         shared, period, early, delay = release_alignment(data, level, run.reference, voltages, frequencies,
-                                                         filter_parts[1], node["node_f"])
+                                                         filter_parts[1], node)
         offset = RATIO / period - F_TARGET
         gain = align_gain(kvco, pump, filter_parts, pfd_reset, offset)
         lead = check_align(ALIGN_STEP + gain * (period - 1 / F_REF))
@@ -718,7 +787,15 @@ def run_loop(corner, max_step=None):
 
         # settling steps, then the phase step and its response
         data, release, t_step, steps, rate = settle(run, level, run.time, rate)
-        figures, times, errors = loop_figures(die, data, release, t_step)
+        figures, times, errors = loop_figures(die, data, release, t_step, power=transistors)
+        if not transistors:
+            ring_edges = settling.curve_edges(data["time"], data["v(vctrl)"], voltages,
+                                              [f * 1e9 for f in frequencies], t_step - LOCK_WINDOW - 1 / F_REF,
+                                              t_step)
+            del figures["spur_dbc"]
+            figures["settling_spur_dbc"] = measure.spur_dbc(ring_edges, F_REF, t_step - LOCK_WINDOW, t_step)
+        window = (data["time"] >= t_step - LOCK_WINDOW) & (data["time"] <= t_step)
+        settled = (float(np.mean(data["v(vctrl)"][window])), float(np.mean(data["v(xpll.xlf.zero)"][window])))
         run.move_reference(run.reference + PHASE_STEP)
         # One cycle more than the comparison takes, because the last divider
         # edge of a lagging loop can fall past a stop on the reference grid.
@@ -745,31 +822,185 @@ def run_loop(corner, max_step=None):
               "phase step.")
 
     # first comparisons after the release
-    pulse_start, pulse_end, net_width, change, kept = pump_pulse(data, level, release, filter_parts[0],
-                                                                 node["node_f"])
-    _, _, next_width, _, next_kept = pump_pulse(data, level, pulse_end, filter_parts[0], node["node_f"])
+    pulse_start, pulse_end, net_width, change, kept = pump_pulse(data, level, release, filter_parts[0], node)
+    _, _, next_width, _, next_kept = pump_pulse(data, level, pulse_end, filter_parts[0], node)
     icp = 0.5 * (pump[0] + pump[1])
     inside = (data["time"] >= pulse_start) & (data["time"] <= pulse_end)
     print_figures({
         "first_pulse_ns": pulse_start * 1e9, "first_pulse_net_ps": net_width * 1e12,
         "first_pulse_vctrl_mv": change * 1e3, "first_pulse_kept_mv": kept * 1e3,
-        "first_pulse_ideal_mv": icp * net_width / node["node_f"] * 1e3,
+        "first_pulse_ideal_mv": icp * net_width / node * 1e3,
         "first_pulse_hold_v": float(np.max(data["v(hold)"][inside])),
         "second_pulse_net_ps": next_width * 1e12, "second_pulse_kept_mv": next_kept * 1e3,
     })
 
     # model
     before = errors[-LOCK_CYCLES:]
-    print_figures(model_figures(kvco, pump, filter_parts, node["node_f"], pfd_reset, before, after_times,
-                                after_errors))
+    print_figures(model_figures(kvco, pump, filter_parts, node, pfd_reset, before, after_times, after_errors))
     write_response(corner, after_times, after_errors - np.mean(before),
-                   model_response(kvco, pump, filter_parts, node["node_f"], pfd_reset, after_times.size))
-    print(f"The model figures compare the loop model, built from this bench's ring, pump, filter and vctrl node "
-          f"runs, with the transistor schematic's response to the reference's {PHASE_STEP * 1e12:.0f} ps step, "
-          f"less its mean error over the {LOCK_CYCLES} reference cycles before the step.")
+                   model_response(kvco, pump, filter_parts, node, pfd_reset, after_times.size))
+    if not transistors:
+        print("settling_spur_dbc comes from the edges of a ring that follows the band's tuning curve at the "
+              "settling run's vctrl, integrated on a 0.5 ps grid over the 20 reference cycles before the step.")
+    print(f"lock_error_ps, static_offset_ps and the model figures come from the settling run "
+          f"({label}); the model, built from this bench's ring, pump, filter and vctrl node runs, is compared "
+          f"with that run's response to the reference's {PHASE_STEP * 1e12:.0f} ps step, less its mean error "
+          f"over the {LOCK_CYCLES} reference cycles before the step.")
     print_figures({"loop_cpu_s_per_ns": run_cpu / (t_end * 1e9), "loop_run_cpu_min": run_cpu / 60})
-    print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
     check_first_pulse(data, level, pulse_start, pulse_end, net_width, kept, pfd_reset)
+    return settled + (t_end, figures.get("settling_spur_dbc"))
+
+
+def cycles_misses(counts, errors, kvco, change):
+    """Misses of the cycles run: a divider period that does not hold RATIO
+    clock periods, a first error more than ALIGN_MISS from CYCLES_ERROR, a
+    change of vctrl whose frequency step does not correct the first error
+    on a ring of gain kvco (Hz/V), and a phase error that did not move
+    towards zero."""
+    counts, errors = np.asarray(counts), np.asarray(errors, dtype=float)
+    if errors.size < 2 or counts.size < 1:
+        return [f"{errors.size} phase errors and {counts.size} divider periods, too few to judge"]
+    misses = []
+    wrong = counts[counts != RATIO]
+    if counts.size < errors.size - 1 or wrong.size:
+        misses.append(f"{wrong.size} of {counts.size} divider periods hold {sorted(set(wrong.tolist()))} clock "
+                      f"periods instead of {RATIO}")
+    if not abs(errors[0] - CYCLES_ERROR) < ALIGN_MISS:
+        misses.append(f"the first error is {errors[0] * 1e12:.1f} ps, not the {CYCLES_ERROR * 1e12:.0f} ps aimed at")
+    if not errors[0] * kvco * change > 0:
+        misses.append(f"vctrl moved {change * 1e3:.3f} mV, which does not correct a {errors[0] * 1e12:.1f} ps "
+                      f"error on a ring of {kvco / 1e9:.3f} GHz/V")
+    if not (errors[-1] - errors[0]) * errors[0] < 0:
+        misses.append(f"the phase error went from {errors[0] * 1e12:.1f} to {errors[-1] * 1e12:.1f} ps")
+    return misses
+
+
+def period_gain(time, vctrl, divider):
+    """Slope of each divider period's ring frequency against its mean vctrl,
+    in Hz/V, and the span of those means in V."""
+    divider = np.asarray(divider, dtype=float)
+    if divider.size < 4:
+        raise BenchError(f"{divider.size} divider edges, the ring's gain needs 4 or more")
+    means, rates = [], []
+    for start, end in zip(divider[:-1], divider[1:]):
+        inside = (time > start) & (time < end)
+        points = np.concatenate([[start], time[inside], [end]])
+        values = np.interp(points, time, vctrl)
+        means.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))) / (end - start))
+        rates.append(RATIO / (end - start))
+    means, rates = np.array(means), np.array(rates)
+    span = float(np.ptp(means))
+    if not span > 0:
+        raise BenchError("vctrl held still over the divider periods, the ring's gain cannot be read")
+    return float(np.polyfit(means, rates, 1)[0]), span
+
+
+def cycles_ring_misses(offset, ratio, span):
+    """Misses of the transistor ring in the cycles run: a frequency more than
+    RING_OFFSET off the band's curve, too little movement of vctrl to
+    read its gain, and a gain outside GAIN_RATIOS of the curve's."""
+    misses = []
+    if not abs(offset) <= RING_OFFSET:
+        misses.append(f"the ring runs {offset * 100:.2f}% off the band's curve, over "
+                      f"{RING_OFFSET * 100:.0f}%")
+    if not span >= GAIN_SPAN_MIN:
+        misses.append(f"vctrl spans {span * 1e3:.3f} mV over the divider periods, under "
+                      f"{GAIN_SPAN_MIN * 1e3:.1f} mV, too little to read the ring's gain")
+    elif not GAIN_RATIOS[0] <= ratio <= GAIN_RATIOS[1]:
+        misses.append(f"the ring's gain in the loop is {ratio:.2f} times the band curve's")
+    return misses
+
+
+def run_cycles(corner, die, band, code, parts, settled, max_step):
+    """CYCLES reference cycles of the transistor loop from the settled vctrl.
+
+    The ring leaves reset at CYCLES_START, once the pump's bias has come up,
+    with vctrl at the settling run's value. Its first divider period gives
+    the ring's frequency, the reference is set CYCLES_ERROR ahead of the
+    divider edge that follows, and hold falls half a reference period
+    before the PFD leaves reset, a quarter period before that edge. Raises unless every
+    divider period holds RATIO clock periods, the first error is the one
+    aimed at within ALIGN_MISS, and vctrl and the phase error both move the
+    way that corrects the error."""
+    voltages, frequencies, kvco, _, filter_parts, node, pfd_reset = parts
+    vstart, zstart, settle_ns, _ = settled
+    level = 0.5 * corner.vdd
+    folder = die.folder("cycles")
+    params = {"tstop": f"{CYCLES_STOP * 1e12:.2f}p", "tmax": max_step, "vstart": f"{vstart:.5f}",
+              "zstart": f"{zstart:.5f}", "ring_start": f"{CYCLES_START * 1e12:.0f}p"}
+    for prefix, value in (("b", band), ("t", code), ("l", RATIO // 2)):
+        bits = blockdecks.bits_of(value)
+        names = (4, 3, 2, 1, 0) if prefix != "l" else (3, 2, 1, 0)
+        params |= {f"{prefix}{bit}": level_bit for bit, level_bit in zip(names, bits[-len(names):])}
+    (folder / "loop_cycles.sp").write_text(render("loop_cycles.sp", params))
+
+    with LoopRun(folder, corner.vdd, CYCLES_STOP, deck="loop_cycles.sp", saved=CYCLE_VECTORS) as run:
+        data = run.vectors()
+        early = float(edges(data, "v(div)", level)[-1])
+        data = run.run_to_rise("v(div)")
+        t = data["time"]
+        second = float(edges(data, "v(div)", level)[-1])
+        period = second - early
+        held = blockdecks.ring_mean(t, data["v(vctrl)"], second - 0.6 / F_TARGET, 1 / F_TARGET)
+        offset = RATIO / period / (float(np.interp(held, voltages, frequencies)) * 1e9) - 1
+        references = edges(data, "v(ref)", level)
+        if not references.size:
+            raise BenchError("no reference edge in the cycles run before the alignment")
+        delay = float(references[0]) - run.reference
+        target = second + period
+        if target - CYCLES_ERROR - delay < second + 0.5 / F_REF:
+            target += period
+        run.move_reference(target - CYCLES_ERROR - delay)
+        release = target - 0.25 * period
+        run.move_pulse("vhold", release - 0.5 / F_REF)
+        run.move_pulse("vprst", release)
+        data = run.run_to(target + (CYCLES + 0.5) / F_REF)
+        run_cpu = run.cpu()
+        run.close()
+
+    t = data["time"]
+    reference = edges(data, "v(ref)", level)
+    reference = reference[reference > release]
+    # The divider lags, so the edge before the release is kept for the first reference edge's pairing.
+    divider = edges(data, "v(div)", level)
+    divider = divider[divider > early - 0.5 / F_REF]
+    times, errors = measure.phase_errors(reference, divider)
+    if times.size < CYCLES:
+        raise BenchError(f"{times.size} phase errors in the cycles run, the checks need {CYCLES}")
+    times, errors = times[:CYCLES], errors[:CYCLES]
+    window = divider[(divider >= times[0] - 0.5 / F_REF) & (divider <= times[-1] + 0.5 / F_REF)]
+    counts = measure.edges_per_period(window, edges(data, "v(clk_out)", level))
+    first = blockdecks.ring_mean(t, data["v(vctrl)"], times[0] - 0.6 / F_TARGET, 1 / F_TARGET)
+    last = blockdecks.ring_mean(t, data["v(vctrl)"], times[-1] - 0.6 / F_TARGET, 1 / F_TARGET)
+    power = measure.mean_power_mw(t, data["i(vdd)"], corner.vdd, times[0], times[-1])
+    pulse_start, pulse_end, net_width, _, kept = pump_pulse(data, level, release, filter_parts[0], node)
+    gain, span = period_gain(t, data["v(vctrl)"], window)
+    spur = measure.spur_dbc(edges(data, "v(clk_out)", level), F_REF, times[1], times[-1], degree=3)
+    print_figures({
+        "cycles_ring_offset_pct": offset * 100, "cycles_kvco_ghz_per_v": gain / 1e9,
+        "cycles_kvco_ratio": gain / kvco, "cycles_vctrl_span_mv": span * 1e3, "cycles_spur_dbc": spur,
+        "cycles_first_pulse_net_ps": net_width * 1e12, "cycles_first_pulse_kept_mv": kept * 1e3,
+        "cycles_first_error_ps": errors[0] * 1e12, "cycles_last_error_ps": errors[-1] * 1e12,
+        "cycles_vctrl_change_mv": (last - first) * 1e3, "cycles_divider_periods": counts.size,
+        "cycles_wrong_counts": int(np.count_nonzero(counts != RATIO)),
+        "power_mw": power,
+        "cycles_cpu_s_per_ns": run_cpu / (float(t[-1]) * 1e9), "cycles_run_cpu_min": run_cpu / 60,
+        "whole_run_projection_min": run_cpu / float(t[-1]) * settle_ns / 60,
+    })
+    print(f"power_mw and the cycles figures come from {CYCLES} reference cycles of the whole loop on transistors, "
+          f"started at the settling run's vctrl {vstart:.4f} V with the divider {CYCLES_ERROR * 1e12:.0f} ps behind "
+          "the reference. cycles_ring_offset_pct is the ring's frequency in the divider period before the PFD "
+          "leaves reset against the band's curve, and cycles_kvco_ghz_per_v the slope of each divider period's "
+          "frequency against its mean vctrl. cycles_spur_dbc is read over cycles 2 to 10 against a cubic fit of "
+          "the edges, which takes off the loop's correction. whole_run_projection_min is that run's CPU time per "
+          "simulated ns times the length of the settling run.")
+
+    misses = cycles_misses(counts, errors, kvco, last - first)
+    misses += cycles_ring_misses(offset, gain / kvco, span)
+    if misses:
+        raise BenchError("the cycles run: " + "; ".join(misses))
+    check_first_pulse(data, level, pulse_start, pulse_end, net_width, kept, pfd_reset)
+    return spur
 
 
 def model_response(kvco, pump, filter_parts, node, reset, cycles, step=-PHASE_STEP):
@@ -941,6 +1172,8 @@ def main(argv=None):
     parser.add_argument("--stop-ns", type=float)
     parser.add_argument("--max-step", help="loop deck's largest time step, for step-size studies")
     parser.add_argument("--refit", action="store_true", help="blocks run that makes model/params_typical.json")
+    parser.add_argument("--form", choices=["split", "whole"], default="split",
+                        help="loop run as the settling run and ten transistor cycles, or whole on transistors")
     args = parser.parse_args(argv)
     try:
         corner = Corner(args, TRIM_CELLS, TRIM_TOPS) if args.mode == "trim" else Corner(args)
@@ -953,7 +1186,7 @@ def main(argv=None):
         elif args.mode == "timing":
             run_timing(corner, (args.stop_ns or TIMING_STOP * 1e9) * 1e-9, max_step=args.max_step)
         else:
-            run_loop(corner, max_step=args.max_step)
+            run_loop(corner, max_step=args.max_step, form=args.form)
     except (BenchError, measure.MeasureError, ModelError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,6 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from functools import partial
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -20,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import ring  # noqa: E402
 import rundir  # noqa: E402
-from bench_common import WORKERS, BenchError, Corner, band_params, children_cpu, render, set_header  # noqa: E402
+from bench_common import WORKERS, BenchError, Corner, band_params, children_cpu, render  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 NODES = ["ph0p", "ph0n", "ph1p", "ph1n", "ph2p", "ph2n", "ph3p", "ph3n"]
@@ -106,13 +105,16 @@ CAP_FALLBACK = "sparse"
 # the two signs differ by 0.8%. Two cycles after a step the frequency lies
 # within 0.15% of the step's move of its value four cycles later, and three
 # cycles of crossings fit a grid within 1.2 fs
-# (doc/notes/noise-sensitivity-runs.md).
+# (doc/notes/noise-sensitivity-runs.md). The three supplies step together
+# in the same run, after vbn and vctrl (doc/notes/blocks-bench-cost-cuts.md).
 STEP_SIZES = {"vbn": 1e-3, "vctrl": 5e-3, "vdd": 1e-3}
 STEP_SETTLE = 2.0
 STEP_CYCLES = 3.0
 STEP_RAMP = 10e-12
 STEP_LINEARITY = 0.05
-STEPPED = [("base", 0, 0), ("vbn+", 1, 0), ("vbn-", -1, 0), ("vctrl+", 0, 1), ("vctrl-", 0, -1)]
+STEPPED = [("base", 0, 0, 0), ("vbn+", 1, 0, 0), ("vbn-", -1, 0, 0), ("vctrl+", 0, 1, 0), ("vctrl-", 0, -1, 0),
+           ("vdd+", 0, 0, 1), ("vdd-", 0, 0, -1)]
+SUPPLIES = [("Vddv", "vddv"), ("Vddb", "vddb"), ("Vddl", "vddl")]
 
 # At ss, 0.665 V and -40 C the crossings of a settled ring scatter 3 to 4 fs
 # about their grid at 150 steps a cycle and below 1.2 fs at 300, from two to
@@ -164,6 +166,7 @@ class Window:
     start: float
     read_from: float
     end: float
+    supply: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -575,8 +578,9 @@ def run_folder(corner, work, name, header=None):
     return folder
 
 
-def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, header=None):
-    """Runs ring_isf.sp with the stimulus text and returns its vectors.
+def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, header=None, supplies=None):
+    """Runs ring_isf.sp with the stimulus text and returns its vectors. The
+    supplies text defaults to the three supplies at the header's vdd.
 
     The control block hands the times to ngspice with six digits, so they
     are rounded up to six digits here, and the end check uses the same."""
@@ -586,8 +590,13 @@ def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, 
                                   "t_start": f"{t_start:.5e}", "t_max": f"{t_max:.5e}"}
     (folder / ISF_DECK).write_text(render(ISF_DECK, params))
     (folder / "stimulus.spice").write_text(stimulus + "\n")
+    (folder / "supplies.spice").write_text((supplies or fixed_supplies()) + "\n")
     measure.run_ngspice(ISF_DECK, folder, t_stop=t_stop, outputs=["ring.dat"])
     return measure.read_wrdata(folder / "ring.dat")
+
+
+def fixed_supplies():
+    return "\n".join(f"{name:<7} {node:<6} 0      {{vdd}}" for name, node in SUPPLIES)
 
 
 def six_digits_up(value):
@@ -708,13 +717,23 @@ def step_windows(vbn, vctrl, period, first, settle=STEP_SETTLE):
     because the ring has held its levels since the start."""
     windows = []
     start = first
-    for label, vbn_sign, vctrl_sign in STEPPED:
+    for label, vbn_sign, vctrl_sign, supply_sign in STEPPED:
         read_from = start + (settle * period if windows else 0.0)
         end = read_from + STEP_CYCLES * period
         windows.append(Window(label, vbn + vbn_sign * STEP_SIZES["vbn"], vctrl + vctrl_sign * STEP_SIZES["vctrl"],
-                              start, read_from, end))
+                              start, read_from, end, supply_sign * STEP_SIZES["vdd"]))
         start = end
     return windows
+
+
+def step_pairs(windows, levels, t_stop):
+    """PWL (time, level) pairs that hold each window's level from its start,
+    with a STEP_RAMP ramp from the level before."""
+    pairs = [(0.0, levels[0])]
+    for window, before, level in zip(windows[1:], levels[:-1], levels[1:]):
+        pairs += [(window.start, before), (window.start + STEP_RAMP, level)]
+    pairs.append((t_stop, levels[-1]))
+    return pairs
 
 
 def held_text(windows, t_stop):
@@ -722,11 +741,20 @@ def held_text(windows, t_stop):
     own source sits behind a resistor, so the two sources do not clash."""
     parts = []
     for name, node in (("Vhvbn", "vbn"), ("Vhvctrl", "vctrl")):
-        levels = [getattr(window, node) for window in windows]
-        pairs = [(0.0, levels[0])]
-        for window, before, level in zip(windows[1:], levels[:-1], levels[1:]):
-            pairs += [(window.start, before), (window.start + STEP_RAMP, level)]
-        pairs.append((t_stop, levels[-1]))
+        pairs = step_pairs(windows, [getattr(window, node) for window in windows], t_stop)
+        lines = [f"{name} {node} 0 PWL("]
+        lines += [f"+ {time * 1e9:.7f}n {value:.7f}" for time, value in pairs]
+        parts.append("\n".join(lines + ["+ )"]))
+    return "\n".join(parts)
+
+
+def supply_text(windows, vdd, t_stop):
+    """The three supplies of ring_isf.sp at vdd plus each window's supply
+    step. The band and reset inputs stay at the header's vdd, which leaves
+    their inverters' outputs at the rails."""
+    pairs = step_pairs(windows, [vdd + window.supply for window in windows], t_stop)
+    parts = []
+    for name, node in SUPPLIES:
         lines = [f"{name} {node} 0 PWL("]
         lines += [f"+ {time * 1e9:.7f}n {value:.7f}" for time, value in pairs]
         parts.append("\n".join(lines + ["+ )"]))
@@ -794,47 +822,23 @@ def step_sensitivity(f_base, f_up, f_down, step, what, limit=STEP_LINEARITY):
     return 0.5 * (up + down), linearity
 
 
-def supply_header(header, vdd):
-    """The corner's header with every supply of the deck at vdd."""
-    return set_header(header, vdd=f"{vdd:.6g}")
-
-
 def measure_sensitivities(corner, work, band, vctrl, period, vbn):
     """Frequency against vbn, vctrl and the supply at the held levels.
 
-    vbn and vctrl are stepped in one run. Every supply of ring_isf.sp comes
-    from the header's vdd, so the supply takes a run at each sign, with vbn
-    and vctrl held."""
+    vbn, vctrl and the three supplies are stepped in one run, the supplies
+    last and with vbn and vctrl held at their base levels."""
     vbn = round(vbn, 6)
-
-    def folder(name, number):
-        return name if number == 1 else f"{name}_try{number}"
 
     def stepped(settle, steps, number):
         windows = step_windows(vbn, vctrl, period, LEAD_FROM, settle)
         t_stop = windows[-1].end
-        data = ring_run(corner, work, folder("ring_steps", number), band, vctrl, t_stop, SAVE_FROM,
-                        max_step(period, steps), held_text(windows, t_stop))
+        name = "ring_steps" if number == 1 else f"ring_steps_try{number}"
+        data = ring_run(corner, work, name, band, vctrl, t_stop, SAVE_FROM, max_step(period, steps),
+                        held_text(windows, t_stop), supplies=supply_text(windows, corner.vdd, t_stop))
         times, kinds = crossing_record(data)
         return {window.label: window_frequency(times, kinds, period, window) for window in windows}
 
-    # The supply runs have no step, so a retry only halves their time step.
-    def supply(sign, name, settle, steps, number):
-        window = Window(f"vdd{name}", vbn, vctrl, 0.0, LEAD_FROM, LEAD_FROM + STEP_CYCLES * period)
-        header = supply_header(corner.header, corner.vdd + sign * STEP_SIZES["vdd"])
-        data = ring_run(corner, work, folder(f"ring_supply{name}", number), band, vctrl, window.end, SAVE_FROM,
-                        max_step(period, steps), held_text([window], window.end), header)
-        times, kinds = crossing_record(data)
-        return {window.label: window_frequency(times, kinds, period, window)}
-
-    frequencies, settling = {}, {}
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {"steps": pool.submit(settled_run, stepped, STEP_SETTLE)}
-        for sign, name in ((1, "+"), (-1, "-")):
-            jobs[f"vdd{name}"] = pool.submit(settled_run, partial(supply, sign, name), 0.0)
-        for label, job in jobs.items():
-            found, settling[label] = job.result()
-            frequencies.update(found)
+    frequencies, settling = settled_run(stepped, STEP_SETTLE)
 
     # At ff the ring's frequency peaks about 5 mV above the nominal supply,
     # so the supply's two signs differ by a third there, and the supply,
@@ -849,13 +853,9 @@ def measure_sensitivities(corner, work, band, vctrl, period, vbn):
 
 
 def settling_text(settling):
-    """How long the stepped run settled and how many runs each part took."""
-    steps = settling["steps"]
-    supply = [settling[label] for label in ("vdd+", "vdd-")]
-    return (f"stepped run read {steps.settle:g} cycles after each step at {steps.steps} steps a cycle "
-            f"in run {steps.runs} of up to {STEP_TRIES}, supply runs at "
-            + " and ".join(f"{part.steps}" for part in supply)
-            + f" steps a cycle in {sum(part.runs for part in supply)} runs")
+    """How long the stepped run settled and how many runs it took."""
+    return (f"stepped run of vbn, vctrl and the supplies read {settling.settle:g} cycles after each step at "
+            f"{settling.steps} steps a cycle in run {settling.runs} of up to {STEP_TRIES}")
 
 
 def sensitivity_line(steps):

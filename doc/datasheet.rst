@@ -576,48 +576,90 @@ run of commit dd5b40d, schematic).
 6.3 Loop under the logic
 ------------------------
 
-The loop bench runs the whole transistor loop under the real logic of
-``rtl/``, built with Verilator through ngspice's vlnggen in the bench's run
-folder and run inside the deck as one d_cosim instance. Its inputs pass
-adc_bridge models with 1 ps delays, and each output reaches the top through
-one bench inverter on the bench supply, so power is read from the analog
-supply alone. The bench drives ngspice in pipe mode (``benches/spice_pipe.py``)
-and reads each batch of commands to its echoed marker, so it can stop the
-run, judge it and go on without starting again from zero.
+The loop bench in CI runs the two-run form of the specification at every
+corner, because the whole transistor loop took 48.8, 45.3 and 58.1 CPU
+minutes at tt, ss and ff in the sign-off run of commit 1d36c7b, over the 30
+minutes that one loop run may take. The form is a parameter of the bench,
+and ``make loop FORM=whole`` runs the whole transistor loop outside CI as
+described at the end of this section.
 
-The band and trim code are the start that the logic's band search, pump
-trim and band move reach at N = 16 on the bench's own ring runs near the
-band of ``rtl/ring_tables``. At that code and near the band's 4.0 GHz point
-the bench takes the worst of pump mismatch seeds 1 to 10 on cp and pfd. A
-block deck of the pump, the filter and the running ring at the lock point
-(``benches/decks/vctrl_node.sp``) gives the capacitance on vctrl from a
-charge step of each sign, and the same value goes to the model. The
-filter's integrating node starts at a preset against the pull of
-force_mid, so that vctrl lies near the lock point when the logic releases
-the pump, and the reference is moved so that the first comparison starts
-about 20 ps plus a number of cycles of the ring's drift from zero. hold
-falls before the PFD leaves reset, and the bench checks that hold is low
-through the first pump pulse after the release and that a first pulse wider
-than the reset pulse moves vctrl with the pump's sign.
+Both runs start from the same block runs. The band and trim code are the
+start that the logic's band search, pump trim and band move reach at N = 16
+on the bench's own ring runs near the band of ``rtl/ring_tables``. At that
+code and near the band's 4.0 GHz point the bench takes the worst of pump
+mismatch seeds 1 to 10 on cp and pfd. A block deck of the pump, the filter
+and the running ring at the lock point (``benches/decks/vctrl_node.sp``)
+gives the capacitance on vctrl from a charge step of each sign, and the
+same value goes to the model.
+
+The settling run is the loop deck under the real logic of ``rtl/``, built
+with Verilator through ngspice's vlnggen and run as one d_cosim instance,
+with the bias, PFD, pump and filter on transistors and every wire load of
+the top on the nets that remain. The ring, its buffers, the prescaler, the
+counter and the clock gate are one behavioural block
+(``benches/decks/ring_model.sp``, built by ``benches/settling.py``). Its
+oscillator is a d_osc whose frequency is the band's tuning curve from the
+bench's own ring run at the corner, and it restarts on a whole cycle when
+ring_reset falls. The prescaler and counter are a d_state table that
+divides by twice the load at the logic's load pins, and the clock gate
+passes the oscillator while gate_en is high. A capacitor on vctrl carries
+the node capacitance of the block deck less the filter's C2 and the route,
+so the pump's own output capacitance is counted twice (14.5 fF of 919 fF at
+tt). The bench drives ngspice in pipe mode (``benches/spice_pipe.py``), so
+it can stop the run, judge it and go on. The filter's integrating node
+starts at a preset against the pull of force_mid, and the reference is
+moved so that the first comparison starts about 20 ps plus a number of
+cycles of the ring's drift from zero. The bench checks that hold is low
+through the first pump pulse after the release and that a first pulse
+wider than the reset pulse moves vctrl with the pump's sign.
 
 The logic is built with a bias wait of 3 reference cycles, a PRESET settle
 of 4 cycles and a lock count of 24 clean cycles, in place of the product's
-3072, 64 and 256, because 256 clean cycles and the step would take over a
-microsecond of transistor time. Once the output gate has been open for 3
-cycles, the bench checks the last 20 reference cycles every 20 cycles:
-exactly 16 clk_out periods in every divider period, a phase-error slope
-that cannot carry the error out of the 20 ps band within 200 cycles, and
-vctrl within 3 mV. The run goes on by at most three such steps. Lock error,
-static offset, spur and power are read over the 20 cycles before the step.
-The reference is then moved 100 ps late in its low phase, and the run goes
-on for 19 reference cycles. model_error_pct compares the first 18 errors
-after the step, less the mean error of the 20 cycles before it, with the
-model's response to the same step from lock. It is the larger of the rms
-difference up to the model's first zero crossing and the difference of the
-times to half the step, both as a share of the step (``model/step.py``).
-The largest time step is 4 ps at tt and ss and 3 ps at ff.
+3072, 64 and 256. Once the output gate has been open for 3 cycles, the
+bench checks the last 20 reference cycles every 20 cycles: exactly 16
+clk_out periods in every divider period, a phase-error slope that cannot
+carry the error out of the 20 ps band within 200 cycles, and vctrl within
+3 mV. The run goes on by at most three such steps. Lock error and static
+offset are read over the 20 cycles before the step. The reference is then
+moved 100 ps late in its low phase, and the run goes on for 19 reference
+cycles. model_error_pct compares the first 18 errors after the step, less
+the mean error of the 20 cycles before it, with the model's response to
+the same step from lock. It is the larger of the rms difference up to the
+model's first zero crossing and the difference of the times to half the
+step, both as a share of the step (``model/step.py``). The largest time
+step is 6 ps. At 8 ps the run stopped at ff with a time step too small, as
+it did at tt with 10 and 20 ps, once d_osc followed a moving vctrl. The
+spur of this run (settling_spur_dbc) is read from the edges of a ring that
+follows the curve at the run's vctrl, integrated on a 0.5 ps grid, because
+d_osc places its edges on the simulator's time points.
 
-The figures of the loop bench in the sign-off run of commit deecba7 in CI
+The second run holds the whole top on transistors for ten reference cycles
+(``benches/decks/loop_cycles.sp``), with the band, trim and load codes
+held by sources, vctrl and the filter's integrating node at the settling
+run's means before the step, and vbn at its operating point. The pump's
+bias takes about 40 ns to come up from zero and an operating point of the
+whole top does not converge, so the ring stays in reset and the pump on
+hold until 44 ns. The ring's first divider period gives its frequency
+against the band's curve (at most 2% apart), the reference is set 50 ps
+ahead of the divider edge that follows, and hold and then the PFD's reset
+fall before it. The run fails unless every divider period holds exactly 16
+clk_out periods, the first error lies within 15 ps of the 50 ps aimed at,
+the change of vctrl over the ten cycles corrects the error on the curve's
+gain, the error moves towards zero, and the slope of each divider period's
+frequency against its mean vctrl lies within 0.7 to 1.3 times the curve's
+gain. power_mw is read over the ten cycles, and cycles_spur_dbc over cycles
+2 to 10 against a cubic fit of the clk_out edges, which takes off the
+loop's correction. spur_dbc is the larger of the two spur figures. The
+largest time step is 4 ps at tt and ss and 3 ps at ff.
+
+The split form's figures at each corner are those of sections 6.1 and 6.2.
+
+The whole form runs the same deck with the transistor ring, buffers,
+dividers and clock gate in place of the behavioural block, to the same
+settling checks and step, at 4 ps (3 ps at ff), and reads spur and power
+over the 20 cycles before the step.
+
+The figures of the whole form in the sign-off run of commit deecba7 in CI
 (schematic, worst pump seed) are listed in the table below, with the ss run
 of commit 68ef4d3 made alone with ``make loop CORNER=ss``, because the ss
 run in CI found 17 of the 18 phase errors that its comparison takes (the

@@ -1000,3 +1000,99 @@ Each row names the test or run that covers its fix.
      - Tables made again from the run of commit 1d36c7b (1.26 µs).
        Section 4.3 states the restart.
      - ``make logic``, relock_us of the blocks bench.
+
+11 Review of the split loop run
+===============================
+
+The loop bench of CI now runs the two-run form of the specification at
+every corner, because the whole transistor loop took 45 to 58 CPU minutes a
+corner on the machine of the sign-off run of commit 1d36c7b. The changed
+plan was given, with the specification alone, to a reviewer who had no part
+in it. The findings are listed in the table below, each with what the bench
+now does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 78
+     - The settling run reads lock_error and static_offset_ps with a
+       behavioural ring and ideal divider edges. At tt it gave -1.25 ps of
+       static offset where the whole transistor loop of commit deecba7 gave
+       -8.22 ps, so about 7 ps that the transistors showed is not in the
+       figure held to the 20 ps row, and at ss the whole loop stood at
+       19.68 ps.
+     - High
+     - None in CI. The whole form stays as ``make loop FORM=whole`` and
+       datasheet section 6.3 gives its figures beside the split form's.
+       The gap is not traced. The bias's vbn still settling in the whole
+       run (doc/notes/loop-tt-static-offset.md) and the ideal divider
+       edges are the suspects.
+     - Pending as loop_split_offset.
+   * - 79
+     - The checks of the ten transistor cycles looked at vctrl and the
+       curve alone, so a top whose ring did not follow vctrl (its tuning
+       input on the wrong node) passed them.
+     - High
+     - The cycles run measures the ring's frequency over one divider
+       period before the PFD leaves reset (at most 2% off the band's
+       curve) and the slope of each divider period's frequency against its
+       mean vctrl, which must lie within 0.7 to 1.3 times the curve's gain.
+     - tests/test_split_loop.py (gain, offset and span cases) and the loop
+       bench at every corner (cycles_kvco_ratio, cycles_ring_offset_pct).
+   * - 80
+     - model_error_pct ends at the model's first zero crossing, so a
+       transistor loop with a phase margin near 38 deg and the model's
+       half time scores about 11% and passes the 20% row.
+     - High
+     - None. The window is the plan's and applies to the whole form as
+       well. The phase margin row is held on the model and the trim bench.
+     - Pending as review_step_window.
+   * - 81
+     - In the settling run the model is compared with a ring that follows
+       the static curve at once, so a lag between vctrl and the transistor
+       ring's frequency cannot show in model_error_pct.
+     - High
+     - In part. The ring's gain in the loop is read on transistors in the
+       cycles run (row 79). A lag of the tuning path is not measured.
+     - Pending as review_ring_lag.
+   * - 82
+     - The plan took an 8 ps step for the settling run that had not been
+       run. At 8 ps the ff run stopped with a time step too small at
+       107 ns, as 10 and 20 ps did at tt.
+     - High
+     - The settling run takes 6 ps, which ran 350 ns at tt and ff in plain
+       runs of the deck and completed the bench at tt and ff. At tt it gave
+       lock_error 1.29 ps and model_error_pct 7.86 against 0.81 ps and 7.48
+       at 4 ps.
+     - Loop bench at every corner in CI.
+   * - 83
+     - spur_dbc from the curve at the settling run's vctrl leaves out
+       modulation that does not pass through vctrl, such as ripple on vbn.
+     - High
+     - spur_dbc is the larger of the settling run's figure and
+       cycles_spur_dbc, read from the transistor clk_out edges of cycles 2
+       to 10 against a cubic fit that takes off the loop's correction.
+     - tests/test_measure.py (spur under a slow correction) and the loop
+       bench.
+   * - 84
+     - The ten cycles were aimed from the curve's period, with no margin
+       for the transistor ring's offset from the curve, and started with
+       the pump's bias not yet up.
+     - Medium
+     - The ring leaves reset at 44 ns, once the pump's bias has come up
+       (about 40 ns from zero), its first divider period sets the aim, and
+       hold and the PFD's reset fall after the alignment. The start error
+       must land within 15 ps of the 50 ps aimed at.
+     - Loop bench (cycles_first_error_ps).
+   * - 85
+     - The behavioural divider drives div into the PFD with 20 ps edges at
+       every corner, not with the counter's own edge and delay.
+     - Medium
+     - None. It is one of the suspects of row 78.
+     - Pending as loop_split_offset.

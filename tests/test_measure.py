@@ -475,6 +475,18 @@ def test_spur_of_modulated_clock():
     assert doubled - spur == pytest.approx(20 * math.log10(2), abs=0.02)
 
 
+def test_spur_under_a_slow_correction_needs_a_higher_degree():
+    amplitude_time = 1e-12
+    expected = 20 * math.log10(2 * np.pi * amplitude_time / CLOCK_PERIOD / 2)
+    edges = clock_edges(400, time_amplitude=amplitude_time)
+    bent = edges + 200e-12 * np.exp(-edges / 12e-9)
+    assert spur_dbc(bent, 250e6, 10e-9, 42e-9, degree=3) == pytest.approx(expected, abs=0.5)
+    assert abs(spur_dbc(bent, 250e6, 10e-9, 42e-9) - expected) > 1.0
+    assert spur_dbc(edges, 250e6, 10e-9, 90e-9, degree=3) == pytest.approx(expected, abs=0.2)
+    with pytest.raises(MeasureError):
+        spur_dbc(edges, 250e6, 10e-9, 90e-9, degree=4)
+
+
 def test_spur_failures():
     edges = clock_edges(400, time_amplitude=1e-12)
     with pytest.raises(MeasureError):

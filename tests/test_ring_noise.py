@@ -569,21 +569,26 @@ def fake_ring(monkeypatch, vbn_gain=28.5e9, vctrl_gain=-4.4e9, vdd_gain=3.4e9, c
     of the step, and crossing kinds in drop missing from the record."""
     runs = []
 
-    def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, header=None):
-        vdd = float(re.search(r"^\.param vdd=(\S+)", header or corner.header, re.M).group(1))
+    def ring_run(corner, work, name, band, vctrl, t_stop, t_start, t_max, stimulus, header=None, supplies=None):
+        assert header is None
         vbn_times, vbn_values = pwl_levels(stimulus, "Vhvbn")
         vctrl_times, vctrl_values = pwl_levels(stimulus, "Vhvctrl")
+        vdd_times, vdd_values = pwl_levels(supplies, "Vddv")
+        for name_other in ("Vddb", "Vddl"):
+            other = pwl_levels(supplies, name_other)
+            assert np.array_equal(other[0], vdd_times) and np.array_equal(other[1], vdd_values)
 
         def target(t):
             dvbn = np.interp(t, vbn_times, vbn_values) - VBN_HELD
             dvctrl = np.interp(t, vctrl_times, vctrl_values) - VCTRL_HELD
-            return F_BASE + vbn_gain * dvbn + curvature * dvbn ** 2 + vctrl_gain * dvctrl + vdd_gain * (vdd - VDD)
+            dvdd = np.interp(t, vdd_times, vdd_values) - VDD
+            return F_BASE + vbn_gain * dvbn + curvature * dvbn ** 2 + vctrl_gain * dvctrl + vdd_gain * dvdd
 
         def frequency(t):
             level = target(t)
             if settle == 0.0:
                 return level
-            steps = np.concatenate((vbn_times[1::2], vctrl_times[1::2]))
+            steps = np.concatenate((vbn_times[1::2], vctrl_times[1::2], vdd_times[1::2]))
             result = level.copy()
             for step in steps[(steps > 0) & (steps < t_stop)]:
                 jump = target(np.array([step + ring_noise.STEP_RAMP]))[0] - target(np.array([step]))[0]
@@ -591,7 +596,7 @@ def fake_ring(monkeypatch, vbn_gain=28.5e9, vctrl_gain=-4.4e9, vdd_gain=3.4e9, c
                 result[later] -= jump * np.exp(-(t[later] - step) / settle)
             return result
 
-        runs.append((name, vdd, t_stop, t_max))
+        runs.append((name, t_stop, t_max))
         times, kinds = ring_record(frequency, t_start, t_stop)
         if floor:
             scale = (t_max / ring_noise.max_step(1 / F_BASE)) ** 2
@@ -617,18 +622,18 @@ def test_sensitivities_of_a_known_ring(monkeypatch, tmp_path):
     assert steps.sensitivities["vdd"] == pytest.approx(3.4e9, rel=1e-4, abs=0)
     assert steps.base_hz == pytest.approx(F_BASE, rel=1e-7, abs=0)
     assert steps.vbn_v == VBN_HELD
-    assert sorted((name, vdd) for name, vdd, _, _ in runs) == [("ring_steps", VDD), ("ring_supply+", VDD + 1e-3),
-                                                           ("ring_supply-", VDD - 1e-3)]
+    assert [name for name, _, _ in runs] == ["ring_steps"]
     assert "vbn +28.500 GHz/V" in ring_noise.sensitivity_line(steps)
+    assert "vdd +3.400 GHz/V" in ring_noise.sensitivity_line(steps)
 
 
 def test_sensitivity_runs_are_short(monkeypatch, tmp_path):
     runs = fake_ring(monkeypatch)
     ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
-    stops = {name: t_stop for name, _, t_stop, _ in runs}
+    stops = {name: t_stop for name, t_stop, _ in runs}
+    assert len(ring_noise.STEPPED) == 7
     windows = 1 + len(ring_noise.STEPPED) * ring_noise.STEP_CYCLES + (len(ring_noise.STEPPED) - 1) * ring_noise.STEP_SETTLE
-    assert stops["ring_steps"] == pytest.approx(ring_noise.LEAD_FROM + (windows - 1) / F_BASE, rel=1e-9)
-    assert stops["ring_supply+"] == pytest.approx(ring_noise.LEAD_FROM + ring_noise.STEP_CYCLES / F_BASE, rel=1e-9)
+    assert stops == {"ring_steps": pytest.approx(ring_noise.LEAD_FROM + (windows - 1) / F_BASE, rel=1e-9)}
 
 
 @pytest.mark.parametrize("curvature", [2e12, -2e12])
@@ -651,16 +656,16 @@ def test_unsettled_step_fails(monkeypatch, tmp_path):
 
 
 def stepped_runs(runs):
-    return [(name, t_stop, t_max) for name, _, t_stop, t_max in runs if name.startswith("ring_steps")]
+    return [(name, t_stop, t_max) for name, t_stop, t_max in runs if name.startswith("ring_steps")]
 
 
 def test_settled_step_takes_one_run(monkeypatch, tmp_path):
     runs = fake_ring(monkeypatch)
     steps = ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
-    assert sorted(name for name, *_ in runs) == ["ring_steps", "ring_supply+", "ring_supply-"]
+    assert sorted(name for name, *_ in runs) == ["ring_steps"]
     assert {t_max for *_, t_max in runs} == {ring_noise.max_step(1 / F_BASE)}
     assert ring_noise.max_step(1 / F_BASE) == pytest.approx(1.666e-12, abs=1e-18)
-    assert steps.settling["steps"] == ring_noise.Settling(ring_noise.STEP_SETTLE, ring_noise.STEPS_PER_CYCLE, 1)
+    assert steps.settling == ring_noise.Settling(ring_noise.STEP_SETTLE, ring_noise.STEPS_PER_CYCLE, 1)
     assert "read 2 cycles after each step at 150 steps a cycle in run 1 of up to 3" in ring_noise.sensitivity_line(
         steps)
 
@@ -673,22 +678,20 @@ def test_step_settling_half_a_cycle_takes_one_retry(monkeypatch, tmp_path):
     (first, first_stop, first_step), (second, second_stop, second_step) = stepped_runs(runs)
     assert (first, second) == ("ring_steps", "ring_steps_try2")
     assert second_step == pytest.approx(first_step / 2, abs=1e-15)
-    assert second_stop - first_stop == pytest.approx(4 * ring_noise.STEP_SETTLE / F_BASE, rel=1e-6)
-    assert steps.settling["steps"] == ring_noise.Settling(4.0, 300, 2)
-    assert sorted(name for name, *_ in runs if "supply" in name) == ["ring_supply+", "ring_supply-"]
+    assert second_stop - first_stop == pytest.approx(6 * ring_noise.STEP_SETTLE / F_BASE, rel=1e-6)
+    assert steps.settling == ring_noise.Settling(4.0, 300, 2)
     assert steps.sensitivities["vbn"] == pytest.approx(28.5e9, rel=1e-3, abs=0)
     assert steps.sensitivities["vctrl"] == pytest.approx(-4.4e9, rel=1e-3, abs=0)
+    assert steps.sensitivities["vdd"] == pytest.approx(3.4e9, rel=1e-3, abs=0)
 
 
 def test_step_scatter_floor_takes_one_retry(monkeypatch, tmp_path):
-    """A scatter of 3.5 fs at 150 steps a cycle falls to 0.9 fs at 300, in
-    the stepped and in the supply runs."""
+    """A scatter of 3.5 fs at 150 steps a cycle falls to 0.9 fs at 300."""
     runs = fake_ring(monkeypatch, floor=3.5e-15)
     steps = ring_noise.measure_sensitivities(corner_at(), tmp_path, 16, VCTRL_HELD, 1 / F_BASE, VBN_HELD)
-    assert sorted(name for name, *_ in runs) == [
-        "ring_steps", "ring_steps_try2", "ring_supply+", "ring_supply+_try2", "ring_supply-", "ring_supply-_try2"]
-    assert steps.settling["vdd+"] == steps.settling["vdd-"] == ring_noise.Settling(0.0, 300, 2)
-    assert "at 300 and 300 steps a cycle in 4 runs" in ring_noise.sensitivity_line(steps)
+    assert sorted(name for name, *_ in runs) == ["ring_steps", "ring_steps_try2"]
+    assert steps.settling == ring_noise.Settling(4.0, 300, 2)
+    assert "at 300 steps a cycle in run 2 of up to 3" in ring_noise.sensitivity_line(steps)
     assert steps.sensitivities["vdd"] == pytest.approx(3.4e9, rel=2e-3, abs=0)
 
 
@@ -735,15 +738,17 @@ def test_settled_run_stops_on_other_faults(fault):
 
 def test_step_windows_follow_each_other():
     windows = ring_noise.step_windows(VBN_HELD, VCTRL_HELD, PERIOD, 3.5e-9)
-    assert [window.label for window in windows] == ["base", "vbn+", "vbn-", "vctrl+", "vctrl-"]
+    assert [window.label for window in windows] == ["base", "vbn+", "vbn-", "vctrl+", "vctrl-", "vdd+", "vdd-"]
     assert windows[0].start == windows[0].read_from == 3.5e-9
     assert windows[0].end == pytest.approx(3.5e-9 + ring_noise.STEP_CYCLES * PERIOD, rel=1e-12)
     for before, window in zip(windows, windows[1:]):
         assert window.start == before.end
         assert window.read_from == pytest.approx(window.start + ring_noise.STEP_SETTLE * PERIOD, rel=1e-12)
         assert window.end == pytest.approx(window.read_from + ring_noise.STEP_CYCLES * PERIOD, rel=1e-12)
-    assert [window.vbn - VBN_HELD for window in windows] == pytest.approx([0, 1e-3, -1e-3, 0, 0], abs=1e-12)
-    assert [window.vctrl - VCTRL_HELD for window in windows] == pytest.approx([0, 0, 0, 5e-3, -5e-3], abs=1e-12)
+    assert [window.vbn - VBN_HELD for window in windows] == pytest.approx([0, 1e-3, -1e-3, 0, 0, 0, 0], abs=1e-12)
+    assert [window.vctrl - VCTRL_HELD for window in windows] == pytest.approx([0, 0, 0, 5e-3, -5e-3, 0, 0],
+                                                                              abs=1e-12)
+    assert [window.supply for window in windows] == pytest.approx([0, 0, 0, 0, 0, 1e-3, -1e-3], abs=1e-12)
 
 
 def test_held_sources_step_at_each_window():
@@ -801,14 +806,25 @@ def test_garbled_steps_fail(base, up, down, step):
         ring_noise.step_sensitivity(base, up, down, step, "vbn")
 
 
-def test_supply_header():
-    header = corner_at().header
-    changed = ring_noise.supply_header(header, 0.701)
-    assert ".param vdd=0.701\n" in changed and ".param vdd=0.7\n" not in changed
-    assert changed.replace(".param vdd=0.701", ".param vdd=0.7") == header
-    for broken in (header.replace(".param vdd=0.7\n", ""), header + ".param vdd=0.7\n"):
-        with pytest.raises(ring_noise.BenchError):
-            ring_noise.supply_header(broken, 0.701)
+def test_supplies_step_together_after_vctrl():
+    windows = ring_noise.step_windows(VBN_HELD, VCTRL_HELD, PERIOD, 3.5e-9)
+    text = ring_noise.supply_text(windows, VDD, windows[-1].end)
+    found = [pwl_levels(text, name) for name in ("Vddv", "Vddb", "Vddl")]
+    for times, values in found[1:]:
+        assert np.array_equal(times, found[0][0]) and np.array_equal(values, found[0][1])
+    times, values = found[0]
+    for window in windows:
+        for at in (window.read_from, window.end):
+            assert np.interp(at, times, values) == pytest.approx(VDD + window.supply, abs=1e-7)
+    assert np.interp(windows[4].end, times, values) == pytest.approx(VDD, abs=1e-9)
+    assert np.interp(windows[5].read_from, times, values) == pytest.approx(VDD + 1e-3, abs=1e-9)
+    assert np.interp(windows[6].read_from, times, values) == pytest.approx(VDD - 1e-3, abs=1e-9)
+
+
+def test_fixed_supplies_match_the_deck_lines():
+    lines = ring_noise.fixed_supplies().splitlines()
+    assert [line.split() for line in lines] == [["Vddv", "vddv", "0", "{vdd}"], ["Vddb", "vddb", "0", "{vdd}"],
+                                                 ["Vddl", "vddl", "0", "{vdd}"]]
 
 
 def test_lock_vbn_over_whole_cycles():

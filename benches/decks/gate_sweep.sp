@@ -6,19 +6,14 @@ Clock gate enable sweep bench
 .include cells.spice
 
 .param fclk_ghz    = 4.0    $ set by the bench
-.param t_first     = 1.5n   $ set by the bench
-.param hold        = 1n     $ set by the bench
-.param en_first    = 1      $ set by the bench
 .param t_stop      = 36n    $ set by the bench
 .param t_step      = 1p     $ set by the bench
 
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* gate_en first switches at t_first, to high when en_first is 1, and then
-* toggles every hold seconds, each time given at the 50% point of its source
-* edge. hold is whole periods plus a fraction, so each toggle lands later in
-* the clock period than the one before.
+* The bench places each toggle of gate_en at its own phase of the clock
+* period, given at the 50% point of its source edge.
 .param period = {1e-9/fclk_ghz}
 .csparam t_stop = {t_stop}
 .csparam t_step = {t_step}
@@ -47,7 +42,8 @@ Cwclk  clk    0      {10*cwire}                              $ clk_vco route, as
 * gate_en from the logic
 * ----------------------------------------------------------------------------
 * The source carries the inverse of gate_en, which the inverter restores.
-Ven    ensrc  0      PULSE({en_first*vdd} {(1-en_first)*vdd} {t_first-10p} 20p 20p {hold-20p} {2*hold})
+* The bench writes it to enable.spice as a PWL through the run's toggles.
+.include enable.spice
 Ren    ensrc  enin   100
 Ne1n   en     enin   0      0      nmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ logic output of minimum size
 Ne1p   en     enin   vdd    vdd    pmos_lvt  l=20n nfin=1   asej=9.18e-16  adej=9.18e-16  psej=95n    pdej=95n   $ logic output of minimum size
@@ -66,6 +62,7 @@ Cwout  out    0      {10*cwire}                              $ clk_out route, as
 .control
 set noaskquit
 let t_last = 0
+save v(out) v(en) v(clk)
 tran $&t_step $&t_stop 0 $&t_step
 
 * run must reach its end

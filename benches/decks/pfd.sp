@@ -10,14 +10,17 @@ PFD reset pulse with both inputs in phase, into the charge pump
 * ----------------------------------------------------------------------------
 * Timing
 * ----------------------------------------------------------------------------
-* rst holds both flops until 2 ns, so the first edges after it at 3 ns meet
+* rst holds both flops until 1 ns, so the first edges after it at 2 ns meet
 * flops in the state a locked loop leaves them in after each reset. The
 * pulses end within 0.1 ns of the edges. A 4 ns period with 1 ns after the
 * edges gave the same widths to five digits (doc/notes/blocks-bench-cost.md).
+* The clocks start at 0 ns and not after 1 ns at rest, which gave the same
+* widths to five digits on every mismatch seed at tt and ff at a quarter
+* less CPU (doc/notes/blocks-bench-cost-cuts.md).
 .param period = 2n
 .param edge   = 20p
 .param vtune  = 0.325
-.param t_edge = {1n + period}
+.param t_edge = {period}
 .param t_stop = {t_edge + 0.5n}
 .csparam t_edge = {t_edge}
 .csparam t_stop = {t_stop}
@@ -40,8 +43,8 @@ Nin    out    in     vss    vss    nmos_lvt  l=20n nfin=2   asej=1.836e-15 adej=
 .ends bench_inv
 
 * both clocks through 100 ohm into inverter pairs
-Vref   ref_src   0   PULSE(0 {vdd} {1n} {edge} {edge} {period/2-edge} {period})
-Vdiv   div_src   0   PULSE(0 {vdd} {1n} {edge} {edge} {period/2-edge} {period})
+Vref   ref_src   0   PULSE(0 {vdd} 0     {edge} {edge} {period/2-edge} {period})
+Vdiv   div_src   0   PULSE(0 {vdd} 0     {edge} {edge} {period/2-edge} {period})
 Rref   ref_src   ref_r   100
 Rdiv   div_src   div_r   100
 Xr1    ref_r     ref_m   vdd 0 bench_inv
@@ -49,7 +52,7 @@ Xr2    ref_m     ref     vdd 0 bench_inv
 Xd1    div_r     div_m   vdd 0 bench_inv
 Xd2    div_m     div     vdd 0 bench_inv
 
-Vrst   rst_in    0   PULSE(0 {vdd} {2n} {edge} {edge} {100n} {200n})
+Vrst   rst_in    0   PULSE(0 {vdd} {1n} {edge} {edge} {100n} {200n})
 Xrst   rst_in    rst     vdd 0 bench_inv
 
 * hold and forces low, code 16

@@ -27,9 +27,8 @@ ring_isf  Free-running ring with injected charge or noise current
 * Supplies and bias
 * ============================================================================
 * The ring core has its own supply, whose current gives the core power.
-Vddv    vddv   0      {vdd}
-Vddb    vddb   0      {vdd}
-Vddl    vddl   0      {vdd}
+* supplies.spice holds Vddv, Vddb and Vddl, at vdd or stepped about it.
+.include supplies.spice
 Xbias   vddl   0      en     vbn    vbp    bias
 
 * ============================================================================

@@ -95,8 +95,12 @@ section 8 also holds the loop under the logic at twice the wire loads.
 ## Use
 
 Two commands set up a fresh machine and run the work. The first runs the
-main job, the closed transistor loop at the typical corner. The second
-passes the tests of the measurement code, the model and the logic.
+main job, the closed loop at the typical corner: a settling run under the
+logic with the ring and dividers behavioural and the PFD, pump and filter on
+transistors, then ten reference cycles of the whole top on transistors
+(`FORM=whole` runs the settling run on transistors too, at 45 to 60 CPU
+minutes). The second passes the tests of the measurement code, the model
+and the logic.
 
 ```
 make loop CORNER=tt

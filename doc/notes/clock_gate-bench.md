@@ -4,6 +4,8 @@
 
 The `gate` bench (`benches/gate_bench.py`, deck `benches/decks/gate_sweep.sp`) judges row `gate_pulse` of the specification, the shortest high or low pulse at `out` of the transistor clock gate while `gate_en` switches. Under signoff it reads the corner header and the `clock_gate` netlist from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and runs in `$SIGNOFF_DIR`. Outside signoff, `make gate CORNER=tt` builds the same folder from `benches/rundir.py`.
 
+Sections 1 to 6 describe the single run of 40 toggles of commits up to f571e84. The bench now runs each circuit as a coarse run and a refined run over the same grid of phases, described with its results in `doc/notes/gate-bench-phase-search.md`, and `gate_toggles` there counts the toggles of every run and circuit.
+
 The 4.0 GHz clock comes from a 20 ps PULSE source through 100 ohm and a two-inverter buffer (2 and 4 fins). `gate_en` comes from an inverted PULSE source through 100 ohm and a minimum inverter. Each of `clk`, `en` and `out` carries its route load from `spice/pll.sp` (10, 20 and 10 cwire), and `out` also drives 10 fF. The supply ramps from zero over 200 ps, as in `benches/decks/gate.sp`.
 
 One transient per circuit holds 40 toggles of `gate_en`, 1256.25 ps apart, which is five clock periods plus one phase step of 6.25 ps (four periods in the runs of commit af55931 below). The first toggle rises six periods after time zero, and rising and falling toggles alternate. The rising toggles therefore fall at 20 phases from 0 to 237.5 ps after the start of a clock source rising edge, and the falling toggles at the 20 phases between them, from 6.25 to 243.75 ps. Every toggle is checked at `en`, which must cross half the supply in the planned direction within one clock period of its source edge.
@@ -78,7 +80,7 @@ Every corner misses the 100 ps limit, so signoff's fault run of row `gate_pulse`
 
 ## 6 CPU time
 
-The bench takes 86.6 to 90.8 s of CPU a corner on this machine, and CI runs it six times (three corners, and three more under the planted fault), about 9 minutes in all. Four periods between toggles is the least spacing that keeps a whole high and low pulse and a settled last period in each window at ss, where `out` first rises up to 3.39 periods after a rising toggle and stops up to 2.85 periods after a falling one (sign-off runs of section 2, over all six circuits).
+With the single run of 40 toggles, the bench took 86.6 to 90.8 s of CPU a corner on this machine, and CI ran it six times (three corners, and three more under the planted fault), about 9 minutes in all. Four periods between toggles is the least spacing that keeps a whole high and low pulse and a settled last period in each window at ss, where `out` first rises up to 3.39 periods after a rising toggle and stops up to 2.85 periods after a falling one (sign-off runs of section 2, over all six circuits).
 
 ## 7 Not covered
 
