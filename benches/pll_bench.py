@@ -915,7 +915,7 @@ def run_cycles(corner, die, band, code, parts, settled, max_step):
     """CYCLES reference cycles of the transistor loop from the settled vctrl.
 
     The ring leaves reset at CYCLES_START, once the pump's bias has come up,
-    with vctrl at the settling run's value. Its first divider period gives
+    with vctrl at the settling run's value. Its second divider period gives
     the ring's frequency, the reference is set CYCLES_ERROR ahead of the
     divider edge that follows, and hold falls half a reference period
     before the PFD leaves reset, a quarter period before that edge. Raises unless every
@@ -935,12 +935,15 @@ def run_cycles(corner, die, band, code, parts, settled, max_step):
     (folder / "loop_cycles.sp").write_text(render("loop_cycles.sp", params))
 
     with LoopRun(folder, corner.vdd, CYCLES_STOP, deck="loop_cycles.sp", saved=CYCLE_VECTORS) as run:
+        # Aimed from the first divider period after the reset, the first
+        # error at ss came 43 ps late, so the second period is taken.
         data = run.vectors()
         early = float(edges(data, "v(div)", level)[-1])
+        previous = float(edges(run.run_to_rise("v(div)"), "v(div)", level)[-1])
         data = run.run_to_rise("v(div)")
         t = data["time"]
         second = float(edges(data, "v(div)", level)[-1])
-        period = second - early
+        period = second - previous
         held = blockdecks.ring_mean(t, data["v(vctrl)"], second - 0.6 / F_TARGET, 1 / F_TARGET)
         offset = RATIO / period / (float(np.interp(held, voltages, frequencies)) * 1e9) - 1
         references = edges(data, "v(ref)", level)

@@ -1480,6 +1480,13 @@ and doc/wire_loads.rst (sections 7.1 and 8).
      - Result
      - Source
      - Figures in
+   * - Split form of the loop bench, tt and ff, while it was built (9 runs)
+     - ``python3 benches/pll_bench.py loop --corner C`` and plain runs of
+       its settling deck, on the working tree after f571e84
+     - the failures and fixes of doc/notes/loop-split-form.md; 6 ps
+       completed at tt and ff, 8 ps stopped at ff
+     - schematic, behavioural ring in the settling run
+     - doc/notes/loop-split-form.md
    * - Blocks bench at 0.15 and 0.30 fF, tt, ss and ff (6 runs)
      - ``make wires CORNER=C WIRE_BENCHES=blocks``, CWIRE 0.15e-15 and
        0.3e-15, on 78945e5, and ff at 0.3e-15 again on ff973ea
