@@ -639,7 +639,7 @@ held by sources, vctrl and the filter's integrating node at the settling
 run's means before the step, and vbn at its operating point. The pump's
 bias takes about 40 ns to come up from zero and an operating point of the
 whole top does not converge, so the ring stays in reset and the pump on
-hold until 44 ns. The ring's first divider period gives its frequency
+hold until 44 ns. The ring's second divider period gives its frequency
 against the band's curve (at most 2% apart), the reference is set 50 ps
 ahead of the divider edge that follows, and hold and then the PFD's reset
 fall before it. The run fails unless every divider period holds exactly 16
@@ -652,7 +652,64 @@ gain. power_mw is read over the ten cycles, and cycles_spur_dbc over cycles
 loop's correction. spur_dbc is the larger of the two spur figures. The
 largest time step is 4 ps at tt and ss and 3 ps at ff.
 
-The split form's figures at each corner are those of sections 6.1 and 6.2.
+The figures of the split form in the sign-off run of commit 60498c6 on a
+clean clone (schematic, worst pump seed, behavioural ring in the settling
+run) are listed in the table below. The rows of sections 6.1 and 6.2 come
+from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band and trim code of the start, pump seed
+     - 16, 10, 4
+     - 17, 13, 4
+     - 13, 14, 5
+   * - Settling run: release and lock declared by the logic (ns)
+     - 49.3, 161.3
+     - 49.5, 161.4
+     - 49.4, 161.3
+   * - Settling run: lock_error_ps and static_offset_ps
+     - 1.29, -1.25
+     - 5.00, 4.51
+     - 4.97, -2.96
+   * - Settling run: model_error_pct
+     - 7.86
+     - 2.20
+     - 6.16
+   * - settling_spur_dbc and cycles_spur_dbc
+     - -90.3, -52.9
+     - -82.4, -61.6
+     - -74.1, -58.1
+   * - Cycles run: first and tenth error (ps)
+     - 50.3, 3.9
+     - 50.3, -2.7
+     - 50.4, -20.6
+   * - Cycles run: ring off its curve (%), gain against the curve's
+     - -0.003, 1.00
+     - 0.08, 1.07
+     - 0.10, 1.01
+   * - Cycles run: power_mw
+     - 2.00
+     - 1.50
+     - 2.70
+   * - CPU of the settling run and the cycles run (min)
+     - 6.74, 11.46
+     - 6.80, 9.15
+     - 7.10, 12.82
+   * - CPU per simulated ns of the two runs (s)
+     - 1.22, 6.96
+     - 1.23, 5.56
+     - 1.28, 7.81
+
+The cycles spur is read while the loop corrects a 50 ps error, so it lies
+well above the settled figure and is the one held to the spur rows. At ff
+the error passed through zero to -20.6 ps by the tenth cycle, which the
+check accepts, since it asks only that the error moved towards zero. The
+two runs together stay within the 30 CPU minutes a corner.
 
 The whole form runs the same deck with the transistor ring, buffers,
 dividers and clock gate in place of the behavioural block, to the same
@@ -1402,8 +1459,8 @@ PASS pll: 3 passed; not applicable: logic, liberty, arcs, reference,
 rebuilt, goals. Its spec group passed 24 of 24 items in 5185 s and its
 faults group 4 of 4 in 671 s. It took 99.6 min of wall time and 356.6 min of
 CPU time (352.6 min user and 4.1 min system of its children). Its loop
-figures other than CPU time equal those of section 6.3 to the digits printed
-there, but the machine was slower. The loop deck ran 8.80 CPU s a simulated
+figures other than CPU time equal those of the whole form in section 6.3 to
+the digits printed there, but the machine was slower. The loop deck ran 8.80 CPU s a simulated
 ns at tt against 3.98 in the run of commit d896233, and each loop run took
 more than the 30 CPU minutes allowed to one loop run a corner. The CPU time
 of each bench, from its own ``bench_cpu_min``, is listed in the table below.
@@ -1443,6 +1500,58 @@ of each bench, from its own ``bench_cpu_min``, is listed in the table below.
      - 4.23, 3.84 and 3.64 over the three corners
      -
      -
+
+The latest ``.ci/run``, on a clean clone of commit 60498c6 with an empty
+HOME and the locked limits beside it, ran the loop bench in the split form
+of section 6.3 and four benches at a time (SIGNOFF_JOBS=4) on eight cores,
+and ended SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty, arcs,
+reference, rebuilt, goals. Its spec group passed 24 of 24 items in 2744 s
+and its faults group 4 of 4 in 721 s. It took 59.8 min of wall time and
+228.1 min of CPU time (224.6 min user and 3.5 min system of its children),
+still over the 150 minutes that keep CI inside two hours on two cores, so
+ci_cpu_time stays on the pending list. An earlier run of commit 1294661
+with two benches at a time stopped on the loop bench at ss, whose cycles
+run was then aimed from the ring's first divider period (section 6.3). Its
+blocks bench took 23.48, 22.87 and 32.30 CPU min and its loop bench 19.35
+min at tt, so four benches at a time add about a fifth to the CPU time of
+a bench. The CPU time of each bench of the run of commit 60498c6, from its
+own ``bench_cpu_min``, is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - blocks
+     - 29.17
+     - 26.63
+     - 38.21
+   * - loop (settling run, cycles run)
+     - 22.33 (6.74, 11.46)
+     - 18.88 (6.80, 9.15)
+     - 23.95 (7.10, 12.82)
+   * - trim
+     - 1.90
+     - 1.67
+     - 2.25
+   * - gate
+     - 1.56
+     - 1.87
+     - 2.09
+   * - flow (no corner), and under its fault
+     - 21.72, 19.16
+     -
+     -
+   * - trim under the pump fault
+     - 2.05
+     - 1.68
+     - 1.81
+   * - gate under the latch fault
+     - 2.27
+     - 1.88
+     - 2.02
 
 9.2 Release run
 ---------------

@@ -1086,7 +1086,8 @@ now does.
        the pump's bias not yet up.
      - Medium
      - The ring leaves reset at 44 ns, once the pump's bias has come up
-       (about 40 ns from zero), its first divider period sets the aim, and
+       (about 40 ns from zero), its second divider period sets the aim (the
+       first, still holding the ring's start, set the ss aim 43 ps late), and
        hold and the PFD's reset fall after the alignment. The start error
        must land within 15 ps of the 50 ps aimed at.
      - Loop bench (cycles_first_error_ps).
