@@ -256,7 +256,7 @@ the table below.
      - Status. lock is low while lor is set.
 
 The top's parameters are listed in the table below. Every run uses the
-defaults except the transistor loop bench, which builds the logic with
+defaults except the loop bench, which builds the logic with
 shorter waits and a shorter lock count and states them in section 6.3.
 
 .. list-table::
