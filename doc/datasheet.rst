@@ -603,9 +603,9 @@ bench's own ring run at the corner, and it restarts on a whole cycle when
 ring_reset falls. The prescaler and counter are a d_state table that
 divides by twice the load at the logic's load pins, and the clock gate
 passes the oscillator while gate_en is high. A capacitor on vctrl carries
-the node capacitance of the block deck less the filter's C2 and the route,
-so the pump's own output capacitance is counted twice (14.5 fF of 919 fF at
-tt). The bench drives ngspice in pipe mode (``benches/spice_pipe.py``), so
+the node capacitance of the block deck less the filter's C2 and the route
+(14.5 fF of 919 fF at tt), so the pump's own output capacitance, which is
+part of it, is counted twice. The bench drives ngspice in pipe mode (``benches/spice_pipe.py``), so
 it can stop the run, judge it and go on. The filter's integrating node
 starts at a preset against the pull of force_mid, and the reference is
 moved so that the first comparison starts about 20 ps plus a number of
@@ -1510,8 +1510,9 @@ and its faults group 4 of 4 in 721 s. It took 59.8 min of wall time and
 228.1 min of CPU time (224.6 min user and 3.5 min system of its children),
 still over the 150 minutes that keep CI inside two hours on two cores, so
 ci_cpu_time stays on the pending list. An earlier run of commit 1294661
-with two benches at a time stopped on the loop bench at ss, whose cycles
-run was then aimed from the ring's first divider period (section 6.3). Its
+with two benches at a time was stopped after its loop bench failed at ss,
+where the cycles run was still aimed from the ring's first divider period
+(section 6.3). Its
 blocks bench took 23.48, 22.87 and 32.30 CPU min and its loop bench 19.35
 min at tt, so four benches at a time add about a fifth to the CPU time of
 a bench. The CPU time of each bench of the run of commit 60498c6, from its

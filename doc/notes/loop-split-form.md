@@ -13,7 +13,7 @@ In the sign-off run of commit 1d36c7b the whole transistor loop took 48.8, 45.3 
 | settling run at tt, 4 ps | spur_dbc -62.4 dBc against -81.9 dBc of the whole loop | d_osc places its edges on the simulator's time points to about 0.2 ps, which sets a floor near -62 dBc | settling_spur_dbc comes from the edges of a ring that follows the curve at the run's vctrl, integrated on a 0.5 ps grid |
 | settling run at 20, 10 and 8 ps | time step too small at 49.4 ns (20 ps, tt), 65.3 ns (10 ps, tt) and 107 ns (8 ps, ff) | d_osc with a moving input at large steps, first once the pump moved vctrl | 6 ps, which ran the plain deck for 350 ns at tt and ff and completed the bench at both |
 | cycles run from an operating point | the operating point of the whole top did not converge | the ring and the TSPC dividers | the run starts with uic |
-| cycles run at ss in the sign-off run of commit 1294661 | first error 93.5 ps against the 50 ps aimed at, so the bench failed; every other check passed (ring gain 1.04 of the curve's, error 21.4 ps at the tenth cycle) | the aim came from the first divider period after the ring's reset, which still held the ring's start and read the ring 1.17% off its curve | the aim comes from the second divider period |
+| cycles run at ss in a `.ci/run` of commit 1294661, stopped after it | first error 93.5 ps against the 50 ps aimed at, so the bench failed; every other check passed (ring gain 1.04 of the curve's, error 21.4 ps at the tenth cycle) | the aim came from the first divider period after the ring's reset, which still held the ring's start and read the ring 1.17% off its curve | the aim comes from the second divider period |
 | cycles run with uic from 1 ns | the first pump pulse put -11.2 mV on vctrl against 1.4 mV for its width, and the error ran to -454 ps in ten cycles | the pump's bias comes up from zero in about 40 ns (a uic run of the PFD and pump alone reached 97% of its final level at 39 ns), and .ic values on its nodes did not hold | the ring stays in reset and the pump on hold until 44 ns |
 
 ## Result at tt
