@@ -15,7 +15,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import blockdecks  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 from bench_common import WORKERS, BenchError, Corner, children_cpu, render, split_subcircuits  # noqa: E402

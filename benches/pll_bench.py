@@ -252,7 +252,7 @@ def lock_checks(data, level, times, errors):
     return figures
 
 
-def loop_figures(corner, data, release, t_step, power=True):
+def loop_figures(corner, data, release, t_step, power=True, clock_edges=None):
     """Lock figures over the last LOCK_CYCLES reference cycles before t_step.
 
     Returns the figures and the phase errors up to t_step. The static
@@ -266,7 +266,7 @@ def loop_figures(corner, data, release, t_step, power=True):
     figures |= lock_checks(data, level, times, errors)
     figures["lock_error_ps"] = measure.lock_error_ps(errors, last=LOCK_CYCLES)
     figures["static_offset_ps"] = float(np.mean(errors[-LOCK_CYCLES:])) * 1e12
-    out_edges = edges(data, "v(clk_out)", level)
+    out_edges = edges(data, "v(clk_out)", level) if clock_edges is None else clock_edges
     figures["spur_dbc"] = measure.spur_dbc(out_edges, F_REF, t_step - LOCK_WINDOW, t_step)
     if power and not corner.stand_ins:
         figures["power_mw"] = measure.mean_power_mw(data["time"], data["i(vdd)"], corner.vdd,
@@ -736,7 +736,7 @@ def run_loop(corner, max_step=None, form="split"):
 
     if form == "whole":
         print("loop_form = whole: the settling run, the step and its response run on transistors alone")
-        closed_loop(corner, die, band, code, parts, loop_step(corner.name, max_step), "transistors")
+        closed_loop(corner, die, band, code, parts, loop_step(corner.name, max_step))
     else:
         # the settling run around the behavioural ring, then ten cycles on transistors
         states = settling.write_divider(corner.work / "divider_model")
@@ -748,19 +748,21 @@ def run_loop(corner, max_step=None, form="split"):
               f"the bias, PFD, pump and filter on transistors; ten reference cycles then run on transistors "
               f"alone from the settled vctrl")
         print_figures({"model_ctune_ff": ctune * 1e15})
-        settled = closed_loop(corner, model, band, code, parts, max_step or MODEL_MAX_STEP, "behavioural ring")
+        settled = closed_loop(corner, model, band, code, parts, max_step or MODEL_MAX_STEP, behavioural=True)
         cycles_spur = run_cycles(corner, die, band, code, parts, settled, loop_step(corner.name, max_step))
         print_figures({"spur_dbc": max(settled[3], cycles_spur)})
         print("spur_dbc is the larger of settling_spur_dbc and cycles_spur_dbc.")
     print(f"bench_cpu_min = {children_cpu() / 60:.2f}")
 
 
-def closed_loop(corner, die, band, code, parts, max_step, label):
+def closed_loop(corner, die, band, code, parts, max_step, behavioural=False):
     """The loop run under the logic to lock, settling steps, the phase step
-    and the model comparison. Returns the settled vctrl and integrating
-    node over the window before the step, and the run's length."""
+    and the model comparison. With a behavioural ring, power is not read
+    and the spur is taken from a ring on the tuning curve. Returns the
+    settled vctrl and integrating node over the window before the step, the
+    run's length and the behavioural run's spur."""
     voltages, frequencies, kvco, pump, filter_parts, node, pfd_reset = parts
-    transistors = label == "transistors"
+    label = "behavioural ring" if behavioural else "transistors"
     vlock = ring.voltage_for(voltages, frequencies, F_TARGET / 1e9)
 
     # start near the lock point, and the first comparison aimed along the drift after the release
@@ -787,13 +789,15 @@ def closed_loop(corner, die, band, code, parts, max_step, label):
 
         # settling steps, then the phase step and its response
         data, release, t_step, steps, rate = settle(run, level, run.time, rate)
-        figures, times, errors = loop_figures(die, data, release, t_step, power=transistors)
-        if not transistors:
+        ring_edges = None
+        if behavioural:
             ring_edges = settling.curve_edges(data["time"], data["v(vctrl)"], voltages,
                                               [f * 1e9 for f in frequencies], t_step - LOCK_WINDOW - 1 / F_REF,
                                               t_step)
-            del figures["spur_dbc"]
-            figures["settling_spur_dbc"] = measure.spur_dbc(ring_edges, F_REF, t_step - LOCK_WINDOW, t_step)
+        figures, times, errors = loop_figures(die, data, release, t_step, power=not behavioural,
+                                              clock_edges=ring_edges)
+        if behavioural:
+            figures["settling_spur_dbc"] = figures.pop("spur_dbc")
         window = (data["time"] >= t_step - LOCK_WINDOW) & (data["time"] <= t_step)
         settled = (float(np.mean(data["v(vctrl)"][window])), float(np.mean(data["v(xpll.xlf.zero)"][window])))
         run.move_reference(run.reference + PHASE_STEP)
@@ -839,7 +843,7 @@ def closed_loop(corner, die, band, code, parts, max_step, label):
     print_figures(model_figures(kvco, pump, filter_parts, node, pfd_reset, before, after_times, after_errors))
     write_response(corner, after_times, after_errors - np.mean(before),
                    model_response(kvco, pump, filter_parts, node, pfd_reset, after_times.size))
-    if not transistors:
+    if behavioural:
         print("settling_spur_dbc comes from the edges of a ring that follows the band's tuning curve at the "
               "settling run's vctrl, integrated on a 0.5 ps grid over the 20 reference cycles before the step.")
     print(f"lock_error_ps, static_offset_ps and the model figures come from the settling run "
@@ -918,10 +922,9 @@ def run_cycles(corner, die, band, code, parts, settled, max_step):
     with vctrl at the settling run's value. Its second divider period gives
     the ring's frequency, the reference is set CYCLES_ERROR ahead of the
     divider edge that follows, and hold falls half a reference period
-    before the PFD leaves reset, a quarter period before that edge. Raises unless every
-    divider period holds RATIO clock periods, the first error is the one
-    aimed at within ALIGN_MISS, and vctrl and the phase error both move the
-    way that corrects the error."""
+    before the PFD leaves reset, a quarter period before that edge. Raises
+    on any miss of cycles_misses or cycles_ring_misses, and returns
+    cycles_spur_dbc."""
     voltages, frequencies, kvco, _, filter_parts, node, pfd_reset = parts
     vstart, zstart, settle_ns, _ = settled
     level = 0.5 * corner.vdd

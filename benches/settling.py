@@ -4,13 +4,11 @@
 
 import copy
 import re
-from pathlib import Path
 
 import numpy as np
 
 from bench_common import DECKS, BenchError
 
-ROOT             = Path(__file__).resolve().parent.parent
 DIVIDER_STATES   = "divider.states"
 LOADS            = (6, 7, 8, 9)
 
