@@ -9,6 +9,7 @@ gayring is an integer-N, type-II charge-pump PLL that multiplies a 250 MHz
 reference to 3.0, 3.5, 4.0 or 4.5 GHz for the transmit and clock-recovery
 clocks of a serial transceiver. It is designed at transistor level on the
 ASAP7 predictive PDK for its 0.7 V FinFETs, at 0.7 V ±5% from -40 to 125 °C.
+At 0.735 V and 125 °C the loop does not lock at every ratio (section 7.1).
 The product rate is 4.0 GHz at a divide ratio of 16.
 
 The oscillator is a four-stage differential multiple-pass ring in the
@@ -33,7 +34,7 @@ from the real-number model in ``model/`` around the real logic, fitted at
 the same corner from the block runs. No analog layout is drawn. The logic
 is placed and routed by the stock ORFS flow, and its figures are marked
 layout. Sections 6.1 and 6.2 hold the figures of ``signoff run
-signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit dd5b40d.
+signoff/pll.toml`` inside ``.ci/run`` on a clean clone of commit 60498c6.
 Every other table names its run; those of sections 6.4 to 6.7 are of the
 earlier sign-off run of commit 039fddb.
 
@@ -1157,12 +1158,47 @@ on the pending list and in rows 61 and 62 of doc/design_review.rst. The
 ring and pump rows come from the schematic, and the loop rows from the model
 fitted at the crossing.
 
-At 0.735 V and 125 °C, with typical and with fast devices, the band overlap
-and the model's cold start at N = 12 fail, and with fast devices the trim
-bench stops on too little counted gain. ``make crossings`` runs both
-(tt-hot-high and ff-hot-high). Their runs on commit 8968b4b are not in the
-tables below, and their figures are in doc/notes/vco-tuning-hot-high.md and
-on the pending list.
+At 0.735 V and 125 °C the loop does not lock at every ratio. With fast
+devices (passives at 0.8) the calibration ends in the gain fault at N = 12,
+14 and 16, so the loop does not lock at 3.0, 3.5 or 4.0 GHz, the product
+rate among them, and it locks only at N = 18. With typical devices it fails
+at N = 12. The band overlap fails with both. The runs and their figures are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - band_overlap_pct
+     - N = 12
+     - N = 14
+     - N = 16
+     - N = 18
+   * - ff
+     - -7.16
+     - gain fault, band 1, 31 counts
+     - gain fault, band 4, 36 counts
+     - gain fault, band 7, 37 counts; trim bench 38 counts
+     - locks on band 11, 48 counts
+   * - tt
+     - 10.74
+     - gain fault, band 3, 38 counts
+     - locks on band 7, 52 counts
+     - locks on band 11, 62 counts
+     - locks on band 16, 70 counts
+
+The counts are the gain between the two forced control voltages over 1024
+reference cycles, against the logic's least of 46. The overlap is the
+schematic figure of the blocks runs blocks-ff-hot-high and blocks-tt-hot-high
+(``make crossings CROSSINGS="ff-hot-high tt-hot-high"`` on commit e17a8b9),
+which stop at the first ratio that fails. The cold start at each ratio is
+the model, the real logic around the parameters that those runs fitted
+from their schematic runs (``model/run_model.py calibrate --ratio N
+--params`` on each run's model_params.json). The trim bench figure is the
+schematic run trim-ff-hot-high on the same commit. These runs are not in the
+crossing tables that follow. The attempts at a ring that tunes there are in
+doc/notes/vco-tuning-hot-high.md, and both crossings stand on the pending
+list.
 
 .. include:: crossings.rst
    :start-line: 6
@@ -1629,6 +1665,18 @@ and doc/wire_loads.rst (sections 7.1 and 8).
        MHz), bandwidth_high (15.74 MHz) and the margin (48.2 deg)
      - model from the schematic's pump and ring runs
      - section 7.1, doc/crossings.rst; pending as crossing_ff_passives_high
+   * - Blocks and trim benches at 0.735 V and 125 °C, and the model's cold
+       start at each ratio (3 runs and 8 cold starts)
+     - ``make crossings CROSSINGS="ff-hot-high tt-hot-high"``, the same
+       with ``CROSSINGS=ff-hot-high CROSSING_BENCHES=trim``, and
+       ``model/run_model.py calibrate --ratio N`` on each blocks run's
+       model_params.json, e17a8b9
+     - both blocks runs stopped at the cold start at N = 12 (13.7 and 10.3
+       CPU min, ff and tt); ff: gain fault at N = 12, 14 and 16, lock at
+       N = 18; tt: gain fault at N = 12, lock at N = 14 to 18; the trim
+       bench at ff stopped on a gain of 38 counts (3.1 CPU min)
+     - schematic, and model from the schematic runs
+     - section 7.1; pending as crossing_ff_hot_high and crossing_tt_hot_high
    * - Gate bench at the four crossings (4 runs)
      - ``make crossings CROSSING_BENCHES=gate``, 46e3001
      - all completed; gate_pulse met, least 120.5 ps (ss-passives-low)

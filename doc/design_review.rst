@@ -987,8 +987,9 @@ Each row names the test or run that covers its fix.
      - tests/test_ring_noise.py (fallback cases) and ``make wires
        CORNER=ff CWIRE=0.3e-15 WIRE_BENCHES=blocks`` (section 8).
    * - 76
-     - At 0.735 V and 125 °C adjacent bands do not overlap (-7.16% at ff)
-       and the cold start ends in the gain fault.
+     - At 0.735 V and 125 °C adjacent bands do not overlap (-7.16% at ff),
+       and the calibration ends in the gain fault at N = 12, 14 and 16 with
+       ff devices and at N = 12 with tt.
      - High
      - None kept. Paired slvt and lvt tuning devices met the rows but
        widened ff with passives at 1.2 and cost about 30% more simulation.

@@ -3,13 +3,15 @@
 gayring is a 4.0 GHz clock-synthesis PLL for the transmit and clock-recovery
 clocks of a high-speed serial transceiver. It is an integer-N, type-II
 charge-pump loop at transistor level on the ASAP7 predictive PDK, for its
-0.7 V FinFETs at 0.7 V ±5% from -40 to 125 °C. A 250 MHz reference is
-multiplied by 12, 14, 16 or 18 to 3.0, 3.5, 4.0 or 4.5 GHz. The oscillator is
-a four-stage differential multiple-pass ring in the (4, 2, +) configuration,
-with coarse bands from a switched tail current and fine tuning from the
-control voltage on its PMOS load branches. A SystemVerilog controller starts
-the loop, picks the band by frequency count, trims the pump current from the
-counted gain, and supervises lock and the reference.
+0.7 V FinFETs at 0.7 V ±5% from -40 to 125 °C. At 0.735 V and 125 °C the
+loop does not lock at every ratio (datasheet section 7.1). A 250 MHz
+reference is multiplied by 12, 14, 16 or 18 to 3.0, 3.5, 4.0 or 4.5 GHz.
+The oscillator is a four-stage differential multiple-pass ring in the
+(4, 2, +) configuration, with coarse bands from a switched tail current and
+fine tuning from the control voltage on its PMOS load branches. A
+SystemVerilog controller starts the loop, picks the band by frequency count,
+trims the pump current from the counted gain, and supervises lock and the
+reference.
 
 ## Block diagram
 
