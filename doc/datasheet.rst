@@ -1672,9 +1672,9 @@ and doc/wire_loads.rst (sections 7.1 and 8).
        ``model/run_model.py calibrate --ratio N`` on each blocks run's
        model_params.json, e17a8b9
      - both blocks runs stopped at the cold start at N = 12 (13.7 and 10.3
-       CPU min, ff and tt); ff: gain fault at N = 12, 14 and 16, lock at
-       N = 18; tt: gain fault at N = 12, lock at N = 14 to 18; the trim
-       bench at ff stopped on a gain of 38 counts (3.1 CPU min)
+       CPU min, ff and tt), and the trim bench at ff on too little gain
+       (3.1 CPU min); the cold start at each ratio is in the table of
+       section 7.1
      - schematic, and model from the schematic runs
      - section 7.1; pending as crossing_ff_hot_high and crossing_tt_hot_high
    * - Gate bench at the four crossings (4 runs)
